@@ -1,0 +1,40 @@
+# Odis-Requant
+
+PYTHON ?= python3
+VENV := build/venv
+CORNER ?= tt
+
+.PHONY: all loop loop-full test unit signoff pending venv clean
+
+all: loop
+
+# Loop bench at one corner
+loop: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/pll_bench.py loop --corner $(CORNER)
+
+# Whole transistor loop through the settling time, hours a corner
+loop-full: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/pll_bench.py loop_full --corner $(CORNER)
+
+# What CI runs
+test: unit signoff pending
+
+unit: venv
+	$(VENV)/bin/python -m pytest -v tests
+
+signoff: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/pll.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build
