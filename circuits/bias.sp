@@ -35,4 +35,14 @@ XMD1 VC VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMN VDD VA VMID VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 12 times XMR1, 60 uA quiescent
 XMP VSS VC VMID VMID sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 12 times XMR2, well on VMID
 
+* load the delivered lines and VMID, about 50 um of metal1 at 0.1 fF/um to each pin
+CwIB_VCO IB_VCO VSS 5f $ estimated wire load
+CwIB_DIV IB_DIV VSS 5f $ estimated wire load
+CwIB_BUF IB_BUF VSS 5f $ estimated wire load
+CwIB_AMP IB_AMP VSS 5f $ estimated wire load
+CwVMID VMID VSS 5f $ estimated wire load
+
+* load the mirror gate line, about 100 um across the output mirrors
+CwVP VP VSS 10f $ estimated wire load
+
 .ends bias

@@ -102,4 +102,28 @@ XMDBP2 dummy dummy bp_tail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5
 XMDBM1 bp_mir bp_mir VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT leaves the pair 0.13 V at CP = 0.3 V
 XMDBM2 dummy bp_mir VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MDBM1
 XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF holds the dummy node through the pulses
+
+* load the output and dummy nodes, about 100 um to the filter and 50 um across the dummy buffer
+CwCP CP VSS 10f $ estimated wire load
+Cwdummy dummy VSS 5f $ estimated wire load
+
+* load the mirror gate lines, about 200 um along the up array, 100 um for vcasp, 50 um for the down side
+Cwvg_up vg_up VSS 20f $ estimated wire load
+Cwvcasp vcasp VSS 10f $ estimated wire load
+Cwgn gn VSS 5f $ estimated wire load
+Cwvcasn vcasn VSS 5f $ estimated wire load
+
+* load the small mirror gates, about 10 um each
+Cwref_mir ref_mir VSS 1f $ estimated wire load
+Cwbn_mir bn_mir VSS 1f $ estimated wire load
+Cwbp_mir bp_mir VSS 1f $ estimated wire load
+Cwpb pb VSS 1f $ estimated wire load
+
+* load the switch nodes, about 20 um from each cascode and 10 um past each switch
+Cwx_up x_up VSS 2f $ estimated wire load
+Cwx_dn x_dn VSS 2f $ estimated wire load
+Cwy_up y_up VSS 1f $ estimated wire load
+Cwz_up z_up VSS 1f $ estimated wire load
+Cwy_dn y_dn VSS 1f $ estimated wire load
+Cwz_dn z_dn VSS 1f $ estimated wire load
 .ends chargepump

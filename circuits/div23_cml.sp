@@ -93,4 +93,36 @@ XN2A conv2_b conv2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XP2B MODOUT conv2_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one CMOS input at most
 XN2B MODOUT conv2_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced against XP2B
 
+* load the clock lines, about 40 um of metal2 at 0.1 fF/um across the four latches
+CwINP INP VSS 4f $ estimated wire load
+CwINN INN VSS 4f $ estimated wire load
+
+* load the latch outputs, 10 um to the next latch or 20 um where three stages listen
+Cwmaster_p master_p VSS 1f $ estimated wire load
+Cwmaster_n master_n VSS 1f $ estimated wire load
+Cwstate_p state_p VSS 2f $ estimated wire load
+Cwstate_n state_n VSS 2f $ estimated wire load
+Cwmod_master_p mod_master_p VSS 1f $ estimated wire load
+Cwmod_master_n mod_master_n VSS 1f $ estimated wire load
+Cwmod_p mod_p VSS 2f $ estimated wire load
+Cwmod_n mod_n VSS 2f $ estimated wire load
+
+* load the control nets, about 10 um each
+Cwp_slow p_slow VSS 1f $ estimated wire load
+Cwmodin_b modin_b VSS 1f $ estimated wire load
+
+* load the converter nodes, 5 um at the followers and 10 um after them
+Cwshift1_p shift1_p VSS 0.5f $ estimated wire load
+Cwshift1_n shift1_n VSS 0.5f $ estimated wire load
+Cwcmir1 cmir1 VSS 1f $ estimated wire load
+Cwconv1 conv1 VSS 1f $ estimated wire load
+Cwconv1_b conv1_b VSS 1f $ estimated wire load
+CwOUT OUT VSS 1f $ estimated wire load
+Cwshift2_p shift2_p VSS 0.5f $ estimated wire load
+Cwshift2_n shift2_n VSS 0.5f $ estimated wire load
+Cwcmir2 cmir2 VSS 1f $ estimated wire load
+Cwconv2 conv2 VSS 1f $ estimated wire load
+Cwconv2_b conv2_b VSS 1f $ estimated wire load
+CwMODOUT MODOUT VSS 1f $ estimated wire load
+
 .ends div23_cml

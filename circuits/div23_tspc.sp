@@ -46,4 +46,19 @@ XN14 nqm ym VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XP13 MODOUT mod_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ own stage 1, the cell before and the hold clock
 XN15 MODOUT mod_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balanced against XP13
 
+* load the clock spine, about 20 um of metal1 at 0.1 fF/um past eight gates
+CwCK CK VSS 2f $ estimated wire load
+
+* load the dynamic nodes, about 5 um each
+Cwx x VSS 0.5f $ estimated wire load
+Cwy y VSS 0.5f $ estimated wire load
+Cwxm xm VSS 0.5f $ estimated wire load
+Cwym ym VSS 0.5f $ estimated wire load
+Cwmod_b mod_b VSS 0.5f $ estimated wire load
+
+* load the flop outputs, 10 to 15 um each
+Cwstate_b state_b VSS 1.5f $ estimated wire load
+CwOUT OUT VSS 1f $ estimated wire load
+CwMODOUT MODOUT VSS 1.5f $ estimated wire load
+
 .ends div23_tspc

@@ -12,7 +12,7 @@ XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 p
 XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ matches XMP1
 
 * fixed tank capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.22 pF, puts band 7 at 2.40 GHz on VMID
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.22 pF, puts band 7 near 2.39 GHz on VMID with the wire load
 
 * varactor bias ladder
 XRL0 VDD vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=14.09 $ 15 kOhm, vbias3 at 1.65 V
@@ -90,5 +90,37 @@ XCB3N TN plate3n sky130_fd_pr__cap_mim_m3_1 w=14.35 l=28.85 $ matches the TP sid
 XMU3N plate3n bbar3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD3N plate3n bbar3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS3 plate3p bbar3 plate3n VSS sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9 $ scaled with its capacitors
+
+* load the tank rails, about 250 um of 3 um wide metal3 at 0.12 fF/um through the bank and varactors
+CwTP TP VSS 30f $ estimated wire load
+CwTN TN VSS 30f $ estimated wire load
+
+* load the varactor gates, about 30 um from each coupling capacitor
+Cwvgate1p vgate1p VSS 3f $ estimated wire load
+Cwvgate1n vgate1n VSS 3f $ estimated wire load
+Cwvgate2p vgate2p VSS 3f $ estimated wire load
+Cwvgate2n vgate2n VSS 3f $ estimated wire load
+Cwvgate3p vgate3p VSS 3f $ estimated wire load
+Cwvgate3n vgate3n VSS 3f $ estimated wire load
+
+* load the ladder taps and VTUNE, about 50 um a tap and 100 um of VTUNE over the wells
+Cwvbias1 vbias1 VSS 5f $ estimated wire load
+Cwvbias2 vbias2 VSS 5f $ estimated wire load
+Cwvbias3 vbias3 VSS 5f $ estimated wire load
+CwVTUNE VTUNE VSS 10f $ estimated wire load
+
+* load the tail and its mirror gate, about 50 um along the 40 fingers
+Cwtail tail VSS 5f $ estimated wire load
+CwIB_VCO IB_VCO VSS 5f $ estimated wire load
+
+* load the bank plates, about 20 um from each capacitor to its switch
+Cwplate0p plate0p VSS 2f $ estimated wire load
+Cwplate0n plate0n VSS 2f $ estimated wire load
+Cwplate1p plate1p VSS 2f $ estimated wire load
+Cwplate1n plate1n VSS 2f $ estimated wire load
+Cwplate2p plate2p VSS 2f $ estimated wire load
+Cwplate2n plate2n VSS 2f $ estimated wire load
+Cwplate3p plate3p VSS 2f $ estimated wire load
+Cwplate3n plate3n VSS 2f $ estimated wire load
 
 .ends vco
