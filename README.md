@@ -13,9 +13,24 @@ Odis-Requant is a fractional-N clock synthesiser IP on SKY130 (sky130A). It make
 
 ## Results
 
-This is the first landing: every block is a first-cut schematic, the requantizer is the only logic, and the loop is closed at the typical corner. Every other row of the specification stands on the open list (signoff/pending) with its reason.
+This is the first landing: every block is a first-cut schematic, the requantizer is the only logic, and the loop locks at tt, ss and ff. Every other row of the specification stands on the open list (signoff/pending) with its reason.
 
-RESULTS_TABLE
+The table holds the figures of one CI run (`make test` on a clean clone, commit "Add estimated wire loads to six blocks"), bench `loop` of `signoff run signoff/pll.toml`. "Settling run" figures come from transistor bias, PFD, pump and filter with the phase-domain oscillator and divider models fitted at the corner; "transistor cycles" figures come from every block on transistors. Every block is simulated from its schematic, none from an extracted layout.
+
+| Figure | tt | ss | ff | Run, source |
+|---|---|---|---|---|
+| Locked (row lock_typical at tt, row locked at every corner) | yes | yes | yes | both runs |
+| Settling of the 1 ns REF step to 10 ps (20-cycle mean of the corrected offset) | 2.78 us | 3.53 us | 2.04 us | settling run, schematic and models |
+| Corrected REF-to-DIV offset over the last 20 cycles, largest distance from its mean | 15.1 ps | 15.4 ps | 16.1 ps | settling run, schematic and models |
+| Trend of the 20-cycle VTUNE means | 0.27 mV | 0.29 mV | 0.21 mV | settling run, schematic and models |
+| DIV periods with a wrong count of oscillator cycles, of 10 | 0 | 0 | 0 | transistor cycles, schematic |
+| VTUNE change over the first 10 cycles, transistors and models | -183.6 / -168.8 mV | -166.9 / -147.2 mV | -251.0 / -187.6 mV | both runs |
+| Band and VTUNE preset for 2.41 GHz | 7, 1.176 V | 11, 0.984 V | 3, 1.083 V | oscillator runs, schematic |
+| Oscillator gain at the preset | 78.2 MHz/V | 85.5 MHz/V | 75.6 MHz/V | oscillator runs, schematic |
+| Power of the analog blocks over the last 50 ns of the ten cycles (row power, at most 90 mW at tt) | 21.1 mW | 19.5 mW | 22.6 mW | transistor cycles, schematic |
+| CPU time of the loop bench, one corner | 1535 s | 1464 s | 1606 s | whole bench, one thread |
+
+The full transistor loop is too slow for CI. `make loop-full` runs it at tt for 5.5 us with every block on transistors, at a time step of at most T_vco/50. One run of it, made with the circuits of the first commit (before six blocks got their estimated wire loads), simulated 2.04 us in 66.5 CPU minutes at a steady rate, so the whole run needs about 3 CPU hours a corner, six times the 30 minutes that the specification allows. Its lock verdict is not recorded yet.
 
 ## Set-up
 
@@ -46,7 +61,7 @@ Two commands do everything on a fresh machine:
 3. Ten reference cycles with every block on transistors, started from the same state. They must show the right count of oscillator cycles in every DIV period and a VTUNE correction of the same sign as the settling run's.
 4. It prints `locked`, which is 1 only when the settling run is locked and step 3 holds, and the supply power of the analog blocks over the last 50 ns of step 3.
 
-The full transistor loop would take far over 30 minutes a corner (see the CPU time in the table), so CI uses these two runs, as the specification allows, and the full loop is the make target `loop-full`.
+The full transistor loop takes about 3 CPU hours a corner (see Results), so CI uses these two runs, as the specification allows, and the full loop is the make target `loop-full`.
 
 Lock is judged as follows. The requantizer logs its modulus N[k] at every DIV edge. Because each DIV edge moves by T_vco·t[n], with t[n] the running sum of N[k] - Nint - α, the REF-to-DIV offset is judged after adding T_vco·t[n]. The loop is locked when, over the last 20 reference cycles, the corrected offset stays within 50 ps of its mean and the 20-cycle means of VTUNE over the last 100 cycles show a trend of less than 2 mV a window. The requantizer moves single 20-cycle means by a few millivolts in a loop that is locked, so a trend is judged rather than the last step (see the note on VTUNE means under doc/notes). The divider sets each period from the P registered one DIV edge earlier.
 
