@@ -2,7 +2,7 @@
 
 ## What failed
 
-With a maximum time step of 1 ns or 200 ps, the settling run's PFD left the operating point with UP high. The first DIV edge then cleared both flops, REF's first edge 1 ns later set UP, and the loop pumped up for 9 ns a cycle as if REF led. VTUNE rose by 150 mV before the second REF edge, against a run that began with the PFD cleared.
+With a maximum time step of 1 ns or 200 ps, the settling run's PFD left the operating point with UP high. The first DIV edge then cleared both flops, REF's first edge 1 ns later set UP, and the loop pumped up for 9 ns a cycle as if REF led. By the first REF edge VTUNE had risen by 150 mV, where a run that began with the PFD cleared held it within 1 mV.
 
 ## Cause
 
