@@ -83,7 +83,7 @@ One block a file under circuits/, each a hand-written SPICE subcircuit on sky130
 
 The multi-modulus divider (mmd: one div23_cml, three div23_tspc, a hold register for P0..P2 and a retiming flop) divides by 16 + P, with P registered at DIV edge k setting the period from edge k+1. Its block deck counted no period wrong over 64 random words in 19..28 at 1.9, 2.41 and 2.9 GHz at tt, and at 2.9 GHz at ss and ff. The top level, pll, joins the blocks and the coil.
 
-These block figures come from each block's own deck in benches/blocks, run with `benches/run_deck.py` on the schematic with ideal bias currents and estimated loads, and are not yet signoff figures. They were measured before bias, chargepump, div23_cml, div23_tspc, loopfilter and vco got their own estimated wire loads. Rerun after that change, every oscillator band sits about 11 MHz lower, the divider still counted no period wrong at 2.9 GHz at ss, and the bias, pump and filter figures moved by less than 1 %.
+These block figures come from each block's own deck in benches/blocks, run with `benches/run_deck.py` on the schematic with ideal bias currents and estimated loads, and are not yet signoff figures. They were measured before bias, chargepump, div23_cml, div23_tspc, loopfilter and vco got their own estimated wire loads. Rerun after that change, every oscillator band sits about 11 MHz lower, the divider still counted no period wrong at 2.9 GHz at ss, the bias currents, pump currents and filter settling moved by less than 1 %, and the pump's charge at zero width went from -0.37 to -0.42 fC.
 
 The requantizer is rtl/requant2.sv, with its bit-exact Python reference in model/requant.py. The word Nint·2^16 + FRAC enters the pipeline whole. Each of the sixteen stages adds a sequence s_d[n] with the parity of its input and halves the sum. Each stage chooses its running sum t_d from -2..2 with the input's parity, with |t_d| = 2 one time in four when the parity is even so that the mean of t_d² is the same for either parity, and with the sign against the running sum of t_d, so that s_d is second-order shaped. Random choices come from a 127-bit LFSR (x^127 + x^63 + 1), three bits a stage a cycle, with no other dither. P = N - 16 is registered on DIV and held at 3 while HOLD is asserted.
 
