@@ -1,363 +1,46 @@
 #!/usr/bin/env python3
 """Odis-Requant benches"""
 import argparse
-import os
-import re
+import importlib
 import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
-from string import Template
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loopmeasure  # noqa: E402
-import run_deck  # noqa: E402
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
+from benchlib import BenchError, Context  # noqa: E402
+from loopmeasure import MeasurementError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "benches" / "decks"
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
-COSIM = ROOT / "benches" / "cosim"
-
-LEAVES = ["bias", "pfd", "chargepump", "loopfilter", "vco", "coil",
-          "div23_cml", "div23_tspc", "cmlbuf"]
-FREF = 100e6
-TARGET_HZ = 2.41e9
-NINT = 24
-FRAC = round((TARGET_HZ / FREF - NINT) * 2**16)
-REF_STEP = 1e-9
-
-# Controls held during the loop run
-TRIM = 16
-SCALE = 4
-
-# Loop runs
-STOP = 5.5e-6
-CYCLES = 10
-PROBE_REF = 1e-6
-PROBE_STOP = 30e-9
-MODEL_STEP = 200e-12
-OSC_CYCLES = 40
-POWER_WINDOW = 50e-9
-
-# REF lags DIV by 1 ns at the start, so the pump must lower VTUNE
-EXPECTED_CORRECTION = -1
-
-# Divider latency: P registered at DIV edge k sets the period from edge k+1
-MMD_LATENCY = 1
-
-# Requantizer behind bridges whose delays are all set
-LOGIC_SOURCES = [ROOT / "rtl" / "requant2.sv", COSIM / "requant2_cosim.sv"]
-MODULUS_LOG = "requant2_moduli.log"
-LOGIC_TRANSISTORS = """
-VRESET resetsource 0 PWL(0 0 2n 0 2.1n {{vdd}})
-RRESET resetsource reset 1k
-CRESET reset 0 5f
-Abridge_in [div reset hold] [clock_d reset_d hold_d] bridge_in
-.model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p)
-Arequant [clock_d reset_d hold_d] [p3_d p2_d p1_d p0_d] requant
-.model requant d_cosim(simulation="ivlng" delay=300p
-+ sim_args=["{image}" "+nint={nint}" "+frac={frac}"])
-Abridge_out [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p)
-"""
-LOGIC_MODEL = """
-.model loop_logic d_cosim(simulation="ivlng" delay=1p
-+ sim_args=["{image}" "+nint={nint}" "+frac={frac}"])
-"""
-
-
-class DeckTemplate(Template):
-    delimiter = "@"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def progress(message):
-    print(f"pll_bench: {message}", file=sys.stderr, flush=True)
-
-
-class Context:
-    """Where a bench runs: under signoff, or standalone at a named corner."""
-
-    def __init__(self, corner, folder, bench):
-        if os.environ.get("SIGNOFF_DIR"):
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "")
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            for path in (self.header, self.netlist):
-                if not path.is_file():
-                    raise BenchError(f"{path} is missing")
-        else:
-            settings = run_deck.corner_settings(corner)
-            self.corner = corner
-            self.folder = (folder or ROOT / "build" / bench / corner).resolve()
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.header = self.folder / "header.spice"
-            self.header.write_text(run_deck.header_text(settings))
-            self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("".join(
-                f".include {ROOT / 'circuits' / name}.sp\n" for name in LEAVES))
-            self.vdd = float(settings["vdd"])
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-
-    def run(self, name, text):
-        """Write a deck, run ngspice on it in the run folder, and return its log."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        log = self.folder / f"{name}.log"
-        progress(f"running {deck.name}")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=handle, stderr=subprocess.STDOUT,
-                                    env={**os.environ, "SPICE_USERINIT_DIR": str(self.folder)})
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted", text):
-            raise BenchError(f"ngspice failed on {deck.name}, see {log}")
-        return text
-
-
-def measures(log, names):
-    """Values of named .meas results in an ngspice log; a missing one is an error."""
-    found = {}
-    for name in names:
-        match = re.search(rf"(?im)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
-        if not match:
-            raise BenchError(f"measure {name} was not found in the log")
-        found[name] = float(match[1])
-    return found
-
-
-def band_pins(band):
-    return [(band >> bit) & 1 for bit in range(4)]
-
-
-def tie_lines(pins):
-    """Tie each control pin to a rail through 1 kOhm."""
-    return "\n".join(f"R{name} {name} {'vdda' if level else '0'} 1k"
-                     for name, level in pins.items())
-
-
-def compile_logic(context, top, sources):
-    """Compile the logic that d_cosim runs into the run folder."""
-    if shutil.which("iverilog") is None:
-        raise BenchError("iverilog is not on PATH")
-    output = context.folder / top
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output),
-               *[str(path) for path in sources]]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{result.stderr}")
-    return top
-
-
-# Oscillator preset
-
-def oscillator_frequency(context, band, vtune):
-    """Frequency of the oscillator with its loads at one band and VTUNE."""
-    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
-    text = DeckTemplate((DECKS / "osc_point.sp").read_text()).substitute(
-        header=context.header, netlist=context.netlist, root=ROOT,
-        vtune=f"{vtune:.4f}", controls=tie_lines(pins))
-    log = context.run(f"osc_b{band}_v{vtune:.3f}", text)
-    values = measures(log, ["first_rise", "last_rise"])
-    return OSC_CYCLES / (values["last_rise"] - values["first_rise"])
-
-
-def preset(context):
-    """Highest band at or below the target at mid-window, VTUNE by interpolation, and the gain."""
-    centre = (context.vdd - 0.1) / 2
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high + 1) // 2
-        if oscillator_frequency(context, middle, centre) <= TARGET_HZ:
-            low = middle
-        else:
-            high = middle - 1
-    band = low
-    lower, upper = centre - 0.2, centre + 0.2
-    f_lower = oscillator_frequency(context, band, lower)
-    f_upper = oscillator_frequency(context, band, upper)
-    gain = (f_upper - f_lower) / (upper - lower)
-    if gain <= 0:
-        raise BenchError(f"oscillator gain is not positive in band {band}")
-    vtune = lower + (TARGET_HZ - f_lower) / gain
-    window = (0.45, context.vdd - 0.55)
-    if not window[0] <= vtune <= window[1]:
-        raise BenchError(f"preset VTUNE {vtune:.3f} V of band {band} is outside {window}")
-    progress(f"preset band {band}, VTUNE {vtune:.3f} V, Kvco {gain / 1e6:.1f} MHz/V")
-    return band, vtune, gain
-
-
-# Loop decks
-
-def loop_deck(context, kind, band, vtune, gain, ref_delay, stop):
-    """A closed-loop deck: 'settle' with the oscillator and divider models, else transistors."""
-    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
-    pins.update({f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)})
-    pins.update({f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)})
-    pins["hold"] = 0
-
-    top = (ROOT / "circuits" / "pll.sp").read_text()
-    saved = "v(ref) v(div) v(vtune) i(vdda)"
-    if kind == "settle":
-        top = model_top(top, {"fcentre": TARGET_HZ, "kvco": gain, "vcentre": vtune})
-        levels = [BEHAVIOURAL / "vco_model.sp", BEHAVIOURAL / "mmd_model.sp"]
-        logic = LOGIC_MODEL.format(image="loop_logic_model", nint=NINT, frac=FRAC)
-        step = MODEL_STEP
-        kick = ""
-        load = "* outputs left open by the absent buffer\nROUTP outp 0 1meg\nROUTN outn 0 1meg"
-    else:
-        levels = [ROOT / "circuits" / "mmd.sp"]
-        logic = LOGIC_TRANSISTORS.format(image="requant2_cosim", nint=NINT, frac=FRAC)
-        step = 1 / (TARGET_HZ * 50)
-        kick = "v(xpll.tp)=1.0 v(xpll.tn)=0.8"
-        load = "* output load across the buffer\nCLOAD outp outn 200f"
-        saved += " v(xpll.tp) v(xpll.tn)"
-    top_file = context.folder / f"top_{kind}.sp"
-    top_file.write_text(top)
-
-    return DeckTemplate((DECKS / "loop.sp").read_text()).substitute(
-        header=context.header, netlist=context.netlist,
-        levels="\n".join(f".include {path}" for path in levels),
-        top=top_file, controls=tie_lines(pins), logic=logic, load=load,
-        ref_delay=f"{ref_delay:.4e}", vtune=f"{vtune:.4f}", kick=kick,
-        saved=saved, raw=f"{kind}.raw", step=f"{step:.3e}", stop=f"{stop:.4e}")
-
-
-def model_top(text, fit):
-    """Swap the oscillator and divider for their phase-domain models."""
-    # The models carry no tank, so the coil and the output buffer leave the run
-    text, removed = re.subn(r"(?m)^X(coil|buf) .*\n", "", text)
-    parameters = " ".join(f"{key}={value:.6g}" for key, value in fit.items())
-    text, swapped_vco = re.subn(r"(?m)^(Xvco .*) vco$", rf"\1 vco_model {parameters}", text)
-    text, swapped_mmd = re.subn(r"(?m)^(Xmmd .*) mmd$", r"\1 mmd_model", text)
-    if (removed, swapped_vco, swapped_mmd) != (2, 1, 1):
-        raise BenchError("the top's coil, buffer, oscillator or divider instance is not where expected")
-    return text
-
-
-def run_with_reference_step(context, kind, band, vtune, gain, stop):
-    """Find the first whole DIV period, then run with REF's first edge 1 ns after its start."""
-    probe = loop_deck(context, kind, band, vtune, gain, PROBE_REF, PROBE_STOP)
-    context.run(f"{kind}_probe", probe)
-    vectors = loopmeasure.read_raw(context.folder / f"{kind}.raw")
-    edges = loopmeasure.rising_edges(vectors["time"], vectors["v(div)"], context.vdd / 2)
-
-    # Skip the short periods a transistor divider gives while the oscillator starts
-    whole = np.nonzero(np.diff(edges) > 0.8 / FREF)[0]
-    if whole.size == 0:
-        raise BenchError(f"no whole DIV period in the first {PROBE_STOP * 1e9:.0f} ns of the {kind} run")
-    ref_delay = edges[whole[0]] + REF_STEP - 100e-12
-
-    context.run(kind, loop_deck(context, kind, band, vtune, gain, ref_delay, ref_delay + stop))
-    vectors = loopmeasure.read_raw(context.folder / f"{kind}.raw")
-    log = context.folder / MODULUS_LOG
-    shutil.copy(log, context.folder / f"{kind}_moduli.log")
-    vectors["ref_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(ref)"], context.vdd / 2)
-    vectors["div_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(div)"], context.vdd / 2)
-    vectors["log"] = loopmeasure.read_modulus_log(log)
-    return vectors
-
-
-def judge_settling(vectors):
-    log_times, log_moduli = vectors["log"]
-    return loopmeasure.judge(vectors["ref_edges"], vectors["div_edges"], log_times, log_moduli,
-                             vectors["time"], vectors["v(vtune)"], NINT, FRAC, FREF,
-                             MMD_LATENCY, start=vectors["ref_edges"][0])
-
-
-def vtune_change(vectors, cycles):
-    """VTUNE's mean over the last of the first cycles REF periods less its value at the first REF edge."""
-    edges = vectors["ref_edges"]
-    if len(edges) < cycles + 1:
-        raise BenchError(f"{len(edges)} REF edges, {cycles + 1} needed")
-    start = np.interp(edges[0], vectors["time"], vectors["v(vtune)"])
-    end = loopmeasure.window_means(vectors["time"], vectors["v(vtune)"], edges[cycles - 1:cycles + 1])[0]
-    return end - start
-
-
-# Benches
-
-def loop(context):
-    """Settling run on the models, then ten reference cycles on transistors."""
-    band, vtune, gain = preset(context)
-    compile_logic(context, "loop_logic_model", LOGIC_SOURCES + [BEHAVIOURAL / "loop_logic_model.sv"])
-    compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
-
-    settle = run_with_reference_step(context, "settle", band, vtune, gain, STOP)
-    result = judge_settling(settle)
-
-    cycles = run_with_reference_step(context, "cycles", band, vtune, gain, (CYCLES + 0.5) / FREF)
-    log_times, log_moduli = cycles["log"]
-    moduli = loopmeasure.period_moduli(cycles["div_edges"], log_times, log_moduli, MMD_LATENCY)
-    crossings = loopmeasure.rising_edges(cycles["time"], cycles["v(xpll.tp)"] - cycles["v(xpll.tn)"], 0.0)
-    miscounts = loopmeasure.count_errors(crossings, cycles["div_edges"], moduli)
-    change = vtune_change(cycles, CYCLES)
-    change_model = vtune_change(settle, CYCLES)
-    same_sign = np.sign(change) == np.sign(change_model) == np.sign(EXPECTED_CORRECTION)
-    end = cycles["ref_edges"][CYCLES]
-    power = loopmeasure.mean_power(cycles["time"], cycles["i(vdda)"], context.vdd,
-                                   end - POWER_WINDOW, end)
-
-    return {
-        "band": band,
-        "vtune_preset_v": vtune,
-        "kvco_mhz_v": gain / 1e6,
-        "locked": int(result.locked and miscounts == 0 and same_sign),
-        "settle_locked": int(result.locked),
-        "residual_ps": result.residual_ps,
-        "vtune_step_mv": result.vtune_step_mv,
-        "settle_us": result.settle_us,
-        "miscounts": miscounts,
-        "vtune_change_mv": change * 1e3,
-        "vtune_change_model_mv": change_model * 1e3,
-        "power_mw": power * 1e3,
-    }
-
-
-def loop_full(context):
-    """The whole transistor loop through the settling time."""
-    band, vtune, gain = preset(context)
-    compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
-    vectors = run_with_reference_step(context, "full", band, vtune, gain, STOP)
-    result = judge_settling(vectors)
-    end = vectors["time"][-1]
-    power = loopmeasure.mean_power(vectors["time"], vectors["i(vdda)"], context.vdd,
-                                   end - POWER_WINDOW, end)
-    return {
-        "band": band,
-        "vtune_preset_v": vtune,
-        "locked": int(result.locked),
-        "residual_ps": result.residual_ps,
-        "vtune_step_mv": result.vtune_step_mv,
-        "settle_us": result.settle_us,
-        "power_mw": power * 1e3,
-    }
+# Each bench is run(context) in its module, returning its figures by name
+BENCHES = {
+    "osc": "bench_osc",
+    "gain": "bench_gain",
+    "pump": "bench_pump",
+    "divider": "bench_divider",
+    "outbuf": "bench_outbuf",
+    "model": "bench_model",
+    "logic": "bench_logic",
+    "loop": "bench_loop",
+    "loop_full": "bench_loop",
+}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Odis-Requant benches")
-    parser.add_argument("bench", choices=["loop", "loop_full"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt", help="standalone runs only")
     parser.add_argument("--dir", type=Path, help="standalone run folder")
     args = parser.parse_args()
     try:
+        module = importlib.import_module(BENCHES[args.bench])
         context = Context(args.corner, args.dir, args.bench)
-        figures = {"loop": loop, "loop_full": loop_full}[args.bench](context)
-    except (BenchError, loopmeasure.MeasurementError) as error:
+        figures = getattr(module, args.bench if args.bench == "loop_full" else "run")(context)
+    except (BenchError, MeasurementError) as error:
         print(f"pll_bench: {error}", file=sys.stderr)
         sys.exit(1)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
