@@ -33,6 +33,12 @@ def main():
     args = parser.parse_args()
     try:
         module = importlib.import_module(BENCHES[args.bench])
+    except ModuleNotFoundError as error:
+        if error.name != BENCHES[args.bench]:
+            raise
+        print(f"pll_bench: bench {args.bench} is not built yet", file=sys.stderr)
+        sys.exit(1)
+    try:
         context = Context(args.corner, args.dir, args.bench)
         figures = getattr(module, args.bench if args.bench == "loop_full" else "run")(context)
     except (BenchError, MeasurementError) as error:
