@@ -1,4 +1,58 @@
 * Charge pump with steered cascoded sources
+
+* Dummy amplifier
+* A folded cascode with both input pairs covers CP from 0.45 V to VDD - 0.55 V,
+* and a common-source stage gives the gain and the current that the dummy node takes.
+.subckt chargepump_amp VDD VSS INP INN OUT NB
+
+* derive the bias lines from the 5 uA units
+XMBP vbp NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 5 uA
+XMBPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit, 5 uA
+XMBC vcp NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XMBCD vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcp near VDD - 1.35 V, folding sources keep 0.2 V
+XMBN vcn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS unit
+XMBND vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcn near 1 V, mirror keeps 0.2 V
+
+* input pairs, NMOS for the top of the window and PMOS for the bottom
+XMNT ntail NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA keeps gm low for a small Miller capacitor
+XMN1A fa INN ntail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT and L = 1, works from CP = 0.6 V
+XMN1B fb INP ntail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches MN1A
+XMPT ptail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
+XMP1A ga INN ptail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT, works up to CP = 1.2 V at 1.71 V
+XMP1B gb INP ptail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches MP1A
+
+* fold both pairs into one output
+XMP3A fa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, twice the NMOS pair's side
+XMP3B fb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MP3A
+XMP4A oa vcp fa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMP4B o1 vcp fb VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MP4A
+XMN4A oa vcn ga VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
+XMN4B o1 vcn gb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MN4A
+XMN3A ga oa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, oa near the gate voltage of MN5
+XMN3B gb oa VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MN3A
+
+* drive the dummy node
+XMN5 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 200 uA, gm puts the output pole above 15 MHz with 20 pF
+XMP5 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ 40 units, 200 uA covers the trim excess and the unpaired pulses
+XRZ o1 zc VSS sky130_fd_pr__res_high_po w=1 l=3 $ about 1 k, moves the Miller zero off the right half plane
+XCC zc OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF, 75 degrees or more with 20 pF on the output
+
+* load the amplifier nets, about 20 um each and 60 um for the output
+Cwvbp vbp VSS 4f $ estimated wire load, spans the PMOS sources
+Cwvcp vcp VSS 2f $ estimated wire load
+Cwvcn vcn VSS 2f $ estimated wire load
+Cwntail ntail VSS 1f $ estimated wire load
+Cwptail ptail VSS 1f $ estimated wire load
+Cwfa fa VSS 2f $ estimated wire load
+Cwfb fb VSS 2f $ estimated wire load
+Cwga ga VSS 2f $ estimated wire load
+Cwgb gb VSS 2f $ estimated wire load
+Cwoa oa VSS 2f $ estimated wire load
+Cwo1 o1 VSS 3f $ estimated wire load
+Cwzc zc VSS 1f $ estimated wire load
+CwOUT OUT VSS 6f $ estimated wire load
+.ends chargepump_amp
+
 .subckt chargepump VDD VSS UP UPB DN DNB IB_AMP VMID HOLD T0 T1 T2 T3 T4 S0 S1 S2 CP
 
 * take the amplifier bias
@@ -50,27 +104,61 @@ XMUT3 ut3 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=
 XMTS3 ut3 tb3 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 10 mV drop
 XMUT4 ut4 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 $ trim bit 4, 16 units
 XMTS4 ut4 tb4 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 10 mV drop
-XMUPC x_up vcasp up_a VDD sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22 $ short and folded to keep x_up light
 
 * sink the down current
 XMDN dn_a gn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32 $ 32 units, 8 I0
 XMDNC x_dn vcasn dn_a VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ short and folded to keep x_dn light
 
 * steer the up current
-* MRU and MRD copy the HOLD switches into the dummy paths, so the x nodes sit at the
-* same voltage whichever way they are steered and trade little charge with CP at the edges.
-XMSUC x_up UPB y_up VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ LVT conducts down to CP = 0.3 V
-XMHU CP HOLD y_up VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 70 mV at 300 uA
-XMSUD x_up UP z_up VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ matches MSUC
-XMRU dummy VSS z_up VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ matches MHU
-XMPU x_up holdb dummy VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ parks the current while HOLD
+* Both switches of a pair sit on x_up, so it stays between CP and the dummy node.
+XMSUC x_up gu_c CP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 0.1 V at the window top, shared drain on x_up
+XMSUD x_up gu_d dummy VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches MSUC
+XMUPC x_up vcasp up_a VDD sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22 $ short and folded to keep x_up light
 
 * steer the down current
-XMSDC x_dn DN y_dn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 75 mV at 300 uA
-XMHD CP holdb y_dn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 56 mV at 300 uA
-XMSDD x_dn DNB z_dn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches MSDC
-XMRD dummy VDD z_dn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches MHD
-XMPD x_dn HOLD dummy VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parks the current while HOLD
+XMSDC x_dn gd_c CP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ narrow, so the pair passes little while both are on at low CP
+XMSDD x_dn gd_d dummy VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matches MSDC
+
+* drive the up pair, make before break
+* m_c = AOI21(UPB, m_d, HOLD) and m_d = NAND(UP, m_c): m_d falls only after m_c has risen,
+* so the dummy switch opens after the CP switch has closed, and the reverse at the end.
+XAUP1 m_c UPB hu_p VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turn-on edge
+XAUP2 m_c m_d hu_p VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches AUP1
+XAUP3 hu_p HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on outside HOLD, wide to add little delay
+XAUN1 m_c UPB au_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack
+XAUN2 au_n m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack
+XAUN3 m_c HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XBUP1 m_d UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the dummy switch first at the end
+XBUP2 m_d m_c VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches BUP1
+XBUN1 m_d UP bu_n VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two-high stack sets the make-before-break overlap
+XBUN2 bu_n m_c VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two-high stack
+XIUCP gu_c m_c VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the 16 um switch gate
+XIUCN gu_c m_c VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the switch in about 40 ps
+XIUDP gu_d m_d VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches IUCP
+XIUDN gu_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches IUCN
+
+* drive the down pair, make before break
+* n_c = OAI21(DN, n_d, holdb) and n_d = NOR(DNB, n_c), the mirror image of the up pair.
+XADP1 ad_p DN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
+XADP2 n_c n_d ad_p VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
+XADP3 n_c holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
+XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ turn-on edge, sets the zero-width charge near zero
+XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ matches ADN1
+XADN3 hd_n holdb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on outside HOLD, wide to add little delay
+XBDP1 bd_p DNB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-high stack sets the make-before-break overlap
+XBDP2 n_d n_c bd_p VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-high stack
+XBDN1 n_d DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the dummy switch first at the end
+XBDN2 n_d n_c VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches BDN1
+XIDCP gd_c n_c VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives the 6 um switch gate
+XIDCN gd_c n_c VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced against IDCP
+XIDDP gd_d n_d VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches IDCP
+XIDDN gd_d n_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches IDCN
+
+* hold the dummy node at CP
+* The dummy node takes the whole pump current of an unpaired pulse, so 20 pF keeps
+* it within 15 mV of CP over a 1 ns offset while the amplifier catches up.
+XAMP VDD VSS CP dummy dummy IB_AMP chargepump_amp
+XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10 $ 10 x 2 pF, the filter's unit cell
 
 * invert the static controls
 XMIHN holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -86,26 +174,9 @@ XMIT3P tb3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XMIT4N tb4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMIT4P tb4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
-* follow CP on the dummy node, NMOS half
-XMDBT bn_tail IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 36 uA, above the 34 uA trim excess while HOLD
-XMDBN1 bn_mir CP bn_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT, this half covers CP from 0.6 V up
-XMDBN2 dummy dummy bn_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches MDBN1
-XMDBL1 bn_mir bn_mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT leaves the pair 0.5 V at CP = 1.25 V
-XMDBL2 dummy bn_mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MDBL1
-
-* follow CP on the dummy node, PMOS half
-XMDPF pb IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 20 uA
-XMDPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 2x tail
-XMDPT bp_tail pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 40 uA
-XMDBP1 bp_mir CP bp_tail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT, this half covers CP up to 1.3 V
-XMDBP2 dummy dummy bp_tail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches MDBP1
-XMDBM1 bp_mir bp_mir VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT leaves the pair 0.13 V at CP = 0.3 V
-XMDBM2 dummy bp_mir VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MDBM1
-XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF holds the dummy node through the pulses
-
-* load the output and dummy nodes, about 100 um to the filter and 50 um across the dummy buffer
+* load the output and dummy nodes, about 100 um to the filter and 150 um around the dummy capacitor
 CwCP CP VSS 10f $ estimated wire load
-Cwdummy dummy VSS 5f $ estimated wire load
+Cwdummy dummy VSS 15f $ estimated wire load
 
 * load the mirror gate lines, about 200 um along the up array, 100 um for vcasp, 50 um for the down side
 Cwvg_up vg_up VSS 20f $ estimated wire load
@@ -115,15 +186,19 @@ Cwvcasn vcasn VSS 5f $ estimated wire load
 
 * load the small mirror gates, about 10 um each
 Cwref_mir ref_mir VSS 1f $ estimated wire load
-Cwbn_mir bn_mir VSS 1f $ estimated wire load
-Cwbp_mir bp_mir VSS 1f $ estimated wire load
-Cwpb pb VSS 1f $ estimated wire load
 
-* load the switch nodes, about 20 um from each cascode and 10 um past each switch
+* load the switch nodes, about 20 um from each cascode to its pair
 Cwx_up x_up VSS 2f $ estimated wire load
 Cwx_dn x_dn VSS 2f $ estimated wire load
-Cwy_up y_up VSS 1f $ estimated wire load
-Cwz_up z_up VSS 1f $ estimated wire load
-Cwy_dn y_dn VSS 1f $ estimated wire load
-Cwz_dn z_dn VSS 1f $ estimated wire load
+
+* load the switch drives, about 20 um to each switch gate and 10 um inside each gate
+Cwgu_c gu_c VSS 2f $ estimated wire load
+Cwgu_d gu_d VSS 2f $ estimated wire load
+Cwgd_c gd_c VSS 2f $ estimated wire load
+Cwgd_d gd_d VSS 2f $ estimated wire load
+Cwm_c m_c VSS 1f $ estimated wire load
+Cwm_d m_d VSS 1f $ estimated wire load
+Cwn_c n_c VSS 1f $ estimated wire load
+Cwn_d n_d VSS 1f $ estimated wire load
+Cwholdb holdb VSS 2f $ estimated wire load
 .ends chargepump

@@ -39,7 +39,7 @@ X2 ck clrb n1 n2 vdd vss pfd_nand3 wn=1.68 wp=2.52 $ fast clock-to-Q fall and fa
 X3 n2 ck n4 n3 vdd vss pfd_nand3
 X4 n3 clrb n4 vdd vss pfd_nand2
 X5 n2 qb q vdd vss pfd_nand2 wn=1.68 wp=2.52 $ drives the output pair, tap and wiring
-X6 q n3 clrb qb vdd vss pfd_nand3 wp=2.52 $ fast clear of qb
+X6 clrb n3 q qb vdd vss pfd_nand3 wn=2.52 wp=5.04 $ fast clear of qb, clrb next to the output
 .ends pfd_flop
 
 * edge-triggered D flop
@@ -54,17 +54,17 @@ X6 q n3 qb vdd vss pfd_nand2
 
 * true and complement outputs
 .subckt pfd_outpair q out outb vdd vss
-X1 q qn vdd vss pfd_inv wn=0.42 wp=0.84 $ light load on q
-X2 qn out vdd vss pfd_inv wn=0.84 wp=1.68 $ 10 fF steering gate in about 40 ps
+X1 q qn vdd vss pfd_inv wn=0.84 wp=1.68 $ fanout of three into X2
+X2 qn out vdd vss pfd_inv wn=2.52 wp=5.04 $ 25 fF of pump input gates in about 50 ps
 
 * pass gate in place of an inversion, so both outputs see two stages of delay
-XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay near that of X1
-XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay near that of X1
-X3 qt outb vdd vss pfd_inv wn=0.84 wp=1.68 $ same drive as X2
+XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay near that of X1
+XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ delay near that of X1
+X3 qt outb vdd vss pfd_inv wn=2.52 wp=5.04 $ same drive as X2
 
 * cross-coupled pair pulls the crossings together
-X4 out outb vdd vss pfd_inv wn=0.42 wp=0.42 $ weak against X2 and X3
-X5 outb out vdd vss pfd_inv wn=0.42 wp=0.42 $ weak against X2 and X3
+X4 out outb vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
+X5 outb out vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
 .ends pfd_outpair
 
 .subckt pfd VDD VSS REF DIV UP UPB DN DNB EARLY PWIN REFCK
@@ -96,7 +96,11 @@ XUT uq uon VDD VSS pfd_inv wn=1.26 wp=2.52 $ drives reset, arbiter and window ga
 XDT dq don VDD VSS pfd_inv wn=1.26 wp=2.52 $ same as XUT
 
 * reset AND and delay
-XRA uon don rst VDD VSS pfd_nor2 wn=0.84 wp=5.04 $ wide stack sets the 250 ps overlap
+* Two half stacks with their inputs swapped, so the reset comes as fast whichever
+* input is last. With one stack the late input at its supply end waited for the
+* middle node, and the reset came 14 ps later when DIV was last.
+XRA1 uon don rst VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ half of a 5 um stack, sets the 250 ps overlap
+XRA2 don uon rst VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ mirror of XRA1
 XRD rst clrb VDD VSS pfd_inv wn=2.52 wp=5.04 $ six clear inputs and wiring
 Cwclrb clrb VSS 2f $ estimated wire load
 

@@ -1,0 +1,285 @@
+"""Pump bench measurement tests"""
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import bench_pump as bp  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+from waves import pulses, stepped  # noqa: E402
+
+VDD = 1.8
+CURRENT = 300e-6
+
+
+def lock_record(offsets, widths, early, pwin, drop=None):
+    """A lock run with REF and DIV edges, a known current pulse a cycle and known levels."""
+    count = len(offsets)
+    refs = bp.ref_edges(count) + bp.REF_RAMP / 2
+    time = np.linspace(0, bp.stop_time(count), 400001)
+    divs = [ref + offset for ref, offset in zip(refs, offsets)]
+    if drop is not None:
+        divs.pop(drop)
+    refck_falls = refs + 5.2e-9
+    current = np.zeros_like(time)
+    for ref, width in zip(refs, widths):
+        sign = 1.0 if width >= 0 else -1.0
+        current += sign * CURRENT * ((time >= ref) & (time < ref + abs(width)))
+    return {
+        "time": time,
+        "v(ref)": pulses(time, refs, 5e-9),
+        "v(div)": pulses(time, divs, 5e-9),
+        "v(refck)": pulses(time, refs + 0.2e-9, 5e-9),
+        "i(vsense)": current,
+        "v(early)": stepped(time, 0.0, [(ref + 0.3e-9, VDD * level) for ref, level in zip(refs, early)]),
+        "v(pwin)": stepped(time, 0.0, [(ref + 0.3e-9, VDD * level) for ref, level in zip(refs, pwin)]),
+        "falls": refck_falls,
+    }
+
+
+# Cycle figures
+
+def test_cycle_figures_read_a_known_record():
+    print("reading offsets, charges, EARLY and PWIN from a record with known cycles")
+    offsets = [0.0, 37e-12, -250e-12, 1.2e-9]
+    widths = [0.0, 37e-12, -250e-12, 1.2e-9]
+    record = lock_record(offsets, widths, [0, 1, 0, 1], [0, 0, 0, 1])
+    figures = bp.cycle_figures(record, VDD, range(4))
+    assert figures["offsets"] == pytest.approx(offsets, abs=0.2e-12)
+    assert figures["charges"] == pytest.approx(CURRENT * np.array(widths), abs=0.1e-15)
+    assert list(figures["early"]) == [0, 1, 0, 1]
+    assert list(figures["pwin"]) == [0, 0, 0, 1]
+
+    print("reading the same record for cycles 3 and 1 only")
+    part = bp.cycle_figures(record, VDD, [3, 1])
+    assert part["offsets"] == pytest.approx([1.2e-9, 37e-12], abs=0.2e-12)
+    assert part["charges"] == pytest.approx([CURRENT * 1.2e-9, CURRENT * 37e-12], abs=0.1e-15)
+
+
+def test_cycle_figures_fail_on_a_missing_edge_or_a_halfway_level():
+    print("reading a record with one DIV edge missing")
+    record = lock_record([0.0, 0.0, 0.0], [0.0] * 3, [0] * 3, [0] * 3, drop=2)
+    with pytest.raises(BenchError):
+        bp.cycle_figures(record, VDD, range(3))
+
+    print("reading a record with EARLY at half the supply")
+    record = lock_record([0.0, 0.0], [0.0] * 2, [0, 0.5], [0, 0])
+    with pytest.raises(BenchError):
+        bp.cycle_figures(record, VDD, range(2))
+
+
+def test_window_charges_of_a_triangle_and_bad_records():
+    print("integrating a 1 ns triangle of 200 uA peak, then windows outside the record and NaN")
+    time = np.linspace(0, 30e-9, 3001)
+    current = np.interp(time, [0, 5e-9, 5.5e-9, 6e-9, 30e-9], [0, 0, 200e-6, 0, 0])
+    charges = bp.window_charges(time, current, [1e-9, 11e-9])
+    assert charges == pytest.approx([100e-15, 0.0], abs=1e-19)
+    with pytest.raises(BenchError):
+        bp.window_charges(time, current, [25e-9])
+    current[10] = np.nan
+    with pytest.raises(BenchError):
+        bp.window_charges(time, current, [1e-9])
+
+
+def test_levels():
+    print("reading 0.1, 0.9 of VDD as logic levels, then 0.5 and NaN")
+    assert list(bp.levels([0.1, 0.9], "EARLY")) == [0, 1]
+    for value in (0.5, float("nan")):
+        with pytest.raises(BenchError):
+            bp.levels([0.1, value], "EARLY")
+
+
+def test_pulse_widths_of_known_pulses():
+    print("measuring a 400 ps UP and a 250 ps DN in cycle 1")
+    refs = bp.ref_edges(2) + bp.REF_RAMP / 2
+    time = np.linspace(0, bp.stop_time(2), 200001)
+    vectors = {"time": time, "v(up)": pulses(time, refs, 400e-12), "v(dn)": pulses(time, refs + 150e-12, 250e-12)}
+    assert bp.pulse_widths(vectors, VDD, 1) == pytest.approx([400e-12, 250e-12], abs=0.2e-12)
+    vectors["v(dn)"] = np.zeros_like(time)
+    with pytest.raises(BenchError):
+        bp.pulse_widths(vectors, VDD, 1)
+
+
+# Curve and search
+
+def test_zero_crossing_and_settled_offset():
+    print("finding where a 300 uA line crosses zero, from two points and from one point with a slope")
+    offsets = np.array([-40e-12, 40e-12])
+    charges = CURRENT * (offsets - 7e-12)
+    assert bp.zero_crossing(offsets, charges) == pytest.approx(7e-12)
+    assert bp.zero_crossing(offsets[::-1], charges[::-1]) == pytest.approx(7e-12)
+    offset, slope = bp.settled_offset(offsets, charges)
+    assert (offset, slope) == pytest.approx((7e-12, CURRENT))
+    offset, _ = bp.settled_offset([0.0], [CURRENT * -3e-12], CURRENT)
+    assert offset == pytest.approx(3e-12)
+
+    print("rejecting a falling line, one point without a slope, and one point only")
+    with pytest.raises(BenchError):
+        bp.zero_crossing(offsets, -charges)
+    with pytest.raises(BenchError):
+        bp.settled_offset([0.0], [1e-15])
+    with pytest.raises(BenchError):
+        bp.zero_crossing([0.0], [1e-15])
+
+
+@pytest.mark.parametrize("null, expected", [(20.4, 20), (9.6, 9), (0.5, 0), (31.5, 31), (16.2, 16)])
+def test_trim_search_lands_below_the_null(null, expected):
+    print(f"searching T for a loop whose offset crosses zero at code {null}")
+    calls = []
+
+    def settle(code):
+        calls.append(code)
+        return 1.5e-12 * (null - code)
+
+    code, history = bp.trim_search(settle)
+    assert code == expected
+    assert len(calls) == 5 and calls[0] == 16
+    assert [trial for trial, _ in history] == calls
+
+
+def test_line_departure_of_a_known_bend():
+    print("fitting a 300 uA line with a known even bend, in both orders")
+    offsets = np.linspace(-1e-9, 1e-9, 21)
+    bend = offsets ** 2 - np.mean(offsets ** 2)
+    bend *= 4e-12 / np.max(np.abs(bend))
+    charges = CURRENT * (offsets + bend) + 2e-15
+    slope, intercept, departure = bp.line_departure(offsets, charges)
+    assert slope == pytest.approx(CURRENT)
+    assert intercept == pytest.approx(2e-15)
+    assert departure == pytest.approx(4e-12)
+    assert bp.line_departure(offsets[::-1], charges[::-1])[2] == pytest.approx(4e-12)
+
+    print("rejecting two points, a NaN charge and a falling line")
+    with pytest.raises(BenchError):
+        bp.line_departure(offsets[:2], charges[:2])
+    bad = charges.copy()
+    bad[3] = np.nan
+    with pytest.raises(BenchError):
+        bp.line_departure(offsets, bad)
+    with pytest.raises(BenchError):
+        bp.line_departure(offsets, -charges)
+
+
+def test_curve_order_and_schedule():
+    print("ordering offsets outwards with alternating sign, and laying out the lock run")
+    order = bp.curve_order([-0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9])
+    assert list(order) == pytest.approx([0.0, 0.1e-9, -0.1e-9, 0.2e-9, -0.2e-9])
+    offsets, probes, curve = bp.lock_schedule()
+    assert len(probes) == bp.TRIM_BITS + 1
+    assert [len(cycles) for cycles in probes] == [2, 1, 1, 1, 1, 2]
+    assert [offsets[index] for index in probes[0]] == [-bp.PROBE_OFFSET, bp.PROBE_OFFSET]
+    assert curve == probes[-1][-1] + 1
+    assert sorted(offsets[curve:]) == pytest.approx(list(bp.CURVE_OFFSETS))
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
+def test_pwin_thresholds(mirror):
+    print(f"finding PWIN thresholds at 1.375 ns (REF leading) and 1.625 ns (DIV leading), {'mirrored' if mirror else 'as built'}")
+    grid = np.arange(1.0e-9, 2.3e-9, 0.25e-9)
+    ref_side, div_side = (1.625e-9, 1.375e-9) if mirror else (1.375e-9, 1.625e-9)
+    offsets = [0.0] + [value * sign for value in grid for sign in (1, -1)]
+    flags = [0] + [int(value > (ref_side if sign > 0 else div_side)) for value in grid for sign in (1, -1)]
+    found = bp.pwin_thresholds(offsets[::-1] if mirror else offsets, flags[::-1] if mirror else flags)
+    assert found["pwin_ref_s"] == pytest.approx(ref_side)
+    assert found["pwin_div_s"] == pytest.approx(div_side)
+
+
+def test_pwin_thresholds_fail():
+    print("rejecting PWIN that never sets, that clears again, and that is set at zero offset")
+    offsets = [0.0, 1e-9, -1e-9, 2e-9, -2e-9]
+    for flags in ([0, 0, 0, 0, 0], [0, 1, 1, 0, 1], [1, 0, 0, 1, 1]):
+        with pytest.raises(BenchError):
+            bp.pwin_thresholds(offsets, flags)
+
+
+# Spur and oscillator
+
+def test_ripple_amplitude_and_spur():
+    print("taking the 100 MHz part of a 2 mV tone beside a 200 MHz tone and a ramp")
+    time = np.linspace(0, 40e-9, 40001)
+    voltage = 0.85 + 2e-3 * np.sin(2 * np.pi * 100e6 * time + 0.4) + 1e-3 * np.cos(2 * np.pi * 200e6 * time)
+    voltage += 5e6 * time * 1e-3
+    assert bp.ripple_amplitude(time, voltage, 10e-9, 30e-9) == pytest.approx(2e-3, rel=1e-3)
+    with pytest.raises(BenchError):
+        bp.ripple_amplitude(time, voltage, 10e-9, 25e-9)
+
+    print("a 2 mV ripple at 100 MHz/V is -60 dBc; zero ripple fails")
+    assert bp.spur_dbc(100e6, 2e-3) == pytest.approx(-60.0)
+    with pytest.raises(BenchError):
+        bp.spur_dbc(100e6, 0.0)
+
+
+def test_nearest_band_of_a_binary_bank():
+    print("picking the band nearest 2.41 GHz in a bank from 2.2 to 2.67 GHz, then a bank that runs backwards")
+    inductance, fixed, step = 2e-9, 1.45e-12, 0.045e-12
+    frequency = [1 / (2 * math.pi * math.sqrt(inductance * (fixed + (15 - band) * step))) for band in range(16)]
+    expected = int(np.argmin(np.abs(np.array(frequency) - 2.41e9)))
+    assert bp.nearest_band(frequency[0], frequency[15], 2.41e9) == expected
+    with pytest.raises(BenchError):
+        bp.nearest_band(frequency[15], frequency[0], 2.41e9)
+
+
+# Stimulus
+
+def test_drive_points_follow_the_pfd():
+    print("driving +300 ps: UP 550 ps wide, DN 250 ps, both ending together, complements mirrored")
+    points = bp.drive_points([300e-12], VDD, "up")
+    time = np.linspace(0, 10e-9, 100001)
+    up = np.interp(time, *zip(*points))
+    dn = np.interp(time, *zip(*bp.drive_points([300e-12], VDD, "dn")))
+    upb = np.interp(time, *zip(*bp.drive_points([300e-12], VDD, "up", complement=True)))
+    assert np.trapezoid(up, time) / VDD == pytest.approx(550e-12, rel=1e-3)
+    assert np.trapezoid(dn, time) / VDD == pytest.approx(250e-12, rel=1e-3)
+    assert np.allclose(up + upb, VDD)
+
+
+def test_divider_buffer_comes_from_the_divider(tmp_path, monkeypatch):
+    print("taking the DIV buffer from circuits/mmd.sp, then from a copy with one line missing")
+    text = bp.divider_buffer()
+    assert text.count("\nXB") == 6 and "Cw4 DIV" in text
+    (tmp_path / "circuits").mkdir()
+    source = (ROOT / "circuits" / "mmd.sp").read_text().replace("XBN3 ", "XQN3 ")
+    (tmp_path / "circuits" / "mmd.sp").write_text(source)
+    monkeypatch.setattr(bp, "ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        bp.divider_buffer()
+
+
+# ngspice session
+
+RC_DECK = """RC session check
+V1 a 0 PULSE(0 1 1n 10p 10p 20n 40n)
+R1 a b 1k
+C1 b 0 1p
+.end
+"""
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed to run a session")
+def test_session_runs_stops_and_fails(tmp_path):
+    print("running an RC step in one ngspice session, stopping and resuming it")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    with bp.Session(Folder(tmp_path), "rc", RC_DECK) as session:
+        session.send(["stop when time > 3n", "tran 10p 10n"], stopping=True)
+        early = session.vectors("rc", "v(b)")
+        assert early["time"][-1] == pytest.approx(3e-9, abs=0.05e-9)
+        session.send(["delete all", "resume"])
+        late = session.vectors("rc", "v(b)")
+        assert np.interp(6e-9, late["time"], late["v(b)"]) == pytest.approx(1 - math.exp(-5), abs=2e-3)
+
+        print("asking for a stop that the run never reaches, then sending a bad command")
+        with pytest.raises(BenchError):
+            session.send(["tran 10p 2n"], stopping=True)
+        with pytest.raises(BenchError):
+            session.send(["alter nosuchdevice dc = 1", "tran 10p 1n"])
