@@ -16,10 +16,14 @@ TRIM_BITS = 5
 TRIM_MID = 16
 TARGET_HZ = 2.41e9
 
-# Stimulus timing: REF rises at FIRST_EDGE + k PERIOD, and the charge of cycle k
-# is taken over one whole period from WINDOW_BEFORE ahead of its REF edge.
-FIRST_EDGE = 4e-9
-WINDOW_BEFORE = 4e-9
+# Stimulus timing: REF rises at FIRST_EDGE + k PERIOD, and the charge of cycle k is
+# taken over the whole period that ends WINDOW_AFTER past the middle of its REF edge.
+# Ending the window soon after the pulses lets a search change the trim code 7.7 ns
+# before the next pulse; the leakage of the quiet part still falls in some window.
+FIRST_EDGE = 8e-9
+WINDOW_AFTER = 2.3e-9
+SAMPLE_AFTER = 4e-9
+PAIRING = 3e-9
 REF_RAMP = 200e-12
 DIV_RAMP = 80e-12
 DIV_DELAY_GUESS = 150e-12
@@ -29,10 +33,11 @@ DIV_DELAY_GUESS = 150e-12
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 21), 15)
-RIPPLE_CYCLES = 4
+SAMPLE_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
+RIPPLE_CYCLES = 2
 
 # PWIN search, REF leading and DIV leading
-PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.3e-9, 0.25e-9), 15)
+PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.3e-9, 0.4e-9), 15)
 
 # Ideal drive of the pump's linearity row: the later pulse 250 ps, 40 ps edges
 DRIVE_WIDTH = 250e-12
@@ -47,6 +52,7 @@ BIAS_CURRENTS = ["ib_vco", "ib_div", "ib_buf", "ib_amp"]
 OSC_DELTA = 0.1
 OSC_SETTLE = 5e-9
 OSC_CYCLES = 20
+OSC_SLOWEST = 1.9e9
 
 STEP = 2e-12
 MAX_STEP = 200e-12
@@ -58,6 +64,7 @@ ERRORS = re.compile(r"(?im)^\s*error|simulation interrupted|aborted|timestep too
 # A run that reaches its stop condition reports itself interrupted, sometimes with an iteration message
 STOPPED = re.compile(r"(?ims)condition met: stop.*\Z")
 LOCK_VECTORS = "v(ref) v(div) i(vsense) v(early) v(pwin) v(refck) v(up) v(dn) v(vtune)"
+PROBE_VECTORS = "v(ref) v(div) i(vsense)"
 OSCILLATOR_LOAD = """* the oscillator's VTUNE input
 * The tail mirror gets no bias current, so the tank stays at rest and the run needs no
 * 2.4 GHz time steps, while the varactor wells still load VTUNE.
@@ -183,9 +190,14 @@ def drive_points(offsets, vdd, side, complement=False):
     return points
 
 
-def stop_time(count):
-    """A little past the end of the charge window of the last of count cycles."""
-    return FIRST_EDGE + count * PERIOD + REF_RAMP / 2 - WINDOW_BEFORE + 20e-12
+def window_starts(count):
+    return ref_edges(count) + REF_RAMP / 2 + WINDOW_AFTER - PERIOD
+
+
+def stop_time(count, sampled=False):
+    """A little past the end of the charge window of the last of count cycles, or past the
+    falling REFCK edge that samples EARLY and PWIN."""
+    return window_starts(count)[-1] + PERIOD + 20e-12 + (SAMPLE_AFTER if sampled else 0.0)
 
 
 def tran(stop):
@@ -203,7 +215,7 @@ def set_trim(code, vdd):
     return [f"alter VT{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(TRIM_BITS)]
 
 
-def lock_deck(context, header, vlock, code=TRIM_MID, oscillator=False):
+def lock_deck(context, header, vlock, code=TRIM_MID, oscillator=False, reltol=1e-4):
     """The real PFD, pump and filter in lock, REF from 50 Ohm and DIV from the divider's buffer.
 
     With oscillator, the oscillator's VTUNE input loads the filter. It changes the charge into
@@ -217,7 +229,7 @@ def lock_deck(context, header, vlock, code=TRIM_MID, oscillator=False):
 .include {header}
 .include {context.netlist}
 {divider_buffer()}
-.option reltol=1e-4
+.option reltol={reltol:g}
 
 VDDA vdda 0 {vdd}
 Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
@@ -305,7 +317,7 @@ Xamp vdda 0 inp inn out ib_amp chargepump_amp
 def oscillator_deck(context, header, band, vtune):
     """The oscillator and its coil at one band and VTUNE, started with a kick."""
     pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
-    stop = OSC_SETTLE + (OSC_CYCLES + 2) / TARGET_HZ
+    stop = OSC_SETTLE + (OSC_CYCLES + 2) / OSC_SLOWEST
     return f"""Pump bench, oscillator gain
 .include {header}
 .include {context.netlist}
@@ -346,10 +358,9 @@ def cycle_figures(vectors, vdd, cycles, current="i(vsense)", pfd=True):
         raise BenchError(f"{len(refs)} REF and {len(divs)} DIV edges, {needed} needed")
     refs, divs = refs[cycles], divs[cycles]
     offsets = divs - refs
-    if np.any(np.abs(offsets) > PERIOD / 2 - WINDOW_BEFORE / 2):
+    if np.any(np.abs(offsets) > PAIRING):
         raise BenchError("a DIV edge lies too far from its REF edge to pair them")
-    starts = ref_edges(needed)[cycles] + REF_RAMP / 2 - WINDOW_BEFORE
-    figures = {"offsets": offsets, "charges": window_charges(time, vectors[current], starts)}
+    figures = {"offsets": offsets, "charges": window_charges(time, vectors[current], window_starts(needed)[cycles])}
     if pfd:
         falls = falling_edges(time, vectors["v(refck)"], half)
         samples = []
@@ -386,7 +397,7 @@ def levels(values, name):
 def pulse_widths(vectors, vdd, cycle):
     """Widths of UP and DN in one cycle, between their crossings of half the supply."""
     time = vectors["time"]
-    start = ref_edges(cycle + 1)[cycle] - WINDOW_BEFORE
+    start = window_starts(cycle + 1)[cycle]
     widths = []
     for name in ("v(up)", "v(dn)"):
         rises = loopmeasure.rising_edges(time, vectors[name], vdd / 2)
@@ -483,7 +494,7 @@ def curve_order(offsets):
     return offsets[np.lexsort((offsets < 0, np.abs(offsets)))]
 
 
-def lock_schedule():
+def lock_schedule(curve_offsets=CURVE_OFFSETS):
     """Offsets of every cycle of the lock run, the probe cycles of each trim step, and where the curve starts.
 
     The first and the final code get a pair of cycles either side of zero, which gives the slope;
@@ -496,7 +507,7 @@ def lock_schedule():
         probes.append(tuple(range(len(offsets), len(offsets) + (2 if pair else 1))))
         offsets += [-PROBE_OFFSET, PROBE_OFFSET] if pair else [0.0]
     curve = len(offsets)
-    offsets += list(curve_order(CURVE_OFFSETS))
+    offsets += list(curve_order(curve_offsets))
     return offsets, probes, curve
 
 
@@ -511,7 +522,7 @@ def settled_offset(offsets, charges, slope=None):
     return float(offsets[0] - charges[0] / slope), slope
 
 
-def post_trim_curve(context, header, vlock=None):
+def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS):
     """Trim search and charge-versus-phase curve of the real PFD and pump in lock.
 
     Offsets are REF-to-DIV at the PFD pins, positive when REF leads DIV. Charges
@@ -522,22 +533,26 @@ def post_trim_curve(context, header, vlock=None):
     """
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2 if vlock is None else vlock
-    offsets, probes, curve = lock_schedule()
+    offsets, probes, curve = lock_schedule(curve_offsets)
     with Session(context, "pump_lock", lock_deck(context, header, vlock)) as session:
-        delay = divider_delay(session, vdd)
+        # Measure the divider buffer's delay on the first cycle, then move every later DIV edge
+        session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(offsets, DIV_DELAY_GUESS, vdd))} ]",
+                      f"stop when time > {stop_time(1):.6e}", tran(stop_time(len(offsets), sampled=True))],
+                     stopping=True)
+        first = cycle_figures(session.vectors("pump_lock", PROBE_VECTORS), vdd, [0], pfd=False)
+        delay = DIV_DELAY_GUESS + first["offsets"][0] - offsets[0]
         session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(offsets, delay, vdd))} ]"])
+
         codes = []
         settled = []
         code = 0
         slope = None
-        for step, pair in enumerate(probes):
+        for step, cycles in enumerate(probes):
             trial = code | (1 << (TRIM_BITS - 1 - step)) if step < TRIM_BITS else code
             codes.append(trial)
-            commands = set_trim(trial, vdd) + ["delete all", f"stop when time > {stop_time(pair[-1] + 1):.6e}"]
-            commands.append(tran(stop_time(len(offsets))) if step == 0 else "resume")
-            session.send(commands, stopping=True)
-            figures = cycle_figures(session.vectors("pump_lock", "v(ref) v(div) i(vsense) v(refck) v(early) v(pwin)"),
-                                    vdd, pair)
+            session.send(set_trim(trial, vdd) + ["delete all", f"stop when time > {stop_time(cycles[-1] + 1):.6e}",
+                                                 "resume"], stopping=True)
+            figures = cycle_figures(session.vectors("pump_lock", PROBE_VECTORS), vdd, cycles, pfd=False)
             offset, slope = settled_offset(figures["offsets"], figures["charges"], slope if step else None)
             settled.append(offset)
             progress(f"trim {trial:2d}: settles at {settled[-1] * 1e12:+.2f} ps")
@@ -556,15 +571,7 @@ def post_trim_curve(context, header, vlock=None):
     measured, charges = figures["offsets"][order], figures["charges"][order]
     slope, _, _ = line_departure(measured, charges)
     return {"offsets_s": measured, "charge_c": charges, "icp_a": slope, "trim": code,
-            "spe_s": settled[-1], "history": list(zip(codes, settled))}
-
-
-def divider_delay(session, vdd):
-    """Delay from the divider source to the PFD pin, less REF's, from one cycle asked for no offset."""
-    session.send([f"alter @vdiv[pwl] = [ {pwl(div_points([0.0], DIV_DELAY_GUESS, vdd))} ]", tran(stop_time(1))])
-    figures = cycle_figures(session.vectors("pump_delay", "v(ref) v(div) i(vsense) v(refck) v(early) v(pwin)"),
-                            vdd, [0])
-    return DIV_DELAY_GUESS + figures["offsets"][0]
+            "spe_s": settled[-1], "history": list(zip(codes, settled)), "delay_s": delay}
 
 
 def check_tank(vectors):
@@ -574,27 +581,28 @@ def check_tank(vectors):
 
 # Runs at nominal only
 
-def lock_extras(context, header, code, offset, vlock):
-    """VTUNE ripple and pulse widths in lock at the settled offset, then the PWIN thresholds."""
+def lock_extras(context, header, code, offset, vlock, delay):
+    """VTUNE ripple and pulse widths in lock at the settled offset, then the PWIN thresholds.
+
+    PWIN is a logic level, so its run takes the simulator's default tolerance.
+    """
     vdd = context.vdd
     ripple_offsets = [offset] * RIPPLE_CYCLES
     pwin_offsets = [0.0] + [sign * value for value in PWIN_OFFSETS for sign in (1, -1)]
     with Session(context, "pump_ripple", lock_deck(context, header, vlock, code, oscillator=True)) as session:
-        delay = divider_delay(session, vdd)
         session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(ripple_offsets, delay, vdd))} ]",
-                      tran(stop_time(RIPPLE_CYCLES))])
+                      tran(stop_time(RIPPLE_CYCLES, sampled=True))])
         vectors = session.vectors("pump_ripple", LOCK_VECTORS + " v(tp) v(tn)")
         check_tank(vectors)
         last = RIPPLE_CYCLES - 1
-        start = ref_edges(RIPPLE_CYCLES)[last] + REF_RAMP / 2 - WINDOW_BEFORE
+        start = window_starts(RIPPLE_CYCLES)[last]
         ripple = ripple_amplitude(vectors["time"], vectors["v(vtune)"], start, start + PERIOD)
         widths = pulse_widths(vectors, vdd, last)
         pins = cycle_figures(vectors, vdd, [last])["offsets"][0]
 
-    with Session(context, "pump_pwin", lock_deck(context, header, vlock, code)) as session:
-        delay = divider_delay(session, vdd)
+    with Session(context, "pump_pwin", lock_deck(context, header, vlock, code, reltol=1e-3)) as session:
         session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(pwin_offsets, delay, vdd))} ]",
-                      tran(stop_time(len(pwin_offsets)))])
+                      tran(stop_time(len(pwin_offsets), sampled=True))])
         vectors = session.vectors("pump_pwin", LOCK_VECTORS)
         figures = cycle_figures(vectors, vdd, range(len(pwin_offsets)))
     return {"ripple_v": ripple, "widths_s": widths, "ripple_offset_s": pins,
@@ -634,8 +642,7 @@ def drive_levels(context, header):
                                                         ("dn", "dn", False), ("dnb", "dn", True))] +
                          [tran(stop_time(len(offsets)))])
             vectors = session.vectors(f"pump_drive_{name}", "i(vsense)")
-            starts = ref_edges(len(offsets)) + REF_RAMP / 2 - WINDOW_BEFORE
-            charges = window_charges(vectors["time"], vectors["i(vsense)"], starts)[WARM_CYCLES:]
+            charges = window_charges(vectors["time"], vectors["i(vsense)"], window_starts(len(offsets)))[WARM_CYCLES:]
             order = np.argsort(offsets[WARM_CYCLES:])
             points = np.asarray(offsets[WARM_CYCLES:])[order]
             slope, intercept, departure = line_departure(points, charges[order])
@@ -727,7 +734,8 @@ def nearest_band(low, high, target, bands=16):
 def run(context):
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2
-    result = post_trim_curve(context, context.header, vlock)
+    samples = context.seed is not None
+    result = post_trim_curve(context, context.header, vlock, SAMPLE_CURVE_OFFSETS if samples else CURVE_OFFSETS)
     slope, _, departure = line_departure(result["offsets_s"], result["charge_c"])
     figures = {
         "spe_ps": abs(result["spe_s"]) * 1e12,
@@ -735,10 +743,10 @@ def run(context):
         "icp_ua": slope * 1e6,
         "nonlinearity_ps": departure * 1e12,
     }
-    if context.seed is not None:
+    if samples:
         return figures
 
-    extras = lock_extras(context, context.header, result["trim"], result["spe_s"], vlock)
+    extras = lock_extras(context, context.header, result["trim"], result["spe_s"], vlock, result["delay_s"])
     band, kvco = oscillator_gain(context, context.header, vlock)
     figures.update({
         "ref_spur_dbc": spur_dbc(kvco, extras["ripple_v"]),

@@ -59,12 +59,12 @@ CwOUT OUT VSS 6f $ estimated wire load
 XMB IB_AMP IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 20 uA in, 5 uA a finger at 0.19 V overdrive
 
 * force VMID across Rref
-XMRT ref_tail IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.3 uA keeps the loop slow
+XMRT ref_tail IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 35 uA slews the large vg_up line, the pump is on within 1 us
 XMRP ref_mir rnode ref_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 for low offset
 XMRN vg_up VMID ref_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MRP
 XMRLD ref_mir ref_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sits near vg_up, so the pair drains match
 XMRLO vg_up ref_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MRLD
-XM0 m0_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=20 $ 20 units carry I0, 0.14 V overdrive at S = 4
+XM0 m0_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ 20 units carry I0, 0.14 V overdrive at S = 4; L = 2 for matching
 XM0C rnode vcasp m0_d VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same density as MUPC
 
 * switch the Rref branches, I0 = 3.125 uA x (8 + S)
@@ -77,36 +77,36 @@ XMS1 rs1 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMS2 rs2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 mV drop, 0.2 % of the branch
 
 * copy I0 into the NMOS side
-XMP1 p1_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=20 $ same 20 units as M0
+XMP1 p1_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ same 20 units as M0
 XMP1C gn vcasp p1_d VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same density as M0C
-XMND nd_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ 4 units of I0 / 4, 0.15 V overdrive
+XMND nd_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 $ 4 units of I0 / 4, 0.15 V overdrive; L = 3 because this copy sets the down current's mismatch
 XMNDC gn vcasn nd_d VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as MDNC
 
 * bias the cascodes
-XMP2 p2_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5 $ I0 / 4
+XMP2 p2_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=5 $ I0 / 4
 XMP2C vcasn vcasp p2_d VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ same density as M0C
 XMBN vcasn vcasn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of a unit's W/L, vcasn 0.98 V
-XMN2 n2_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I0 / 4
+XMN2 n2_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ I0 / 4
 XMN2C vcasp vcasn n2_d VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same density as MNDC
 XMBP vcasp vcasp VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=1 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ vcasp 0.45 V, up units 0.17 V above saturation
 * MSU draws 1.6 uA from vcasp at all times, so the cascode bias cannot rest at zero current.
 XMSU vcasp IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and weak, start-up only
 
 * source the up current
-XMUP up_a vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=144 $ 144 units, 0.9 Icp
-XMUT0 ut0 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim bit 0, 1 unit
+XMUP up_a vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=144 $ 144 units, 0.9 Icp
+XMUT0 ut0 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim bit 0, 1 unit
 XMTS0 ut0 tb0 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 mV drop
-XMUT1 ut1 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ trim bit 1, 2 units
+XMUT1 ut1 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ trim bit 1, 2 units
 XMTS1 ut1 tb1 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 mV drop
-XMUT2 ut2 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ trim bit 2, 4 units
+XMUT2 ut2 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ trim bit 2, 4 units
 XMTS2 ut2 tb2 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 10 mV drop
-XMUT3 ut3 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 $ trim bit 3, 8 units
+XMUT3 ut3 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 $ trim bit 3, 8 units
 XMTS3 ut3 tb3 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 10 mV drop
-XMUT4 ut4 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 $ trim bit 4, 16 units
+XMUT4 ut4 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ trim bit 4, 16 units
 XMTS4 ut4 tb4 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 10 mV drop
 
 * sink the down current
-XMDN dn_a gn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32 $ 32 units, 8 I0
+XMDN dn_a gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=32 $ 32 units, 8 I0
 XMDNC x_dn vcasn dn_a VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ short and folded to keep x_dn light
 
 * steer the up current
@@ -142,8 +142,8 @@ XIUDN gu_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 XADP1 ad_p DN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
 XADP2 n_c n_d ad_p VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
 XADP3 n_c holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ turn-on edge, sets the zero-width charge near zero
-XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ matches ADN1
+XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turn-on edge, sets the zero-width charge near zero with the PFD's own edges
+XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ADN1
 XADN3 hd_n holdb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on outside HOLD, wide to add little delay
 XBDP1 bd_p DNB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-high stack sets the make-before-break overlap
 XBDP2 n_d n_c bd_p VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-high stack
@@ -178,10 +178,10 @@ XMIT4P tb4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 CwCP CP VSS 10f $ estimated wire load
 Cwdummy dummy VSS 15f $ estimated wire load
 
-* load the mirror gate lines, about 200 um along the up array, 100 um for vcasp, 50 um for the down side
-Cwvg_up vg_up VSS 20f $ estimated wire load
+* load the mirror gate lines, about 400 um along the up array, 100 um for vcasp, 100 um for the down side
+Cwvg_up vg_up VSS 40f $ estimated wire load
 Cwvcasp vcasp VSS 10f $ estimated wire load
-Cwgn gn VSS 5f $ estimated wire load
+Cwgn gn VSS 10f $ estimated wire load
 Cwvcasn vcasn VSS 5f $ estimated wire load
 
 * load the small mirror gates, about 10 um each

@@ -38,8 +38,8 @@ X1 n4 n2 n1 vdd vss pfd_nand2
 X2 ck clrb n1 n2 vdd vss pfd_nand3 wn=1.68 wp=2.52 $ fast clock-to-Q fall and fast clear of n2
 X3 n2 ck n4 n3 vdd vss pfd_nand3
 X4 n3 clrb n4 vdd vss pfd_nand2
-X5 n2 qb q vdd vss pfd_nand2 wn=1.68 wp=2.52 $ drives the output pair, tap and wiring
-X6 clrb n3 q qb vdd vss pfd_nand3 wn=2.52 wp=5.04 $ fast clear of qb, clrb next to the output
+X5 n2 qb q vdd vss pfd_nand2 wn=3.36 wp=3.36 $ drives the output pair, tap and wiring; a fast clear keeps the overlap under 350 ps at ss
+X6 clrb n3 q qb vdd vss pfd_nand3 wn=2.52 wp=2.52 $ fast clear of qb, clrb next to the output
 .ends pfd_flop
 
 * edge-triggered D flop
@@ -70,14 +70,14 @@ X5 outb out vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
 .subckt pfd VDD VSS REF DIV UP UPB DN DNB EARLY PWIN REFCK
 
 * reference input and REFCK
-XRIN1 REF refb VDD VSS pfd_inv wn=4.2 wp=2.1 $ low threshold cancels the slower REF edge
+XRIN1 REF refb VDD VSS pfd_inv wn=10 wp=40 $ wide, so the slow REF edge adds little delay at any corner
 XRIN2 refb refi VDD VSS pfd_inv wn=0.84 wp=1.68 $ drives one flop clock
 XRCK1 refi rckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ light load on refi
 XRCK2 rckb REFCK VDD VSS pfd_inv wn=1.26 wp=2.52 $ 20 fF logic load
 Cwrefck REFCK VSS 2f $ estimated wire load
 
 * divider input, a copy of the reference path
-XDIN1 DIV divb VDD VSS pfd_inv wn=4.2 wp=2.1 $ same as XRIN1
+XDIN1 DIV divb VDD VSS pfd_inv wn=10 wp=40 $ same as XRIN1
 XDIN2 divb divi VDD VSS pfd_inv wn=0.84 wp=1.68 $ same as XRIN2
 XDCK1 divi dckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ dummy of XRCK1 to balance refi and divi
 

@@ -22,7 +22,7 @@ def lock_record(offsets, widths, early, pwin, drop=None):
     """A lock run with REF and DIV edges, a known current pulse a cycle and known levels."""
     count = len(offsets)
     refs = bp.ref_edges(count) + bp.REF_RAMP / 2
-    time = np.linspace(0, bp.stop_time(count), 400001)
+    time = np.linspace(0, bp.stop_time(count, sampled=True), 400001)
     divs = [ref + offset for ref, offset in zip(refs, offsets)]
     if drop is not None:
         divs.pop(drop)
@@ -98,7 +98,7 @@ def test_levels():
 def test_pulse_widths_of_known_pulses():
     print("measuring a 400 ps UP and a 250 ps DN in cycle 1")
     refs = bp.ref_edges(2) + bp.REF_RAMP / 2
-    time = np.linspace(0, bp.stop_time(2), 200001)
+    time = np.linspace(0, bp.stop_time(2, sampled=True), 200001)
     vectors = {"time": time, "v(up)": pulses(time, refs, 400e-12), "v(dn)": pulses(time, refs + 150e-12, 250e-12)}
     assert bp.pulse_widths(vectors, VDD, 1) == pytest.approx([400e-12, 250e-12], abs=0.2e-12)
     vectors["v(dn)"] = np.zeros_like(time)
@@ -174,8 +174,11 @@ def test_curve_order_and_schedule():
     assert len(probes) == bp.TRIM_BITS + 1
     assert [len(cycles) for cycles in probes] == [2, 1, 1, 1, 1, 2]
     assert [offsets[index] for index in probes[0]] == [-bp.PROBE_OFFSET, bp.PROBE_OFFSET]
+    assert [offsets[index] for index in probes[-1]] == [-bp.PROBE_OFFSET, bp.PROBE_OFFSET]
+    assert [offsets[index] for index in sum(probes[1:-1], ())] == [0.0] * 4
     assert curve == probes[-1][-1] + 1
     assert sorted(offsets[curve:]) == pytest.approx(list(bp.CURVE_OFFSETS))
+    assert len(bp.lock_schedule(bp.SAMPLE_CURVE_OFFSETS)[0]) == curve + 11
 
 
 @pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
