@@ -1,137 +1,238 @@
-# Requantizer RTL against its reference
-
+"""Requantizer RTL, reference and fast generator"""
 import functools
 import shutil
-import subprocess
 import sys
-from fractions import Fraction
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import bench_logic  # noqa: E402
 import requant  # noqa: E402
 
-RTL = ROOT / "rtl" / "requant2.sv"
-BENCH = ROOT / "tests" / "requant2_tb.sv"
-
+PERIOD = requant.PERIOD
 WORDS = [(nint, frac) for nint in (23, 24) for frac in (6554, 1, 32768, 65535, 0)]
-TRACE_CYCLES = 4096
-PERIOD = 1 << 16
-
-# The window starts once the words loaded at reset have left all 16 stages
-WINDOW_START = 17
+TRACE_EDGES = 3000
 
 
 def tool(name):
-    path = shutil.which(name)
-    if path is None:
+    if shutil.which(name) is None:
         pytest.fail(f"{name} is not installed, so the RTL cannot be checked")
-    return path
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def icarus(tmp_path_factory):
+    tool("iverilog")
+    tool("vvp")
     folder = tmp_path_factory.mktemp("requant2")
-    image = folder / "requant2_tb.vvp"
-    command = [tool("iverilog"), "-g2012", "-Wall", "-s", "requant2_tb", "-o", str(image),
-               str(RTL), str(BENCH)]
-    print("compiling:", " ".join(command))
-    result = subprocess.run(command, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert "warning" not in result.stderr.lower(), result.stderr
-    return folder, image
+    print("compiling the trace bench with Icarus")
+    return bench_logic.icarus_image(folder), folder
 
 
-def run_rtl(bench, nint, frac, cycles, hold_from=-1, hold_to=-1):
-    folder, image = bench
-    trace = folder / f"trace_{nint}_{frac}_{hold_from}.txt"
-    command = [tool("vvp"), "-n", str(image), f"+nint={nint}", f"+frac={frac}",
-               f"+cycles={cycles}", f"+hold_from={hold_from}", f"+hold_to={hold_to}",
-               f"+trace={trace}"]
-    print("running:", " ".join(command[2:]))
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = trace.read_text().split()
-    assert len(values) == cycles, f"trace has {len(values)} values, expected {cycles}"
-    return values
+def rtl_trace(icarus, name, nint, frac, edges, schedule=()):
+    command, folder = icarus
+    print(f"running {name}: nint {nint}, frac {frac}, {edges} edges, {len(schedule)} entries")
+    return bench_logic.run_trace(command, folder, name, nint, frac, edges, schedule)
 
 
 @functools.lru_cache(maxsize=None)
-def long_run(nint, frac):
-    """Moduli and the stage potential at the window's two ends."""
-    requantizer = requant.Requantizer(nint, frac)
-    moduli = [requantizer.p + 16]
-    for _ in range(WINDOW_START):
-        moduli.append(requantizer.clock(nint, frac) + 16)
-    start = requantizer.potential()
-    for _ in range(PERIOD):
-        moduli.append(requantizer.clock(nint, frac) + 16)
-    end = requantizer.potential()
-    return moduli, start, end
+def offsets(nint, frac, samples):
+    return requant.fast_moduli(nint, frac, samples)
 
+
+# RTL against the register-level reference
 
 @pytest.mark.parametrize("nint,frac", WORDS)
-def test_rtl_matches_model(bench, nint, frac):
-    print(f"RTL against model: nint {nint}, frac {frac}, {TRACE_CYCLES} cycles")
-    values = run_rtl(bench, nint, frac, TRACE_CYCLES)
-    expected = requant.moduli(nint, frac, TRACE_CYCLES)
-    for cycle, (value, modulus) in enumerate(zip(values, expected)):
-        assert value != "x", f"P unknown at cycle {cycle}"
-        assert int(value) + 16 == modulus, f"cycle {cycle}: RTL N {int(value) + 16}, model N {modulus}"
+def test_rtl_matches_reference(icarus, nint, frac):
+    resets, measured = rtl_trace(icarus, f"word_{nint}_{frac}", nint, frac, TRACE_EDGES)
+    expected = np.array(requant.edge_moduli(nint, frac, TRACE_EDGES)) - 16
+    assert list(resets) == [3, 3, 3]
+    assert np.count_nonzero(measured < 0) == 0
+    differ = np.nonzero(measured != expected)[0]
+    assert differ.size == 0, f"first difference at edge {differ[0] + 1}"
 
 
-@pytest.mark.parametrize("nint,frac", [(23, 65535), (24, 0)])
-def test_no_unknown_after_reset(bench, nint, frac):
-    print(f"reset test: nint {nint}, frac {frac}, P known from reset on")
-    values = run_rtl(bench, nint, frac, 64)
-    assert "x" not in values, f"P unknown at cycle {values.index('x')}"
-    assert int(values[0]) == nint - 16
+def test_reset_with_div_stopped_gives_known_outputs(icarus):
+    print("reset asserted with DIV stopped and the word unknown, pulsed between edges, held over edges")
+    schedule = [(300, "reset", 0, 0), (500, "reset", 4, 0), (520, "word", 23, 100)]
+    resets, measured = rtl_trace(icarus, "reset", 24, 6554, 700, schedule)
+    assert list(resets) == [3] * 6
+    assert np.count_nonzero(measured < 0) == 0
+    expected = np.array(requant.edge_moduli(24, 6554, 700, schedule)) - 16
+    assert np.array_equal(measured, expected)
+
+    # P parks at 3 until the pipeline fills after each release
+    assert np.all(measured[:requant.LATENCY - 1] == 3) and measured[requant.LATENCY - 1] != 3
+    assert np.all(measured[299:299 + requant.LATENCY - 1] == 3)
+    assert np.all(measured[499:503 + requant.LATENCY - 1] == 3)
+    assert measured[503 + requant.LATENCY - 1] != 3
 
 
-def test_hold_parks_modulus_at_19(bench):
-    nint, frac, first, last = 24, 6554, 100, 150
-    print(f"hold from cycle {first} to {last}: P must read 3 there and follow the model elsewhere")
-    values = run_rtl(bench, nint, frac, 300, first, last)
-    expected = requant.moduli(nint, frac, 300)
-    for cycle, value in enumerate(values):
-        wanted = 3 if first <= cycle < last else expected[cycle] - 16
-        assert int(value) == wanted, f"cycle {cycle}: P {value}, expected {wanted}"
+def test_hold_parks_modulus_at_19(icarus):
+    first, last = 100, 150
+    print(f"hold from edge {first} to {last - 1}: P reads 3 there and follows the reference elsewhere")
+    schedule = [(first, "hold", 1, 0), (last, "hold", 0, 0)]
+    _, measured = rtl_trace(icarus, "hold", 24, 6554, 300, schedule)
+    free = np.array(requant.edge_moduli(24, 6554, 300)) - 16
+    assert np.all(measured[first - 1:last - 1] == 3)
+    assert np.array_equal(measured[:first - 1], free[:first - 1])
+    assert np.array_equal(measured[last - 1:], free[last - 1:])
+
+
+def test_illegal_nint_stays_in_range(icarus):
+    print("nint 0, 22, 25 and 31: the modulus stays within 20..28 and matches the reference")
+    schedule = [(200, "word", 0, 0), (400, "word", 22, 65535), (600, "word", 25, 0), (800, "word", 31, 65535)]
+    _, measured = rtl_trace(icarus, "illegal", 31, 1, 1000, schedule)
+    expected = np.array(requant.edge_moduli(31, 1, 1000, schedule)) - 16
+    assert np.array_equal(measured, expected)
+    moduli = measured[requant.LATENCY - 1:] + 16
+    assert moduli.min() >= 20 and moduli.max() <= 28
+
+
+def test_reference_rejects_unknown_entry():
+    with pytest.raises(ValueError):
+        requant.edge_moduli(24, 1, 10, [(3, "jump", 0, 0)])
+
+
+# Fast generator against the register-level reference
+
+@pytest.mark.parametrize("nint,frac,changes", [
+    (24, 6554, [(PERIOD - 3, 24, 6555)]),
+    (23, 65470, [(PERIOD + 1001, 24, 66), (PERIOD + 2000, 5, 0)]),
+])
+def test_fast_generator_matches_reference_across_boundaries(nint, frac, changes):
+    samples = 2 * PERIOD + 100
+    edges = samples + requant.LATENCY - 1
+    print(f"fast generator against the register-level model: {edges} edges, changes {changes}")
+    schedule = [(sample + requant.SYNC_EDGES + 1, "word", a, b) for sample, a, b in changes]
+    reference = np.array(requant.edge_moduli(nint, frac, edges, schedule))
+    fast = requant.fast_moduli(nint, frac, samples, changes)
+    assert fast.dtype == np.int8 and fast.shape == (samples,)
+    assert np.all(reference[:requant.LATENCY - 1] == 19)
+    assert np.array_equal(reference[requant.LATENCY - 1:] - nint, fast.astype(np.int64))
+
+
+def test_fast_generator_signature():
+    print("fast_moduli: int8 offsets, zero length allowed, negative refused, changes sorted")
+    assert requant.fast_moduli(24, 6554, 0).shape == (0,)
+    with pytest.raises(ValueError):
+        requant.fast_moduli(24, 6554, -1)
+    changes = [(5000, 24, 100), (3000, 23, 40000)]
+    assert np.array_equal(requant.fast_moduli(24, 6554, 8000, changes),
+                          requant.fast_moduli(24, 6554, 8000, changes[::-1]))
+    assert np.array_equal(requant.fast_moduli(24, 6554, 8000), offsets(24, 6554, 8000))
+
+
+# Sums over every aligned period
+
+@pytest.mark.parametrize("nint,frac", WORDS)
+def test_every_period_sums_exactly(nint, frac):
+    samples = 16 * PERIOD
+    print(f"every aligned period of {samples} samples sums to 2^16 Nint + FRAC: nint {nint}, frac {frac}")
+    result = offsets(nint, frac, samples)
+    sums = result.astype(np.int64).reshape(16, PERIOD).sum(axis=1)
+    assert np.all(sums == frac)
+
+
+def test_period_sums_flag_an_error_and_a_second_word():
+    print("period_sums: a planted unit error counts, a period with two words is marked")
+    samples = 4 * PERIOD
+    changes = [(2 * PERIOD + 9, 24, 6555)]
+    result = requant.fast_moduli(24, 6554, samples, changes).astype(np.int64)
+    words = requant.sample_words(24, 6554, samples, changes)
+    excess, single = requant.period_sums(result, 24, words)
+    assert list(single) == [True, True, False, True]
+    assert list(excess[single]) == [0, 0, 0]
+
+    result[PERIOD + 77] += 1
+    excess, _ = requant.period_sums(result, 24, words)
+    assert excess[1] == PERIOD and excess[0] == 0
+
+
+@pytest.mark.parametrize("case", ["frac_up_odd", "frac_up_even", "hop_up_odd", "hop_down_odd",
+                                  "hop_up_even", "hop_down_even"])
+def test_word_change_keeps_later_periods_exact(case):
+    (nint, frac), changes = bench_logic.CHANGES[case]
+    samples = 6 * PERIOD
+    print(f"{case}: periods after the change sum exactly, running error within SR2's bound of 4")
+    result = requant.fast_moduli(nint, frac, samples, changes).astype(np.int64)
+    words = requant.sample_words(nint, frac, samples, changes)
+    excess, single = requant.period_sums(result, nint, words)
+    assert list(single) == [True, False, True, True, True, True]
+    assert np.all(excess[single] == 0)
+
+    # t[n] against the word of each sample stays inside the telescoped stage sums
+    running = np.cumsum((result + nint) * PERIOD - words) / PERIOD
+    assert np.max(np.abs(running)) < 4
+    assert np.all(np.abs(result + nint - (words >> 16)) <= 4)
+
+
+def test_odd_change_moves_a_reference():
+    print("an odd count of new words leaves stage 0 an odd sum, so its reference moves by one")
+    (nint, frac), changes = bench_logic.CHANGES["frac_up_odd"]
+    edges = 2 * PERIOD + requant.LATENCY + 10
+    schedule = [(sample + requant.SYNC_EDGES + 1, "word", a, b) for sample, a, b in changes]
+    requantizer = requant.Requantizer()
+    word = (nint, frac)
+    entries = dict((edge, (a, b)) for edge, _, a, b in schedule)
+    for edge in range(1, edges + 1):
+        word = entries.get(edge, word)
+        requantizer.clock(*word)
+    assert abs(requantizer.reference[0]) == 1
+
+    (nint, frac), changes = bench_logic.CHANGES["frac_up_even"]
+    requantizer = requant.Requantizer()
+    entries = dict((sample + requant.SYNC_EDGES + 1, (a, b)) for sample, a, b in changes)
+    word = (nint, frac)
+    for edge in range(1, edges + 1):
+        word = entries.get(edge, word)
+        requantizer.clock(*word)
+    assert requantizer.reference[0] == 0
 
 
 @pytest.mark.parametrize("nint,frac", WORDS)
 def test_modulus_range(nint, frac):
-    print(f"range: nint {nint}, frac {frac}, {WINDOW_START + PERIOD + 1} cycles")
-    moduli, _, _ = long_run(nint, frac)
-    alpha = Fraction(frac, PERIOD)
-    offsets = [modulus - nint for modulus in moduli]
-    print(f"  N - Nint spans {min(offsets)}..{max(offsets)}")
-    assert all(-4 <= offset <= 4 for offset in offsets)
-    assert all(abs(offset - alpha) < 4 for offset in offsets)
-    assert all(19 <= modulus <= 28 for modulus in moduli)
+    result = offsets(nint, frac, 16 * PERIOD)
+    print(f"range: nint {nint}, frac {frac}: N - Nint spans {result.min()}..{result.max()}")
+    assert result.min() >= -4 and result.max() <= 4
+    assert 19 <= result.min() + nint and result.max() + nint <= 28
 
 
-@pytest.mark.parametrize("nint,frac", WORDS)
-def test_window_sum(nint, frac):
-    # Over a window the sum is FRAC plus the drop of the stage potential, which is an integer
-    # in -3..3 and is not always zero, so the test checks that identity exactly
-    window = slice(WINDOW_START + 1, WINDOW_START + 1 + PERIOD)
-    print(f"sum over cycles {window.start}..{window.stop - 1}: nint {nint}, frac {frac}")
-    moduli, start, end = long_run(nint, frac)
-    excess = sum(moduli[window]) - PERIOD * nint - frac
-    print(f"  sum - 2^16 Nint - FRAC = {excess}, potential drop {start - end}")
-    assert excess == start - end
-    assert abs(excess) <= 3
+def test_running_sums_stay_bounded():
+    print("every stage's v stays within -4..4 and t within -2..2 over 2^18 edges")
+    requantizer = requant.Requantizer()
+    peak_v = peak_t = 0
+    for edge in range(1, 4 * PERIOD + 40):
+        requantizer.clock(24, 6554 if edge < 3 * PERIOD else 6555)
+        if edge % 7 == 0 or edge % PERIOD < 40:
+            peak_v = max(peak_v, max(abs(v) for v in requantizer.v))
+            peak_t = max(peak_t, max(abs(d) for d in requantizer.d))
+    assert peak_v <= 4 and peak_t <= 2
 
 
-def test_window_sum_exact_at_241_ghz():
-    nint, frac = 24, 6554
-    print(f"sum over cycles {WINDOW_START + 1}..{WINDOW_START + PERIOD}: exactly 2^16 (Nint + alpha)")
-    moduli, _, _ = long_run(nint, frac)
-    assert sum(moduli[WINDOW_START + 1:WINDOW_START + 1 + PERIOD]) == PERIOD * nint + frac
+# Delta-sigma control
 
+def test_mash_control_mean_and_levels():
+    print("MASH 1-1 control: levels -1..2, mean FRAC / 2^16, repeatable with its seed")
+    frac = 6554
+    output = requant.mash11(frac, 1 << 18, seed=3)
+    assert output.dtype == np.int8
+    assert set(np.unique(output)) <= {-1, 0, 1, 2}
+    t = requant.running_sum(output, frac / PERIOD)
+    assert np.max(np.abs(t)) < 2.0
+    assert np.array_equal(output, requant.mash11(frac, 1 << 18, seed=3))
+    assert not np.array_equal(output, requant.mash11(frac, 1 << 18, seed=4))
+
+
+def test_running_sum_of_known_sequence():
+    assert np.allclose(requant.running_sum([1, 0, 1, 0], 0.5), [0.5, 0.0, 0.5, 0.0])
+
+
+# LFSR
 
 def test_lfsr_polynomial_is_primitive():
     # 2^127 - 1 is prime, so irreducibility is enough
@@ -167,3 +268,8 @@ def test_lfsr_matches_serial_recurrence():
             bits.append(bits[-127] ^ bits[-64])
         window = [(state >> k) & 1 for k in range(requant.LFSR_BITS - 1, -1, -1)]
         assert window == bits[-requant.LFSR_BITS:]
+
+
+def test_rtl_seed_matches_reference():
+    text = (ROOT / "rtl" / "requant2.sv").read_text()
+    assert f"127'h{requant.LFSR_SEED:032x}" in text

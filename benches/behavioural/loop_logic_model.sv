@@ -31,7 +31,7 @@ module loop_logic_model (input wire div, output reg [15:0] rise, output reg [15:
 
   // place the next period once this one is half done
   always @(negedge div) begin
-    next = (LATENCY == 1) ? p + 5'd16 : moduli[LATENCY - 2];
+    next = (LATENCY == 1) ? p + 5'd16 : moduli[(LATENCY > 1) ? LATENCY - 2 : 0];
     rise = rise + moduli[LATENCY - 1];
     fall = rise + next / 2;
   end

@@ -1,10 +1,16 @@
 // Requantizer wrapper for d_cosim
+
+// Builds of this wrapper run from the project's root and list only requant2.sv beside it
+`include "rtl/reset_sync.sv"
 `timescale 1ns/1ps
 
 module requant2_cosim (
     input  wire [2:0] control,  // {clk, rst_n, hold}
     output wire [3:0] p
 );
+
+    // DIV edges from reset release to the first sample's modulus (requant.LATENCY)
+    localparam int FILL_EDGES = 19;
 
     wire clk   = control[2];
     wire rst_n = control[1];
@@ -15,13 +21,29 @@ module requant2_cosim (
     int          word_nint, word_frac, log_file;
     longint      edge_ps;
 
-    // Pulse the core reset at 1 ps, whatever rst_n does, so that the reset load sees the word
-    // read from sim_args. The falling edge d_cosim gives rst_n at time 0 races the initial block.
-    logic start_pulse = 1'b0;
-    logic start_done  = 1'b0;
-    wire  core_rst_n  = start_done ? rst_n : !start_pulse;
+    // The loop runs start from preset codes, so the wrapper resets the core at time zero and
+    // clocks it through its fill, and does the fill again after every release of rst_n. Each
+    // fill takes 38 ps, well before the next DIV edge, and the first period runs at the first
+    // sample's modulus rather than at 19.
+    logic start_rst_n = 1'b1;
+    logic started     = 1'b0;
+    logic filling     = 1'b0;
+    logic fill_clock  = 1'b0;
+    wire  core_rst_n  = started ? rst_n : start_rst_n;
+    wire  core_clk    = filling ? fill_clock : clk;
 
-    requant2 core (.clk, .rst_n(core_rst_n), .hold, .nint, .frac, .p);
+    requant2 core (.clk(core_clk), .rst_n(core_rst_n), .hold, .nint, .frac, .p);
+
+    // Hand the clock back only while DIV is low, so that the switch makes no edge
+    task automatic fill();
+        filling = 1'b1;
+        repeat (FILL_EDGES) begin
+            #0.001 fill_clock = 1'b1;
+            #0.001 fill_clock = 1'b0;
+        end
+        wait (clk !== 1'b1);
+        filling = 1'b0;
+    endtask
 
     initial begin
         // read the word from sim_args
@@ -34,18 +56,24 @@ module requant2_cosim (
         $fdisplay(log_file, "# time_ps modulus");
         $display("requant2_cosim: nint %0d frac %0d, moduli to requant2_moduli.log", word_nint, word_frac);
 
-        #0.001 start_pulse = 1'b1;
-        #0.001 start_done = 1'b1;
+        // reset and fill
+        #0.001 start_rst_n = 1'b0;
+        #0.001 start_rst_n = 1'b1;
+        fill();
+        started = 1'b1;
     end
+
+    always @(posedge rst_n)
+        if (started) fill();
 
     // log the modulus each edge registers, once the edge's updates are done
     wire [4:0] modulus = p + 5'd16;
 
     // Flush the previous edge's line here, because $fstrobe writes at the end of the time step.
-    // Skip the edge that a bridge gives at time 0 when DIV starts high, before the start pulse.
+    // Skip the edge that a bridge gives at time 0 when DIV starts high, before the start-up.
     always @(posedge clk) begin
         $fflush(log_file);
-        if (start_done) begin
+        if (started && !filling) begin
             edge_ps = longint'($realtime * 1000.0 + 0.5);
             $fstrobe(log_file, "%0d %0d", edge_ps, modulus);
         end
