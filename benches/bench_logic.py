@@ -1,4 +1,4 @@
-"""Logic bench: requantizer against its reference, period sums, spectra, control logic"""
+"""Logic bench"""
 import shutil
 import subprocess
 from pathlib import Path
@@ -170,14 +170,25 @@ def change_edges(changes):
     return [(sample + first, change_nint, change_frac) for sample, change_nint, change_frac in changes]
 
 
+def trace_sums(measured, nint, frac, changes=()):
+    """Period sums of the RTL's own output: errors, periods with one word, periods with two."""
+    moduli = measured[requant.LATENCY - 1:] + requant.P_OFFSET
+    samples = len(moduli) // PERIOD * PERIOD
+    words = requant.sample_words(nint, frac, samples, changes)
+    excess, single = requant.period_sums(moduli[:samples] - nint, nint, words)
+    return int(np.count_nonzero(excess[single] != 0)), int(np.count_nonzero(single)), int(np.count_nonzero(~single))
+
+
 def exact_runs(folder):
-    """Verilator traces of every word and change case against the fast reference."""
+    """Verilator traces of every word and change case against the fast reference, and their sums."""
     command = verilator_image(folder)
     failures = 0
+    sums = np.zeros(3, dtype=np.int64)
     for nint, frac in WORDS:
         _, measured = run_trace(command, folder, f"word_{nint}_{frac}", nint, frac, RTL_WORD_EDGES)
         count = mismatches(measured, expected_edges(nint, frac, RTL_WORD_EDGES))
         failures += count
+        sums += trace_sums(measured, nint, frac)
         if count:
             progress(f"word ({nint}, {frac}): {count} of {RTL_WORD_EDGES} edges differ")
     progress(f"{len(WORDS)} words, {RTL_WORD_EDGES} edges each: {failures} mismatches")
@@ -188,8 +199,10 @@ def exact_runs(folder):
         _, measured = run_trace(command, folder, name, nint, frac, RTL_CHANGE_EDGES, schedule)
         count = mismatches(measured, expected_edges(nint, frac, RTL_CHANGE_EDGES, moved))
         failures += count
+        sums += trace_sums(measured, nint, frac, changes)
         progress(f"change case {name}: {count} of {RTL_CHANGE_EDGES} edges differ")
-    return failures
+    progress(f"RTL period sums: {sums[0]} errors in {sums[1]} periods, {sums[2]} periods with two words")
+    return failures, sums
 
 
 def reset_run(folder):
@@ -320,12 +333,23 @@ def merge(own, other):
 def run(context):
     folder = context.folder
     progress(f"logic bench in {folder}")
-    exact = exact_runs(folder)
+
+    # compare the RTL with the reference
+    exact, rtl_sums = exact_runs(folder)
     reset_mismatches, unknown = reset_run(folder)
     cosim = cosim_runs(folder)
     figures = {
         "sr_mismatches": exact + reset_mismatches + cosim,
         "sr_reset_unknowns": unknown,
     }
+
+    # check sums, range and spectra on the reference
     figures.update(reference_runs())
+
+    # add the RTL's own periods
+    figures["sr_sum_errors"] += int(rtl_sums[0])
+    figures["sr_sum_periods"] += int(rtl_sums[1])
+    figures["sr_sum_skipped"] += int(rtl_sums[2])
+
+    # take the control logic's figures
     return merge(figures, control_figures(folder))

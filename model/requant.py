@@ -188,8 +188,8 @@ _SEED_LOW = np.uint64(LFSR_SEED & ((1 << 64) - 1))
 _SEED_HIGH = np.uint64(LFSR_SEED >> 64)
 
 
-@numba.njit(cache=False)
-def _run(words, change_samples, change_words, cycles, seed_low, seed_high):
+@numba.njit
+def _run(word, change_samples, change_words, cycles, seed_low, seed_high):
     output = np.empty(cycles, dtype=np.int64)
     x = np.zeros(STAGES, dtype=np.int64)
     valid = np.zeros(STAGES, dtype=np.int64)
@@ -200,17 +200,16 @@ def _run(words, change_samples, change_words, cycles, seed_low, seed_high):
     low = seed_low
     high = seed_high
     count = 0
-    word = words
     change = 0
     shift15 = np.uint64(15)
     shift16 = np.uint64(16)
     shift48 = np.uint64(48)
     seven = np.uint64(7)
 
+    # The LFSR's 127 bits are split into 63 high and 64 low bits. Core edge k (from 0) takes
+    # sample k in and registers P of sample k - 16.
     for edge in range(cycles + STAGES):
-        # word of the sample that enters now
-        sample = edge
-        while change < change_samples.size and change_samples[change] <= sample:
+        while change < change_samples.size and change_samples[change] <= edge:
             word = change_words[change]
             change += 1
 
@@ -222,6 +221,8 @@ def _run(words, change_samples, change_words, cycles, seed_low, seed_high):
             xs = x[stage]
             ds = d[stage]
             odd = (xs ^ ds) & 1
+
+            # choose t as stage_choice does
             if valid[stage] == 0:
                 t = 0
             elif last[stage] == 1:
@@ -253,6 +254,8 @@ def _run(words, change_samples, change_words, cycles, seed_low, seed_high):
                     t = magnitude
                 else:
                     t = -magnitude
+
+            # add s, halve and pass the sample on
             y = ((xs + t - ds) >> 1) & ((1 << (WORD_BITS - stage - 1)) - 1)
             d[stage] = t
             v[stage] += t
@@ -264,6 +267,7 @@ def _run(words, change_samples, change_words, cycles, seed_low, seed_high):
                 valid[stage + 1] = valid[stage]
                 last[stage + 1] = last[stage]
 
+        # take the next sample in and mark the period's last
         x[0] = word
         valid[0] = 1
         last[0] = 1 if count == PERIOD - 1 else 0
@@ -305,7 +309,7 @@ def period_sums(offsets, nint, words):
     """Excess of each whole aligned period over its target, and whether it held one word.
 
     offsets are N - nint per sample as fast_moduli returns them, words the word of each sample.
-    The excess is the sum of N over the period less the sum of the words over 2^16.
+    The excess is 2^16 times the sum of N less the sum of the words, so an exact period reads 0.
     """
     periods = len(offsets) // PERIOD
     excess = np.zeros(periods, dtype=np.int64)
@@ -321,7 +325,7 @@ def period_sums(offsets, nint, words):
 
 # Dithered second-order delta-sigma control
 
-@numba.njit(cache=False)
+@numba.njit
 def _mash(word, dither, cycles):
     modulus = 1 << (FRAC_BITS + 1)
     output = np.empty(cycles, dtype=np.int64)

@@ -1,4 +1,4 @@
-"""Logic bench measurements"""
+"""Logic bench tests"""
 import shutil
 import sys
 import types
@@ -164,3 +164,13 @@ def test_control_figures_merge(monkeypatch, tmp_path):
     assert (tmp_path / "control").is_dir()
     with pytest.raises(BenchError):
         bench_logic.merge({"ctrl_failures": 1}, {"ctrl_failures": 0})
+
+
+def test_trace_sums_of_a_known_trace():
+    print("RTL period sums from a trace built from the reference, then with one unit planted")
+    (nint, frac), changes = bench_logic.CHANGES["hop_up_odd"]
+    edges = 3 * PERIOD + requant.LATENCY + 100
+    measured = bench_logic.expected_edges(nint, frac, edges, bench_logic.change_edges(changes))
+    assert bench_logic.trace_sums(measured, nint, frac, changes) == (0, 2, 1)
+    measured[requant.LATENCY - 1 + 2 * PERIOD + 3] += 1
+    assert bench_logic.trace_sums(measured, nint, frac, changes) == (1, 2, 1)

@@ -1,6 +1,9 @@
-"""Requantizer RTL, reference and fast generator"""
+"""Requantizer tests"""
 import functools
+import os
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -91,6 +94,32 @@ def test_illegal_nint_stays_in_range(icarus):
     assert np.array_equal(measured, expected)
     moduli = measured[requant.LATENCY - 1:] + 16
     assert moduli.min() >= 20 and moduli.max() <= 28
+
+
+def test_every_flop_resets_to_a_constant(tmp_path):
+    tool("yosys")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the flops cannot be mapped")
+    liberty = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+               / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    if not liberty.is_file():
+        pytest.fail(f"{liberty} is missing")
+    print("synthesising requant2 and mapping its flops to sky130_fd_sc_hd")
+    script = tmp_path / "map.ys"
+    script.write_text(
+        f"read_slang {ROOT / 'rtl/reset_sync.sv'} {ROOT / 'rtl/requant2.sv'} --top requant2\n"
+        "synth -top requant2 -flatten -noabc\n"
+        f"dfflibmap -liberty {liberty}\n"
+        "stat\n")
+    result = subprocess.run(["yosys", "-s", str(script)], capture_output=True, text=True,
+                            cwd=tmp_path, env={**os.environ, "TMPDIR": "/tmp"})
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    mapped = re.findall(r"mapped (\d+) \$_(\w+?)_ cells to \\(sky130_fd_sc_hd__\w+) cells", result.stdout)
+    print("  " + ", ".join(f"{count} {generic} to {cell}" for count, generic, cell in mapped))
+    assert {cell for _, _, cell in mapped} <= {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1"}
+    assert sum(int(count) for count, _, _ in mapped) > 500
+    final = result.stdout[result.stdout.rindex("Printing statistics"):]
+    assert not re.search(r"\$_(DFF|SDFF|ALDFF|DLATCH)", final)
 
 
 def test_reference_rejects_unknown_entry():

@@ -1,4 +1,4 @@
-"""Spectral line search against known tones"""
+"""Line search tests"""
 import sys
 from pathlib import Path
 

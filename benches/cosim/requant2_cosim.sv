@@ -21,10 +21,9 @@ module requant2_cosim (
     int          word_nint, word_frac, log_file;
     longint      edge_ps;
 
-    // The loop runs start from preset codes, so the wrapper resets the core at time zero and
-    // clocks it through its fill, and does the fill again after every release of rst_n. Each
-    // fill takes 38 ps, well before the next DIV edge, and the first period runs at the first
-    // sample's modulus rather than at 19.
+    // The loop runs start from preset codes, so the wrapper resets the core and clocks it
+    // through its fill 1 ps after time zero, and fills it again at every release of rst_n.
+    // The first period then runs at the first sample's modulus rather than at 19.
     logic start_rst_n = 1'b1;
     logic started     = 1'b0;
     logic filling     = 1'b0;
@@ -34,12 +33,16 @@ module requant2_cosim (
 
     requant2 core (.clk(core_clk), .rst_n(core_rst_n), .hold, .nint, .frac, .p);
 
-    // Hand the clock back only while DIV is low, so that the switch makes no edge
+    // Give the fill edges in zero time through nonblocking updates, because an Icarus event
+    // ahead of ngspice's time breaks when ngspice backs up. Each edge comes one update pass
+    // after the last one's results. The clock goes back to DIV only while DIV is low.
     task automatic fill();
         filling = 1'b1;
         repeat (FILL_EDGES) begin
-            #0.001 fill_clock = 1'b1;
-            #0.001 fill_clock = 1'b0;
+            fill_clock <= 1'b1;
+            @(posedge fill_clock);
+            fill_clock <= 1'b0;
+            @(negedge fill_clock);
         end
         wait (clk !== 1'b1);
         filling = 1'b0;
@@ -56,9 +59,12 @@ module requant2_cosim (
         $fdisplay(log_file, "# time_ps modulus");
         $display("requant2_cosim: nint %0d frac %0d, moduli to requant2_moduli.log", word_nint, word_frac);
 
-        // reset and fill
-        #0.001 start_rst_n = 1'b0;
-        #0.001 start_rst_n = 1'b1;
+        // Reset and fill after the input events of time zero, which include an edge from a
+        // bridge when DIV starts high
+        #0.001 start_rst_n <= 1'b0;
+        @(negedge start_rst_n);
+        start_rst_n <= 1'b1;
+        @(posedge start_rst_n);
         fill();
         started = 1'b1;
     end

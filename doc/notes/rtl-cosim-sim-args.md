@@ -14,4 +14,4 @@ The wrapper always writes `requant2_moduli.log` in the folder where ngspice runs
 
 ## Run
 
-benches/blocks/cosim_demo.sp at tt, before and after the change. After it, the demo logs 30 edges that match the analog P levels.
+A demo deck of the requantizer behind bridges (since replaced by the logic bench's run of the wrapper), before and after the change. After it, the demo logged 30 edges that matched the analog P levels.
