@@ -29,7 +29,8 @@ module requant2 (
 
     reset_sync release_sync (.clk, .rst_n, .sync_rst_n(core_rst_n));
 
-    // move an illegal integer part to the nearest legal word
+    // An integer part other than 23 or 24 is moved to the nearest legal word, so that the
+    // modulus stays within 20 to 28 whatever the inputs
     logic [WORD_BITS-1:0] word;
 
     always_comb begin
@@ -61,7 +62,8 @@ module requant2 (
         for (j = 0; j < STAGES; j++) begin : stage
             localparam int BITS = WORD_BITS - j;
 
-            // sample held at the stage input, its tags, and the stage's running sums
+            // Sample held at the stage input, its tags, and the stage's running sums. A return
+            // to the reference can take v to +-4, hence its fourth bit.
             logic [BITS-1:0]   x;
             logic              valid;
             logic              last;

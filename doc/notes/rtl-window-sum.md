@@ -26,9 +26,9 @@ The logic bench (`python3 benches/pll_bench.py logic`, run standalone and throug
 
 | Figure | Value |
 |---|---|
-| Periods checked, one word each (26 words at 2^21 samples, nine word-change cases, RTL traces) | 1110 |
+| Periods checked, one word each (26 words and nine word-change cases at 2^21 samples on the reference, and the same cases over 2 to 5 periods on the RTL) | 1197 |
 | Periods whose sum differs from the target | 0 |
-| Periods with two words, left out | 10 |
+| Periods with two words, left out | 20 |
 | Largest line of t[n] over its floor, 26 words | 3.49 dB |
 | Largest line of t²[n] over its floor, 26 words | 3.46 dB |
 
