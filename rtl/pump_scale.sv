@@ -1,0 +1,20 @@
+// Pump scale from the frequency word
+`timescale 1ns/1ps
+
+module pump_scale (
+    input  logic [20:0] word,
+    output logic [2:0]  scale
+);
+
+    // First word of each scale, rising, entry 0 rightmost (2.38 and 2.42 GHz)
+    localparam int ENTRIES = 3;
+    localparam logic [21*ENTRIES-1:0] FIRST_WORD = {21'd1585971, 21'd1559757, 21'd0};
+    localparam logic [3*ENTRIES-1:0]  SCALE      = {3'd3, 3'd4, 3'd5};
+
+    always_comb begin
+        scale = SCALE[2:0];
+        for (int k = 1; k < ENTRIES; k++)
+            if (word >= FIRST_WORD[21*k +: 21]) scale = SCALE[3*k +: 3];
+    end
+
+endmodule
