@@ -1,0 +1,646 @@
+"""Control logic closed around the loop model"""
+import json
+import math
+import os
+import pickle
+import sys
+import time
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import FallingEdge
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+for path in (str(HERE), str(ROOT / "model")):
+    if path not in sys.path:
+        sys.path.insert(0, path)
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import plant  # noqa: E402
+import requant  # noqa: E402
+
+PERIOD_PS = 10000
+REF_DELAY_PS = 2000
+HALF_PS = PERIOD_PS // 2
+ARBITER_PS = 50
+WORD_UNIT = 1 << 16
+SPARE = 6554
+
+# registers
+CTRL, NINT, FRAC, BAND, TRIM, ICP, STATUS = range(7)
+LOCKED, LOST, CAL_DONE, CAL_FAIL, TRIM_DONE, WORD_ERROR = (1 << bit for bit in range(6))
+
+
+def word_of(frequency, fref=100e6):
+    return int(round(frequency / fref * WORD_UNIT))
+
+
+class Harness:
+    """Drives control_harness: one model step and one schedule each reference cycle."""
+
+    def __init__(self, dut, parameters):
+        self.dut = dut
+        self.base = parameters
+        self.limited = plant.window_limited(parameters)
+        self.fref = parameters.fref
+
+    async def begin(self, frequency=None, skew_ps=0, parameters=None, state=None):
+        """Reset the logic with DIV stopped, then start the model at REF edge 0."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.bus_write.value = 0
+        dut.bus_address.value = STATUS
+        dut.ref_delay_ps.value = REF_DELAY_PS
+        dut.refck_delay_ps.value = REF_DELAY_PS + skew_ps
+        for _ in range(4):
+            await FallingEdge(dut.ref_clock)
+        dut.rst_n.value = 1
+
+        self.parameters = parameters or self.limited
+        self.plant = plant.Plant(self.parameters, state or loop.State(0.0, 0.0, 0.0), 8)
+        self.hold_parameters = self.plant.parameters
+        self.closed_parameters = self.plant.parameters
+        self.active = None
+        self.force_scale = None
+        self.force_band = None
+        self.fixed_div = None
+        self.read_word = False
+        self.writes = []
+        self.writing = False
+        self.cycle = 0
+        self.start_ps = self._now_ps() + HALF_PS
+        self.word = (24 << 16) | 6554
+        self.pending_nint = 24
+        self.saved = None
+        self.pending_fix = None
+        self.last_edge = None
+
+        self.hold, self.locked, self.band, self.trim, self.scale = [], [], [], [], []
+        self.flags, self.vtune, self.vtune_mean, self.frequency = [], [], [], []
+        self.early, self.pwin = [], []
+        self.edge_time, self.edge_modulus, self.edge_ratio, self.edge_hold = [], [], [], []
+        self.edge_cycle = []
+        self.last_flags = 0
+        if frequency is not None:
+            self.set_word(word_of(frequency, self.fref))
+
+    def _now_ps(self):
+        return cocotb.utils.get_sim_time("ps")
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    def set_word(self, word):
+        """NINT into its shadow, then FRAC, which commits both."""
+        self.write(NINT, word >> 16)
+        self.write(FRAC, word & 0xFFFF)
+
+    async def run(self, cycles, until=None):
+        """Run up to cycles reference cycles, or until until(self) holds after one."""
+        for _ in range(cycles):
+            await self._cycle()
+            if until is not None and until(self):
+                return True
+        return until is None
+
+    async def _cycle(self):
+        dut = self.dut
+        value = dut.status.value
+        if value.is_resolvable:
+            status = int(value)
+        elif self.cycle < 8:
+            # P is unknown until DIV has clocked the requantizer out of its reset
+            status = int(str(value).lower().replace("x", "0").replace("z", "0"), 2)
+        else:
+            raise plant.PlantError(f"logic outputs unknown in cycle {self.cycle}: {value}")
+        flags = status & 0x3F
+        scale = (status >> 6) & 0x7
+        trim = (status >> 9) & 0x1F
+        band = (status >> 14) & 0xF
+        locked = (status >> 18) & 1
+        hold = (status >> 19) & 1
+        p_now = (status >> 20) & 0xF
+        p_before = (status >> 24) & 0xF
+
+        # STATUS reads back only while no write is on the bus
+        if self.writing:
+            dut.bus_write.value = 0
+            dut.bus_address.value = STATUS
+            self.writing = False
+            flags = self.last_flags
+        if self.writes:
+            address, data = self.writes.pop(0)
+            dut.bus_address.value = address
+            dut.bus_write_data.value = data
+            dut.bus_write.value = 1
+            self.writing = True
+            if address == FRAC and (self.pending_nint in (23, 24)):
+                self.word = (self.pending_nint << 16) | data
+            if address == NINT:
+                self.pending_nint = data
+        self.last_flags = flags
+
+        ratio = self.word / WORD_UNIT
+        if self.read_word:
+            ratio = int(dut.logic_top.div_word.value) / WORD_UNIT
+
+        # Redo the last cycle when its second edge was fed a guessed modulus
+        if self.pending_fix is not None:
+            saved, arguments, edges = self.pending_fix
+            self.pending_fix = None
+            if arguments[-1] != p_before + 16:
+                self.plant.restore(saved)
+                arguments = arguments[:-1] + (p_before + 16,)
+                redo = self.plant.step(*arguments)
+                if not np.allclose(redo.div_times, edges, rtol=0, atol=1e-15):
+                    raise plant.PlantError("a redone cycle moved its DIV edges")
+                self.edge_modulus[-1] = p_before + 16
+
+        if self.fixed_div is not None:
+            self._fixed_cycle()
+        else:
+            self._model_cycle(band, hold, trim, scale, p_now, ratio)
+
+        self.hold.append(hold)
+        self.locked.append(locked)
+        self.band.append(band)
+        self.trim.append(trim)
+        self.scale.append(scale)
+        self.flags.append(flags)
+        self.cycle += 1
+        await FallingEdge(dut.ref_clock)
+
+    def _model_cycle(self, band, hold, trim, scale, p_now, ratio):
+        model_band = band if self.force_band is None else self.force_band
+        model_scale = scale if self.force_scale is None else self.force_scale
+        wanted = self.hold_parameters if hold else self.closed_parameters
+        if wanted is not self.active:
+            self.plant.use(wanted)
+            self.active = wanted
+
+        # feed each edge the P registered one edge before it
+        first = p_now + 16
+        arguments = (model_band, bool(hold), trim, model_scale, first, first)
+        saved = self.plant.snapshot()
+        step = self.plant.step(*arguments)
+        edges = step.div_times
+        if len(edges) == 2 and not hold:
+            self.pending_fix = (saved, arguments, edges)
+
+        wake_ps = self.start_ps + self.cycle * PERIOD_PS - HALF_PS
+        word = 0
+        for index, edge in enumerate(edges):
+            delay = int(round(edge * 1e12 + self.start_ps - wake_ps))
+            delay = min(max(delay, 1), PERIOD_PS - 1)
+            word |= delay << (6 + 14 * index)
+            self.edge_time.append(edge)
+            self.edge_modulus.append(19 if hold else first)
+            self.edge_ratio.append(ratio)
+            self.edge_hold.append(bool(hold))
+            self.edge_cycle.append(self.cycle)
+        if not math.isnan(step.offset):
+            decided = HALF_PS + max(step.offset, 0.0) * 1e12 + ARBITER_PS
+            word |= min(int(round(decided)), PERIOD_PS - 1) << 34
+            word |= 1 << 3 | step.early << 4 | step.pwin << 5
+        word |= len(edges) << 1 | (self.cycle & 1)
+        self.dut.schedule.value = word
+
+        self.vtune.append(step.vtune)
+        self.vtune_mean.append(step.vtune_mean)
+        self.frequency.append(step.frequency)
+        self.early.append(step.early)
+        self.pwin.append(step.pwin)
+
+    def _fixed_cycle(self):
+        """DIV from a free-running source instead of the model."""
+        period = 1.0 / self.fixed_div
+        wake = (self.cycle - 0.5) / self.fref
+        end = wake + 1 / self.fref
+        if self.last_edge is None:
+            self.last_edge = wake
+        word = 0
+        edges = 0
+        wake_ps = self.start_ps + self.cycle * PERIOD_PS - HALF_PS
+        while self.last_edge + period < end:
+            self.last_edge += period
+            delay = int(round(self.last_edge * 1e12 + self.start_ps - wake_ps))
+            word |= min(max(delay, 1), PERIOD_PS - 1) << (6 + 14 * edges)
+            edges += 1
+        word |= edges << 1 | (self.cycle & 1)
+        self.dut.schedule.value = word
+        self.vtune.append(math.nan)
+        self.vtune_mean.append(math.nan)
+        self.frequency.append(math.nan)
+        self.early.append(0)
+        self.pwin.append(0)
+
+    # records
+
+    def save(self, name):
+        """Keep the records of a run in the job's folder when CONTROL_RECORDS names one."""
+        folder = os.environ.get("CONTROL_RECORDS")
+        if not folder:
+            return
+        np.savez(Path(folder) / f"{name}.npz", hold=self.hold, locked=self.locked, band=self.band,
+                 trim=self.trim, scale=self.scale, flags=self.flags, vtune=self.vtune,
+                 vtune_mean=self.vtune_mean, frequency=self.frequency, early=self.early,
+                 pwin=self.pwin, edge_time=self.edge_time, edge_modulus=self.edge_modulus,
+                 edge_ratio=self.edge_ratio, edge_hold=self.edge_hold, edge_cycle=self.edge_cycle)
+
+    def flag(self, mask):
+        return np.array([(value & mask) != 0 for value in self.flags], dtype=int)
+
+    def phase_errors(self, first_cycle=0):
+        """Oscillator timing error at each closed-loop DIV edge from first_cycle on."""
+        cycles = np.asarray(self.edge_cycle)
+        holds = np.asarray(self.edge_hold, dtype=bool)
+        keep = (cycles >= first_cycle) & ~holds
+        times = np.asarray(self.edge_time)[keep]
+        errors = measure.phase_error(times, np.asarray(self.edge_modulus)[keep],
+                                     np.asarray(self.edge_ratio)[keep], self.fref)
+        return times, errors, cycles[keep]
+
+
+def last_release(harness):
+    """Cycle at which HOLD last fell."""
+    holds = np.asarray(harness.hold)
+    falls = np.flatnonzero(np.diff(holds) == -1) + 1
+    return int(falls[-1]) if falls.size else None
+
+
+def searches(harness, after=0):
+    holds = np.asarray(harness.hold)
+    return [int(index) for index in measure.rising_edges(holds) if index >= after]
+
+
+# Cases
+
+async def lock_time(dut, parameters):
+    """Lock from reset release with the default word, from the corrected phase error."""
+    harness = Harness(dut, parameters)
+    await harness.begin(parameters=parameters)
+    harness.locked_at = None
+
+    def done(h):
+        if h.locked[-1] and h.locked_at is None:
+            h.locked_at = h.cycle
+        return h.locked_at is not None and h.cycle > h.locked_at + 400
+
+    if not await harness.run(4000, done):
+        raise measure.MeasureError("the logic never flagged lock within 40 us")
+    harness.save("lock_time")
+    release = last_release(harness)
+    times, errors, _ = harness.phase_errors(release)
+    index = measure.settle_index(errors, 50e-12)
+    return {"lock_us": times[index] * 1e6, "flag_us": harness.locked_at / harness.fref * 1e6,
+            "release_us": release / harness.fref * 1e6, "band": harness.band[-1]}
+
+
+async def case_hold_kept(dut, parameters):
+    """R3: the pump stays parked after the search with the oscillator 29 MHz below target."""
+    harness = Harness(dut, parameters)
+    target = 2.35e9
+    await harness.begin(target)
+    await harness.run(3000, lambda h: h.cycle > 10 and h.hold[-1] == 0)
+    band = harness.band[-1]
+    offset = target - 29e6 - loop.oscillator_frequency(harness.limited, band, harness.limited.vmid)
+    harness.closed_parameters = plant.shifted(harness.limited, offset)
+    harness.force_scale = 0
+    start = harness.cycle
+    await harness.run(3000)
+    locked = int(np.max(harness.locked[start:]))
+    return {"passed": locked == 0, "band": band, "locked_cycles": int(np.sum(harness.locked[start:]))}
+
+
+async def case_frac_rewrite(dut, parameters):
+    """R3: locked at 2.35 GHz, FRAC rewritten for 2.39 GHz: lock drops, a search runs, lock returns."""
+    harness = Harness(dut, parameters)
+    await harness.begin(2.35e9)
+    first = await harness.run(4000, lambda h: h.locked[-1] == 1)
+    written = harness.cycle
+    harness.set_word(word_of(2.39e9))
+    dropped = await harness.run(200, lambda h: h.locked[-1] == 0)
+    relocked = await harness.run(4000, lambda h: h.locked[-1] == 1)
+    await harness.run(300)
+    frequency = float(np.mean(harness.frequency[-100:]))
+    vtune = float(np.mean(harness.vtune_mean[-100:]))
+    low, high = harness.limited.window
+    searched = len(searches(harness, written)) > 0
+    passed = first and dropped and relocked and searched and abs(frequency - 2.39e9) < 0.5e6 \
+        and low < vtune < high
+    return {"passed": passed, "locked_first": first, "dropped": dropped, "searched": searched,
+            "relocked": relocked, "frequency_ghz": frequency / 1e9, "vtune_v": vtune}
+
+
+def far_band_target(parameters):
+    """Target in the output range whose band one code off on the far side misses it most."""
+    low, high = parameters.window
+    best = None
+    for frequency in np.arange(2.34e9, 2.46e9 + 1, 1e6):
+        centres = [loop.oscillator_frequency(parameters, band, parameters.vmid)
+                   for band in range(parameters.bands)]
+        nearest = int(np.argmin(np.abs(np.array(centres) - frequency)))
+        for other in (nearest - 1, nearest + 1):
+            if not 0 <= other < parameters.bands:
+                continue
+            reach = (loop.oscillator_frequency(parameters, other, low),
+                     loop.oscillator_frequency(parameters, other, high))
+            gap = max(reach[0] - frequency, frequency - reach[1], 0.0)
+            if best is None or gap > best[2]:
+                best = (float(frequency), other, gap, nearest)
+    return best
+
+
+async def case_band_off(dut, parameters):
+    """R3: BAND overridden one code off, on the far side of the target: never locked."""
+    harness = Harness(dut, parameters)
+    target, band, gap, nearest = far_band_target(harness.limited)
+    await harness.begin(target)
+    harness.write(BAND, (1 << 8) | band)
+    await harness.run(3000, lambda h: h.cycle > 10 and h.hold[-1] == 0)
+    start = harness.cycle
+    await harness.run(3000)
+    locked = int(np.max(harness.locked[start:]))
+    passed = locked == 0 and gap >= 5e6 and harness.band[-1] == band
+    return {"passed": passed, "target_ghz": target / 1e9, "band": band, "search_band": nearest,
+            "gap_mhz": gap / 1e6}
+
+
+async def case_trim(dut, parameters, frequency, after_lock=200000):
+    """R4: trim once after lock, then T frozen, and no line near 195 kHz above -55 dBc."""
+    harness = Harness(dut, parameters)
+    await harness.begin(frequency)
+    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+        return {"passed": False, "reason": "never locked"}
+    locked_at = harness.cycle
+    await harness.run(locked_at + after_lock - harness.cycle)
+    done = harness.flag(TRIM_DONE)
+    starts = measure.rising_edges(done)
+    if done[-1] != 1 or starts.size == 0:
+        return {"passed": False, "reason": "trim never finished"}
+    frozen = int(starts[-1])
+    trims = np.asarray(harness.trim[frozen + 2:])
+    constant = bool(np.all(trims == trims[0]))
+    times, errors, cycles = harness.phase_errors(frozen + 2)
+    phase = 2 * math.pi * frequency * (errors - errors.mean())
+    line = measure.strongest_line(phase, harness.fref, 150e3, 250e3)
+    level = -math.inf if line is None else line[1]
+    passed = constant and level <= -55 and harness.flag(LOST)[-1] == 0
+    return {"passed": passed, "trim": int(trims[0]), "trim_done_us": frozen / harness.fref * 1e6,
+            "line_dbc": level, "line_khz": None if line is None else line[0] / 1e3}
+
+
+async def case_sweep(dut, parameters, step=1e6, signs=(1, -1)):
+    """R5: every target over the range with each count at its ceiling and its floor."""
+    harness = Harness(dut, parameters)
+    low, high = harness.limited.window
+    failures = []
+    worst = (math.inf, None)
+    runs = 0
+    for sign in signs:
+        pushed = plant.pushed(harness.limited, sign)
+        for frequency in np.arange(2.34e9, 2.46e9 + step / 2, step):
+            await harness.begin(frequency)
+            harness.hold_parameters = pushed
+            ok = await harness.run(2000, lambda h: h.cycle > 10 and h.hold[-1] == 0)
+            await harness.run(500)
+            tail = np.asarray(harness.vtune_mean[-50:])
+            settled = ok and low < tail.mean() < high and np.ptp(tail) < 5e-3
+            margin = min(tail.mean() - low, high - tail.mean())
+            if margin < worst[0]:
+                worst = (float(margin), float(frequency))
+            runs += 1
+            if not settled:
+                failures.append((float(frequency) / 1e9, sign, float(tail.mean())))
+    return {"passed": not failures, "runs": runs, "failures": failures,
+            "worst_margin_v": worst[0], "worst_target_ghz": worst[1] / 1e9}
+
+
+async def case_counts(dut, parameters):
+    """R7: DIV at 100.37 MHz against REFCK: every count within one edge, Gray steps of one bit."""
+    harness = Harness(dut, parameters)
+    await harness.begin()
+    harness.fixed_div = 100.37e6
+    expected = 256 * harness.fixed_div / harness.fref
+    counts, gray_faults = [], 0
+    previous = None
+    for search in range(3):
+        if search:
+            harness.write(CTRL, 0b10111)
+        for _ in range(1500):
+            await harness.run(1)
+            gray = int(dut.logic_top.div_edges.gray.value)
+            if previous is not None:
+                steps = bin(gray ^ previous).count("1")
+                value = _gray_to_binary(gray) - _gray_to_binary(previous)
+                if steps > 2 or value % 1024 > 2:
+                    gray_faults += 1
+            previous = gray
+            if int(dut.logic_top.search.count_valid.value):
+                counts.append(int(dut.logic_top.search.count.value))
+    errors = [abs(count - expected) for count in counts]
+    passed = len(counts) >= 12 and max(errors) < 1 and gray_faults == 0
+    return {"passed": passed, "counts": len(counts), "worst_error": max(errors) if errors else None,
+            "expected": expected, "gray_faults": gray_faults}
+
+
+def _gray_to_binary(value):
+    result = 0
+    while value:
+        result ^= value
+        value >>= 1
+    return result
+
+
+def mismatched(parameters, missing=0.03):
+    """Pump whose up current falls short by a fraction of the overlap charge at zero offset."""
+    import dataclasses
+    charge = parameters.pump_charge - missing * parameters.icp_up * parameters.overlap
+    return dataclasses.replace(parameters, pump_charge=charge)
+
+
+async def case_trim_null(dut, parameters, delays=(200, 400, 600), frequency=2.41e9):
+    """R8: EARLY from the requantizer's DIV timing, sample delay 0.2 to 0.6 ns: T within 2 of the null."""
+    base = mismatched(parameters)
+    harness = Harness(dut, base)
+    ratio = word_of(frequency) / WORD_UNIT
+    band_guess = None
+    results = []
+    for delay in delays:
+        await harness.begin(frequency, skew_ps=delay)
+        done = await harness.run(30000, lambda h: h.flags[-1] & TRIM_DONE != 0)
+        band_guess = harness.band[-1]
+
+        def offset_at(code, band=band_guess):
+            return loop.settled_state(harness.limited, band, ratio, trim=code,
+                                      scale=harness.scale[-1]).offset
+        null = measure.null_code(offset_at)
+        code = harness.trim[-1]
+        results.append({"delay_ps": delay, "trim": code, "null": null,
+                        "passed": bool(done) and abs(code - null) <= 2})
+    return {"passed": all(result["passed"] for result in results), "runs": results}
+
+
+def _sr2_span(word, edges):
+    requantizer = requant.Requantizer(word >> 16, word & 0xFFFF)
+    moduli = [requantizer.clock(word >> 16, word & 0xFFFF) + 16 for _ in range(edges + 40)][40:]
+    return measure.sum_span(moduli, [word / WORD_UNIT] * len(moduli))
+
+
+async def case_hop(dut, parameters):
+    """R9: hop 23.999 to 24.001 and back: sum of N - target within SR2's own span, phase under 2 cycles."""
+    harness = Harness(dut, parameters)
+    low_word, high_word = word_of(2.3999e9), word_of(2.4001e9)
+    await harness.begin(2.3999e9)
+    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+        return {"passed": False, "reason": "never locked"}
+    await harness.run(500)
+    harness.read_word = True
+    start = harness.cycle
+    spans, phases = [], []
+    for word in (high_word, low_word):
+        before = harness.cycle
+        harness.set_word(word)
+        await harness.run(1500)
+        times, errors, cycles = harness.phase_errors(before - 200)
+        reference = errors[cycles < before].mean()
+        phases.append(float(np.max(np.abs(errors - reference)) * word / WORD_UNIT * harness.fref))
+        keep = np.asarray(harness.edge_cycle) >= before - 100
+        spans.append(measure.sum_span(np.asarray(harness.edge_modulus)[keep],
+                                      np.asarray(harness.edge_ratio)[keep]))
+    edges = int(np.sum(np.asarray(harness.edge_cycle) >= start - 100) / 2)
+    bound = max(_sr2_span(low_word, edges), _sr2_span(high_word, edges)) + 16 * (high_word - low_word) / WORD_UNIT
+    searched = len(searches(harness, start)) > 0
+    passed = max(spans) <= bound and max(phases) < 2 and not searched
+    return {"passed": passed, "sum_spans": spans, "bound": bound, "phase_cycles": phases,
+            "searched": searched}
+
+
+async def case_skew(dut, parameters, skews=(-1000, -500, 0, 500, 1000)):
+    """S1: dithered DIV edges, REFCK skewed +-1 ns from REF: locks and no false loss."""
+    harness = Harness(dut, parameters)
+    results = []
+    for skew in skews:
+        await harness.begin(2.41e9, skew_ps=skew)
+        locked = await harness.run(5000, lambda h: h.locked[-1] == 1)
+        start = harness.cycle
+        await harness.run(3000)
+        held = bool(np.all(np.asarray(harness.locked[start:]) == 1))
+        lost = int(harness.flag(LOST)[-1])
+        results.append({"skew_ps": skew, "locked": bool(locked), "held": held, "lost": lost,
+                        "passed": bool(locked) and held and lost == 0})
+    return {"passed": all(result["passed"] for result in results), "runs": results}
+
+
+async def case_steps(dut, parameters, step=4e6, up=5, down=10, spacing=600):
+    """S2: small word steps both ways: a search whenever the word leaves the spare, VTUNE in the window."""
+    harness = Harness(dut, parameters)
+    frequency = 2.40e9
+    await harness.begin(frequency)
+    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+        return {"passed": False, "reason": "never locked"}
+    target = word_of(frequency)
+    expected, seen = [], []
+    for index, change in enumerate([step] * up + [-step] * down):
+        frequency += change
+        word = word_of(frequency)
+        if abs(word - target) > SPARE:
+            expected.append(index)
+            target = word
+        before = harness.cycle
+        harness.set_word(word)
+        await harness.run(spacing)
+        if searches(harness, before):
+            seen.append(index)
+        if harness.hold[-1]:
+            await harness.run(2000, lambda h: h.hold[-1] == 0)
+            await harness.run(spacing)
+    holds = np.asarray(harness.hold)
+    vtune = np.asarray(harness.vtune)
+    low, high = harness.limited.window
+    closed = vtune[holds == 0]
+    inside = bool(np.all((closed > low) & (closed < high)))
+    passed = seen == expected and inside
+    return {"passed": passed, "expected_searches": expected, "searches": seen,
+            "vtune_min": float(closed.min()), "vtune_max": float(closed.max())}
+
+
+async def case_cal_fail(dut, parameters, shifts=(400e6, -400e6)):
+    """Every band far above or below the target: cal_fail, parked, and a new word searches again."""
+    harness = Harness(dut, parameters)
+    results = []
+    for shift in shifts:
+        await harness.begin(2.40e9)
+        table = plant.shifted(harness.limited, shift)
+        harness.hold_parameters = harness.closed_parameters = table
+        failed = await harness.run(2500, lambda h: h.flags[-1] & CAL_FAIL != 0)
+        parked = bool(harness.hold[-1]) and harness.flags[-1] & CAL_DONE == 0
+        harness.set_word(word_of(2.40e9))
+        cleared = await harness.run(50, lambda h: h.flags[-1] & CAL_FAIL == 0)
+        again = await harness.run(2500, lambda h: h.flags[-1] & CAL_FAIL != 0)
+        results.append({"shift_mhz": shift / 1e6, "cal_fail": bool(failed), "parked": parked,
+                        "searched_again": bool(cleared and again),
+                        "passed": bool(failed and parked and cleared and again)})
+    return {"passed": all(result["passed"] for result in results), "runs": results}
+
+
+CASES = {
+    "r3_hold_kept": case_hold_kept,
+    "r3_frac_rewrite": case_frac_rewrite,
+    "r3_band_off": case_band_off,
+    "r4_trim_240": lambda dut, p: case_trim(dut, p, 2.40e9),
+    "r4_trim_241": lambda dut, p: case_trim(dut, p, 2.41e9),
+    "r4_trim_245": lambda dut, p: case_trim(dut, p, 2.45e9),
+    "r5_sweep": case_sweep,
+    "r7_counts": case_counts,
+    "r8_trim_null": case_trim_null,
+    "r9_hop": case_hop,
+    "s1_skew": case_skew,
+    "s2_steps": case_steps,
+    "cal_fail": case_cal_fail,
+}
+
+
+@cocotb.test()
+async def control_cases(dut):
+    """Run the cases named in the job file and write their results."""
+    job = json.loads(Path(os.environ["CONTROL_JOB"]).read_text())
+    with open(job["parameters"], "rb") as handle:
+        parameters = pickle.load(handle)
+    results = {}
+    for name in job["cases"]:
+        started = time.process_time()
+        cocotb.log.info(f"case {name}")
+        try:
+            if name == "lock_time":
+                result = await lock_time(dut, parameters)
+                result["passed"] = True
+            else:
+                result = await CASES[name](dut, parameters)
+        except Exception as error:  # a crash is a failed case, reported with its cause
+            result = {"passed": False, "error": f"{type(error).__name__}: {error}",
+                      "trace": traceback.format_exc()}
+        result["cpu_s"] = time.process_time() - started
+        cocotb.log.info(f"case {name}: {'pass' if result['passed'] else 'FAIL'} "
+                        f"({result['cpu_s']:.1f} s) {_brief(result)}")
+        results[name] = result
+        Path(job["results"]).write_text(json.dumps(results, indent=1, default=_plain))
+
+
+def _plain(value):
+    if isinstance(value, (np.integer,)):
+        return int(value)
+    if isinstance(value, (np.floating,)):
+        return float(value)
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    return str(value)
+
+
+def _brief(result):
+    return {key: value for key, value in result.items() if key not in ("trace", "runs", "failures")}

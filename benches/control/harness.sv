@@ -1,0 +1,64 @@
+// Control logic harness
+`timescale 1ns/1ps
+
+module control_harness;
+
+    // Edge times come from the cocotb side once a reference cycle, as delays in ps from the
+    // falling REF edge that opens the cycle.
+    logic        base = 1'b0;
+    logic        ref_clock = 1'b0;
+    logic        refck = 1'b0;
+    logic        div = 1'b0;
+    logic        early = 1'b0;
+    logic        pwin = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        bus_write = 1'b0;
+    logic [2:0]  bus_address = 3'd6;
+    logic [31:0] bus_write_data = '0;
+    logic [47:0] schedule = '0;
+    integer      ref_delay_ps = 2000;
+    integer      refck_delay_ps = 2000;
+
+    wire  [31:0] bus_read_data;
+    wire  [3:0]  band;
+    wire  [4:0]  trim;
+    wire  [2:0]  scale;
+    wire         hold;
+    wire  [3:0]  p;
+    wire         locked;
+    logic [3:0]  p_before = '0;
+
+    // packed for one read a cycle
+    wire  [28:0] status = {p_before, p, hold, locked, band, trim, scale, bus_read_data[5:0]};
+
+    pll_logic logic_top (
+        .refck, .div, .rst_n, .early, .pwin,
+        .bus_write, .bus_address, .bus_write_data, .bus_read_data,
+        .band, .trim, .scale, .hold, .p, .locked
+    );
+
+    // reference and logic clock, both delayed from one base clock
+    always #5 base = ~base;
+    always @(base) ref_clock <= #(ref_delay_ps * 1ps) base;
+    always @(base) refck <= #(refck_delay_ps * 1ps) base;
+
+    // modulus registered at the edge before the latest one
+    always @(posedge div) p_before <= p;
+
+    // DIV edges, EARLY and PWIN for the cycle
+    always @(schedule) begin
+        if (schedule[2:1] >= 2'd1) begin
+            div <= #(schedule[19:6] * 1ps) 1'b1;
+            div <= #((schedule[19:6] + 3000) * 1ps) 1'b0;
+        end
+        if (schedule[2:1] >= 2'd2) begin
+            div <= #(schedule[33:20] * 1ps) 1'b1;
+            div <= #((schedule[33:20] + 3000) * 1ps) 1'b0;
+        end
+        if (schedule[3]) begin
+            early <= #(schedule[47:34] * 1ps) schedule[4];
+            pwin  <= #(schedule[47:34] * 1ps) schedule[5];
+        end
+    end
+
+endmodule
