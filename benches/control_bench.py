@@ -51,7 +51,7 @@ def tool(name):
 
 def reset_unknowns(folder):
     """Icarus reset test of the whole top, DIV stopped through the first reset."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset_tb.vvp"
     command = [tool("iverilog"), "-g2012", "-Wall", "-s", "reset_tb", "-o", str(image),
@@ -69,18 +69,24 @@ def reset_unknowns(folder):
     return int(found[0][1])
 
 
-def simulate(folder, cases, parameters):
-    """Build the harness and run the named cases in one Icarus run under cocotb."""
+def simulate(folder, cases, parameters, simulator=None):
+    """Build the harness and run the named cases in one simulator run under cocotb."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    tool("iverilog")
-    runner = get_runner("icarus")
-    progress(f"building the harness in {folder}")
+    simulator = simulator or os.environ.get("CONTROL_SIM", "icarus")
+    arguments = []
+    if simulator == "verilator":
+        tool("verilator")
+        arguments = ["--timing", "-Wno-fatal", "-O2"]
+    else:
+        tool("iverilog")
+    runner = get_runner(simulator)
+    progress(f"building the harness in {folder} for {simulator}")
     runner.build(sources=[*sources(), HARNESS], hdl_toplevel="control_harness",
                  build_dir=folder / "sim", timescale=("1ns", "1ps"), always=True,
-                 log_file=folder / "build.log")
+                 build_args=arguments, log_file=folder / "build.log")
 
     with open(folder / "parameters.pickle", "wb") as handle:
         pickle.dump(parameters, handle)

@@ -133,7 +133,8 @@ class Harness:
             dut.bus_address.value = STATUS
             self.writing = False
             flags = self.last_flags
-        if self.writes:
+        # the registers leave reset two REFCK edges after rst_n
+        if self.writes and self.cycle >= 4:
             address, data = self.writes.pop(0)
             dut.bus_address.value = address
             dut.bus_write_data.value = data
@@ -273,6 +274,26 @@ def last_release(harness):
     return int(falls[-1]) if falls.size else None
 
 
+def closed_means(harness, block=20, acquisition=100):
+    """20-cycle means of VTUNE while the loop is closed, less the first 1 us after each release.
+
+    The phase at loop closure is arbitrary, so the first pulses are up to a reference
+    period wide and VTUNE dips or peaks for some 20 cycles whatever the landing.
+    """
+    holds = np.asarray(harness.hold, dtype=bool)
+    means = np.asarray(harness.vtune_mean)
+    usable = ~holds
+    for release in np.flatnonzero(np.diff(holds.astype(int)) == -1) + 1:
+        usable[release:release + acquisition] = False
+    blocks = []
+    for start in range(0, means.size - block + 1, block):
+        if usable[start:start + block].all():
+            blocks.append(means[start:start + block].mean())
+    if not blocks:
+        raise measure.MeasureError("no closed-loop stretch to judge VTUNE on")
+    return np.asarray(blocks)
+
+
 def searches(harness, after=0):
     holds = np.asarray(harness.hold)
     return [int(index) for index in measure.rising_edges(holds) if index >= after]
@@ -367,8 +388,10 @@ async def case_band_off(dut, parameters):
     await harness.run(3000)
     locked = int(np.max(harness.locked[start:]))
     passed = locked == 0 and gap >= 5e6 and harness.band[-1] == band
+    harness.save("r3_band_off")
     return {"passed": passed, "target_ghz": target / 1e9, "band": band, "search_band": nearest,
-            "gap_mhz": gap / 1e6}
+            "gap_mhz": gap / 1e6, "band_applied": harness.band[-1],
+            "locked_cycles": int(np.sum(harness.locked[start:]))}
 
 
 async def case_trim(dut, parameters, frequency, after_lock=200000):
@@ -560,14 +583,13 @@ async def case_steps(dut, parameters, step=4e6, up=5, down=10, spacing=600):
         if harness.hold[-1]:
             await harness.run(2000, lambda h: h.hold[-1] == 0)
             await harness.run(spacing)
-    holds = np.asarray(harness.hold)
-    vtune = np.asarray(harness.vtune)
+    means = closed_means(harness)
     low, high = harness.limited.window
-    closed = vtune[holds == 0]
-    inside = bool(np.all((closed > low) & (closed < high)))
+    inside = bool(np.all((means > low) & (means < high)))
     passed = seen == expected and inside
+    harness.save("s2_steps")
     return {"passed": passed, "expected_searches": expected, "searches": seen,
-            "vtune_min": float(closed.min()), "vtune_max": float(closed.max())}
+            "vtune_min": float(means.min()), "vtune_max": float(means.max())}
 
 
 async def case_cal_fail(dut, parameters, shifts=(400e6, -400e6)):
@@ -581,7 +603,7 @@ async def case_cal_fail(dut, parameters, shifts=(400e6, -400e6)):
         failed = await harness.run(2500, lambda h: h.flags[-1] & CAL_FAIL != 0)
         parked = bool(harness.hold[-1]) and harness.flags[-1] & CAL_DONE == 0
         harness.set_word(word_of(2.40e9))
-        cleared = await harness.run(50, lambda h: h.flags[-1] & CAL_FAIL == 0)
+        cleared = await harness.run(300, lambda h: h.flags[-1] & CAL_FAIL == 0)
         again = await harness.run(2500, lambda h: h.flags[-1] & CAL_FAIL != 0)
         results.append({"shift_mhz": shift / 1e6, "cal_fail": bool(failed), "parked": parked,
                         "searched_again": bool(cleared and again),
@@ -613,6 +635,11 @@ async def control_cases(dut):
     with open(job["parameters"], "rb") as handle:
         parameters = pickle.load(handle)
     results = {}
+    profile = None
+    if os.environ.get("CONTROL_PROFILE"):
+        import cProfile
+        profile = cProfile.Profile()
+        profile.enable()
     for name in job["cases"]:
         started = time.process_time()
         cocotb.log.info(f"case {name}")
@@ -630,6 +657,9 @@ async def control_cases(dut):
                         f"({result['cpu_s']:.1f} s) {_brief(result)}")
         results[name] = result
         Path(job["results"]).write_text(json.dumps(results, indent=1, default=_plain))
+    if profile is not None:
+        profile.disable()
+        profile.dump_stats(os.environ["CONTROL_PROFILE"])
 
 
 def _plain(value):

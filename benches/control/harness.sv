@@ -29,7 +29,8 @@ module control_harness;
     logic [3:0]  p_before = '0;
 
     // packed for one read a cycle
-    wire  [28:0] status = {p_before, p, hold, locked, band, trim, scale, bus_read_data[5:0]};
+    logic [28:0] status;
+    always @* status = {p_before, p, hold, locked, band, trim, scale, bus_read_data[5:0]};
 
     pll_logic logic_top (
         .refck, .div, .rst_n, .early, .pwin,
