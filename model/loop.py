@@ -1,0 +1,706 @@
+# Time-domain loop model
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from numba import njit
+
+TRIM_CODES = 32
+SCALE_CODES = 8
+MODULUS_RANGE = (16, 31)
+
+# Slots of the state vector that the kernel carries from cycle to cycle
+CYCLE, TIME, Z0, Z1, Z2, PHASE, PERIOD, PENDING, START, DELIVERED, EARLY, PWIN = range(12)
+STATE_SLOTS = 12
+UP, DN = 1.0, -1.0
+
+# Slots of the scalar parameter vector
+FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU, HOLD_MODULUS = range(10)
+
+# Kernel status codes
+OK, EXHAUSTED, STALLED = 0, 1, 2
+
+# Three-point Gauss-Legendre rule on [0, 1]
+GAUSS_NODES = np.array([0.5 - 0.5 * math.sqrt(0.6), 0.5, 0.5 + 0.5 * math.sqrt(0.6)])
+GAUSS_WEIGHTS = np.array([5 / 18, 8 / 18, 5 / 18])
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Parameters:
+    """Loop parameters in SI units (s, C, A, Ohm, F, V, Hz).
+
+    The pump table gives the net charge per reference cycle against the
+    REF-to-DIV offset (DIV edge time less REF edge time, so positive when REF
+    leads), positive into the filter, measured at trim code table_trim and
+    scale code table_scale. Beyond the table the charge grows at icp_up or
+    icp_dn. The up current's share of a pulse, icp_up times the positive part
+    of the offset plus the reset overlap, is what the trim code scales.
+
+    The filter is C2 from CP to ground, R1 and C1 in series from CP to ground,
+    and R3 from CP to VTUNE with C3 from VTUNE to ground. C3 must include the
+    oscillator's VTUNE input.
+
+    band_frequency[b, i] is the oscillator's frequency in band b at
+    band_vtune[i], interpolated linearly and extended along the end segments.
+    """
+
+    fref: float
+    pump_offset: np.ndarray
+    pump_charge: np.ndarray
+    icp_up: float
+    icp_dn: float
+    overlap: float
+    table_trim: int
+    table_scale: int
+    trim_step: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    band_vtune: np.ndarray
+    band_frequency: np.ndarray
+    vdd: float
+    vmid: float
+    window: tuple
+    pwin_threshold: float = 1.5e-9
+    hold_tau: float = 110e-9
+    hold_modulus: int = 19
+    latency: int = 1
+    trim_centre: int = 16
+    source: str = "unstated"
+    eigen: tuple = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.pump_offset = np.asarray(self.pump_offset, dtype=float)
+        self.pump_charge = np.asarray(self.pump_charge, dtype=float)
+        self.band_vtune = np.asarray(self.band_vtune, dtype=float)
+        self.band_frequency = np.atleast_2d(np.asarray(self.band_frequency, dtype=float))
+        self.window = tuple(float(value) for value in self.window)
+        check_parameters(self)
+        self.eigen = filter_modes(self)
+
+    @property
+    def bands(self):
+        return self.band_frequency.shape[0]
+
+    def gains(self, trim, scale):
+        """Charge gains of the up and down currents at a trim and scale code."""
+        if trim is None:
+            trim = self.table_trim
+        if scale is None:
+            scale = self.table_scale
+        if not (0 <= trim < TRIM_CODES and 0 <= scale < SCALE_CODES):
+            raise ModelError(f"trim {trim} or scale {scale} outside the codes")
+        down = scale / self.table_scale
+        up = down * (1 + self.trim_step * (trim - self.trim_centre)) \
+            / (1 + self.trim_step * (self.table_trim - self.trim_centre))
+        return up, down
+
+    def scalars(self):
+        values = np.zeros(10)
+        values[[FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU,
+                HOLD_MODULUS]] = [self.fref, self.c2, self.icp_up, self.icp_dn, self.overlap,
+                                  self.vmid, self.vdd, self.pwin_threshold, self.hold_tau,
+                                  self.hold_modulus]
+        return values
+
+
+def _finite_array(name, values, length=None):
+    if values.ndim != 1 or (length is not None and values.size != length):
+        raise ModelError(f"{name} must be one row of {length or 'several'} values, "
+                         f"got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds a value that is not finite")
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value)
+            and value > 0):
+        raise ModelError(f"{name} must be a positive number, got {value!r}")
+
+
+def check_parameters(parameters):
+    """Refuse tables that are short, out of order or not finite, and values out of range."""
+    p = parameters
+
+    # Pump table
+    _finite_array("pump_offset", p.pump_offset)
+    _finite_array("pump_charge", p.pump_charge, p.pump_offset.size)
+    if p.pump_offset.size < 3:
+        raise ModelError("the pump table needs at least three points")
+    if np.any(np.diff(p.pump_offset) <= 0):
+        raise ModelError("pump offsets must increase")
+    if np.any(np.diff(p.pump_charge) <= 0):
+        raise ModelError("pump charge must increase with the offset")
+    if not p.pump_offset[0] < 0 < p.pump_offset[-1]:
+        raise ModelError("the pump table must span zero offset")
+    if not p.pump_charge[0] < 0 < p.pump_charge[-1]:
+        raise ModelError("the pump charge must change sign over the table")
+    for name in ("icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3", "fref", "vdd",
+                 "pwin_threshold", "hold_tau"):
+        _positive(name, getattr(p, name))
+    if not (math.isfinite(p.overlap) and p.overlap >= 0):
+        raise ModelError(f"overlap must be zero or more, got {p.overlap!r}")
+    if not (math.isfinite(p.trim_step) and 0 <= p.trim_step < 0.1):
+        raise ModelError(f"trim_step {p.trim_step!r} is not a fraction per code")
+    if not (0 <= p.table_trim < TRIM_CODES and 0 < p.table_scale < SCALE_CODES):
+        raise ModelError("the table's trim or scale code is outside the codes")
+
+    # Oscillator table
+    _finite_array("band_vtune", p.band_vtune)
+    if p.band_vtune.size < 2 or np.any(np.diff(p.band_vtune) <= 0):
+        raise ModelError("band_vtune needs two or more increasing voltages")
+    if p.band_frequency.ndim != 2 or p.band_frequency.shape[1] != p.band_vtune.size:
+        raise ModelError(f"band_frequency has shape {p.band_frequency.shape}, "
+                         f"expected (bands, {p.band_vtune.size})")
+    if not np.all(np.isfinite(p.band_frequency)) or np.any(p.band_frequency <= 0):
+        raise ModelError("band_frequency holds a value that is not finite and positive")
+    if np.any(np.diff(p.band_frequency, axis=1) <= 0):
+        raise ModelError("each band's frequency must rise with VTUNE")
+
+    # Supply, window and divider
+    low, high = p.window
+    if not 0 < low < p.vmid < high < p.vdd:
+        raise ModelError(f"VMID {p.vmid} and window {p.window} do not fit inside 0..{p.vdd} V")
+    if not (isinstance(p.latency, (int, np.integer)) and 0 <= p.latency <= 4):
+        raise ModelError(f"divider latency {p.latency!r} must be 0 to 4 edges")
+    if not MODULUS_RANGE[0] <= p.hold_modulus <= MODULUS_RANGE[1]:
+        raise ModelError(f"hold modulus {p.hold_modulus} is outside the divider's range")
+
+
+# Filter
+
+def filter_matrices(parameters):
+    """Capacitance and conductance matrices over the nodes CP, C1 top and VTUNE."""
+    p = parameters
+    capacitance = np.diag([p.c2, p.c1, p.c3])
+    g1, g3 = 1 / p.r1, 1 / p.r3
+    conductance = np.array([[g1 + g3, -g1, -g3],
+                            [-g1, g1, 0.0],
+                            [-g3, 0.0, g3]])
+    return capacitance, conductance
+
+
+def filter_modes(parameters):
+    """Eigenvalues and vectors of dv/dt = -C^-1 G v, found through a symmetric form."""
+    capacitance, conductance = filter_matrices(parameters)
+    root = np.sqrt(np.diag(capacitance))
+    symmetric = -conductance / np.outer(root, root)
+    rates, modes = np.linalg.eigh(symmetric)
+    vectors = modes / root[:, None]
+    inverse = (modes * root[:, None]).T
+
+    # The floating charge mode has a rate of exactly zero
+    rates[np.argmin(np.abs(rates))] = 0.0
+    return rates, vectors, inverse
+
+
+def filter_impedance(parameters, s):
+    """Transimpedance from pump current at CP to VTUNE, in Ohm, at complex frequency s."""
+    p = parameters
+    s = np.asarray(s, dtype=complex)
+    inner = (p.c2 * (1 + s * p.r1 * p.c1) * (1 + s * p.r3 * p.c3)
+             + p.c1 * (1 + s * p.r3 * p.c3) + p.c3 * (1 + s * p.r1 * p.c1))
+    return (1 + s * p.r1 * p.c1) / (s * inner)
+
+
+def oscillator_gain(parameters, band, vtune):
+    """Slope of the band's table at VTUNE, in Hz/V."""
+    grid, row = parameters.band_vtune, parameters.band_frequency[band]
+    index = int(np.clip(np.searchsorted(grid, vtune) - 1, 0, grid.size - 2))
+    return (row[index + 1] - row[index]) / (grid[index + 1] - grid[index])
+
+
+def oscillator_frequency(parameters, band, vtune):
+    return float(_interpolate(float(vtune), parameters.band_vtune, parameters.band_frequency[band]))
+
+
+def vtune_for(parameters, band, frequency):
+    """VTUNE at which a band runs at a frequency, by inverting its table."""
+    grid, row = parameters.band_vtune, parameters.band_frequency[band]
+    index = int(np.clip(np.searchsorted(row, frequency) - 1, 0, grid.size - 2))
+    slope = (row[index + 1] - row[index]) / (grid[index + 1] - grid[index])
+    return grid[index] + (frequency - row[index]) / slope
+
+
+def open_loop_gain(parameters, frequency, kvco, ratio, icp):
+    """Open-loop gain Icp Z(s) Kvco / (N s) at frequencies in Hz (phase in radians at DIV)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return icp * filter_impedance(parameters, s) * kvco / (ratio * s)
+
+
+# Kernel
+
+@njit(cache=True)
+def _interpolate(x, grid, row):
+    count = grid.shape[0]
+    index = np.searchsorted(grid, x) - 1
+    if index < 0:
+        index = 0
+    if index > count - 2:
+        index = count - 2
+    return row[index] + (row[index + 1] - row[index]) * (x - grid[index]) / (grid[index + 1] - grid[index])
+
+
+@njit(cache=True)
+def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges):
+    """Net charge of one PFD pulse pair at a trim and scale."""
+    count = offsets.shape[0]
+    if offset > offsets[count - 1]:
+        table = charges[count - 1] + scalars[ICP_UP] * (offset - offsets[count - 1])
+    elif offset < offsets[0]:
+        table = charges[0] + scalars[ICP_DN] * (offset - offsets[0])
+    else:
+        table = _interpolate(offset, offsets, charges)
+    up_share = scalars[ICP_UP] * (max(offset, 0.0) + scalars[OVERLAP])
+    return gain_down * table + (gain_up - gain_down) * up_share
+
+
+@njit(cache=True)
+def _node(state, rates, vectors, node, after):
+    value = 0.0
+    for mode in range(3):
+        value += vectors[node, mode] * state[Z0 + mode] * math.exp(rates[mode] * after)
+    return value
+
+
+@njit(cache=True)
+def _integrals(state, rates, vectors, span, grid, row):
+    """Oscillator cycles and the VTUNE integral over the next span seconds."""
+    cycles = 0.0
+    area = 0.0
+    for point in range(3):
+        after = span * (0.5 + (point - 1) * 0.5 * math.sqrt(0.6))
+        weight = span * (8.0 / 18.0 if point == 1 else 5.0 / 18.0)
+        vtune = _node(state, rates, vectors, 2, after)
+        cycles += weight * _interpolate(vtune, grid, row)
+        area += weight * vtune
+    return cycles, area
+
+
+@njit(cache=True)
+def _move(state, rates, span):
+    for mode in range(3):
+        state[Z0 + mode] *= math.exp(rates[mode] * span)
+    state[TIME] += span
+
+
+@njit(cache=True)
+def _inject(state, charge, vectors, inverse, scalars):
+    """Put a charge on CP as an impulse, short of the rails."""
+    step = charge / scalars[C2]
+    cp = _node(state, np.zeros(3), vectors, 0, 0.0)
+    if cp + step > scalars[VDD]:
+        step = max(scalars[VDD] - cp, 0.0)
+    if cp + step < 0.0:
+        step = min(-cp, 0.0)
+    for mode in range(3):
+        state[Z0 + mode] += inverse[mode, 0] * step
+    return step * scalars[C2]
+
+
+@njit(cache=True)
+def _close(state, offset, hold, gain_up, gain_down, scalars, offsets, charges, vectors, inverse):
+    """End a pulse pair: the rest of its charge, EARLY and PWIN."""
+    charge = _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges) - state[DELIVERED]
+    delivered = 0.0
+    if not hold:
+        delivered = _inject(state, charge, vectors, inverse, scalars)
+    state[EARLY] = 1.0 if offset > 0 else 0.0
+    state[PWIN] = 1.0 if abs(offset) > scalars[PWIN_THRESHOLD] else 0.0
+    state[PENDING] = 0.0
+    state[DELIVERED] = 0.0
+    return delivered
+
+
+@njit(cache=True)
+def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_down,
+             rates, vectors, inverse, scalars, offsets, charges, grid, table,
+             out_offset, out_vtune, out_mean, out_frequency, out_charge, out_early, out_pwin,
+             div_times, div_count):
+    """Run count reference cycles, each centred on its REF edge."""
+    period_ref = 1.0 / scalars[FREF]
+    latency = pipe.shape[0] - 1
+    for step in range(count):
+        cycle = state[CYCLE]
+        ref_time = cycle * period_ref
+        end_time = ref_time + 0.5 * period_ref
+        begin = state[TIME]
+        row = table[bands[step]]
+        hold = holds[step]
+        gain_up, gain_down = gains_up[step], gains_down[step]
+        offset_seen = np.nan
+        charge = 0.0
+        area = 0.0
+
+        # park the filter nodes while HOLD is asserted
+        if hold:
+            decay = math.exp(-(end_time - begin) / scalars[HOLD_TAU])
+            values = np.zeros(3)
+            for node in range(3):
+                values[node] = scalars[VMID] + (_node(state, rates, vectors, node, 0.0)
+                                                - scalars[VMID]) * decay
+            for mode in range(3):
+                state[Z0 + mode] = inverse[mode, 0] * values[0] + inverse[mode, 1] * values[1] \
+                    + inverse[mode, 2] * values[2]
+
+        for half in range(2):
+            stop = ref_time if half == 0 else end_time
+
+            # run the oscillator to the stop, firing DIV edges on the way
+            while True:
+                span = max(stop - state[TIME], 0.0)
+                need = state[PERIOD] - state[PHASE]
+                cycles, part = _integrals(state, rates, vectors, span, grid, row)
+                if cycles < need:
+                    _move(state, rates, span)
+                    state[PHASE] += cycles
+                    area += part
+                    break
+
+                # solve for the edge by Newton steps from the present frequency
+                frequency = _interpolate(_node(state, rates, vectors, 2, 0.0), grid, row)
+                if frequency <= 0:
+                    return STALLED, step
+                guess = min(need / frequency, span)
+                for _ in range(40):
+                    cycles, part = _integrals(state, rates, vectors, guess, grid, row)
+                    slope = _interpolate(_node(state, rates, vectors, 2, guess), grid, row)
+                    if slope <= 0:
+                        return STALLED, step
+                    change = (cycles - need) / slope
+                    guess = min(max(guess - change, 0.0), span)
+                    if abs(change) < 1e-18:
+                        break
+                cycles, part = _integrals(state, rates, vectors, guess, grid, row)
+                _move(state, rates, guess)
+                area += part
+                edge = state[TIME]
+                if div_count[0] < div_times.shape[0]:
+                    div_times[div_count[0]] = edge
+                div_count[0] += 1
+
+                # register the modulus and take the one for the next period
+                if hold:
+                    registered = int(scalars[HOLD_MODULUS])
+                else:
+                    if cursor[0] >= moduli.shape[0]:
+                        return EXHAUSTED, step
+                    registered = moduli[cursor[0]]
+                    cursor[0] += 1
+                pipe[latency] = registered
+                state[PERIOD] = pipe[0]
+                for index in range(latency):
+                    pipe[index] = pipe[index + 1]
+                state[PHASE] = 0.0
+
+                # DIV edge at the PFD
+                if state[PENDING] == UP:
+                    offset_seen = edge - state[START]
+                    charge += _close(state, offset_seen, hold, gain_up, gain_down, scalars,
+                                     offsets, charges, vectors, inverse)
+                elif state[PENDING] == 0.0:
+                    state[PENDING] = DN
+                    state[START] = edge
+                    state[DELIVERED] = 0.0
+
+            # REF edge at the PFD
+            if half == 0:
+                if state[PENDING] == DN:
+                    offset_seen = state[START] - ref_time
+                    charge += _close(state, offset_seen, hold, gain_up, gain_down, scalars,
+                                     offsets, charges, vectors, inverse)
+                elif state[PENDING] == 0.0:
+                    state[PENDING] = UP
+                    state[START] = ref_time
+                    state[DELIVERED] = 0.0
+
+        # deliver the charge of a pulse still open at the end of the cycle
+        if state[PENDING] != 0.0:
+            if state[PENDING] == UP:
+                current = scalars[ICP_UP] * gain_up
+            else:
+                current = -scalars[ICP_DN] * gain_down
+            due = current * (end_time - state[START]) - state[DELIVERED]
+            if not hold:
+                charge += _inject(state, due, vectors, inverse, scalars)
+            state[DELIVERED] += due
+
+        vtune = _node(state, rates, vectors, 2, 0.0)
+        out_offset[step] = offset_seen
+        out_vtune[step] = vtune
+        out_mean[step] = area / (end_time - begin) if end_time > begin else vtune
+        out_frequency[step] = _interpolate(vtune, grid, row)
+        out_charge[step] = charge
+        out_early[step] = state[EARLY]
+        out_pwin[step] = state[PWIN]
+        state[CYCLE] += 1.0
+    return OK, count
+
+
+# Runs
+
+@dataclass
+class State:
+    """Loop state at REF edge 0, which falls at time zero.
+
+    cp, c1 and vtune are the filter's node voltages in V. offset is the time
+    of DIV edge 0 less that of REF edge 0 in s, positive when REF leads, and
+    must lie within half a reference period.
+    """
+
+    cp: float
+    c1: float
+    vtune: float
+    offset: float = 0.0
+
+
+@dataclass
+class Trajectory:
+    """Per reference cycle k, centred on REF edge k at k / fref."""
+
+    ref_time: np.ndarray
+    offset: np.ndarray
+    vtune: np.ndarray
+    vtune_mean: np.ndarray
+    frequency: np.ndarray
+    charge: np.ndarray
+    early: np.ndarray
+    pwin: np.ndarray
+    div_times: np.ndarray
+    period_moduli: np.ndarray
+
+    def vco_error(self, ratio, fref):
+        """Timing error of the oscillator at each DIV edge, in s.
+
+        This is the DIV edge's offset from its REF edge less T_vco t[n], the
+        divider's own quantization, so it carries only the oscillator's phase.
+        """
+        count = min(self.div_times.size, self.period_moduli.size + 1)
+        running = np.concatenate(([0.0], np.cumsum(self.period_moduli[:count - 1] - ratio)))
+        ideal = np.arange(count) / fref
+        return self.div_times[:count] - ideal - running / (ratio * fref)
+
+
+def _check_moduli(name, values):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise ModelError(f"{name} must be one non-empty row, got shape {values.shape}")
+    if not np.issubdtype(values.dtype, np.integer):
+        if not np.all(np.isfinite(values)) or np.any(values != np.round(values)):
+            raise ModelError(f"{name} must hold whole moduli")
+    values = values.astype(np.int64)
+    if np.any(values < MODULUS_RANGE[0]) or np.any(values > MODULUS_RANGE[1]):
+        raise ModelError(f"{name} leaves the divider's range {MODULUS_RANGE}")
+    return values
+
+
+def _check_band(parameters, band):
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < parameters.bands):
+        raise ModelError(f"band {band!r} is not one of the {parameters.bands} bands")
+    return int(band)
+
+
+def _start(parameters, state, band, first_periods):
+    """Kernel state, pipe and cursor at the earlier of REF edge 0 and DIV edge 0."""
+    values = np.array([state.cp, state.c1, state.vtune, state.offset], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"the initial state {state} is not finite")
+    if abs(state.offset) >= 0.5 / parameters.fref:
+        raise ModelError(f"initial offset {state.offset:.3e} s is not within half a reference period")
+    band = _check_band(parameters, band)
+    first = _check_moduli("first_periods", first_periods) if parameters.latency else np.zeros(0, np.int64)
+    if first.size != parameters.latency:
+        raise ModelError(f"first_periods needs {parameters.latency} moduli, got {first.size}")
+
+    rates, vectors, inverse = parameters.eigen
+    vector = np.zeros(STATE_SLOTS)
+    vector[Z0:Z0 + 3] = inverse @ values[:3]
+
+    # Begin at DIV edge 0 when it comes first, so that no pulse predates the state
+    begin = min(0.0, state.offset)
+    _move(vector, rates, begin)
+    vector[TIME] = begin
+    if state.offset > 0:
+        cycles, _ = _integrals(vector, rates, vectors, state.offset, parameters.band_vtune,
+                               parameters.band_frequency[band])
+        vector[PERIOD] = cycles
+    pipe = np.zeros(parameters.latency + 1, dtype=np.int64)
+    pipe[:parameters.latency] = first
+    return vector, pipe, np.zeros(1, dtype=np.int64)
+
+
+def _kernel(parameters, count, vector, pipe, cursor, moduli, bands, holds, gains_up, gains_down,
+            outputs, div_times, div_count):
+    rates, vectors, inverse = parameters.eigen
+    status, done = _advance(count, vector, pipe, cursor, moduli, bands, holds, gains_up, gains_down,
+                            rates, vectors, inverse, parameters.scalars(), parameters.pump_offset,
+                            parameters.pump_charge, parameters.band_vtune, parameters.band_frequency,
+                            *outputs, div_times, div_count)
+    if status == EXHAUSTED:
+        raise ModelError(f"the modulus sequence ran out in cycle {int(vector[CYCLE])}")
+    if status == STALLED:
+        raise ModelError(f"the oscillator stalled in cycle {int(vector[CYCLE])} (frequency not positive)")
+    return done
+
+
+def _outputs(count):
+    return [np.full(count, np.nan), np.zeros(count), np.zeros(count), np.zeros(count),
+            np.zeros(count), np.zeros(count), np.zeros(count)]
+
+
+def run(parameters, moduli, state, band, cycles=None, first_periods=(), trim=None, scale=None):
+    """Run the loop for a number of reference cycles driven by a modulus sequence.
+
+    moduli[j] is the modulus registered at DIV edge j. With the divider's
+    latency L, the period from edge j to edge j + 1 lasts moduli[j - L]
+    oscillator cycles, and first_periods gives the first L periods. trim and
+    scale default to the codes at which the pump table was measured. A
+    sequence that runs out before the last cycle is an error.
+    """
+    moduli = _check_moduli("moduli", moduli)
+    band = _check_band(parameters, band)
+    if cycles is None:
+        cycles = moduli.size - 2
+    if not (isinstance(cycles, (int, np.integer)) and cycles > 0):
+        raise ModelError(f"cycles must be a positive count, got {cycles!r}")
+
+    vector, pipe, cursor = _start(parameters, state, band, first_periods)
+    gain_up, gain_down = parameters.gains(trim, scale)
+    outputs = _outputs(cycles)
+    div_times = np.zeros(2 * cycles + 4)
+    div_count = np.zeros(1, dtype=np.int64)
+    _kernel(parameters, cycles, vector, pipe, cursor, moduli,
+            np.full(cycles, band, dtype=np.int64), np.zeros(cycles, dtype=np.bool_),
+            np.full(cycles, gain_up), np.full(cycles, gain_down), outputs, div_times, div_count)
+
+    edges = div_times[:min(div_count[0], div_times.size)]
+    first = np.asarray(first_periods, dtype=np.int64)
+    periods = np.concatenate((first, moduli))[:max(edges.size - 1, 0)]
+    offset, vtune, mean, frequency, charge, early, pwin = outputs
+    return Trajectory(np.arange(cycles) / parameters.fref, offset, vtune, mean, frequency, charge,
+                      early.astype(np.int8), pwin.astype(np.int8), edges, periods)
+
+
+@dataclass
+class Cycle:
+    """One reference cycle of the stepping loop; times in s, voltages in V."""
+
+    ref_time: float
+    div_times: tuple
+    used: int
+    vtune: float
+    vtune_mean: float
+    frequency: float
+    offset: float
+    early: int
+    pwin: int
+
+
+class Loop:
+    """The loop advanced one reference cycle a call, for a bench that closes logic around it.
+
+    Call k covers the cycle centred on REF edge k, from the falling REF edge
+    before it to the one after, where the logic samples EARLY and PWIN.
+    first_periods gives the divider's first L periods (default: the hold
+    modulus).
+    """
+
+    def __init__(self, parameters, state, band, first_periods=None):
+        if first_periods is None:
+            first_periods = [parameters.hold_modulus] * parameters.latency
+        self.parameters = parameters
+        self.vector, self.pipe, self.cursor = _start(parameters, state, band, first_periods)
+        self.edges = np.zeros(8)
+        self.edge_count = np.zeros(1, dtype=np.int64)
+
+    @property
+    def time(self):
+        return float(self.vector[TIME])
+
+    def step(self, band, hold, trim, scale, moduli):
+        """Advance one reference cycle.
+
+        band, trim (T) and scale (S) are the codes applied over the cycle and
+        hold is HOLD. moduli lists the modulus to register at each DIV edge
+        in turn; the cycle takes as many as edges fall in it and reports that
+        count as used. While HOLD is asserted the filter nodes are pulled to
+        VMID, the pump delivers nothing and every edge registers the hold
+        modulus without taking an entry. EARLY is 1 when REF led the last
+        decided pair, and PWIN is 1 when that pair's pulse outlasted the
+        PWIN threshold; both hold their level until the next pair ends.
+        """
+        band = _check_band(self.parameters, band)
+        moduli = _check_moduli("moduli", moduli) if len(moduli) else np.zeros(0, np.int64)
+        gain_up, gain_down = self.parameters.gains(trim, scale)
+        outputs = _outputs(1)
+        self.cursor[0] = 0
+        self.edge_count[0] = 0
+        ref_time = self.vector[CYCLE] / self.parameters.fref
+        _kernel(self.parameters, 1, self.vector, self.pipe, self.cursor, moduli,
+                np.array([band], dtype=np.int64), np.array([bool(hold)]),
+                np.array([gain_up]), np.array([gain_down]), outputs, self.edges, self.edge_count)
+        if self.edge_count[0] > self.edges.size:
+            raise ModelError(f"{self.edge_count[0]} DIV edges fell in one reference cycle")
+        offset, vtune, mean, frequency, _, early, pwin = (values[0] for values in outputs)
+        return Cycle(float(ref_time), tuple(self.edges[:self.edge_count[0]]), int(self.cursor[0]),
+                     float(vtune), float(mean), float(frequency), float(offset), int(early), int(pwin))
+
+
+def settled_state(parameters, band, ratio, trim=None, scale=None):
+    """The locked state at a constant ratio: every node at the VTUNE that gives ratio fref,
+    and DIV at the offset where the pump's net charge is zero."""
+    vtune = vtune_for(parameters, band, ratio * parameters.fref)
+    gain_up, gain_down = parameters.gains(trim, scale)
+    low, high = parameters.pump_offset[0], parameters.pump_offset[-1]
+    net = lambda offset: _pump_charge(offset, gain_up, gain_down, parameters.scalars(),  # noqa: E731
+                                      parameters.pump_offset, parameters.pump_charge)
+    if not net(low) < 0 < net(high):
+        raise ModelError("the pump's charge does not change sign over its table at these codes")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if net(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return State(vtune, vtune, vtune, 0.5 * (low + high))
+
+
+# Nominal parameters
+
+# Oscillator bands at VMID, fitted to the first-cut oscillator's figures at tt:
+# 2.21 to 2.66 GHz over 16 bands less the 11 MHz of the wire loads, and band 7
+# running at 2.41 GHz at VTUNE 1.176 V with 78.2 MHz/V.
+NOMINAL_CENTRES_MHZ = [2228, 2248, 2269, 2291, 2313, 2336, 2360, 2384,
+                       2409, 2435, 2462, 2489, 2518, 2547, 2578, 2610]
+NOMINAL_KVCO = 78.2e6
+NOMINAL_KVCO_AT = 2384.5e6
+
+
+def nominal_parameters(vdd=1.8):
+    """Parameters typed from the tt schematic, for benches that run no transistors.
+
+    Filter from the loop filter's schematic with its wire loads and 1.27 pF of
+    oscillator input in C3, Icp 300 uA at S = 4 as a straight line with the
+    PFD's 262 ps overlap, trim step 0.621 %, and the band table above.
+    """
+    vmid = (vdd - 0.1) / 2
+    window = (0.45, vdd - 0.55)
+    grid = np.linspace(window[0] - 0.2, window[1] + 0.2, 13)
+    centres = np.array(NOMINAL_CENTRES_MHZ) * 1e6
+    gains = NOMINAL_KVCO * (centres / NOMINAL_KVCO_AT) ** 3
+    table = centres[:, None] + gains[:, None] * (grid[None, :] - vmid)
+    icp = 300e-6
+    offsets = np.linspace(-2e-9, 2e-9, 41)
+    return Parameters(
+        fref=100e6, pump_offset=offsets, pump_charge=icp * offsets, icp_up=icp, icp_dn=icp,
+        overlap=262e-12, table_trim=16, table_scale=4, trim_step=0.00621,
+        r1=6.7e3, c1=140e-12, c2=5.32e-12, r3=6.7e3, c3=2.0e-12 + 20e-15 + 1.27e-12,
+        band_vtune=grid, band_frequency=table, vdd=vdd, vmid=vmid, window=window,
+        source="nominal, typed from the tt schematic (no simulation)")

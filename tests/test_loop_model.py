@@ -1,0 +1,266 @@
+"""Loop model tests"""
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import loop  # noqa: E402
+import requant  # noqa: E402
+
+BAND = 8
+RATIO = 24
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return loop.nominal_parameters()
+
+
+def error_response(parameters, kvco, ratio, icp, ramp=False):
+    """Closed-form linear loop: phase error at the PFD after a unit step (or ramp)."""
+    r1c1, r3c3 = parameters.r1 * parameters.c1, parameters.r3 * parameters.c3
+    inner = np.polyadd(np.polyadd(parameters.c2 * np.polymul([r1c1, 1], [r3c3, 1]),
+                                  parameters.c1 * np.array([r3c3, 1])),
+                       parameters.c3 * np.array([r1c1, 1]))
+    numerator = np.polymul([1, 0, 0], inner)
+    denominator = np.polyadd(numerator, icp * kvco / ratio * np.array([r1c1, 1]))
+    if ramp:
+        denominator = np.polymul(denominator, [1, 0])
+    return signal.lti(numerator, denominator)
+
+
+def settled_run(parameters, cycles, offset=0.0, shift=0.0, moduli=None):
+    state = loop.settled_state(parameters, BAND, RATIO)
+    start = loop.State(state.cp + shift, state.c1 + shift, state.vtune + shift, offset)
+    if moduli is None:
+        moduli = np.full(cycles + 2, RATIO)
+    return loop.run(parameters, moduli, start, BAND, cycles=cycles, first_periods=[RATIO])
+
+
+# Known answers
+
+def test_filter_impulse_matches_partial_fractions(nominal):
+    print("comparing the filter's impulse response with its partial fractions")
+    charge = 1e-13
+    r1c1, r3c3 = nominal.r1 * nominal.c1, nominal.r3 * nominal.c3
+    inner = np.polyadd(np.polyadd(nominal.c2 * np.polymul([r1c1, 1], [r3c3, 1]),
+                                  nominal.c1 * np.array([r3c3, 1])),
+                       nominal.c3 * np.array([r1c1, 1]))
+    residues, poles, _ = signal.residue([r1c1, 1], np.polymul(inner, [1, 0]))
+    times = np.array([0.0, 2e-9, 10e-9, 50e-9, 400e-9, 5e-6])
+    expected = charge * np.real(np.sum(residues[:, None] * np.exp(np.outer(poles, times)), axis=0))
+
+    rates, vectors, inverse = nominal.eigen
+    state = np.zeros(loop.STATE_SLOTS)
+    loop._inject(state, charge, vectors, inverse, nominal.scalars())
+    seen = [loop._node(state, rates, vectors, 2, after) for after in times]
+    assert np.allclose(seen, expected, rtol=1e-6, atol=1e-9)
+    total = nominal.c1 + nominal.c2 + nominal.c3
+    assert loop._node(state, rates, vectors, 0, 1e-3) == pytest.approx(charge / total, rel=1e-6)
+
+
+def test_phase_step_follows_linear_loop(nominal):
+    print("running a 200 ps phase step against the linear loop")
+    step = 200e-12
+    trajectory = settled_run(nominal, 700, offset=step)
+    kvco = loop.oscillator_gain(nominal, BAND, trajectory.vtune[0])
+    _, response = signal.step(error_response(nominal, kvco, RATIO, 300e-6), T=trajectory.ref_time)
+    assert np.max(np.abs(trajectory.offset - step * response)) < 0.04 * step
+    assert abs(trajectory.offset[-1]) < 0.01 * step
+
+
+def test_phase_step_with_half_the_pump_current_differs(nominal):
+    print("checking that the linear comparison sees a pump at half current")
+    step = 200e-12
+    half = dataclasses.replace(nominal, pump_charge=nominal.pump_charge / 2,
+                               icp_up=150e-6, icp_dn=150e-6)
+    trajectory = settled_run(half, 700, offset=step)
+    kvco = loop.oscillator_gain(nominal, BAND, trajectory.vtune[0])
+    _, response = signal.step(error_response(nominal, kvco, RATIO, 300e-6), T=trajectory.ref_time)
+    assert np.max(np.abs(trajectory.offset - step * response)) > 0.1 * step
+
+
+def test_frequency_step_settles_on_the_table(nominal):
+    print("running a 10 mV frequency step")
+    shift = 0.01
+    trajectory = settled_run(nominal, 1500, shift=shift)
+    state = loop.settled_state(nominal, BAND, RATIO)
+    kvco = loop.oscillator_gain(nominal, BAND, state.vtune)
+    target = RATIO * nominal.fref
+    _, ramp = signal.step(error_response(nominal, kvco, RATIO, 300e-6, ramp=True),
+                          T=trajectory.ref_time)
+    linear = -(kvco * shift / target) * ramp
+    assert np.max(np.abs(trajectory.offset - linear)) < 0.02 * np.max(np.abs(linear))
+    assert trajectory.vtune[-1] == pytest.approx(state.vtune, abs=1e-4)
+    assert trajectory.frequency[-1] == pytest.approx(target, abs=100.0)
+
+
+def test_divider_latency_is_honoured(nominal):
+    for latency in (1, 2):
+        print(f"moving one modulus with a divider latency of {latency}")
+        parameters = dataclasses.replace(nominal, latency=latency)
+        state = loop.settled_state(parameters, BAND, RATIO)
+        moduli = np.full(80, RATIO)
+        changed = moduli.copy()
+        changed[30] = RATIO + 1
+        first = [RATIO] * latency
+        plain = loop.run(parameters, moduli, state, BAND, cycles=60, first_periods=first)
+        moved = loop.run(parameters, changed, state, BAND, cycles=60, first_periods=first)
+        difference = moved.div_times - plain.div_times
+        edge = 30 + latency + 1
+        assert np.all(difference[:edge] == 0)
+        assert difference[edge] == pytest.approx(1 / (RATIO * nominal.fref), rel=0.01)
+
+
+def test_moduli_one_cycle_out_are_detected(nominal):
+    print("driving the model with the requantizer and checking the alignment of N")
+    nint, frac = 24, 6554
+    ratio = nint + frac / 2**16
+    moduli = np.array(requant.moduli(nint, frac, 1200))
+    state = loop.settled_state(nominal, BAND, ratio)
+    trajectory = loop.run(nominal, moduli, state, BAND, cycles=1100, first_periods=[nint])
+    aligned = trajectory.vco_error(ratio, nominal.fref)[200:]
+    shifted = dataclasses.replace(trajectory, period_moduli=np.roll(trajectory.period_moduli, 1))
+    misaligned = shifted.vco_error(ratio, nominal.fref)[200:]
+    assert np.ptp(aligned) < 60e-12
+    assert np.ptp(misaligned) > 300e-12
+    assert np.ptp(trajectory.offset[200:]) > 300e-12
+
+
+def test_stepping_loop_matches_batch_run(nominal):
+    print("stepping the loop cycle by cycle against the batch run")
+    nint, frac = 24, 6554
+    moduli = np.array(requant.moduli(nint, frac, 300))
+    state = loop.settled_state(nominal, BAND, nint + frac / 2**16)
+    state = dataclasses.replace(state, offset=-300e-12)
+    batch = loop.run(nominal, moduli, state, BAND, cycles=200, first_periods=[nint])
+    stepping = loop.Loop(nominal, state, BAND, first_periods=[nint])
+    cursor = 0
+    edges = []
+    for cycle in range(200):
+        result = stepping.step(BAND, False, 16, 4, moduli[cursor:cursor + 3])
+        cursor += result.used
+        edges += result.div_times
+        assert result.vtune == batch.vtune[cycle]
+        assert result.offset == batch.offset[cycle] or np.isnan(batch.offset[cycle])
+    assert np.array_equal(edges, batch.div_times)
+
+
+def test_hold_parks_vtune_and_divides_by_19(nominal):
+    print("holding the loop with VTUNE preset away from VMID")
+    state = loop.State(1.2, 1.2, 1.2, 0.0)
+    stepping = loop.Loop(nominal, state, 7)
+    for _ in range(300):
+        result = stepping.step(7, True, 16, 4, [])
+        assert result.used == 0
+    assert result.vtune == pytest.approx(nominal.vmid, abs=1e-3)
+    period = np.diff(result.div_times) if len(result.div_times) > 1 else None
+    frequency = loop.oscillator_frequency(nominal, 7, result.vtune)
+    edges = []
+    for _ in range(20):
+        edges += stepping.step(7, True, 16, 4, []).div_times
+    assert np.diff(edges) == pytest.approx(19 / frequency, rel=1e-3)
+    assert period is None or period == pytest.approx(19 / frequency, rel=1e-3)
+
+
+def test_early_and_pwin_follow_the_leading_edge(nominal):
+    print("checking EARLY and PWIN for REF and DIV leading")
+    state = loop.settled_state(nominal, BAND, RATIO)
+    for offset, early, pwin in ((0.4e-9, 1, 0), (-0.4e-9, 0, 0), (2e-9, 1, 1), (-2e-9, 0, 1)):
+        stepping = loop.Loop(nominal, dataclasses.replace(state, offset=offset), BAND,
+                             first_periods=[RATIO])
+        result = stepping.step(BAND, False, 16, 4, [RATIO] * 3)
+        assert (result.early, result.pwin) == (early, pwin)
+        assert result.offset == pytest.approx(offset, abs=1e-15)
+
+
+def test_trim_moves_the_lock_point_against_the_up_current(nominal):
+    print("settling at the lowest and highest trim codes")
+    offsets = []
+    for trim in (0, 31):
+        state = loop.settled_state(nominal, BAND, RATIO, trim=trim)
+        stepping = loop.Loop(nominal, state, BAND, first_periods=[RATIO])
+        for _ in range(600):
+            result = stepping.step(BAND, False, trim, 4, [RATIO] * 3)
+        offsets.append(result.offset)
+        assert result.offset == pytest.approx(state.offset, abs=0.5e-12)
+    # Zero net charge: the lower up current must run longer, the higher one shorter
+    weak, strong = 1 - 16 * 0.00621, 1 + 15 * 0.00621
+    assert offsets[0] == pytest.approx((1 - weak) * 262e-12 / weak, rel=0.02)
+    assert offsets[1] == pytest.approx(-(strong - 1) * 262e-12, rel=0.02)
+
+
+def test_scale_speeds_the_loop(nominal):
+    print("comparing phase steps at scale codes 2 and 6")
+    state = loop.settled_state(nominal, BAND, RATIO)
+    remaining = []
+    for scale in (2, 6):
+        stepping = loop.Loop(nominal, dataclasses.replace(state, offset=200e-12), BAND,
+                             first_periods=[RATIO])
+        for _ in range(60):
+            result = stepping.step(BAND, False, 16, scale, [RATIO] * 3)
+        remaining.append(result.offset)
+    assert remaining[1] < 0.6 * remaining[0]
+
+
+# Garbled inputs
+
+@pytest.mark.parametrize("change, message", [
+    ({"pump_offset": np.array([0.0, -1e-9, 1e-9])}, "offsets must increase"),
+    ({"pump_charge": np.array([-3e-13, np.nan, 3e-13])}, "not finite"),
+    ({"pump_charge": np.array([-3e-13, 3e-13])}, "shape|values"),
+    ({"pump_charge": np.array([3e-13, 0.0, -3e-13])}, "increase"),
+    ({"band_frequency": np.ones((2, 5))}, "shape"),
+    ({"band_frequency": np.array([[2.4e9, 2.3e9]])}, "rise"),
+    ({"band_vtune": np.array([0.5, 0.4])}, "increasing"),
+    ({"c3": float("nan")}, "positive"),
+    ({"r1": -1.0}, "positive"),
+    ({"vmid": 1.5}, "window"),
+])
+def test_garbled_parameters_fail(change, message):
+    print(f"building parameters with {sorted(change)} garbled")
+    nominal = loop.nominal_parameters()
+    values = {name: getattr(nominal, name) for name in
+              ("fref", "pump_offset", "pump_charge", "icp_up", "icp_dn", "overlap", "table_trim",
+               "table_scale", "trim_step", "r1", "c1", "c2", "r3", "c3", "band_vtune",
+               "band_frequency", "vdd", "vmid", "window")}
+    values.update({"pump_offset": np.array([-1e-9, 0.0, 1e-9]),
+                   "pump_charge": np.array([-3e-13, 0.0, 3e-13]),
+                   "band_vtune": np.array([0.4, 1.3]),
+                   "band_frequency": np.array([[2.3e9, 2.4e9]])})
+    values.update(change)
+    with pytest.raises(loop.ModelError, match=message):
+        loop.Parameters(**values)
+
+
+@pytest.mark.parametrize("moduli, first, message", [
+    (np.array([24, 24, 40] * 10), [24], "range"),
+    (np.array([24.0, np.nan] * 10), [24], "whole"),
+    (np.array([24.5] * 20), [24], "whole"),
+    (np.full(20, 24), [], "first_periods"),
+    (np.full(20, 24), [24, 24], "first_periods"),
+    (np.full(5, 24), [24], "ran out"),
+])
+def test_garbled_moduli_fail(nominal, moduli, first, message):
+    print(f"running with a garbled sequence ({message})")
+    state = loop.settled_state(nominal, BAND, RATIO)
+    with pytest.raises(loop.ModelError, match=message):
+        loop.run(nominal, moduli, state, BAND, cycles=10, first_periods=first)
+
+
+def test_garbled_state_and_band_fail(nominal):
+    print("running from an offset beyond half a cycle, a NaN state and a missing band")
+    state = loop.settled_state(nominal, BAND, RATIO)
+    moduli = np.full(20, RATIO)
+    with pytest.raises(loop.ModelError, match="half a reference period"):
+        loop.run(nominal, moduli, dataclasses.replace(state, offset=6e-9), BAND, first_periods=[24])
+    with pytest.raises(loop.ModelError, match="not finite"):
+        loop.run(nominal, moduli, dataclasses.replace(state, cp=np.nan), BAND, first_periods=[24])
+    with pytest.raises(loop.ModelError, match="band"):
+        loop.run(nominal, moduli, state, 16, first_periods=[24])
+    with pytest.raises(loop.ModelError, match="codes"):
+        loop.Loop(nominal, state, BAND, first_periods=[24]).step(BAND, False, 32, 4, [24] * 3)
