@@ -21,10 +21,6 @@ FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU, HOLD_MOD
 # Kernel status codes
 OK, EXHAUSTED, STALLED = 0, 1, 2
 
-# Three-point Gauss-Legendre rule on [0, 1]
-GAUSS_NODES = np.array([0.5 - 0.5 * math.sqrt(0.6), 0.5, 0.5 + 0.5 * math.sqrt(0.6)])
-GAUSS_WEIGHTS = np.array([5 / 18, 8 / 18, 5 / 18])
-
 
 class ModelError(ValueError):
     pass
@@ -266,28 +262,79 @@ def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges):
 def _node(state, rates, vectors, node, after):
     value = 0.0
     for mode in range(3):
-        value += vectors[node, mode] * state[Z0 + mode] * math.exp(rates[mode] * after)
+        weight = vectors[node, mode] * state[Z0 + mode]
+        value += weight if rates[mode] == 0.0 else weight * math.exp(rates[mode] * after)
     return value
 
 
 @njit(cache=True)
-def _integrals(state, rates, vectors, span, grid, row):
-    """Oscillator cycles and the VTUNE integral over the next span seconds."""
+def _segment(vtune, grid):
+    count = grid.shape[0]
+    index = np.searchsorted(grid, vtune) - 1
+    return min(max(index, 0), count - 2)
+
+
+@njit(cache=True)
+def _span(state, rates, vectors, span, grid, row):
+    """Oscillator cycles, VTUNE integral and final VTUNE over the next span seconds.
+
+    VTUNE is a sum of exponentials, so both integrals are exact while it stays
+    on one segment of the band's table. A span that crosses a breakpoint falls
+    back to Gauss-Legendre quadrature on four parts.
+    """
+    start = 0.0
+    end = 0.0
+    area = 0.0
+    first, second = -1, -1
+    for mode in range(3):
+        weight = vectors[2, mode] * state[Z0 + mode]
+        if rates[mode] == 0.0:
+            start += weight
+            end += weight
+            area += weight * span
+        else:
+            growth = math.expm1(rates[mode] * span)
+            start += weight
+            end += weight * (1.0 + growth)
+            area += weight * growth / rates[mode]
+            if first < 0:
+                first = mode
+            else:
+                second = mode
+
+    # VTUNE has at most one turning point between its two decaying modes
+    index = _segment(start, grid)
+    same = _segment(end, grid) == index
+    if same and second >= 0:
+        lead = vectors[2, first] * state[Z0 + first] * rates[first]
+        trail = vectors[2, second] * state[Z0 + second] * rates[second]
+        if lead != 0.0 and -trail / lead > 0.0:
+            turn = math.log(-trail / lead) / (rates[first] - rates[second])
+            if 0.0 < turn < span:
+                same = _segment(_node(state, rates, vectors, 2, turn), grid) == index
+    if same:
+        slope = (row[index + 1] - row[index]) / (grid[index + 1] - grid[index])
+        cycles = (row[index] - slope * grid[index]) * span + slope * area
+        return cycles, area, end
+
     cycles = 0.0
     area = 0.0
-    for point in range(3):
-        after = span * (0.5 + (point - 1) * 0.5 * math.sqrt(0.6))
-        weight = span * (8.0 / 18.0 if point == 1 else 5.0 / 18.0)
-        vtune = _node(state, rates, vectors, 2, after)
-        cycles += weight * _interpolate(vtune, grid, row)
-        area += weight * vtune
-    return cycles, area
+    part = span / 4.0
+    for piece in range(4):
+        for point in range(3):
+            after = part * (piece + 0.5 + (point - 1) * 0.5 * math.sqrt(0.6))
+            weight = part * (8.0 / 18.0 if point == 1 else 5.0 / 18.0)
+            vtune = _node(state, rates, vectors, 2, after)
+            cycles += weight * _interpolate(vtune, grid, row)
+            area += weight * vtune
+    return cycles, area, end
 
 
 @njit(cache=True)
 def _move(state, rates, span):
     for mode in range(3):
-        state[Z0 + mode] *= math.exp(rates[mode] * span)
+        if rates[mode] != 0.0:
+            state[Z0 + mode] *= math.exp(rates[mode] * span)
     state[TIME] += span
 
 
@@ -295,7 +342,9 @@ def _move(state, rates, span):
 def _inject(state, charge, vectors, inverse, scalars):
     """Put a charge on CP as an impulse, short of the rails."""
     step = charge / scalars[C2]
-    cp = _node(state, np.zeros(3), vectors, 0, 0.0)
+    cp = 0.0
+    for mode in range(3):
+        cp += vectors[0, mode] * state[Z0 + mode]
     if cp + step > scalars[VDD]:
         step = max(scalars[VDD] - cp, 0.0)
     if cp + step < 0.0:
@@ -357,7 +406,7 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
             while True:
                 span = max(stop - state[TIME], 0.0)
                 need = state[PERIOD] - state[PHASE]
-                cycles, part = _integrals(state, rates, vectors, span, grid, row)
+                cycles, part, vtune = _span(state, rates, vectors, span, grid, row)
                 if cycles < need:
                     _move(state, rates, span)
                     state[PHASE] += cycles
@@ -370,15 +419,15 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
                     return STALLED, step
                 guess = min(need / frequency, span)
                 for _ in range(40):
-                    cycles, part = _integrals(state, rates, vectors, guess, grid, row)
-                    slope = _interpolate(_node(state, rates, vectors, 2, guess), grid, row)
+                    cycles, part, vtune = _span(state, rates, vectors, guess, grid, row)
+                    slope = _interpolate(vtune, grid, row)
                     if slope <= 0:
                         return STALLED, step
                     change = (cycles - need) / slope
                     guess = min(max(guess - change, 0.0), span)
-                    if abs(change) < 1e-18:
+                    if abs(change) < 1e-17:
                         break
-                cycles, part = _integrals(state, rates, vectors, guess, grid, row)
+                cycles, part, vtune = _span(state, rates, vectors, guess, grid, row)
                 _move(state, rates, guess)
                 area += part
                 edge = state[TIME]
@@ -528,8 +577,8 @@ def _start(parameters, state, band, first_periods):
     _move(vector, rates, begin)
     vector[TIME] = begin
     if state.offset > 0:
-        cycles, _ = _integrals(vector, rates, vectors, state.offset, parameters.band_vtune,
-                               parameters.band_frequency[band])
+        cycles, _, _ = _span(vector, rates, vectors, state.offset, parameters.band_vtune,
+                             parameters.band_frequency[band])
         vector[PERIOD] = cycles
     pipe = np.zeros(parameters.latency + 1, dtype=np.int64)
     pipe[:parameters.latency] = first
