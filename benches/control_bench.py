@@ -69,7 +69,7 @@ def reset_unknowns(folder):
     return int(found[0][1])
 
 
-def simulate(folder, cases, parameters, simulator=None):
+def simulate(folder, cases, parameters, simulator=None, full=False):
     """Build the harness and run the named cases in one simulator run under cocotb."""
     from cocotb_tools.runner import get_runner
 
@@ -95,11 +95,12 @@ def simulate(folder, cases, parameters, simulator=None):
         results.unlink()
     job = folder / "job.json"
     job.write_text(json.dumps({"cases": list(cases), "parameters": str(folder / "parameters.pickle"),
-                               "results": str(results)}))
+                               "results": str(results), "full": full}))
     path = os.pathsep.join([str(HERE), str(ROOT / "model"), os.environ.get("PYTHONPATH", "")])
     progress(f"running {len(cases)} case(s): {', '.join(cases)}")
     runner.test(test_module="cosim", hdl_toplevel="control_harness", build_dir=folder / "sim",
-                test_dir=folder, extra_env={"CONTROL_JOB": str(job), "PYTHONPATH": path},
+                test_dir=folder, extra_env={"CONTROL_JOB": str(job), "PYTHONPATH": path,
+                                            "COCOTB_REWRITE_ASSERTION_FILES": ""},
                 log_file=folder / "cosim.log")
     if not results.is_file():
         raise ControlBenchError(f"the cosimulation wrote no results, see {folder / 'cosim.log'}")

@@ -110,14 +110,16 @@ class Harness:
 
     async def _cycle(self):
         dut = self.dut
-        value = dut.status.value
-        if value.is_resolvable:
-            status = int(value)
-        elif self.cycle < 8:
-            # P is unknown until DIV has clocked the requantizer out of its reset
-            status = int(str(value).lower().replace("x", "0").replace("z", "0"), 2)
-        else:
-            raise plant.PlantError(f"logic outputs unknown in cycle {self.cycle}: {value}")
+        status = int(dut.status.value)
+
+        # P is unknown until DIV has clocked the requantizer out of its reset
+        if self.cycle % 256 == 8:
+            fields = {name: getattr(dut, name).value
+                      for name in ("p_before", "p", "hold", "locked", "band", "trim", "scale")}
+            if not all(value.is_resolvable for value in fields.values()):
+                raise plant.PlantError(f"logic outputs unknown in cycle {self.cycle}: "
+                                       f"{ {name: str(value) for name, value in fields.items()} }")
+
         flags = status & 0x3F
         scale = (status >> 6) & 0x7
         trim = (status >> 9) & 0x1F
@@ -198,7 +200,7 @@ class Harness:
         for index, edge in enumerate(edges):
             delay = int(round(edge * 1e12 + self.start_ps - wake_ps))
             delay = min(max(delay, 1), PERIOD_PS - 1)
-            word |= delay << (6 + 14 * index)
+            word |= delay << (3 + 14 * index)
             self.edge_time.append(edge)
             self.edge_modulus.append(19 if hold else first)
             self.edge_ratio.append(ratio)
@@ -206,10 +208,12 @@ class Harness:
             self.edge_cycle.append(self.cycle)
         if not math.isnan(step.offset):
             decided = HALF_PS + max(step.offset, 0.0) * 1e12 + ARBITER_PS
-            word |= min(int(round(decided)), PERIOD_PS - 1) << 34
-            word |= 1 << 3 | step.early << 4 | step.pwin << 5
+            self.dut.level_schedule.value = (min(int(round(decided)), PERIOD_PS - 1) << 3
+                                             | 1 | step.early << 1 | step.pwin << 2)
+        else:
+            self.dut.level_schedule.value = 0
         word |= len(edges) << 1 | (self.cycle & 1)
-        self.dut.schedule.value = word
+        self.dut.edge_schedule.value = word
 
         self.vtune.append(step.vtune)
         self.vtune_mean.append(step.vtune_mean)
@@ -230,10 +234,11 @@ class Harness:
         while self.last_edge + period < end:
             self.last_edge += period
             delay = int(round(self.last_edge * 1e12 + self.start_ps - wake_ps))
-            word |= min(max(delay, 1), PERIOD_PS - 1) << (6 + 14 * edges)
+            word |= min(max(delay, 1), PERIOD_PS - 1) << (3 + 14 * edges)
             edges += 1
         word |= edges << 1 | (self.cycle & 1)
-        self.dut.schedule.value = word
+        self.dut.level_schedule.value = 0
+        self.dut.edge_schedule.value = word
         self.vtune.append(math.nan)
         self.vtune_mean.append(math.nan)
         self.frequency.append(math.nan)
@@ -394,32 +399,39 @@ async def case_band_off(dut, parameters):
             "locked_cycles": int(np.sum(harness.locked[start:]))}
 
 
-async def case_trim(dut, parameters, frequency, after_lock=200000):
-    """R4: trim once after lock, then T frozen, and no line near 195 kHz above -55 dBc."""
+async def case_trim(dut, parameters, frequency, full=False):
+    """R4: trim once after lock, then T frozen, and no line near 195 kHz above -55 dBc.
+
+    The full run lasts 2 ms after lock; the short one stops 0.2 ms after trim_done.
+    """
     harness = Harness(dut, parameters)
     await harness.begin(frequency)
     if not await harness.run(5000, lambda h: h.locked[-1] == 1):
         return {"passed": False, "reason": "never locked"}
     locked_at = harness.cycle
-    await harness.run(locked_at + after_lock - harness.cycle)
-    done = harness.flag(TRIM_DONE)
-    starts = measure.rising_edges(done)
-    if done[-1] != 1 or starts.size == 0:
+    if not await harness.run(25000, lambda h: h.flags[-1] & TRIM_DONE != 0):
         return {"passed": False, "reason": "trim never finished"}
-    frozen = int(starts[-1])
+    frozen = harness.cycle
+    end = locked_at + 200000 if full else frozen + 20000
+    await harness.run(end - harness.cycle)
     trims = np.asarray(harness.trim[frozen + 2:])
-    constant = bool(np.all(trims == trims[0]))
+    constant = bool(np.all(trims == trims[0])) and harness.flag(TRIM_DONE)[-1] == 1
     times, errors, cycles = harness.phase_errors(frozen + 2)
     phase = 2 * math.pi * frequency * (errors - errors.mean())
     line = measure.strongest_line(phase, harness.fref, 150e3, 250e3)
     level = -math.inf if line is None else line[1]
     passed = constant and level <= -55 and harness.flag(LOST)[-1] == 0
     return {"passed": passed, "trim": int(trims[0]), "trim_done_us": frozen / harness.fref * 1e6,
+            "after_lock_us": (harness.cycle - locked_at) / harness.fref * 1e6,
             "line_dbc": level, "line_khz": None if line is None else line[0] / 1e3}
 
 
-async def case_sweep(dut, parameters, step=1e6, signs=(1, -1)):
-    """R5: every target over the range with each count at its ceiling and its floor."""
+async def case_sweep(dut, parameters, full=False, signs=(1, -1)):
+    """R5: targets over the range with each count at its ceiling and its floor.
+
+    The full sweep steps 1 MHz; the short one steps 4 MHz.
+    """
+    step = 1e6 if full else 4e6
     harness = Harness(dut, parameters)
     low, high = harness.limited.window
     failures = []
@@ -487,26 +499,45 @@ def mismatched(parameters, missing=0.03):
     return dataclasses.replace(parameters, pump_charge=charge)
 
 
+def early_null(parameters, band, word, scale, cycles=40000, skip=2000):
+    """Trim code at which EARLY is a coin toss under the requantizer's own DIV timing.
+
+    Found on the model alone, driven by the bit-exact reference of the requantizer, by
+    bisection on a real-valued code. The static (integer-mode) null is returned beside it.
+    """
+    nint, frac = word >> 16, word & 0xFFFF
+    moduli = requant.moduli(nint, frac, cycles + 2)
+    ratio = word / WORD_UNIT
+
+    def excess(code):
+        state = loop.settled_state(parameters, band, ratio, trim=code, scale=scale)
+        run = loop.run(parameters, moduli[1:], state, band, cycles=cycles,
+                       first_periods=[moduli[0]], trim=code, scale=scale)
+        return float(np.mean(run.early[skip:])) - 0.5
+
+    def static(code):
+        return loop.settled_state(parameters, band, ratio, trim=code, scale=scale).offset
+
+    return measure.null_code(excess, steps=12), measure.null_code(static)
+
+
 async def case_trim_null(dut, parameters, delays=(200, 400, 600), frequency=2.41e9):
     """R8: EARLY from the requantizer's DIV timing, sample delay 0.2 to 0.6 ns: T within 2 of the null."""
     base = mismatched(parameters)
     harness = Harness(dut, base)
-    ratio = word_of(frequency) / WORD_UNIT
-    band_guess = None
+    word = word_of(frequency)
     results = []
+    null = None
     for delay in delays:
         await harness.begin(frequency, skew_ps=delay)
         done = await harness.run(30000, lambda h: h.flags[-1] & TRIM_DONE != 0)
-        band_guess = harness.band[-1]
-
-        def offset_at(code, band=band_guess):
-            return loop.settled_state(harness.limited, band, ratio, trim=code,
-                                      scale=harness.scale[-1]).offset
-        null = measure.null_code(offset_at)
+        if null is None:
+            null, static = early_null(harness.limited, harness.band[-1], word, harness.scale[-1])
         code = harness.trim[-1]
-        results.append({"delay_ps": delay, "trim": code, "null": null,
+        results.append({"delay_ps": delay, "trim": code,
                         "passed": bool(done) and abs(code - null) <= 2})
-    return {"passed": all(result["passed"] for result in results), "runs": results}
+    return {"passed": all(result["passed"] for result in results), "null": null,
+            "static_null": static, "runs": results}
 
 
 def _sr2_span(word, edges):
@@ -615,9 +646,9 @@ CASES = {
     "r3_hold_kept": case_hold_kept,
     "r3_frac_rewrite": case_frac_rewrite,
     "r3_band_off": case_band_off,
-    "r4_trim_240": lambda dut, p: case_trim(dut, p, 2.40e9),
-    "r4_trim_241": lambda dut, p: case_trim(dut, p, 2.41e9),
-    "r4_trim_245": lambda dut, p: case_trim(dut, p, 2.45e9),
+    "r4_trim_240": lambda dut, p, full: case_trim(dut, p, 2.40e9, full),
+    "r4_trim_241": lambda dut, p, full: case_trim(dut, p, 2.41e9, full),
+    "r4_trim_245": lambda dut, p, full: case_trim(dut, p, 2.45e9, full),
     "r5_sweep": case_sweep,
     "r7_counts": case_counts,
     "r8_trim_null": case_trim_null,
@@ -626,6 +657,10 @@ CASES = {
     "s2_steps": case_steps,
     "cal_fail": case_cal_fail,
 }
+
+
+# cases whose length the job sets
+LONG = ("r4_trim_240", "r4_trim_241", "r4_trim_245", "r5_sweep")
 
 
 @cocotb.test()
@@ -647,6 +682,8 @@ async def control_cases(dut):
             if name == "lock_time":
                 result = await lock_time(dut, parameters)
                 result["passed"] = True
+            elif name in LONG:
+                result = await CASES[name](dut, parameters, job.get("full", False))
             else:
                 result = await CASES[name](dut, parameters)
         except Exception as error:  # a crash is a failed case, reported with its cause

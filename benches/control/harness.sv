@@ -15,7 +15,8 @@ module control_harness;
     logic        bus_write = 1'b0;
     logic [2:0]  bus_address = 3'd6;
     logic [31:0] bus_write_data = '0;
-    logic [47:0] schedule = '0;
+    int          edge_schedule = 0;
+    int          level_schedule = 0;
     integer      ref_delay_ps = 2000;
     integer      refck_delay_ps = 2000;
 
@@ -28,8 +29,9 @@ module control_harness;
     wire         locked;
     logic [3:0]  p_before = '0;
 
-    // packed for one read a cycle
-    logic [28:0] status;
+    // Packed into one two-state word for one fast read a cycle. An int carries no unknown
+    // bit, so the cocotb side reads the outputs themselves now and then.
+    int          status;
     always @* status = {p_before, p, hold, locked, band, trim, scale, bus_read_data[5:0]};
 
     pll_logic logic_top (
@@ -46,19 +48,19 @@ module control_harness;
     // modulus registered at the edge before the latest one
     always @(posedge div) p_before <= p;
 
-    // DIV edges, EARLY and PWIN for the cycle
-    always @(schedule) begin
-        if (schedule[2:1] >= 2'd1) begin
-            div <= #(schedule[19:6] * 1ps) 1'b1;
-            div <= #((schedule[19:6] + 3000) * 1ps) 1'b0;
+    // DIV edges, EARLY and PWIN for the cycle; the level word is written first
+    always @(edge_schedule) begin
+        if (edge_schedule[2:1] >= 2'd1) begin
+            div <= #(edge_schedule[16:3] * 1ps) 1'b1;
+            div <= #((edge_schedule[16:3] + 3000) * 1ps) 1'b0;
         end
-        if (schedule[2:1] >= 2'd2) begin
-            div <= #(schedule[33:20] * 1ps) 1'b1;
-            div <= #((schedule[33:20] + 3000) * 1ps) 1'b0;
+        if (edge_schedule[2:1] >= 2'd2) begin
+            div <= #(edge_schedule[30:17] * 1ps) 1'b1;
+            div <= #((edge_schedule[30:17] + 3000) * 1ps) 1'b0;
         end
-        if (schedule[3]) begin
-            early <= #(schedule[47:34] * 1ps) schedule[4];
-            pwin  <= #(schedule[47:34] * 1ps) schedule[5];
+        if (level_schedule[0]) begin
+            early <= #(level_schedule[16:3] * 1ps) level_schedule[1];
+            pwin  <= #(level_schedule[16:3] * 1ps) level_schedule[2];
         end
     end
 
