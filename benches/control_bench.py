@@ -63,30 +63,31 @@ def reset_unknowns(folder):
                             cwd=folder, timeout=120)
     for line in result.stdout.splitlines():
         progress(line)
-    found = re.findall(r"^reset_tb: (\d+) checks, (\d+) unknown outputs$", result.stdout, re.M)
-    if result.returncode != 0 or len(found) != 1 or int(found[0][0]) == 0:
-        raise ControlBenchError(f"the reset test gave no verdict:\n{result.stdout}{result.stderr}")
+    if result.returncode != 0:
+        raise ControlBenchError(f"vvp failed on the reset test:\n{result.stdout}{result.stderr}")
+    return reset_verdict(result.stdout)
+
+
+def reset_verdict(log):
+    """Unknown outputs from the reset test's closing line, which must appear once."""
+    found = re.findall(r"^reset_tb: (\d+) checks, (\d+) unknown outputs$", log, re.M)
+    if len(found) != 1 or int(found[0][0]) == 0:
+        raise ControlBenchError(f"the reset test gave no verdict:\n{log}")
     return int(found[0][1])
 
 
-def simulate(folder, cases, parameters, simulator=None, full=False):
-    """Build the harness and run the named cases in one simulator run under cocotb."""
+def simulate(folder, cases, parameters, full=False):
+    """Build the harness and run the named cases in one Icarus run under cocotb."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    simulator = simulator or os.environ.get("CONTROL_SIM", "icarus")
-    arguments = []
-    if simulator == "verilator":
-        tool("verilator")
-        arguments = ["--timing", "-Wno-fatal", "-O2"]
-    else:
-        tool("iverilog")
-    runner = get_runner(simulator)
-    progress(f"building the harness in {folder} for {simulator}")
+    tool("iverilog")
+    runner = get_runner("icarus")
+    progress(f"building the harness in {folder}")
     runner.build(sources=[*sources(), HARNESS], hdl_toplevel="control_harness",
                  build_dir=folder / "sim", timescale=("1ns", "1ps"), always=True,
-                 build_args=arguments, log_file=folder / "build.log")
+                 log_file=folder / "build.log")
 
     with open(folder / "parameters.pickle", "wb") as handle:
         pickle.dump(parameters, handle)
@@ -127,13 +128,17 @@ def lock_time_us(parameters, folder=None):
     return float(result["lock_us"])
 
 
-def figures(folder, cases=None, parameters=None):
-    """ctrl_failures and reset_unknown_outputs, with each case's verdict printed."""
+def figures(folder, cases=None, parameters=None, full=False):
+    """ctrl_failures and reset_unknown_outputs, with each case's verdict printed.
+
+    The full lengths run R4 for 2 ms after lock and R5 in 1 MHz steps; the default
+    lengths (0.2 ms after trim_done, 4 MHz steps) keep the bench near 3 CPU minutes.
+    """
     folder = Path(folder)
     started = time.process_time()
     unknown = reset_unknowns(folder / "reset")
     progress(f"reset test: {unknown} unknown outputs")
-    results = simulate(folder / "cases", cases or CASES, parameters or nominal())
+    results = simulate(folder / "cases", cases or CASES, parameters or nominal(), full=full)
     failures = 0
     for name, result in results.items():
         verdict = "pass" if result.get("passed") else "FAIL"
@@ -150,12 +155,13 @@ def main():
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "control")
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--lock", action="store_true", help="print lock_us at nominal parameters")
+    parser.add_argument("--full", action="store_true", help="R4 for 2 ms and R5 in 1 MHz steps")
     args = parser.parse_args()
     try:
         if args.lock:
             print(f"lock_us = {lock_time_us(nominal(), args.dir / 'lock'):.6g}")
             return
-        for name, value in figures(args.dir, args.case).items():
+        for name, value in figures(args.dir, args.case, full=args.full).items():
             print(f"{name} = {value}")
     except ControlBenchError as error:
         print(f"control_bench: {error}", file=sys.stderr)

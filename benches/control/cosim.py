@@ -414,6 +414,7 @@ async def case_trim(dut, parameters, frequency, full=False):
     frozen = harness.cycle
     end = locked_at + 200000 if full else frozen + 20000
     await harness.run(end - harness.cycle)
+    harness.save(f"r4_trim_{int(frequency / 1e7)}")
     trims = np.asarray(harness.trim[frozen + 2:])
     constant = bool(np.all(trims == trims[0])) and harness.flag(TRIM_DONE)[-1] == 1
     times, errors, cycles = harness.phase_errors(frozen + 2)
@@ -444,14 +445,17 @@ async def case_sweep(dut, parameters, full=False, signs=(1, -1)):
             harness.hold_parameters = pushed
             ok = await harness.run(2000, lambda h: h.cycle > 10 and h.hold[-1] == 0)
             await harness.run(500)
-            tail = np.asarray(harness.vtune_mean[-50:])
-            settled = ok and low < tail.mean() < high and np.ptp(tail) < 5e-3
-            margin = min(tail.mean() - low, high - tail.mean())
+            # settled: five 20-cycle means inside the window with a trend under 2 mV a mean
+            means = np.asarray(harness.vtune_mean[-100:]).reshape(5, 20).mean(axis=1)
+            trend = abs(np.polyfit(np.arange(5), means, 1)[0])
+            settled = ok and bool(np.all((means > low) & (means < high))) and trend < 2e-3
+            tail = means
+            margin = min(means.min() - low, high - means.max())
             if margin < worst[0]:
                 worst = (float(margin), float(frequency))
             runs += 1
             if not settled:
-                failures.append((float(frequency) / 1e9, sign, float(tail.mean())))
+                failures.append((float(frequency) / 1e9, sign, float(tail.mean()), float(trend)))
     return {"passed": not failures, "runs": runs, "failures": failures,
             "worst_margin_v": worst[0], "worst_target_ghz": worst[1] / 1e9}
 
