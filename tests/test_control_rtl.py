@@ -65,8 +65,6 @@ def test_registers_commit_nint_with_frac(tmp_path):
     assert found == ["0"], log
 
 
-@pytest.mark.xfail(strict=True, reason="rtl/requant2.sv loads P from the word on its asynchronous "
-                   "reset, so P stays unknown while DIV is stopped (its constant reset is pending)")
 def test_reset_leaves_no_unknown_output(tmp_path):
     print("reset: whole top in Icarus, DIV stopped through the first reset")
     assert control_bench.reset_unknowns(tmp_path) == 0
