@@ -20,7 +20,7 @@ FREF = 100e6
 def locked_edges(nint, frac, count, static=0.0, step_at=None, step=0.0):
     """DIV edges of an ideal oscillator at the word's ratio, divided by SR2's moduli."""
     ratio = ((nint << 16) | frac) / 65536
-    moduli = np.array(requant.moduli(nint, frac, count), dtype=float)
+    moduli = requant.fast_moduli(nint, frac, count).astype(float) + nint
     times = np.concatenate(([0.0], np.cumsum(moduli[:-1]) / (ratio * FREF))) + static
     if step_at is not None:
         times[step_at:] += step

@@ -510,7 +510,7 @@ def early_null(parameters, band, word, scale, cycles=40000, skip=2000):
     bisection on a real-valued code. The static (integer-mode) null is returned beside it.
     """
     nint, frac = word >> 16, word & 0xFFFF
-    moduli = requant.moduli(nint, frac, cycles + 2)
+    moduli = requant.fast_moduli(nint, frac, cycles + 2).astype(np.int64) + nint
     ratio = word / WORD_UNIT
 
     def excess(code):
@@ -544,9 +544,9 @@ async def case_trim_null(dut, parameters, delays=(200, 400, 600), frequency=2.41
             "static_null": static, "runs": results}
 
 
-def _sr2_span(word, edges):
-    requantizer = requant.Requantizer(word >> 16, word & 0xFFFF)
-    moduli = [requantizer.clock(word >> 16, word & 0xFFFF) + 16 for _ in range(edges + 40)][40:]
+def _sr2_span(word, edges=1 << 16):
+    """Span of t[n] at a constant word over a whole 2^16-cycle period, the requantizer's own."""
+    moduli = requant.fast_moduli(word >> 16, word & 0xFFFF, edges + 40)[40:] + (word >> 16)
     return measure.sum_span(moduli, [word / WORD_UNIT] * len(moduli))
 
 
@@ -571,8 +571,7 @@ async def case_hop(dut, parameters):
         keep = np.asarray(harness.edge_cycle) >= before - 100
         spans.append(measure.sum_span(np.asarray(harness.edge_modulus)[keep],
                                       np.asarray(harness.edge_ratio)[keep]))
-    edges = int(np.sum(np.asarray(harness.edge_cycle) >= start - 100) / 2)
-    bound = max(_sr2_span(low_word, edges), _sr2_span(high_word, edges)) + 16 * (high_word - low_word) / WORD_UNIT
+    bound = max(_sr2_span(low_word), _sr2_span(high_word)) + 16 * (high_word - low_word) / WORD_UNIT
     searched = len(searches(harness, start)) > 0
     passed = max(spans) <= bound and max(phases) < 2 and not searched
     return {"passed": passed, "sum_spans": spans, "bound": bound, "phase_cycles": phases,

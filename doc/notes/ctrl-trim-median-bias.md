@@ -2,16 +2,16 @@
 
 ## What failed
 
-The trim searches T[4:0] on the majority of EARLY over each 4096-cycle decision. Closed around the loop model with the RTL requantizer, it ends far from the code at which the pump is balanced:
+The trim searches T[4:0] on the majority of EARLY over each 4096-cycle decision. Closed around the loop model with the RTL requantizer, it can end far from the code at which the pump is balanced. The two columns are the first requantizer and the one with a constant reset, whose t[n] starts from another potential:
 
-| Word | Pump | Null | T found |
-|---|---|---|---|
-| 2.40 GHz (FRAC 0) | matched | 16 | 0 |
-| 2.45 GHz (FRAC 32768) | matched | 16 | 0 |
-| 2.41 GHz (FRAC 6554) | matched | 16 | 17 |
-| 2.41 GHz (FRAC 6554) | up current short by 3 % of the overlap charge | 20.15 (EARLY at one half, model alone) | 17 |
+| Word | Pump | Null | T found, first | T found, constant reset |
+|---|---|---|---|---|
+| 2.40 GHz (FRAC 0) | matched | 16 | 0 | 31 |
+| 2.45 GHz (FRAC 32768) | matched | 16 | 0 | 0 |
+| 2.41 GHz (FRAC 6554) | matched | 16 | 17 | 14 |
+| 2.41 GHz (FRAC 6554) | up current short by 3 % of the overlap charge | 20.15 and 19.13 (EARLY at one half, model alone) | 17 | 20 |
 
-The last row is the control bench's R8 case, which asks for T within 2 codes of the null at every REFCK delay from 0.2 to 0.6 ns. The delay made no difference, so R8's sampling hazard is gone, but the case fails on the rule itself.
+The last row is the control bench's R8 case, which asks for T within 2 codes of the null at every REFCK delay from 0.2 to 0.6 ns. The delay made no difference, so R8's sampling hazard is gone. It failed with the first requantizer and passes with the second, by the luck of the sequence. R4's pass conditions (T frozen, no line near 195 kHz) hold in every row.
 
 ## Cause
 
