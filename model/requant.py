@@ -297,6 +297,11 @@ def fast_moduli(nint, frac, cycles, changes=None):
     return (result - nint).astype(np.int8)
 
 
+def moduli(nint, frac, cycles):
+    """Moduli N of samples 0 .. cycles - 1, as a loop started with the pipeline full sees them."""
+    return (fast_moduli(nint, frac, cycles).astype(np.int64) + nint).tolist()
+
+
 def sample_words(nint, frac, cycles, changes=None):
     """The word of each sample, as fast_moduli applies them."""
     words = np.full(cycles, input_word(nint, frac), dtype=np.int64)

@@ -302,3 +302,9 @@ def test_lfsr_matches_serial_recurrence():
 def test_rtl_seed_matches_reference():
     text = (ROOT / "rtl" / "requant2.sv").read_text()
     assert f"127'h{requant.LFSR_SEED:032x}" in text
+
+
+def test_moduli_list_is_the_sample_sequence():
+    result = requant.moduli(24, 6554, 500)
+    assert isinstance(result, list) and len(result) == 500
+    assert result == list(offsets(24, 6554, 500).astype(int) + 24)
