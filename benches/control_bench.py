@@ -23,8 +23,8 @@ for path in (str(HERE), str(ROOT / "model")):
         sys.path.insert(0, path)
 
 CASES = ["r3_hold_kept", "r3_frac_rewrite", "r3_band_off", "r4_trim_240", "r4_trim_241",
-         "r4_trim_245", "r5_sweep", "r7_counts", "r8_trim_null", "r9_hop", "s1_skew",
-         "s2_steps", "cal_fail"]
+         "r4_trim_245", "r5_sweep", "r7_counts", "r8_trim_short", "r8_trim_long", "r9_hop",
+         "s1_skew", "s2_steps", "cal_fail"]
 
 
 class ControlBenchError(RuntimeError):

@@ -25,6 +25,7 @@ module pll_logic #(
 );
 
     localparam int COUNT_BITS = 10;
+    localparam int ABOVE_BITS = 12;
 
     logic        refck_rst_n, div_rst_n;
     logic        early_sampled, pwin_sampled;
@@ -46,6 +47,10 @@ module pll_logic #(
     logic [4:0]  trim_search;
     logic        sequencer_hold, cal_done, cal_fail;
     logic        div_hold, word_busy;
+    logic        sweep, div_running, div_window, running, window;
+    logic [ABOVE_BITS-1:0] above_gray, above;
+    logic [20:0] modulator_word;
+    logic [15:0] sample;
 
     // release resets on each clock
     sync_bit refck_release (.clk(refck), .rst_n, .d(1'b1), .q(refck_rst_n));
@@ -89,9 +94,21 @@ module pll_logic #(
         .count_valid, .count(search_count)
     );
 
-    trim up_trim (
+    trim #(.COUNT_BITS(ABOVE_BITS)) up_trim (
         .clk(refck), .rst_n(refck_rst_n), .start(trim_start), .enable(trim_enable),
-        .early(early_sampled), .code(trim_search), .busy(trim_busy), .done(trim_done)
+        .early(early_sampled), .window, .running, .above, .code(trim_search), .sweep,
+        .busy(trim_busy), .done(trim_done)
+    );
+
+    // trim reference from the DIV side
+    sync_bit #(.FALLING_CAPTURE(1'b1)) running_sync (
+        .clk(refck), .rst_n(refck_rst_n), .d(div_running), .q(running)
+    );
+    sync_bit #(.FALLING_CAPTURE(1'b1)) window_sync (
+        .clk(refck), .rst_n(refck_rst_n), .d(div_window), .q(window)
+    );
+    gray_capture #(.BITS(ABOVE_BITS)) above_crossing (
+        .clk(refck), .rst_n(refck_rst_n), .gray(above_gray), .count(above)
     );
 
     lockdet #(.COUNT_BITS(COUNT_BITS)) lock_detector (
@@ -126,9 +143,14 @@ module pll_logic #(
         .clk(div), .rst_n(div_rst_n), .d(hold), .q(div_hold)
     );
 
+    trim_reference #(.COUNT_BITS(ABOVE_BITS)) reference (
+        .clk(div), .rst_n(div_rst_n), .hold(div_hold), .request(sweep), .word(div_word), .sample, .p,
+        .modulator_word, .running(div_running), .window(div_window), .above_gray
+    );
+
     requant2 modulator (
         .clk(div), .rst_n(div_rst_n), .hold(div_hold),
-        .nint(div_word[20:16]), .frac(div_word[15:0]), .p
+        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p, .count(sample)
     );
 
 endmodule

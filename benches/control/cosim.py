@@ -150,7 +150,7 @@ class Harness:
 
         ratio = self.word / WORD_UNIT
         if self.read_word:
-            ratio = int(dut.logic_top.div_word.value) / WORD_UNIT
+            ratio = int(dut.logic_top.modulator_word.value) / WORD_UNIT
 
         # Redo the last cycle when its second edge was fed a guessed modulus
         if self.pending_fix is not None:
@@ -399,19 +399,28 @@ async def case_band_off(dut, parameters):
             "locked_cycles": int(np.sum(harness.locked[start:]))}
 
 
+async def trim_once(harness, frequency, skew_ps=0):
+    """Lock at a frequency and trim; the cycles of lock and of trim_done, None where missed."""
+    await harness.begin(frequency, skew_ps=skew_ps)
+    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+        return None, None
+    locked_at = harness.cycle
+    if not await harness.run(40000, lambda h: h.flags[-1] & TRIM_DONE != 0):
+        return locked_at, None
+    return locked_at, harness.cycle
+
+
 async def case_trim(dut, parameters, frequency, full=False):
-    """R4: trim once after lock, then T frozen, and no line near 195 kHz above -55 dBc.
+    """R4: trim once after lock, then T frozen, no line near 195 kHz above -55 dBc, T near the null.
 
     The full run lasts 2 ms after lock; the short one stops 0.2 ms after trim_done.
     """
     harness = Harness(dut, parameters)
-    await harness.begin(frequency)
-    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+    locked_at, frozen = await trim_once(harness, frequency)
+    if locked_at is None:
         return {"passed": False, "reason": "never locked"}
-    locked_at = harness.cycle
-    if not await harness.run(25000, lambda h: h.flags[-1] & TRIM_DONE != 0):
+    if frozen is None:
         return {"passed": False, "reason": "trim never finished"}
-    frozen = harness.cycle
     end = locked_at + 200000 if full else frozen + 20000
     await harness.run(end - harness.cycle)
     harness.save(f"r4_trim_{int(frequency / 1e7)}")
@@ -421,8 +430,12 @@ async def case_trim(dut, parameters, frequency, full=False):
     phase = 2 * math.pi * frequency * (errors - errors.mean())
     line = measure.strongest_line(phase, harness.fref, 150e3, 250e3)
     level = -math.inf if line is None else line[1]
-    passed = constant and level <= -55 and harness.flag(LOST)[-1] == 0
-    return {"passed": passed, "trim": int(trims[0]), "trim_done_us": frozen / harness.fref * 1e6,
+    null = mean_null(harness.limited, harness.band[-1], word_of(frequency), harness.scale[-1])
+    near = abs(int(trims[0]) - null) <= NULL_TOLERANCE
+    passed = constant and level <= -55 and harness.flag(LOST)[-1] == 0 and near
+    return {"passed": passed, "trim": int(trims[0]), "null": null,
+            "trim_us": (frozen - locked_at) / harness.fref * 1e6,
+            "trim_done_us": frozen / harness.fref * 1e6,
             "after_lock_us": (harness.cycle - locked_at) / harness.fref * 1e6,
             "line_dbc": level, "line_khz": None if line is None else line[0] / 1e3}
 
@@ -496,6 +509,11 @@ def _gray_to_binary(value):
     return result
 
 
+# Up current short or long by 3 % of the overlap charge
+PUMPS = {"short": 0.03, "long": -0.03}
+NULL_TOLERANCE = 2
+
+
 def mismatched(parameters, missing=0.03):
     """Pump whose up current falls short by a fraction of the overlap charge at zero offset."""
     import dataclasses
@@ -503,45 +521,43 @@ def mismatched(parameters, missing=0.03):
     return dataclasses.replace(parameters, pump_charge=charge)
 
 
-def early_null(parameters, band, word, scale, cycles=40000, skip=2000):
-    """Trim code at which EARLY is a coin toss under the requantizer's own DIV timing.
+def mean_null(parameters, band, word, scale, cycles=20000, skip=2000, steps=10):
+    """Trim code at which the mean REF-to-DIV offset is zero, the balanced pump's code.
 
     Found on the model alone, driven by the bit-exact reference of the requantizer, by
-    bisection on a real-valued code. The static (integer-mode) null is returned beside it.
+    bisection on a real-valued code.
     """
     nint, frac = word >> 16, word & 0xFFFF
     moduli = requant.fast_moduli(nint, frac, cycles + 2).astype(np.int64) + nint
     ratio = word / WORD_UNIT
 
-    def excess(code):
+    def mean_offset(code):
         state = loop.settled_state(parameters, band, ratio, trim=code, scale=scale)
         run = loop.run(parameters, moduli[1:], state, band, cycles=cycles,
                        first_periods=[moduli[0]], trim=code, scale=scale)
-        return float(np.mean(run.early[skip:])) - 0.5
+        return float(np.nanmean(run.offset[skip:]))
 
-    def static(code):
-        return loop.settled_state(parameters, band, ratio, trim=code, scale=scale).offset
-
-    return measure.null_code(excess, steps=12), measure.null_code(static)
+    return measure.null_code(mean_offset, steps=steps)
 
 
-async def case_trim_null(dut, parameters, delays=(200, 400, 600), frequency=2.41e9):
-    """R8: EARLY from the requantizer's DIV timing, sample delay 0.2 to 0.6 ns: T within 2 of the null."""
-    base = mismatched(parameters)
-    harness = Harness(dut, base)
-    word = word_of(frequency)
+async def case_trim_null(dut, parameters, pump, runs=((200, 2.40e9), (400, 2.41e9), (600, 2.45e9))):
+    """R8: mismatched pump, sample delay 0.2 to 0.6 ns over three words: T within 2 of the null."""
+    harness = Harness(dut, mismatched(parameters, PUMPS[pump]))
     results = []
-    null = None
-    for delay in delays:
-        await harness.begin(frequency, skew_ps=delay)
-        done = await harness.run(30000, lambda h: h.flags[-1] & TRIM_DONE != 0)
-        if null is None:
-            null, static = early_null(harness.limited, harness.band[-1], word, harness.scale[-1])
-        code = harness.trim[-1]
-        results.append({"delay_ps": delay, "trim": code,
-                        "passed": bool(done) and abs(code - null) <= 2})
-    return {"passed": all(result["passed"] for result in results), "null": null,
-            "static_null": static, "runs": results}
+    for delay, frequency in runs:
+        locked_at, frozen = await trim_once(harness, frequency, skew_ps=delay)
+        if frozen is None:
+            results.append({"delay_ps": delay, "frequency_ghz": frequency / 1e9, "passed": False,
+                            "reason": "never locked" if locked_at is None else "trim never finished"})
+            continue
+        await harness.run(500)
+        trims = np.asarray(harness.trim[frozen + 2:])
+        null = mean_null(harness.limited, harness.band[-1], word_of(frequency), harness.scale[-1])
+        code = int(trims[0])
+        results.append({"delay_ps": delay, "frequency_ghz": frequency / 1e9, "trim": code,
+                        "null": null, "trim_us": (frozen - locked_at) / harness.fref * 1e6,
+                        "passed": bool(np.all(trims == code)) and abs(code - null) <= NULL_TOLERANCE})
+    return {"passed": all(result["passed"] for result in results), "runs": results}
 
 
 def _sr2_span(word, edges=1 << 16):
@@ -654,7 +670,9 @@ CASES = {
     "r4_trim_245": lambda dut, p, full: case_trim(dut, p, 2.45e9, full),
     "r5_sweep": case_sweep,
     "r7_counts": case_counts,
-    "r8_trim_null": case_trim_null,
+    "r8_trim_short": lambda dut, p: case_trim_null(dut, p, "short"),
+    "r8_trim_long": lambda dut, p: case_trim_null(dut, p, "long", ((600, 2.40e9), (200, 2.41e9),
+                                                                     (400, 2.45e9))),
     "r9_hop": case_hop,
     "s1_skew": case_skew,
     "s2_steps": case_steps,
