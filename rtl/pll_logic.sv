@@ -144,7 +144,7 @@ module pll_logic #(
     );
 
     trim_reference #(.COUNT_BITS(ABOVE_BITS)) reference (
-        .clk(div), .rst_n(div_rst_n), .hold(div_hold), .request(sweep), .word(div_word), .sample, .p,
+        .clk(div), .rst_n(div_rst_n), .request(sweep), .word(div_word), .sample, .p,
         .modulator_word, .running(div_running), .window(div_window), .above_gray
     );
 

@@ -13,7 +13,6 @@ module trim_reference #(
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
-    input  logic                  hold,
     input  logic                  request,
     input  logic [20:0]           word,
     input  logic [15:0]           sample,
@@ -81,8 +80,8 @@ module trim_reference #(
             taking <= 1'b0;
     end
 
-    // Follow at the output. The window bit toggles on each later window, so that only one
-    // of the two bits moves on any edge.
+    // Follow at the output. The window bit toggles on each later window that has the mean
+    // of a whole window behind it, so that only one of the two bits moves on any edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;
@@ -90,7 +89,7 @@ module trim_reference #(
         end else begin
             if (block_end)
                 running <= taking;
-            if (window_end && !period_end && running && taking)
+            if (window_end && !period_end && running && taking && tracking)
                 window <= ~window;
         end
     end
@@ -104,13 +103,14 @@ module trim_reference #(
     // its truncation
     assign correction = (T_BITS'(sum >>> WINDOW_BITS) <<< SUM_SHIFT) + T_BITS'(1 << (SUM_SHIFT - 1));
 
-    // Track t whenever the loop is closed, so that the first window of a trim has its mean
+    // Track t from the first window after the request. A word written meanwhile drops the
+    // request, and the 17 samples that the pipeline holds would otherwise step t.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tracking <= 1'b0;
             t        <= '0;
             sum      <= '0;
-        end else if (hold) begin
+        end else if (!requested) begin
             tracking <= 1'b0;
         end else if (window_end && !tracking) begin
             tracking <= 1'b1;

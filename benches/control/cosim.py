@@ -208,12 +208,11 @@ class Harness:
             self.edge_cycle.append(self.cycle)
         if not math.isnan(step.offset):
             decided = HALF_PS + max(step.offset, 0.0) * 1e12 + ARBITER_PS
-            self.dut.level_schedule.value = (min(int(round(decided)), PERIOD_PS - 1) << 3
-                                             | 1 | step.early << 1 | step.pwin << 2)
-        else:
-            self.dut.level_schedule.value = 0
+            level = (min(int(round(decided)), PERIOD_PS - 1) << 3
+                     | 1 | step.early << 1 | step.pwin << 2)
+            word |= level << 32
         word |= len(edges) << 1 | (self.cycle & 1)
-        self.dut.edge_schedule.value = word
+        self.dut.schedule.value = word
 
         self.vtune.append(step.vtune)
         self.vtune_mean.append(step.vtune_mean)
@@ -237,8 +236,7 @@ class Harness:
             word |= min(max(delay, 1), PERIOD_PS - 1) << (3 + 14 * edges)
             edges += 1
         word |= edges << 1 | (self.cycle & 1)
-        self.dut.level_schedule.value = 0
-        self.dut.edge_schedule.value = word
+        self.dut.schedule.value = word
         self.vtune.append(math.nan)
         self.vtune_mean.append(math.nan)
         self.frequency.append(math.nan)

@@ -15,8 +15,7 @@ module control_harness;
     logic        bus_write = 1'b0;
     logic [2:0]  bus_address = 3'd6;
     logic [31:0] bus_write_data = '0;
-    int          edge_schedule = 0;
-    int          level_schedule = 0;
+    longint      schedule = 0;
     integer      ref_delay_ps = 2000;
     integer      refck_delay_ps = 2000;
 
@@ -48,19 +47,19 @@ module control_harness;
     // modulus registered at the edge before the latest one
     always @(posedge div) p_before <= p;
 
-    // DIV edges, EARLY and PWIN for the cycle; the level word is written first
-    always @(edge_schedule) begin
-        if (edge_schedule[2:1] >= 2'd1) begin
-            div <= #(edge_schedule[16:3] * 1ps) 1'b1;
-            div <= #((edge_schedule[16:3] + 3000) * 1ps) 1'b0;
+    // DIV edges in the low word, EARLY and PWIN in the high word, one write a cycle
+    always @(schedule) begin
+        if (schedule[2:1] >= 2'd1) begin
+            div <= #(schedule[16:3] * 1ps) 1'b1;
+            div <= #((schedule[16:3] + 3000) * 1ps) 1'b0;
         end
-        if (edge_schedule[2:1] >= 2'd2) begin
-            div <= #(edge_schedule[30:17] * 1ps) 1'b1;
-            div <= #((edge_schedule[30:17] + 3000) * 1ps) 1'b0;
+        if (schedule[2:1] >= 2'd2) begin
+            div <= #(schedule[30:17] * 1ps) 1'b1;
+            div <= #((schedule[30:17] + 3000) * 1ps) 1'b0;
         end
-        if (level_schedule[0]) begin
-            early <= #(level_schedule[16:3] * 1ps) level_schedule[1];
-            pwin  <= #(level_schedule[16:3] * 1ps) level_schedule[2];
+        if (schedule[32]) begin
+            early <= #(schedule[48:35] * 1ps) schedule[33];
+            pwin  <= #(schedule[48:35] * 1ps) schedule[34];
         end
     end
 
