@@ -50,7 +50,6 @@ module pll_logic #(
     logic        sweep, div_running, div_window, running, window;
     logic [ABOVE_BITS-1:0] above_gray, above;
     logic [20:0] modulator_word;
-    logic [15:0] sample;
 
     // release resets on each clock
     sync_bit refck_release (.clk(refck), .rst_n, .d(1'b1), .q(refck_rst_n));
@@ -144,13 +143,13 @@ module pll_logic #(
     );
 
     trim_reference #(.COUNT_BITS(ABOVE_BITS)) reference (
-        .clk(div), .rst_n(div_rst_n), .request(sweep), .word(div_word), .sample, .p,
+        .clk(div), .rst_n(div_rst_n), .request(sweep), .word(div_word), .p,
         .modulator_word, .running(div_running), .window(div_window), .above_gray
     );
 
     requant2 modulator (
         .clk(div), .rst_n(div_rst_n), .hold(div_hold),
-        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p, .count(sample)
+        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p
     );
 
 endmodule

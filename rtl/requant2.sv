@@ -7,12 +7,12 @@ module requant2 (
     input  logic        hold,
     input  logic [4:0]  nint,
     input  logic [15:0] frac,
-    output logic [3:0]  p,
-    output logic [15:0] count
+    output logic [3:0]  p
 );
 
     localparam int STAGES = 16;
     localparam int WORD_BITS = 21;
+    localparam int PERIOD_BITS = 16;
     localparam int LFSR_BITS = 127;
     localparam int LFSR_NEAR_LAG = 64;
     localparam int FRESH_BITS = 3 * STAGES;
@@ -42,9 +42,9 @@ module requant2 (
             word = {nint, frac};
     end
 
-    // Period count and LFSR. The count is the index within its period of the sample that
-    // the next edge takes.
-    logic [LFSR_BITS-1:0] lfsr;
+    // period count and LFSR
+    logic [PERIOD_BITS-1:0] count;
+    logic [LFSR_BITS-1:0]   lfsr;
 
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin

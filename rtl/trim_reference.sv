@@ -15,7 +15,6 @@ module trim_reference #(
     input  logic                  rst_n,
     input  logic                  request,
     input  logic [20:0]           word,
-    input  logic [15:0]           sample,
     input  logic [3:0]            p,
     output logic [20:0]           modulator_word,
     output logic                  running,
@@ -34,7 +33,7 @@ module trim_reference #(
     localparam int T_BITS = 22;
     localparam int SUM_BITS = T_BITS - SUM_SHIFT + WINDOW_BITS;
 
-    logic                   requested;
+    logic                   count_rst_n, requested;
     logic [15:0]            position, lagged;
     logic                   window_end, period_end, block_end;
     logic [WINDOW_BITS-1:0] place;
@@ -48,9 +47,16 @@ module trim_reference #(
 
     sync_bit request_sync (.clk, .rst_n, .d(request), .q(requested));
 
-    // Sample entering the requantizer and sample whose P is now registered
-    assign position = sample;
-    assign lagged   = position - 16'(LATENCY);
+    // Count samples beside the requantizer. Its reset is released through the same
+    // synchroniser from the same rst_n, so the two counts stay equal.
+    reset_sync count_release (.clk, .rst_n, .sync_rst_n(count_rst_n));
+
+    always_ff @(posedge clk or negedge count_rst_n)
+        if (!count_rst_n) position <= '0;
+        else              position <= position + 1'b1;
+
+    // sample whose P is now registered
+    assign lagged = position - 16'(LATENCY);
 
     // the P now registered ends a window, a period, a block
     assign window_end = &lagged[WINDOW_BITS-1:0];

@@ -16,7 +16,7 @@ sys.path[:0] = [str(ROOT / "model")]
 import requant  # noqa: E402
 
 BENCH = ROOT / "benches" / "control" / "reference_tb.sv"
-SOURCES = [ROOT / "rtl" / name for name in ("sync_bit.sv", "trim_reference.sv")]
+SOURCES = [ROOT / "rtl" / name for name in ("sync_bit.sv", "reset_sync.sv", "trim_reference.sv")]
 
 WINDOW = 4096
 HALF = 2048
@@ -76,7 +76,7 @@ def test_offset_stopped_off_a_block_breaks_its_period():
 
 # RTL against the rule
 
-def run_reference(folder, word, first_sample, request, release, edges, moduli=True):
+def run_reference(folder, word, request, release, edges, moduli=True):
     """Run reference_tb in Icarus and return its log as an array of rows."""
     image = folder / "reference_tb.vvp"
     command = [tool("iverilog"), "-g2012", "-Wall", "-s", "reference_tb", "-o", str(image),
@@ -89,8 +89,7 @@ def run_reference(folder, word, first_sample, request, release, edges, moduli=Tr
         values = requant.fast_moduli(nint, frac, edges).astype(np.int64) + nint
         (folder / "moduli.txt").write_text("\n".join(map(str, values)) + "\n")
     result = subprocess.run([tool("vvp"), "-n", str(image), f"+edges={edges}", f"+word={word}",
-                             f"+sample={first_sample}", f"+request={request}",
-                             f"+release={release}"],
+                             f"+request={request}", f"+release={release}"],
                             capture_output=True, text=True, cwd=folder, timeout=300)
     print(result.stdout)
     if not re.search(rf"^reference_tb: {edges} edges$", result.stdout, re.M):
@@ -144,11 +143,11 @@ def ideal_counts(rows, release, spread=512):
 
 @pytest.mark.parametrize("word,offset", [((24 << 16) | 6554, OFFSET), (23 << 16, 0)])
 def test_reference_counts_t_above_the_last_mean(tmp_path, word, offset):
-    # a period opens 20 windows of samples in, the request comes after the first window
-    first_sample = PERIOD - 5 * WINDOW - 1000
-    edges, request, release = 13 * WINDOW, 3000, 11 * WINDOW + 100
-    print(f"trim reference: word {word >> 16}/{word & 0xFFFF}, samples from {first_sample}")
-    rows = run_reference(tmp_path, word, first_sample, request, release, edges)
+    # the request comes five windows before a period opens
+    request = PERIOD - 5 * WINDOW - 1000
+    edges, release = request + 13 * WINDOW, request + 11 * WINDOW + 100
+    print(f"trim reference: word {word >> 16}/{word & 0xFFFF}, request at edge {request}")
+    rows = run_reference(tmp_path, word, request, release, edges)
     samples, words, running, window = rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 4]
     lagged = (samples - LATENCY) % PERIOD
 
@@ -193,7 +192,7 @@ def test_reference_counts_t_above_the_last_mean(tmp_path, word, offset):
 def test_reference_bench_fails_without_its_moduli(tmp_path):
     print("trim reference: no moduli file")
     with pytest.raises(RuntimeError, match="no verdict"):
-        run_reference(tmp_path, (24 << 16) | 6554, 0, 10, 100, 200, moduli=False)
+        run_reference(tmp_path, (24 << 16) | 6554, 10, 100, 200, moduli=False)
 
 
 # Flops
@@ -265,6 +264,18 @@ def test_rules_at_a_whole_word():
     print(f"  reference {plain}, swept reference {swept}")
     assert plain == [[0, 0], [0, 0]]
     assert min(swept[0]) > 10 and max(swept[1]) < -10
+
+
+def test_sweep_steps_leave_the_counted_mean():
+    trim_rules = rules()
+    import loop
+    import plant
+    parameters = plant.window_limited(loop.nominal_parameters())
+    peak, mean = trim_rules.step_residual(parameters, 24 << 16, windows=1)
+    print(f"sweep steps at 2.40 GHz: largest 64-cycle mean {peak * 1e12:.1f} ps, "
+          f"counted mean {mean * 1e12:+.2f} ps")
+    assert 3e-12 < peak < 30e-12
+    assert abs(mean) < 0.5e-12
 
 
 def test_rules_refuse_an_unknown_rule():

@@ -120,6 +120,12 @@ class Harness:
                 raise plant.PlantError(f"logic outputs unknown in cycle {self.cycle}: "
                                        f"{ {name: str(value) for name, value in fields.items()} }")
 
+            # the trim's sample count must stay equal to the requantizer's own
+            counts = (dut.logic_top.modulator.count.value, dut.logic_top.reference.position.value)
+            if str(counts[0]) != str(counts[1]):
+                raise plant.PlantError(f"sample counts differ in cycle {self.cycle}: "
+                                       f"requantizer {counts[0]}, trim {counts[1]}")
+
         flags = status & 0x3F
         scale = (status >> 6) & 0x7
         trim = (status >> 9) & 0x1F

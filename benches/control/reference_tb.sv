@@ -8,14 +8,13 @@ module reference_tb;
     logic        request = 1'b0;
     logic [20:0] word;
     logic [3:0]  p = 4'd8;
-    logic [15:0] sample = '0;
     logic [20:0] modulator_word;
     logic        running, window;
     logic [11:0] above_gray;
-    integer      edges, first_sample, request_edge, release_edge, moduli, log, index, value;
+    integer      edges, request_edge, release_edge, moduli, log, index, value;
 
     trim_reference reference (
-        .clk, .rst_n, .request, .word, .sample, .p, .modulator_word, .running, .window, .above_gray
+        .clk, .rst_n, .request, .word, .p, .modulator_word, .running, .window, .above_gray
     );
 
     always #5 clk = ~clk;
@@ -23,7 +22,6 @@ module reference_tb;
     // read the settings
     initial begin
         if (!$value$plusargs("edges=%d", edges) || !$value$plusargs("word=%d", word) ||
-            !$value$plusargs("sample=%d", first_sample) ||
             !$value$plusargs("request=%d", request_edge) ||
             !$value$plusargs("release=%d", release_edge)) begin
             $display("reference_tb: missing plusargs");
@@ -36,8 +34,7 @@ module reference_tb;
             $finish;
         end
 
-        // Count samples as the requantizer does and feed P from the file, one value an edge
-        sample = 16'(first_sample);
+        // feed P from the file, one value an edge
         #22 rst_n = 1'b1;
         for (index = 0; index < edges; index++) begin
             if ($fscanf(moduli, "%d", value) != 1) begin
@@ -47,11 +44,10 @@ module reference_tb;
             @(negedge clk);
             if (index == request_edge) request = 1'b1;
             if (index == release_edge) request = 1'b0;
-            $fdisplay(log, "%0d %0d %0d %0d %0d %0d", sample, modulator_word, p, running, window,
-                      above_gray);
+            $fdisplay(log, "%0d %0d %0d %0d %0d %0d", reference.position, modulator_word, p,
+                      running, window, above_gray);
             @(posedge clk);
-            sample <= sample + 1'b1;
-            p      <= 4'(value - 16);
+            p <= 4'(value - 16);
         end
         $fclose(log);
         $display("reference_tb: %0d edges", edges);

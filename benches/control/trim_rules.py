@@ -75,6 +75,43 @@ def band_for(parameters, frequency):
                key=lambda band: abs(loop.vtune_for(parameters, band, frequency) - parameters.vmid))
 
 
+def run_rule(parameters, word, code, rule, windows):
+    """Model run from a window before the first decision: moduli, words, t, EARLY and offsets."""
+    swept = rule.startswith("swept")
+    samples = TRIM_AT + (windows + 1) * WINDOW + 64
+    words = sample_words(word, samples, swept)
+    moduli = moduli_of(words, rule)
+    band = band_for(parameters, word / WORD_UNIT * parameters.fref)
+    state = loop.settled_state(parameters, band, word / WORD_UNIT, trim=code, scale=4)
+    model = plant.Plant(parameters, state, band)
+
+    # one model step a reference cycle, t kept per DIV edge
+    index = TRIM_AT - 2000
+    t = np.zeros(samples + 1)
+    early = np.zeros(samples, dtype=np.int64)
+    offsets = np.full(samples, np.nan)
+    while index < samples - 2:
+        step = model.step(band, False, code, 4, int(moduli[index]), int(moduli[index + 1]))
+        for _ in step.div_times:
+            t[index + 1] = t[index] + moduli[index] - words[index] / WORD_UNIT
+            index += 1
+        early[index - 1] = step.early
+        offsets[index - 1] = step.offset
+    return t, early, offsets
+
+
+def step_residual(parameters, word, code=16, windows=2):
+    """Offset less T_vco (t - mean t) under the sweep: largest 64-cycle mean and counted mean, in s."""
+    t, _, offsets = run_rule(parameters, word, code, "swept_reference", windows)
+    period = 1 / (word / WORD_UNIT * parameters.fref)
+    span = np.arange(TRIM_AT + WINDOW, TRIM_AT + (windows + 1) * WINDOW)
+    residual = offsets[span] - period * (t[span] - t[span].mean())
+    place = (span - TRIM_AT) % WINDOW
+    means = [np.nanmean(residual[(place >= start) & (place < start + 64)])
+             for start in range(0, WINDOW, 64)]
+    return float(np.max(np.abs(means))), float(np.nanmean(residual[counted(place)]))
+
+
 def statistics(parameters, word, code, rule, windows=4):
     """Per window, the statistic that decides the trim's bit at a fixed code.
 
@@ -84,25 +121,7 @@ def statistics(parameters, word, code, rule, windows=4):
     """
     if rule not in RULES:
         raise RuleError(f"unknown rule {rule!r}, expected one of {', '.join(RULES)}")
-    swept = rule.startswith("swept")
-    samples = TRIM_AT + (windows + 1) * WINDOW + 64
-    words = sample_words(word, samples, swept)
-    moduli = moduli_of(words, rule)
-    band = band_for(parameters, word / WORD_UNIT * parameters.fref)
-    state = loop.settled_state(parameters, band, word / WORD_UNIT, trim=code, scale=4)
-    model = plant.Plant(parameters, state, band)
-
-    # run from a window before the first decision, one model step a reference cycle
-    first = TRIM_AT - 2000
-    index = first
-    t = np.zeros(samples + 1)
-    early = np.zeros(samples, dtype=np.int64)
-    while index < samples - 2:
-        step = model.step(band, False, code, 4, int(moduli[index]), int(moduli[index + 1]))
-        for _ in step.div_times:
-            t[index + 1] = t[index] + moduli[index] - words[index] / WORD_UNIT
-            index += 1
-        early[index - 1] = step.early
+    t, early, _ = run_rule(parameters, word, code, rule, windows)
 
     values = []
     for window in range(1, windows + 1):
@@ -138,6 +157,10 @@ def main():
     words = [24 << 16, (24 << 16) | 6554, (24 << 16) | 32768]
     for word, rule, code, values in table(parameters, words, args.codes):
         print(f"{word / WORD_UNIT:.4f} {rule:16s} T={code:2d} " + " ".join(f"{v:+5d}" for v in values))
+    for word in words:
+        peak, mean = step_residual(parameters, word)
+        print(f"{word / WORD_UNIT:.4f} sweep steps: largest 64-cycle mean {peak * 1e12:.1f} ps, "
+              f"counted mean {mean * 1e12:+.2f} ps")
 
 
 if __name__ == "__main__":
