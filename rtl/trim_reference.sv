@@ -55,7 +55,7 @@ module trim_reference #(
         if (!count_rst_n) position <= '0;
         else              position <= position + 1'b1;
 
-    // sample whose P is now registered
+    // the P now registered belongs to the sample that entered LATENCY edges ago
     assign lagged = position - 16'(LATENCY);
 
     // the P now registered ends a window, a period, a block
