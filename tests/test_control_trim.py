@@ -271,11 +271,12 @@ def test_sweep_steps_leave_the_counted_mean():
     import loop
     import plant
     parameters = plant.window_limited(loop.nominal_parameters())
-    peak, mean = trim_rules.step_residual(parameters, 24 << 16, windows=1)
+    peak, mean, rms = trim_rules.step_residual(parameters, 24 << 16, windows=1)
     print(f"sweep steps at 2.40 GHz: largest 64-cycle mean {peak * 1e12:.1f} ps, "
           f"counted mean {mean * 1e12:+.2f} ps")
     assert 3e-12 < peak < 30e-12
     assert abs(mean) < 0.5e-12
+    assert 2e-12 < rms < 15e-12
 
 
 def test_rules_refuse_an_unknown_rule():

@@ -101,7 +101,10 @@ def run_rule(parameters, word, code, rule, windows):
 
 
 def step_residual(parameters, word, code=16, windows=2):
-    """Offset less T_vco (t - mean t) under the sweep: largest 64-cycle mean and counted mean, in s."""
+    """Offset less T_vco (t - mean t) under the sweep, in s.
+
+    Returns the largest 64-cycle mean, the mean over the counted cycles and the rms.
+    """
     t, _, offsets = run_rule(parameters, word, code, "swept_reference", windows)
     period = 1 / (word / WORD_UNIT * parameters.fref)
     span = np.arange(TRIM_AT + WINDOW, TRIM_AT + (windows + 1) * WINDOW)
@@ -109,7 +112,15 @@ def step_residual(parameters, word, code=16, windows=2):
     place = (span - TRIM_AT) % WINDOW
     means = [np.nanmean(residual[(place >= start) & (place < start + 64)])
              for start in range(0, WINDOW, 64)]
-    return float(np.max(np.abs(means))), float(np.nanmean(residual[counted(place)]))
+    return (float(np.max(np.abs(means))), float(np.nanmean(residual[counted(place)])),
+            float(np.nanstd(residual)))
+
+
+def offset_centres(parameters, word, code=16, windows=2):
+    """Mean and median of the REF-to-DIV offset without the sweep, in s."""
+    _, _, offsets = run_rule(parameters, word, code, "majority", windows)
+    span = offsets[TRIM_AT + WINDOW:TRIM_AT + (windows + 1) * WINDOW]
+    return float(np.nanmean(span)), float(np.nanmedian(span))
 
 
 def statistics(parameters, word, code, rule, windows=4):
@@ -158,9 +169,12 @@ def main():
     for word, rule, code, values in table(parameters, words, args.codes):
         print(f"{word / WORD_UNIT:.4f} {rule:16s} T={code:2d} " + " ".join(f"{v:+5d}" for v in values))
     for word in words:
-        peak, mean = step_residual(parameters, word)
+        mean, median = offset_centres(parameters, word)
+        peak, counted_mean, rms = step_residual(parameters, word)
+        print(f"{word / WORD_UNIT:.4f} offset without the sweep: mean {mean * 1e12:+.1f} ps, "
+              f"median {median * 1e12:+.1f} ps")
         print(f"{word / WORD_UNIT:.4f} sweep steps: largest 64-cycle mean {peak * 1e12:.1f} ps, "
-              f"counted mean {mean * 1e12:+.2f} ps")
+              f"counted mean {counted_mean * 1e12:+.2f} ps, oscillator phase {rms * 1e12:.1f} ps rms")
 
 
 if __name__ == "__main__":

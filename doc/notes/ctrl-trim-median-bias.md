@@ -17,9 +17,9 @@ R4's conditions (T frozen, no line near 195 kHz) held in every row, so the contr
 
 Each offset is T_vco times t[n] less the oscillator's own phase, where t[n] is the running sum of N - Nint - alpha. Two things stop EARLY from telling the sign of the mean offset.
 
-The first is that t[n] of the second-order requantizer is neither symmetric nor zero-mean, so its median and mean differ by tens of picoseconds, against 2.2 ps a code.
+The first is that t[n] of the second-order requantizer is neither symmetric nor zero-mean, so the median and mean of the offsets differ, by 75 ps at 2.40 GHz and 69 ps at 2.45 GHz at the null (loop model, `benches/control/trim_rules.py`), against 2.2 ps a code.
 
-The second is that t[n] modulo one is fixed by the word: it is -n·alpha modulo one whatever the requantizer does. At 2.40 GHz every offset lies on whole VCO periods from the oscillator's phase, at 2.45 GHz on half periods, and at 2.41 GHz on tenths that fill in by only 0.025 of a period over a decision. EARLY then says nothing about a mean offset smaller than the distance from zero to the nearest of these points, up to 208 ps at 2.40 GHz. The loop's own phase wander (about 6 ps rms) is far too small to fill the gaps. This also defeats two obvious fixes, as the comparison below shows: a reference count of t[n] alone, and a first-order sequence during the trim.
+The second is that t[n] modulo one is fixed by the word: it is -n·alpha modulo one whatever the requantizer does. At 2.40 GHz every offset lies on whole VCO periods from the oscillator's phase, at 2.45 GHz on half periods, and at 2.41 GHz on tenths that fill in by only 0.025 of a period over a decision. EARLY then says nothing about a mean offset smaller than the distance from zero to the nearest of these points, up to 208 ps at 2.40 GHz. The oscillator's own phase wander (6.2 to 6.4 ps rms in the same runs) is far too small to fill the gaps. This also defeats two obvious fixes, as the comparison below shows: a reference count of t[n] alone, and a first-order sequence during the trim.
 
 ## Design
 
@@ -33,7 +33,7 @@ The offset starts only on a window boundary of the requantizer's period count an
 
 ### Reference count
 
-The DIV side (trim_reference) keeps t exactly, in units of 2^-16, as the running sum of N less the word of its sample, and re-bases it at each window on the mean of the window before. In the counted part of each window it counts the samples whose t lies above that mean, and this count crosses to REFCK as a Gray code. The REFCK side (trim) counts EARLY over the same cycles and raises the code when the EARLY count exceeds the reference count. The difference is zero when the mean offset is zero, whatever the distribution of t, and it falls by about 11 counts a code.
+The DIV side (trim_reference) keeps t exactly, in units of 2^-16, as the running sum of N less the word of its sample, and re-bases it at each window on the mean of the window before. In the counted part of each window it counts the samples whose t lies above that mean, and this count crosses to REFCK as a Gray code. The REFCK side (trim) counts EARLY over the same cycles and raises the code when the EARLY count exceeds the reference count. The difference is zero when the mean offset is zero, whatever the distribution of t, and it falls by about 10 counts a code.
 
 | Part of a window (samples) | Use |
 |---|---|
