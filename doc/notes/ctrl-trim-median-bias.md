@@ -21,7 +21,7 @@ The first is that t[n] of the second-order requantizer is neither symmetric nor 
 
 The second is that t[n] modulo one is fixed by the word: it is -n·alpha modulo one whatever the requantizer does. At 2.40 GHz every offset lies on whole VCO periods from the oscillator's phase, at 2.45 GHz on half periods, and at 2.41 GHz on tenths that fill in by only 0.025 of a period over a decision. EARLY then says nothing about a mean offset smaller than the distance from zero to the nearest of these points, up to 208 ps at 2.40 GHz. The oscillator's own phase wander (6.2 to 6.4 ps rms in the same runs) is far too small to fill the gaps. This also defeats two obvious fixes, as the comparison below shows: a reference count of t[n] alone, and a first-order sequence during the trim.
 
-## Design
+## Fix
 
 The trim now decides each bit from the difference between the EARLY count and a reference count that the DIV side makes from the requantizer's own t[n], while the word is swept slightly so that the offsets move over every point of a VCO period.
 
@@ -49,7 +49,7 @@ The sweep, the Gray count and the window flags are the only new crossings. EARLY
 
 ### Time
 
-The trim waits up to one window for the next window boundary, spends one window on the mean, five on decisions and up to one 1024-sample block on stopping the sweep. In the control bench it takes 269 µs from lock to trim_done, against 200 µs before. It takes at most 0.30 ms, or 0.34 ms when a period opens during the decisions. Lock from reset release does not include the trim, so the lock budget is unchanged.
+The trim waits up to one window for the next window boundary, spends one window on the mean, five on decisions and up to one 1024-sample block on stopping the sweep. In the control bench it takes 269 µs from lock to trim_done, against 205 µs before. It takes at most 0.30 ms, or 0.34 ms when a period opens during the decisions. Lock from reset release does not include the trim, so the lock budget is unchanged.
 
 ## Runs
 
@@ -57,7 +57,7 @@ Candidate rules, from `benches/control/trim_rules.py` (loop model at nominal par
 
 | Rule | 2.40 GHz, T = 12 / 16 / 20 | 2.45 GHz, T = 12 / 16 / 20 | Verdict |
 |---|---|---|---|
-| majority of EARLY | -732 / -732 / -732 | -154 / -154 / -154 | no answer, lands at 0 |
+| majority of EARLY | -732 / -732 / -732 | -154 / -154 / -154 | no answer, lands at an end |
 | EARLY against t above its mean | 0 / 0 / 0 | 0 / 0 / 0 | no answer |
 | majority with a first-order sequence | +1648 / -333 / -1648 | 0 / 0 / 0 | works only on whole words |
 | majority with the sweep | +119 / +91 / +37 | +62 / +30 / -12 | answers, 3 to 9 codes high |
