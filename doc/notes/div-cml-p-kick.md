@@ -14,4 +14,4 @@ P now reaches the switch through 20 kOhm of res_high_po inside div23_cml, which 
 
 ## Runs
 
-The divider testbench (mmd.sp through mmd_check.py), case random_1g9_tt, before and after the change, and a 110 ns run of the same case with the cell 1 internal nodes saved. All figures come from the schematic.
+The divider's first block deck (since folded into the divider bench), with 64 random words at 1.9 GHz at tt, before and after the change, and a 110 ns run of the same case with the cell 1 internal nodes saved. All figures come from the schematic.

@@ -14,4 +14,4 @@ Every latch input is now a full differential pair. MODIN selects between the F1 
 
 ## Runs
 
-A single-cell testbench (the cell with MODIN tied high, 0.3 V per side at 2.9 GHz, common mode 0.85 V) at tt with P low and P high, before and after the change. The later form of that testbench is the div23_cml block bench. All figures come from the schematic.
+A single-cell testbench (the cell with MODIN tied high, 0.3 V per side at 2.9 GHz, common mode 0.85 V) at tt with P low and P high, before and after the change. That testbench has since been folded into the divider bench. All figures come from the schematic.
