@@ -45,7 +45,8 @@ LATENCY = 1
 SAMPLE_AFTER_EDGE = 2e-9
 
 # Steps a cycle. Counting needs no jitter accuracy: 12 steps a cycle gave the
-# same counts and margins within 3 ps as 100 steps a cycle at tt, 2.9 GHz.
+# same counts as 100 steps a cycle at tt at 1.9 and 2.9 GHz, margins within
+# 17 ps and supply current within 0.2 %, in a third of the CPU time.
 STEPS_PER_CYCLE = 12
 
 DECK = """Divider count at @{frequency_ghz} GHz
@@ -95,7 +96,8 @@ Cwp3 p3 0 10f $ estimated wire load
 
 .control
 set filetype=binary
-save v(inp) v(inn) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.mod2) v(xdut.mod3) v(xdut.out1) i(vdiv)
+save v(inp) v(inn) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.mod2) v(xdut.mod3) v(xdut.out1)
++ v(xdut.xcell1.state_p) v(xdut.xcell1.state_n) i(vdiv)
 tran @{step} @{stop} 0 @{step}
 write @{raw}
 .endc
@@ -245,6 +247,18 @@ def count_miscounts(counts, words, skip=SETTLE_PERIODS, latency=LATENCY):
     return int(np.count_nonzero(counts[first:] != expected)), expected
 
 
+def reading_edges(time, clock, state, before=5e-12):
+    """Rising clock edges at which the state is low, the only edges where cell 1 reads MODIN."""
+    edges = rising_edges(time, clock, 0.0)
+    state = np.asarray(state, dtype=float)
+    if state.shape != np.shape(time) or not np.all(np.isfinite(state)):
+        raise MeasurementError("the cell 1 state is garbled")
+    low = np.interp(edges - before, time, state) < 0
+    if not np.any(low):
+        raise MeasurementError("cell 1 state is never low at a clock edge")
+    return edges[low]
+
+
 def least_lead(events, references):
     """Least time from an event to the first reference after it."""
     events = np.asarray(events, dtype=float)
@@ -296,16 +310,21 @@ def measure_case(context, name, vectors, moduli):
     loads = loads[loads > start]
     modin = crossings(time, vectors["v(xdut.mod2)"], vdd / 2)
     modin = modin[modin > start]
-    clock_edges = rising_edges(time, clock, 0.0)
+    state = vectors["v(xdut.xcell1.state_p)"] - vectors["v(xdut.xcell1.state_n)"]
+    readings = reading_edges(time, clock, state)
+    readings = readings[readings > start]
     launches = rising_edges(time, vectors["v(xdut.out1)"], vdd / 2)
+    launches = launches[launches > start]
     current = mean_power(time, vectors["i(vdiv)"], 1.0, start, edges[-1])
 
     progress(f"{name}: {miscounts} miscounts in {len(checked)} periods")
     return {
         "miscounts": miscounts,
         "periods": len(checked),
-        "modin_setup_ps": least_lead(modin, clock_edges) * 1e12,
+        "modin_setup_ps": least_lead(modin, readings) * 1e12,
+        "modin_hold_ps": least_lead(readings, modin) * 1e12,
         "retime_setup_ps": least_lead(modin, launches) * 1e12,
+        "retime_hold_ps": least_lead(launches, modin) * 1e12,
         "p_setup_ns": least_lead(p_changes, loads) * 1e9,
         "p_hold_ns": least_lead(loads, p_changes) * 1e9,
         "supply_ma": current * 1e3,

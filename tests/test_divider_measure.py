@@ -159,6 +159,29 @@ def test_least_lead_ignores_events_after_the_last_reference():
         bench.least_lead([], [1e-9])
 
 
+def test_reading_edges_follow_the_state():
+    print("picking the clock edges at which a toggling state is low, then with its sign swapped")
+    time = np.arange(0, 10 * T_IN, T_IN / 100)
+    clock = np.sin(2 * np.pi * time / T_IN)
+    state = 0.4 * np.sign(np.sin(np.pi * (time - T_IN / 2) / T_IN))
+    low = bench.reading_edges(time, clock, state)
+    high = bench.reading_edges(time, clock, -state)
+    assert np.allclose(low / T_IN, [2, 4, 6, 8], atol=1e-3)
+    assert np.allclose(high / T_IN, [1, 3, 5, 7, 9], atol=1e-3)
+
+
+def test_reading_edges_reject_a_bad_state():
+    print("picking clock edges with a state that is never low, then one with a NaN")
+    time = np.arange(0, 10 * T_IN, T_IN / 100)
+    clock = np.sin(2 * np.pi * time / T_IN)
+    with pytest.raises(MeasurementError):
+        bench.reading_edges(time, clock, np.full_like(time, 0.4))
+    state = np.full_like(time, -0.4)
+    state[50] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.reading_edges(time, clock, state)
+
+
 # Stimulus
 
 def test_random_moduli_change_every_period():
