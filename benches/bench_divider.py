@@ -54,11 +54,11 @@ DECK = """Divider count at @{frequency_ghz} GHz
 .include @{netlist}
 .include @{root}/circuits/mmd.sp
 
-* supplies, the divider on its own
+* supply the divider from its own source
 VDDA vdda 0 {vdd}
 VDIV vdiv 0 {vdd}
 
-* bias block, its other outputs unloaded
+* bias from the bias block, its other outputs left open
 Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 
 @{tank}
@@ -67,17 +67,17 @@ Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 * ngspice otherwise cuts it to 1 and takes twice the steps
 .option klu xtrtol=7
 
-* divider under test
+* divide
 XDUT vdiv 0 inp inn p0 p1 p2 p3 div ib_div mmd
 
-* DIV load: the PFD's DIV input stage, the logic's clock root and the route
+* load DIV with the PFD's input stage, the logic's clock root and the route
 XLP divb div vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as the PFD's DIV input
 XLN divb div 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as the PFD's DIV input
 Cwdivb divb 0 5f $ estimated wire load, the PFD's next stage
 CLOGIC div 0 5f $ clock buffer input of the logic
 Cwdiv div 0 15f $ estimated wire load, 150 um to the PFD and the logic
 
-* P from the logic's flops, registered on DIV
+* register P on DIV as the logic's flops do
 VZERO zero_a 0 0
 Adiv [div zero_a] [div_d zero] sample
 .model sample adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -135,7 +135,7 @@ def words_text(moduli):
     return "\n".join(lines) + "\n"
 
 
-TANK_SOURCE = """* tank-like source: each side behind half the coil, resonant at the input frequency
+TANK_SOURCE = """* drive each side through half a coil resonant at the input frequency
 * The sines start at their peaks, which spares the operating point a balanced clock.
 VSP sp 0 SIN(@{common} @{amplitude} @{frequency} 0 0 90)
 VSN sn 0 SIN(@{common} -@{amplitude} @{frequency} 0 0 90)
@@ -297,10 +297,13 @@ def measure_case(context, name, vectors, moduli):
     words = registered_words(time, edges[:len(counts)], bits, vdd)
     miscounts, checked = count_miscounts(counts, words)
 
-    # Every programmed modulus must have been counted
+    # Every programmed modulus must have been counted. A divider that miscounts
+    # runs through the words at the wrong pace, so only a clean run must cover them.
     missing = sorted(set(moduli[SETTLE_PERIODS + LATENCY:-TAIL_PERIODS]) - set(checked.tolist()))
-    if missing:
+    if missing and miscounts == 0:
         raise MeasurementError(f"{name}: moduli {missing} were never counted")
+    if missing:
+        progress(f"{name}: moduli {missing} were never reached")
 
     # Margins after the settling periods
     start = edges[SETTLE_PERIODS]

@@ -17,16 +17,16 @@ DECK = """Output buffer at 2.46 GHz
 .include @{header}
 .include @{netlist}
 
-* supplies, the buffer on its own
+* supply the buffer from its own source
 VDDA vdda 0 {vdd}
 VBUF vbuf 0 {vdd}
 
-* bias block, its other outputs unloaded
+* bias from the bias block, its other outputs left open
 Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 
 @{tank}
 
-* buffer under test into the converter's 200 fF
+* drive the converter's 200 fF
 XDUT vbuf 0 inp inn outp outn ib_buf cmlbuf
 CLOAD outp outn 200f
 

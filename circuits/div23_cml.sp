@@ -21,8 +21,8 @@ XW1 master_n mod_p swallow1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=
 XS1 swallow1 p_slow track1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ static switch, about 40 mV drop
 XR1A master_n master_p hold1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loop gain about 2
 XR1B master_p master_n hold1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XR1A
-XL1A VDD master_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ 2 kOhm, 0.5 V swing at 250 uA
-XL1B VDD master_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ matches XL1A
+XL1A VDD master_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ 2.35 kOhm, keeps 0.5 V of swing where headroom caps the tail at ss with low resistors
+XL1B VDD master_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ matches XL1A
 
 * state slave, transparent with the clock high, gives F1
 XT2 tail2 IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ as XT1
@@ -32,8 +32,8 @@ XD2A state_n master_p track2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=
 XD2B state_p master_n track2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XD2A
 XR2A state_n state_p hold2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XR1A
 XR2B state_p state_n hold2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XR1A
-XL2A VDD state_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ as XL1A
-XL2B VDD state_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ as XL1A
+XL2A VDD state_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ as XL1A
+XL2B VDD state_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ as XL1A
 
 * modulus master, transparent with the clock low, next M = !F1 & MODIN
 XT3 tail3 IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ as XT1
@@ -45,8 +45,8 @@ XD3A mod_master_n state_n select3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=
 XD3B mod_master_p state_p select3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XD1A
 XR3A mod_master_n mod_master_p hold3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XR1A
 XR3B mod_master_p mod_master_n hold3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XR1A
-XL3A VDD mod_master_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ as XL1A
-XL3B VDD mod_master_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ as XL1A
+XL3A VDD mod_master_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ as XL1A
+XL3B VDD mod_master_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ as XL1A
 
 * modulus slave, transparent with the clock high, gives M
 XT4 tail4 IB_DIV VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ as XT1
@@ -56,8 +56,8 @@ XD4A mod_n mod_master_p track4 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 a
 XD4B mod_p mod_master_n track4 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XD2A
 XR4A mod_n mod_p hold4 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XR1A
 XR4B mod_p mod_n hold4 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XR1A
-XL4A VDD mod_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ as XL1A
-XL4B VDD mod_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.08 $ as XL1A
+XL4A VDD mod_p VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ as XL1A
+XL4B VDD mod_n VSS sky130_fd_pr__res_high_po w=0.35 l=1.268 $ as XL1A
 
 * MODIN inverter
 XPI modin_b MODIN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one small gate load

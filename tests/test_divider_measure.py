@@ -234,3 +234,51 @@ def test_unknown_corner_fails():
     with pytest.raises(BenchError):
         bench.clock_to_q("sf")
     assert bench.clock_to_q("ss_cold") == bench.CLOCK_TO_Q["ss"]
+
+
+# Whole record
+
+class Corner:
+    vdd = VDD
+
+
+def bench_vectors(moduli, bad=None):
+    """A record with every vector the bench saves, from a divider that counts moduli."""
+    time, clock, div, bits = divider_record(moduli, bad=bad)
+    edges = bench.rising_edges(time, div, VDD / 2)
+    vectors = {"time": time, "v(inp)": 0.3 * clock + 1.0, "v(inn)": 1.0 - 0.3 * clock, "v(div)": div}
+    for bit in range(4):
+        vectors[f"v(p{bit})"] = bits[bit]
+
+    # Cell 1 toggles each input cycle, MODIN and the hold load follow each DIV edge
+    state = 0.4 * np.sign(np.sin(np.pi * (time - T_IN / 2) / T_IN))
+    vectors["v(xdut.xcell1.state_p)"] = 1.5 + state / 2
+    vectors["v(xdut.xcell1.state_n)"] = 1.5 - state / 2
+    vectors["v(xdut.out1)"] = VDD * (state > 0)
+    vectors["v(xdut.mod2)"] = pulses(time, edges - 6.6 * T_IN, 2 * T_IN)
+    vectors["v(xdut.mod3)"] = pulses(time, edges - 6 * T_IN, 4 * T_IN)
+    vectors["i(vdiv)"] = np.full_like(time, -1.5e-3)
+    return vectors
+
+
+def test_whole_record_reads_clean():
+    print("measuring a whole clean record as the bench does")
+    moduli = [20, 20, 16, 16, 31, 31, 19, 28, 19, 23, 23]
+    figures = bench.measure_case(Corner, "clean", bench_vectors(moduli), moduli)
+    assert figures["miscounts"] == 0
+    assert abs(figures["supply_ma"] - 1.5) < 1e-6
+    assert abs(figures["p_setup_ns"] * 1e-9 - (min(moduli[2:]) - 6) * T_IN + 0.5e-9) < 20e-12
+
+
+def test_whole_record_with_a_miscount_is_reported():
+    print("measuring a whole record with one period a cycle long")
+    moduli = [20, 20, 16, 16, 31, 31, 19, 28, 19, 23, 23]
+    figures = bench.measure_case(Corner, "long", bench_vectors(moduli, bad=6), moduli)
+    assert figures["miscounts"] == 1
+
+
+def test_whole_record_must_cover_every_modulus():
+    print("measuring a clean record that never reaches a programmed modulus")
+    moduli = [20, 20, 16, 16, 31, 31, 19, 28, 19, 23, 23]
+    with pytest.raises(MeasurementError):
+        bench.measure_case(Corner, "short", bench_vectors(moduli), moduli[:4] + [25] + moduli[4:])
