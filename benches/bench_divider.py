@@ -45,8 +45,8 @@ LATENCY = 1
 SAMPLE_AFTER_EDGE = 2e-9
 
 # Steps a cycle. Counting needs no jitter accuracy: 12 steps a cycle gave the
-# same counts as 100 steps a cycle at tt at 1.9 and 2.9 GHz, margins within
-# 17 ps and supply current within 0.2 %, in a third of the CPU time.
+# same counts as 100 steps a cycle at tt at 1.9 and 2.9 GHz, with margins
+# within 20 ps and the supply current within 0.1 %.
 STEPS_PER_CYCLE = 12
 
 DECK = """Divider count at @{frequency_ghz} GHz

@@ -20,8 +20,8 @@ The deck sets `.option klu xtrtol=7`, which restores the usual trtol for the XSP
 | KLU, sines starting at their peaks | 5616 | 39 |
 | KLU, sines at their peaks, `xtrtol=7`, 12 steps a cycle, reltol 1e-3 | 6596 | 38 |
 
-CPU times on the shared machine vary by about 10 %. A run of the whole bench at 100 steps a cycle gave the same counts, margins within 17 ps and a supply current within 0.2 %.
+CPU times on the shared machine vary by about 10 %. A run of the whole bench at 100 steps a cycle at tt gave the same counts, margins within 20 ps and a supply current within 0.1 %.
 
 ## Runs
 
-`benches/pll_bench.py divider --corner tt`, before and after the change, and the short case above with ngspice's `rusage`. The whole bench now takes 142 CPU s at tt and ss and 232 s at ff under `signoff sim`. All figures come from the schematic.
+`benches/pll_bench.py divider --corner tt`, before and after the change, and the short case above with ngspice's `rusage`. The whole bench now takes 116 to 232 CPU s a corner at tt, ss and ff under `signoff sim`, ff being the slowest. All figures come from the schematic.
