@@ -36,6 +36,9 @@ CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 21), 15)
 SAMPLE_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
 RIPPLE_CYCLES = 2
 
+# EARLY must tell the sign of every curve offset at least this far from zero
+EARLY_CLEAR = 20e-12
+
 # PWIN search, REF leading and DIV leading
 PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.3e-9, 0.4e-9), 15)
 
@@ -571,7 +574,19 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS):
     measured, charges = figures["offsets"][order], figures["charges"][order]
     slope, _, _ = line_departure(measured, charges)
     return {"offsets_s": measured, "charge_c": charges, "icp_a": slope, "trim": code,
-            "spe_s": settled[-1], "history": list(zip(codes, settled)), "delay_s": delay}
+            "spe_s": settled[-1], "history": list(zip(codes, settled)), "delay_s": delay,
+            "early": figures["early"][order], "pwin": figures["pwin"][order]}
+
+
+def decision_errors(offsets, early, pwin, least=EARLY_CLEAR):
+    """Cycles whose EARLY disagrees with the sign of a clear offset, and cycles with PWIN set."""
+    offsets = np.asarray(offsets, dtype=float)
+    early = np.asarray(early)
+    pwin = np.asarray(pwin)
+    if not offsets.shape == early.shape == pwin.shape or offsets.size == 0:
+        raise BenchError("offsets, EARLY and PWIN differ in length")
+    clear = np.abs(offsets) >= least
+    return int(np.count_nonzero(early[clear] != (offsets[clear] > 0))), int(np.count_nonzero(pwin))
 
 
 def check_tank(vectors):
@@ -737,11 +752,14 @@ def run(context):
     samples = context.seed is not None
     result = post_trim_curve(context, context.header, vlock, SAMPLE_CURVE_OFFSETS if samples else CURVE_OFFSETS)
     slope, _, departure = line_departure(result["offsets_s"], result["charge_c"])
+    early_errors, pwin_errors = decision_errors(result["offsets_s"], result["early"], result["pwin"])
     figures = {
         "spe_ps": abs(result["spe_s"]) * 1e12,
         "trim": result["trim"],
         "icp_ua": slope * 1e6,
         "nonlinearity_ps": departure * 1e12,
+        "early_errors": early_errors,
+        "pwin_errors": pwin_errors,
     }
     if samples:
         return figures

@@ -201,6 +201,19 @@ def test_pwin_thresholds_fail():
             bp.pwin_thresholds(offsets, flags)
 
 
+@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
+def test_decision_errors(mirror):
+    print(f"counting EARLY against the sign of the offset and PWIN over a curve, {'mirrored' if mirror else 'as built'}")
+    offsets = np.array([-1e-9, -100e-12, -10e-12, 0.0, 10e-12, 100e-12, 1e-9])
+    early = np.array([0, 1, 1, 0, 0, 1, 1])
+    pwin = np.array([1, 0, 0, 0, 0, 0, 0])
+    if mirror:
+        offsets, early, pwin = offsets[::-1], early[::-1], pwin[::-1]
+    assert bp.decision_errors(offsets, early, pwin) == (1, 1)
+    with pytest.raises(BenchError):
+        bp.decision_errors(offsets[1:], early, pwin)
+
+
 # Spur and oscillator
 
 def test_ripple_amplitude_and_spur():

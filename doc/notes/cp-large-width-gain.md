@@ -15,3 +15,7 @@ Folding the cascodes and halving the PMOS steering switches (see the note on the
 ## Runs
 
 The charge-pump testbench, switching case at S = 4 and T = 16 with CP preset to VMID, at tt on the schematic, before and after the change.
+
+## Later
+
+The dummy node now has 20 pF and a two-stage amplifier, and the steering makes before it breaks. With the filter as load at tt the gain is 292 uA over +-1 ns and the curve departs 0.7 ps from its line with ideal drive (see the notes on steering that broke before it made and on the dummy amplifier).

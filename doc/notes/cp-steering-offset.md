@@ -17,3 +17,7 @@ Across the window the zero-width charge still moves from +1.2 fC at CP = 0.45 V 
 ## Runs
 
 The charge-pump testbench, switching case at S = 4 and T = 16 with CP preset to VMID, at tt on the schematic, for the first cut, for the folded cascodes alone and for the final block. The window-edge figures come from the same testbench with CP preset to 0.45 V and 1.25 V.
+
+## Later
+
+The HOLD switches and their copies in the dummy paths have since been removed: HOLD now acts inside the make-before-break drives of the steering pairs (see the note on steering that broke before it made).

@@ -23,4 +23,4 @@ The residual moves with the corner because the cancellation depends on the ratio
 
 ## Runs
 
-The block testbench (pfd.sp) at tt and dt = 0 before the change, pfd_sweep.py at tt, ss and ff after it, and a two-inverter testbench of the input stage alone at tt, ss and ff over first-stage widths of 0.84 to 5.04 um. All figures come from the schematic.
+The block testbench (pfd.sp) at tt and dt = 0 before the change, the PFD sweep script (since replaced by the pump bench) at tt, ss and ff after it, and a two-inverter testbench of the input stage alone at tt, ss and ff over first-stage widths of 0.84 to 5.04 um. All figures come from the schematic.

@@ -21,4 +21,4 @@ A smaller step remains between the two signs of dt, 2.6 ps at tt, 4.9 ps at ss a
 
 ## Runs
 
-The block testbench (pfd.sp) at tt, dt = 0 and 0.5 ns, with the internal edges measured, and its sweep (pfd_sweep.py) at tt before and after the change. All figures come from the schematic.
+The block testbench (pfd.sp) at tt, dt = 0 and 0.5 ns, with the internal edges measured, and its sweep script (since replaced by the pump bench) at tt before and after the change. All figures come from the schematic.
