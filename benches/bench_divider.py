@@ -71,8 +71,8 @@ Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 XDUT vdiv 0 inp inn p0 p1 p2 p3 div ib_div mmd
 
 * load DIV with the PFD's input stage, the logic's clock root and the route
-XLP divb div vdda vdda sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as the PFD's DIV input
-XLN divb div 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as the PFD's DIV input
+XLP divb div vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the PFD's DIV input
+XLN divb div 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the PFD's DIV input
 Cwdivb divb 0 5f $ estimated wire load, the PFD's next stage
 CLOGIC div 0 5f $ clock buffer input of the logic
 Cwdiv div 0 15f $ estimated wire load, 150 um to the PFD and the logic
