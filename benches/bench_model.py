@@ -1,0 +1,643 @@
+"""Model bench"""
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+from scipy import ndimage
+
+import loop
+import pump_scale
+import requant
+from benchlib import BenchError, band_pins, measures, progress, tie_lines
+
+FREF = 100e6
+FRAC_BITS = 16
+RANGE_HZ = (2.34e9, 2.46e9)
+
+# Fractional spur runs: 2^17 cycles give 763 Hz bins, on which every line of a
+# 2^16-cycle pattern falls exactly.
+SETTLE_CYCLES = 2048
+RECORD_CYCLES = 1 << 17
+IN_BAND_HZ = (1.4e3, 1.0e6)
+FLOOR_BINS = 65
+LINE_DB = 10.0
+
+
+# Frequency words
+
+def word_for(frequency):
+    """Nint and FRAC of the word nearest a frequency, Nint 23 below 2.40 GHz."""
+    ratio = frequency / FREF
+    nint = 23 if ratio < 24 else 24
+    frac = round((ratio - nint) * (1 << FRAC_BITS))
+    if frac == 1 << FRAC_BITS:
+        nint, frac = nint + 1, 0
+    return nint, frac
+
+
+def word_frequency(nint, frac):
+    return (nint + frac / (1 << FRAC_BITS)) * FREF
+
+
+def frequency_words():
+    """The 64 words of the spur table, sorted by frequency.
+
+    Words close to a multiple of the reference put the fractional spur itself
+    in band, and words close to half, a third or a quarter of it put its
+    second to fourth harmonic there, so most words sit near those points.
+    """
+    targets = []
+
+    # within 1 MHz of 2.40 GHz
+    for offset in (2e3, 10e3, 50e3, 150e3, 300e3, 500e3, 700e3, 990e3):
+        targets += [2.4e9 - offset, 2.4e9 + offset]
+
+    # near half the reference
+    for centre in (2.35e9, 2.45e9):
+        for offset in (5e3, 100e3, 400e3, 900e3):
+            targets += [centre - offset, centre + offset]
+
+    # near a third and a quarter of the reference
+    for centre in (2.3e9 + 2 / 3 * FREF, 2.4e9 + FREF / 3, 2.375e9, 2.425e9):
+        for offset in (20e3, 300e3):
+            targets += [centre - offset, centre + offset]
+
+    # spread over the range
+    targets += list(np.linspace(2.3413e9, 2.4587e9, 16))
+
+    words = sorted({word_for(target) for target in targets}, key=lambda word: word_frequency(*word))
+    if len(words) != 64:
+        raise BenchError(f"the word list holds {len(words)} distinct words, not 64")
+    return words
+
+
+# Spur measurement
+
+@dataclass
+class Spur:
+    level_dbc: float
+    offset_hz: float
+    line: bool
+
+
+def phase_lines(errors, frequency, fref=FREF):
+    """Line level in dBc of each bin of the oscillator's timing error, with its floor.
+
+    errors is the oscillator's timing error at each reference cycle in s. A
+    sinusoidal error of amplitude a reads 20 log10(pi f a) dBc at its bin.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 8 * FLOOR_BINS:
+        raise BenchError(f"the timing error record has shape {errors.shape}, too short for a floor")
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("the timing error record holds values that are not finite")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"output frequency {frequency!r} is not positive")
+
+    # Hann window, scaled so that a line on a bin reads its amplitude
+    window = np.hanning(errors.size)
+    phase = 2 * np.pi * frequency * (errors - errors.mean())
+    amplitude = 2 * np.abs(np.fft.rfft(phase * window)) / window.sum()
+    level = 20 * np.log10(np.maximum(amplitude / 2, 1e-30))
+    bins = np.arange(level.size) * fref / errors.size
+
+    # Running median floor in power, corrected to the mean of a single bin's noise
+    power = 10 ** (level / 10)
+    floor = ndimage.median_filter(power, size=FLOOR_BINS, mode="nearest") / math.log(2)
+    return bins, level, 10 * np.log10(np.maximum(floor, 1e-300))
+
+
+def in_band_spur(bins, level, floor, band=IN_BAND_HZ, threshold_db=LINE_DB):
+    """The highest line in band; with no line found, the highest bin, as a bound."""
+    bins, level, floor = (np.asarray(values, dtype=float) for values in (bins, level, floor))
+    if not (bins.shape == level.shape == floor.shape) or bins.ndim != 1:
+        raise BenchError("spectrum vectors differ in shape")
+    inside = np.nonzero((bins >= band[0]) & (bins <= band[1]))[0]
+    if inside.size == 0:
+        raise BenchError(f"no bin lies in {band[0]:.0f}..{band[1]:.0f} Hz")
+    lines = inside[level[inside] - floor[inside] >= threshold_db]
+    if lines.size:
+        best = lines[np.argmax(level[lines])]
+        return Spur(float(level[best]), float(bins[best]), True)
+    best = inside[np.argmax(level[inside])]
+    return Spur(float(level[best]), float(bins[best]), False)
+
+
+def worst(results):
+    """The entry with the highest spur level from (key, Spur) pairs."""
+    results = list(results)
+    if not results:
+        raise BenchError("no spur result to pick the worst from")
+    for key, spur in results:
+        if not math.isfinite(spur.level_dbc):
+            raise BenchError(f"spur of {key} is not finite")
+    return max(results, key=lambda item: item[1].level_dbc)
+
+
+def band_for(parameters, frequency):
+    """The band that reaches a frequency nearest VMID, as the band search picks it."""
+    distances = [abs(loop.vtune_for(parameters, band, frequency) - parameters.vmid)
+                 for band in range(parameters.bands)]
+    return int(np.argmin(distances))
+
+
+def word_spur(parameters, nint, frac, moduli):
+    """In-band spur of one word, run from lock with its modulus sequence."""
+    ratio = nint + frac / (1 << FRAC_BITS)
+    frequency = ratio * parameters.fref
+    band = band_for(parameters, frequency)
+    scale = pump_scale.pump_scale(nint, frac)
+    state = loop.settled_state(parameters, band, ratio, scale=scale)
+    cycles = SETTLE_CYCLES + RECORD_CYCLES + 2
+    trajectory = loop.run(parameters, moduli, state, band, cycles=cycles, first_periods=[nint],
+                          scale=scale)
+    errors = trajectory.vco_error(ratio, parameters.fref)[SETTLE_CYCLES:SETTLE_CYCLES + RECORD_CYCLES]
+    if errors.size != RECORD_CYCLES:
+        raise BenchError(f"word {nint}+{frac}: {errors.size} DIV edges recorded, "
+                         f"{RECORD_CYCLES} needed")
+    return in_band_spur(*phase_lines(errors, frequency, parameters.fref))
+
+
+def word_moduli(nint, frac):
+    """SR2 moduli for one spur run, from the fast generator where there is one."""
+    count = SETTLE_CYCLES + RECORD_CYCLES + 16
+    generate = getattr(requant, "fast_moduli", None) or requant.moduli
+    moduli = np.asarray(generate(nint, frac, count), dtype=np.int64)
+    if moduli.shape != (count,):
+        raise BenchError(f"the requantizer gave {moduli.shape} moduli for word {nint}+{frac}, "
+                         f"{count} asked")
+    return moduli
+
+
+# Filter and oscillator input from the netlist
+
+FILTER_PORTS = ("CP", "VTUNE", "HOLD", "VMID", "VSS")
+AC_HZ = 1e6
+CHECK_HZ = (1e5, 1e6, 1e7)
+CHECK_TOLERANCE = 0.03
+INPUT_BAND = 7
+
+
+def netlist_text(path, depth=0):
+    """A netlist with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if depth > 8:
+        raise BenchError(f"{path}: includes nest too deep")
+    if not path.is_file():
+        raise BenchError(f"netlist {path} is missing")
+    parts = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+[\"']?([^\"'\s]+)", line)
+        if match:
+            included = Path(match[1])
+            parts.append(netlist_text(included if included.is_absolute() else path.parent / included,
+                                      depth + 1))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def subckt_cards(text, name):
+    """Cards of one subcircuit with continuations joined and comments dropped."""
+    cards, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if inside and cards:
+                cards[-1] += " " + stripped[1:].strip()
+            continue
+        words = stripped.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            found = found or inside
+            if inside:
+                cards.append(stripped)
+            continue
+        if words[0].lower() == ".ends":
+            if inside:
+                return cards
+            continue
+        if inside:
+            cards.append(stripped)
+    raise BenchError(f"subcircuit {name} {'has no .ends' if found else 'is not in the netlist'}")
+
+
+@dataclass
+class Element:
+    name: str
+    kind: str
+    nodes: tuple
+    text: str
+
+
+def filter_elements(cards):
+    """Resistors and capacitors of the loop filter, named by their place in it."""
+    header = cards[0].split()
+    if [word.upper() for word in header[2:]] != list(FILTER_PORTS):
+        raise BenchError(f"loopfilter ports are {header[2:]}, expected {list(FILTER_PORTS)}")
+    ports = dict(zip([word.upper() for word in header[2:]], FILTER_PORTS))
+
+    elements = []
+    for card in cards[1:]:
+        words = card.split()
+        first = words[0][0].upper()
+        if first == "X":
+            model = next((word for word in words[1:] if "sky130_fd_pr__" in word), "")
+            if "res_" in model:
+                kind = "R"
+            elif "cap_" in model:
+                kind = "C"
+            else:
+                continue
+            nodes = tuple(words[1:3])
+        elif first in "RC":
+            kind, nodes = first, tuple(words[1:3])
+        else:
+            continue
+        nodes = tuple(ports.get(node.upper(), node) for node in nodes)
+        elements.append(Element(words[0], kind, nodes, card))
+
+    # Sort each element into its place by the nodes it joins
+    places = {"C2": [], "R1": [], "C1": [], "R3": [], "C3": []}
+    inner = {node for element in elements for node in element.nodes if node not in FILTER_PORTS}
+    for element in elements:
+        pair = set(element.nodes)
+        if element.kind == "C" and pair == {"CP", "VSS"}:
+            places["C2"].append(element)
+        elif element.kind == "C" and pair == {"VTUNE", "VSS"}:
+            places["C3"].append(element)
+        elif element.kind == "R" and pair == {"CP", "VTUNE"}:
+            places["R3"].append(element)
+        elif element.kind == "R" and "CP" in pair and pair & inner:
+            places["R1"].append(element)
+        elif element.kind == "C" and "VSS" in pair and pair & inner:
+            places["C1"].append(element)
+        else:
+            raise BenchError(f"loopfilter element {element.name} joins {element.nodes}, "
+                             "which has no place in the third-order filter")
+    for place in ("R1", "R3"):
+        if len(places[place]) != 1:
+            raise BenchError(f"loopfilter has {len(places[place])} resistors in place of {place}")
+    for place in ("C1", "C2", "C3"):
+        if not places[place]:
+            raise BenchError(f"loopfilter has no capacitor in place of {place}")
+    return places
+
+
+def element_card(element, index):
+    """The element between its own test node and ground."""
+    words = element.text.split()
+    if element.kind == "R" and words[0][0].upper() == "X":
+        rest = words[4:] if len(words) > 4 and "sky130_fd_pr__" not in words[3] else words[3:]
+        return f"Xe{index} e{index} 0 0 {' '.join(rest)}"
+    rest = words[3:]
+    return f"{words[0][0]}e{index} e{index} 0 {' '.join(rest)}"
+
+
+def filter_deck(context, places, band):
+    """One AC deck: each filter element alone, the oscillator's VTUNE input, and the whole filter."""
+    vmid = (context.vdd - 0.1) / 2
+    lines = ["Loop filter and oscillator input by AC", f".include {context.header}",
+             f".include {context.netlist}", f"VDDA vdda 0 {context.vdd}"]
+    names = []
+    for place, elements in places.items():
+        for element in elements:
+            index = len(names)
+            lines += [element_card(element, index), f"Ve{index} s{index} 0 dc 0 ac 1",
+                      f"Rs{index} s{index} e{index} 1m"]
+            names.append(place)
+
+    # oscillator input at VMID, its tank at its operating point
+    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
+    lines += [tie_lines(pins),
+              "Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias",
+              "Xvco vdda 0 vin b0 b1 b2 b3 tp tn ib_vco vco",
+              "Xcoil tp tn 0 coil",
+              f"Vin vins 0 dc {vmid:.4f} ac 1", "Rin vins vin 1m"]
+
+    # whole filter with the oscillator as its load, driven by a current at CP
+    lines += ["Xlf cp vtune 0 vmid 0 loopfilter",
+              "Xvco2 vdda 0 vtune b0 b1 b2 b3 tp2 tn2 ib_vco2 vco",
+              "Xcoil2 tp2 tn2 0 coil",
+              "Xbias2 vdda 0 ib_vco2 ib_div2 ib_buf2 ib_amp2 vmid2 bias",
+              "Icp 0 cp dc 0 ac 1",
+              f".nodeset v(cp)={vmid:.4f} v(vtune)={vmid:.4f}",
+              f"Vhold_dc cpdc 0 {vmid:.4f}", "Rhold_dc cpdc cp 1e9"]
+    controls = [".control", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+    for index in range(len(names)):
+        controls.append(f"let y{index} = -i(ve{index})")
+        controls.append(f"print real(y{index}) imag(y{index})")
+    controls += ["let yin = -i(vin)", "print real(yin) imag(yin)"]
+    for number, frequency in enumerate(CHECK_HZ):
+        controls += [f"ac lin 1 {frequency:g} {frequency:g}",
+                     f"let z{number} = v(vtune)", f"print real(z{number}) imag(z{number})"]
+    controls += [".endc", ".end"]
+    return "\n".join(lines + controls) + "\n", names
+
+
+def complex_prints(log, name):
+    values = measures(log, [f"real\\({name}\\)", f"imag\\({name}\\)"])
+    return complex(*values.values())
+
+
+def filter_parameters(context, band=INPUT_BAND):
+    """Filter values and the oscillator's VTUNE input at the corner, by AC."""
+    cards = subckt_cards(netlist_text(context.netlist), "loopfilter")
+    places = filter_elements(cards)
+    deck, names = filter_deck(context, places, band)
+    log = context.run("filter_ac", deck)
+
+    omega = 2 * np.pi * AC_HZ
+    values = {"R1": 0.0, "R3": 0.0, "C1": 0.0, "C2": 0.0, "C3": 0.0}
+    for index, place in enumerate(names):
+        admittance = complex_prints(log, f"y{index}")
+        if place.startswith("R"):
+            if admittance.real <= 0:
+                raise BenchError(f"filter resistor {place} reads {admittance} S")
+            values[place] += 1 / admittance.real
+        else:
+            if admittance.imag <= 0:
+                raise BenchError(f"filter capacitor {place} reads {admittance} S")
+            values[place] += admittance.imag / omega
+    oscillator = complex_prints(log, "yin").imag / omega
+    if not 0.1e-12 < oscillator < 10e-12:
+        raise BenchError(f"the oscillator's VTUNE input reads {oscillator * 1e12:.3f} pF")
+
+    figures = {"r1": values["R1"], "c1": values["C1"], "c2": values["C2"],
+               "r3": values["R3"], "c3": values["C3"] + oscillator, "c_vco": oscillator}
+
+    # Check the sorted elements against the whole filter's transimpedance
+    check = loop.filter_impedance(SimpleNamespace(**figures), 2j * np.pi * np.array(CHECK_HZ))
+    for number, frequency in enumerate(CHECK_HZ):
+        seen = complex_prints(log, f"z{number}")
+        if abs(seen - check[number]) > CHECK_TOLERANCE * abs(check[number]):
+            raise BenchError(f"the filter reads {abs(seen):.4g} Ohm at {frequency:g} Hz, its "
+                             f"elements give {abs(check[number]):.4g} Ohm")
+    return figures
+
+
+# Oscillator table
+
+TABLE_BANDS = (0, 8, 15)
+TABLE_SWING = 0.2
+TABLE_GRID = 13
+OSC_STEP = 8e-12
+OSC_FIRST = 30
+OSC_CYCLES = 20
+OSC_HOLD = 22e-9
+
+OSCILLATOR_DECK = """Oscillator at two VTUNE levels in one band
+.include @{header}
+.include @{netlist}
+.include @{root}/circuits/mmd.sp
+
+VDDA vdda 0 {vdd}
+VTUNE vtune 0 PWL(0 @{low} @{switch} @{low} @{ramped} @{high})
+@{controls}
+
+* oscillator with its loop loads
+Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
+Xvco vdda 0 vtune b0 b1 b2 b3 tp tn ib_vco vco
+Xcoil tp tn 0 coil
+Xmmd vdda 0 tp tn 0 0 0 vdda div ib_div mmd
+Xbuf vdda 0 tp tn outp outn ib_buf cmlbuf
+CLOAD outp outn 200f
+CDIV div 0 30f
+
+.ic v(tp)=1.0 v(tn)=0.8
+.tran @{step} @{stop} 0 @{step}
+.meas tran low_first when v(tp)=v(tn) rise=@{first}
+.meas tran low_last when v(tp)=v(tn) rise=@{last}
+.meas tran high_first when v(tp)=v(tn) td=@{settled} rise=1
+.meas tran high_last when v(tp)=v(tn) td=@{settled} rise=@{count}
+.end
+"""
+
+
+def band_points(context, band, low, high):
+    """Frequencies of one band at two VTUNE levels from one transient."""
+    from benchlib import ROOT, DeckTemplate
+    ramped = OSC_HOLD + 0.5e-9
+    settled = ramped + 3e-9
+    stop = settled + (OSC_CYCLES + 2) / 2.2e9
+    text = DeckTemplate(OSCILLATOR_DECK).substitute(
+        header=context.header, netlist=context.netlist, root=ROOT,
+        low=f"{low:.4f}", high=f"{high:.4f}", switch=f"{OSC_HOLD:.4e}", ramped=f"{ramped:.4e}",
+        controls=tie_lines(dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))),
+        step=f"{OSC_STEP:.3e}", stop=f"{stop:.4e}", first=OSC_FIRST,
+        last=OSC_FIRST + OSC_CYCLES, settled=f"{settled:.4e}", count=OSC_CYCLES + 1)
+    log = context.run(f"osc_band{band}", text)
+    values = measures(log, ["low_first", "low_last", "high_first", "high_last"])
+    if values["low_last"] >= OSC_HOLD:
+        raise BenchError(f"band {band}: the low level's cycles run past the VTUNE step")
+    return (OSC_CYCLES / (values["low_last"] - values["low_first"]),
+            OSC_CYCLES / (values["high_last"] - values["high_first"]))
+
+
+def fitted_table(context, measured):
+    """A 16-band table from a few measured bands.
+
+    The bank steps capacitance evenly, so 1/f^2 at VMID is fitted as a straight
+    line in the band code, and the gain is interpolated in log f against log
+    Kvco between the measured bands.
+    """
+    vmid = (context.vdd - 0.1) / 2
+    bands = np.array(sorted(measured))
+    centres = np.array([np.mean(measured[band][1]) for band in bands])
+    gains = np.array([np.diff(measured[band][1])[0] / np.diff(measured[band][0])[0] for band in bands])
+    if np.any(gains <= 0) or np.any(np.diff(centres) <= 0):
+        raise BenchError(f"oscillator bands {list(bands)} read gains {gains} and centres {centres}")
+    slope, intercept = np.polyfit(bands, 1 / centres ** 2, 1)
+    codes = np.arange(16)
+    inverse = intercept + slope * codes
+    if np.any(inverse <= 0):
+        raise BenchError("the oscillator's band fit does not stay positive")
+    everywhere = 1 / np.sqrt(inverse)
+    gain = np.exp(np.interp(np.log(everywhere), np.log(centres), np.log(gains)))
+    grid = np.linspace(0.45 - TABLE_SWING, context.vdd - 0.55 + TABLE_SWING, TABLE_GRID)
+    table = everywhere[:, None] + gain[:, None] * (grid[None, :] - vmid)
+    return grid, table
+
+
+def oscillator_table(context):
+    """VTUNE grid and band frequencies at this corner."""
+    vmid = (context.vdd - 0.1) / 2
+    low, high = vmid - TABLE_SWING, vmid + TABLE_SWING
+    measured = {}
+    for band in TABLE_BANDS:
+        frequencies = band_points(context, band, low, high)
+        progress(f"band {band}: {frequencies[0] / 1e9:.4f} GHz at {low:.3f} V, "
+                 f"{frequencies[1] / 1e9:.4f} GHz at {high:.3f} V")
+        measured[band] = ((low, high), frequencies)
+    return fitted_table(context, measured)
+
+
+# Pump curves
+
+MISMATCH_SEEDS = tuple(range(1, 11))
+SLOPE_FROM = 0.3e-9
+NOMINAL_OVERLAP = 262e-12
+TRIM_STEP = 0.00621
+TABLE_SCALE = 4
+
+
+def post_trim_curve(context, header):
+    try:
+        from bench_pump import post_trim_curve as measure
+    except ImportError as error:
+        raise BenchError(f"the pump bench's post_trim_curve is not available ({error})") from None
+    return measure(context, header)
+
+
+def pump_table(curve):
+    """Offsets, charges and the currents of each side from a measured curve."""
+    try:
+        offsets = np.asarray(curve["offsets_s"], dtype=float)
+        charges = np.asarray(curve["charge_c"], dtype=float)
+        trim = int(curve["trim"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the pump curve is incomplete ({error})") from None
+    if offsets.shape != charges.shape or offsets.ndim != 1 or offsets.size < 7:
+        raise BenchError(f"the pump curve has {offsets.shape} offsets and {charges.shape} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise BenchError("the pump curve holds values that are not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    currents = []
+    for side in (offsets >= SLOPE_FROM, offsets <= -SLOPE_FROM):
+        if np.count_nonzero(side) < 2:
+            raise BenchError(f"the pump curve needs two points beyond {SLOPE_FROM * 1e9:.1f} ns "
+                             "on each side")
+        currents.append(np.polyfit(offsets[side], charges[side], 1)[0])
+    if min(currents) <= 0:
+        raise BenchError(f"the pump curve's slopes {currents} are not positive")
+    return offsets, charges, currents[0], currents[1], trim
+
+
+def model_parameters(context, filter_values, table, curve, source):
+    grid, frequencies = table
+    offsets, charges, up, down, trim = pump_table(curve)
+    try:
+        return loop.Parameters(
+            fref=FREF, pump_offset=offsets, pump_charge=charges, icp_up=up, icp_dn=down,
+            overlap=NOMINAL_OVERLAP, table_trim=trim, table_scale=TABLE_SCALE, trim_step=TRIM_STEP,
+            r1=filter_values["r1"], c1=filter_values["c1"], c2=filter_values["c2"],
+            r3=filter_values["r3"], c3=filter_values["c3"], band_vtune=grid,
+            band_frequency=frequencies, vdd=context.vdd, vmid=(context.vdd - 0.1) / 2,
+            window=(0.45, context.vdd - 0.55), source=source)
+    except loop.ModelError as error:
+        raise BenchError(f"model parameters ({source}): {error}") from None
+
+
+def departure_ps(curve):
+    """Largest distance of a curve from its least-squares line, in ps of its slope."""
+    offsets, charges, _, _, _ = pump_table(curve)
+    inside = np.abs(offsets) <= 1e-9 + 1e-15
+    slope, intercept = np.polyfit(offsets[inside], charges[inside], 1)
+    return float(np.max(np.abs(charges[inside] - slope * offsets[inside] - intercept)) / slope * 1e12)
+
+
+def pump_source(context):
+    """Whether the netlist's charge pump is an extracted layout or the schematic."""
+    text = netlist_text(context.netlist)
+    extracted = re.search(r"(?im)^\*.*(created from|extracted).*chargepump", text)
+    return "extracted layout" if extracted else "schematic"
+
+
+# Spur table
+
+def screening_words(words):
+    """Words whose fractional spur itself falls in band, where pump mismatch shows first."""
+    return [word for word in words if abs(word_frequency(*word) - 2.4e9) <= IN_BAND_HZ[1]]
+
+
+def spur_table(context, curves, filter_values, table, moduli, words):
+    """Screen every curve on the in-band words, then run every word with the worst curve."""
+    source = pump_source(context)
+    screen = screening_words(words)
+    screened = []
+    for label, curve in curves:
+        parameters = model_parameters(context, filter_values, table, curve,
+                                      f"{context.corner}, pump curve {label} ({source})")
+        results = [(word, word_spur(parameters, *word, moduli[word])) for word in screen]
+        word, spur = worst(results)
+        progress(f"pump curve {label}: departure {departure_ps(curve):.1f} ps, worst in-band spur "
+                 f"{spur.level_dbc:.1f} dBc at {word_frequency(*word) / 1e6:.4f} MHz")
+        screened.append((label, spur, parameters, dict(results)))
+
+    samples = [entry for entry in screened if entry[0] != "nominal"]
+    label, _ = worst([(entry[0], entry[1]) for entry in samples])
+    _, _, parameters, known = next(entry for entry in samples if entry[0] == label)
+    rows = []
+    for word in words:
+        spur = known[word] if word in known else word_spur(parameters, *word, moduli[word])
+        rows.append((word, spur))
+    return label, source, rows, screened
+
+
+def print_spur_table(context, label, source, rows):
+    progress(f"fractional spurs at {context.corner} (model, worst post-trim pump curve: "
+             f"mismatch sample {label}, {source})")
+    progress("  Nint   FRAC   output MHz   spur dBc   offset kHz   kind")
+    for (nint, frac), spur in rows:
+        kind = "line" if spur.line else "floor"
+        progress(f"  {nint:4d}  {frac:5d}  {word_frequency(nint, frac) / 1e6:11.4f}  "
+                 f"{spur.level_dbc:9.1f}  {spur.offset_hz / 1e3:11.1f}   {kind}")
+
+
+# Bench
+
+LOCK_WORD = (24, 6554)
+
+
+def lock_time(parameters):
+    """Lock from reset release by the control logic around the model, where it exists."""
+    try:
+        from control_bench import lock_time_us
+    except ImportError:
+        progress("lock_us is not printed: the control bench's lock_time_us is not on this branch")
+        return None
+    return lock_time_us(parameters)
+
+
+def run(context):
+    figures = {}
+    filter_values = filter_parameters(context)
+    progress(f"filter: R1 {filter_values['r1'] / 1e3:.3f} kOhm, C1 {filter_values['c1'] * 1e12:.2f} pF, "
+             f"C2 {filter_values['c2'] * 1e12:.3f} pF, R3 {filter_values['r3'] / 1e3:.3f} kOhm, "
+             f"C3 {filter_values['c3'] * 1e12:.3f} pF with {filter_values['c_vco'] * 1e12:.3f} pF "
+             "of oscillator input")
+    table = oscillator_table(context)
+
+    curves = [("nominal", post_trim_curve(context, context.header))]
+    for seed in MISMATCH_SEEDS:
+        progress(f"pump mismatch sample {seed}")
+        curves.append((f"seed {seed}", post_trim_curve(context, context.mismatch_header(seed))))
+
+    words = frequency_words()
+    progress(f"generating the requantizer's moduli for {len(words)} words")
+    moduli = {word: word_moduli(*word) for word in words}
+    label, source, rows, screened = spur_table(context, curves, filter_values, table, moduli, words)
+    print_spur_table(context, label, source, rows)
+    word, spur = worst(rows)
+    figures["frac_spur_dbc"] = spur.level_dbc
+    figures["frac_spur_word_mhz"] = word_frequency(*word) / 1e6
+    figures["frac_spur_offset_khz"] = spur.offset_hz / 1e3
+    figures["frac_spur_is_line"] = int(spur.line)
+    figures["frac_spur_sample"] = int(label.split()[-1])
+    figures["frac_spur_nominal_dbc"] = next(entry[1] for entry in screened if entry[0] == "nominal").level_dbc
+    figures["pump_from_layout"] = int(source == "extracted layout")
+    figures["r1_kohm"] = filter_values["r1"] / 1e3
+    figures["c3_pf"] = filter_values["c3"] * 1e12
+
+    nominal = screened[0][2]
+    lock = lock_time(nominal)
+    if lock is not None:
+        figures["lock_us"] = lock
+    return figures
