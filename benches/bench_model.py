@@ -9,9 +9,11 @@ import numpy as np
 from scipy import ndimage
 
 import loop
+import noise
 import pump_scale
 import requant
-from benchlib import BenchError, band_pins, measures, progress, tie_lines
+import loopmeasure
+from benchlib import ROOT, BenchError, DeckTemplate, band_pins, measures, progress, tie_lines
 
 FREF = 100e6
 FRAC_BITS = 16
@@ -422,7 +424,6 @@ CDIV div 0 30f
 
 def band_points(context, band, low, high):
     """Frequencies of one band at two VTUNE levels from one transient."""
-    from benchlib import ROOT, DeckTemplate
     ramped = OSC_HOLD + 0.5e-9
     settled = ramped + 3e-9
     stop = settled + (OSC_CYCLES + 2) / 2.2e9
@@ -591,9 +592,306 @@ def print_spur_table(context, label, source, rows):
                  f"{spur.level_dbc:9.1f}  {spur.offset_hz / 1e3:11.1f}   {kind}")
 
 
+# Jitter
+
+JITTER_WORD = (24, 6554)
+KICKS = 24
+KICK_SPACING = 8
+KICK_SETTLE = 5
+KICK_CHARGE = 5e-15
+KICK_WIDTH = 4e-12
+START_CYCLES = 30
+STEPS_A_CYCLE = 200
+BIAS_POINTS = 8
+NOISE_SPAN = "dec 10 1e3 1e10"
+FLICKER_AT = 100e3
+EDGE_TIME = 200e-12
+SPECTRUM_FROM = 10e3
+
+# The oscillator's loads in these decks are the divider's CML cell, with 5 fF
+# for the TSPC cell it drives, and the output buffer. The whole divider costs
+# eight times the run time and loads the tank only through that first cell.
+OSCILLATOR_LOADS = """Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
+Xcml vdda 0 tp tn 0 0 modout out1 ib_div div23_cml
+Cout1 out1 0 5f
+Xbuf vdda 0 tp tn outp outn ib_buf cmlbuf
+CLOAD outp outn 200f"""
+
+KICK_DECK = """Oscillator kicked at @{kicks} phases of its cycle, beside a quiet copy
+.include @{header}
+.include @{netlist}
+
+.subckt kicked_oscillator vdda vtune tp tn b0 b1 b2 b3
+Xvco vdda 0 vtune b0 b1 b2 b3 tp tn ib_vco vco
+Xcoil tp tn 0 coil
+@{loads}
+.ends kicked_oscillator
+
+VDDA vdda 0 {vdd}
+VTUNE vtune 0 @{vtune}
+@{controls}
+Xkicked vdda vtune tp tn b0 b1 b2 b3 kicked_oscillator
+Xquiet vdda vtune tpq tnq b0 b1 b2 b3 kicked_oscillator
+
+* charge kicks from TN into TP of one copy
+Ikick tn tp PWL(@{pulses})
+
+.ic v(tp)=1.0 v(tn)=0.8 v(tpq)=1.0 v(tnq)=0.8
+.options method=trap
+
+.control
+set filetype=binary
+save v(tp) v(tn) v(tpq) v(tnq)
+tran @{step} @{stop} 0 @{step}
+write osc_kicks.raw
+.endc
+.end
+"""
+
+BIAS_NOISE_DECK = """Oscillator noise at @{points} bias points of its cycle
+.include @{header}
+.include @{netlist}
+.options sparse
+
+VDDA vdda 0 {vdd}
+VTUNE vtune 0 @{vtune}
+@{controls}
+Xvco vdda 0 vtune b0 b1 b2 b3 tp tn ib_vco vco
+@{loads}
+
+* hold the tank at a point of its cycle and sense its short-circuit noise current
+Vtp tp 0 dc 0.9
+Vtn tn 0 dc 0.9
+Hp np 0 Vtp 0.5
+Hn nn 0 Vtn 0.5
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 1k
+
+.control
+@{commands}
+.endc
+.end
+"""
+
+PUMP_NOISE_DECK = """Pump noise with both switches on
+.include @{header}
+.include @{netlist}
+.options sparse
+
+VDDA vdda 0 {vdd}
+Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
+Xcp vdda 0 vdda 0 vdda 0 ib_amp vmid 0 t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
+@{controls}
+Vcp cp 0 dc @{vmid}
+Hcp ncp 0 Vcp 1
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 1k
+
+.control
+noise v(ncp) vnin @{span}
+setplot noise1
+wrdata pump_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+REFERENCE_NOISE_DECK = """Reference buffer noise at its switching point
+.include @{header}
+.include @{netlist}
+.options sparse
+
+VDDA vdda 0 {vdd}
+Bbias refbias 0 V = @{guess} + V(servo_out)
+Vin refsource refbias dc 0 ac 1
+RREF refsource ref 50
+RDIV div 0 1k
+Xpfd vdda 0 ref div up upb dn dnb early pwin refck pfd
+CREFCK refck 0 20f
+
+* hold REFCK at half the supply at DC only, so that every buffer sits at its switching point
+Vhalf half 0 @{half}
+Eservo servo 0 half refck 1000
+Rservo servo servo_out 1e9
+Cservo servo_out 0 1
+
+.control
+op
+print v(refck)
+noise v(refck) vin @{span}
+setplot noise1
+wrdata reference_noise.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+def kick_schedule(period):
+    """Kick times, one every KICK_SPACING cycles, each a step further round the cycle."""
+    start = START_CYCLES * period
+    return np.array([start + kick * KICK_SPACING * period + (kick + 0.5) / KICKS * period
+                     for kick in range(KICKS)])
+
+
+def kick_pulses(times):
+    level = KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time:.6e} 0", f"{time + 1e-13:.6e} {level:.6e}",
+                   f"{time + KICK_WIDTH - 1e-13:.6e} {level:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+    return " ".join(points)
+
+
+def oscillator_noise(context, parameters, band, vtune):
+    """Sensitivity from kicks in one transient, device noise from .noise at the cycle's bias points."""
+    frequency = loop.oscillator_frequency(parameters, band, vtune)
+    period = 1 / frequency
+    times = kick_schedule(period)
+    stop = times[-1] + (KICK_SPACING + 2) * period
+    controls = tie_lines(dict(zip(["b0", "b1", "b2", "b3"], band_pins(band))))
+    text = DeckTemplate(KICK_DECK).substitute(
+        header=context.header, netlist=context.netlist, kicks=KICKS, vtune=f"{vtune:.4f}",
+        controls=controls, loads=OSCILLATOR_LOADS, pulses=kick_pulses(times),
+        step=f"{period / STEPS_A_CYCLE:.4e}", stop=f"{stop:.4e}")
+    context.run("osc_kicks", text)
+    vectors = loopmeasure.read_raw(context.folder / "osc_kicks.raw")
+    crossings = loopmeasure.rising_edges(vectors["time"], vectors["v(tp)"] - vectors["v(tn)"], 0.0)
+    quiet = loopmeasure.rising_edges(vectors["time"], vectors["v(tpq)"] - vectors["v(tnq)"], 0.0)
+    phases, sensitivity = noise.isf_from_crossings(crossings, times, KICK_CHARGE, KICK_SETTLE,
+                                                    reference=quiet)
+
+    # Bias points over one cycle after the last kick has settled
+    first = crossings[np.searchsorted(crossings, times[-1]) + KICK_SETTLE]
+    measured = crossings[-2] - crossings[-3]
+    at = first + np.arange(BIAS_POINTS) / BIAS_POINTS * measured
+    tp = np.interp(at, vectors["time"], vectors["v(tp)"])
+    tn = np.interp(at, vectors["time"], vectors["v(tn)"])
+    commands = []
+    for index in range(BIAS_POINTS):
+        commands += [f"alter vtp dc = {tp[index]:.5f}", f"alter vtn dc = {tn[index]:.5f}",
+                     f"noise v(np,nn) vnin {NOISE_SPAN}", "setplot noise1",
+                     f"wrdata osc_noise_{index}.txt onoise_spectrum", "destroy all"]
+    text = DeckTemplate(BIAS_NOISE_DECK).substitute(
+        header=context.header, netlist=context.netlist, points=BIAS_POINTS, vtune=f"{vtune:.4f}",
+        controls=controls, loads=OSCILLATOR_LOADS, commands="\n".join(commands))
+    context.run("osc_noise", text)
+    white, flicker = [], []
+    for index in range(BIAS_POINTS):
+        data = loopmeasure.read_columns(context.folder / f"osc_noise_{index}.txt", 2)
+        density = data[:, 1] ** 2
+        white.append(float(np.interp(np.log(1 / measured), np.log(data[:, 0]), density)))
+        flicker.append(max(float(np.interp(np.log(FLICKER_AT), np.log(data[:, 0]), density))
+                           - white[-1], 0.0))
+
+    # The coil's series loss, seen across the tank as its parallel equivalent
+    coil = coil_loss(context)
+    omega = 2 * np.pi / measured
+    parallel = (omega * coil[0]) ** 2 / coil[1]
+    coil_white = 4 * noise.BOLTZMANN * (context.temp + 273.15) / parallel
+    white = np.array(white) + coil_white
+    progress(f"oscillator: {KICKS} kicks, sensitivity {np.min(sensitivity):.3g} to "
+             f"{np.max(sensitivity):.3g} rad/C, white noise {np.min(white):.3g} to "
+             f"{np.max(white):.3g} A^2/Hz")
+    offsets = noise.log_grid((SPECTRUM_FROM, noise.BAND_HZ[1]))
+    density = noise.oscillator_density(offsets, phases, sensitivity,
+                                       np.arange(BIAS_POINTS) / BIAS_POINTS, white,
+                                       np.array(flicker), FLICKER_AT)
+    return offsets, density
+
+
+def coil_loss(context):
+    """Inductance and series resistance of the coil's pi model in the netlist."""
+    cards = subckt_cards(netlist_text(context.netlist), "coil")
+    inductance = [card.split()[3] for card in cards[1:] if card[0].upper() == "L"]
+    resistance = [card.split()[3] for card in cards[1:] if card[0].upper() == "R"]
+    if len(inductance) != 1 or len(resistance) != 1:
+        raise BenchError("the coil model must hold one inductor and one series resistor")
+    return spice_number(inductance[0]), spice_number(resistance[0])
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"(?i)([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text)
+    if not match:
+        raise BenchError(f"unreadable value {text!r}")
+    return float(match[1]) * scales.get((match[2] or "").lower(), 1.0)
+
+
+def pump_noise(context):
+    """Noise current density of the pump at VMID with UP and DN both on."""
+    codes = {f"t{bit}": (16 >> bit) & 1 for bit in range(5)}
+    codes.update({f"s{bit}": (TABLE_SCALE >> bit) & 1 for bit in range(3)})
+    text = DeckTemplate(PUMP_NOISE_DECK).substitute(
+        header=context.header, netlist=context.netlist, controls=tie_lines(codes),
+        vmid=f"{(context.vdd - 0.1) / 2:.4f}", span=NOISE_SPAN)
+    context.run("pump_noise", text)
+    data = loopmeasure.read_columns(context.folder / "pump_noise.txt", 2)
+    return data[:, 0], data[:, 1] ** 2
+
+
+def reference_jitter(context):
+    """Rms jitter of the reference input's buffers at each rising edge, from .noise."""
+    text = DeckTemplate(REFERENCE_NOISE_DECK).substitute(
+        header=context.header, netlist=context.netlist, guess=f"{0.43 * context.vdd:.4f}",
+        half=f"{context.vdd / 2:.4f}", span=NOISE_SPAN)
+    log = context.run("reference_noise", text)
+    level = measures(log, [r"v\(refck\)"])[r"v\(refck\)"]
+    if abs(level - context.vdd / 2) > 0.05:
+        raise BenchError(f"REFCK sits at {level:.3f} V, not at its switching point")
+    data = loopmeasure.read_columns(context.folder / "reference_noise.txt", 4)
+    frequency, output, referred = data[:, 0], data[:, 1], data[:, 3]
+    gain = output[0] / referred[0]
+    keep = frequency >= SPECTRUM_FROM
+    power = float(np.trapezoid(output[keep] ** 2, frequency[keep]))
+    slope = gain * context.vdd / EDGE_TIME
+    if not (math.isfinite(slope) and gain > 1):
+        raise BenchError(f"the reference buffers' gain reads {gain}")
+    return math.sqrt(power) / slope
+
+
+def jitter_budget(context, parameters, word=JITTER_WORD):
+    """Integrated jitter by source at one word, each an estimate."""
+    nint, frac = word
+    ratio = nint + frac / (1 << FRAC_BITS)
+    band = band_for(parameters, ratio * parameters.fref)
+    scale = pump_scale.pump_scale(nint, frac)
+    state = loop.settled_state(parameters, band, ratio, scale=scale)
+    vtune = state.vtune
+    icp = 0.5 * (parameters.icp_up + parameters.icp_dn) * scale / parameters.table_scale
+    point = noise.LoopPoint(icp, loop.oscillator_gain(parameters, band, vtune), ratio, parameters.fref)
+
+    # Quantization from the model driven by the requantizer
+    moduli = word_moduli(nint, frac)
+    cycles = SETTLE_CYCLES + RECORD_CYCLES + 2
+    trajectory = loop.run(parameters, moduli, state, band, cycles=cycles, first_periods=[nint],
+                          scale=scale)
+    errors = trajectory.vco_error(ratio, parameters.fref)[SETTLE_CYCLES:SETTLE_CYCLES + RECORD_CYCLES]
+    frequency, density = noise.timing_density(errors, parameters.fref)
+    budget = {"quantization": noise.rms_ps(frequency, density)}
+
+    grid = noise.log_grid()
+    offsets, phase = oscillator_noise(context, parameters, band, vtune)
+    budget["oscillator"] = noise.rms_ps(grid, noise.oscillator_timing(
+        parameters, point, grid, np.exp(np.interp(np.log(grid), np.log(offsets), np.log(phase)))))
+
+    pump_frequency, current = pump_noise(context)
+    duty = (NOMINAL_OVERLAP + np.nanmean(np.abs(trajectory.offset[SETTLE_CYCLES:]))) * parameters.fref
+    budget["pump"] = noise.rms_ps(grid, noise.pump_timing(
+        parameters, point, grid, np.interp(grid, pump_frequency, current), duty))
+
+    budget["filter"] = noise.rms_ps(grid, noise.filter_timing(parameters, point, grid,
+                                                              context.temp + 273.15))
+    budget["reference"] = noise.rms_ps(grid, noise.reference_timing(parameters, point, grid,
+                                                                    reference_jitter(context)))
+    budget["total"] = math.sqrt(sum(value ** 2 for value in budget.values()))
+    unity, margin = noise.crossover(parameters, point)
+    progress(f"jitter at {word_frequency(*word) / 1e6:.2f} MHz (model estimate, loop crossover "
+             f"{unity / 1e6:.3f} MHz, margin {margin:.1f} deg): "
+             + ", ".join(f"{name} {value:.3f} ps" for name, value in budget.items()))
+    return budget
+
+
 # Bench
 
-LOCK_WORD = (24, 6554)
 
 
 def lock_time(parameters):
@@ -637,6 +935,15 @@ def run(context):
     figures["c3_pf"] = filter_values["c3"] * 1e12
 
     nominal = screened[0][2]
+    if context.corner == "tt":
+        budget = jitter_budget(context, nominal)
+        figures["jitter_ps"] = budget["total"]
+        for name, value in budget.items():
+            if name != "total":
+                figures[f"jitter_{name}_ps"] = value
+    else:
+        progress("jitter is budgeted at tt only, as its row")
+
     lock = lock_time(nominal)
     if lock is not None:
         figures["lock_us"] = lock

@@ -425,7 +425,7 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
                         return STALLED, step
                     change = (cycles - need) / slope
                     guess = min(max(guess - change, 0.0), span)
-                    if abs(change) < 1e-17:
+                    if abs(change) < 1e-16:
                         break
                 cycles, part, vtune = _span(state, rates, vectors, guess, grid, row)
                 _move(state, rates, guess)

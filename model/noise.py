@@ -109,38 +109,49 @@ def quantization_linear(running_sum, parameters, point, segment=1 << 15):
 
 # Oscillator
 
-def isf_from_crossings(crossings, kick_times, charge, settle_cycles=5, fit_cycles=3):
+def kick_shifts(crossings, kick_times, settle_cycles=5, fit_cycles=3):
+    """Time shift of the crossings across each kick, from lines fitted either side."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 10 or np.any(np.diff(crossings) <= 0):
+        raise NoiseError("the crossings must be ten or more rising times")
+    shifts, periods, phases = [], [], []
+    for kick in kick_times:
+        after = np.searchsorted(crossings, kick)
+        before = np.arange(after - fit_cycles, after)
+        later = np.arange(after + settle_cycles, after + settle_cycles + fit_cycles)
+        if before[0] < 0 or later[-1] >= crossings.size:
+            raise NoiseError(f"kick at {kick * 1e9:.3f} ns has too few crossings around it")
+        origin = np.polyfit(before, crossings[before], 1)
+        fitted = np.polyfit(later, crossings[later], 1)
+        period = 0.5 * (origin[0] + fitted[0])
+        shifts.append(np.polyval(fitted, later[0]) - np.polyval(origin, later[0]))
+        periods.append(period)
+        phases.append(((kick - crossings[after - 1]) / period) % 1.0)
+    return np.array(shifts), np.array(periods), np.array(phases)
+
+
+def isf_from_crossings(crossings, kick_times, charge, settle_cycles=5, reference=None):
     """Phase shift per coulomb of each kick and its place in the cycle.
 
     crossings are the rising zero crossings of the differential tank voltage in
-    s. Each kick moves the crossings after it; the shift is the difference of
-    straight lines fitted to the crossings before the kick and to those from
-    settle_cycles after it. Returns the kick's phase in the cycle (0 to 1, from
-    the rising crossing) and the phase shift in rad per coulomb (a kick that
-    advances the oscillator is positive).
+    s. The shift across each kick is the gap between straight lines fitted to
+    the crossings before it and to those from settle_cycles after it. The same
+    gaps in an unkicked copy run alongside (reference) take out the drift of
+    a period still settling and the integration's own error. Returns the
+    kick's phase in the cycle (0 to 1, from the rising crossing) and the phase
+    shift in rad per coulomb (a kick that advances the oscillator is
+    positive).
     """
-    crossings = np.asarray(crossings, dtype=float)
     kick_times = np.asarray(kick_times, dtype=float)
-    if crossings.ndim != 1 or crossings.size < 10 or np.any(np.diff(crossings) <= 0):
-        raise NoiseError("the crossings must be ten or more rising times")
+    if kick_times.size == 0:
+        raise NoiseError("there are no kicks")
     if not (math.isfinite(charge) and charge != 0):
         raise NoiseError(f"kick charge {charge!r} is not usable")
-    phases, sensitivity = [], []
-    for kick in kick_times:
-        before = crossings[crossings < kick][-fit_cycles:]
-        after_index = np.searchsorted(crossings, kick) + settle_cycles
-        after = crossings[after_index:after_index + fit_cycles]
-        if before.size < fit_cycles or after.size < fit_cycles:
-            raise NoiseError(f"kick at {kick * 1e9:.3f} ns has too few crossings around it")
-        count_before = np.arange(before.size)
-        count_after = np.searchsorted(crossings, after) - np.searchsorted(crossings, before[0])
-        origin = np.polyfit(count_before, before, 1)
-        later = np.polyfit(count_after, after, 1)
-        period = 0.5 * (origin[0] + later[0])
-        shift = np.polyval(later, count_after[0]) - np.polyval(origin, count_after[0])
-        phases.append(((kick - before[-1]) / period) % 1.0)
-        sensitivity.append(-2 * np.pi * shift / period / charge)
-    return np.array(phases), np.array(sensitivity)
+    shifts, periods, phases = kick_shifts(crossings, kick_times, settle_cycles)
+    if reference is not None:
+        quiet, _, _ = kick_shifts(reference, kick_times, settle_cycles)
+        shifts = shifts - quiet
+    return phases, -2 * np.pi * shifts / periods / charge
 
 
 def oscillator_density(offsets, phases, sensitivity, noise_phases, white, flicker, flicker_at):

@@ -84,13 +84,13 @@ def test_quantization_model_agrees_with_the_linear_transfer(nominal, point):
     assert 3 < model < 10
 
 
-def synthetic_crossings(sensitivity, charge, period=416e-12, kicks=24, spacing=8):
-    """Crossings of an ideal oscillator kicked at known phases."""
+def synthetic_crossings(sensitivity, charge, period=416e-12, kicks=24, spacing=8, drift=0.0):
+    """Crossings of an oscillator kicked at known phases, its period settling by drift."""
     crossings = []
     shift = 0.0
     kick_times, phases = [], []
     for cycle in range(kicks * spacing + 20):
-        start = cycle * period + shift
+        start = cycle * period + shift + drift * period * (1 - np.exp(-cycle / 60))
         crossings.append(start)
         if cycle >= 10 and (cycle - 10) % spacing == 0 and len(kick_times) < kicks:
             phase = (len(kick_times) + 0.5) / kicks
@@ -101,12 +101,26 @@ def synthetic_crossings(sensitivity, charge, period=416e-12, kicks=24, spacing=8
 
 
 def test_kicks_recover_a_known_sensitivity():
-    print("recovering a cosine sensitivity from synthetic kicks")
-    known = lambda phase: 1e10 * np.cos(2 * np.pi * phase) + 2e9  # noqa: E731
-    crossings, kicks, phases = synthetic_crossings(known, 1e-15)
-    found_phases, found = noise.isf_from_crossings(crossings, kicks, 1e-15)
-    assert found_phases == pytest.approx(phases, abs=1e-9)
-    assert found == pytest.approx(known(phases), rel=1e-6, abs=1e3)
+    print("recovering a cosine sensitivity from synthetic kicks on a settling period")
+    known = lambda phase: 4e11 * np.cos(2 * np.pi * phase) + 5e10  # noqa: E731
+    crossings, kicks, phases = synthetic_crossings(known, 5e-15, drift=2e-3)
+    quiet, _, _ = synthetic_crossings(known, 0.0, drift=2e-3)
+    found_phases, found = noise.isf_from_crossings(crossings, kicks, 5e-15, reference=quiet)
+    assert found_phases == pytest.approx(phases, abs=1e-4)
+    assert found == pytest.approx(known(phases), rel=1e-3)
+
+    # Without the unkicked copy the settling drift reads as a shift
+    _, drifting = noise.isf_from_crossings(crossings, kicks, 5e-15)
+    assert np.max(np.abs(drifting - known(phases))) > 1e10
+
+
+def test_kicks_of_the_opposite_sign_read_the_opposite_sensitivity():
+    print("kicking with a negative charge")
+    known = lambda phase: 4e11 * np.cos(2 * np.pi * phase)  # noqa: E731
+    crossings, kicks, _ = synthetic_crossings(known, -5e-15)
+    _, found = noise.isf_from_crossings(crossings, kicks, 5e-15)
+    _, right = noise.isf_from_crossings(crossings, kicks, -5e-15)
+    assert found == pytest.approx(-right)
 
 
 def test_kicks_with_garbled_records_fail():
