@@ -6,55 +6,66 @@ XMBIAS IB_VCO IB_VCO VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2
 XMTAIL tail IB_VCO VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 40 fingers, about 3.7 mA at tt with its low VDS
 
 * cross-coupled pairs
-XMN1 TP TN tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ wide for low VGS, so the tail keeps headroom at ss
-XMN2 TN TP tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches XMN1
-XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ twice the NMOS, puts the tank common mode near 1 V
-XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ matches XMP1
+XMN1 TP TN tail VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ wide for low VGS, so the tail keeps headroom at rest at ss
+XMN2 TN TP tail VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ matches XMN1
+XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ twice the NMOS, puts the tank common mode near 1 V
+XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ matches XMP1
+
+* tank common mode for the open plates
+XRCMP TP vcm VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kOhm, 0.3 % of the tank loss
+XRCMN TN vcm VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ matches XRCMP
+XCCM vcm VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF holds vcm against the plate currents
 
 * fixed tank capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.22 pF, puts band 7 near 2.39 GHz on VMID with the wire load
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7 $ 1.15 pF, centres the bands between ss and ff
 
 * varactor bias ladder
-XRL0 VDD vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=14.09 $ 15 kOhm, vbias3 at 1.65 V
-XRL1 vbias3 vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=64.26 $ 65 kOhm, vbias2 at 1.00 V
+XRL0 VDD vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=29.14 $ 30 kOhm, vbias3 at 1.50 V, low enough that its gates stay under 1.95 V at ff
+XRL1 vbias3 vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kOhm, vbias2 at 1.00 V
 XRL2 vbias2 vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=64.26 $ 65 kOhm, vbias1 at 0.35 V
 XRL3 vbias1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=34.16 $ 35 kOhm, 10 uA through the ladder
+XCL1 vbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds vbias1 against the varactors' overlap currents
 
-* Source and drain sit on VSS and the well on VTUNE, so the channel never inverts
-* and each segment's capacitance falls steadily as VTUNE rises.
+* decouple VTUNE
+XCDEC VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF, the most that the loop filter's C3 leaves room for
+
+* The wells sit on VTUNE and the channel never inverts, because each gate stays above
+* its source and drain. Sources and drains of the upper two segments sit on vbias1, so
+* their gate oxide sees at most the gate's peak less 0.35 V, and vbias1 stays below
+* the window's 0.45 V, so no junction is forward biased.
 
 * varactor segment 1
 XCC1P TP vgate1p sky130_fd_pr__cap_mim_m3_1 w=25.45 l=25.45 $ 1.31 pF coupling, about 4 times the varactor's peak C
-XRB1P vgate1p vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kOhm, gate bias pole near 6 MHz
-XMV1P VSS vgate1p VSS VTUNE sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=42 ad=12.18 as=12.76 pd=96.18 ps=100.8 $ low segment, width set for flat Kvco
+XRB1P vgate1p vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm, gate bias pole near 10 MHz
+XMV1P VSS vgate1p VSS VTUNE sky130_fd_pr__pfet_01v8 w=92 l=0.5 nf=46 ad=13.34 as=13.92 pd=105.34 ps=109.92 $ low segment, width set for flat Kvco and V of 55 MHz at ss
 XCC1N TN vgate1n sky130_fd_pr__cap_mim_m3_1 w=25.45 l=25.45 $ matches the TP side
-XRB1N vgate1n vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ matches the TP side
-XMV1N VSS vgate1n VSS VTUNE sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=42 ad=12.18 as=12.76 pd=96.18 ps=100.8 $ matches the TP side
+XRB1N vgate1n vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ matches the TP side
+XMV1N VSS vgate1n VSS VTUNE sky130_fd_pr__pfet_01v8 w=92 l=0.5 nf=46 ad=13.34 as=13.92 pd=105.34 ps=109.92 $ matches the TP side
 
 * varactor segment 2
 XCC2P TP vgate2p sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ 1.44 pF coupling, about 4 times the varactor's peak C
-XRB2P vgate2p vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kOhm, gate bias pole near 6 MHz
-XMV2P VSS vgate2p VSS VTUNE sky130_fd_pr__pfet_01v8 w=92 l=0.5 nf=46 ad=13.34 as=13.92 pd=105.3 ps=109.9 $ middle segment, width set for flat Kvco
+XRB2P vgate2p vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm, gate bias pole near 10 MHz
+XMV2P vbias1 vgate2p vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.08 $ middle segment, width set for flat Kvco and V of 55 MHz at ss
 XCC2N TN vgate2n sky130_fd_pr__cap_mim_m3_1 w=26.64 l=26.64 $ matches the TP side
-XRB2N vgate2n vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ matches the TP side
-XMV2N VSS vgate2n VSS VTUNE sky130_fd_pr__pfet_01v8 w=92 l=0.5 nf=46 ad=13.34 as=13.92 pd=105.3 ps=109.9 $ matches the TP side
+XRB2N vgate2n vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ matches the TP side
+XMV2N vbias1 vgate2n vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.08 $ matches the TP side
 
 * varactor segment 3
 XCC3P TP vgate3p sky130_fd_pr__cap_mim_m3_1 w=23.22 l=23.22 $ 1.09 pF coupling, about 4 times the varactor's peak C
-XRB3P vgate3p vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kOhm, gate bias pole near 6 MHz
-XMV3P VSS vgate3p VSS VTUNE sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=35 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ top segment, width set for flat Kvco
+XRB3P vgate3p vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm, gate bias pole near 10 MHz
+XMV3P vbias1 vgate3p vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ top segment, width set for flat Kvco and V of 55 MHz at ss
 XCC3N TN vgate3n sky130_fd_pr__cap_mim_m3_1 w=23.22 l=23.22 $ matches the TP side
-XRB3N vgate3n vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=19.1 $ matches the TP side
-XMV3N VSS vgate3n VSS VTUNE sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=35 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ matches the TP side
+XRB3N vgate3n vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ matches the TP side
+XMV3N vbias1 vgate3n vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ matches the TP side
 
 * band bit 0
 XMI0P bbar0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ B high opens the bit, so frequency rises with the code
 XMI0N bbar0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives gates only
 XCB0P TP plate0p sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF, LSB, step near 23 MHz at 2.34 GHz
-XMU0P plate0p bbar0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds an open bit's plates at VDD
+XMU0P plate0p bbar0 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds an open bit's plates at the tank common mode
 XMD0P plate0p bbar0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, grounds a closed bit's plates
 XCB0N TN plate0n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ matches the TP side
-XMU0N plate0n bbar0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU0N plate0n bbar0 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD0N plate0n bbar0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS0 plate0p bbar0 plate0n VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 32 ohm on, bit Q near 40 at 2.4 GHz
 
@@ -62,10 +73,10 @@ XMS0 plate0p bbar0 plate0n VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 
 XMI1P bbar1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
 XMI1N bbar1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XCB1P TP plate1p sky130_fd_pr__cap_mim_m3_1 w=7.1 l=14.35 $ 210 fF, 2 LSB
-XMU1P plate1p bbar1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU1P plate1p bbar1 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD1P plate1p bbar1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XCB1N TN plate1n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=14.35 $ matches the TP side
-XMU1N plate1n bbar1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU1N plate1n bbar1 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD1N plate1n bbar1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS1 plate1p bbar1 plate1n VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ scaled with its capacitors
 
@@ -73,10 +84,10 @@ XMS1 plate1p bbar1 plate1n VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 
 XMI2P bbar2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
 XMI2N bbar2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XCB2P TP plate2p sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 $ 420 fF, 4 LSB
-XMU2P plate2p bbar2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU2P plate2p bbar2 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD2P plate2p bbar2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XCB2N TN plate2n sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 $ matches the TP side
-XMU2N plate2n bbar2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU2N plate2n bbar2 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD2N plate2n bbar2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS2 plate2p bbar2 plate2n VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ scaled with its capacitors
 
@@ -84,10 +95,10 @@ XMS2 plate2p bbar2 plate2n VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9
 XMI3P bbar3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
 XMI3N bbar3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XCB3P TP plate3p sky130_fd_pr__cap_mim_m3_1 w=14.35 l=28.85 $ 841 fF, 8 LSB
-XMU3P plate3p bbar3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU3P plate3p bbar3 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD3P plate3p bbar3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XCB3N TN plate3n sky130_fd_pr__cap_mim_m3_1 w=14.35 l=28.85 $ matches the TP side
-XMU3N plate3n bbar3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
+XMU3N plate3n bbar3 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
 XMD3N plate3n bbar3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS3 plate3p bbar3 plate3n VSS sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9 $ scaled with its capacitors
 
@@ -107,6 +118,7 @@ Cwvgate3n vgate3n VSS 3f $ estimated wire load
 Cwvbias1 vbias1 VSS 5f $ estimated wire load
 Cwvbias2 vbias2 VSS 5f $ estimated wire load
 Cwvbias3 vbias3 VSS 5f $ estimated wire load
+Cwvcm vcm VSS 5f $ estimated wire load
 CwVTUNE VTUNE VSS 10f $ estimated wire load
 
 * load the tail and its mirror gate, about 50 um along the 40 fingers
