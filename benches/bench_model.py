@@ -164,10 +164,9 @@ def word_spur(parameters, nint, frac, moduli):
 
 
 def word_moduli(nint, frac):
-    """SR2 moduli for one spur run, from the fast generator where there is one."""
+    """SR2 moduli for one spur run."""
     count = SETTLE_CYCLES + RECORD_CYCLES + 16
-    generate = getattr(requant, "fast_moduli", None) or requant.moduli
-    moduli = np.asarray(generate(nint, frac, count), dtype=np.int64)
+    moduli = requant.fast_moduli(nint, frac, count).astype(np.int64) + nint
     if moduli.shape != (count,):
         raise BenchError(f"the requantizer gave {moduli.shape} moduli for word {nint}+{frac}, "
                          f"{count} asked")
@@ -389,56 +388,6 @@ def filter_parameters(context, band=INPUT_BAND):
 TABLE_BANDS = (0, 8, 15)
 TABLE_SWING = 0.2
 TABLE_GRID = 13
-OSC_STEP = 8e-12
-OSC_FIRST = 30
-OSC_CYCLES = 20
-OSC_HOLD = 22e-9
-
-OSCILLATOR_DECK = """Oscillator at two VTUNE levels in one band
-.include @{header}
-.include @{netlist}
-.include @{root}/circuits/mmd.sp
-
-VDDA vdda 0 {vdd}
-VTUNE vtune 0 PWL(0 @{low} @{switch} @{low} @{ramped} @{high})
-@{controls}
-
-* oscillator with its loop loads
-Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-Xvco vdda 0 vtune b0 b1 b2 b3 tp tn ib_vco vco
-Xcoil tp tn 0 coil
-Xmmd vdda 0 tp tn 0 0 0 vdda div ib_div mmd
-Xbuf vdda 0 tp tn outp outn ib_buf cmlbuf
-CLOAD outp outn 200f
-CDIV div 0 30f
-
-.ic v(tp)=1.0 v(tn)=0.8
-.tran @{step} @{stop} 0 @{step}
-.meas tran low_first when v(tp)=v(tn) rise=@{first}
-.meas tran low_last when v(tp)=v(tn) rise=@{last}
-.meas tran high_first when v(tp)=v(tn) td=@{settled} rise=1
-.meas tran high_last when v(tp)=v(tn) td=@{settled} rise=@{count}
-.end
-"""
-
-
-def band_points(context, band, low, high):
-    """Frequencies of one band at two VTUNE levels from one transient."""
-    ramped = OSC_HOLD + 0.5e-9
-    settled = ramped + 3e-9
-    stop = settled + (OSC_CYCLES + 2) / 2.2e9
-    text = DeckTemplate(OSCILLATOR_DECK).substitute(
-        header=context.header, netlist=context.netlist, root=ROOT,
-        low=f"{low:.4f}", high=f"{high:.4f}", switch=f"{OSC_HOLD:.4e}", ramped=f"{ramped:.4e}",
-        controls=tie_lines(dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))),
-        step=f"{OSC_STEP:.3e}", stop=f"{stop:.4e}", first=OSC_FIRST,
-        last=OSC_FIRST + OSC_CYCLES, settled=f"{settled:.4e}", count=OSC_CYCLES + 1)
-    log = context.run(f"osc_band{band}", text)
-    values = measures(log, ["low_first", "low_last", "high_first", "high_last"])
-    if values["low_last"] >= OSC_HOLD:
-        raise BenchError(f"band {band}: the low level's cycles run past the VTUNE step")
-    return (OSC_CYCLES / (values["low_last"] - values["low_first"]),
-            OSC_CYCLES / (values["high_last"] - values["high_first"]))
 
 
 def fitted_table(context, measured):
@@ -467,15 +416,16 @@ def fitted_table(context, measured):
 
 
 def oscillator_table(context):
-    """VTUNE grid and band frequencies at this corner."""
+    """VTUNE grid and band frequencies at this corner, from the oscillator bench's runs."""
+    import bench_osc
     vmid = (context.vdd - 0.1) / 2
-    low, high = vmid - TABLE_SWING, vmid + TABLE_SWING
+    levels = (vmid - TABLE_SWING, vmid + TABLE_SWING)
+    cases = [(band, level) for band in TABLE_BANDS for level in levels]
+    points = bench_osc.measure(context, cases, "model_bands", keep_stress=False)
     measured = {}
     for band in TABLE_BANDS:
-        frequencies = band_points(context, band, low, high)
-        progress(f"band {band}: {frequencies[0] / 1e9:.4f} GHz at {low:.3f} V, "
-                 f"{frequencies[1] / 1e9:.4f} GHz at {high:.3f} V")
-        measured[band] = ((low, high), frequencies)
+        found = {round(point.vcp, 6): point.frequency for point in points if point.band == band}
+        measured[band] = (levels, tuple(found[round(level, 6)] for level in levels))
     return fitted_table(context, measured)
 
 
@@ -595,6 +545,10 @@ def print_spur_table(context, label, source, rows):
 # Jitter
 
 JITTER_WORD = (24, 6554)
+PUMP_RANGE = (200e-6, 400e-6)
+FREE_PUMP_RANGE = (20e-6, 2e-3)
+WIRE_VTUNE = 20e-15
+SEARCH_ITERATIONS = 60
 KICKS = 24
 KICK_SPACING = 8
 KICK_SETTLE = 5
@@ -848,16 +802,40 @@ def reference_jitter(context):
     return math.sqrt(power) / slope
 
 
-def jitter_budget(context, parameters, word=JITTER_WORD):
-    """Integrated jitter by source at one word, each an estimate."""
+@dataclass
+class NoiseSources:
+    """Device noise measured once at the corner, for any loop around it."""
+
+    offsets: np.ndarray
+    phase: np.ndarray
+    pump_frequency: np.ndarray
+    pump_current: np.ndarray
+    pump_icp: float
+    edge_jitter: float
+    temperature: float
+
+
+def noise_sources(context, parameters, word=JITTER_WORD):
+    nint, frac = word
+    frequency = word_frequency(nint, frac)
+    band = band_for(parameters, frequency)
+    offsets, phase = oscillator_noise(context, parameters, band, loop.vtune_for(parameters, band, frequency))
+    pump_frequency, current = pump_noise(context)
+    icp = 0.5 * (parameters.icp_up + parameters.icp_dn)
+    return NoiseSources(offsets, phase, pump_frequency, current, icp, reference_jitter(context),
+                        context.temp + 273.15)
+
+
+def loop_budget(parameters, sources, word=JITTER_WORD):
+    """Integrated jitter by source of one loop at one word, each an estimate."""
     nint, frac = word
     ratio = nint + frac / (1 << FRAC_BITS)
     band = band_for(parameters, ratio * parameters.fref)
     scale = pump_scale.pump_scale(nint, frac)
     state = loop.settled_state(parameters, band, ratio, scale=scale)
-    vtune = state.vtune
     icp = 0.5 * (parameters.icp_up + parameters.icp_dn) * scale / parameters.table_scale
-    point = noise.LoopPoint(icp, loop.oscillator_gain(parameters, band, vtune), ratio, parameters.fref)
+    point = noise.LoopPoint(icp, loop.oscillator_gain(parameters, band, state.vtune), ratio,
+                            parameters.fref)
 
     # Quantization from the model driven by the requantizer
     moduli = word_moduli(nint, frac)
@@ -868,40 +846,78 @@ def jitter_budget(context, parameters, word=JITTER_WORD):
     frequency, density = noise.timing_density(errors, parameters.fref)
     budget = {"quantization": noise.rms_ps(frequency, density)}
 
+    # Oscillator, pump (its noise current taken in proportion to its current), filter, reference
     grid = noise.log_grid()
-    offsets, phase = oscillator_noise(context, parameters, band, vtune)
-    budget["oscillator"] = noise.rms_ps(grid, noise.oscillator_timing(
-        parameters, point, grid, np.exp(np.interp(np.log(grid), np.log(offsets), np.log(phase)))))
-
-    pump_frequency, current = pump_noise(context)
+    phase = np.exp(np.interp(np.log(grid), np.log(sources.offsets), np.log(sources.phase)))
+    budget["oscillator"] = noise.rms_ps(grid, noise.oscillator_timing(parameters, point, grid, phase))
+    current = np.interp(grid, sources.pump_frequency, sources.pump_current) * icp / sources.pump_icp
     duty = (NOMINAL_OVERLAP + np.nanmean(np.abs(trajectory.offset[SETTLE_CYCLES:]))) * parameters.fref
-    budget["pump"] = noise.rms_ps(grid, noise.pump_timing(
-        parameters, point, grid, np.interp(grid, pump_frequency, current), duty))
-
+    budget["pump"] = noise.rms_ps(grid, noise.pump_timing(parameters, point, grid, current, duty))
     budget["filter"] = noise.rms_ps(grid, noise.filter_timing(parameters, point, grid,
-                                                              context.temp + 273.15))
+                                                              sources.temperature))
     budget["reference"] = noise.rms_ps(grid, noise.reference_timing(parameters, point, grid,
-                                                                    reference_jitter(context)))
+                                                                    sources.edge_jitter))
     budget["total"] = math.sqrt(sum(value ** 2 for value in budget.values()))
     unity, margin = noise.crossover(parameters, point)
-    progress(f"jitter at {word_frequency(*word) / 1e6:.2f} MHz (model estimate, loop crossover "
-             f"{unity / 1e6:.3f} MHz, margin {margin:.1f} deg): "
-             + ", ".join(f"{name} {value:.3f} ps" for name, value in budget.items()))
-    return budget
+    return budget, unity, margin
+
+
+def searched_loop(parameters, icp_range, c3_floor, word=JITTER_WORD):
+    """The loop of least quantization jitter within the bandwidth and margin rows."""
+    nint, frac = word
+    ratio = nint + frac / (1 << FRAC_BITS)
+    band = band_for(parameters, ratio * parameters.fref)
+    vtune = loop.vtune_for(parameters, band, ratio * parameters.fref)
+    point = noise.LoopPoint(0.5 * (parameters.icp_up + parameters.icp_dn),
+                            loop.oscillator_gain(parameters, band, vtune), ratio, parameters.fref)
+    running = np.cumsum(word_moduli(nint, frac) - ratio)
+    frequency, density = noise.timing_density(running / (ratio * parameters.fref), parameters.fref)
+    best, _, corners = noise.loop_search(parameters, point, frequency, density, icp_range, c3_floor,
+                                         iterations=SEARCH_ITERATIONS)
+
+    # The searched current is the one at the word's own scale code
+    at_table = best.icp * parameters.table_scale / pump_scale.pump_scale(nint, frac)
+    candidate = noise.Loop(at_table, best.r1, best.c1, best.c2, best.r3, best.c3)
+    return noise.with_loop(parameters, candidate), best, corners
+
+
+def print_budget(name, budget, unity, margin):
+    progress(f"jitter, {name} (model estimate, crossover {unity / 1e6:.3f} MHz, margin "
+             f"{margin:.1f} deg): " + ", ".join(f"{key} {value:.3f} ps" for key, value in budget.items()))
+
+
+def jitter_attempts(context, parameters, filter_values):
+    """The nominal loop and two loops searched for jitter, each with every source."""
+    sources = noise_sources(context, parameters)
+    results = {}
+    budget, unity, margin = loop_budget(parameters, sources)
+    print_budget("nominal loop", budget, unity, margin)
+    results["nominal"] = budget
+
+    searches = {"optimised": (PUMP_RANGE, filter_values["c_vco"] + WIRE_VTUNE),
+                "best": (FREE_PUMP_RANGE, filter_values["c_vco"] + WIRE_VTUNE)}
+    for name, (icp_range, floor) in searches.items():
+        searched, best, corners = searched_loop(parameters, icp_range, floor)
+        budget, unity, margin = loop_budget(searched, sources)
+        progress(f"{name} loop: Icp {best.icp * 1e6:.1f} uA, R1 {best.r1 / 1e3:.2f} kOhm, "
+                 f"C1 {best.c1 * 1e12:.1f} pF, C2 {best.c2 * 1e12:.2f} pF, R3 {best.r3 / 1e3:.2f} kOhm, "
+                 f"C3 {best.c3 * 1e12:.2f} pF; crossover {min(c[0] for c in corners) / 1e6:.3f} to "
+                 f"{max(c[0] for c in corners) / 1e6:.3f} MHz, least margin "
+                 f"{min(c[1] for c in corners):.1f} deg over RC and gain")
+        print_budget(f"{name} loop", budget, unity, margin)
+        results[name] = budget
+    return results
 
 
 # Bench
 
-
-
-def lock_time(parameters):
-    """Lock from reset release by the control logic around the model, where it exists."""
+def lock_time(context, parameters):
+    """Lock from reset release, band search included, with the control RTL around the model."""
+    import control_bench
     try:
-        from control_bench import lock_time_us
-    except ImportError:
-        progress("lock_us is not printed: the control bench's lock_time_us is not on this branch")
-        return None
-    return lock_time_us(parameters)
+        return control_bench.lock_time_us(parameters, context.folder / "lock")
+    except control_bench.ControlBenchError as error:
+        raise BenchError(f"lock time: {error}") from None
 
 
 def run(context):
@@ -936,15 +952,15 @@ def run(context):
 
     nominal = screened[0][2]
     if context.corner == "tt":
-        budget = jitter_budget(context, nominal)
-        figures["jitter_ps"] = budget["total"]
-        for name, value in budget.items():
+        attempts = jitter_attempts(context, nominal, filter_values)
+        figures["jitter_ps"] = attempts["nominal"]["total"]
+        for name, value in attempts["nominal"].items():
             if name != "total":
                 figures[f"jitter_{name}_ps"] = value
+        figures["jitter_optimised_ps"] = attempts["optimised"]["total"]
+        figures["jitter_best_ps"] = attempts["best"]["total"]
     else:
         progress("jitter is budgeted at tt only, as its row")
 
-    lock = lock_time(nominal)
-    if lock is not None:
-        figures["lock_us"] = lock
+    figures["lock_us"] = lock_time(context, nominal)
     return figures

@@ -11,6 +11,7 @@ import loop
 BAND_HZ = (10e3, 50e6)
 BOLTZMANN = 1.380649e-23
 GRID_POINTS = 2000
+CROSSOVER_GRID = np.geomspace(1e4, 1e8, 801)
 
 
 class NoiseError(ValueError):
@@ -68,8 +69,12 @@ def transfers(parameters, point, frequency):
 
 
 def crossover(parameters, point):
-    """Open-loop unity-gain frequency in Hz and the phase margin in degrees."""
-    grid = np.geomspace(1e4, 1e8, 4000)
+    """Open-loop unity-gain frequency in Hz and the phase margin in degrees.
+
+    The phase is unwrapped from 10 kHz, where a type-II loop sits just above
+    -180 degrees, so a loop whose phase falls below -180 reads a negative margin.
+    """
+    grid = CROSSOVER_GRID
     gain = loop.open_loop_gain(parameters, grid, point.kvco, point.ratio, point.icp)
     index = np.nonzero(np.abs(gain) < 1)[0]
     if index.size == 0 or index[0] == 0:
@@ -78,8 +83,10 @@ def crossover(parameters, point):
     a, b = np.log(np.abs(gain[first - 1])), np.log(np.abs(gain[first]))
     fraction = a / (a - b)
     unity = math.exp(np.log(grid[first - 1]) + fraction * (np.log(grid[first]) - np.log(grid[first - 1])))
-    at = loop.open_loop_gain(parameters, unity, point.kvco, point.ratio, point.icp)
-    return unity, 180 + math.degrees(np.angle(at))
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi / 2) / (2 * np.pi))
+    at = phase[first - 1] + fraction * (phase[first] - phase[first - 1])
+    return unity, 180 + math.degrees(at)
 
 
 # Quantization
@@ -223,3 +230,119 @@ def reference_timing(parameters, point, frequency, edge_jitter):
     """Output timing density from white jitter of the reference edges (s rms an edge)."""
     closed, _ = transfers(parameters, point, frequency)
     return edge_jitter ** 2 / (point.fref / 2) * np.abs(closed) ** 2
+
+
+# Loop search
+
+SPREAD_RC = (0.73, 1.0, 1.33)
+SPREAD_GAIN = (0.8, 1.0, 1.2)
+BANDWIDTH_HZ = (0.75e6, 1.25e6)
+MARGIN_DEG = 55.0
+
+
+@dataclass
+class Loop:
+    """A loop's component values and pump current, SI units."""
+
+    icp: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+
+
+def with_loop(parameters, candidate):
+    """Parameters whose filter is a candidate's; pump and oscillator unchanged."""
+    scale = candidate.icp / (0.5 * (parameters.icp_up + parameters.icp_dn))
+    return loop.Parameters(
+        fref=parameters.fref, pump_offset=parameters.pump_offset,
+        pump_charge=parameters.pump_charge * scale, icp_up=parameters.icp_up * scale,
+        icp_dn=parameters.icp_dn * scale, overlap=parameters.overlap,
+        table_trim=parameters.table_trim, table_scale=parameters.table_scale,
+        trim_step=parameters.trim_step, r1=candidate.r1, c1=candidate.c1, c2=candidate.c2,
+        r3=candidate.r3, c3=candidate.c3, band_vtune=parameters.band_vtune,
+        band_frequency=parameters.band_frequency, vdd=parameters.vdd, vmid=parameters.vmid,
+        window=parameters.window, source=f"{parameters.source}, filter and pump of a searched loop")
+
+
+def spread(parameters, point):
+    """Crossover and margin at every combination of RC product and loop gain.
+
+    The pump current is a voltage across a resistor of the filter's own type,
+    so only the RC product and the loop gain move the loop.
+    """
+    results = []
+    for product in SPREAD_RC:
+        moved = dict(r1=parameters.r1 * product, c1=parameters.c1, c2=parameters.c2,
+                     r3=parameters.r3 * product, c3=parameters.c3)
+        shaped = _Filter(**moved)
+        for factor in SPREAD_GAIN:
+            results.append(crossover(shaped, LoopPoint(point.icp * factor / product, point.kvco,
+                                                       point.ratio, point.fref)))
+    return results
+
+
+@dataclass
+class _Filter:
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+
+
+def quantization_shaped(frequency, density, parameters, point):
+    """Rms jitter in ps of a quantization timing density through a loop."""
+    closed, _ = transfers(parameters, point, frequency)
+    return rms_ps(frequency, density * np.abs(closed) ** 2)
+
+
+def loop_search(parameters, point, frequency, density, icp_range, c3_floor, seed=1, iterations=60):
+    """The loop of least quantization jitter inside the bandwidth and margin rows.
+
+    density is the timing density of T_vco t[n] at the divider (s^2/Hz). Every
+    combination of RC product and loop gain must keep the crossover within
+    the bandwidth row and the margin above its row. icp_range bounds the pump
+    current and c3_floor the capacitance at VTUNE (the oscillator's input).
+    """
+    from scipy import optimize
+
+    inside = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+    if np.count_nonzero(inside) < 10:
+        raise NoiseError("the quantization density has too few points in the band")
+
+    # Resample the density once onto a coarse log grid of the band
+    grid = log_grid(points=400)
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    frequency = grid
+    bounds = [np.log(icp_range), np.log((1e3, 200e3)), np.log((10e-12, 2e-9)),
+              np.log((0.5e-12, 100e-12)), np.log((1e3, 200e3)), np.log((c3_floor, 100e-12))]
+
+    def unpack(values):
+        return Loop(*np.exp(values))
+
+    def cost(values):
+        candidate = unpack(values)
+        shaped = _Filter(candidate.r1, candidate.c1, candidate.c2, candidate.r3, candidate.c3)
+        moved = LoopPoint(candidate.icp, point.kvco, point.ratio, point.fref)
+        try:
+            corners = spread(shaped, moved)
+        except NoiseError:
+            return 1e3
+        penalty = 0.0
+        for unity, margin in corners:
+            penalty += max(BANDWIDTH_HZ[0] - unity, 0) / 1e5 + max(unity - BANDWIDTH_HZ[1], 0) / 1e5
+            penalty += max(MARGIN_DEG - margin, 0)
+        return quantization_shaped(frequency, density, shaped, moved) + 10 * penalty
+
+    result = optimize.differential_evolution(cost, bounds, seed=seed, maxiter=iterations,
+                                             popsize=12, tol=1e-6, polish=True)
+    best = unpack(result.x)
+    shaped = _Filter(best.r1, best.c1, best.c2, best.r3, best.c3)
+    moved = LoopPoint(best.icp, point.kvco, point.ratio, point.fref)
+    corners = spread(shaped, moved)
+    if any(not BANDWIDTH_HZ[0] * 0.999 <= unity <= BANDWIDTH_HZ[1] * 1.001 or margin < MARGIN_DEG - 0.05
+           for unity, margin in corners):
+        raise NoiseError(f"the search found no loop inside the rows (best {best}, corners {corners})")
+    return best, quantization_shaped(frequency, density, shaped, moved), corners

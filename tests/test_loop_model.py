@@ -120,7 +120,7 @@ def test_moduli_one_cycle_out_are_detected(nominal):
     print("driving the model with the requantizer and checking the alignment of N")
     nint, frac = 24, 6554
     ratio = nint + frac / 2**16
-    moduli = np.array(requant.moduli(nint, frac, 1200))
+    moduli = requant.fast_moduli(nint, frac, 1200).astype(np.int64) + nint
     state = loop.settled_state(nominal, BAND, ratio)
     trajectory = loop.run(nominal, moduli, state, BAND, cycles=1100, first_periods=[nint])
     aligned = trajectory.vco_error(ratio, nominal.fref)[200:]
@@ -134,7 +134,7 @@ def test_moduli_one_cycle_out_are_detected(nominal):
 def test_stepping_loop_matches_batch_run(nominal):
     print("stepping the loop cycle by cycle against the batch run")
     nint, frac = 24, 6554
-    moduli = np.array(requant.moduli(nint, frac, 300))
+    moduli = requant.fast_moduli(nint, frac, 300).astype(np.int64) + nint
     state = loop.settled_state(nominal, BAND, nint + frac / 2**16)
     state = dataclasses.replace(state, offset=-300e-12)
     batch = loop.run(nominal, moduli, state, BAND, cycles=200, first_periods=[nint])

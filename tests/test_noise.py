@@ -62,7 +62,7 @@ def test_crossover_follows_the_pump_current(nominal, point):
     unity, margin = noise.crossover(nominal, point)
     gain = loop.open_loop_gain(nominal, unity, point.kvco, point.ratio, point.icp)
     assert abs(gain) == pytest.approx(1, rel=1e-3)
-    assert margin == pytest.approx(180 + np.degrees(np.angle(gain)), abs=1e-6)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(gain)), abs=0.01)
     lower, _ = noise.crossover(nominal, dataclasses.replace(point, icp=75e-6))
     assert lower < 0.6 * unity
 
@@ -70,7 +70,7 @@ def test_crossover_follows_the_pump_current(nominal, point):
 def test_quantization_model_agrees_with_the_linear_transfer(nominal, point):
     print("comparing the model's quantization jitter with t[n] through the linear loop")
     cycles = 3 * 2**15 + 2500
-    moduli = np.array(requant.moduli(NINT, FRAC, cycles + 10))
+    moduli = requant.fast_moduli(NINT, FRAC, cycles + 10).astype(np.int64) + NINT
     state = loop.settled_state(nominal, 8, RATIO)
     trajectory = loop.run(nominal, moduli, state, 8, cycles=cycles, first_periods=[NINT])
     errors = trajectory.vco_error(RATIO, nominal.fref)[2000:2000 + 3 * 2**15]
@@ -182,3 +182,34 @@ def test_filter_noise_matches_series_source_forms(nominal, point):
     _, error = noise.transfers(nominal, point, frequency)
     expected = vtune * (point.kvco / frequency) ** 2 * np.abs(error) ** 2 / (2 * np.pi * point.output) ** 2
     assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_spread_holds_the_nominal_loop_in_its_middle(nominal, point):
+    print("moving the nominal loop over RC product and loop gain")
+    corners = noise.spread(nominal, point)
+    assert len(corners) == 9
+    assert corners[4] == pytest.approx(noise.crossover(nominal, point))
+    assert corners[5][0] > corners[4][0] > corners[3][0]
+
+
+def test_search_finds_a_loop_inside_the_rows_and_quieter_than_nominal(nominal, point):
+    print("searching for the quietest loop on a short run")
+    running = np.cumsum(requant.fast_moduli(NINT, FRAC, 1 << 17).astype(float) - FRAC / 2**16)
+    frequency, density = noise.timing_density(running / point.output, nominal.fref)
+    best, jitter, corners = noise.loop_search(nominal, point, frequency, density, (200e-6, 400e-6),
+                                              2e-12, iterations=12)
+    assert all(0.75e6 * 0.999 <= unity <= 1.25e6 * 1.001 and margin >= 54.95
+               for unity, margin in corners)
+    assert 200e-6 <= best.icp <= 400e-6 and best.c3 >= 2e-12
+    assert jitter < noise.quantization_shaped(frequency, density, nominal, point)
+
+    # the searched loop carries over into the model's parameters
+    searched = noise.with_loop(nominal, best)
+    assert (searched.r1, searched.c1) == (best.r1, best.c1)
+    assert 0.5 * (searched.icp_up + searched.icp_dn) == pytest.approx(best.icp)
+
+
+def test_search_refuses_a_thin_density(nominal, point):
+    print("searching with a density of three points")
+    with pytest.raises(noise.NoiseError, match="too few"):
+        noise.loop_search(nominal, point, np.array([1e4, 1e6, 5e7]), np.ones(3), (2e-4, 4e-4), 2e-12)
