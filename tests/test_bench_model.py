@@ -268,3 +268,39 @@ def test_screening_takes_the_words_near_the_reference_multiple():
     screen = bm.screening_words(bm.frequency_words())
     assert len(screen) == 16
     assert all(abs(bm.word_frequency(*word) - 2.4e9) <= 1e6 for word in screen)
+
+
+def test_spice_numbers_read_their_scale():
+    print("reading SPICE values with scale letters")
+    assert bm.spice_number("2n") == pytest.approx(2e-9)
+    assert bm.spice_number("3.016") == pytest.approx(3.016)
+    assert bm.spice_number("1meg") == pytest.approx(1e6)
+    assert bm.spice_number("30fF") == pytest.approx(30e-15)
+    with pytest.raises(BenchError, match="unreadable"):
+        bm.spice_number("two")
+
+
+class Netlisted:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_coil_and_pump_source_from_a_netlist(tmp_path):
+    print("reading the coil and the pump's source from netlists")
+    schematic = tmp_path / "cells.spice"
+    schematic.write_text(f".include {ROOT / 'circuits' / 'coil.sp'}\n"
+                         f".include {ROOT / 'circuits' / 'chargepump.sp'}\n")
+    assert bm.coil_loss(Netlisted(schematic)) == (pytest.approx(2e-9), pytest.approx(3.016))
+    assert bm.pump_source(Netlisted(schematic)) == "schematic"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* NGSPICE file created from chargepump.ext - technology: sky130A\n"
+                         ".subckt chargepump VDD VSS\n.ends\n")
+    assert bm.pump_source(Netlisted(extracted)) == "extracted layout"
+
+
+def test_coil_without_its_loss_fails(tmp_path):
+    print("reading a coil with no series resistor")
+    path = tmp_path / "coil.spice"
+    path.write_text(".subckt coil TP TN VSS\nL1 TP TN 2n\n.ends coil\n")
+    with pytest.raises(BenchError, match="series resistor"):
+        bm.coil_loss(Netlisted(path))
