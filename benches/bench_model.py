@@ -548,7 +548,7 @@ JITTER_WORD = (24, 6554)
 PUMP_RANGE = (200e-6, 400e-6)
 FREE_PUMP_RANGE = (20e-6, 2e-3)
 WIRE_VTUNE = 20e-15
-SEARCH_ITERATIONS = 60
+SEARCH_ITERATIONS = 100
 KICKS = 24
 KICK_SPACING = 8
 KICK_SETTLE = 5
@@ -862,7 +862,7 @@ def loop_budget(parameters, sources, word=JITTER_WORD):
     return budget, unity, margin
 
 
-def searched_loop(parameters, icp_range, c3_floor, word=JITTER_WORD):
+def searched_loop(parameters, icp_range, c3_floor, everywhere, word=JITTER_WORD):
     """The loop of least quantization jitter within the bandwidth and margin rows."""
     nint, frac = word
     ratio = nint + frac / (1 << FRAC_BITS)
@@ -873,7 +873,7 @@ def searched_loop(parameters, icp_range, c3_floor, word=JITTER_WORD):
     running = np.cumsum(word_moduli(nint, frac) - ratio)
     frequency, density = noise.timing_density(running / (ratio * parameters.fref), parameters.fref)
     best, _, corners = noise.loop_search(parameters, point, frequency, density, icp_range, c3_floor,
-                                         iterations=SEARCH_ITERATIONS)
+                                         iterations=SEARCH_ITERATIONS, bandwidth_everywhere=everywhere)
 
     # The searched current is the one at the word's own scale code
     at_table = best.icp * parameters.table_scale / pump_scale.pump_scale(nint, frac)
@@ -894,10 +894,12 @@ def jitter_attempts(context, parameters, filter_values):
     print_budget("nominal loop", budget, unity, margin)
     results["nominal"] = budget
 
-    searches = {"optimised": (PUMP_RANGE, filter_values["c_vco"] + WIRE_VTUNE),
-                "best": (FREE_PUMP_RANGE, filter_values["c_vco"] + WIRE_VTUNE)}
-    for name, (icp_range, floor) in searches.items():
-        searched, best, corners = searched_loop(parameters, icp_range, floor)
+    # The best loop frees the pump current and holds the bandwidth row at the nominal
+    # RC product and gain alone, the most lenient reading of the rows.
+    floor = filter_values["c_vco"] + WIRE_VTUNE
+    searches = {"optimised": (PUMP_RANGE, True), "best": (FREE_PUMP_RANGE, False)}
+    for name, (icp_range, everywhere) in searches.items():
+        searched, best, corners = searched_loop(parameters, icp_range, floor, everywhere)
         budget, unity, margin = loop_budget(searched, sources)
         progress(f"{name} loop: Icp {best.icp * 1e6:.1f} uA, R1 {best.r1 / 1e3:.2f} kOhm, "
                  f"C1 {best.c1 * 1e12:.1f} pF, C2 {best.c2 * 1e12:.2f} pF, R3 {best.r3 / 1e3:.2f} kOhm, "

@@ -238,6 +238,7 @@ SPREAD_RC = (0.73, 1.0, 1.33)
 SPREAD_GAIN = (0.8, 1.0, 1.2)
 BANDWIDTH_HZ = (0.75e6, 1.25e6)
 MARGIN_DEG = 55.0
+NOMINAL_CORNER = 4
 
 
 @dataclass
@@ -298,13 +299,16 @@ def quantization_shaped(frequency, density, parameters, point):
     return rms_ps(frequency, density * np.abs(closed) ** 2)
 
 
-def loop_search(parameters, point, frequency, density, icp_range, c3_floor, seed=1, iterations=60):
+def loop_search(parameters, point, frequency, density, icp_range, c3_floor, seed=1, iterations=60,
+                bandwidth_everywhere=True):
     """The loop of least quantization jitter inside the bandwidth and margin rows.
 
     density is the timing density of T_vco t[n] at the divider (s^2/Hz). Every
-    combination of RC product and loop gain must keep the crossover within
-    the bandwidth row and the margin above its row. icp_range bounds the pump
-    current and c3_floor the capacitance at VTUNE (the oscillator's input).
+    combination of RC product and loop gain must keep the margin above its
+    row, and the crossover within the bandwidth row (only at the nominal
+    product and gain when bandwidth_everywhere is false). icp_range bounds
+    the pump current and c3_floor the capacitance at VTUNE (the oscillator's
+    input).
     """
     from scipy import optimize
 
@@ -331,8 +335,9 @@ def loop_search(parameters, point, frequency, density, icp_range, c3_floor, seed
         except NoiseError:
             return 1e3
         penalty = 0.0
-        for unity, margin in corners:
-            penalty += max(BANDWIDTH_HZ[0] - unity, 0) / 1e5 + max(unity - BANDWIDTH_HZ[1], 0) / 1e5
+        for index, (unity, margin) in enumerate(corners):
+            if bandwidth_everywhere or index == NOMINAL_CORNER:
+                penalty += (max(BANDWIDTH_HZ[0] - unity, 0) + max(unity - BANDWIDTH_HZ[1], 0)) / 1e5
             penalty += max(MARGIN_DEG - margin, 0)
         return quantization_shaped(frequency, density, shaped, moved) + 10 * penalty
 
@@ -342,7 +347,8 @@ def loop_search(parameters, point, frequency, density, icp_range, c3_floor, seed
     shaped = _Filter(best.r1, best.c1, best.c2, best.r3, best.c3)
     moved = LoopPoint(best.icp, point.kvco, point.ratio, point.fref)
     corners = spread(shaped, moved)
-    if any(not BANDWIDTH_HZ[0] * 0.999 <= unity <= BANDWIDTH_HZ[1] * 1.001 or margin < MARGIN_DEG - 0.05
-           for unity, margin in corners):
+    judged = corners if bandwidth_everywhere else [corners[NOMINAL_CORNER]]
+    if any(not BANDWIDTH_HZ[0] * 0.999 <= unity <= BANDWIDTH_HZ[1] * 1.001 for unity, _ in judged) or any(
+            margin < MARGIN_DEG - 0.05 for _, margin in corners):
         raise NoiseError(f"the search found no loop inside the rows (best {best}, corners {corners})")
     return best, quantization_shaped(frequency, density, shaped, moved), corners

@@ -213,3 +213,17 @@ def test_search_refuses_a_thin_density(nominal, point):
     print("searching with a density of three points")
     with pytest.raises(noise.NoiseError, match="too few"):
         noise.loop_search(nominal, point, np.array([1e4, 1e6, 5e7]), np.ones(3), (2e-4, 4e-4), 2e-12)
+
+
+def test_search_with_the_bandwidth_at_nominal_alone_goes_lower(nominal, point):
+    print("searching with the bandwidth row held only at the nominal RC product and gain")
+    running = np.cumsum(requant.fast_moduli(NINT, FRAC, 1 << 17).astype(float) - FRAC / 2**16)
+    frequency, density = noise.timing_density(running / point.output, nominal.fref)
+    strict, strict_jitter, _ = noise.loop_search(nominal, point, frequency, density, (20e-6, 2e-3),
+                                                 2e-12, iterations=12)
+    lenient, lenient_jitter, corners = noise.loop_search(nominal, point, frequency, density,
+                                                         (20e-6, 2e-3), 2e-12, iterations=12,
+                                                         bandwidth_everywhere=False)
+    assert 0.75e6 * 0.999 <= corners[noise.NOMINAL_CORNER][0] <= 1.25e6 * 1.001
+    assert min(unity for unity, _ in corners) < 0.75e6
+    assert lenient_jitter < strict_jitter
