@@ -177,8 +177,9 @@ def word_moduli(nint, frac):
 
 FILTER_PORTS = ("CP", "VTUNE", "HOLD", "VMID", "VSS")
 AC_HZ = 1e6
+# The elements alone leave out the resistors' own capacitance, which shows by 10 MHz
 CHECK_HZ = (1e5, 1e6, 1e7)
-CHECK_TOLERANCE = 0.03
+CHECK_TOLERANCE = (0.03, 0.03, 0.1)
 INPUT_BAND = 7
 
 
@@ -375,9 +376,9 @@ def filter_parameters(context, band=INPUT_BAND):
 
     # Check the sorted elements against the whole filter's transimpedance
     check = loop.filter_impedance(SimpleNamespace(**figures), 2j * np.pi * np.array(CHECK_HZ))
-    for number, frequency in enumerate(CHECK_HZ):
+    for number, (frequency, tolerance) in enumerate(zip(CHECK_HZ, CHECK_TOLERANCE)):
         seen = complex_prints(log, f"z{number}")
-        if abs(seen - check[number]) > CHECK_TOLERANCE * abs(check[number]):
+        if abs(seen - check[number]) > tolerance * abs(check[number]):
             raise BenchError(f"the filter reads {abs(seen):.4g} Ohm at {frequency:g} Hz, its "
                              f"elements give {abs(check[number]):.4g} Ohm")
     return figures
