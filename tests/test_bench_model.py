@@ -304,3 +304,32 @@ def test_coil_without_its_loss_fails(tmp_path):
     path.write_text(".subckt coil TP TN VSS\nL1 TP TN 2n\n.ends coil\n")
     with pytest.raises(BenchError, match="series resistor"):
         bm.coil_loss(Netlisted(path))
+
+
+class FakeCorner:
+    vdd = 1.8
+    corner = "tt"
+
+    def __init__(self, netlist):
+        self.netlist = netlist
+
+
+def test_worst_pump_curve_is_taken_in_either_order(tmp_path):
+    print("building the spur table from a straight and a bent sample, in both orders")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {ROOT / 'circuits' / 'chargepump.sp'}\n")
+    nominal = loop.nominal_parameters()
+    straight = curve_of(nominal)
+    bent = curve_of(asymmetric(nominal, 0.05))
+    filter_values = {name: getattr(nominal, name) for name in ("r1", "c1", "c2", "r3", "c3")}
+    table = (nominal.band_vtune, nominal.band_frequency)
+    words = [(24, 328), (24, 6554)]
+    moduli = {word: bm.word_moduli(*word) for word in words}
+    for samples in ([("seed 1", straight), ("seed 2", bent)], [("seed 1", bent), ("seed 2", straight)]):
+        curves = [("nominal", straight)] + samples
+        label, source, rows, _ = bm.spur_table(FakeCorner(netlist), curves, filter_values, table,
+                                               moduli, words)
+        assert dict(samples)[label] is bent
+        assert source == "schematic"
+        assert [word for word, _ in rows] == words
+        assert bm.worst(rows)[1].level_dbc > -45
