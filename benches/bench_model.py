@@ -9,10 +9,10 @@ import numpy as np
 from scipy import ndimage
 
 import loop
+import loopmeasure
 import noise
 import pump_scale
 import requant
-import loopmeasure
 from benchlib import ROOT, BenchError, DeckTemplate, band_pins, measures, progress, tie_lines
 
 FREF = 100e6
@@ -25,7 +25,7 @@ SETTLE_CYCLES = 2048
 RECORD_CYCLES = 1 << 17
 IN_BAND_HZ = (1.4e3, 1.0e6)
 FLOOR_BINS = 65
-LINE_DB = 10.0
+LINE_DB = 13.0
 
 
 # Frequency words
@@ -440,6 +440,7 @@ TABLE_SCALE = 4
 
 
 def post_trim_curve(context, header):
+    """The pump bench's trim search and charge curve under one header."""
     try:
         from bench_pump import post_trim_curve as measure
     except ImportError as error:
@@ -490,7 +491,7 @@ def model_parameters(context, filter_values, table, curve, source):
 def departure_ps(curve):
     """Largest distance of a curve from its least-squares line, in ps of its slope."""
     offsets, charges, _, _, _ = pump_table(curve)
-    inside = np.abs(offsets) <= 1e-9 + 1e-15
+    inside = np.abs(offsets) <= 1.05e-9
     slope, intercept = np.polyfit(offsets[inside], charges[inside], 1)
     return float(np.max(np.abs(charges[inside] - slope * offsets[inside] - intercept)) / slope * 1e12)
 
