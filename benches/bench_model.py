@@ -434,6 +434,14 @@ def oscillator_table(context):
 
 MISMATCH_SEEDS = tuple(range(1, 11))
 SLOPE_FROM = 0.3e-9
+
+# The measured points scatter by 0.1 to 0.3 fC rms about a smooth curve, and
+# that scatter alone can set the spur near -45 dBc. The row is judged on the
+# curve as measured. A fit that keeps only the bend at zero is printed beside it,
+# because part of the scatter follows the pump bench's time step.
+SMOOTH_DEGREE = 3
+SMOOTH_POINTS = 201
+SMOOTH_SCALE = 1e-9
 NOMINAL_OVERLAP = 262e-12
 TRIM_STEP = 0.00621
 TABLE_SCALE = 4
@@ -473,9 +481,35 @@ def pump_table(curve):
     return offsets, charges, currents[0], currents[1], trim
 
 
-def model_parameters(context, filter_values, table, curve, source):
+def smooth_curve(offsets, charges, degree=SMOOTH_DEGREE, points=SMOOTH_POINTS):
+    """A cubic on each side of zero, joined at zero with a free change of slope.
+
+    Returns the fitted curve on a fine grid over the measured span and the rms
+    of the measured points about it, in C.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    for side in (offsets > 0, offsets < 0):
+        if np.count_nonzero(side) < degree + 1:
+            raise BenchError(f"the pump curve needs {degree + 1} points on each side of zero")
+
+    def columns(values):
+        scaled = values / SMOOTH_SCALE
+        above, below = np.maximum(scaled, 0), np.minimum(scaled, 0)
+        return np.array([np.ones_like(scaled)] + [above ** power for power in range(1, degree + 1)]
+                        + [below ** power for power in range(1, degree + 1)]).T
+
+    solution, *_ = np.linalg.lstsq(columns(offsets), charges, rcond=None)
+    residual = float(np.sqrt(np.mean((charges - columns(offsets) @ solution) ** 2)))
+    fine = np.linspace(offsets[0], offsets[-1], points)
+    return fine, columns(fine) @ solution, residual
+
+
+def model_parameters(context, filter_values, table, curve, source, smooth=False):
     grid, frequencies = table
     offsets, charges, up, down, trim = pump_table(curve)
+    if smooth:
+        offsets, charges, _ = smooth_curve(offsets, charges)
     try:
         return loop.Parameters(
             fref=FREF, pump_offset=offsets, pump_charge=charges, icp_up=up, icp_dn=down,
@@ -520,8 +554,12 @@ def spur_table(context, curves, filter_values, table, moduli, words):
                                       f"{context.corner}, pump curve {label} ({source})")
         results = [(word, word_spur(parameters, *word, moduli[word])) for word in screen]
         word, spur = worst(results)
-        progress(f"pump curve {label}: departure {departure_ps(curve):.1f} ps, worst in-band spur "
-                 f"{spur.level_dbc:.1f} dBc at {word_frequency(*word) / 1e6:.4f} MHz")
+        offsets, charges, up, down, trim = pump_table(curve)
+        scatter = smooth_curve(offsets, charges)[2]
+        progress(f"pump curve {label}: trim {trim}, {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down, "
+                 f"departure {departure_ps(curve):.1f} ps, scatter about the fit "
+                 f"{scatter * 1e15:.2f} fC, worst in-band spur {spur.level_dbc:.1f} dBc at "
+                 f"{word_frequency(*word) / 1e6:.4f} MHz")
         screened.append((label, spur, parameters, dict(results)))
 
     samples = [entry for entry in screened if entry[0] != "nominal"]
@@ -531,7 +569,16 @@ def spur_table(context, curves, filter_values, table, moduli, words):
     for word in words:
         spur = known[word] if word in known else word_spur(parameters, *word, moduli[word])
         rows.append((word, spur))
-    return label, source, rows, screened
+
+    # The same curve fitted smooth, for comparison
+    curve = dict(curves)[label]
+    smooth = model_parameters(context, filter_values, table, curve, f"{context.corner}, pump curve "
+                              f"{label} fitted ({source})", smooth=True)
+    _, fitted = worst((word, word_spur(smooth, *word, moduli[word])) for word in screen)
+    offsets, charges, _, _, _ = pump_table(curve)
+    progress(f"pump curve {label} (offset ps, charge fC): " + ", ".join(
+        f"{offset * 1e12:.1f} {charge * 1e15:.3f}" for offset, charge in zip(offsets, charges)))
+    return label, source, rows, screened, fitted
 
 
 def print_spur_table(context, label, source, rows):
@@ -941,7 +988,8 @@ def run(context):
     words = frequency_words()
     progress(f"generating the requantizer's moduli for {len(words)} words")
     moduli = {word: word_moduli(*word) for word in words}
-    label, source, rows, screened = spur_table(context, curves, filter_values, table, moduli, words)
+    label, source, rows, screened, fitted = spur_table(context, curves, filter_values, table,
+                                                       moduli, words)
     print_spur_table(context, label, source, rows)
     word, spur = worst(rows)
     figures["frac_spur_dbc"] = spur.level_dbc
@@ -950,6 +998,7 @@ def run(context):
     figures["frac_spur_is_line"] = int(spur.line)
     figures["frac_spur_sample"] = int(label.split()[-1])
     figures["frac_spur_nominal_dbc"] = next(entry[1] for entry in screened if entry[0] == "nominal").level_dbc
+    figures["frac_spur_fitted_dbc"] = fitted.level_dbc
     figures["pump_from_layout"] = int(source == "extracted layout")
     figures["r1_kohm"] = filter_values["r1"] / 1e3
     figures["c3_pf"] = filter_values["c3"] * 1e12

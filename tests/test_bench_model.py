@@ -327,9 +327,49 @@ def test_worst_pump_curve_is_taken_in_either_order(tmp_path):
     moduli = {word: bm.word_moduli(*word) for word in words}
     for samples in ([("seed 1", straight), ("seed 2", bent)], [("seed 1", bent), ("seed 2", straight)]):
         curves = [("nominal", straight)] + samples
-        label, source, rows, _ = bm.spur_table(FakeCorner(netlist), curves, filter_values, table,
-                                               moduli, words)
+        label, source, rows, _, fitted = bm.spur_table(FakeCorner(netlist), curves, filter_values,
+                                                       table, moduli, words)
         assert dict(samples)[label] is bent
         assert source == "schematic"
         assert [word for word, _ in rows] == words
         assert bm.worst(rows)[1].level_dbc > -45
+        assert fitted.level_dbc > -45
+
+
+def test_smoothing_keeps_the_bend_and_drops_the_scatter():
+    print("fitting a curve bent at zero with 0.3 fC of scatter on its points")
+    offsets = np.linspace(-1e-9, 1e-9, 21)
+    true = np.where(offsets > 0, 300e-6, 270e-6) * offsets + 2e-6 * offsets ** 2 / 1e-9
+    scatter = 0.3e-15 * np.random.default_rng(4).standard_normal(offsets.size)
+    fine, fitted, residual = bm.smooth_curve(offsets, true + scatter)
+    expected = np.where(fine > 0, 300e-6, 270e-6) * fine + 2e-6 * fine ** 2 / 1e-9
+    assert np.max(np.abs(fitted - expected)) < 0.3e-15
+    assert 0.15e-15 < residual < 0.4e-15
+    slopes = np.diff(fitted) / np.diff(fine)
+    middle = fine.size // 2
+    assert slopes[middle - 2] == pytest.approx(270e-6, rel=0.03)
+    assert slopes[middle + 2] == pytest.approx(300e-6, rel=0.03)
+
+
+def test_smoothing_refuses_a_one_sided_curve():
+    print("fitting a curve with two points below zero")
+    offsets = np.linspace(-0.2e-9, 1e-9, 13)
+    with pytest.raises(BenchError, match="each side"):
+        bm.smooth_curve(offsets, 300e-6 * offsets)
+
+
+def test_point_scatter_reads_as_spurs_and_the_fit_removes_it(near_integer_word):
+    print("spur of a straight pump with 0.2 fC of point scatter, as measured and fitted")
+    nint, frac, moduli = near_integer_word
+    nominal = loop.nominal_parameters()
+    offsets = np.linspace(-1e-9, 1e-9, 21)
+    charges = 300e-6 * offsets + 0.2e-15 * np.random.default_rng(5).standard_normal(21)
+    curve = {"offsets_s": offsets, "charge_c": charges, "trim": 16}
+    filter_values = {name: getattr(nominal, name) for name in ("r1", "c1", "c2", "r3", "c3")}
+    table = (nominal.band_vtune, nominal.band_frequency)
+    measured = bm.model_parameters(FakeCorner(None), filter_values, table, curve, "measured")
+    fitted = bm.model_parameters(FakeCorner(None), filter_values, table, curve, "fitted", smooth=True)
+    raw_spur = bm.word_spur(measured, nint, frac, moduli)
+    smooth_spur = bm.word_spur(fitted, nint, frac, moduli)
+    assert raw_spur.line and raw_spur.level_dbc > -47
+    assert smooth_spur.level_dbc < raw_spur.level_dbc - 4
