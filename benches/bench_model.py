@@ -1,6 +1,7 @@
 """Model bench"""
 import math
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -971,23 +972,43 @@ def lock_time(context, parameters):
         raise BenchError(f"lock time: {error}") from None
 
 
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(context):
     figures = {}
+    steps = {}
+    mark = cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()
+        steps[name] = now - mark
+        mark = now
+
     filter_values = filter_parameters(context)
     progress(f"filter: R1 {filter_values['r1'] / 1e3:.3f} kOhm, C1 {filter_values['c1'] * 1e12:.2f} pF, "
              f"C2 {filter_values['c2'] * 1e12:.3f} pF, R3 {filter_values['r3'] / 1e3:.3f} kOhm, "
              f"C3 {filter_values['c3'] * 1e12:.3f} pF with {filter_values['c_vco'] * 1e12:.3f} pF "
              "of oscillator input")
+    lap("filter")
     table = oscillator_table(context)
+    lap("oscillator bands")
 
     curves = [("nominal", post_trim_curve(context, context.header))]
     for seed in MISMATCH_SEEDS:
         progress(f"pump mismatch sample {seed}")
         curves.append((f"seed {seed}", post_trim_curve(context, context.mismatch_header(seed))))
+    lap("pump curves")
 
     words = frequency_words()
     progress(f"generating the requantizer's moduli for {len(words)} words")
     moduli = {word: word_moduli(*word) for word in words}
+    lap("moduli")
     label, source, rows, screened, fitted = spur_table(context, curves, filter_values, table,
                                                        moduli, words)
     print_spur_table(context, label, source, rows)
@@ -1002,6 +1023,7 @@ def run(context):
     figures["pump_from_layout"] = int(source == "extracted layout")
     figures["r1_kohm"] = filter_values["r1"] / 1e3
     figures["c3_pf"] = filter_values["c3"] * 1e12
+    lap("spur model")
 
     nominal = screened[0][2]
     if context.corner == "tt":
@@ -1014,6 +1036,9 @@ def run(context):
         figures["jitter_best_ps"] = attempts["best"]["total"]
     else:
         progress("jitter is budgeted at tt only, as its row")
+    lap("jitter")
 
     figures["lock_us"] = lock_time(context, nominal)
+    lap("lock")
+    progress("cpu by step: " + ", ".join(f"{name} {value:.0f} s" for name, value in steps.items()))
     return figures
