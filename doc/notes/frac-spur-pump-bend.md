@@ -1,29 +1,33 @@
-# Fractional spurs from the pump's bend
+# Fractional spurs from the pump curve
 
 ## What failed
 
-The specification allows at most −45 dBc for the worst in-band fractional spur over 64 words. The model bench reads −23.3 dBc at tt, with the worst post-trim pump curve of ten mismatch samples (sample 10), at 2400.7004 MHz, whose spur falls at 700 kHz. The curve without mismatch reads −23.2 dBc.
+The specification allows at most −45 dBc for the worst in-band fractional spur over 64 words. The model bench takes, at each corner, the worst post-trim pump curve of ten mismatch samples (design review S3) and reads:
 
-| Words | Count | Spur at tt (dBc) |
-|---|---|---|
-| within 1 MHz of 2.40 GHz | 16 | −25.2 to −23.3 |
-| within 400 kHz of 2.35 and 2.45 GHz | 12 | −42.0 to −39.2 |
-| within 300 kHz of 2.3667 and 2.4333 GHz | 8 | −46.5 to −45.3 |
-| the other 28 | 28 | −61.4 to −47.2 |
+| Corner | Worst spur (dBc) | Word | Spur at | Worst sample | Curve without mismatch (dBc) | Worst curve fitted smooth (dBc) |
+|---|---|---|---|---|---|---|
+| tt | −38.1 | 2399.0097 MHz (23, 64887) | 990 kHz | 5 | −39.9 | −43.4 |
+| ss | −39.5 | 2399.2996 MHz (23, 65077) | 700 kHz | 3 | −41.7 | −46.5 |
+| ff | −36.5 | 2399.0097 MHz (23, 64887) | 990 kHz | 5 | −38.9 | −38.6 |
+
+Only the 16 words within 1 MHz of 2.40 GHz miss, where the fractional spur itself falls in band (−41.0 to −38.1 dBc at tt, −39.1 to −36.5 dBc at ff). Every other word reads −48 dBc or lower at every corner, most of them at the quantization floor near 1 MHz. The first-cut pump, whose steering broke before it made, read −23.3 dBc at tt in the same bench.
 
 ## Cause
 
-The first-cut pump's charge-versus-phase curve after trim bends at zero. Its slope is 270 µA for DN-leading offsets, 300 µA for REF-leading ones and 330 to 380 µA within 100 ps of zero (the curve without mismatch), so it departs from its least-squares line by 22 to 46 ps over ±1 ns across the eleven curves, against the 5 ps that the architecture budgets (design review F3 and F12). The requantizer moves each DIV edge by T_vco·t[n], which spans about ±1 ns, so the bend acts on t[n] and its powers and folds SR2's noise into tones. Near a multiple of the reference the spur itself falls in band, and near half or a third of it its second or third harmonic does.
+Two parts of the measured curve act on SR2's T_vco·t[n], which spans about ±1 ns:
+
+- The up and down currents still differ after trim, by up to 3.6 % at tt (278.4 against 288.7 µA in sample 3) and 6 % at ff (403.4 against 427.5 µA in sample 5), because trim nulls the phase error and not the current mismatch. The curves depart from their least-squares lines by 2.7 to 9.9 ps at tt and up to 15.4 ps at ff, against the drawn pump's row of 5 ps. At ff the fitted curve reads as badly as the measured one, so there the bend is real.
+- The measured points scatter by 0.15 to 0.20 fC rms about a smooth curve. Interpolated point to point, the scatter puts twenty small slope steps across the span of t[n], whose high powers SR2 does not keep free of tones. Random scatter of 0.2 fC on a straight curve alone reads −43.5 to −53 dBc over eight seeds. Part of this scatter follows the pump bench's time step: with the largest step cut from 200 ps to 5 ps, the scatter of sample 4 at ss falls from 0.16 to 0.08 fC and its spur from −42.4 to −44.7 dBc.
+
+The last column of the table holds the same worst curve fitted by a cubic on each side of zero, which keeps the bend at zero and drops the scatter. The row is judged on the curve as measured.
 
 ## Fix
 
-Not made here. It touches the PFD and the loop and is left open. Two routes are in view:
+Not made here. It touches the PFD and the loop and is left open. The routes in view are these:
 
-- A straighter pump: make-before-break steering and an amplifier of higher gain, so the curve meets the drawn pump's own row of 5 ps.
 - Lock at a phase offset beyond the span of T_vco·t[n], as in the charge pump linearization of the reference (Familier and Galton, "Second and Third-Order Successive Requantizers for Spurious Tone Reduction in Low-Noise Fractional-N PLLs", section "Charge Pump Linearization"), so that the pump works on one straight branch of its curve whatever its mismatch.
-
-The model run with the tt curve replaced by its own least-squares line reads −50.0 dBc over the 32 most sensitive words, limited by the quantization floor near 1 MHz rather than by a line. That is the most either route can give at this loop.
+- Measure the pump curve with a finer time step, so that the scatter that comes from the simulation leaves the model.
 
 ## Runs
 
-`benches/pll_bench.py model --corner tt`, standalone, on the schematics of this branch (cpu_s 3253). The straight-line comparison is a model run outside CI with the same tt parameters.
+`signoff sim signoff/pll.toml model` at tt, ss and ff on the schematics of this branch, with the make-before-break pump. The first-cut pump's figure comes from a standalone run of the same bench before that pump changed. The scatter and time-step comparisons are model runs outside CI with the ss curve of sample 4 measured by the pump bench's post_trim_curve at both time steps.

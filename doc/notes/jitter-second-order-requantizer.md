@@ -2,7 +2,7 @@
 
 ## What failed
 
-The specification's jitter row asks for at most 1.5 ps rms from 10 kHz to 50 MHz at tt. The model bench's budget at tt reads 6.64 ps, and no loop inside the bandwidth and margin rows comes near 1.5 ps. The row stays unmet and pending with its best figure.
+The specification's jitter row asks for at most 1.5 ps rms from 10 kHz to 50 MHz at tt. The model bench's budget at tt reads 5.87 ps, and no loop inside the bandwidth and margin rows comes near 1.5 ps. The row stays unmet and pending with its best figure.
 
 ## Budget
 
@@ -10,18 +10,18 @@ The model bench (`benches/pll_bench.py model`) builds the budget at tt for 2.41 
 
 | Source | How it is found | Nominal loop (ps) |
 |---|---|---|
-| quantization | the loop model driven by the requantizer for 2^17 cycles, with the pump's measured curve; the oscillator's timing error integrated over the band | 6.59 |
+| quantization | the loop model driven by the requantizer for 2^17 cycles, with the pump's measured curve; the oscillator's timing error integrated over the band | 5.81 |
 | oscillator | sensitivity from 24 kicks of 5 fC round the cycle in one transient, beside an unkicked copy; .noise of the tank's short-circuit current at 8 bias points of the cycle, plus the coil's loss; suppressed by 1/(1+G) | 0.09 |
-| pump | .noise of the pump's output current with UP and DN on, weighted by the time they conduct (262 ps overlap plus the mean offset) | 0.82 |
+| pump | .noise of the pump's output current with UP and DN on, weighted by the time they conduct (262 ps overlap plus the mean offset) | 0.80 |
 | filter | thermal noise of R1 and R3 at VTUNE | 0.11 |
 | reference | .noise of the PFD's reference buffers at their switching point, over the slope of a 200 ps edge | 0.003 |
-| total | root sum of squares | 6.64 |
+| total | root sum of squares | 5.87 |
 
 The oscillator reads −125 dBc/Hz at 1 MHz. The pump's share comes mostly from its flicker noise below 100 kHz.
 
 ## Cause
 
-SR2 makes the means of t[n] and t²[n] constant, which needs |t[n]| up to 2. Its running sum t[n] has an rms of 0.58 and moves each DIV edge by T_vco·t[n], and the loop passes that to the oscillator through G/(1+G) up to its bandwidth. With the crossover held near 1 MHz, this quantization noise alone exceeds the row four times over. The pump's bend at zero (design review F3) folds more of it into the band, which is why the model's figure lies above the linear loop's estimate of 5.7 ps for a straight pump.
+SR2 makes the means of t[n] and t²[n] constant, which needs |t[n]| up to 2. Its running sum t[n] has an rms of 0.58 and moves each DIV edge by T_vco·t[n], and the loop passes that to the oscillator through G/(1+G) up to its bandwidth. With the crossover held near 1 MHz, this quantization noise alone exceeds the row nearly four times over. The linear loop gives 5.77 ps for a straight pump at the same figures, so the measured curve adds little.
 
 ## Three attempts
 
@@ -29,11 +29,11 @@ Each attempt ran in the model bench at tt, with the blocks' schematic figures at
 
 | Attempt | Loop | Crossover over RC and gain | Quantization (ps) | Total (ps) |
 |---|---|---|---|---|
-| 1. nominal loop | first-cut filter, Icp 300 µA at S = 4 | 0.96 MHz nominal | 6.59 | 6.64 |
-| 2. optimised inside the bandwidth and margin rows | Icp 213 µA, R1 8.50 kΩ, C1 2.0 nF, C2 7.01 pF, R3 1.12 kΩ, C3 2.01 pF | 0.750 to 1.156 MHz | 6.05 | 6.11 |
-| 3. the best the SR2 rule allows | Icp 145 µA (below the pump's range), R1 9.95 kΩ, C1 1.65 nF, C2 0.52 pF, R3 1.90 kΩ, C3 7.99 pF, with the bandwidth row held only at the nominal RC product and gain | 0.594 to 0.917 MHz (0.750 nominal) | 4.47 | 4.58 |
+| 1. nominal loop | first-cut filter, Icp 292 µA at S = 4 | 0.985 MHz nominal, 52.4° | 5.81 | 5.87 |
+| 2. optimised inside the bandwidth and margin rows | Icp 213 µA, R1 8.50 kΩ, C1 2.0 nF, C2 7.01 pF, R3 1.12 kΩ, C3 2.01 pF | 0.750 to 1.156 MHz | 5.23 | 5.30 |
+| 3. the best the SR2 rule allows | Icp 145 µA (below the pump's range), R1 9.95 kΩ, C1 1.65 nF, C2 0.52 pF, R3 1.90 kΩ, C3 7.99 pF, with the bandwidth row held only at the nominal RC product and gain | 0.594 to 0.917 MHz (0.750 nominal) | 3.71 | 3.84 |
 
-Attempt 2 keeps the pump within 200 to 400 µA and every combination inside 0.75 to 1.25 MHz. Its C1 sits at the search's bound, and more capacitance moves the figure by little, because the lower edge of the bandwidth row sets the crossover. Attempt 3 is the most lenient reading of the rows. It lets the loop sit at 0.75 MHz at the nominal corner and fall below the row at the others, and it still leaves three times the row. The design review's figure of 3.8 ps for its normalised loop is the linear estimate of this case with a straight pump (3.65 ps from the same search).
+Attempt 2 keeps the pump within 200 to 400 µA and every combination inside 0.75 to 1.25 MHz. Its C1 sits at the search's bound, and more capacitance moves the figure by little, because the lower edge of the bandwidth row sets the crossover. Attempt 3 is the most lenient reading of the rows. It lets the loop sit at 0.75 MHz at the nominal corner and fall below the row at the others, and it still leaves two and a half times the row. It matches the design review's 3.8 ps for its normalised loop. Note that the nominal loop's margin is 52.4° at tt and falls to 44.6° over the RC and gain spread, below the margin row.
 
 ## Fix
 
@@ -41,4 +41,4 @@ None with SR2. A third-order requantizer, a linearised pump response, and a smal
 
 ## Runs
 
-`benches/pll_bench.py model --corner tt`, standalone, on the schematics of this branch (the first-cut pump and filter). The three attempts come from its jitter step with the nominal pump curve. The linear figures for a straight pump come from `noise.loop_search` on the nominal parameters (no simulation).
+`signoff sim signoff/pll.toml model --corner tt` on the schematics of this branch (make-before-break pump, first-cut filter). The three attempts come from its jitter step with the pump curve without mismatch. The linear figure for a straight pump comes from `noise.quantization_shaped` with the same tt figures (no further simulation).
