@@ -27,7 +27,7 @@ XRL3 vbias1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=34.16 $ 35 kOhm, 10 uA th
 XCL1 vbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds vbias1 against the varactors' overlap currents
 
 * decouple VTUNE
-XCDEC VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.5 pF, the most that the loop filter's C3 leaves room for
+XCDEC VTUNE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, about the most that the loop filter leaves room for in C3
 
 * The wells sit on VTUNE and the channel never inverts, because each gate stays above
 * its source and drain. Sources and drains of the upper two segments sit on vbias1, so
@@ -58,15 +58,19 @@ XCC3N TN vgate3n sky130_fd_pr__cap_mim_m3_1 w=23.22 l=23.22 $ matches the TP sid
 XRB3N vgate3n vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ matches the TP side
 XMV3N vbias1 vgate3n vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ matches the TP side
 
+* Closed plates sit on vbias1 rather than VSS. They ride the tank's 2 f0 common-mode
+* ripple, and on VSS they dipped 50 mV below ground at ff, which took the pull-up's
+* drain junction to 1.94 V.
+
 * band bit 0
 XMI0P bbar0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ B high opens the bit, so frequency rises with the code
 XMI0N bbar0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, drives gates only
 XCB0P TP plate0p sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF, LSB, step near 23 MHz at 2.34 GHz
 XMU0P plate0p bbar0 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds an open bit's plates at the tank common mode
-XMD0P plate0p bbar0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, grounds a closed bit's plates
+XMD0P plate0p bbar0 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, holds a closed bit's plates at vbias1
 XCB0N TN plate0n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ matches the TP side
 XMU0N plate0n bbar0 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD0N plate0n bbar0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD0N plate0n bbar0 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS0 plate0p bbar0 plate0n VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 32 ohm on, bit Q near 40 at 2.4 GHz
 
 * band bit 1
@@ -74,10 +78,10 @@ XMI1P bbar1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMI1N bbar1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XCB1P TP plate1p sky130_fd_pr__cap_mim_m3_1 w=7.1 l=14.35 $ 210 fF, 2 LSB
 XMU1P plate1p bbar1 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD1P plate1p bbar1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD1P plate1p bbar1 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XCB1N TN plate1n sky130_fd_pr__cap_mim_m3_1 w=7.1 l=14.35 $ matches the TP side
 XMU1N plate1n bbar1 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD1N plate1n bbar1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD1N plate1n bbar1 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS1 plate1p bbar1 plate1n VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ scaled with its capacitors
 
 * band bit 2
@@ -85,10 +89,10 @@ XMI2P bbar2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMI2N bbar2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XCB2P TP plate2p sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 $ 420 fF, 4 LSB
 XMU2P plate2p bbar2 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD2P plate2p bbar2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD2P plate2p bbar2 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XCB2N TN plate2n sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 $ matches the TP side
 XMU2N plate2n bbar2 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD2N plate2n bbar2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD2N plate2n bbar2 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS2 plate2p bbar2 plate2n VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ scaled with its capacitors
 
 * band bit 3
@@ -96,10 +100,10 @@ XMI3P bbar3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMI3N bbar3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XCB3P TP plate3p sky130_fd_pr__cap_mim_m3_1 w=14.35 l=28.85 $ 841 fF, 8 LSB
 XMU3P plate3p bbar3 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD3P plate3p bbar3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD3P plate3p bbar3 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XCB3N TN plate3n sky130_fd_pr__cap_mim_m3_1 w=14.35 l=28.85 $ matches the TP side
 XMU3N plate3n bbar3 vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMU0P
-XMD3N plate3n bbar3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
+XMD3N plate3n bbar3 vbias1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMD0P
 XMS3 plate3p bbar3 plate3n VSS sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9 $ scaled with its capacitors
 
 * load the tank rails, about 250 um of 3 um wide metal3 at 0.12 fF/um through the bank and varactors

@@ -3,12 +3,11 @@
 FREF = 100e6
 FRAC_BITS = 16
 
-# Kvco/N follows f^2 over the range, so the pump scale S steps down as the target rises.
-# Word boundaries are Nint * 2^16 + FRAC, the first word of each scale.
+# Kvco/N rises by about 5 % over 2.34 to 2.46 GHz, less than one scale step of 8 %,
+# so one scale serves every word. Entries are (first word, S), the first word
+# being Nint * 2^16 + FRAC.
 BOUNDARIES = [
-    (0, 5),
-    (1559757, 4),   # 2.38 GHz
-    (1585971, 3),   # 2.42 GHz
+    (0, 4),
 ]
 
 
