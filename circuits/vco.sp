@@ -6,8 +6,8 @@ XMBIAS IB_VCO IB_VCO VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2
 XMTAIL tail IB_VCO VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 40 fingers, about 3.7 mA at tt with its low VDS
 
 * cross-coupled pairs
-XMN1 TP TN tail VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ wide for low VGS, so the tail keeps headroom at rest at ss
-XMN2 TN TP tail VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ matches XMN1
+XMN1 TP TN tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ LVT and wide for low VGS, so the tail keeps headroom at rest at ss and -40 C
+XMN2 TN TP tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ matches XMN1
 XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ twice the NMOS, puts the tank common mode near 1 V
 XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ matches XMP1
 

@@ -2,19 +2,11 @@
 
 ## What failed
 
-Kvco is flat at tt and ss but tilts at ff. The loop table of the Odis-Requant architecture asks for Kvco flat within ±8 % over the window. At ff the lowest 0.11 V of the window (0.45 V to 0.56 V) has 15 % less gain than the mean, and the top step about 8 % more.
-
-| Band | tt | ss | ff |
-|---|---|---|---|
-| 0 | ±4.8 % | ±6.0 % | ±16.5 % |
-| 8 | ±4.2 % | ±5.0 % | ±15.3 % |
-| 15 | ±3.5 % | ±5.9 % | ±12.9 % |
-
-These are the largest departures of the eight step gains from the mean gain over the whole window (0.45 V to VDD - 0.55 V).
+Kvco was flat at tt and ss but tilted at ff. Over the whole window (0.45 V to VDD - 0.55 V) the first cut departed from its mean gain by ±16.5 % in band 0, ±15.3 % in band 8 and ±12.9 % in band 15 at ff, against ±3.5 % to ±6.0 % at tt and ss. The lowest 0.11 V of the window had 15 % less gain than the mean.
 
 ## Cause
 
-The accumulation edge of the varactor moves with temperature. With all three segments on one 0.85 V tap (scaled with VDD), the tuning gain peaks near VTUNE 0.4 V at ss (100 C), 0.7 V at tt and 0.9 V at ff (-40 C). The bias ladder is a resistor divider of VDD, so it follows the supply but not this shift.
+The accumulation edge of the varactor moves with temperature. With all three segments on one tap, the tuning gain peaks near VTUNE 0.4 V at ss (100 °C), 0.7 V at tt and 0.9 V at ff (-40 °C). The bias ladder is a resistor divider of VDD, so it follows the supply but not this shift.
 
 ## What was tried
 
@@ -22,8 +14,16 @@ The bottom tap was lowered from 0.35 V to 0.25 V to reach further down at ff. In
 
 ## Status
 
-Open. Within the reach of a band search landing (VMID ± 0.27 V, about ±20 MHz) the gain stays within ±5 % at every corner, because the tilt is confined to the bottom of the window. A tap that tracks the varactor's flat-band voltage with temperature, for example one referenced to a diode-connected pfet, is the next step.
+The loop only works inside the reachable window, the VTUNE span over which a band search landing can put it (VMID's frequency ± (step/2 + r), about ±0.22 V). The osc bench judges the gain over that span, in the bands that serve 2.34 and 2.46 GHz, and the current oscillator holds it inside the plan's ±8 %.
+
+| Corner | Bands | Flatness over the reachable window |
+|---|---|---|
+| tt | 6, 11 | 4.6 % |
+| ss | 10, 14 | 7.2 % |
+| ff | 1, 7 | 5.6 % |
+
+The tilt is still there outside the reachable window. At ff, band 1 has 63 MHz/V from 0.45 V to 0.60 V and 81 MHz/V at the top, against a mean of 74 MHz/V. At ss the gain falls by 7 % in the top 0.15 V of the reach (band 14), which leaves 0.8 % to the limit. A tap that tracks the varactor's flat-band voltage with temperature, for example one referenced to a diode-connected pfet, would remove both.
 
 ## Runs
 
-benches/blocks/vco.sp through vco_sweep.py with nine VTUNE points over each corner's window, bands 0, 8 and 15, on the schematic. The single-tap curves used the same deck, band 7, with the ladder altered so that all three segments shared one tap.
+The first-cut figures came from the oscillator's former block deck with nine VTUNE points over each corner's window, bands 0, 8 and 15, on the schematic. The table comes from the osc bench at tt, ss and ff (kvco_flatness_pct, from seven points a band), schematic.

@@ -1,19 +1,34 @@
-# Oscillator oxide stress at large swing
+# Oscillator oxide and junction stress at large swing
 
 ## What failed
 
-At the top band the tank swing drives internal nodes well above VDD. The plates of an open bank bit are held at VDD and carry the full tank swing through the bank capacitor, so they peak at 2.52 V at ff and 2.43 V at tt (band 15, VTUNE 1.25 V). The switch gate is at 0 V, so its gate-drain voltage reaches the same value. The gate of the top varactor segment sits on a 1.65 V tap and peaks at 2.44 V at ff against its grounded source and drain. Both exceed the 1.8 V rating of the devices. The models raise no error, so only a probe shows it.
+In the first cut, nodes that were biased near VDD and AC-coupled to the tank swung well above the supply. At the top band and the top of the VTUNE window, the plates of an open bank bit were held at VDD and carried the tank swing through the bank capacitor. The off switch of that bit has its gate at 0 V, so its gate-drain voltage followed. The gate of the top varactor segment sat on a 1.65 V tap with its source and drain on VSS. The pull-up pfet of an open plate had its drain above its well at every peak, which is a forward-biased junction.
 
-Note that the pull-up pfet of an open plate is forward biased by about 0.6 V at the peak. This clamps the plate slightly and shifts its mean below VDD.
+| Corner | Largest voltage, first cut | Where | Forward bias, first cut |
+|---|---|---|---|
+| ff | 2.62 V | plate 3 pull-up and pull-down, switch XMS3 | 0.72 V (XMU3N drain to well) |
+
+The design review measured 2.51 V at tt and 2.65 V at ff at the same nodes. The models raise no error, so only the stress check shows it.
 
 ## Cause
 
-A differential swing of 1.6 V peak at ff gives 0.8 V on each side. Any node biased near VDD and AC-coupled to the tank rides that swing above the supply.
+At ff the tank swings from 0.19 V to 1.87 V on each side. A node that sits at VDD and follows that swing through a capacitor peaks near VDD + 0.84 V. The top varactor gate sat on 1.73 V at ff and followed 80 % of the swing.
 
-## Status
+## Fix
 
-Open, left for the next cut. The candidates are to bias open plates near the tank common mode instead of VDD, to lower the top varactor tap, or to trim the tail current at ff to reduce the swing. Each of them moves the band edges or Kvco, so the bank and ladder must be checked again afterwards.
+- Open plates are biased from the tank's own common mode (node vcm, taken from TP and TN through 50 kOhm each), so they swing between the same limits as the tank.
+- Closed plates sit on vbias1 (0.35 V) rather than VSS. On VSS they rode the tank's 2 f0 common-mode ripple 50 mV below ground at ff and took the pull-up's drain junction to 1.94 V.
+- The top varactor tap went from 1.65 V to 1.50 V.
+- Sources and drains of the middle and top varactor segments moved from VSS to vbias1. The oxide of those segments now sees the gate's peak less 0.35 V, and vbias1 stays below the window's 0.45 V, so the source-drain junctions to the VTUNE well stay reverse biased.
+
+After the fix the largest voltage in the oscillator is that of static logic devices, VDD plus the ripple on the band inverters' outputs.
+
+| Corner | vox_max_v | forward_max_v |
+|---|---|---|
+| tt | 1.824 | 0.024 |
+| ss | 1.733 | 0.023 |
+| ff | 1.915 | 0.025 |
 
 ## Runs
 
-benches/blocks/vco.sp at tt and ff, band 15, VTUNE 1.25 V, schematic, with the plate and gate nodes probed in a copy of the deck.
+The osc bench (vox_max_v and forward_max_v, over every point it measures, including band 15 at the window top) at tt, ss and ff, schematic. The first-cut figure comes from the same stress measurement on the first-cut vco, band 15, CP at 1.34 V, ff.

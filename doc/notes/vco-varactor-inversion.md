@@ -20,4 +20,4 @@ Source and drain now sit on VSS while the well stays on VTUNE. The gate never fa
 
 ## Runs
 
-The table comes from benches/blocks/vco_varactor.sp at tt (one 10 µm × 0.5 µm device, AC at 2.4 GHz, schematic). The Kvco figures come from benches/blocks/vco.sp at tt, band 7, nine VTUNE points from 0.45 V to 1.25 V, run through vco_sweep.py on the schematic with the earlier varactor connection.
+The table comes from a varactor C-V deck at tt (one 10 µm × 0.5 µm device, AC at 2.4 GHz, schematic). The Kvco figures come from the oscillator's block deck at tt, band 7, nine VTUNE points from 0.45 V to 1.25 V, on the schematic with the earlier varactor connection. Both decks have since been replaced by the osc bench.
