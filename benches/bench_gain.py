@@ -369,9 +369,12 @@ def run(context):
     """Loop bandwidth and phase margin over the words and both ends of the reachable window."""
     low, high, centre = bench_osc.window(context.vdd)
 
+    start = bench_osc.common_mode(context)
+
     # Find the bands from band 0 and band 15 at VMID, as a binary bank
     progress("bank ends")
-    ends = bench_osc.measure(context, [(0, centre), (15, centre)], "gain_bank", keep_stress=False)
+    ends = bench_osc.measure(context, [(0, centre), (15, centre)], "gain_bank", keep_stress=False,
+                             common_mode=start)
     inverse = [1 / point.frequency**2 for point in ends]
     weight = (inverse[0] - inverse[1]) / 15
 
@@ -387,7 +390,7 @@ def run(context):
     # Profile the bands of the lowest and highest words about VMID
     offsets = (-OUTER, -INNER, INNER, OUTER)
     cases = [(band, centre + offset) for band in ends_of_range for offset in offsets]
-    swept = bench_osc.measure(context, cases, "gain_profiles", keep_stress=False)
+    swept = bench_osc.measure(context, cases, "gain_profiles", keep_stress=False, common_mode=start)
     measured = {}
     for band in ends_of_range:
         profile = [(point.vcp, point.frequency) for point in swept if point.band == band]

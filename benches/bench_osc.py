@@ -16,13 +16,18 @@ TARGETS = {"low": 2.34e9, "high": 2.46e9}
 
 # Time step is T/50 at 2.85 GHz, above the highest band at ff
 STEP = 7e-12
-SETTLE = 10e-9
-STOP = 20e-9
+SETTLE = 30e-9
+STOP = 40e-9
 MIN_AMPLITUDE = 0.2
 MIN_CYCLES = 20
 
-# Profile of a used band, in volts from VMID
-PROFILE = (-0.3, -0.15, 0.0, 0.15, 0.3)
+# The tank starts from its running common mode, found once from band 8 at VMID
+CALIBRATION_BAND = 8
+CALIBRATION_STOP = 20e-9
+START_SWING = 0.04
+
+# Profile of a used band, in shares of its estimated reach about VMID
+PROFILE = (-1.0, -0.5, 0.0, 0.5, 1.0)
 
 DECK = """Oscillator with its loads, VTUNE fed through the loop filter
 .include @{header}
@@ -64,6 +69,7 @@ CLOAD outp outn 200f
 
 TRAN = """* start the tank with a 200 ps differential current pulse
 ISTART tp tn PULSE(0 1m 10p 20p 20p 200p 1)
+@{start}
 .options method=trap
 .control
 set noaskquit
@@ -234,8 +240,13 @@ def deck_nodes(ports, devices):
     return nodes
 
 
-def measure(context, cases, name, keep_stress=True):
-    """Run each (band, vcp) case once in one ngspice process and measure it."""
+def measure(context, cases, name, keep_stress=True, common_mode=None, stop=STOP, settle=SETTLE):
+    """Run each (band, vcp) case once in one ngspice process and measure it.
+
+    With common_mode given, every case starts with the tank there, so the coupling
+    capacitors begin near their running charge and the 20 ns settling of the varactor
+    gates and of VTUNE through R3 is left to the settling time alone.
+    """
     if not cases:
         raise BenchError("no oscillator case to run")
     text = subcircuit(context.netlist, "vco")
@@ -255,10 +266,12 @@ def measure(context, cases, name, keep_stress=True):
         runs.append(f"alter vcp dc = {vcp:.5f}")
         for bit, level in enumerate(band_pins(band)):
             runs.append(f"alter vb{bit} dc = {context.vdd * level:.4f}")
-        runs += [f"tran {STEP:.3e} {STOP:.3e} 0 {STEP:.3e}",
+        runs += [f"tran {STEP:.3e} {stop:.3e} 0 {STEP:.3e}",
                  f"write {name}_{index}.raw {saved}",
                  "destroy all"]
-    analysis = DeckTemplate(TRAN).substitute(runs="\n".join(runs))
+    start = "" if common_mode is None else (
+        f".ic v(tp)={common_mode + START_SWING / 2:.4f} v(tn)={common_mode - START_SWING / 2:.4f}")
+    analysis = DeckTemplate(TRAN).substitute(runs="\n".join(runs), start=start)
     deck = DeckTemplate(DECK).substitute(header=context.header, netlist=context.netlist,
                                          vcp=f"{cases[0][1]:.5f}", analysis=analysis)
     context.run(name, deck)
@@ -269,10 +282,10 @@ def measure(context, cases, name, keep_stress=True):
         missing = vectors - set(wave)
         if missing:
             raise BenchError(f"{name}_{index}.raw lacks {sorted(missing)[0]}")
-        values = oscillation(wave["time"], wave["v(tp)"], wave["v(tn)"], wave["v(vtune)"], SETTLE)
+        values = oscillation(wave["time"], wave["v(tp)"], wave["v(tn)"], wave["v(vtune)"], settle)
         point = Point(band, vcp, *values)
         if keep_stress:
-            inside = wave["time"] >= SETTLE
+            inside = wave["time"] >= settle
             zero = np.zeros(int(inside.sum()))
 
             def voltage(node):
@@ -285,14 +298,32 @@ def measure(context, cases, name, keep_stress=True):
     return points
 
 
-def frequency(context, band, vcp, name=None):
-    """One oscillator point: VTUNE fed from CP held at vcp through the loop filter."""
-    return measure(context, [(band, vcp)], name or f"osc_b{band}_cp{vcp:.3f}")[0]
+def common_mode(context):
+    """The tank's running common mode in the calibration band at VMID."""
+    _, _, centre = window(context.vdd)
+    settle = CALIBRATION_STOP / 2
+    measure(context, [(CALIBRATION_BAND, centre)], "osc_common_mode", keep_stress=False,
+            stop=CALIBRATION_STOP, settle=settle)
+    wave = loopmeasure.read_raw(context.folder / "osc_common_mode_0.raw")
+    inside = wave["time"] >= settle
+    return float(np.mean(wave["v(tp)"][inside] + wave["v(tn)"][inside]) / 2)
 
 
-def tuning(context, band, points, name=None):
+def frequency(context, band, vcp, name=None, start=None):
+    """One oscillator point: VTUNE fed from CP held at vcp through the loop filter.
+
+    start is the tank's running common mode from common_mode(); without it the
+    function finds it first, which costs one short run.
+    """
+    start = common_mode(context) if start is None else start
+    return measure(context, [(band, vcp)], name or f"osc_b{band}_cp{vcp:.3f}", common_mode=start)[0]
+
+
+def tuning(context, band, points, name=None, start=None):
     """The oscillator in one band at each CP level of points, in one run."""
-    return measure(context, [(band, vcp) for vcp in points], name or f"osc_tuning_b{band}")
+    start = common_mode(context) if start is None else start
+    return measure(context, [(band, vcp) for vcp in points], name or f"osc_tuning_b{band}",
+                   common_mode=start)
 
 
 # Bank model and the figures derived from it
@@ -355,6 +386,23 @@ def used_band(table, centre, target):
     return min(range(BANDS), key=lambda band: abs(table[(band, round(centre, 6))] - target))
 
 
+def steps_about(table, band, centre):
+    """Steps to the band below and the band above at VMID; a band at an end repeats its one step."""
+    level = round(centre, 6)
+    below = table[(band, level)] - table[(max(band - 1, 0), level)]
+    above = table[(min(band + 1, BANDS - 1), level)] - table[(band, level)]
+    return (below if band > 0 else above), (above if band < BANDS - 1 else below)
+
+
+def expected_reach(table, band, centre, low, high):
+    """Half-width in volts of the span a landing can need, from the band's mean gain."""
+    below, above = steps_about(table, band, centre)
+    gain = (table[(band, round(high, 6))] - table[(band, round(low, 6))]) / (high - low)
+    if gain <= 0:
+        raise BenchError(f"band {band} does not tune upwards over the window")
+    return (max(below, above) / 2 + COUNT_RESOLUTION) / gain
+
+
 def reach(profile, low_request, high_request):
     """VTUNE levels where the band reaches each requested frequency, and the spare in Hz.
 
@@ -372,26 +420,21 @@ def reach(profile, low_request, high_request):
 
 
 def flatness(profile, low, high):
-    """Largest departure of a segment's gain from the mean gain over low..high, in percent."""
+    """Largest departure of the local gain from the mean gain over low..high, in percent.
+
+    The local gain is each segment's gain placed at its middle and interpolated
+    between middles, judged at both ends of the span and at every middle inside it.
+    """
     levels = np.array([level for level, _ in profile])
     frequencies = np.array([value for _, value in profile])
     if not levels[0] <= low < high <= levels[-1]:
         raise BenchError(f"the span {low:.3f}..{high:.3f} V lies outside the profile")
     mean = (np.interp(high, levels, frequencies) - np.interp(low, levels, frequencies)) / (high - low)
     gains = np.diff(frequencies) / np.diff(levels)
-    inside = (levels[1:] > low) & (levels[:-1] < high)
-    return float(np.max(np.abs(gains[inside] / mean - 1)) * 100), mean
-
-
-def crossing(profile, target):
-    """Level where the profile reaches target, and the gain of the segment that holds it."""
-    levels = np.array([level for level, _ in profile])
-    frequencies = np.array([value for _, value in profile])
-    index = int(np.clip(np.searchsorted(frequencies, target) - 1, 0, len(levels) - 2))
-    gain = (frequencies[index + 1] - frequencies[index]) / (levels[index + 1] - levels[index])
-    if gain <= 0:
-        raise BenchError("the tuning profile does not rise with VTUNE")
-    return levels[index] + (target - frequencies[index]) / gain, gain
+    middles = (levels[1:] + levels[:-1]) / 2
+    judged = np.concatenate(([low, high], middles[(middles > low) & (middles < high)]))
+    local = np.interp(judged, middles, gains)
+    return float(np.max(np.abs(local / mean - 1)) * 100), mean
 
 
 # Start-up
@@ -450,34 +493,36 @@ def run(context):
     low, high, centre = window(context.vdd)
     levels = (low, centre, high)
 
-    # Measure the bank: band 0 at three levels, the top band and the MSB step at both ends
-    cases = [(0, low), (0, centre), (0, high), (15, low), (15, high),
+    start = common_mode(context)
+    progress(f"tank common mode {start:.3f} V")
+
+    # Measure the bank: band 0 at three levels, the top band and the MSB step
+    cases = [(0, low), (0, centre), (0, high), (15, high),
              (1, low), (2, low), (4, low), (8, low), (7, high), (8, high)]
     progress("bank points")
-    points = measure(context, cases, "osc_bank")
+    points = measure(context, cases, "osc_bank", common_mode=start)
     model, fit_error = bank_fit(points)
     measured = {(point.band, round(point.vcp, 6)): point.frequency for point in points}
     table = band_table(model, measured, levels)
     ranges, shares = overlaps(table, low, high)
 
-    # Profile the bands that the range ends use, window ends included
+    # Profile the bands that the range ends use, with points at the reach the bank fit expects
     used = {name: used_band(table, centre, target) for name, target in TARGETS.items()}
-    profiles = {}
+    cases = []
     for band in sorted(set(used.values())):
-        steps = [low] + [centre + offset for offset in PROFILE if low < centre + offset < high] + [high]
-        progress(f"profile of band {band}")
-        swept = measure(context, [(band, level) for level in steps], f"osc_profile_b{band}")
-        points += swept
-        profiles[band] = [(point.vcp, point.frequency) for point in swept]
+        half = min(expected_reach(table, band, centre, low, high), centre - low - 0.02, high - centre - 0.02)
+        cases += [(band, level) for level in [low] + [centre + share * half for share in PROFILE] + [high]]
+    progress(f"profiles of bands {sorted(set(used.values()))}")
+    swept = measure(context, cases, "osc_profiles", common_mode=start)
+    points += swept
+    profiles = {band: [(point.vcp, point.frequency) for point in swept if point.band == band]
+                for band in set(used.values())}
 
     # Reach of a band search landing and flatness of the gain over it
     figures = {}
     spare, worst_flatness = np.inf, 0.0
     for name, band in used.items():
-        below = table[(band, round(centre, 6))] - table[(max(band - 1, 0), round(centre, 6))]
-        above = table[(min(band + 1, BANDS - 1), round(centre, 6))] - table[(band, round(centre, 6))]
-        below = below if band > 0 else above
-        above = above if band < BANDS - 1 else below
+        below, above = steps_about(table, band, centre)
         middle = np.interp(centre, *zip(*profiles[band]))
         start, end, room = reach(profiles[band], middle - below / 2 - COUNT_RESOLUTION,
                                  middle + above / 2 + COUNT_RESOLUTION)

@@ -229,11 +229,23 @@ def test_flatness_finds_the_weak_segment(where):
     assert mean == pytest.approx(expected_mean)
     assert spread == pytest.approx((1 - 72e6 / expected_mean) * 100)
 
-    # The weak segment leaves the span when the span excludes it
-    inner, _ = osc.flatness(profile, 0.6, 1.1)
+    # The weak segment leaves the span when the span keeps clear of its middle's reach
+    inner, _ = osc.flatness(profile, 0.7, 1.0)
     assert inner == pytest.approx(0.0, abs=1e-6)
     with pytest.raises(BenchError):
         osc.flatness(profile, 0.3, 1.1)
+
+
+def test_flatness_interpolates_at_the_span_ends():
+    print("gain at a span end that falls between a flat segment and a weak one")
+    levels = [0.45, 0.65, 0.85, 1.05, 1.25]
+    gains = [80e6, 80e6, 80e6, 60e6]
+    frequencies = np.concatenate(([2.3e9], 2.3e9 + np.cumsum(np.diff(levels) * gains)))
+    profile = list(zip(levels, frequencies))
+    spread, mean = osc.flatness(profile, 0.55, 1.1)
+    # The span ends three quarters of the way from the last flat middle (0.95 V) to the weak one
+    local = 80e6 + (1.1 - 0.95) / 0.2 * (60e6 - 80e6)
+    assert spread == pytest.approx(abs(local / mean - 1) * 100)
 
 
 # Start-up
@@ -327,3 +339,28 @@ def test_measure_fails_without_a_vco(tmp_path):
         osc.measure(context, [(0, 0.6)], "fake")
     with pytest.raises(BenchError):
         osc.measure(context, [], "fake")
+
+
+def test_common_mode_start_reaches_the_deck(tmp_path):
+    print("finding the stand-in tank's 0.9 V common mode, then starting a case from it")
+    context = FakeContext(tmp_path)
+    start = osc.common_mode(context)
+    assert start == pytest.approx(0.9, abs=2e-3)
+    point = osc.frequency(context, 3, 0.7, name="started", start=start)
+    assert point.frequency == pytest.approx(2.4e9, rel=1e-4)
+    deck = (tmp_path / "started.sp").read_text()
+    assert f".ic v(tp)={start + 0.02:.4f} v(tn)={start - 0.02:.4f}" in deck
+
+
+def test_expected_reach_of_a_known_bank():
+    print("reach half-width of band 5 and of the end bands in a known bank")
+    model, _ = osc.bank_fit(points_of(CASES))
+    table = osc.band_table(model, {}, LEVELS)
+    below, above = osc.steps_about(table, 5, 0.85)
+    assert below == pytest.approx(bank(5, 0.85) - bank(4, 0.85))
+    assert above == pytest.approx(bank(6, 0.85) - bank(5, 0.85))
+    gain = (bank(5, 1.25) - bank(5, 0.45)) / 0.8
+    expected = (max(below, above) / 2 + osc.COUNT_RESOLUTION) / gain
+    assert osc.expected_reach(table, 5, 0.85, 0.45, 1.25) == pytest.approx(expected)
+    assert osc.steps_about(table, 0, 0.85)[0] == osc.steps_about(table, 0, 0.85)[1]
+    assert osc.steps_about(table, 15, 0.85)[0] == osc.steps_about(table, 15, 0.85)[1]
