@@ -20,8 +20,8 @@ XCCM vcm VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF holds vcm against th
 XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7 $ 1.15 pF, centres the bands between ss and ff
 
 * varactor bias ladder
-XRL0 VDD vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=6.57 $ 7.5 kOhm, vbias3 at 1.50 V, low enough that its gates stay under 1.95 V at ff
-XRL1 vbias3 vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=11.58 $ 12.5 kOhm, vbias2 at 1.00 V
+XRL0 VDD vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.31 $ 6.25 kOhm, vbias3 at 1.55 V, low enough that its gates stay under 1.95 V at ff
+XRL1 vbias3 vbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=12.84 $ 13.75 kOhm, vbias2 at 1.00 V
 XRL2 vbias2 vbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.35 $ 16.25 kOhm, vbias1 at 0.35 V
 XRL3 vbias1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.82 $ 8.75 kOhm, 40 uA through the ladder, so the taps settle in 10 ns
 XCL1 vbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds vbias1 against the varactors' overlap currents
@@ -53,10 +53,10 @@ XMV2N vbias1 vgate2n vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=50 ad=1
 * varactor segment 3
 XCC3P TP vgate3p sky130_fd_pr__cap_mim_m3_1 w=23.22 l=23.22 $ 1.09 pF coupling, about 3.5 times the varactor's peak C
 XRB3P vgate3p vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 10 kOhm, gate bias pole near 10 MHz
-XMV3P vbias1 vgate3p vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ top segment, width set for flat Kvco and V of 55 MHz at ss
+XMV3P vbias1 vgate3p vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=44 ad=12.76 as=13.34 pd=100.76 ps=105.34 $ top segment, width set for flat Kvco and V of 55 MHz at ss
 XCC3N TN vgate3n sky130_fd_pr__cap_mim_m3_1 w=23.22 l=23.22 $ matches the TP side
 XRB3N vgate3n vbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ matches the TP side
-XMV3N vbias1 vgate3n vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 $ matches the TP side
+XMV3N vbias1 vgate3n vbias1 VTUNE sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=44 ad=12.76 as=13.34 pd=100.76 ps=105.34 $ matches the TP side
 
 * Each bit's plates hang from its pbias node through 20 kOhm. A resistor conducts alike
 * both ways, so an open plate's mean stays on the tank common mode. A long pfet in its

@@ -18,7 +18,7 @@ At ff the tank swings from 0.19 V to 1.87 V on each side. A node that sits at VD
 
 - Open plates are biased from the tank's own common mode (node vcm, taken from TP and TN through 50 kOhm each), so they swing between the same limits as the tank. Each plate hangs from its bit's bias node through 20 kOhm (see the note on settling after start).
 - Closed plates sit on vbias1 (0.35 V) rather than VSS. On VSS they rode the tank's 2 f0 common-mode ripple 50 mV below ground at ff and took the pull-up's drain junction to 1.94 V.
-- The top varactor tap went from 1.65 V to 1.50 V.
+- The top varactor tap went from 1.65 V to 1.55 V.
 - Sources and drains of the middle and top varactor segments moved from VSS to vbias1. The oxide of those segments now sees the gate's peak less 0.35 V, and vbias1 stays below the window's 0.45 V, so the source-drain junctions to the VTUNE well stay reverse biased.
 
 After the fix the largest voltage in the oscillator is that of static logic devices, VDD plus the ripple on the band inverters' outputs.
