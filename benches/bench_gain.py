@@ -14,6 +14,10 @@ HOLD_SETTLE_BAND = 1e-3
 INNER = 0.2
 OUTER = 0.3
 
+# The two bank points only pick bands, so a few MHz of settling does not matter
+BANK_SETTLE = 10e-9
+BANK_STOP = 20e-9
+
 # Pump transient: one settling cycle, then one cycle at each REF-to-DIV offset
 OFFSETS = (0.0, -150e-12, -50e-12, 50e-12, 150e-12)
 EDGE = 200e-12
@@ -374,7 +378,7 @@ def run(context):
     # Find the bands from band 0 and band 15 at VMID, as a binary bank
     progress("bank ends")
     ends = bench_osc.measure(context, [(0, centre), (15, centre)], "gain_bank", keep_stress=False,
-                             common_mode=start)
+                             common_mode=start, stop=BANK_STOP, settle=BANK_SETTLE)
     inverse = [1 / point.frequency**2 for point in ends]
     weight = (inverse[0] - inverse[1]) / 15
 
@@ -390,7 +394,8 @@ def run(context):
     # Profile the bands of the lowest and highest words about VMID
     offsets = (-OUTER, -INNER, INNER, OUTER)
     cases = [(band, centre + offset) for band in ends_of_range for offset in offsets]
-    swept = bench_osc.measure(context, cases, "gain_profiles", keep_stress=False, common_mode=start)
+    swept = bench_osc.measure(context, cases, "gain_profiles", keep_stress=False, common_mode=start,
+                              stop=bench_osc.PROFILE_STOP, settle=bench_osc.PROFILE_SETTLE)
     measured = {}
     for band in ends_of_range:
         profile = [(point.vcp, point.frequency) for point in swept if point.band == band]

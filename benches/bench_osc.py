@@ -26,8 +26,12 @@ CALIBRATION_BAND = 8
 CALIBRATION_STOP = 20e-9
 START_SWING = 0.04
 
-# Profile of a used band, in shares of its estimated reach about VMID
-PROFILE = (-1.0, -0.5, 0.0, 0.5, 1.0)
+# Profile of a used band, in shares of its estimated reach about VMID. Its gains are
+# differences of neighbouring points, whose settling errors largely cancel, so the
+# profile settles for less time than the bank.
+PROFILE = (-1.0, -1 / 3, 1 / 3, 1.0)
+PROFILE_SETTLE = 22e-9
+PROFILE_STOP = 32e-9
 
 DECK = """Oscillator with its loads, VTUNE fed through the loop filter
 .include @{header}
@@ -513,7 +517,8 @@ def run(context):
         half = min(expected_reach(table, band, centre, low, high), centre - low - 0.02, high - centre - 0.02)
         cases += [(band, level) for level in [low] + [centre + share * half for share in PROFILE] + [high]]
     progress(f"profiles of bands {sorted(set(used.values()))}")
-    swept = measure(context, cases, "osc_profiles", common_mode=start)
+    swept = measure(context, cases, "osc_profiles", common_mode=start,
+                    stop=PROFILE_STOP, settle=PROFILE_SETTLE)
     points += swept
     profiles = {band: [(point.vcp, point.frequency) for point in swept if point.band == band]
                 for band in set(used.values())}
