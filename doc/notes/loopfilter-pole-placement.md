@@ -28,15 +28,15 @@ The zero stays at fc/6 and the upper pole goes as low as a C3 of 2.1 to 2.8 pF a
 | C1 | 176 pF (88 × 2 pF cap_mim_m3_1) |
 | C2 | 2.1 pF |
 | R3 | 6.5 kOhm |
-| C3 | the oscillator's VTUNE input with its 1 pF decoupling, 2.1 to 2.7 pF |
+| C3 | the oscillator's VTUNE input with its 1 pF decoupling, 2.2 to 2.8 pF |
 
-With C3 between 2.1 and 2.7 pF the zero sits at 161 kHz and the true poles at 5.1 to 4.2 MHz and 32.3 to 30.7 MHz at tt. The gain bench measures the loop from an AC run of this filter with the oscillator's input, the measured pump gain and Kvco at both ends of the reachable window.
+With C3 between 2.1 and 2.7 pF (the analytic model's span) the zero sits at 161 kHz and the true poles at 5.1 to 4.2 MHz and 32.3 to 30.7 MHz at tt. The gain bench measures the loop from an AC run of this filter with the oscillator's input, the measured pump gain and Kvco at both ends of the reachable window.
 
 | Corner | pm_deg | Crossover, least to most (MHz) |
 |---|---|---|
-| tt | 62.4 | 0.90 to 1.08 |
-| ss | 59.0 | 0.98 to 1.05 |
-| ff | 62.1 | 0.96 to 1.15 |
+| tt | 62.1 | 0.89 to 1.10 |
+| ss | 58.9 | 0.95 to 1.06 |
+| ff | 61.8 | 0.96 to 1.14 |
 
 The upper pole near 30 MHz passes 7.9 dB more at 100 MHz than poles at 4.5 and 12 MHz would, and 10.9 dB more than the first filter with its 2 pF C3. The pump bench's reference spur row covers that.
 

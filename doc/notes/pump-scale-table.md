@@ -10,13 +10,13 @@ Kvco does not rise as f³ from band to band. The larger swing of the upper bands
 
 ## Fix
 
-One scale serves every word: the table holds the single entry (0, 4), Icp of 300 µA at S = 4. At tt, Icp·Kvco/N then spans 1067 to 1278 A·Hz/V, ±9 %, most of it between the two ends of the reachable window, where the pump's gain differs by 9 % and Kvco by 2 to 5 %. The crossover stays within 0.90 to 1.15 MHz at tt, ss and ff.
+One scale serves every word: the table holds the single entry (0, 4), Icp of 300 µA at S = 4. At tt, Icp·Kvco/N then spans 1055 to 1306 A·Hz/V, ±11 %, most of it between the two ends of the reachable window, where the pump's gain differs by 9 % and Kvco by 6 to 8 %. The crossover stays within 0.89 to 1.14 MHz at tt, ss and ff.
 
 | Corner | Kvco at 2.34 GHz, reach ends (MHz/V) | Kvco at 2.46 GHz, reach ends (MHz/V) | Crossover (MHz) |
 |---|---|---|---|
-| tt | 80.7, 84.6 | 91.4, 93.4 | 0.90 to 1.08 |
-| ss | 88.2, 79.9 | 100.6, 89.0 | 0.98 to 1.05 |
-| ff | 76.8, 82.0 | 86.5, 91.0 | 0.96 to 1.15 |
+| tt | 79.9, 85.9 | 90.1, 95.3 | 0.89 to 1.10 |
+| ss | 85.5, 83.1 | 97.8, 92.5 | 0.95 to 1.06 |
+| ff | 76.6, 81.7 | 86.3, 91.1 | 0.96 to 1.14 |
 
 ## Runs
 

@@ -21,13 +21,13 @@ At ff the tank swings from 0.19 V to 1.87 V on each side. A node that sits at VD
 - The top varactor tap went from 1.65 V to 1.55 V.
 - Sources and drains of the middle and top varactor segments moved from VSS to vbias1. The oxide of those segments now sees the gate's peak less 0.35 V, and vbias1 stays below the window's 0.45 V, so the source-drain junctions to the VTUNE well stay reverse biased.
 
-After the fix the largest voltage in the oscillator is that of static logic devices, VDD plus the ripple on the band inverters' outputs.
+After the fix the largest voltages at ff are 1.92 V, on the band inverters (VDD plus the ripple on their outputs) and between gate and drain of an off bank switch at the top of the tank swing. The top varactor's oxide sees 1.86 V at ff.
 
 | Corner | vox_max_v | forward_max_v |
 |---|---|---|
-| tt | 1.824 | 0.024 |
-| ss | 1.733 | 0.023 |
-| ff | 1.915 | 0.025 |
+| tt | 1.823 | 0.023 |
+| ss | 1.730 | 0.020 |
+| ff | 1.916 | 0.026 |
 
 ## Runs
 

@@ -14,12 +14,12 @@ The NMOS pair is now nfet_01v8_lvt at the same size (120 µm, 0.15 µm). The tan
 
 | Corner | Start-up gain, nfet_01v8 pair | With nfet_01v8_lvt |
 |---|---|---|
-| ss_cold | 1.00 | 1.65 |
-| ss | 2.24 | 2.52 |
-| tt | 2.73 | 2.98 |
-| ff | 3.15 | 3.22 |
+| ss_cold | 1.00 | 1.64 |
+| ss | 2.24 | 2.50 |
+| tt | 2.73 | 2.96 |
+| ff | 3.15 | 3.21 |
 
-Wider PMOS (320 µm) would add 0.16 at ss_cold and a 500 µm tail 0.07, each with more capacitance or current, so neither was kept.
+Wider PMOS (320 µm) would add 0.16 at ss_cold and a 500 µm tail 0.07, each with more capacitance or current, so neither was kept. The right-hand column is the final oscillator, whose other changes (plate resistors, ladder, top tap) moved these gains by 0.02 at most.
 
 ## Runs
 

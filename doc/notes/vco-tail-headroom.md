@@ -23,15 +23,15 @@ The coil was set to 2 nH, so that 4 mA gives 1.2 to 1.6 V peak differential at t
 
 At rest, before the tank swings, the tail was still in triode: at ss in band 0 its drain sat at 86 mV against a saturation voltage of 210 mV and it passed 2.16 mA, against 3.6 mA running. The small-signal loop gain at rest, the pairs' conductance (gm_n + gm_p)/2 over the tank's loss conductance at resonance, was 1.86 at ss (design review F11).
 
-The pairs went from 80 µm and 160 µm to 120 µm and 240 µm, and the fixed tank capacitor shrank by the pairs' added capacitance. The rest point then leaves the tail 118 mV at ss.
+The pairs went from 80 µm and 160 µm to 120 µm and 240 µm, the NMOS pair to nfet_01v8_lvt (see the note on start-up at slow and cold), and the fixed tank capacitor shrank by the pairs' added capacitance.
 
 | Corner | Start-up gain, 80/160 µm pairs | Start-up gain now |
 |---|---|---|
-| tt | 2.33 | 2.73 |
-| ss | 1.86 | 2.24 |
-| ff | 2.83 | 3.15 |
+| tt | 2.33 | 2.96 |
+| ss | 1.86 | 2.50 |
+| ff | 2.83 | 3.21 |
 
-Pairs of 160 µm and 320 µm reached 2.59 at ss, but the varactor range in band 7 fell by 11 % at tt, so the middle size was kept. A 600 µm tail with the same mirror ratio added only 0.07 at ss. Holding closed bank plates on vbias1 (see the note on oxide stress) costs 0.06 at ss, through the switches' lower gate drive.
+Pairs of 160 µm and 320 µm reached 2.59 at ss, but the varactor range in band 7 fell by 11 % at tt, so the middle size was kept. A 600 µm tail with the same mirror ratio added only 0.07 at ss. Holding closed bank plates on vbias1 (see the note on oxide stress) costs 0.06 at ss, through the switches' lower gate drive. The gains in the right-hand column are those of the final oscillator.
 
 ## Runs
 
