@@ -6,10 +6,10 @@ module pump_scale (
     output logic [2:0]  scale
 );
 
-    // First word of each scale, rising, entry 0 rightmost (2.38 and 2.42 GHz)
-    localparam int ENTRIES = 3;
-    localparam logic [21*ENTRIES-1:0] FIRST_WORD = {21'd1585971, 21'd1559757, 21'd0};
-    localparam logic [3*ENTRIES-1:0]  SCALE      = {3'd3, 3'd4, 3'd5};
+    // First word of each scale, rising, entry 0 rightmost
+    localparam int ENTRIES = 1;
+    localparam logic [21*ENTRIES-1:0] FIRST_WORD = {21'd0};
+    localparam logic [3*ENTRIES-1:0]  SCALE      = {3'd4};
 
     always_comb begin
         scale = SCALE[2:0];
