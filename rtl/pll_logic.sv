@@ -20,6 +20,7 @@ module pll_logic #(
     output logic [4:0]  trim,
     output logic [2:0]  scale,
     output logic        hold,
+    output logic        lin,
     output logic [3:0]  p,
     output logic        locked
 );
@@ -31,7 +32,7 @@ module pll_logic #(
     logic        early_sampled, pwin_sampled;
     logic [COUNT_BITS-1:0] div_count;
 
-    logic        enable, auto_cal, relock;
+    logic        enable, auto_cal, relock, linear_enable;
     logic [20:0] word, div_word;
     logic        word_commit, control_write, band_write, trim_write, icp_write;
     logic        band_override, trim_override, icp_override;
@@ -45,7 +46,7 @@ module pll_logic #(
     logic [COUNT_BITS-1:0] search_count;
     logic        trim_start, trim_enable, trim_busy, trim_done, trim_finished;
     logic [4:0]  trim_search;
-    logic        sequencer_hold, cal_done, cal_fail;
+    logic        sequencer_hold, sequencer_linear, cal_done, cal_fail;
     logic        div_hold, word_busy;
     logic        sweep, div_running, div_window, running, window;
     logic [ABOVE_BITS-1:0] above_gray, above;
@@ -71,19 +72,19 @@ module pll_logic #(
     regs #(.RESET_NINT(RESET_NINT), .RESET_FRAC(RESET_FRAC)) registers (
         .clk(refck), .rst_n(refck_rst_n),
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
-        .enable, .auto_cal, .relock, .word, .word_commit,
+        .enable, .auto_cal, .relock, .linear_enable, .word, .word_commit,
         .control_write, .band_write, .trim_write, .icp_write,
         .band_override, .band_code, .trim_override, .trim_code, .icp_override, .icp_scale,
-        .locked, .lost, .cal_done, .cal_fail, .trim_done(trim_finished),
+        .locked, .lost, .cal_done, .cal_fail, .trim_done(trim_finished), .linear(lin),
         .band, .trim, .scale
     );
 
     sequencer control (
         .clk(refck), .rst_n(refck_rst_n),
-        .enable, .auto_cal, .relock, .word, .word_commit,
+        .enable, .auto_cal, .relock, .linear_enable, .word, .word_commit,
         .control_write, .band_write, .trim_write, .band_override, .band_code, .trim_override,
         .locked, .lost, .search_done, .search_fail, .search_band, .trim_done,
-        .hold(sequencer_hold), .lock_arm, .search_start, .trim_start, .trim_enable,
+        .hold(sequencer_hold), .linear(sequencer_linear), .lock_arm, .search_start, .trim_start, .trim_enable,
         .band(sequencer_band), .cal_done, .cal_fail, .trim_finished
     );
 
@@ -112,7 +113,7 @@ module pll_logic #(
 
     lockdet #(.COUNT_BITS(COUNT_BITS)) lock_detector (
         .clk(refck), .rst_n(refck_rst_n), .arm(lock_arm), .div_count, .pwin(pwin_sampled),
-        .locked, .lost
+        .linear(lin), .locked, .lost
     );
 
     pump_scale scale_table (.word, .scale(table_scale));
@@ -124,11 +125,13 @@ module pll_logic #(
             trim  <= 5'd16;
             scale <= 3'd4;
             hold  <= 1'b1;
+            lin   <= 1'b0;
         end else begin
             band  <= sequencer_band;
             trim  <= trim_override ? trim_code : trim_search;
             scale <= icp_override ? icp_scale : table_scale;
             hold  <= sequencer_hold;
+            lin   <= sequencer_linear;
         end
     end
 

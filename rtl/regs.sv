@@ -16,6 +16,7 @@ module regs #(
     output logic        enable,
     output logic        auto_cal,
     output logic        relock,
+    output logic        linear_enable,
     output logic [20:0] word,
     output logic        word_commit,
     output logic        control_write,
@@ -34,6 +35,7 @@ module regs #(
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        trim_done,
+    input  logic        linear,
     input  logic [3:0]  band,
     input  logic [4:0]  trim,
     input  logic [2:0]  scale
@@ -57,6 +59,7 @@ module regs #(
             auto_cal      <= 1'b1;
             relock        <= 1'b1;
             order         <= 2'd2;
+            linear_enable <= 1'b1;
             nint_shadow   <= RESET_NINT;
             word          <= {RESET_NINT, RESET_FRAC};
             band_override <= 1'b0;
@@ -84,7 +87,7 @@ module regs #(
             if (bus_write) begin
                 case (bus_address)
                     CTRL: begin
-                        {order, relock, auto_cal, enable} <= bus_write_data[4:0];
+                        {linear_enable, order, relock, auto_cal, enable} <= bus_write_data[5:0];
                         control_write <= 1'b1;
                     end
                     NINT: nint_shadow <= bus_write_data[4:0];
@@ -126,13 +129,13 @@ module regs #(
     always_comb begin
         bus_read_data = '0;
         case (bus_address)
-            CTRL:    bus_read_data       = {27'd0, order, relock, auto_cal, enable};
+            CTRL:    bus_read_data       = {26'd0, linear_enable, order, relock, auto_cal, enable};
             NINT:    bus_read_data       = {27'd0, nint_shadow};
             FRAC:    bus_read_data       = {16'd0, frac};
             BAND:    bus_read_data       = {23'd0, band_override, 4'd0, band_code};
             TRIM:    bus_read_data       = {23'd0, trim_override, 3'd0, trim_code};
             ICP:     bus_read_data       = {23'd0, icp_override, 5'd0, icp_scale};
-            STATUS:  bus_read_data       = {5'd0, scale, 3'd0, trim, 4'd0, band, 2'd0, word_error,
+            STATUS:  bus_read_data       = {5'd0, scale, 3'd0, trim, 4'd0, band, 1'b0, linear, word_error,
                                             trim_done, cal_fail, cal_done, lost_sticky, locked};
             default: ;
         endcase

@@ -3,6 +3,7 @@
 
 module sequencer #(
     parameter int SETTLE_CYCLES = 100,
+    parameter int LINEAR_SETTLE_CYCLES = 512,
     // 10 MHz in units of the word (1.526 kHz)
     parameter int SPARE = 6554
 ) (
@@ -12,6 +13,7 @@ module sequencer #(
     input  logic        enable,
     input  logic        auto_cal,
     input  logic        relock,
+    input  logic        linear_enable,
     input  logic [20:0] word,
     input  logic        word_commit,
     input  logic        control_write,
@@ -29,6 +31,7 @@ module sequencer #(
     input  logic        trim_done,
 
     output logic        hold,
+    output logic        linear,
     output logic        lock_arm,
     output logic        search_start,
     output logic        trim_start,
@@ -39,16 +42,17 @@ module sequencer #(
     output logic        trim_finished
 );
 
-    localparam int TIMER_BITS = $clog2(SETTLE_CYCLES);
+    localparam int TIMER_BITS = $clog2(SETTLE_CYCLES > LINEAR_SETTLE_CYCLES ? SETTLE_CYCLES
+                                                                            : LINEAR_SETTLE_CYCLES);
 
-    typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, CLOSE, TRIM, LOCKED, FAIL} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, CLOSE, SWITCH, TRIM, LOCKED, FAIL} state_t;
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
     logic [3:0]            band_held;
     logic [20:0]           search_word;
     logic [20:0]           word_step;
-    logic                  far_step, restart, retrim, closed;
+    logic                  far_step, restart, retrim, closed, linear_on;
 
     // distance of the committed word from the target of the last search
     assign word_step = (word > search_word) ? word - search_word : search_word - word;
@@ -58,9 +62,10 @@ module sequencer #(
                      (word_commit && (state == FAIL ||
                                       (auto_cal && !band_override && (state == SEARCH || far_step))));
     assign retrim  = trim_write || word_commit;
-    assign closed  = state == CLOSE || state == TRIM || state == LOCKED;
+    assign closed  = state == CLOSE || state == SWITCH || state == TRIM || state == LOCKED;
 
     assign hold        = !closed;
+    assign linear      = linear_on && closed;
     assign lock_arm    = closed;
     assign trim_enable = state == TRIM || state == LOCKED;
     assign band        = (state == SEARCH) ? search_band : band_held;
@@ -76,6 +81,7 @@ module sequencer #(
             cal_done      <= 1'b0;
             cal_fail      <= 1'b0;
             trim_finished <= 1'b0;
+            linear_on     <= 1'b0;
         end else begin
             search_start <= 1'b0;
             trim_start   <= 1'b0;
@@ -83,10 +89,12 @@ module sequencer #(
             if (!enable) begin
                 state         <= IDLE;
                 trim_finished <= 1'b0;
+                linear_on     <= 1'b0;
             end else if (restart || state == IDLE) begin
                 state         <= SETTLE;
                 timer         <= '0;
                 trim_finished <= 1'b0;
+                linear_on     <= 1'b0;
             end else begin
                 case (state)
                     // hold VTUNE at VMID while bias, oscillator and filter settle
@@ -118,15 +126,20 @@ module sequencer #(
                         end
                     end
 
-                    // wait for lock, then trim once
+                    // acquire with the tri-state PFD, then trim once
                     CLOSE: begin
                         if (lost) begin
+                            linear_on <= 1'b0;
                             if (relock) begin
                                 state <= SETTLE;
                                 timer <= '0;
                             end
                         end else if (locked) begin
-                            if (trim_override) begin
+                            if (linear_enable) begin
+                                linear_on <= 1'b1;
+                                timer     <= '0;
+                                state     <= SWITCH;
+                            end else if (trim_override) begin
                                 state <= LOCKED;
                             end else begin
                                 trim_start <= 1'b1;
@@ -135,10 +148,33 @@ module sequencer #(
                         end
                     end
 
+                    // The lock point moves by half the PFD's linear-mode delay, so hold the
+                    // trim off until the loop has settled there
+                    SWITCH: begin
+                        if (lost) begin
+                            linear_on <= 1'b0;
+                            timer     <= '0;
+                            if (relock) state <= SETTLE;
+                            else        state <= CLOSE;
+                        end else if (retrim) begin
+                            timer <= '0;
+                        end else if (timer == TIMER_BITS'(LINEAR_SETTLE_CYCLES - 1)) begin
+                            if (trim_override) begin
+                                state <= LOCKED;
+                            end else begin
+                                trim_start <= 1'b1;
+                                state      <= TRIM;
+                            end
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    end
+
                     // T stays frozen until lock is lost or a word or trim is written
                     TRIM, LOCKED: begin
                         if (lost) begin
                             trim_finished <= 1'b0;
+                            linear_on     <= 1'b0;
                             timer         <= '0;
                             if (relock) state <= SETTLE;
                             else        state <= CLOSE;

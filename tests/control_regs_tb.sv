@@ -13,14 +13,14 @@ module control_regs_tb;
     wire  [3:0]  band;
     wire  [4:0]  trim;
     wire  [2:0]  scale;
-    wire         hold, locked;
+    wire         hold, lin, locked;
     wire  [3:0]  p;
     int          errors = 0;
 
     pll_logic dut (
         .refck, .div, .rst_n, .early(1'b0), .pwin(1'b0),
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
-        .band, .trim, .scale, .hold, .p, .locked
+        .band, .trim, .scale, .hold, .lin, .p, .locked
     );
 
     always #5 refck = ~refck;
@@ -57,7 +57,7 @@ module control_regs_tb;
         repeat (4) @(negedge refck);
 
         // reset values
-        expect_read(0, 32'h1f, 32'h17, "CTRL resets to enable, calibration, relock, order 2");
+        expect_read(0, 32'h3f, 32'h37, "CTRL resets to enable, calibration, relock, order 2, linear mode");
         expect_read(1, 32'h1f, 32'd24, "NINT resets to 24");
         expect_read(2, 32'hffff, 32'd6554, "FRAC resets to 6554");
 

@@ -68,3 +68,11 @@ def test_registers_commit_nint_with_frac(tmp_path):
 def test_reset_leaves_no_unknown_output(tmp_path):
     print("reset: whole top in Icarus, DIV stopped through the first reset")
     assert control_bench.reset_unknowns(tmp_path) == 0
+
+
+def test_linear_mode_follows_lock(tmp_path):
+    print("linear mode: LIN after lock, trim after the wait, PWIN mask, drops on loss and HOLD")
+    log = run_bench(tmp_path, "control_linear_tb", ROOT / "tests" / "control_linear_tb.sv")
+    found = re.findall(r"^control_linear_tb: (\d+) errors$", log, re.M)
+    assert found == ["0"], log
+    assert "LIN rises 2 cycles after the lock flag" in log

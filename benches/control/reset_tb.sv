@@ -18,6 +18,7 @@ module reset_tb;
     wire  [4:0]  trim;
     wire  [2:0]  scale;
     wire         hold;
+    wire         lin;
     wire  [3:0]  p;
     wire         locked;
 
@@ -27,7 +28,7 @@ module reset_tb;
     pll_logic dut (
         .refck, .div, .rst_n, .early, .pwin,
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
-        .band, .trim, .scale, .hold, .p, .locked
+        .band, .trim, .scale, .hold, .lin, .p, .locked
     );
 
     always #5 refck = ~refck;
@@ -50,6 +51,7 @@ module reset_tb;
         if ($isunknown(trim))   begin $display("reset_tb: %s: trim unknown", moment);   unknown++; end
         if ($isunknown(scale))  begin $display("reset_tb: %s: scale unknown", moment);  unknown++; end
         if ($isunknown(hold))   begin $display("reset_tb: %s: hold unknown", moment);   unknown++; end
+        if ($isunknown(lin))    begin $display("reset_tb: %s: lin unknown", moment);    unknown++; end
         if ($isunknown(p))      begin $display("reset_tb: %s: p unknown", moment);      unknown++; end
         if ($isunknown(locked)) begin $display("reset_tb: %s: locked unknown", moment); unknown++; end
         checks++;
