@@ -3,7 +3,9 @@
 
 module pll_logic #(
     parameter logic [4:0]  RESET_NINT = 5'd24,
-    parameter logic [15:0] RESET_FRAC = 16'd6554
+    parameter logic [15:0] RESET_FRAC = 16'd6554,
+    parameter int          LIN_DELAY = 4,
+    parameter int          LINEAR_SETTLE_CYCLES = 512
 ) (
     input  logic        refck,
     input  logic        div,
@@ -33,6 +35,10 @@ module pll_logic #(
     logic [COUNT_BITS-1:0] div_count;
 
     logic        enable, auto_cal, relock, linear_enable;
+    logic [2:0]  linear_steps;
+    logic        linear_request;
+    logic [LIN_DELAY-1:0] linear_delayed;
+    logic [3:0]  modulus_p;
     logic [20:0] word, div_word;
     logic        word_commit, control_write, band_write, trim_write, icp_write;
     logic        band_override, trim_override, icp_override;
@@ -72,14 +78,15 @@ module pll_logic #(
     regs #(.RESET_NINT(RESET_NINT), .RESET_FRAC(RESET_FRAC)) registers (
         .clk(refck), .rst_n(refck_rst_n),
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
-        .enable, .auto_cal, .relock, .linear_enable, .word, .word_commit,
+        .enable, .auto_cal, .relock, .linear_enable, .linear_steps, .word, .word_commit,
         .control_write, .band_write, .trim_write, .icp_write,
         .band_override, .band_code, .trim_override, .trim_code, .icp_override, .icp_scale,
         .locked, .lost, .cal_done, .cal_fail, .trim_done(trim_finished), .linear(lin),
         .band, .trim, .scale
     );
 
-    sequencer control (
+    // the trim's wait runs from LIN at the PFD
+    sequencer #(.LINEAR_SETTLE_CYCLES(LINEAR_SETTLE_CYCLES + LIN_DELAY + 1)) control (
         .clk(refck), .rst_n(refck_rst_n),
         .enable, .auto_cal, .relock, .linear_enable, .word, .word_commit,
         .control_write, .band_write, .trim_write, .band_override, .band_code, .trim_override,
@@ -125,13 +132,25 @@ module pll_logic #(
             trim  <= 5'd16;
             scale <= 3'd4;
             hold  <= 1'b1;
-            lin   <= 1'b0;
         end else begin
             band  <= sequencer_band;
             trim  <= trim_override ? trim_code : trim_search;
             scale <= icp_override ? icp_scale : table_scale;
             hold  <= sequencer_hold;
-            lin   <= sequencer_linear;
+        end
+    end
+
+    // The divider steps its phase by about D/2 first, and LIN follows once the shorter
+    // periods reach the PFD, so the loop sees no phase step at the switch. LIN falls at once.
+    always_ff @(posedge refck or negedge refck_rst_n) begin
+        if (!refck_rst_n) begin
+            linear_request <= 1'b0;
+            linear_delayed <= '0;
+            lin            <= 1'b0;
+        end else begin
+            linear_request <= sequencer_linear;
+            linear_delayed <= {linear_delayed, linear_request} & {LIN_DELAY{sequencer_linear}};
+            lin            <= linear_delayed[LIN_DELAY-1] && sequencer_linear;
         end
     end
 
@@ -152,7 +171,11 @@ module pll_logic #(
 
     requant2 modulator (
         .clk(div), .rst_n(div_rst_n), .hold(div_hold),
-        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p
+        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p(modulus_p)
+    );
+
+    phase_step switch_step (
+        .div, .div_rst_n, .linear(linear_request), .steps(linear_steps), .p_in(modulus_p), .p
     );
 
 endmodule

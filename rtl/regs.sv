@@ -17,6 +17,7 @@ module regs #(
     output logic        auto_cal,
     output logic        relock,
     output logic        linear_enable,
+    output logic [2:0]  linear_steps,
     output logic [20:0] word,
     output logic        word_commit,
     output logic        control_write,
@@ -60,6 +61,7 @@ module regs #(
             relock        <= 1'b1;
             order         <= 2'd2;
             linear_enable <= 1'b1;
+            linear_steps  <= 3'd4;
             nint_shadow   <= RESET_NINT;
             word          <= {RESET_NINT, RESET_FRAC};
             band_override <= 1'b0;
@@ -87,7 +89,7 @@ module regs #(
             if (bus_write) begin
                 case (bus_address)
                     CTRL: begin
-                        {linear_enable, order, relock, auto_cal, enable} <= bus_write_data[5:0];
+                        {linear_steps, linear_enable, order, relock, auto_cal, enable} <= bus_write_data[8:0];
                         control_write <= 1'b1;
                     end
                     NINT: nint_shadow <= bus_write_data[4:0];
@@ -129,7 +131,8 @@ module regs #(
     always_comb begin
         bus_read_data = '0;
         case (bus_address)
-            CTRL:    bus_read_data       = {26'd0, linear_enable, order, relock, auto_cal, enable};
+            CTRL:    bus_read_data       = {23'd0, linear_steps, linear_enable, order, relock, auto_cal,
+                                            enable};
             NINT:    bus_read_data       = {27'd0, nint_shadow};
             FRAC:    bus_read_data       = {16'd0, frac};
             BAND:    bus_read_data       = {23'd0, band_override, 4'd0, band_code};

@@ -92,13 +92,19 @@ module control_linear_tb;
     logic trim_started;
     always @(posedge refck) if (dut.control.trim_start) trim_started <= 1'b1;
 
+    // DIV periods shortened by the phase step
+    int shortened = 0;
+    int lin_rises = 0;
+    always @(posedge div) if (dut.p !== dut.modulus_p) shortened++;
+    always @(posedge lin) lin_rises++;
+
     initial begin
         #1 rst_n = 1'b0;
         #20 rst_n = 1'b1;
         repeat (4) @(negedge refck);
 
         // band fixed, no search, relock on
-        write(3'd0, 32'h35);
+        write(3'd0, 32'h135);
         trim_started = 1'b0;
 
         // lock, then LIN, then the trim after the settling wait
@@ -109,6 +115,9 @@ module control_linear_tb;
         if (lin_at < 0) fail("LIN did not rise after lock");
         else pass($sformatf("LIN rises %0d cycles after the lock flag", lin_at - locked_at));
         expect_status_lin(1'b1, "after the switch");
+        repeat (20) @(negedge refck);
+        if (shortened != 4) fail($sformatf("the switch shortened %0d DIV periods, not 4", shortened));
+        else pass("the switch shortens 4 DIV periods by one VCO cycle each");
         trim_at = -1;
         for (int count = 0; count < 1000 && trim_at < 0; count++) begin
             @(posedge refck);
@@ -120,7 +129,7 @@ module control_linear_tb;
         else pass($sformatf("the trim starts %0d cycles after LIN", trim_at - lin_at));
 
         // PWIN inside the switch mask is ignored
-        restart(32'h35);
+        restart(32'h135);
         trim_started = 1'b0;
         wait_for("lin", 1'b1, 2000, lin_at);
         @(negedge refck) pwin = 1'b1;
@@ -152,7 +161,7 @@ module control_linear_tb;
         wait_for("lin", 1'b1, 2000, lin_at);
 
         // without relock the loop stays closed in the tri-state mode
-        restart(32'h31);
+        restart(32'h131);
         wait_for("lin", 1'b1, 2000, lin_at);
         repeat (10) @(negedge refck);
         div_running = 1'b0;
@@ -167,7 +176,7 @@ module control_linear_tb;
         else pass("LIN returns once lock comes back");
 
         // linear mode disabled: lock and trim with LIN low throughout
-        restart(32'h15);
+        restart(32'h115);
         trim_started = 1'b0;
         wait_for("locked", 1'b1, 2000, locked_at);
         for (int count = 0; count < 1000; count++) begin
@@ -179,11 +188,13 @@ module control_linear_tb;
             end
         end
         if (!trim_started) fail("no trim with linear mode disabled");
+        if (shortened != 4 * lin_rises)
+            fail($sformatf("%0d DIV periods shortened in all, expected %0d", shortened, 4 * lin_rises));
         else pass("linear mode disabled: lock and trim with LIN low");
         expect_status_lin(1'b0, "linear mode disabled");
 
         // a disabled block holds LIN low
-        write(3'd0, 32'h34);
+        write(3'd0, 32'h134);
         repeat (20) @(negedge refck);
         if (lin !== 1'b0 || hold !== 1'b1) fail("a disabled block must park with LIN low");
         else pass("disabled: HOLD asserted, LIN low");

@@ -57,7 +57,8 @@ module control_regs_tb;
         repeat (4) @(negedge refck);
 
         // reset values
-        expect_read(0, 32'h3f, 32'h37, "CTRL resets to enable, calibration, relock, order 2, linear mode");
+        expect_read(0, 32'h1ff, 32'h137,
+                    "CTRL resets to enable, calibration, relock, order 2, linear mode, step 4");
         expect_read(1, 32'h1f, 32'd24, "NINT resets to 24");
         expect_read(2, 32'hffff, 32'd6554, "FRAC resets to 6554");
 

@@ -75,4 +75,4 @@ def test_linear_mode_follows_lock(tmp_path):
     log = run_bench(tmp_path, "control_linear_tb", ROOT / "tests" / "control_linear_tb.sv")
     found = re.findall(r"^control_linear_tb: (\d+) errors$", log, re.M)
     assert found == ["0"], log
-    assert "LIN rises 2 cycles after the lock flag" in log
+    assert "LIN rises 7 cycles after the lock flag" in log
