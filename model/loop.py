@@ -11,12 +11,15 @@ SCALE_CODES = 8
 MODULUS_RANGE = (16, 31)
 
 # Slots of the state vector that the kernel carries from cycle to cycle
-CYCLE, TIME, Z0, Z1, Z2, PHASE, PERIOD, PENDING, START, DELIVERED, EARLY, PWIN = range(12)
-STATE_SLOTS = 12
+(CYCLE, TIME, Z0, Z1, Z2, PHASE, PERIOD, PENDING, START, DELIVERED, EARLY, PWIN,
+ DUE, DUE_TIME, DUE_OFFSET) = range(15)
+STATE_SLOTS = 15
 UP, DN = 1.0, -1.0
 
 # Slots of the scalar parameter vector
-FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU, HOLD_MODULUS = range(10)
+(FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU, HOLD_MODULUS,
+ LINEAR_DELAY, LINEAR_UP, LINEAR_EARLY) = range(13)
+SCALAR_SLOTS = 13
 
 # Kernel status codes
 OK, EXHAUSTED, STALLED = 0, 1, 2
@@ -33,9 +36,17 @@ class Parameters:
     The pump table gives the net charge per reference cycle against the
     REF-to-DIV offset (DIV edge time less REF edge time, so positive when REF
     leads), positive into the filter, measured at trim code table_trim and
-    scale code table_scale. Beyond the table the charge grows at icp_up or
-    icp_dn. The up current's share of a pulse, icp_up times the positive part
-    of the offset plus the reset overlap, is what the trim code scales.
+    scale code table_scale with the PFD in its tri-state mode (LIN low).
+    Beyond the table the charge grows at icp_up or icp_dn. The up current's
+    share of a pulse, icp_up times the positive part of the offset plus the
+    reset overlap, is what the trim code scales.
+
+    The linear table is the same curve with LIN high, measured at trim code
+    linear_trim. There DN runs from the DIV edge to the REF edge and UP from
+    the REF edge to DIV delayed by linear_delay (D), so the up share is
+    icp_up times (offset + D). EARLY compares the offset with linear_early
+    (-D/2 unless given) and PWIN is set when the offset leaves -D..0. A
+    model without a linear table refuses linear-mode runs.
 
     The filter is C2 from CP to ground, R1 and C1 in series from CP to ground,
     and R3 from CP to VTUNE with C3 from VTUNE to ground. C3 must include the
@@ -70,11 +81,20 @@ class Parameters:
     latency: int = 1
     trim_centre: int = 16
     source: str = "unstated"
+    linear_offset: np.ndarray = None
+    linear_charge: np.ndarray = None
+    linear_delay: float = None
+    linear_trim: int = None
+    linear_early: float = None
     eigen: tuple = field(init=False, repr=False)
 
     def __post_init__(self):
         self.pump_offset = np.asarray(self.pump_offset, dtype=float)
         self.pump_charge = np.asarray(self.pump_charge, dtype=float)
+        if self.linear_offset is not None:
+            self.linear_offset = np.asarray(self.linear_offset, dtype=float)
+        if self.linear_charge is not None:
+            self.linear_charge = np.asarray(self.linear_charge, dtype=float)
         self.band_vtune = np.asarray(self.band_vtune, dtype=float)
         self.band_frequency = np.atleast_2d(np.asarray(self.band_frequency, dtype=float))
         self.window = tuple(float(value) for value in self.window)
@@ -84,6 +104,31 @@ class Parameters:
     @property
     def bands(self):
         return self.band_frequency.shape[0]
+
+    @property
+    def has_linear(self):
+        return self.linear_offset is not None
+
+    @property
+    def linear_code(self):
+        return self.table_trim if self.linear_trim is None else self.linear_trim
+
+    @property
+    def linear_threshold(self):
+        return -0.5 * self.linear_delay if self.linear_early is None else self.linear_early
+
+    def linear_tables(self):
+        """The linear-mode table, or empty rows when the model has none."""
+        if self.has_linear:
+            return self.linear_offset, self.linear_charge
+        return np.zeros(0), np.zeros(0)
+
+    def pump_tables(self, linear):
+        if not linear:
+            return self.pump_offset, self.pump_charge
+        if not self.has_linear:
+            raise ModelError("these parameters carry no linear-mode pump curve")
+        return self.linear_offset, self.linear_charge
 
     def gains(self, trim, scale):
         """Charge gains of the up and down currents at a trim and scale code."""
@@ -99,11 +144,17 @@ class Parameters:
         return up, down
 
     def scalars(self):
-        values = np.zeros(10)
+        values = np.zeros(SCALAR_SLOTS)
         values[[FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU,
                 HOLD_MODULUS]] = [self.fref, self.c2, self.icp_up, self.icp_dn, self.overlap,
                                   self.vmid, self.vdd, self.pwin_threshold, self.hold_tau,
                                   self.hold_modulus]
+        if self.has_linear:
+            # the linear table was measured at its own trim code
+            values[LINEAR_DELAY] = self.linear_delay
+            values[LINEAR_UP] = (1 + self.trim_step * (self.table_trim - self.trim_centre)) \
+                / (1 + self.trim_step * (self.linear_code - self.trim_centre))
+            values[LINEAR_EARLY] = self.linear_threshold
         return values
 
 
@@ -121,23 +172,48 @@ def _positive(name, value):
         raise ModelError(f"{name} must be a positive number, got {value!r}")
 
 
+def _check_table(name, offsets, charges):
+    _finite_array(f"{name}_offset", offsets)
+    _finite_array(f"{name}_charge", charges, offsets.size)
+    if offsets.size < 3:
+        raise ModelError(f"the {name} table needs at least three points")
+    if np.any(np.diff(offsets) <= 0):
+        raise ModelError(f"{name} offsets must increase")
+    if np.any(np.diff(charges) <= 0):
+        raise ModelError(f"{name} charge must increase with the offset")
+    if not charges[0] < 0 < charges[-1]:
+        raise ModelError(f"the {name} charge must change sign over the table")
+
+
+def _check_linear(p):
+    """The linear-mode table and its delay come together or not at all."""
+    given = [p.linear_offset is not None, p.linear_charge is not None, p.linear_delay is not None]
+    if not any(given):
+        return
+    if not all(given):
+        raise ModelError("a linear-mode curve needs linear_offset, linear_charge and linear_delay")
+    _check_table("linear", p.linear_offset, p.linear_charge)
+    if not (isinstance(p.linear_delay, (int, float, np.floating)) and math.isfinite(p.linear_delay)
+            and 0 < p.linear_delay < 0.45 / p.fref):
+        raise ModelError(f"linear_delay {p.linear_delay!r} must lie between 0 and 0.45 of a "
+                         "reference period")
+    trim = p.linear_code
+    if not (isinstance(trim, (int, np.integer)) and 0 <= trim < TRIM_CODES):
+        raise ModelError(f"linear_trim {trim!r} is outside the codes")
+    early = p.linear_threshold
+    if not (isinstance(early, (int, float, np.floating)) and math.isfinite(early)
+            and -p.linear_delay < early < 0):
+        raise ModelError(f"linear_early {early!r} must lie inside -D..0")
+
+
 def check_parameters(parameters):
     """Refuse tables that are short, out of order or not finite, and values out of range."""
     p = parameters
 
-    # Pump table
-    _finite_array("pump_offset", p.pump_offset)
-    _finite_array("pump_charge", p.pump_charge, p.pump_offset.size)
-    if p.pump_offset.size < 3:
-        raise ModelError("the pump table needs at least three points")
-    if np.any(np.diff(p.pump_offset) <= 0):
-        raise ModelError("pump offsets must increase")
-    if np.any(np.diff(p.pump_charge) <= 0):
-        raise ModelError("pump charge must increase with the offset")
+    # Pump tables
+    _check_table("pump", p.pump_offset, p.pump_charge)
     if not p.pump_offset[0] < 0 < p.pump_offset[-1]:
         raise ModelError("the pump table must span zero offset")
-    if not p.pump_charge[0] < 0 < p.pump_charge[-1]:
-        raise ModelError("the pump charge must change sign over the table")
     for name in ("icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3", "fref", "vdd",
                  "pwin_threshold", "hold_tau"):
         _positive(name, getattr(p, name))
@@ -147,6 +223,7 @@ def check_parameters(parameters):
         raise ModelError(f"trim_step {p.trim_step!r} is not a fraction per code")
     if not (0 <= p.table_trim < TRIM_CODES and 0 < p.table_scale < SCALE_CODES):
         raise ModelError("the table's trim or scale code is outside the codes")
+    _check_linear(p)
 
     # Oscillator table
     _finite_array("band_vtune", p.band_vtune)
@@ -245,7 +322,7 @@ def _interpolate(x, grid, row):
 
 
 @njit(cache=True)
-def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges):
+def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges, linear=False):
     """Net charge of one PFD pulse pair at a trim and scale."""
     count = offsets.shape[0]
     if offset > offsets[count - 1]:
@@ -254,7 +331,11 @@ def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges):
         table = charges[0] + scalars[ICP_DN] * (offset - offsets[0])
     else:
         table = _interpolate(offset, offsets, charges)
-    up_share = scalars[ICP_UP] * (max(offset, 0.0) + scalars[OVERLAP])
+    if linear:
+        up_share = scalars[ICP_UP] * max(offset + scalars[LINEAR_DELAY], 0.0)
+        gain_up = gain_up * scalars[LINEAR_UP]
+    else:
+        up_share = scalars[ICP_UP] * (max(offset, 0.0) + scalars[OVERLAP])
     return gain_down * table + (gain_up - gain_down) * up_share
 
 
@@ -355,14 +436,20 @@ def _inject(state, charge, vectors, inverse, scalars):
 
 
 @njit(cache=True)
-def _close(state, offset, hold, gain_up, gain_down, scalars, offsets, charges, vectors, inverse):
+def _close(state, offset, hold, gain_up, gain_down, scalars, offsets, charges, vectors, inverse,
+           linear=False):
     """End a pulse pair: the rest of its charge, EARLY and PWIN."""
-    charge = _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges) - state[DELIVERED]
+    charge = _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges, linear) \
+        - state[DELIVERED]
     delivered = 0.0
     if not hold:
         delivered = _inject(state, charge, vectors, inverse, scalars)
-    state[EARLY] = 1.0 if offset > 0 else 0.0
-    state[PWIN] = 1.0 if abs(offset) > scalars[PWIN_THRESHOLD] else 0.0
+    if linear:
+        state[EARLY] = 1.0 if offset > scalars[LINEAR_EARLY] else 0.0
+        state[PWIN] = 1.0 if offset < -scalars[LINEAR_DELAY] or offset > 0.0 else 0.0
+    else:
+        state[EARLY] = 1.0 if offset > 0 else 0.0
+        state[PWIN] = 1.0 if abs(offset) > scalars[PWIN_THRESHOLD] else 0.0
     state[PENDING] = 0.0
     state[DELIVERED] = 0.0
     return delivered
@@ -372,8 +459,22 @@ def _close(state, offset, hold, gain_up, gain_down, scalars, offsets, charges, v
 def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_down,
              rates, vectors, inverse, scalars, offsets, charges, grid, table,
              out_offset, out_vtune, out_mean, out_frequency, out_charge, out_early, out_pwin,
-             div_times, div_count):
-    """Run count reference cycles, each centred on its REF edge."""
+             div_times, div_count, linears=None, linear_offsets=None, linear_charges=None):
+    """Run count reference cycles, each centred on its REF edge.
+
+    linears marks the cycles with LIN high, which use the linear tables. A call
+    without them runs every cycle in the tri-state mode.
+    """
+    if linears is None:
+        modes = np.zeros(count, dtype=np.bool_)
+    else:
+        modes = linears
+    if linear_offsets is None:
+        lin_offsets = offsets
+        lin_charges = charges
+    else:
+        lin_offsets = linear_offsets
+        lin_charges = linear_charges
     period_ref = 1.0 / scalars[FREF]
     latency = pipe.shape[0] - 1
     for step in range(count):
@@ -383,6 +484,11 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
         begin = state[TIME]
         row = table[bands[step]]
         hold = holds[step]
+        linear = modes[step]
+        if linear:
+            pump_offsets, pump_charges = lin_offsets, lin_charges
+        else:
+            pump_offsets, pump_charges = offsets, charges
         gain_up, gain_down = gains_up[step], gains_down[step]
         offset_seen = np.nan
         charge = 0.0
@@ -399,8 +505,13 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
                 state[Z0 + mode] = inverse[mode, 0] * values[0] + inverse[mode, 1] * values[1] \
                     + inverse[mode, 2] * values[2]
 
-        for half in range(2):
-            stop = ref_time if half == 0 else end_time
+        # Stops: the REF edge, a linear-mode pair's end at DIV + D, the cycle's end
+        ref_done = False
+        while True:
+            stop = end_time if ref_done else ref_time
+            due_stop = state[DUE] != 0.0 and state[DUE_TIME] < stop
+            if due_stop:
+                stop = state[DUE_TIME]
 
             # run the oscillator to the stop, firing DIV edges on the way
             while True:
@@ -449,29 +560,52 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
                     pipe[index] = pipe[index + 1]
                 state[PHASE] = 0.0
 
+                # a pair still waiting for DIV + D ends before a new DIV edge starts one
+                if state[DUE] != 0.0:
+                    state[DUE] = 0.0
+                    charge += _close(state, state[DUE_OFFSET], hold, gain_up, gain_down, scalars,
+                                     pump_offsets, pump_charges, vectors, inverse, linear)
+
                 # DIV edge at the PFD
                 if state[PENDING] == UP:
                     offset_seen = edge - state[START]
                     charge += _close(state, offset_seen, hold, gain_up, gain_down, scalars,
-                                     offsets, charges, vectors, inverse)
+                                     pump_offsets, pump_charges, vectors, inverse, linear)
                 elif state[PENDING] == 0.0:
                     state[PENDING] = DN
                     state[START] = edge
                     state[DELIVERED] = 0.0
 
-            # REF edge at the PFD
-            if half == 0:
-                if state[PENDING] == DN:
-                    offset_seen = state[START] - ref_time
+            # end of a linear-mode pair at DIV + D
+            if due_stop:
+                if state[DUE] != 0.0:
+                    state[DUE] = 0.0
+                    charge += _close(state, state[DUE_OFFSET], hold, gain_up, gain_down, scalars,
+                                     pump_offsets, pump_charges, vectors, inverse, linear)
+                continue
+
+            if ref_done:
+                break
+            ref_done = True
+
+            # REF edge at the PFD; with LIN high a DIV-led pair ends at DIV + D
+            if state[PENDING] == DN:
+                offset_seen = state[START] - ref_time
+                finish = state[START] + scalars[LINEAR_DELAY]
+                if linear and finish > ref_time:
+                    state[DUE] = 1.0
+                    state[DUE_TIME] = min(finish, end_time)
+                    state[DUE_OFFSET] = offset_seen
+                else:
                     charge += _close(state, offset_seen, hold, gain_up, gain_down, scalars,
-                                     offsets, charges, vectors, inverse)
-                elif state[PENDING] == 0.0:
-                    state[PENDING] = UP
-                    state[START] = ref_time
-                    state[DELIVERED] = 0.0
+                                     pump_offsets, pump_charges, vectors, inverse, linear)
+            elif state[PENDING] == 0.0:
+                state[PENDING] = UP
+                state[START] = ref_time
+                state[DELIVERED] = 0.0
 
         # deliver the charge of a pulse still open at the end of the cycle
-        if state[PENDING] != 0.0:
+        if state[PENDING] != 0.0 and state[DUE] == 0.0:
             if state[PENDING] == UP:
                 current = scalars[ICP_UP] * gain_up
             else:
@@ -586,12 +720,15 @@ def _start(parameters, state, band, first_periods):
 
 
 def _kernel(parameters, count, vector, pipe, cursor, moduli, bands, holds, gains_up, gains_down,
-            outputs, div_times, div_count):
+            outputs, div_times, div_count, linears):
+    if np.any(linears) and not parameters.has_linear:
+        raise ModelError("these parameters carry no linear-mode pump curve")
     rates, vectors, inverse = parameters.eigen
+    linear_offsets, linear_charges = parameters.linear_tables()
     status, done = _advance(count, vector, pipe, cursor, moduli, bands, holds, gains_up, gains_down,
                             rates, vectors, inverse, parameters.scalars(), parameters.pump_offset,
                             parameters.pump_charge, parameters.band_vtune, parameters.band_frequency,
-                            *outputs, div_times, div_count)
+                            *outputs, div_times, div_count, linears, linear_offsets, linear_charges)
     if status == EXHAUSTED:
         raise ModelError(f"the modulus sequence ran out in cycle {int(vector[CYCLE])}")
     if status == STALLED:
@@ -604,13 +741,15 @@ def _outputs(count):
             np.zeros(count), np.zeros(count), np.zeros(count)]
 
 
-def run(parameters, moduli, state, band, cycles=None, first_periods=(), trim=None, scale=None):
+def run(parameters, moduli, state, band, cycles=None, first_periods=(), trim=None, scale=None,
+        linear=False):
     """Run the loop for a number of reference cycles driven by a modulus sequence.
 
     moduli[j] is the modulus registered at DIV edge j. With the divider's
     latency L, the period from edge j to edge j + 1 lasts moduli[j - L]
     oscillator cycles, and first_periods gives the first L periods. trim and
-    scale default to the codes at which the pump table was measured. A
+    scale default to the codes at which the pump table was measured, and
+    linear selects the PFD's linear mode (LIN high) for the whole run. A
     sequence that runs out before the last cycle is an error.
     """
     moduli = _check_moduli("moduli", moduli)
@@ -627,7 +766,8 @@ def run(parameters, moduli, state, band, cycles=None, first_periods=(), trim=Non
     div_count = np.zeros(1, dtype=np.int64)
     _kernel(parameters, cycles, vector, pipe, cursor, moduli,
             np.full(cycles, band, dtype=np.int64), np.zeros(cycles, dtype=np.bool_),
-            np.full(cycles, gain_up), np.full(cycles, gain_down), outputs, div_times, div_count)
+            np.full(cycles, gain_up), np.full(cycles, gain_down), outputs, div_times, div_count,
+            np.full(cycles, bool(linear)))
 
     edges = div_times[:min(div_count[0], div_times.size)]
     first = np.asarray(first_periods, dtype=np.int64)
@@ -673,17 +813,19 @@ class Loop:
     def time(self):
         return float(self.vector[TIME])
 
-    def step(self, band, hold, trim, scale, moduli):
+    def step(self, band, hold, trim, scale, moduli, linear=False):
         """Advance one reference cycle.
 
-        band, trim (T) and scale (S) are the codes applied over the cycle and
-        hold is HOLD. moduli lists the modulus to register at each DIV edge
-        in turn; the cycle takes as many as edges fall in it and reports that
-        count as used. While HOLD is asserted the filter nodes are pulled to
-        VMID, the pump delivers nothing and every edge registers the hold
-        modulus without taking an entry. EARLY is 1 when REF led the last
-        decided pair, and PWIN is 1 when that pair's pulse outlasted the
-        PWIN threshold; both hold their level until the next pair ends.
+        band, trim (T) and scale (S) are the codes applied over the cycle,
+        hold is HOLD and linear is LIN. moduli lists the modulus to register
+        at each DIV edge in turn; the cycle takes as many as edges fall in it
+        and reports that count as used. While HOLD is asserted the filter
+        nodes are pulled to VMID, the pump delivers nothing and every edge
+        registers the hold modulus without taking an entry. EARLY is 1 when
+        REF led the last decided pair (in linear mode, when REF came before
+        DIV + D/2), and PWIN is 1 when that pair's pulse outlasted the PWIN
+        threshold (in linear mode, when REF fell outside DIV to DIV + D).
+        Both hold their level until the next pair ends.
         """
         band = _check_band(self.parameters, band)
         moduli = _check_moduli("moduli", moduli) if len(moduli) else np.zeros(0, np.int64)
@@ -694,7 +836,8 @@ class Loop:
         ref_time = self.vector[CYCLE] / self.parameters.fref
         _kernel(self.parameters, 1, self.vector, self.pipe, self.cursor, moduli,
                 np.array([band], dtype=np.int64), np.array([bool(hold)]),
-                np.array([gain_up]), np.array([gain_down]), outputs, self.edges, self.edge_count)
+                np.array([gain_up]), np.array([gain_down]), outputs, self.edges, self.edge_count,
+                np.array([bool(linear)]))
         if self.edge_count[0] > self.edges.size:
             raise ModelError(f"{self.edge_count[0]} DIV edges fell in one reference cycle")
         offset, vtune, mean, frequency, _, early, pwin = (values[0] for values in outputs)
@@ -702,14 +845,16 @@ class Loop:
                      float(vtune), float(mean), float(frequency), float(offset), int(early), int(pwin))
 
 
-def settled_state(parameters, band, ratio, trim=None, scale=None):
+def settled_state(parameters, band, ratio, trim=None, scale=None, linear=False):
     """The locked state at a constant ratio: every node at the VTUNE that gives ratio fref,
     and DIV at the offset where the pump's net charge is zero."""
     vtune = vtune_for(parameters, band, ratio * parameters.fref)
     gain_up, gain_down = parameters.gains(trim, scale)
-    low, high = parameters.pump_offset[0], parameters.pump_offset[-1]
-    net = lambda offset: _pump_charge(offset, gain_up, gain_down, parameters.scalars(),  # noqa: E731
-                                      parameters.pump_offset, parameters.pump_charge)
+    offsets, charges = parameters.pump_tables(linear)
+    scalars = parameters.scalars()
+    low, high = offsets[0], offsets[-1]
+    net = lambda offset: _pump_charge(offset, gain_up, gain_down, scalars,  # noqa: E731
+                                      offsets, charges, bool(linear))
     if not net(low) < 0 < net(high):
         raise ModelError("the pump's charge does not change sign over its table at these codes")
     for _ in range(200):
@@ -731,13 +876,18 @@ NOMINAL_CENTRES_MHZ = [2228, 2248, 2269, 2291, 2313, 2336, 2360, 2384,
 NOMINAL_KVCO = 78.2e6
 NOMINAL_KVCO_AT = 2384.5e6
 
+# Linear-mode delay D, the middle of the PFD's 2.5 to 4 ns
+NOMINAL_LINEAR_DELAY = 3e-9
+
 
 def nominal_parameters(vdd=1.8):
     """Parameters typed from the tt schematic, for benches that run no transistors.
 
     Filter from the loop filter's schematic with its wire loads and 1.27 pF of
     oscillator input in C3, Icp 300 uA at S = 4 as a straight line with the
-    PFD's 262 ps overlap, trim step 0.621 %, and the band table above.
+    PFD's 262 ps overlap, trim step 0.621 %, and the band table above. The
+    linear-mode curve is nominal too: a straight line of slope Iup + Idn
+    through the middle of the -D..0 window, with D = 3 ns.
     """
     vmid = (vdd - 0.1) / 2
     window = (0.45, vdd - 0.55)
@@ -747,9 +897,12 @@ def nominal_parameters(vdd=1.8):
     table = centres[:, None] + gains[:, None] * (grid[None, :] - vmid)
     icp = 300e-6
     offsets = np.linspace(-2e-9, 2e-9, 41)
+    delay = NOMINAL_LINEAR_DELAY
+    linear = np.linspace(-delay, 0.0, 31)
     return Parameters(
         fref=100e6, pump_offset=offsets, pump_charge=icp * offsets, icp_up=icp, icp_dn=icp,
         overlap=262e-12, table_trim=16, table_scale=4, trim_step=0.00621,
         r1=6.7e3, c1=140e-12, c2=5.32e-12, r3=6.7e3, c3=2.0e-12 + 20e-15 + 1.27e-12,
         band_vtune=grid, band_frequency=table, vdd=vdd, vmid=vmid, window=window,
-        source="nominal, typed from the tt schematic (no simulation)")
+        linear_offset=linear, linear_charge=2 * icp * (linear + 0.5 * delay), linear_delay=delay,
+        source="nominal, typed from the tt schematic (no simulation); linear-mode curve nominal")

@@ -207,6 +207,131 @@ def test_scale_speeds_the_loop(nominal):
     assert remaining[1] < 0.6 * remaining[0]
 
 
+# Linear mode
+
+def linear_run(parameters, cycles, step=0.0, trim=None):
+    state = loop.settled_state(parameters, BAND, RATIO, trim=trim, linear=True)
+    start = dataclasses.replace(state, offset=state.offset + step)
+    return state, loop.run(parameters, np.full(cycles + 2, RATIO), start, BAND, cycles=cycles,
+                           first_periods=[RATIO], trim=trim, linear=True)
+
+
+def test_linear_mode_locks_half_the_delay_before_ref(nominal):
+    print("settling in linear mode with the nominal straight curve")
+    state, trajectory = linear_run(nominal, 300)
+    assert state.offset == pytest.approx(-0.5 * nominal.linear_delay, rel=1e-6)
+    assert np.all(np.abs(trajectory.offset - state.offset) < 0.05e-12)
+    assert not np.any(trajectory.pwin)
+
+
+def test_linear_mode_lock_point_follows_the_current_ratio(nominal):
+    print("settling in linear mode with the up current 10 % strong and then 10 % weak")
+    delay = nominal.linear_delay
+    for ratio in (1.1, 0.9):
+        # Up and down parts of the window curve scaled apart: Q = Iup (x + D) + Idn x
+        icp = 300e-6
+        charge = icp * ratio * (nominal.linear_offset + delay) + icp * nominal.linear_offset
+        parameters = dataclasses.replace(nominal, linear_charge=charge, icp_up=icp * ratio)
+        state, trajectory = linear_run(parameters, 300)
+        expected = -ratio * delay / (1 + ratio)
+        assert state.offset == pytest.approx(expected, rel=1e-4)
+        assert trajectory.offset[-1] == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_linear_mode_step_follows_a_loop_of_twice_the_gain(nominal):
+    print("running a 200 ps phase step in linear mode against the linear loop")
+    step = 200e-12
+    state, trajectory = linear_run(nominal, 700, step=step)
+    kvco = loop.oscillator_gain(nominal, BAND, trajectory.vtune[0])
+    error = trajectory.offset - state.offset
+    _, response = signal.step(error_response(nominal, kvco, RATIO, 600e-6), T=trajectory.ref_time)
+    assert np.max(np.abs(error - step * response)) < 0.04 * step
+    _, single = signal.step(error_response(nominal, kvco, RATIO, 300e-6), T=trajectory.ref_time)
+    assert np.max(np.abs(error - step * single)) > 0.1 * step
+
+
+def test_linear_mode_trim_moves_the_lock_point(nominal):
+    print("settling in linear mode at trim codes 0 and 31")
+    delay = nominal.linear_delay
+    for trim in (0, 31):
+        state, trajectory = linear_run(nominal, 400, trim=trim)
+        ratio = 1 + nominal.trim_step * (trim - 16)
+        expected = -ratio * delay / (1 + ratio)
+        assert state.offset == pytest.approx(expected, rel=1e-6)
+        assert trajectory.offset[-1] == pytest.approx(expected, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("shift, early, pwin", [
+    (0.3e-9, 1, 0), (-0.3e-9, 0, 0), (1.8e-9, 1, 1), (-1.8e-9, 0, 1)])
+def test_linear_mode_early_and_pwin(nominal, shift, early, pwin):
+    print(f"stepping once in linear mode {shift * 1e9:+.1f} ns from the window's middle")
+    state = loop.settled_state(nominal, BAND, RATIO, linear=True)
+    stepping = loop.Loop(nominal, dataclasses.replace(state, offset=state.offset + shift), BAND,
+                         first_periods=[RATIO])
+    result = stepping.step(BAND, False, 16, 4, [RATIO] * 3, linear=True)
+    assert (result.early, result.pwin) == (early, pwin)
+    assert result.offset == pytest.approx(state.offset + shift, abs=1e-15)
+
+
+def test_linear_mode_stepping_matches_batch_run(nominal):
+    print("stepping the loop in linear mode against the batch run")
+    nint, frac = 24, 6554
+    moduli = requant.fast_moduli(nint, frac, 300).astype(np.int64) + nint
+    state = loop.settled_state(nominal, BAND, nint + frac / 2**16, linear=True)
+    batch = loop.run(nominal, moduli, state, BAND, cycles=200, first_periods=[nint], linear=True)
+    stepping = loop.Loop(nominal, state, BAND, first_periods=[nint])
+    cursor = 0
+    edges = []
+    for cycle in range(200):
+        result = stepping.step(BAND, False, 16, 4, moduli[cursor:cursor + 3], linear=True)
+        cursor += result.used
+        edges += result.div_times
+        assert result.vtune == batch.vtune[cycle]
+    assert np.array_equal(edges, batch.div_times)
+
+
+def test_switch_to_linear_mode_moves_the_lock_point(nominal):
+    print("locking in tri-state mode, then raising LIN")
+    state = loop.settled_state(nominal, BAND, RATIO)
+    stepping = loop.Loop(nominal, state, BAND, first_periods=[RATIO])
+    for _ in range(50):
+        result = stepping.step(BAND, False, 16, 4, [RATIO] * 3)
+    assert result.offset == pytest.approx(state.offset, abs=0.1e-12)
+    offsets = []
+    for _ in range(600):
+        offsets.append(stepping.step(BAND, False, 16, 4, [RATIO] * 3, linear=True).offset)
+    assert offsets[-1] == pytest.approx(-0.5 * nominal.linear_delay, abs=1e-12)
+    assert min(offsets) > -nominal.linear_delay
+
+
+def test_linear_mode_without_its_curve_fails(nominal):
+    print("asking for linear mode from parameters with no linear curve")
+    bare = dataclasses.replace(nominal, linear_offset=None, linear_charge=None, linear_delay=None)
+    state = loop.settled_state(bare, BAND, RATIO)
+    with pytest.raises(loop.ModelError, match="linear"):
+        loop.run(bare, np.full(20, RATIO), state, BAND, cycles=10, first_periods=[RATIO], linear=True)
+    with pytest.raises(loop.ModelError, match="linear"):
+        loop.Loop(bare, state, BAND, first_periods=[RATIO]).step(BAND, False, 16, 4, [RATIO] * 3,
+                                                                linear=True)
+    with pytest.raises(loop.ModelError, match="linear"):
+        loop.settled_state(bare, BAND, RATIO, linear=True)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"linear_delay": None}, "linear_delay"),
+    ({"linear_delay": 6e-9}, "linear_delay"),
+    ({"linear_charge": np.linspace(1e-12, -1e-12, 31)}, "increase"),
+    ({"linear_charge": np.full(31, np.nan)}, "not finite"),
+    ({"linear_charge": np.zeros(5)}, "shape|values"),
+    ({"linear_trim": 40}, "linear_trim"),
+    ({"linear_early": 1e-9}, "linear_early"),
+])
+def test_garbled_linear_curves_fail(nominal, change, message):
+    print(f"building parameters with {sorted(change)} garbled")
+    with pytest.raises(loop.ModelError, match=message):
+        dataclasses.replace(nominal, **change)
+
+
 # Garbled inputs
 
 @pytest.mark.parametrize("change, message", [
