@@ -7,13 +7,13 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
-from scipy import ndimage
 
 import loop
 import loopmeasure
 import noise
 import pump_scale
 import requant
+import spectra
 from benchlib import ROOT, BenchError, DeckTemplate, band_pins, measures, progress, tie_lines
 
 FREF = 100e6
@@ -86,11 +86,12 @@ class Spur:
     line: bool
 
 
-def phase_lines(errors, frequency, fref=FREF):
-    """Line level in dBc of each bin of the oscillator's timing error, with its floor.
+def in_band_spur(errors, frequency, fref=FREF, band=IN_BAND_HZ, threshold_db=LINE_DB):
+    """The highest in-band line of the oscillator's phase; with no line found, the highest peak, as a bound.
 
-    errors is the oscillator's timing error at each reference cycle in s. A
-    sinusoidal error of amplitude a reads 20 log10(pi f a) dBc at its bin.
+    errors is the oscillator's timing error at each reference cycle in s. The
+    whole record is one Hann periodogram, so its bins are fref over its length
+    apart, and a sinusoidal error of amplitude a reads 20 log10(pi f a) dBc.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 8 * FLOOR_BINS:
@@ -99,34 +100,15 @@ def phase_lines(errors, frequency, fref=FREF):
         raise BenchError("the timing error record holds values that are not finite")
     if not (math.isfinite(frequency) and frequency > 0):
         raise BenchError(f"output frequency {frequency!r} is not positive")
-
-    # Hann window, scaled so that a line on a bin reads its amplitude
-    window = np.hanning(errors.size)
     phase = 2 * np.pi * frequency * (errors - errors.mean())
-    amplitude = 2 * np.abs(np.fft.rfft(phase * window)) / window.sum()
-    level = 20 * np.log10(np.maximum(amplitude / 2, 1e-30))
-    bins = np.arange(level.size) * fref / errors.size
-
-    # Running median floor in power, corrected to the mean of a single bin's noise
-    power = 10 ** (level / 10)
-    floor = ndimage.median_filter(power, size=FLOOR_BINS, mode="nearest") / math.log(2)
-    return bins, level, 10 * np.log10(np.maximum(floor, 1e-300))
-
-
-def in_band_spur(bins, level, floor, band=IN_BAND_HZ, threshold_db=LINE_DB):
-    """The highest line in band; with no line found, the highest bin, as a bound."""
-    bins, level, floor = (np.asarray(values, dtype=float) for values in (bins, level, floor))
-    if not (bins.shape == level.shape == floor.shape) or bins.ndim != 1:
-        raise BenchError("spectrum vectors differ in shape")
-    inside = np.nonzero((bins >= band[0]) & (bins <= band[1]))[0]
-    if inside.size == 0:
-        raise BenchError(f"no bin lies in {band[0]:.0f}..{band[1]:.0f} Hz")
-    lines = inside[level[inside] - floor[inside] >= threshold_db]
-    if lines.size:
-        best = lines[np.argmax(level[lines])]
-        return Spur(float(level[best]), float(bins[best]), True)
-    best = inside[np.argmax(level[inside])]
-    return Spur(float(level[best]), float(bins[best]), False)
+    try:
+        found = spectra.peaks(phase, fref, band=band, segment=errors.size, min_segments=1,
+                              lowest_bins=1, floor_bins=FLOOR_BINS)
+    except spectra.SpectrumError as error:
+        raise BenchError(f"spur search: {error}") from None
+    lines = [line for line in found if line.excess_db >= threshold_db]
+    best = max(lines or found, key=lambda line: line.level)
+    return Spur(spectra.phase_dbc(best.level), best.frequency, bool(lines))
 
 
 def worst(results):
@@ -161,7 +143,7 @@ def word_spur(parameters, nint, frac, moduli):
     if errors.size != RECORD_CYCLES:
         raise BenchError(f"word {nint}+{frac}: {errors.size} DIV edges recorded, "
                          f"{RECORD_CYCLES} needed")
-    return in_band_spur(*phase_lines(errors, frequency, parameters.fref))
+    return in_band_spur(errors, frequency, parameters.fref)
 
 
 def word_moduli(nint, frac):

@@ -1,5 +1,6 @@
 # Spectral line search
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,9 +16,18 @@ class SpectrumError(ValueError):
 
 @dataclass(frozen=True)
 class Line:
+    """A peak of the spectrum.
+
+    power is the lobe's power above the floor. level is the line's power read
+    from its peak bin through the window's noise bandwidth, exact for a tone
+    on a bin and up to 1.42 dB low half a bin off, and unaffected by lines two
+    bins away. Both are in the sequence's units squared.
+    """
+
     frequency: float
     excess_db: float
     power: float
+    level: float = math.nan
 
 
 @dataclass(frozen=True)
@@ -26,17 +36,20 @@ class Spectrum:
     density: np.ndarray
     floor: np.ndarray
     segments: int
+    bandwidth_bins: float = 1.5
 
     @property
     def excess_db(self):
         return 10 * np.log10(self.density / self.floor)
 
 
-def spectrum(sequence, rate, segment=1 << 14, floor_bins=65, lowest_bins=4):
+def spectrum(sequence, rate, segment=1 << 14, floor_bins=65, lowest_bins=4, min_segments=4):
     """Welch density (Hann, half overlap, mean removed) and its running median floor.
 
     Bins below lowest_bins and the Nyquist bin are dropped. The floor is corrected for the
     median's bias against the mean of a chi-squared estimate, so that noise sits at 0 dB.
+    A single segment (min_segments 1) gives one periodogram, whose floor comes from its
+    neighbouring bins alone.
     """
     values = np.asarray(sequence, dtype=np.float64)
     if values.ndim != 1:
@@ -49,10 +62,12 @@ def spectrum(sequence, rate, segment=1 << 14, floor_bins=65, lowest_bins=4):
         raise SpectrumError(f"segment of {segment} is short for a floor of {floor_bins} bins")
     if floor_bins < 3 or floor_bins % 2 == 0:
         raise SpectrumError(f"floor width {floor_bins} must be odd and at least 3")
+    if not (isinstance(min_segments, int) and min_segments >= 1):
+        raise SpectrumError(f"min_segments {min_segments!r} must be a count of one or more")
     segments = (len(values) - segment // 2) // (segment // 2)
-    if segments < 4:
+    if segments < min_segments:
         raise SpectrumError(f"{len(values)} samples give {max(segments, 0)} segments of {segment}, "
-                            "at least 4 needed")
+                            f"at least {min_segments} needed")
 
     frequency, density = signal.welch(values, fs=rate, window="hann", nperseg=segment,
                                       noverlap=segment // 2, detrend="constant",
@@ -62,10 +77,12 @@ def spectrum(sequence, rate, segment=1 << 14, floor_bins=65, lowest_bins=4):
         raise SpectrumError("the spectrum has bins with no power, so it has no floor")
 
     # Half-overlapped Hann segments are correlated by 1/6, which lowers the degrees of freedom
-    freedom = 2 * segments / (1 + 2 * (1 / 6) ** 2)
+    freedom = 2.0 if segments == 1 else 2 * segments / (1 + 2 * (1 / 6) ** 2)
     bias = stats.chi2.median(freedom) / freedom
     floor = ndimage.median_filter(density, size=floor_bins, mode="nearest") / bias
-    return Spectrum(frequency, density, floor, segments)
+    window = signal.get_window("hann", segment)
+    bandwidth = segment * np.sum(window ** 2) / np.sum(window) ** 2
+    return Spectrum(frequency, density, floor, segments, float(bandwidth))
 
 
 def lines(sequence, rate, threshold_db=6.0, **settings):
@@ -82,6 +99,26 @@ def largest_line(sequence, rate, **settings):
     return found[0]
 
 
+def peaks(sequence, rate, band=None, **settings):
+    """Every peak inside band (low, high in Hz), highest over the floor first."""
+    found = _peaks(spectrum(sequence, rate, **settings))
+    if band is not None:
+        low, high = band
+        if not (np.isfinite(low) and np.isfinite(high) and 0 <= low < high):
+            raise SpectrumError(f"band {band!r} is not a rising pair of frequencies")
+        found = [line for line in found if low <= line.frequency <= high]
+        if not found:
+            raise SpectrumError(f"no peak lies in {low:.0f}..{high:.0f} Hz")
+    return found
+
+
+def phase_dbc(power):
+    """Level in dBc of a phase tone of power rad^2 (its sidebands are each half its amplitude)."""
+    if not (np.isfinite(power) and power > 0):
+        raise SpectrumError(f"phase tone power {power!r} is not positive")
+    return 10 * math.log10(power / 2)
+
+
 def _peaks(result):
     excess = result.excess_db
     step = result.frequency[1] - result.frequency[0]
@@ -95,6 +132,7 @@ def _peaks(result):
     for peak in peaks:
         lobe = slice(max(peak - LOBE_BINS, 0), peak + LOBE_BINS + 1)
         power = float(np.sum(result.density[lobe] - result.floor[lobe]) * step)
-        found.append(Line(float(result.frequency[peak]), float(excess[peak]), power))
+        level = float(result.density[peak] * result.bandwidth_bins * step)
+        found.append(Line(float(result.frequency[peak]), float(excess[peak]), power, level))
     found.sort(key=lambda line: line.excess_db, reverse=True)
     return found

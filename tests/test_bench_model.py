@@ -16,8 +16,8 @@ FOUT = 2.4e9
 COUNT = bm.RECORD_CYCLES
 
 
-def tone(frequency, level_dbc, count=COUNT, noise=0.0, seed=3):
-    """Timing error carrying one line of a given level, with optional white noise."""
+def tone(frequency, level_dbc, count=COUNT, noise=1e-18, seed=3):
+    """Timing error carrying one line of a given level over white noise."""
     amplitude = 10 ** (level_dbc / 20) / (np.pi * FOUT)
     k = np.arange(count)
     rng = np.random.default_rng(seed)
@@ -36,7 +36,7 @@ def asymmetric(parameters, share):
 def test_known_tone_reads_its_level():
     print("measuring a -50 dBc line at 500 kHz over white timing noise")
     on_bin = 656 * bm.FREF / COUNT
-    spur = bm.in_band_spur(*bm.phase_lines(tone(on_bin, -50.0, noise=20e-15), FOUT))
+    spur = bm.in_band_spur(tone(on_bin, -50.0, noise=20e-15), FOUT)
     assert spur.line
     assert spur.offset_hz == pytest.approx(on_bin)
     assert spur.level_dbc == pytest.approx(-50.0, abs=0.2)
@@ -45,16 +45,26 @@ def test_known_tone_reads_its_level():
 def test_tone_twice_as_large_reads_6_db_higher():
     print("measuring lines of two amplitudes")
     on_bin = 100 * bm.FREF / COUNT
-    small = bm.in_band_spur(*bm.phase_lines(tone(on_bin, -56.0), FOUT))
-    large = bm.in_band_spur(*bm.phase_lines(2 * tone(on_bin, -56.0), FOUT))
+    small = bm.in_band_spur(tone(on_bin, -56.0), FOUT)
+    large = bm.in_band_spur(2 * tone(on_bin, -56.0), FOUT)
     assert large.level_dbc - small.level_dbc == pytest.approx(6.02, abs=0.05)
     assert small.level_dbc == pytest.approx(-56.0, abs=0.05)
+
+
+def test_the_larger_of_two_lines_is_reported_in_either_order():
+    print("measuring lines of -48 and -55 dBc at 200 and 700 kHz, swapped")
+    first, second = 262 * bm.FREF / COUNT, 918 * bm.FREF / COUNT
+    for low, high in ((first, second), (second, first)):
+        errors = tone(low, -48.0) + tone(high, -55.0, seed=4) + 1e-15 * np.random.default_rng(1).standard_normal(COUNT)
+        spur = bm.in_band_spur(errors, FOUT)
+        assert spur.offset_hz == pytest.approx(low)
+        assert spur.level_dbc == pytest.approx(-48.0, abs=0.2)
 
 
 def test_tone_out_of_band_is_not_an_in_band_line():
     print("measuring a line at 5 MHz, outside the band")
     errors = tone(5e6, -30.0, noise=5e-15)
-    spur = bm.in_band_spur(*bm.phase_lines(errors, FOUT))
+    spur = bm.in_band_spur(errors, FOUT)
     assert not spur.line
     assert spur.level_dbc < -60
 
@@ -62,7 +72,7 @@ def test_tone_out_of_band_is_not_an_in_band_line():
 def test_noise_alone_reads_as_a_bound_not_a_line():
     print("measuring white timing noise alone")
     errors = np.random.default_rng(9).standard_normal(COUNT) * 50e-15
-    spur = bm.in_band_spur(*bm.phase_lines(errors, FOUT))
+    spur = bm.in_band_spur(errors, FOUT)
     assert not spur.line
 
 
@@ -78,20 +88,18 @@ def test_worst_is_picked_in_either_order():
     (np.zeros(100), FOUT, "too short"),
     (np.zeros((2, COUNT)), FOUT, "too short"),
     (np.zeros(COUNT), float("nan"), "not positive"),
+    (np.zeros(COUNT), FOUT, "no power"),
 ])
 def test_garbled_records_fail(errors, frequency, message):
     print(f"measuring a garbled record ({message})")
     with pytest.raises(BenchError, match=message):
-        bm.phase_lines(errors, frequency)
+        bm.in_band_spur(errors, frequency)
 
 
-def test_garbled_spectra_and_results_fail():
-    print("searching garbled spectra and empty results")
-    bins, level, floor = bm.phase_lines(tone(1e5, -50.0), FOUT)
-    with pytest.raises(BenchError, match="shape"):
-        bm.in_band_spur(bins[:-1], level, floor)
-    with pytest.raises(BenchError, match="no bin"):
-        bm.in_band_spur(bins, level, floor, band=(60e6, 70e6))
+def test_garbled_bands_and_results_fail():
+    print("searching an empty band and picking from empty results")
+    with pytest.raises(BenchError, match="no peak"):
+        bm.in_band_spur(tone(1e5, -50.0), FOUT, band=(60e6, 70e6))
     with pytest.raises(BenchError, match="no spur"):
         bm.worst([])
     with pytest.raises(BenchError, match="not finite"):
@@ -125,7 +133,7 @@ def test_pulse_train_of_moduli_matches_the_linear_loop():
     state = loop.settled_state(parameters, 8, ratio)
     trajectory = loop.run(parameters, moduli, state, 8, cycles=cycles - 4, first_periods=[24])
     errors = trajectory.vco_error(ratio, bm.FREF)[bm.SETTLE_CYCLES:bm.SETTLE_CYCLES + COUNT]
-    bins, level, _ = bm.phase_lines(errors, ratio * bm.FREF)
+    spur = bm.in_band_spur(errors, ratio * bm.FREF)
 
     # A square wave of one cycle peak to peak, through the closed loop
     frequency = bm.FREF / period
@@ -134,8 +142,9 @@ def test_pulse_train_of_moduli_matches_the_linear_loop():
     closed = abs(gain / (1 + gain))
     amplitude = (2 / period) / np.sin(np.pi / period)
     expected = 20 * np.log10(np.pi * amplitude * closed)
-    index = int(round(frequency / (bm.FREF / COUNT)))
-    assert level[index] == pytest.approx(expected, abs=0.3)
+    assert spur.line
+    assert spur.offset_hz == pytest.approx(frequency)
+    assert spur.level_dbc == pytest.approx(expected, abs=0.3)
 
 
 @pytest.fixture(scope="module")
@@ -171,7 +180,7 @@ def test_filter_elements_are_placed_from_the_schematic():
     places = bm.filter_elements(cards)
     names = {place: sorted(element.name for element in elements) for place, elements in places.items()}
     assert names == {"C2": ["CwCP", "XC2"], "R1": ["XR1"], "C1": ["XC1"], "R3": ["XR3"],
-                     "C3": ["CwVTUNE", "XC3"]}
+                     "C3": ["CwVTUNE"]}
 
 
 def test_filter_with_a_stray_element_fails():

@@ -138,3 +138,72 @@ def test_garbled_input_fails(garbled):
 def test_strings_fail():
     with pytest.raises((spectra.SpectrumError, ValueError)):
         spectra.lines(["a", "b"] * 100000, RATE, segment=SEGMENT)
+
+
+# Absolute levels
+
+LONG = 1 << 17
+
+
+def test_tone_on_a_bin_reads_its_power_from_one_periodogram():
+    frequency = 3001 * RATE / LONG
+    amplitude = 0.02
+    print(f"tone of {amplitude} on a bin at {frequency / 1e3:.2f} kHz, one segment of {LONG}")
+    sequence = tone(amplitude, frequency, samples=LONG) + noise(12, 1e-4, samples=LONG)
+    found = spectra.peaks(sequence, RATE, band=(1e3, 10e6), segment=LONG, min_segments=1)
+    line = max(found, key=lambda line: line.level)
+    assert line.frequency == pytest.approx(frequency)
+    assert 10 * np.log10(line.level / (amplitude ** 2 / 2)) == pytest.approx(0.0, abs=0.05)
+    doubled = spectra.peaks(2 * sequence, RATE, band=(1e3, 10e6), segment=LONG, min_segments=1)
+    ratio = max(line.level for line in doubled) / line.level
+    assert 10 * np.log10(ratio) == pytest.approx(6.02, abs=0.05)
+
+
+def test_phase_tone_reads_in_dbc():
+    amplitude = 2 * 10 ** (-50 / 20)
+    frequency = 700 * RATE / LONG
+    print(f"phase tone of {amplitude:.3e} rad, -50 dBc sidebands")
+    sequence = tone(amplitude, frequency, samples=LONG) + noise(13, 1e-7, samples=LONG)
+    line = spectra.peaks(sequence, RATE, band=(1e3, 1e6), segment=LONG, min_segments=1)[0]
+    assert spectra.phase_dbc(line.level) == pytest.approx(-50.0, abs=0.05)
+    assert spectra.phase_dbc(line.power) == pytest.approx(-50.0, abs=0.1)
+
+
+def test_comb_two_bins_apart_keeps_each_level():
+    print("a comb of lines every second bin, alternating 0.01 and 0.007")
+    count = np.arange(LONG)
+    sequence = noise(14, 1e-6, samples=LONG)
+    for index, bin_number in enumerate(range(1000, 1040, 2)):
+        amplitude = 0.01 if index % 2 == 0 else 0.007
+        sequence = sequence + amplitude * np.cos(2 * np.pi * bin_number * count / LONG + 2 * index)
+    found = spectra.peaks(sequence, RATE, band=(1000 * RATE / LONG, 1038.5 * RATE / LONG),
+                          segment=LONG, min_segments=1)
+    levels = {round(line.frequency * LONG / RATE): line.level for line in found}
+    for index, bin_number in enumerate(range(1000, 1040, 2)):
+        amplitude = 0.01 if index % 2 == 0 else 0.007
+        assert 10 * np.log10(levels[bin_number] / (amplitude ** 2 / 2)) == pytest.approx(0.0, abs=0.05)
+
+
+def test_tone_half_a_bin_off_reads_low_by_the_scalloping_loss():
+    frequency = 2000.5 * RATE / LONG
+    print("tone half a bin off, one segment")
+    sequence = tone(0.01, frequency, samples=LONG) + noise(15, 1e-6, samples=LONG)
+    line = max(spectra.peaks(sequence, RATE, band=(1e3, 5e6), segment=LONG, min_segments=1),
+               key=lambda line: line.level)
+    assert 10 * np.log10(line.level / (0.01 ** 2 / 2)) == pytest.approx(-1.42, abs=0.05)
+    assert line.power == pytest.approx(0.01 ** 2 / 2, rel=0.1)
+
+
+@pytest.mark.parametrize("garbled", ["band", "empty band", "segments", "power"])
+def test_garbled_absolute_requests_fail(garbled):
+    print(f"garbled absolute-level request: {garbled}")
+    sequence = noise(16, samples=LONG)
+    with pytest.raises(spectra.SpectrumError):
+        if garbled == "band":
+            spectra.peaks(sequence, RATE, band=(2e6, 1e6), segment=LONG, min_segments=1)
+        elif garbled == "empty band":
+            spectra.peaks(sequence, RATE, band=(60e6, 70e6), segment=LONG, min_segments=1)
+        elif garbled == "segments":
+            spectra.peaks(sequence[:LONG - 1], RATE, segment=LONG, min_segments=1)
+        else:
+            spectra.phase_dbc(0.0)
