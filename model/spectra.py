@@ -101,14 +101,13 @@ def largest_line(sequence, rate, **settings):
 
 def peaks(sequence, rate, band=None, **settings):
     """Every peak inside band (low, high in Hz), highest over the floor first."""
-    found = _peaks(spectrum(sequence, rate, **settings))
     if band is not None:
         low, high = band
         if not (np.isfinite(low) and np.isfinite(high) and 0 <= low < high):
             raise SpectrumError(f"band {band!r} is not a rising pair of frequencies")
-        found = [line for line in found if low <= line.frequency <= high]
-        if not found:
-            raise SpectrumError(f"no peak lies in {low:.0f}..{high:.0f} Hz")
+    found = _peaks(spectrum(sequence, rate, **settings), band)
+    if not found:
+        raise SpectrumError("no peak lies in the band" if band is not None else "the spectrum has no peak")
     return found
 
 
@@ -119,7 +118,7 @@ def phase_dbc(power):
     return 10 * math.log10(power / 2)
 
 
-def _peaks(result):
+def _peaks(result, band=None):
     excess = result.excess_db
     step = result.frequency[1] - result.frequency[0]
 
@@ -127,12 +126,17 @@ def _peaks(result):
     rising = np.concatenate(([True], excess[1:] > excess[:-1]))
     falling = np.concatenate((excess[:-1] >= excess[1:], [True]))
     peaks = np.nonzero(rising & falling)[0]
+    if band is not None:
+        inside = result.frequency[peaks]
+        peaks = peaks[(inside >= band[0]) & (inside <= band[1])]
 
-    found = []
-    for peak in peaks:
-        lobe = slice(max(peak - LOBE_BINS, 0), peak + LOBE_BINS + 1)
-        power = float(np.sum(result.density[lobe] - result.floor[lobe]) * step)
-        level = float(result.density[peak] * result.bandwidth_bins * step)
-        found.append(Line(float(result.frequency[peak]), float(excess[peak]), power, level))
-    found.sort(key=lambda line: line.excess_db, reverse=True)
-    return found
+    # lobe sums from a running sum, clipped at the ends
+    above = np.concatenate(([0.0], np.cumsum(result.density - result.floor)))
+    first = np.maximum(peaks - LOBE_BINS, 0)
+    last = np.minimum(peaks + LOBE_BINS + 1, excess.size)
+    powers = (above[last] - above[first]) * step
+    levels = result.density[peaks] * result.bandwidth_bins * step
+
+    order = np.argsort(-excess[peaks], kind="stable")
+    return [Line(float(result.frequency[peaks[index]]), float(excess[peaks[index]]),
+                 float(powers[index]), float(levels[index])) for index in order]
