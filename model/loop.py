@@ -325,17 +325,32 @@ def _interpolate(x, grid, row):
 def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges, linear=False):
     """Net charge of one PFD pulse pair at a trim and scale."""
     count = offsets.shape[0]
-    if offset > offsets[count - 1]:
-        table = charges[count - 1] + scalars[ICP_UP] * (offset - offsets[count - 1])
-    elif offset < offsets[0]:
-        table = charges[0] + scalars[ICP_DN] * (offset - offsets[0])
-    else:
-        table = _interpolate(offset, offsets, charges)
+    up, down = scalars[ICP_UP], scalars[ICP_DN]
     if linear:
-        up_share = scalars[ICP_UP] * max(offset + scalars[LINEAR_DELAY], 0.0)
+        # beyond the table both currents act inside the window and one outside it
+        delay = scalars[LINEAR_DELAY]
+        if offset > offsets[count - 1]:
+            edge = offsets[count - 1]
+            inside = max(min(offset, 0.0) - edge, 0.0)
+            outside = max(offset - max(edge, 0.0), 0.0)
+            table = charges[count - 1] + (up + down) * inside + up * outside
+        elif offset < offsets[0]:
+            edge = offsets[0]
+            inside = max(edge - max(offset, -delay), 0.0)
+            outside = max(min(edge, -delay) - offset, 0.0)
+            table = charges[0] - (up + down) * inside - down * outside
+        else:
+            table = _interpolate(offset, offsets, charges)
+        up_share = up * max(offset + delay + scalars[OVERLAP], 0.0)
         gain_up = gain_up * scalars[LINEAR_UP]
     else:
-        up_share = scalars[ICP_UP] * (max(offset, 0.0) + scalars[OVERLAP])
+        if offset > offsets[count - 1]:
+            table = charges[count - 1] + up * (offset - offsets[count - 1])
+        elif offset < offsets[0]:
+            table = charges[0] + down * (offset - offsets[0])
+        else:
+            table = _interpolate(offset, offsets, charges)
+        up_share = up * (max(offset, 0.0) + scalars[OVERLAP])
     return gain_down * table + (gain_up - gain_down) * up_share
 
 

@@ -255,10 +255,27 @@ def test_linear_mode_trim_moves_the_lock_point(nominal):
     delay = nominal.linear_delay
     for trim in (0, 31):
         state, trajectory = linear_run(nominal, 400, trim=trim)
+        # UP runs from REF to DIV + D plus the reset overlap, so the trim moves that share
         ratio = 1 + nominal.trim_step * (trim - 16)
-        expected = -ratio * delay / (1 + ratio)
+        expected = -(ratio * delay + (ratio - 1) * nominal.overlap) / (1 + ratio)
         assert state.offset == pytest.approx(expected, rel=1e-6)
         assert trajectory.offset[-1] == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_linear_curve_extends_with_both_currents_inside_the_window(nominal):
+    print("cutting the nominal linear curve to its middle third and settling from 1 ns out")
+    keep = np.abs(nominal.linear_offset + 0.5 * nominal.linear_delay) <= 0.5e-9
+    short = dataclasses.replace(nominal, linear_offset=nominal.linear_offset[keep],
+                                linear_charge=nominal.linear_charge[keep])
+    scalars = short.scalars()
+    for offset in (-2.9e-9, -2.2e-9, -0.6e-9, -0.1e-9):
+        expected = 600e-6 * (offset + 1.5e-9)
+        got = loop._pump_charge(offset, 1.0, 1.0, scalars, short.linear_offset, short.linear_charge, True)
+        assert got == pytest.approx(expected, rel=1e-9)
+    for offset, expected in ((0.5e-9, 300e-6 * 1.5e-9 + 300e-6 * 0.5e-9),
+                             (-3.5e-9, -300e-6 * 1.5e-9 - 300e-6 * 0.5e-9)):
+        got = loop._pump_charge(offset, 1.0, 1.0, scalars, short.linear_offset, short.linear_charge, True)
+        assert got == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("shift, early, pwin", [
