@@ -73,7 +73,8 @@ tests/test_loop_model.py holds these known answers:
 | linear mode, nominal curve | lock at −D/2, no PWIN | 0.05 ps |
 | linear mode, up current 10 % strong and 10 % weak | lock at −D·r/(1 + r) | 0.1 ps |
 | linear mode, 200 ps phase step | linear loop at Iup + Idn, and not at Icp | 4 % of the step; over 10 % |
-| linear mode, trim at 0 and 31 | lock at −D·r/(1 + r) from the trimmed up current | 0.1 ps |
+| linear mode, trim at 0 and 31 | lock at −(r·D + (r − 1)·overlap)/(1 + r) from the trimmed up current | 0.1 ps |
+| linear curve cut to its middle third | charge beyond it at I_up + I_dn inside the window, one current outside | 10⁻⁹ |
 | linear mode, REF 0.3 and 1.8 ns either side of the window's middle | EARLY and PWIN | exact |
 | LIN raised in lock | settles at −D/2 without leaving the window | 1 ps |
 
