@@ -18,8 +18,8 @@ UP, DN = 1.0, -1.0
 
 # Slots of the scalar parameter vector
 (FREF, C2, ICP_UP, ICP_DN, OVERLAP, VMID, VDD, PWIN_THRESHOLD, HOLD_TAU, HOLD_MODULUS,
- LINEAR_DELAY, LINEAR_UP, LINEAR_EARLY) = range(13)
-SCALAR_SLOTS = 13
+ LINEAR_DELAY, LINEAR_UP, LINEAR_EARLY, LINEAR_ICP_UP, LINEAR_ICP_DN) = range(15)
+SCALAR_SLOTS = 15
 
 # Kernel status codes
 OK, EXHAUSTED, STALLED = 0, 1, 2
@@ -43,10 +43,13 @@ class Parameters:
 
     The linear table is the same curve with LIN high, measured at trim code
     linear_trim. There DN runs from the DIV edge to the REF edge and UP from
-    the REF edge to DIV delayed by linear_delay (D), so the up share is
-    icp_up times (offset + D). EARLY compares the offset with linear_early
-    (-D/2 unless given) and PWIN is set when the offset leaves -D..0. A
-    model without a linear table refuses linear-mode runs.
+    the REF edge to DIV delayed by linear_delay (D), each with the reset
+    overlap added, so the up share is linear_icp_up times (offset + D +
+    overlap). The pump's currents in that mode, linear_icp_up and
+    linear_icp_dn, default to half the table's least-squares slope each.
+    EARLY compares the offset with linear_early (-D/2 unless given) and PWIN
+    is set when the offset leaves -D..0. A model without a linear table
+    refuses linear-mode runs.
 
     The filter is C2 from CP to ground, R1 and C1 in series from CP to ground,
     and R3 from CP to VTUNE with C3 from VTUNE to ground. C3 must include the
@@ -86,6 +89,8 @@ class Parameters:
     linear_delay: float = None
     linear_trim: int = None
     linear_early: float = None
+    linear_icp_up: float = None
+    linear_icp_dn: float = None
     eigen: tuple = field(init=False, repr=False)
 
     def __post_init__(self):
@@ -116,6 +121,16 @@ class Parameters:
     @property
     def linear_threshold(self):
         return -0.5 * self.linear_delay if self.linear_early is None else self.linear_early
+
+    @property
+    def linear_currents(self):
+        """Up and down currents with LIN high, by default half the linear table's slope each."""
+        if not self.has_linear:
+            raise ModelError("these parameters carry no linear-mode pump curve")
+        half = 0.5 * np.polyfit(self.linear_offset, self.linear_charge, 1)[0]
+        up = half if self.linear_icp_up is None else self.linear_icp_up
+        down = half if self.linear_icp_dn is None else self.linear_icp_dn
+        return up, down
 
     def linear_tables(self):
         """The linear-mode table, or empty rows when the model has none."""
@@ -155,6 +170,7 @@ class Parameters:
             values[LINEAR_UP] = (1 + self.trim_step * (self.table_trim - self.trim_centre)) \
                 / (1 + self.trim_step * (self.linear_code - self.trim_centre))
             values[LINEAR_EARLY] = self.linear_threshold
+            values[LINEAR_ICP_UP], values[LINEAR_ICP_DN] = self.linear_currents
         return values
 
 
@@ -204,6 +220,8 @@ def _check_linear(p):
     if not (isinstance(early, (int, float, np.floating)) and math.isfinite(early)
             and -p.linear_delay < early < 0):
         raise ModelError(f"linear_early {early!r} must lie inside -D..0")
+    for name, value in zip(("linear_icp_up", "linear_icp_dn"), p.linear_currents):
+        _positive(name, value)
 
 
 def check_parameters(parameters):
@@ -325,7 +343,10 @@ def _interpolate(x, grid, row):
 def _pump_charge(offset, gain_up, gain_down, scalars, offsets, charges, linear=False):
     """Net charge of one PFD pulse pair at a trim and scale."""
     count = offsets.shape[0]
-    up, down = scalars[ICP_UP], scalars[ICP_DN]
+    if linear:
+        up, down = scalars[LINEAR_ICP_UP], scalars[LINEAR_ICP_DN]
+    else:
+        up, down = scalars[ICP_UP], scalars[ICP_DN]
     if linear:
         # beyond the table both currents act inside the window and one outside it
         delay = scalars[LINEAR_DELAY]
@@ -622,9 +643,11 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
         # deliver the charge of a pulse still open at the end of the cycle
         if state[PENDING] != 0.0 and state[DUE] == 0.0:
             if state[PENDING] == UP:
-                current = scalars[ICP_UP] * gain_up
+                current = scalars[LINEAR_ICP_UP if linear else ICP_UP] * gain_up
+                if linear:
+                    current *= scalars[LINEAR_UP]
             else:
-                current = -scalars[ICP_DN] * gain_down
+                current = -scalars[LINEAR_ICP_DN if linear else ICP_DN] * gain_down
             due = current * (end_time - state[START]) - state[DELIVERED]
             if not hold:
                 charge += _inject(state, due, vectors, inverse, scalars)

@@ -262,6 +262,14 @@ def test_linear_mode_trim_moves_the_lock_point(nominal):
         assert trajectory.offset[-1] == pytest.approx(expected, abs=0.1e-12)
 
 
+def test_linear_currents_default_to_half_the_slope(nominal):
+    print("reading the linear-mode currents of the nominal curve and of a given pair")
+    assert nominal.linear_currents == (pytest.approx(300e-6), pytest.approx(300e-6))
+    given = dataclasses.replace(nominal, linear_icp_up=140e-6, linear_icp_dn=160e-6)
+    assert given.linear_currents == (140e-6, 160e-6)
+    assert given.scalars()[loop.LINEAR_ICP_UP] == 140e-6
+
+
 def test_linear_curve_extends_with_both_currents_inside_the_window(nominal):
     print("cutting the nominal linear curve to its middle third and settling from 1 ns out")
     keep = np.abs(nominal.linear_offset + 0.5 * nominal.linear_delay) <= 0.5e-9
@@ -342,6 +350,7 @@ def test_linear_mode_without_its_curve_fails(nominal):
     ({"linear_charge": np.zeros(5)}, "shape|values"),
     ({"linear_trim": 40}, "linear_trim"),
     ({"linear_early": 1e-9}, "linear_early"),
+    ({"linear_icp_up": -1.0}, "linear_icp_up"),
 ])
 def test_garbled_linear_curves_fail(nominal, change, message):
     print(f"building parameters with {sorted(change)} garbled")

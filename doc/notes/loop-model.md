@@ -10,7 +10,7 @@ The PFD is tri-state. A REF edge sets UP and a DIV edge sets DN, and the later o
 
 Q(Δ; T, S) = g_dn·Q_table(Δ) + (g_up − g_dn)·I_up·(max(Δ, 0) + overlap)
 
-In the linear mode (LIN high) DN runs from the DIV edge to the REF edge and UP from the REF edge to DIV delayed by D, so the pair's charge is (I_up + I_dn)·Δ + I_up·D, straight in Δ whatever the currents' mismatch, and the loop locks with Δ = −D·I_up/(I_up + I_dn), REF near DIV + D/2. The model reads that charge from a second measured curve Q_lin(Δ) and puts it on C2 at the pair's end, DIV + D (or REF, when REF comes later). Both pulses also carry the reset overlap, so the trim scales the up share I_up·(Δ + D + overlap) in the same way as above, from the trim code at which the linear curve was measured. Beyond the measured curve the charge grows at I_up + I_dn inside the window and at the one current that still acts outside it. EARLY is 1 when REF comes before DIV + D/2, and PWIN is set when REF falls outside DIV to DIV + D. The mode can change from one cycle to the next, so a bench can raise LIN in lock.
+In the linear mode (LIN high) DN runs from the DIV edge to the REF edge and UP from the REF edge to DIV delayed by D, so the pair's charge is (I_up + I_dn)·Δ + I_up·D, straight in Δ whatever the currents' mismatch, and the loop locks with Δ = −D·I_up/(I_up + I_dn), REF near DIV + D/2. The model reads that charge from a second measured curve Q_lin(Δ) and puts it on C2 at the pair's end, DIV + D (or REF, when REF comes later). Both pulses also carry the reset overlap, so the trim scales the up share I_up·(Δ + D + overlap) in the same way as above, from the trim code at which the linear curve was measured. Beyond the measured curve the charge grows at I_up + I_dn inside the window and at the one current that still acts outside it. These are the currents with LIN high, which the pump halves, so they default to half the linear curve's slope each. EARLY is 1 when REF comes before DIV + D/2, and PWIN is set when REF falls outside DIV to DIV + D. The mode can change from one cycle to the next, so a bench can raise LIN in lock.
 
 The filter's node voltages (CP on C2, the top of C1, VTUNE on C3) obey C·dv/dt = −G·v between impulses. They are advanced exactly through the modes of −C⁻¹G, which are found from its symmetric form. One mode has a rate of zero and carries the filter's total charge. C3 includes the oscillator's VTUNE input.
 
