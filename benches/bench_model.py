@@ -1,20 +1,24 @@
 """Model bench"""
+import argparse
+import inspect
 import math
 import re
 import resource
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 
-import loop
-import loopmeasure
-import noise
-import pump_scale
-import requant
-import spectra
-from benchlib import ROOT, BenchError, DeckTemplate, band_pins, measures, progress, tie_lines
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
+import loop  # noqa: E402
+import loopmeasure  # noqa: E402
+import noise  # noqa: E402
+import pump_scale  # noqa: E402
+import requant  # noqa: E402
+import spectra  # noqa: E402
+from benchlib import BenchError, DeckTemplate, band_pins, measures, progress, tie_lines  # noqa: E402
 
 FREF = 100e6
 FRAC_BITS = 16
@@ -27,6 +31,9 @@ RECORD_CYCLES = 1 << 17
 IN_BAND_HZ = (1.4e3, 1.0e6)
 FLOOR_BINS = 65
 LINE_DB = 13.0
+
+LINEAR = "linear"
+TRISTATE = "tristate"
 
 
 # Frequency words
@@ -122,6 +129,8 @@ def worst(results):
     return max(results, key=lambda item: item[1].level_dbc)
 
 
+# Model runs
+
 def band_for(parameters, frequency):
     """The band that reaches a frequency nearest VMID, as the band search picks it."""
     distances = [abs(loop.vtune_for(parameters, band, frequency) - parameters.vmid)
@@ -129,21 +138,26 @@ def band_for(parameters, frequency):
     return int(np.argmin(distances))
 
 
-def word_spur(parameters, nint, frac, moduli):
-    """In-band spur of one word, run from lock with its modulus sequence."""
+def locked_run(parameters, nint, frac, moduli, linear):
+    """The oscillator's timing error over the record, run from lock with a word's moduli."""
     ratio = nint + frac / (1 << FRAC_BITS)
-    frequency = ratio * parameters.fref
-    band = band_for(parameters, frequency)
+    band = band_for(parameters, ratio * parameters.fref)
     scale = pump_scale.pump_scale(nint, frac)
-    state = loop.settled_state(parameters, band, ratio, scale=scale)
+    state = loop.settled_state(parameters, band, ratio, scale=scale, linear=linear)
     cycles = SETTLE_CYCLES + RECORD_CYCLES + 2
     trajectory = loop.run(parameters, moduli, state, band, cycles=cycles, first_periods=[nint],
-                          scale=scale)
+                          scale=scale, linear=linear)
     errors = trajectory.vco_error(ratio, parameters.fref)[SETTLE_CYCLES:SETTLE_CYCLES + RECORD_CYCLES]
     if errors.size != RECORD_CYCLES:
         raise BenchError(f"word {nint}+{frac}: {errors.size} DIV edges recorded, "
                          f"{RECORD_CYCLES} needed")
-    return in_band_spur(errors, frequency, parameters.fref)
+    return errors, trajectory
+
+
+def word_spur(parameters, nint, frac, moduli, linear=False):
+    """In-band spur of one word, run from lock with its modulus sequence."""
+    errors, _ = locked_run(parameters, nint, frac, moduli, linear)
+    return in_band_spur(errors, word_frequency(nint, frac), parameters.fref)
 
 
 def word_moduli(nint, frac):
@@ -369,33 +383,36 @@ def filter_parameters(context, band=INPUT_BAND):
 
 # Oscillator table
 
-TABLE_BANDS = (0, 8, 15)
+CENTRE_BANDS = (0, 15)
+GAIN_BAND = 8
 TABLE_SWING = 0.2
 TABLE_GRID = 13
 
 
-def fitted_table(context, measured):
-    """A 16-band table from a few measured bands.
+def fitted_table(context, centres, gain):
+    """A 16-band table from a few band centres and one band's gain.
 
-    The bank steps capacitance evenly, so 1/f^2 at VMID is fitted as a straight
-    line in the band code, and the gain is interpolated in log f against log
-    Kvco between the measured bands.
+    centres maps band codes to their frequency at VMID, and gain is the
+    GAIN_BAND's Kvco. The bank steps capacitance evenly, so 1/f^2 at VMID is
+    fitted as a straight line in the band code. The varactor adds the same
+    capacitance per volt in every band, so Kvco follows f^3.
     """
     vmid = (context.vdd - 0.1) / 2
-    bands = np.array(sorted(measured))
-    centres = np.array([np.mean(measured[band][1]) for band in bands])
-    gains = np.array([np.diff(measured[band][1])[0] / np.diff(measured[band][0])[0] for band in bands])
-    if np.any(gains <= 0) or np.any(np.diff(centres) <= 0):
-        raise BenchError(f"oscillator bands {list(bands)} read gains {gains} and centres {centres}")
-    slope, intercept = np.polyfit(bands, 1 / centres ** 2, 1)
-    codes = np.arange(16)
-    inverse = intercept + slope * codes
+    bands = np.array(sorted(centres))
+    frequencies = np.array([centres[band] for band in bands])
+    if GAIN_BAND not in centres or len(bands) < 3:
+        raise BenchError(f"the band fit needs three centres including band {GAIN_BAND}, "
+                         f"got {list(bands)}")
+    if not (math.isfinite(gain) and gain > 0) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"oscillator bands {list(bands)} read centres {frequencies} and gain {gain}")
+    slope, intercept = np.polyfit(bands, 1 / frequencies ** 2, 1)
+    inverse = intercept + slope * np.arange(16)
     if np.any(inverse <= 0):
         raise BenchError("the oscillator's band fit does not stay positive")
     everywhere = 1 / np.sqrt(inverse)
-    gain = np.exp(np.interp(np.log(everywhere), np.log(centres), np.log(gains)))
+    gains = gain * (everywhere / centres[GAIN_BAND]) ** 3
     grid = np.linspace(0.45 - TABLE_SWING, context.vdd - 0.55 + TABLE_SWING, TABLE_GRID)
-    table = everywhere[:, None] + gain[:, None] * (grid[None, :] - vmid)
+    table = everywhere[:, None] + gains[:, None] * (grid[None, :] - vmid)
     return grid, table
 
 
@@ -404,19 +421,24 @@ def oscillator_table(context):
     import bench_osc
     vmid = (context.vdd - 0.1) / 2
     levels = (vmid - TABLE_SWING, vmid + TABLE_SWING)
-    cases = [(band, level) for band in TABLE_BANDS for level in levels]
+    cases = [(band, vmid) for band in CENTRE_BANDS] + [(GAIN_BAND, level) for level in levels]
     points = bench_osc.measure(context, cases, "model_bands", keep_stress=False)
-    measured = {}
-    for band in TABLE_BANDS:
-        found = {round(point.vcp, 6): point.frequency for point in points if point.band == band}
-        measured[band] = (levels, tuple(found[round(level, 6)] for level in levels))
-    return fitted_table(context, measured)
+    if len(points) != len(cases):
+        raise BenchError(f"the oscillator bench returned {len(points)} points for {len(cases)} cases")
+    centres = {band: point.frequency for (band, _), point in zip(cases[:2], points[:2])}
+    low, high = points[2].frequency, points[3].frequency
+    centres[GAIN_BAND] = 0.5 * (low + high)
+    return fitted_table(context, centres, (high - low) / (levels[1] - levels[0]))
 
 
 # Pump curves
 
 MISMATCH_SEEDS = tuple(range(1, 11))
 SLOPE_FROM = 0.3e-9
+SPAN = 1.05e-9
+NOMINAL_OVERLAP = 262e-12
+TRIM_STEP = 0.00621
+TABLE_SCALE = 4
 
 # The measured points scatter by 0.1 to 0.3 fC rms about a smooth curve, and
 # that scatter alone can set the spur near -45 dBc. The row is judged on the
@@ -425,22 +447,24 @@ SLOPE_FROM = 0.3e-9
 SMOOTH_DEGREE = 3
 SMOOTH_POINTS = 201
 SMOOTH_SCALE = 1e-9
-NOMINAL_OVERLAP = 262e-12
-TRIM_STEP = 0.00621
-TABLE_SCALE = 4
 
 
-def post_trim_curve(context, header):
-    """The pump bench's trim search and charge curve under one header."""
+def pump_curve(context, header, mode):
+    """The pump bench's trim search and charge curve under one header, in one PFD mode."""
     try:
         from bench_pump import post_trim_curve as measure
     except ImportError as error:
         raise BenchError(f"the pump bench's post_trim_curve is not available ({error})") from None
+    if "mode" in inspect.signature(measure).parameters:
+        return measure(context, header, mode=mode)
+    if mode == LINEAR:
+        raise BenchError("the pump bench's post_trim_curve has no mode, so it cannot measure "
+                         "the linear-mode curve")
     return measure(context, header)
 
 
-def pump_table(curve):
-    """Offsets, charges and the currents of each side from a measured curve."""
+def curve_points(curve):
+    """Sorted offsets and charges and the trim code of a measured curve."""
     try:
         offsets = np.asarray(curve["offsets_s"], dtype=float)
         charges = np.asarray(curve["charge_c"], dtype=float)
@@ -452,7 +476,12 @@ def pump_table(curve):
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise BenchError("the pump curve holds values that are not finite")
     order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
+    return offsets[order], charges[order], trim
+
+
+def pump_table(curve):
+    """Offsets, charges and the currents of each side from a tri-state curve."""
+    offsets, charges, trim = curve_points(curve)
     currents = []
     for side in (offsets >= SLOPE_FROM, offsets <= -SLOPE_FROM):
         if np.count_nonzero(side) < 2:
@@ -464,20 +493,62 @@ def pump_table(curve):
     return offsets, charges, currents[0], currents[1], trim
 
 
-def smooth_curve(offsets, charges, degree=SMOOTH_DEGREE, points=SMOOTH_POINTS):
-    """A cubic on each side of zero, joined at zero with a free change of slope.
+def linear_table(curve):
+    """Offsets, charges, slope, trim and the delay D of a linear-mode curve."""
+    offsets, charges, trim = curve_points(curve)
+    try:
+        delay = float(curve["linear_delay_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the linear-mode curve has no delay D ({error})") from None
+    if not 0 < delay < 0.45 / FREF:
+        raise BenchError(f"the linear-mode delay {delay!r} s is out of range")
+    slope = np.polyfit(offsets, charges, 1)[0]
+    if not slope > 0:
+        raise BenchError(f"the linear-mode curve's slope {slope!r} is not positive")
+    return offsets, charges, float(slope), trim, delay
 
-    Returns the fitted curve on a fine grid over the measured span and the rms
-    of the measured points about it, in C.
+
+def lock_offset(offsets, charges):
+    """Offset at which a curve carries no charge, between its points."""
+    above = np.nonzero(charges > 0)[0]
+    if above.size == 0 or above[0] == 0 or charges[0] >= 0:
+        raise BenchError("the pump curve does not cross zero charge")
+    index = above[0]
+    fraction = -charges[index - 1] / (charges[index] - charges[index - 1])
+    return float(offsets[index - 1] + fraction * (offsets[index] - offsets[index - 1]))
+
+
+def departure_ps(offsets, charges, centre=None):
+    """Largest distance of a curve from its least-squares line within SPAN of its lock point,
+    in ps of its slope."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    centre = lock_offset(offsets, charges) if centre is None else centre
+    inside = np.abs(offsets - centre) <= SPAN
+    if np.count_nonzero(inside) < 3:
+        raise BenchError("the pump curve has fewer than three points about its lock point")
+    slope, intercept = np.polyfit(offsets[inside], charges[inside], 1)
+    return float(np.max(np.abs(charges[inside] - slope * offsets[inside] - intercept)) / slope * 1e12)
+
+
+def smooth_curve(offsets, charges, joint=0.0, degree=SMOOTH_DEGREE, points=SMOOTH_POINTS):
+    """A cubic on each side of the joint, meeting there with a free change of slope.
+
+    With no joint (the linear mode, whose bends lie outside the span) a single
+    cubic is fitted. Returns the fitted curve on a fine grid over the measured
+    span and the rms of the measured points about it, in C.
     """
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    for side in (offsets > 0, offsets < 0):
+    sides = (offsets > joint, offsets < joint) if joint is not None else (offsets == offsets,)
+    for side in sides:
         if np.count_nonzero(side) < degree + 1:
-            raise BenchError(f"the pump curve needs {degree + 1} points on each side of zero")
+            raise BenchError(f"the pump curve needs {degree + 1} points on each side of its joint")
 
     def columns(values):
-        scaled = values / SMOOTH_SCALE
+        scaled = (values - (joint or 0.0)) / SMOOTH_SCALE
+        if joint is None:
+            return np.array([scaled ** power for power in range(degree + 1)]).T
         above, below = np.maximum(scaled, 0), np.minimum(scaled, 0)
         return np.array([np.ones_like(scaled)] + [above ** power for power in range(1, degree + 1)]
                         + [below ** power for power in range(1, degree + 1)]).T
@@ -488,29 +559,34 @@ def smooth_curve(offsets, charges, degree=SMOOTH_DEGREE, points=SMOOTH_POINTS):
     return fine, columns(fine) @ solution, residual
 
 
-def model_parameters(context, filter_values, table, curve, source, smooth=False):
+def model_parameters(context, filter_values, table, curve, source, smooth=False, mode=TRISTATE):
+    """Loop parameters at this corner with one measured curve.
+
+    A linear-mode curve comes with a tri-state curve derived from it, a straight
+    line at its slope, which only acquisition uses.
+    """
     grid, frequencies = table
-    offsets, charges, up, down, trim = pump_table(curve)
-    if smooth:
-        offsets, charges, _ = smooth_curve(offsets, charges)
+    if mode == LINEAR:
+        offsets, charges, slope, trim, delay = linear_table(curve)
+        if smooth:
+            offsets, charges, _ = smooth_curve(offsets, charges, joint=None)
+        span = np.linspace(-2e-9, 2e-9, 21)
+        pump = dict(pump_offset=span, pump_charge=slope * span, icp_up=slope, icp_dn=slope,
+                    linear_offset=offsets, linear_charge=charges, linear_delay=delay)
+    else:
+        offsets, charges, up, down, trim = pump_table(curve)
+        if smooth:
+            offsets, charges, _ = smooth_curve(offsets, charges)
+        pump = dict(pump_offset=offsets, pump_charge=charges, icp_up=up, icp_dn=down)
     try:
         return loop.Parameters(
-            fref=FREF, pump_offset=offsets, pump_charge=charges, icp_up=up, icp_dn=down,
-            overlap=NOMINAL_OVERLAP, table_trim=trim, table_scale=TABLE_SCALE, trim_step=TRIM_STEP,
-            r1=filter_values["r1"], c1=filter_values["c1"], c2=filter_values["c2"],
-            r3=filter_values["r3"], c3=filter_values["c3"], band_vtune=grid,
-            band_frequency=frequencies, vdd=context.vdd, vmid=(context.vdd - 0.1) / 2,
-            window=(0.45, context.vdd - 0.55), source=source)
+            fref=FREF, overlap=NOMINAL_OVERLAP, table_trim=trim, table_scale=TABLE_SCALE,
+            trim_step=TRIM_STEP, r1=filter_values["r1"], c1=filter_values["c1"],
+            c2=filter_values["c2"], r3=filter_values["r3"], c3=filter_values["c3"],
+            band_vtune=grid, band_frequency=frequencies, vdd=context.vdd,
+            vmid=(context.vdd - 0.1) / 2, window=(0.45, context.vdd - 0.55), source=source, **pump)
     except loop.ModelError as error:
         raise BenchError(f"model parameters ({source}): {error}") from None
-
-
-def departure_ps(curve):
-    """Largest distance of a curve from its least-squares line, in ps of its slope."""
-    offsets, charges, _, _, _ = pump_table(curve)
-    inside = np.abs(offsets) <= 1.05e-9
-    slope, intercept = np.polyfit(offsets[inside], charges[inside], 1)
-    return float(np.max(np.abs(charges[inside] - slope * offsets[inside] - intercept)) / slope * 1e12)
 
 
 def pump_source(context):
@@ -520,29 +596,55 @@ def pump_source(context):
     return "extracted layout" if extracted else "schematic"
 
 
+def curve_summary(curve, mode):
+    """Trim, currents and departure of a curve, for the log."""
+    if mode == LINEAR:
+        offsets, charges, slope, trim, delay = linear_table(curve)
+        currents = f"slope {slope * 1e6:.1f} uA, D {delay * 1e9:.2f} ns"
+    else:
+        offsets, charges, up, down, trim = pump_table(curve)
+        currents = f"{up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down"
+    scatter = smooth_curve(offsets, charges, joint=0.0 if mode == TRISTATE else None)[2]
+    return (f"trim {trim}, {currents}, lock at {lock_offset(offsets, charges) * 1e12:.0f} ps, "
+            f"departure {departure_ps(offsets, charges):.1f} ps, scatter about the fit "
+            f"{scatter * 1e15:.2f} fC")
+
+
 # Spur table
+
+@dataclass
+class SpurTable:
+    mode: str
+    label: str
+    source: str
+    rows: list
+    screened: list
+    fitted: Spur
+
 
 def screening_words(words):
     """Words whose fractional spur itself falls in band, where pump mismatch shows first."""
     return [word for word in words if abs(word_frequency(*word) - 2.4e9) <= IN_BAND_HZ[1]]
 
 
-def spur_table(context, curves, filter_values, table, moduli, words):
-    """Screen every curve on the in-band words, then run every word with the worst curve."""
+def spur_table(context, curves, filter_values, table, moduli, words, mode=LINEAR):
+    """Screen every sample's curve on the in-band words, then run every word with the worst one.
+
+    curves are (label, curve) pairs; an entry labelled nominal is screened and
+    printed but never picked as the worst.
+    """
     source = pump_source(context)
+    linear = mode == LINEAR
     screen = screening_words(words)
     screened = []
     for label, curve in curves:
         parameters = model_parameters(context, filter_values, table, curve,
-                                      f"{context.corner}, pump curve {label} ({source})")
-        results = [(word, word_spur(parameters, *word, moduli[word])) for word in screen]
+                                      f"{context.corner}, {mode} pump curve {label} ({source})",
+                                      mode=mode)
+        results = [(word, word_spur(parameters, *word, moduli[word], linear)) for word in screen]
         word, spur = worst(results)
-        offsets, charges, up, down, trim = pump_table(curve)
-        scatter = smooth_curve(offsets, charges)[2]
-        progress(f"pump curve {label}: trim {trim}, {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down, "
-                 f"departure {departure_ps(curve):.1f} ps, scatter about the fit "
-                 f"{scatter * 1e15:.2f} fC, worst in-band spur {spur.level_dbc:.1f} dBc at "
-                 f"{word_frequency(*word) / 1e6:.4f} MHz")
+        progress(f"{mode} pump curve {label}: {curve_summary(curve, mode)}, worst in-band spur "
+                 f"{spur.level_dbc:.1f} dBc at {word_frequency(*word) / 1e6:.4f} MHz")
         screened.append((label, spur, parameters, dict(results)))
 
     samples = [entry for entry in screened if entry[0] != "nominal"]
@@ -550,28 +652,37 @@ def spur_table(context, curves, filter_values, table, moduli, words):
     _, _, parameters, known = next(entry for entry in samples if entry[0] == label)
     rows = []
     for word in words:
-        spur = known[word] if word in known else word_spur(parameters, *word, moduli[word])
+        spur = known[word] if word in known else word_spur(parameters, *word, moduli[word], linear)
         rows.append((word, spur))
 
     # The same curve fitted smooth, for comparison
     curve = dict(curves)[label]
-    smooth = model_parameters(context, filter_values, table, curve, f"{context.corner}, pump curve "
-                              f"{label} fitted ({source})", smooth=True)
-    _, fitted = worst((word, word_spur(smooth, *word, moduli[word])) for word in screen)
-    offsets, charges, _, _, _ = pump_table(curve)
-    progress(f"pump curve {label} (offset ps, charge fC): " + ", ".join(
+    smooth = model_parameters(context, filter_values, table, curve, f"{context.corner}, {mode} "
+                              f"pump curve {label} fitted ({source})", smooth=True, mode=mode)
+    _, fitted = worst((word, word_spur(smooth, *word, moduli[word], linear)) for word in screen)
+    offsets, charges, _ = curve_points(curve)
+    progress(f"{mode} pump curve {label} (offset ps, charge fC): " + ", ".join(
         f"{offset * 1e12:.1f} {charge * 1e15:.3f}" for offset, charge in zip(offsets, charges)))
-    return label, source, rows, screened, fitted
+    return SpurTable(mode, label, source, rows, screened, fitted)
 
 
-def print_spur_table(context, label, source, rows):
-    progress(f"fractional spurs at {context.corner} (model, worst post-trim pump curve: "
-             f"mismatch sample {label}, {source})")
+def print_spur_table(context, result):
+    kind = "linear mode (LIN high)" if result.mode == LINEAR else "tri-state mode (LIN low)"
+    progress(f"fractional spurs at {context.corner} (model, {kind}, worst post-trim pump curve: "
+             f"mismatch sample {result.label}, {result.source})")
     progress("  Nint   FRAC   output MHz   spur dBc   offset kHz   kind")
-    for (nint, frac), spur in rows:
+    for (nint, frac), spur in result.rows:
         kind = "line" if spur.line else "floor"
         progress(f"  {nint:4d}  {frac:5d}  {word_frequency(nint, frac) / 1e6:11.4f}  "
                  f"{spur.level_dbc:9.1f}  {spur.offset_hz / 1e3:11.1f}   {kind}")
+
+
+def spur_figures(result, prefix):
+    word, spur = worst(result.rows)
+    return {f"{prefix}_dbc": spur.level_dbc, f"{prefix}_word_mhz": word_frequency(*word) / 1e6,
+            f"{prefix}_offset_khz": spur.offset_hz / 1e3, f"{prefix}_is_line": int(spur.line),
+            f"{prefix}_sample": int(result.label.split()[-1]),
+            f"{prefix}_fitted_dbc": result.fitted.level_dbc}
 
 
 # Jitter
@@ -581,18 +692,21 @@ PUMP_RANGE = (200e-6, 400e-6)
 FREE_PUMP_RANGE = (20e-6, 2e-3)
 WIRE_VTUNE = 20e-15
 SEARCH_ITERATIONS = 100
-KICKS = 24
-KICK_SPACING = 8
-KICK_SETTLE = 5
-KICK_CHARGE = 5e-15
-KICK_WIDTH = 4e-12
-START_CYCLES = 30
-STEPS_A_CYCLE = 200
 BIAS_POINTS = 8
 NOISE_SPAN = "dec 10 1e3 1e10"
 FLICKER_AT = 100e3
 EDGE_TIME = 200e-12
 SPECTRUM_FROM = 10e3
+
+# Eight kicks resolve the near-sinusoidal sensitivity of an LC tank well enough
+# for a source that sits 30 dB under the budget, at a third of the run time of 24.
+KICKS = 8
+KICK_SPACING = 6
+KICK_SETTLE = 3
+KICK_CHARGE = 5e-15
+KICK_WIDTH = 4e-12
+START_CYCLES = 20
+STEPS_A_CYCLE = 200
 
 # The oscillator's loads in these decks are the divider's CML cell, with 5 fF
 # for the TSPC cell it drives, and the output buffer. The whole divider costs
@@ -659,24 +773,27 @@ Rnin nin 0 1k
 .end
 """
 
-PUMP_NOISE_DECK = """Pump noise with both switches on
+PUMP_NOISE_DECK = """Pump noise in each state that conducts
 .include @{header}
 .include @{netlist}
 .options sparse
 
 VDDA vdda 0 {vdd}
 Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-Xcp vdda 0 vdda 0 vdda 0 ib_amp vmid 0 t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
+@{pump}
 @{controls}
+VUP up 0 0
+VUPB upb 0 {vdd}
+VDN dn 0 0
+VDNB dnb 0 {vdd}
+VLIN lin 0 0
 Vcp cp 0 dc @{vmid}
 Hcp ncp 0 Vcp 1
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k
 
 .control
-noise v(ncp) vnin @{span}
-setplot noise1
-wrdata pump_noise.txt onoise_spectrum
+@{runs}
 .endc
 .end
 """
@@ -691,7 +808,7 @@ Bbias refbias 0 V = @{guess} + V(servo_out)
 Vin refsource refbias dc 0 ac 1
 RREF refsource ref 50
 RDIV div 0 1k
-Xpfd vdda 0 ref div up upb dn dnb early pwin refck pfd
+@{pfd}
 CREFCK refck 0 20f
 
 * hold REFCK at half the supply at DC only, so that every buffer sits at its switching point
@@ -709,6 +826,21 @@ wrdata reference_noise.txt onoise_spectrum inoise_spectrum
 .endc
 .end
 """
+
+
+def instance(context, cell, name, connections):
+    """An instance line of a cell, connected by port name, so a port added to the cell is caught."""
+    ports = subckt_cards(netlist_text(context.netlist), cell)[0].split()[2:]
+    wanted = {port.upper(): node for port, node in connections.items()}
+    missing = [port for port in ports if port.upper() not in wanted]
+    if missing:
+        raise BenchError(f"{cell} has ports {missing} that this bench does not connect")
+    return f"{name} {' '.join(wanted[port.upper()] for port in ports)} {cell}"
+
+
+def has_port(context, cell, port):
+    ports = subckt_cards(netlist_text(context.netlist), cell)[0].split()[2:]
+    return port.upper() in (name.upper() for name in ports)
 
 
 def kick_schedule(period):
@@ -802,23 +934,46 @@ def spice_number(text):
     return float(match[1]) * scales.get((match[2] or "").lower(), 1.0)
 
 
+# Pump states whose noise reaches CP: both switches on with LIN low, and each alone with LIN high
+PUMP_STATES = {"both": (1, 1, 0), "up_linear": (1, 0, 1), "down_linear": (0, 1, 1)}
+
+
 def pump_noise(context):
-    """Noise current density of the pump at VMID with UP and DN both on."""
+    """Noise current density of the pump at VMID in each conducting state, by name."""
+    if not has_port(context, "chargepump", "LIN"):
+        raise BenchError("the charge pump has no LIN input, so its linear mode cannot be measured")
     codes = {f"t{bit}": (16 >> bit) & 1 for bit in range(5)}
     codes.update({f"s{bit}": (TABLE_SCALE >> bit) & 1 for bit in range(3)})
+    pump = instance(context, "chargepump", "Xcp", {
+        "VDD": "vdda", "VSS": "0", "UP": "up", "UPB": "upb", "DN": "dn", "DNB": "dnb",
+        "IB_AMP": "ib_amp", "VMID": "vmid", "HOLD": "0", "LIN": "lin", "CP": "cp",
+        **{name.upper(): name for name in codes}})
+    runs = []
+    for name, (up, down, linear) in PUMP_STATES.items():
+        runs += [f"alter vup dc = {up * context.vdd}", f"alter vupb dc = {(1 - up) * context.vdd}",
+                 f"alter vdn dc = {down * context.vdd}", f"alter vdnb dc = {(1 - down) * context.vdd}",
+                 f"alter vlin dc = {linear * context.vdd}", f"noise v(ncp) vnin {NOISE_SPAN}",
+                 "setplot noise1", f"wrdata pump_noise_{name}.txt onoise_spectrum", "destroy all"]
     text = DeckTemplate(PUMP_NOISE_DECK).substitute(
-        header=context.header, netlist=context.netlist, controls=tie_lines(codes),
-        vmid=f"{(context.vdd - 0.1) / 2:.4f}", span=NOISE_SPAN)
+        header=context.header, netlist=context.netlist, controls=tie_lines(codes), pump=pump,
+        vmid=f"{(context.vdd - 0.1) / 2:.4f}", runs="\n".join(runs))
     context.run("pump_noise", text)
-    data = loopmeasure.read_columns(context.folder / "pump_noise.txt", 2)
-    return data[:, 0], data[:, 1] ** 2
+    found = {}
+    for name in PUMP_STATES:
+        data = loopmeasure.read_columns(context.folder / f"pump_noise_{name}.txt", 2)
+        found[name] = (data[:, 0], data[:, 1] ** 2)
+    return found
 
 
 def reference_jitter(context):
     """Rms jitter of the reference input's buffers at each rising edge, from .noise."""
+    pfd = instance(context, "pfd", "Xpfd", {
+        "VDD": "vdda", "VSS": "0", "REF": "ref", "DIV": "div", "LIN": "0", "UP": "up",
+        "UPB": "upb", "DN": "dn", "DNB": "dnb", "EARLY": "early", "PWIN": "pwin",
+        "REFCK": "refck"})
     text = DeckTemplate(REFERENCE_NOISE_DECK).substitute(
         header=context.header, netlist=context.netlist, guess=f"{0.43 * context.vdd:.4f}",
-        half=f"{context.vdd / 2:.4f}", span=NOISE_SPAN)
+        half=f"{context.vdd / 2:.4f}", span=NOISE_SPAN, pfd=pfd)
     log = context.run("reference_noise", text)
     level = measures(log, [r"v\(refck\)"])[r"v\(refck\)"]
     if abs(level - context.vdd / 2) > 0.05:
@@ -840,9 +995,7 @@ class NoiseSources:
 
     offsets: np.ndarray
     phase: np.ndarray
-    pump_frequency: np.ndarray
-    pump_current: np.ndarray
-    pump_icp: float
+    pump: dict
     edge_jitter: float
     temperature: float
 
@@ -852,39 +1005,53 @@ def noise_sources(context, parameters, word=JITTER_WORD):
     frequency = word_frequency(nint, frac)
     band = band_for(parameters, frequency)
     offsets, phase = oscillator_noise(context, parameters, band, loop.vtune_for(parameters, band, frequency))
-    pump_frequency, current = pump_noise(context)
-    icp = 0.5 * (parameters.icp_up + parameters.icp_dn)
-    return NoiseSources(offsets, phase, pump_frequency, current, icp, reference_jitter(context),
+    return NoiseSources(offsets, phase, pump_noise(context), reference_jitter(context),
                         context.temp + 273.15)
 
 
-def loop_budget(parameters, sources, word=JITTER_WORD):
-    """Integrated jitter by source of one loop at one word, each an estimate."""
+def pump_density(sources, grid, name, scale):
+    frequency, density = sources.pump[name]
+    return np.interp(grid, frequency, density) * scale
+
+
+def loop_budget(parameters, sources, mode=LINEAR, word=JITTER_WORD):
+    """Integrated jitter by source of one loop at one word, each an estimate.
+
+    The pump's noise current is taken in proportion to its current and to the
+    time each of its switches conducts: the reset overlap and the offset with
+    LIN low, and D/2 plus the overlap for each switch with LIN high.
+    """
     nint, frac = word
+    linear = mode == LINEAR
     ratio = nint + frac / (1 << FRAC_BITS)
     band = band_for(parameters, ratio * parameters.fref)
-    scale = pump_scale.pump_scale(nint, frac)
-    state = loop.settled_state(parameters, band, ratio, scale=scale)
-    icp = 0.5 * (parameters.icp_up + parameters.icp_dn) * scale / parameters.table_scale
+    scale = pump_scale.pump_scale(nint, frac) / parameters.table_scale
+    state = loop.settled_state(parameters, band, ratio, scale=pump_scale.pump_scale(nint, frac),
+                               linear=linear)
+    icp = noise.pump_gain(parameters, linear) * scale
     point = noise.LoopPoint(icp, loop.oscillator_gain(parameters, band, state.vtune), ratio,
                             parameters.fref)
 
     # Quantization from the model driven by the requantizer
-    moduli = word_moduli(nint, frac)
-    cycles = SETTLE_CYCLES + RECORD_CYCLES + 2
-    trajectory = loop.run(parameters, moduli, state, band, cycles=cycles, first_periods=[nint],
-                          scale=scale)
-    errors = trajectory.vco_error(ratio, parameters.fref)[SETTLE_CYCLES:SETTLE_CYCLES + RECORD_CYCLES]
+    errors, trajectory = locked_run(parameters, nint, frac, word_moduli(nint, frac), linear)
     frequency, density = noise.timing_density(errors, parameters.fref)
     budget = {"quantization": noise.rms_ps(frequency, density)}
 
-    # Oscillator, pump (its noise current taken in proportion to its current), filter, reference
+    # Oscillator, pump, filter, reference
     grid = noise.log_grid()
     phase = np.exp(np.interp(np.log(grid), np.log(sources.offsets), np.log(sources.phase)))
     budget["oscillator"] = noise.rms_ps(grid, noise.oscillator_timing(parameters, point, grid, phase))
-    current = np.interp(grid, sources.pump_frequency, sources.pump_current) * icp / sources.pump_icp
-    duty = (NOMINAL_OVERLAP + np.nanmean(np.abs(trajectory.offset[SETTLE_CYCLES:]))) * parameters.fref
-    budget["pump"] = noise.rms_ps(grid, noise.pump_timing(parameters, point, grid, current, duty))
+    offset = float(np.nanmean(trajectory.offset[SETTLE_CYCLES:]))
+    if linear:
+        up = (offset + parameters.linear_delay + parameters.overlap) * parameters.fref
+        down = (parameters.overlap - offset) * parameters.fref
+        current = (pump_density(sources, grid, "up_linear", scale) * up
+                   + pump_density(sources, grid, "down_linear", scale) * down)
+    else:
+        spread = np.nanmean(np.abs(trajectory.offset[SETTLE_CYCLES:]))
+        current = pump_density(sources, grid, "both", scale) * (parameters.overlap + spread) \
+            * parameters.fref
+    budget["pump"] = noise.rms_ps(grid, noise.pump_timing(parameters, point, grid, current, 1.0))
     budget["filter"] = noise.rms_ps(grid, noise.filter_timing(parameters, point, grid,
                                                               sources.temperature))
     budget["reference"] = noise.rms_ps(grid, noise.reference_timing(parameters, point, grid,
@@ -894,13 +1061,14 @@ def loop_budget(parameters, sources, word=JITTER_WORD):
     return budget, unity, margin
 
 
-def searched_loop(parameters, icp_range, c3_floor, everywhere, word=JITTER_WORD):
+def searched_loop(parameters, icp_range, c3_floor, everywhere, mode=LINEAR, word=JITTER_WORD):
     """The loop of least quantization jitter within the bandwidth and margin rows."""
     nint, frac = word
+    linear = mode == LINEAR
     ratio = nint + frac / (1 << FRAC_BITS)
     band = band_for(parameters, ratio * parameters.fref)
     vtune = loop.vtune_for(parameters, band, ratio * parameters.fref)
-    point = noise.LoopPoint(0.5 * (parameters.icp_up + parameters.icp_dn),
+    point = noise.LoopPoint(noise.pump_gain(parameters, linear),
                             loop.oscillator_gain(parameters, band, vtune), ratio, parameters.fref)
     running = np.cumsum(word_moduli(nint, frac) - ratio)
     frequency, density = noise.timing_density(running / (ratio * parameters.fref), parameters.fref)
@@ -910,7 +1078,7 @@ def searched_loop(parameters, icp_range, c3_floor, everywhere, word=JITTER_WORD)
     # The searched current is the one at the word's own scale code
     at_table = best.icp * parameters.table_scale / pump_scale.pump_scale(nint, frac)
     candidate = noise.Loop(at_table, best.r1, best.c1, best.c2, best.r3, best.c3)
-    return noise.with_loop(parameters, candidate), best, corners
+    return noise.with_loop(parameters, candidate, linear), best, corners
 
 
 def print_budget(name, budget, unity, margin):
@@ -918,27 +1086,23 @@ def print_budget(name, budget, unity, margin):
              f"{margin:.1f} deg): " + ", ".join(f"{key} {value:.3f} ps" for key, value in budget.items()))
 
 
-def jitter_attempts(context, parameters, filter_values):
-    """The nominal loop and two loops searched for jitter, each with every source."""
-    sources = noise_sources(context, parameters)
+def jitter_attempts(parameters, sources, filter_values, mode=LINEAR):
+    """Two loops searched for jitter, each with every source (outside CI)."""
     results = {}
-    budget, unity, margin = loop_budget(parameters, sources)
-    print_budget("nominal loop", budget, unity, margin)
-    results["nominal"] = budget
 
     # The best loop frees the pump current and holds the bandwidth row at the nominal
     # RC product and gain alone, the most lenient reading of the rows.
     floor = filter_values["c_vco"] + WIRE_VTUNE
     searches = {"optimised": (PUMP_RANGE, True), "best": (FREE_PUMP_RANGE, False)}
     for name, (icp_range, everywhere) in searches.items():
-        searched, best, corners = searched_loop(parameters, icp_range, floor, everywhere)
-        budget, unity, margin = loop_budget(searched, sources)
+        searched, best, corners = searched_loop(parameters, icp_range, floor, everywhere, mode)
+        budget, unity, margin = loop_budget(searched, sources, mode)
         progress(f"{name} loop: Icp {best.icp * 1e6:.1f} uA, R1 {best.r1 / 1e3:.2f} kOhm, "
                  f"C1 {best.c1 * 1e12:.1f} pF, C2 {best.c2 * 1e12:.2f} pF, R3 {best.r3 / 1e3:.2f} kOhm, "
                  f"C3 {best.c3 * 1e12:.2f} pF; crossover {min(c[0] for c in corners) / 1e6:.3f} to "
                  f"{max(c[0] for c in corners) / 1e6:.3f} MHz, least margin "
                  f"{min(c[1] for c in corners):.1f} deg over RC and gain")
-        print_budget(f"{name} loop", budget, unity, margin)
+        print_budget(f"{name} loop, {mode} mode", budget, unity, margin)
         results[name] = budget
     return results
 
@@ -961,66 +1125,116 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(context):
-    figures = {}
-    steps = {}
-    mark = cpu_seconds()
+class Laps:
+    """CPU seconds by step."""
 
-    def lap(name):
-        nonlocal mark
+    def __init__(self):
+        self.steps = {}
+        self.mark = cpu_seconds()
+
+    def __call__(self, name):
         now = cpu_seconds()
-        steps[name] = now - mark
-        mark = now
+        self.steps[name] = self.steps.get(name, 0.0) + now - self.mark
+        self.mark = now
+
+    def report(self):
+        progress("cpu by step: " + ", ".join(f"{name} {value:.0f} s" for name, value in self.steps.items()))
+
+
+def sample_curves(context, mode):
+    """The nominal curve and one for each mismatch seed, in one PFD mode."""
+    curves = [("nominal", pump_curve(context, context.header, mode))]
+    for seed in MISMATCH_SEEDS:
+        progress(f"{mode} pump curve, mismatch sample {seed}")
+        curves.append((f"seed {seed}", pump_curve(context, context.mismatch_header(seed), mode)))
+    return curves
+
+
+def run(context, tristate=False, attempts=False):
+    """The model bench's figures; tristate and attempts add the runs kept outside CI."""
+    figures = {}
+    laps = Laps()
 
     filter_values = filter_parameters(context)
     progress(f"filter: R1 {filter_values['r1'] / 1e3:.3f} kOhm, C1 {filter_values['c1'] * 1e12:.2f} pF, "
              f"C2 {filter_values['c2'] * 1e12:.3f} pF, R3 {filter_values['r3'] / 1e3:.3f} kOhm, "
              f"C3 {filter_values['c3'] * 1e12:.3f} pF with {filter_values['c_vco'] * 1e12:.3f} pF "
              "of oscillator input")
-    lap("filter")
+    figures["r1_kohm"] = filter_values["r1"] / 1e3
+    figures["c3_pf"] = filter_values["c3"] * 1e12
+    laps("filter")
     table = oscillator_table(context)
-    lap("oscillator bands")
-
-    curves = [("nominal", post_trim_curve(context, context.header))]
-    for seed in MISMATCH_SEEDS:
-        progress(f"pump mismatch sample {seed}")
-        curves.append((f"seed {seed}", post_trim_curve(context, context.mismatch_header(seed))))
-    lap("pump curves")
+    laps("oscillator bands")
 
     words = frequency_words()
     progress(f"generating the requantizer's moduli for {len(words)} words")
     moduli = {word: word_moduli(*word) for word in words}
-    lap("moduli")
-    label, source, rows, screened, fitted = spur_table(context, curves, filter_values, table,
-                                                       moduli, words)
-    print_spur_table(context, label, source, rows)
-    word, spur = worst(rows)
-    figures["frac_spur_dbc"] = spur.level_dbc
-    figures["frac_spur_word_mhz"] = word_frequency(*word) / 1e6
-    figures["frac_spur_offset_khz"] = spur.offset_hz / 1e3
-    figures["frac_spur_is_line"] = int(spur.line)
-    figures["frac_spur_sample"] = int(label.split()[-1])
-    figures["frac_spur_nominal_dbc"] = next(entry[1] for entry in screened if entry[0] == "nominal").level_dbc
-    figures["frac_spur_fitted_dbc"] = fitted.level_dbc
-    figures["pump_from_layout"] = int(source == "extracted layout")
-    figures["r1_kohm"] = filter_values["r1"] / 1e3
-    figures["c3_pf"] = filter_values["c3"] * 1e12
-    lap("spur model")
+    laps("moduli")
 
-    nominal = screened[0][2]
+    # Fractional spurs with LIN high, the mode the loop stays in after lock
+    curves = sample_curves(context, LINEAR)
+    laps("pump curves")
+    result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR)
+    print_spur_table(context, result)
+    figures.update(spur_figures(result, "frac_spur"))
+    figures["frac_spur_nominal_dbc"] = result.screened[0][1].level_dbc
+    figures["pump_from_layout"] = int(result.source == "extracted layout")
+    nominal = result.screened[0][2]
+    laps("spur model")
+
+    if tristate:
+        curves = sample_curves(context, TRISTATE)
+        laps("tri-state pump curves")
+        result = spur_table(context, curves, filter_values, table, moduli, words, TRISTATE)
+        print_spur_table(context, result)
+        figures.update(spur_figures(result, "frac_spur_tristate"))
+        laps("tri-state spur model")
+
     if context.corner == "tt":
-        attempts = jitter_attempts(context, nominal, filter_values)
-        figures["jitter_ps"] = attempts["nominal"]["total"]
-        for name, value in attempts["nominal"].items():
+        sources = noise_sources(context, nominal)
+        budgets = {}
+        for mode in (LINEAR, TRISTATE):
+            budget, unity, margin = loop_budget(nominal, sources, mode)
+            print_budget(f"nominal loop, {mode} mode", budget, unity, margin)
+            budgets[mode] = budget
+        figures["jitter_ps"] = budgets[LINEAR]["total"]
+        for name, value in budgets[LINEAR].items():
             if name != "total":
                 figures[f"jitter_{name}_ps"] = value
-        figures["jitter_optimised_ps"] = attempts["optimised"]["total"]
-        figures["jitter_best_ps"] = attempts["best"]["total"]
+        figures["jitter_tristate_ps"] = budgets[TRISTATE]["total"]
+        if attempts:
+            for name, searched in jitter_attempts(nominal, sources, filter_values).items():
+                figures[f"jitter_{name}_ps"] = searched["total"]
     else:
         progress("jitter is budgeted at tt only, as its row")
-    lap("jitter")
+    laps("jitter")
 
     figures["lock_us"] = lock_time(context, nominal)
-    lap("lock")
-    progress("cpu by step: " + ", ".join(f"{name} {value:.0f} s" for name, value in steps.items()))
+    laps("lock")
+    laps.report()
     return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model bench with the runs kept outside CI")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", type=Path)
+    parser.add_argument("--tristate", action="store_true",
+                        help="also the spur table with LIN low over the same ten samples")
+    parser.add_argument("--attempts", action="store_true",
+                        help="also the two loops searched for jitter (tt)")
+    args = parser.parse_args()
+    from benchlib import Context
+    try:
+        context = Context(args.corner, args.dir, "model")
+        figures = run(context, tristate=args.tristate, attempts=args.attempts)
+    except BenchError as error:
+        print(f"bench_model: {error}", file=sys.stderr)
+        sys.exit(1)
+    figures["cpu_s"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -253,9 +253,24 @@ class Loop:
     c3: float
 
 
-def with_loop(parameters, candidate):
-    """Parameters whose filter is a candidate's; pump and oscillator unchanged."""
-    scale = candidate.icp / (0.5 * (parameters.icp_up + parameters.icp_dn))
+def pump_gain(parameters, linear=False):
+    """Charge per cycle per second of offset about lock (A), in either PFD mode."""
+    if linear:
+        return sum(parameters.linear_currents)
+    return 0.5 * (parameters.icp_up + parameters.icp_dn)
+
+
+def with_loop(parameters, candidate, linear=False):
+    """Parameters whose filter is a candidate's; pump scaled to its gain, oscillator unchanged."""
+    scale = candidate.icp / pump_gain(parameters, linear)
+    extra = {}
+    if parameters.has_linear:
+        up, down = parameters.linear_currents
+        extra = dict(linear_offset=parameters.linear_offset,
+                     linear_charge=parameters.linear_charge * scale,
+                     linear_delay=parameters.linear_delay, linear_trim=parameters.linear_trim,
+                     linear_early=parameters.linear_early, linear_icp_up=up * scale,
+                     linear_icp_dn=down * scale)
     return loop.Parameters(
         fref=parameters.fref, pump_offset=parameters.pump_offset,
         pump_charge=parameters.pump_charge * scale, icp_up=parameters.icp_up * scale,
@@ -264,7 +279,8 @@ def with_loop(parameters, candidate):
         trim_step=parameters.trim_step, r1=candidate.r1, c1=candidate.c1, c2=candidate.c2,
         r3=candidate.r3, c3=candidate.c3, band_vtune=parameters.band_vtune,
         band_frequency=parameters.band_frequency, vdd=parameters.vdd, vmid=parameters.vmid,
-        window=parameters.window, source=f"{parameters.source}, filter and pump of a searched loop")
+        window=parameters.window, source=f"{parameters.source}, filter and pump of a searched loop",
+        **extra)
 
 
 def spread(parameters, point):

@@ -223,7 +223,7 @@ def test_pump_table_reads_each_side_current():
     sorted_offsets, charges, up, down, trim = bm.pump_table(curve)
     assert np.all(np.diff(sorted_offsets) > 0)
     assert (up, down, trim) == (pytest.approx(300e-6), pytest.approx(270e-6), 20)
-    assert bm.departure_ps(curve) > 5
+    assert bm.departure_ps(sorted_offsets, charges) > 5
 
 
 @pytest.mark.parametrize("change, message", [
@@ -251,25 +251,29 @@ class Corner:
 
 
 def test_band_fit_recovers_a_known_table():
-    print("fitting 16 bands from three measured ones of the nominal table")
+    print("fitting 16 bands from three centres and one gain of the nominal table")
     nominal = loop.nominal_parameters()
-    low, high = nominal.vmid - bm.TABLE_SWING, nominal.vmid + bm.TABLE_SWING
-    measured = {band: ((low, high), (loop.oscillator_frequency(nominal, band, low),
-                                     loop.oscillator_frequency(nominal, band, high)))
-                for band in bm.TABLE_BANDS}
-    grid, table = bm.fitted_table(Corner(), measured)
+    centres = {band: loop.oscillator_frequency(nominal, band, nominal.vmid) for band in (0, 8, 15)}
+    gain = loop.oscillator_gain(nominal, bm.GAIN_BAND, nominal.vmid)
+    grid, table = bm.fitted_table(Corner(), centres, gain)
     for band in range(16):
         expected = loop.oscillator_frequency(nominal, band, nominal.vmid)
         fitted = np.interp(nominal.vmid, grid, table[band])
         assert fitted == pytest.approx(expected, rel=2e-3)
+        slope = np.interp(nominal.vmid + 0.05, grid, table[band]) - np.interp(nominal.vmid - 0.05, grid, table[band])
+        assert slope / 0.1 == pytest.approx(loop.oscillator_gain(nominal, band, nominal.vmid), rel=0.02)
 
 
-def test_band_fit_refuses_a_falling_gain():
-    print("fitting bands whose gain is negative")
-    measured = {0: ((0.65, 1.05), (2.30e9, 2.28e9)), 8: ((0.65, 1.05), (2.40e9, 2.42e9)),
-                15: ((0.65, 1.05), (2.60e9, 2.63e9))}
-    with pytest.raises(BenchError, match="gains"):
-        bm.fitted_table(Corner(), measured)
+@pytest.mark.parametrize("centres, gain, message", [
+    ({0: 2.30e9, 8: 2.40e9, 15: 2.60e9}, -20e6, "gain"),
+    ({0: 2.30e9, 8: 2.28e9, 15: 2.60e9}, 80e6, "centres"),
+    ({0: 2.30e9, 15: 2.60e9}, 80e6, "three centres"),
+    ({0: 2.30e9, 8: 2.40e9, 15: 2.60e9}, float("nan"), "gain"),
+])
+def test_band_fit_refuses_garbled_bands(centres, gain, message):
+    print(f"fitting bands with {message} garbled")
+    with pytest.raises(BenchError, match=message):
+        bm.fitted_table(Corner(), centres, gain)
 
 
 def test_screening_takes_the_words_near_the_reference_multiple():
@@ -336,13 +340,144 @@ def test_worst_pump_curve_is_taken_in_either_order(tmp_path):
     moduli = {word: bm.word_moduli(*word) for word in words}
     for samples in ([("seed 1", straight), ("seed 2", bent)], [("seed 1", bent), ("seed 2", straight)]):
         curves = [("nominal", straight)] + samples
-        label, source, rows, _, fitted = bm.spur_table(FakeCorner(netlist), curves, filter_values,
-                                                       table, moduli, words)
-        assert dict(samples)[label] is bent
-        assert source == "schematic"
-        assert [word for word, _ in rows] == words
-        assert bm.worst(rows)[1].level_dbc > -45
-        assert fitted.level_dbc > -45
+        result = bm.spur_table(FakeCorner(netlist), curves, filter_values, table, moduli, words,
+                               bm.TRISTATE)
+        assert dict(samples)[result.label] is bent
+        assert result.source == "schematic"
+        assert [word for word, _ in result.rows] == words
+        assert bm.worst(result.rows)[1].level_dbc > -45
+        assert result.fitted.level_dbc > -45
+        assert bm.spur_figures(result, "frac_spur")["frac_spur_sample"] == int(result.label[-1])
+
+
+def linear_curve(slope=300e-6, ratio=1.0, delay=3e-9, bend=0.0, kink=0.0, trim=16):
+    """A linear-mode curve over -D..0: Iup (x + D) + Idn x with Iup/Idn = ratio, plus bends."""
+    offsets = np.linspace(-delay, 0.0, 21)
+    down = slope / (1 + ratio)
+    charges = ratio * down * (offsets + delay) + down * offsets
+    centre = -ratio * delay / (1 + ratio)
+    charges = charges + bend * slope * ((offsets - centre) / 1e-9) ** 2 * 1e-9
+    charges = charges + kink * slope * np.maximum(offsets - centre, 0.0)
+    return {"offsets_s": offsets, "charge_c": charges, "trim": trim, "linear_delay_s": delay}
+
+
+def test_linear_curve_reads_its_slope_delay_and_lock_point():
+    print("reading a linear-mode curve with its up current 10 % strong")
+    offsets, charges, slope, trim, delay = bm.linear_table(linear_curve(ratio=1.1, trim=19))
+    assert (slope, trim, delay) == (pytest.approx(300e-6), 19, pytest.approx(3e-9))
+    assert bm.lock_offset(offsets, charges) == pytest.approx(-1.1 * 3e-9 / 2.1, abs=1e-15)
+    assert bm.departure_ps(offsets, charges) < 0.01
+    bent = linear_curve(bend=0.02)
+    assert bm.departure_ps(*bm.linear_table(bent)[:2]) == pytest.approx(
+        2 / 3 * 0.02 * 1.05 ** 2 * 1e3, rel=0.1)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"linear_delay_s": None}, "delay"),
+    ({"linear_delay_s": 7e-9}, "out of range"),
+    ({"charge_c": -linear_curve()["charge_c"]}, "slope|cross"),
+    ({"charge_c": np.full(21, 1e-13)}, "slope|cross"),
+])
+def test_garbled_linear_curves_fail(change, message):
+    print(f"reading a garbled linear-mode curve ({message})")
+    curve = linear_curve()
+    for key, value in change.items():
+        if value is None:
+            del curve[key]
+        else:
+            curve[key] = value
+    with pytest.raises(BenchError, match=message):
+        parameters = bm.model_parameters(Corner(), nominal_filter(), nominal_table(), curve,
+                                         "garbled", mode=bm.LINEAR)
+        bm.lock_offset(parameters.linear_offset, parameters.linear_charge)
+
+
+def nominal_filter():
+    nominal = loop.nominal_parameters()
+    return {name: getattr(nominal, name) for name in ("r1", "c1", "c2", "r3", "c3")}
+
+
+def nominal_table():
+    nominal = loop.nominal_parameters()
+    return nominal.band_vtune, nominal.band_frequency
+
+
+def test_linear_curve_makes_linear_parameters():
+    print("building model parameters from a linear-mode curve")
+    parameters = bm.model_parameters(Corner(), nominal_filter(), nominal_table(),
+                                     linear_curve(ratio=1.1, trim=12), "linear", mode=bm.LINEAR)
+    assert parameters.has_linear
+    assert parameters.linear_delay == pytest.approx(3e-9)
+    assert parameters.linear_code == 12
+    assert sum(parameters.linear_currents) == pytest.approx(300e-6)
+    state = loop.settled_state(parameters, 8, 24, trim=12, linear=True)
+    assert state.offset == pytest.approx(-1.1 * 3e-9 / 2.1, abs=0.1e-12)
+
+
+def test_linear_mode_leaves_mismatch_without_a_spur(near_integer_word):
+    print("spur of the word 500 kHz above 2.40 GHz: 10 % mismatch in each mode, then bends")
+    nint, frac, moduli = near_integer_word
+    linear = bm.model_parameters(Corner(), nominal_filter(), nominal_table(),
+                                 linear_curve(ratio=1.1), "linear", mode=bm.LINEAR)
+    spur = bm.word_spur(linear, nint, frac, moduli, linear=True)
+    tristate = bm.word_spur(asymmetric(loop.nominal_parameters(), 0.1), nint, frac, moduli)
+    assert spur.level_dbc < -50
+    assert tristate.line and tristate.level_dbc > -42
+
+    # SR2 keeps the powers of t free of tones, so a square bend stays quiet and a kink does not
+    for bend, kink, loud in ((0.05, 0.0, False), (0.0, 0.05, True)):
+        bent = bm.model_parameters(Corner(), nominal_filter(), nominal_table(),
+                                   linear_curve(bend=bend, kink=kink), "bent", mode=bm.LINEAR)
+        curved = bm.word_spur(bent, nint, frac, moduli, linear=True)
+        assert curved.line == loud
+        assert (curved.level_dbc > -45) == loud
+
+
+def test_worst_linear_sample_is_taken_in_either_order(tmp_path):
+    print("building the linear-mode spur table from a straight and a bent sample, in both orders")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {ROOT / 'circuits' / 'chargepump.sp'}\n")
+    straight, bent = linear_curve(ratio=1.05), linear_curve(kink=0.05)
+    words = [(24, 328)]
+    moduli = {word: bm.word_moduli(*word) for word in words}
+    for samples in ([("seed 3", straight), ("seed 4", bent)], [("seed 3", bent), ("seed 4", straight)]):
+        result = bm.spur_table(FakeCorner(netlist), [("nominal", straight)] + samples, nominal_filter(),
+                               nominal_table(), moduli, words, bm.LINEAR)
+        assert dict(samples)[result.label] is bent
+        assert result.mode == bm.LINEAR
+
+
+class FakePump:
+    def __init__(self, with_mode):
+        self.calls = []
+        if with_mode:
+            self.post_trim_curve = lambda context, header, mode: self.calls.append(mode) or {"mode": mode}
+        else:
+            self.post_trim_curve = lambda context, header: self.calls.append(None) or {}
+
+
+def test_pump_curve_asks_for_the_mode(monkeypatch):
+    print("asking a pump bench with and without a mode for the linear-mode curve")
+    pump = FakePump(True)
+    monkeypatch.setitem(sys.modules, "bench_pump", pump)
+    assert bm.pump_curve(None, None, bm.LINEAR) == {"mode": bm.LINEAR}
+    old = FakePump(False)
+    monkeypatch.setitem(sys.modules, "bench_pump", old)
+    assert bm.pump_curve(None, None, bm.TRISTATE) == {}
+    with pytest.raises(BenchError, match="no mode"):
+        bm.pump_curve(None, None, bm.LINEAR)
+
+
+def test_instances_are_wired_by_port_name(tmp_path):
+    print("wiring a cell by its port names, then one with a port left over")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell A LIN B\n.ends cell\n")
+    context = Netlisted(netlist)
+    assert bm.instance(context, "cell", "X1", {"a": "n1", "b": "n2", "lin": "0"}) == "X1 n1 0 n2 cell"
+    assert bm.has_port(context, "cell", "LIN")
+    assert not bm.has_port(context, "cell", "HOLD")
+    with pytest.raises(BenchError, match="LIN"):
+        bm.instance(context, "cell", "X1", {"A": "n1", "B": "n2"})
 
 
 def test_smoothing_keeps_the_bend_and_drops_the_scatter():
@@ -382,3 +517,43 @@ def test_point_scatter_reads_as_spurs_and_the_fit_removes_it(near_integer_word):
     smooth_spur = bm.word_spur(fitted, nint, frac, moduli)
     assert raw_spur.line and raw_spur.level_dbc > -47
     assert smooth_spur.level_dbc < raw_spur.level_dbc - 4
+
+
+# Jitter budget
+
+def flat_sources(up=1e-24, down=1e-24, both=2e-24):
+    grid = np.geomspace(1e3, 1e10, 71)
+    offsets = bm.noise.log_grid((bm.SPECTRUM_FROM, bm.noise.BAND_HZ[1]))
+    pump = {"both": (grid, np.full(grid.size, both)), "up_linear": (grid, np.full(grid.size, up)),
+            "down_linear": (grid, np.full(grid.size, down))}
+    return bm.NoiseSources(offsets, np.full(offsets.size, 1e-16), pump, 1e-15, 300.0)
+
+
+def halved(delay):
+    """Nominal parameters whose linear curve has the slope of one current, as the pump halves both."""
+    nominal = loop.nominal_parameters()
+    offsets = np.linspace(-delay, 0.0, 31)
+    return dataclasses.replace(nominal, linear_offset=offsets, linear_charge=300e-6 * (offsets + delay / 2),
+                               linear_delay=delay)
+
+
+def test_linear_pump_noise_follows_the_time_each_switch_conducts():
+    print("pump jitter with LIN high for D of 3 and 1 ns, and with the up switch twice as noisy")
+    sources = flat_sources()
+    wide, _, _ = bm.loop_budget(halved(3e-9), sources, bm.LINEAR)
+    narrow, _, _ = bm.loop_budget(halved(1e-9), sources, bm.LINEAR)
+    overlap = loop.nominal_parameters().overlap
+    assert wide["pump"] / narrow["pump"] == pytest.approx(
+        np.sqrt((3e-9 + 2 * overlap) / (1e-9 + 2 * overlap)), rel=0.01)
+    noisy, _, _ = bm.loop_budget(halved(3e-9), flat_sources(up=2e-24), bm.LINEAR)
+    assert noisy["pump"] / wide["pump"] == pytest.approx(np.sqrt(1.5), rel=0.01)
+    assert wide["total"] == pytest.approx(np.sqrt(sum(value ** 2 for key, value in wide.items()
+                                                      if key != "total")))
+
+
+def test_tristate_pump_noise_is_far_below_the_linear_one():
+    print("pump jitter of one loop with LIN low and LIN high")
+    parameters = halved(3e-9)
+    linear, _, _ = bm.loop_budget(parameters, flat_sources(), bm.LINEAR)
+    tristate, _, _ = bm.loop_budget(parameters, flat_sources(), bm.TRISTATE)
+    assert 1.5 < linear["pump"] / tristate["pump"] < 3.5

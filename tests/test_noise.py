@@ -227,3 +227,17 @@ def test_search_with_the_bandwidth_at_nominal_alone_goes_lower(nominal, point):
     assert 0.75e6 * 0.999 <= corners[noise.NOMINAL_CORNER][0] <= 1.25e6 * 1.001
     assert min(unity for unity, _ in corners) < 0.75e6
     assert lenient_jitter < strict_jitter
+
+
+def test_pump_gain_in_each_mode(nominal):
+    print("pump gain of the nominal loop with LIN low and high, and scaled to a searched loop")
+    assert noise.pump_gain(nominal) == pytest.approx(300e-6)
+    assert noise.pump_gain(nominal, linear=True) == pytest.approx(600e-6)
+    candidate = noise.Loop(150e-6, nominal.r1, nominal.c1, nominal.c2, nominal.r3, nominal.c3)
+    scaled = noise.with_loop(nominal, candidate, linear=True)
+    assert noise.pump_gain(scaled, linear=True) == pytest.approx(150e-6)
+    assert noise.pump_gain(scaled) == pytest.approx(75e-6)
+    assert scaled.linear_delay == nominal.linear_delay
+    bare = dataclasses.replace(nominal, linear_offset=None, linear_charge=None, linear_delay=None)
+    with pytest.raises(loop.ModelError, match="linear"):
+        noise.pump_gain(bare, linear=True)
