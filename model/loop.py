@@ -921,8 +921,9 @@ NOMINAL_LINEAR_DELAY = 3e-9
 def nominal_parameters(vdd=1.8):
     """Parameters typed from the tt schematic, for benches that run no transistors.
 
-    Filter from the loop filter's schematic with its wire loads and 1.27 pF of
-    oscillator input in C3, Icp 300 uA at S = 4 as a straight line with the
+    Filter from the loop filter's schematic with its wire loads, C3 being the
+    oscillator's VTUNE input with its 1 pF decoupling (2.47 pF at tt, the model
+    bench's AC run), Icp 300 uA at S = 4 as a straight line with the
     PFD's 262 ps overlap, trim step 0.621 %, and the band table above. The
     linear-mode curve is nominal too: a straight line of slope Iup + Idn
     through the middle of the -D..0 window, with D = 3 ns.
@@ -940,7 +941,7 @@ def nominal_parameters(vdd=1.8):
     return Parameters(
         fref=100e6, pump_offset=offsets, pump_charge=icp * offsets, icp_up=icp, icp_dn=icp,
         overlap=262e-12, table_trim=16, table_scale=4, trim_step=0.00621,
-        r1=6.7e3, c1=140e-12, c2=5.32e-12, r3=6.7e3, c3=2.0e-12 + 20e-15 + 1.27e-12,
+        r1=5.6e3, c1=176e-12, c2=2.1e-12 + 20e-15, r3=6.5e3, c3=20e-15 + 2.47e-12,
         band_vtune=grid, band_frequency=table, vdd=vdd, vmid=vmid, window=window,
         linear_offset=linear, linear_charge=2 * icp * (linear + 0.5 * delay), linear_delay=delay,
         source="nominal, typed from the tt schematic (no simulation); linear-mode curve nominal")

@@ -55,7 +55,7 @@ Note that the offset of benches/loopmeasure.py is REF less DIV, the opposite sig
 
 ## Nominal parameters
 
-`nominal_parameters()` is labelled "nominal, typed from the tt schematic (no simulation)". It holds the first-cut filter (R1 = R3 = 6.7 kΩ, C1 = 140 pF, C2 = 5.32 pF with its wire load, C3 = 3.29 pF with its wire load and 1.27 pF of oscillator input), a straight pump curve of 300 µA at S = 4 with the PFD's 262 ps overlap, a trim step of 0.621 %, a linear-mode curve that is a straight line of slope 600 µA through the middle of a 3 ns window (nominal, with no simulation behind it), and a table of 16 bands fitted to the first-cut oscillator at tt: 2.21 to 2.66 GHz less the 11 MHz of the wire loads, with band 7 at 2.41 GHz at 1.176 V and 78.2 MHz/V, Kvco following f³. The model bench measures all of these at its corner instead.
+`nominal_parameters()` is labelled "nominal, typed from the tt schematic (no simulation)". It holds the present filter (R1 = 5.6 kΩ, C1 = 176 pF, C2 = 2.12 pF with its wire load, R3 = 6.5 kΩ, C3 = 2.49 pF, which is the oscillator's VTUNE input with its 1 pF decoupling as the model bench's AC run reads it at tt, plus the wire load), a straight pump curve of 300 µA at S = 4 with the PFD's 262 ps overlap, a trim step of 0.621 %, a linear-mode curve that is a straight line of slope 600 µA through the middle of a 3 ns window (nominal, with no simulation behind it), and a table of 16 bands fitted to the first-cut oscillator at tt: 2.21 to 2.66 GHz less the 11 MHz of the wire loads, with band 7 at 2.41 GHz at 1.176 V and 78.2 MHz/V, Kvco following f³. The model bench measures all of these at its corner instead.
 
 ## Tests
 
