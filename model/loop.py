@@ -565,16 +565,16 @@ def _advance(count, state, pipe, cursor, moduli, bands, holds, gains_up, gains_d
                 if frequency <= 0:
                     return STALLED, step
                 guess = min(need / frequency, span)
+                # the last step's own span is kept, so a converged edge costs no further span
                 for _ in range(40):
                     cycles, part, vtune = _span(state, rates, vectors, guess, grid, row)
                     slope = _interpolate(vtune, grid, row)
                     if slope <= 0:
                         return STALLED, step
                     change = (cycles - need) / slope
-                    guess = min(max(guess - change, 0.0), span)
                     if abs(change) < 1e-16:
                         break
-                cycles, part, vtune = _span(state, rates, vectors, guess, grid, row)
+                    guess = min(max(guess - change, 0.0), span)
                 _move(state, rates, guess)
                 area += part
                 edge = state[TIME]
