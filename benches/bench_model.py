@@ -494,18 +494,26 @@ def pump_table(curve):
 
 
 def linear_table(curve):
-    """Offsets, charges, slope, trim and the delay D of a linear-mode curve."""
+    """Offsets, charges, slope, trim, the delay D and EARLY's threshold of a linear-mode curve.
+
+    EARLY compares REF with DIV delayed by the first of two matched halves of D,
+    so without a measured D the bench takes twice the distance of EARLY's
+    threshold before REF.
+    """
     offsets, charges, trim = curve_points(curve)
     try:
-        delay = float(curve["linear_delay_s"])
+        centre = float(curve["centre_s"])
+        delay = float(curve["linear_delay_s"]) if "linear_delay_s" in curve else -2 * centre
     except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"the linear-mode curve has no delay D ({error})") from None
-    if not 0 < delay < 0.45 / FREF:
+        raise BenchError(f"the linear-mode curve has no EARLY threshold or delay ({error})") from None
+    if not (math.isfinite(delay) and 0 < delay < 0.45 / FREF):
         raise BenchError(f"the linear-mode delay {delay!r} s is out of range")
+    if not -delay < centre < 0:
+        raise BenchError(f"EARLY's threshold {centre!r} s lies outside the window of D {delay!r} s")
     slope = np.polyfit(offsets, charges, 1)[0]
     if not slope > 0:
         raise BenchError(f"the linear-mode curve's slope {slope!r} is not positive")
-    return offsets, charges, float(slope), trim, delay
+    return offsets, charges, float(slope), trim, delay, centre
 
 
 def lock_offset(offsets, charges):
@@ -567,12 +575,13 @@ def model_parameters(context, filter_values, table, curve, source, smooth=False,
     """
     grid, frequencies = table
     if mode == LINEAR:
-        offsets, charges, slope, trim, delay = linear_table(curve)
+        offsets, charges, slope, trim, delay, centre = linear_table(curve)
         if smooth:
             offsets, charges, _ = smooth_curve(offsets, charges, joint=None)
         span = np.linspace(-2e-9, 2e-9, 21)
         pump = dict(pump_offset=span, pump_charge=slope * span, icp_up=slope, icp_dn=slope,
-                    linear_offset=offsets, linear_charge=charges, linear_delay=delay)
+                    linear_offset=offsets, linear_charge=charges, linear_delay=delay,
+                    linear_early=centre)
     else:
         offsets, charges, up, down, trim = pump_table(curve)
         if smooth:
@@ -599,8 +608,8 @@ def pump_source(context):
 def curve_summary(curve, mode):
     """Trim, currents and departure of a curve, for the log."""
     if mode == LINEAR:
-        offsets, charges, slope, trim, delay = linear_table(curve)
-        currents = f"slope {slope * 1e6:.1f} uA, D {delay * 1e9:.2f} ns"
+        offsets, charges, slope, trim, delay, centre = linear_table(curve)
+        currents = f"slope {slope * 1e6:.1f} uA, D {delay * 1e9:.2f} ns, EARLY at {centre * 1e12:.0f} ps"
     else:
         offsets, charges, up, down, trim = pump_table(curve)
         currents = f"{up * 1e6:.1f} uA up and {down * 1e6:.1f} uA down"

@@ -358,13 +358,16 @@ def linear_curve(slope=300e-6, ratio=1.0, delay=3e-9, bend=0.0, kink=0.0, trim=1
     centre = -ratio * delay / (1 + ratio)
     charges = charges + bend * slope * ((offsets - centre) / 1e-9) ** 2 * 1e-9
     charges = charges + kink * slope * np.maximum(offsets - centre, 0.0)
-    return {"offsets_s": offsets, "charge_c": charges, "trim": trim, "linear_delay_s": delay}
+    return {"offsets_s": offsets, "charge_c": charges, "trim": trim, "centre_s": -delay / 2}
 
 
 def test_linear_curve_reads_its_slope_delay_and_lock_point():
     print("reading a linear-mode curve with its up current 10 % strong")
-    offsets, charges, slope, trim, delay = bm.linear_table(linear_curve(ratio=1.1, trim=19))
-    assert (slope, trim, delay) == (pytest.approx(300e-6), 19, pytest.approx(3e-9))
+    offsets, charges, slope, trim, delay, centre = bm.linear_table(linear_curve(ratio=1.1, trim=19))
+    assert (slope, trim, delay, centre) == (pytest.approx(300e-6), 19, pytest.approx(3e-9),
+                                            pytest.approx(-1.5e-9))
+    given = dict(linear_curve(), linear_delay_s=3.4e-9)
+    assert bm.linear_table(given)[4] == pytest.approx(3.4e-9)
     assert bm.lock_offset(offsets, charges) == pytest.approx(-1.1 * 3e-9 / 2.1, abs=1e-15)
     assert bm.departure_ps(offsets, charges) < 0.01
     bent = linear_curve(bend=0.02)
@@ -373,8 +376,9 @@ def test_linear_curve_reads_its_slope_delay_and_lock_point():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"linear_delay_s": None}, "delay"),
-    ({"linear_delay_s": 7e-9}, "out of range"),
+    ({"centre_s": None}, "threshold"),
+    ({"centre_s": -3.5e-9}, "out of range"),
+    ({"linear_delay_s": 2e-9, "centre_s": -2.5e-9}, "outside the window"),
     ({"charge_c": -linear_curve()["charge_c"]}, "slope|cross"),
     ({"charge_c": np.full(21, 1e-13)}, "slope|cross"),
 ])
@@ -409,6 +413,7 @@ def test_linear_curve_makes_linear_parameters():
     assert parameters.has_linear
     assert parameters.linear_delay == pytest.approx(3e-9)
     assert parameters.linear_code == 12
+    assert parameters.linear_threshold == pytest.approx(-1.5e-9)
     assert sum(parameters.linear_currents) == pytest.approx(300e-6)
     state = loop.settled_state(parameters, 8, 24, trim=12, linear=True)
     assert state.offset == pytest.approx(-1.1 * 3e-9 / 2.1, abs=0.1e-12)
