@@ -160,6 +160,61 @@ def word_spur(parameters, nint, frac, moduli, linear=False):
     return in_band_spur(errors, word_frequency(nint, frac), parameters.fref)
 
 
+def extended(points, offsets, charges):
+    """A curve read at points, carried on beyond its ends at its end slopes."""
+    values = np.interp(points, offsets, charges)
+    low = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    high = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    values = np.where(points < offsets[0], charges[0] + low * (points - offsets[0]), values)
+    return np.where(points > offsets[-1], charges[-1] + high * (points - offsets[-1]), values)
+
+
+def bend_residual(sweep, offsets, charges, centre):
+    """Charge of a curve about centre + sweep less its least-squares line over the sweep, and that line's slope."""
+    sweep = np.asarray(sweep, dtype=float)
+    charge = extended(centre + sweep, np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float))
+    slope, intercept = np.polyfit(sweep, charge, 1)
+    if not slope > 0:
+        raise BenchError(f"the pump curve's slope over the sweep reads {slope!r}")
+    return charge - slope * sweep - intercept, float(slope)
+
+
+def spur_estimate(parameters, nint, frac, moduli, linear=False):
+    """Linear-loop estimate of a word's in-band spur from the pump curve's bend alone.
+
+    T_vco t[n], less what the loop tracks, sweeps the PFD offset about its
+    lock point. The curve's departure from its line over that sweep is a
+    charge error, which reaches the output as pump noise does. The
+    quantization noise itself is left out, so the bend's lines stand on their
+    own floor. It only ranks curves, at a third of a model run's cost.
+    """
+    ratio = nint + frac / (1 << FRAC_BITS)
+    band = band_for(parameters, ratio * parameters.fref)
+    scale = pump_scale.pump_scale(nint, frac)
+    state = loop.settled_state(parameters, band, ratio, scale=scale, linear=linear)
+    icp = noise.pump_gain(parameters, linear) * scale / parameters.table_scale
+    point = noise.LoopPoint(icp, loop.oscillator_gain(parameters, band, state.vtune), ratio,
+                            parameters.fref)
+    record = np.asarray(moduli[SETTLE_CYCLES:SETTLE_CYCLES + RECORD_CYCLES], dtype=float)
+    if record.size != RECORD_CYCLES:
+        raise BenchError(f"word {nint}+{frac}: {record.size} moduli for the estimate, "
+                         f"{RECORD_CYCLES} needed")
+
+    # Offset sweep at the PFD
+    running = np.cumsum(record - ratio)
+    frequency = np.fft.rfftfreq(RECORD_CYCLES, 1 / parameters.fref)
+    closed, error = noise.transfers(parameters, point, frequency[1:])
+    closed, error = np.concatenate(([1.0], closed)), np.concatenate(([0.0], error))
+    divider = (running - running.mean()) / (ratio * parameters.fref)
+    sweep = np.fft.irfft(np.fft.rfft(divider) * error, RECORD_CYCLES)
+
+    # Bend as an input timing error, through the closed loop
+    offsets, charges = parameters.pump_tables(linear)
+    residual, slope = bend_residual(sweep, offsets, charges, state.offset)
+    timing = np.fft.irfft(np.fft.rfft(residual / slope) * closed, RECORD_CYCLES)
+    return in_band_spur(timing, word_frequency(nint, frac), parameters.fref)
+
+
 def word_moduli(nint, frac):
     """SR2 moduli for one spur run."""
     count = SETTLE_CYCLES + RECORD_CYCLES + 16
@@ -627,8 +682,16 @@ class SpurTable:
     label: str
     source: str
     rows: list
+    estimated: list
     screened: list
-    fitted: Spur
+    fitted: Spur = None
+
+    def parameters(self, label):
+        return next(entry[2] for entry in self.estimated if entry[0] == label)
+
+
+# Samples run through the model after the estimate has ranked them
+CANDIDATES = 2
 
 
 def screening_words(words):
@@ -636,43 +699,64 @@ def screening_words(words):
     return [word for word in words if abs(word_frequency(*word) - 2.4e9) <= IN_BAND_HZ[1]]
 
 
-def spur_table(context, curves, filter_values, table, moduli, words, mode=LINEAR):
-    """Screen every sample's curve on the in-band words, then run every word with the worst one.
+def spur_table(context, curves, filter_values, table, moduli, words, mode=LINEAR, fitted=False):
+    """Rank the samples by estimate on the in-band words, run the leading ones through the
+    model there, and every word with the worst of those.
 
-    curves are (label, curve) pairs; an entry labelled nominal is screened and
-    printed but never picked as the worst.
+    curves are (label, curve) pairs; an entry labelled nominal is estimated and
+    printed but never picked as the worst. fitted adds the worst curve fitted
+    smooth, for comparison.
     """
     source = pump_source(context)
     linear = mode == LINEAR
     screen = screening_words(words)
-    screened = []
+    if not screen:
+        raise BenchError("no word puts its fractional spur in band")
+
+    # Estimate every curve
+    estimated = []
     for label, curve in curves:
         parameters = model_parameters(context, filter_values, table, curve,
                                       f"{context.corner}, {mode} pump curve {label} ({source})",
                                       mode=mode)
+        word, spur = worst((word, spur_estimate(parameters, *word, moduli[word], linear))
+                           for word in screen)
+        progress(f"{mode} pump curve {label}: {curve_summary(curve, mode)}, estimated in-band "
+                 f"spur {spur.level_dbc:.1f} dBc at {word_frequency(*word) / 1e6:.4f} MHz")
+        estimated.append((label, spur, parameters))
+
+    # Run the leading samples through the model
+    samples = [entry for entry in estimated if entry[0] != "nominal"]
+    if not samples:
+        raise BenchError("no mismatch sample to take the worst curve from")
+    ranked = sorted(samples, key=lambda entry: (-entry[1].level_dbc, entry[0]))[:CANDIDATES]
+    screened = []
+    for label, _, parameters in ranked:
         results = [(word, word_spur(parameters, *word, moduli[word], linear)) for word in screen]
         word, spur = worst(results)
-        progress(f"{mode} pump curve {label}: {curve_summary(curve, mode)}, worst in-band spur "
-                 f"{spur.level_dbc:.1f} dBc at {word_frequency(*word) / 1e6:.4f} MHz")
+        progress(f"{mode} pump curve {label} in the model: worst in-band spur {spur.level_dbc:.1f} dBc "
+                 f"at {word_frequency(*word) / 1e6:.4f} MHz")
         screened.append((label, spur, parameters, dict(results)))
+    label, _ = worst([(entry[0], entry[1]) for entry in screened])
+    _, _, parameters, known = next(entry for entry in screened if entry[0] == label)
 
-    samples = [entry for entry in screened if entry[0] != "nominal"]
-    label, _ = worst([(entry[0], entry[1]) for entry in samples])
-    _, _, parameters, known = next(entry for entry in samples if entry[0] == label)
+    # Every word with the worst curve
     rows = []
     for word in words:
         spur = known[word] if word in known else word_spur(parameters, *word, moduli[word], linear)
         rows.append((word, spur))
-
-    # The same curve fitted smooth, for comparison
     curve = dict(curves)[label]
-    smooth = model_parameters(context, filter_values, table, curve, f"{context.corner}, {mode} "
-                              f"pump curve {label} fitted ({source})", smooth=True, mode=mode)
-    _, fitted = worst((word, word_spur(smooth, *word, moduli[word], linear)) for word in screen)
     offsets, charges, _ = curve_points(curve)
     progress(f"{mode} pump curve {label} (offset ps, charge fC): " + ", ".join(
         f"{offset * 1e12:.1f} {charge * 1e15:.3f}" for offset, charge in zip(offsets, charges)))
-    return SpurTable(mode, label, source, rows, screened, fitted)
+    result = SpurTable(mode, label, source, rows, estimated, screened)
+
+    if fitted:
+        smooth = model_parameters(context, filter_values, table, curve, f"{context.corner}, {mode} "
+                                  f"pump curve {label} fitted ({source})", smooth=True, mode=mode)
+        _, result.fitted = worst((word, word_spur(smooth, *word, moduli[word], linear))
+                                 for word in screen)
+    return result
 
 
 def print_spur_table(context, result):
@@ -688,10 +772,12 @@ def print_spur_table(context, result):
 
 def spur_figures(result, prefix):
     word, spur = worst(result.rows)
-    return {f"{prefix}_dbc": spur.level_dbc, f"{prefix}_word_mhz": word_frequency(*word) / 1e6,
-            f"{prefix}_offset_khz": spur.offset_hz / 1e3, f"{prefix}_is_line": int(spur.line),
-            f"{prefix}_sample": int(result.label.split()[-1]),
-            f"{prefix}_fitted_dbc": result.fitted.level_dbc}
+    figures = {f"{prefix}_dbc": spur.level_dbc, f"{prefix}_word_mhz": word_frequency(*word) / 1e6,
+               f"{prefix}_offset_khz": spur.offset_hz / 1e3, f"{prefix}_is_line": int(spur.line),
+               f"{prefix}_sample": int(result.label.split()[-1])}
+    if result.fitted is not None:
+        figures[f"{prefix}_fitted_dbc"] = result.fitted.level_dbc
+    return figures
 
 
 # Jitter
@@ -1159,8 +1245,8 @@ def sample_curves(context, mode):
     return curves
 
 
-def run(context, tristate=False, attempts=False):
-    """The model bench's figures; tristate and attempts add the runs kept outside CI."""
+def run(context, extras=False):
+    """The model bench's figures; extras adds the runs kept outside CI."""
     figures = {}
     laps = Laps()
 
@@ -1183,18 +1269,17 @@ def run(context, tristate=False, attempts=False):
     # Fractional spurs with LIN high, the mode the loop stays in after lock
     curves = sample_curves(context, LINEAR)
     laps("pump curves")
-    result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR)
+    result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR, fitted=extras)
     print_spur_table(context, result)
     figures.update(spur_figures(result, "frac_spur"))
-    figures["frac_spur_nominal_dbc"] = result.screened[0][1].level_dbc
     figures["pump_from_layout"] = int(result.source == "extracted layout")
-    nominal = result.screened[0][2]
+    nominal = result.parameters("nominal")
     laps("spur model")
 
-    if tristate:
+    if extras:
         curves = sample_curves(context, TRISTATE)
         laps("tri-state pump curves")
-        result = spur_table(context, curves, filter_values, table, moduli, words, TRISTATE)
+        result = spur_table(context, curves, filter_values, table, moduli, words, TRISTATE, fitted=True)
         print_spur_table(context, result)
         figures.update(spur_figures(result, "frac_spur_tristate"))
         laps("tri-state spur model")
@@ -1211,7 +1296,7 @@ def run(context, tristate=False, attempts=False):
             if name != "total":
                 figures[f"jitter_{name}_ps"] = value
         figures["jitter_tristate_ps"] = budgets[TRISTATE]["total"]
-        if attempts:
+        if extras:
             for name, searched in jitter_attempts(nominal, sources, filter_values).items():
                 figures[f"jitter_{name}_ps"] = searched["total"]
     else:
@@ -1228,15 +1313,14 @@ def main():
     parser = argparse.ArgumentParser(description="Model bench with the runs kept outside CI")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", type=Path)
-    parser.add_argument("--tristate", action="store_true",
-                        help="also the spur table with LIN low over the same ten samples")
-    parser.add_argument("--attempts", action="store_true",
-                        help="also the two loops searched for jitter (tt)")
+    parser.add_argument("--extras", action="store_true",
+                        help="also the tri-state spur table over the same ten samples, the worst "
+                             "curves fitted smooth, and the two loops searched for jitter (tt)")
     args = parser.parse_args()
     from benchlib import Context
     try:
         context = Context(args.corner, args.dir, "model")
-        figures = run(context, tristate=args.tristate, attempts=args.attempts)
+        figures = run(context, extras=args.extras)
     except BenchError as error:
         print(f"bench_model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -172,6 +172,52 @@ def test_missing_moduli_fail(near_integer_word):
         bm.word_spur(loop.nominal_parameters(), nint, frac, moduli[:5000])
 
 
+def test_bend_residual_of_a_cubic_is_its_third_harmonic():
+    print("sweeping a cubic curve with a sine: residual is the third harmonic")
+    offsets = np.linspace(-2e-9, 2e-9, 4001)
+    slope, cubic = 300e-6, 300e-6 / 1e-18
+    charges = slope * offsets + cubic * offsets ** 3
+    amplitude, count = 0.8e-9, 4096
+    angle = 2 * np.pi * 7 * np.arange(count) / count
+    residual, fitted = bm.bend_residual(amplitude * np.sin(angle), offsets, charges, 0.0)
+    expected = -cubic * amplitude ** 3 / 4 * np.sin(3 * angle)
+    assert fitted == pytest.approx(slope + 0.75 * cubic * amplitude ** 2, rel=1e-3)
+    assert np.max(np.abs(residual - expected)) < 0.01 * np.max(np.abs(expected))
+
+    # beyond the table the curve goes on at its end slopes
+    residual, fitted = bm.bend_residual(np.linspace(-3e-9, 3e-9, 101), offsets[1800:2201],
+                                        slope * offsets[1800:2201], 0.0)
+    assert fitted == pytest.approx(slope)
+    assert np.max(np.abs(residual)) < 1e-20
+
+
+def test_estimate_follows_the_model_and_doubles_with_the_bend(near_integer_word):
+    print("estimated and modelled spur of a kinked linear-mode curve, kink 2.5 and 5 %")
+    nint, frac, moduli = near_integer_word
+    levels = []
+    for kink in (0.025, 0.05):
+        bent = bm.model_parameters(Corner(), nominal_filter(), nominal_table(),
+                                   linear_curve(kink=kink), "kinked", mode=bm.LINEAR)
+        estimate = bm.spur_estimate(bent, nint, frac, moduli, linear=True)
+        modelled = bm.word_spur(bent, nint, frac, moduli, linear=True)
+        assert estimate.line and modelled.line
+        assert estimate.offset_hz == pytest.approx(modelled.offset_hz)
+        assert estimate.level_dbc == pytest.approx(modelled.level_dbc, abs=1.0)
+        levels.append(estimate.level_dbc)
+    assert levels[1] - levels[0] == pytest.approx(6.0, abs=0.5)
+
+    straight = bm.model_parameters(Corner(), nominal_filter(), nominal_table(),
+                                   linear_curve(ratio=1.1), "straight", mode=bm.LINEAR)
+    assert bm.spur_estimate(straight, nint, frac, moduli, linear=True).level_dbc < -100
+
+
+def test_estimate_refuses_short_moduli(near_integer_word):
+    print("estimating a word with a short modulus sequence")
+    nint, frac, moduli = near_integer_word
+    with pytest.raises(BenchError, match="moduli"):
+        bm.spur_estimate(loop.nominal_parameters(), nint, frac, moduli[:50000])
+
+
 # Block figures into the model
 
 def test_filter_elements_are_placed_from_the_schematic():
@@ -341,7 +387,7 @@ def test_worst_pump_curve_is_taken_in_either_order(tmp_path):
     for samples in ([("seed 1", straight), ("seed 2", bent)], [("seed 1", bent), ("seed 2", straight)]):
         curves = [("nominal", straight)] + samples
         result = bm.spur_table(FakeCorner(netlist), curves, filter_values, table, moduli, words,
-                               bm.TRISTATE)
+                               bm.TRISTATE, fitted=True)
         assert dict(samples)[result.label] is bent
         assert result.source == "schematic"
         assert [word for word, _ in result.rows] == words
@@ -442,14 +488,23 @@ def test_worst_linear_sample_is_taken_in_either_order(tmp_path):
     print("building the linear-mode spur table from a straight and a bent sample, in both orders")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".include {ROOT / 'circuits' / 'chargepump.sp'}\n")
-    straight, bent = linear_curve(ratio=1.05), linear_curve(kink=0.05)
+    straight, slight, bent = linear_curve(ratio=1.05), linear_curve(kink=0.02), linear_curve(kink=0.05)
     words = [(24, 328)]
     moduli = {word: bm.word_moduli(*word) for word in words}
-    for samples in ([("seed 3", straight), ("seed 4", bent)], [("seed 3", bent), ("seed 4", straight)]):
+    for samples in ([("seed 3", straight), ("seed 4", slight), ("seed 5", bent)],
+                    [("seed 3", bent), ("seed 4", slight), ("seed 5", straight)]):
         result = bm.spur_table(FakeCorner(netlist), [("nominal", straight)] + samples, nominal_filter(),
                                nominal_table(), moduli, words, bm.LINEAR)
         assert dict(samples)[result.label] is bent
         assert result.mode == bm.LINEAR
+        assert len(result.screened) == bm.CANDIDATES
+        assert result.fitted is None
+        assert "frac_spur_fitted_dbc" not in bm.spur_figures(result, "frac_spur")
+
+    # the nominal curve alone gives no sample to pick
+    with pytest.raises(BenchError, match="no mismatch sample"):
+        bm.spur_table(FakeCorner(netlist), [("nominal", bent)], nominal_filter(), nominal_table(),
+                      moduli, words, bm.LINEAR)
 
 
 class FakePump:
