@@ -704,8 +704,8 @@ def spur_table(context, curves, filter_values, table, moduli, words, mode=LINEAR
     model there, and every word with the worst of those.
 
     curves are (label, curve) pairs; an entry labelled nominal is estimated and
-    printed but never picked as the worst. fitted adds the worst curve fitted
-    smooth, for comparison.
+    printed but never picked as the worst unless it comes alone. fitted adds
+    the worst curve fitted smooth, for comparison.
     """
     source = pump_source(context)
     linear = mode == LINEAR
@@ -726,9 +726,10 @@ def spur_table(context, curves, filter_values, table, moduli, words, mode=LINEAR
         estimated.append((label, spur, parameters))
 
     # Run the leading samples through the model
-    samples = [entry for entry in estimated if entry[0] != "nominal"]
+    # With no mismatch sample the nominal curve stands alone
+    samples = [entry for entry in estimated if entry[0] != "nominal"] or estimated
     if not samples:
-        raise BenchError("no mismatch sample to take the worst curve from")
+        raise BenchError("no pump curve to take the worst from")
     ranked = sorted(samples, key=lambda entry: (-entry[1].level_dbc, entry[0]))[:CANDIDATES]
     screened = []
     for label, _, parameters in ranked:
@@ -761,8 +762,9 @@ def spur_table(context, curves, filter_values, table, moduli, words, mode=LINEAR
 
 def print_spur_table(context, result):
     kind = "linear mode (LIN high)" if result.mode == LINEAR else "tri-state mode (LIN low)"
-    progress(f"fractional spurs at {context.corner} (model, {kind}, worst post-trim pump curve: "
-             f"mismatch sample {result.label}, {result.source})")
+    curve = ("post-trim pump curve without mismatch" if result.label == "nominal"
+             else f"worst post-trim pump curve of the mismatch samples: {result.label}")
+    progress(f"fractional spurs at {context.corner} (model, {kind}, {curve}, {result.source})")
     progress("  Nint   FRAC   output MHz   spur dBc   offset kHz   kind")
     for (nint, frac), spur in result.rows:
         kind = "line" if spur.line else "floor"
@@ -774,7 +776,7 @@ def spur_figures(result, prefix):
     word, spur = worst(result.rows)
     figures = {f"{prefix}_dbc": spur.level_dbc, f"{prefix}_word_mhz": word_frequency(*word) / 1e6,
                f"{prefix}_offset_khz": spur.offset_hz / 1e3, f"{prefix}_is_line": int(spur.line),
-               f"{prefix}_sample": int(result.label.split()[-1])}
+               f"{prefix}_sample": 0 if result.label == "nominal" else int(result.label.split()[-1])}
     if result.fitted is not None:
         figures[f"{prefix}_fitted_dbc"] = result.fitted.level_dbc
     return figures
@@ -1245,8 +1247,15 @@ def sample_curves(context, mode):
     return curves
 
 
-def run(context, extras=False):
-    """The model bench's figures; extras adds the runs kept outside CI."""
+def run(context, samples=False, extras=False):
+    """The model bench's figures.
+
+    samples takes the linear-mode spur table from the worst of the ten
+    mismatch samples instead of the nominal curve, and extras adds the
+    tri-state table, the smooth fits and the searched loops. Each post-trim
+    curve costs the pump bench's trim search, over three CPU minutes, so
+    both stay outside CI.
+    """
     figures = {}
     laps = Laps()
 
@@ -1267,9 +1276,13 @@ def run(context, extras=False):
     laps("moduli")
 
     # Fractional spurs with LIN high, the mode the loop stays in after lock
-    curves = sample_curves(context, LINEAR)
+    if samples:
+        curves = sample_curves(context, LINEAR)
+    else:
+        curves = [("nominal", pump_curve(context, context.header, LINEAR))]
     laps("pump curves")
-    result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR, fitted=extras)
+    result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR,
+                        fitted=extras)
     print_spur_table(context, result)
     figures.update(spur_figures(result, "frac_spur"))
     figures["pump_from_layout"] = int(result.source == "extracted layout")
@@ -1279,7 +1292,8 @@ def run(context, extras=False):
     if extras:
         curves = sample_curves(context, TRISTATE)
         laps("tri-state pump curves")
-        result = spur_table(context, curves, filter_values, table, moduli, words, TRISTATE, fitted=True)
+        result = spur_table(context, curves, filter_values, table, moduli, words, TRISTATE,
+                            fitted=True)
         print_spur_table(context, result)
         figures.update(spur_figures(result, "frac_spur_tristate"))
         laps("tri-state spur model")
@@ -1313,14 +1327,16 @@ def main():
     parser = argparse.ArgumentParser(description="Model bench with the runs kept outside CI")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", type=Path)
+    parser.add_argument("--samples", action="store_true",
+                        help="the linear-mode spur table from the worst of the ten mismatch samples")
     parser.add_argument("--extras", action="store_true",
-                        help="also the tri-state spur table over the same ten samples, the worst "
-                             "curves fitted smooth, and the two loops searched for jitter (tt)")
+                        help="also the tri-state spur table over the ten samples, the worst curves "
+                             "fitted smooth, and the two loops searched for jitter (tt)")
     args = parser.parse_args()
     from benchlib import Context
     try:
         context = Context(args.corner, args.dir, "model")
-        figures = run(context, extras=args.extras)
+        figures = run(context, samples=args.samples, extras=args.extras)
     except BenchError as error:
         print(f"bench_model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -501,10 +501,18 @@ def test_worst_linear_sample_is_taken_in_either_order(tmp_path):
         assert result.fitted is None
         assert "frac_spur_fitted_dbc" not in bm.spur_figures(result, "frac_spur")
 
-    # the nominal curve alone gives no sample to pick
-    with pytest.raises(BenchError, match="no mismatch sample"):
-        bm.spur_table(FakeCorner(netlist), [("nominal", bent)], nominal_filter(), nominal_table(),
-                      moduli, words, bm.LINEAR)
+    # a bent nominal curve is never the worst beside samples, but stands alone without them
+    result = bm.spur_table(FakeCorner(netlist), [("nominal", bent), ("seed 1", straight)],
+                           nominal_filter(), nominal_table(), moduli, words, bm.LINEAR)
+    assert result.label == "seed 1"
+    alone = bm.spur_table(FakeCorner(netlist), [("nominal", bent)], nominal_filter(), nominal_table(),
+                          moduli, words, bm.LINEAR)
+    assert alone.label == "nominal"
+    assert bm.spur_figures(alone, "frac_spur")["frac_spur_sample"] == 0
+    assert bm.spur_figures(alone, "frac_spur")["frac_spur_dbc"] > -45
+    with pytest.raises(BenchError, match="no pump curve"):
+        bm.spur_table(FakeCorner(netlist), [], nominal_filter(), nominal_table(), moduli, words,
+                      bm.LINEAR)
 
 
 class FakePump:
