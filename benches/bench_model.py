@@ -1247,14 +1247,14 @@ def sample_curves(context, mode):
     return curves
 
 
-def run(context, samples=False, extras=False):
+def run(context, samples=False, tristate=False, attempts=False):
     """The model bench's figures.
 
     samples takes the linear-mode spur table from the worst of the ten
-    mismatch samples instead of the nominal curve, and extras adds the
-    tri-state table, the smooth fits and the searched loops. Each post-trim
-    curve costs the pump bench's trim search, over three CPU minutes, so
-    both stay outside CI.
+    mismatch samples instead of the nominal curve, tristate adds the same
+    table with LIN low, and attempts adds the two loops searched for jitter.
+    Each post-trim curve costs the pump bench's whole trim search, so these
+    stay outside CI.
     """
     figures = {}
     laps = Laps()
@@ -1282,14 +1282,14 @@ def run(context, samples=False, extras=False):
         curves = [("nominal", pump_curve(context, context.header, LINEAR))]
     laps("pump curves")
     result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR,
-                        fitted=extras)
+                        fitted=samples)
     print_spur_table(context, result)
     figures.update(spur_figures(result, "frac_spur"))
     figures["pump_from_layout"] = int(result.source == "extracted layout")
     nominal = result.parameters("nominal")
     laps("spur model")
 
-    if extras:
+    if tristate:
         curves = sample_curves(context, TRISTATE)
         laps("tri-state pump curves")
         result = spur_table(context, curves, filter_values, table, moduli, words, TRISTATE,
@@ -1310,7 +1310,7 @@ def run(context, samples=False, extras=False):
             if name != "total":
                 figures[f"jitter_{name}_ps"] = value
         figures["jitter_tristate_ps"] = budgets[TRISTATE]["total"]
-        if extras:
+        if attempts:
             for name, searched in jitter_attempts(nominal, sources, filter_values).items():
                 figures[f"jitter_{name}_ps"] = searched["total"]
     else:
@@ -1329,14 +1329,15 @@ def main():
     parser.add_argument("--dir", type=Path)
     parser.add_argument("--samples", action="store_true",
                         help="the linear-mode spur table from the worst of the ten mismatch samples")
-    parser.add_argument("--extras", action="store_true",
-                        help="also the tri-state spur table over the ten samples, the worst curves "
-                             "fitted smooth, and the two loops searched for jitter (tt)")
+    parser.add_argument("--tristate", action="store_true",
+                        help="also the spur table with LIN low over the same ten samples")
+    parser.add_argument("--attempts", action="store_true",
+                        help="also the two loops searched for jitter (tt)")
     args = parser.parse_args()
     from benchlib import Context
     try:
         context = Context(args.corner, args.dir, "model")
-        figures = run(context, samples=args.samples, extras=args.extras)
+        figures = run(context, samples=args.samples, tristate=args.tristate, attempts=args.attempts)
     except BenchError as error:
         print(f"bench_model: {error}", file=sys.stderr)
         sys.exit(1)
