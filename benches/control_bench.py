@@ -24,7 +24,7 @@ for path in (str(HERE), str(ROOT / "model")):
 
 CASES = ["r3_hold_kept", "r3_frac_rewrite", "r3_band_off", "r4_trim_240", "r4_trim_241",
          "r4_trim_245", "r5_sweep", "r7_counts", "r8_trim_short", "r8_trim_long", "r9_hop",
-         "s1_skew", "s2_steps", "cal_fail"]
+         "s1_skew", "s2_steps", "cal_fail", "l1_switch", "l2_relock", "l3_tristate"]
 
 
 class ControlBenchError(RuntimeError):
@@ -121,11 +121,28 @@ def lock_time_us(parameters, folder=None):
     """Lock from reset release, band search included, with the RTL around the model."""
     folder = Path(folder or ROOT / "build" / "control" / "lock")
     result = simulate(folder, ["lock_time"], parameters)["lock_time"]
-    if not result.get("passed"):
+    if result.get("passed") is not True:
         raise ControlBenchError(f"the lock run failed: {result.get('error', result)}")
     progress(f"lock {result['lock_us']:.2f} us from the phase error, "
              f"flag at {result['flag_us']:.2f} us, HOLD released at {result['release_us']:.2f} us")
+    if result.get("lin_us") is not None:
+        progress(f"LIN raised at {result['lin_us']:.2f} us, tri-state lock "
+                 f"{result['tristate_lock_us']:.2f} us")
     return float(result["lock_us"])
+
+
+def count_failures(results):
+    """Print each case's verdict and count the cases that did not pass.
+
+    Only a JSON true passes, so a verdict that reached the file as a string fails.
+    """
+    failures = 0
+    for name, result in results.items():
+        passed = result.get("passed") is True
+        failures += not passed
+        detail = {key: value for key, value in result.items() if key not in ("passed", "trace")}
+        progress(f"{name}: {'pass' if passed else 'FAIL'} {json.dumps(detail, default=str)}")
+    return failures
 
 
 def figures(folder, cases=None, parameters=None, full=False):
@@ -139,12 +156,7 @@ def figures(folder, cases=None, parameters=None, full=False):
     unknown = reset_unknowns(folder / "reset")
     progress(f"reset test: {unknown} unknown outputs")
     results = simulate(folder / "cases", cases or CASES, parameters or nominal(), full=full)
-    failures = 0
-    for name, result in results.items():
-        verdict = "pass" if result.get("passed") else "FAIL"
-        failures += not result.get("passed")
-        detail = {key: value for key, value in result.items() if key not in ("passed", "trace")}
-        progress(f"{name}: {verdict} {json.dumps(detail, default=str)}")
+    failures = count_failures(results)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     progress(f"cpu {time.process_time() - started + usage.ru_utime + usage.ru_stime:.0f} s")
     return {"ctrl_failures": failures, "reset_unknown_outputs": unknown}

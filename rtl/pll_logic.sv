@@ -91,8 +91,8 @@ module pll_logic #(
         .enable, .auto_cal, .relock, .linear_enable, .word, .word_commit,
         .control_write, .band_write, .trim_write, .band_override, .band_code, .trim_override,
         .locked, .lost, .search_done, .search_fail, .search_band, .trim_done,
-        .hold(sequencer_hold), .linear(sequencer_linear), .lock_arm, .search_start, .trim_start, .trim_enable,
-        .band(sequencer_band), .cal_done, .cal_fail, .trim_finished
+        .hold(sequencer_hold), .linear(sequencer_linear), .lock_arm, .search_start, .trim_start,
+        .trim_enable, .band(sequencer_band), .cal_done, .cal_fail, .trim_finished
     );
 
     bandsearch #(.COUNT_BITS(COUNT_BITS)) search (

@@ -167,3 +167,87 @@ def test_reset_verdict_reads_one_closing_line():
                 "reset_tb: six checks, 0 unknown outputs\n"):
         with pytest.raises(control_bench.ControlBenchError):
             control_bench.reset_verdict(log)
+
+
+# Linear mode switch
+
+def test_first_rise_after_an_index():
+    levels = [0, 0, 1, 1, 0, 1, 1]
+    print(f"first rise of {levels}: from 0, from 3, from 6")
+    assert measure.first_rise(levels) == 2
+    assert measure.first_rise(levels, 3) == 5
+    assert measure.first_rise(levels, 6) is None
+
+
+def test_first_rise_refuses_a_garbled_record():
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise([0, 2, 1])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_cycles_of_a_decaying_step(sign):
+    # 1.5 ns decaying with a 400-cycle time constant reaches 10 ps after 2004 cycles
+    cycles = np.arange(-200, 6000)
+    values = np.where(cycles < 0, 0.0, sign * 1.5e-9 * np.exp(-np.maximum(cycles, 0) / 400))
+    found = measure.settle_cycles(values, cycles, 0, 0.0, block=64, tolerance=10e-12)
+    print(f"step {sign * 1.5:+.1f} ns, tau 400 cycles: settled after {found} cycles")
+    assert 1900 <= found <= 2100
+
+
+def test_settle_cycles_of_a_quiet_record_is_zero():
+    cycles = np.arange(1000)
+    assert measure.settle_cycles(np.full(1000, 3e-12), cycles, 0, 0.0) == 0
+
+
+@pytest.mark.parametrize("values,cycles", [
+    (np.zeros(100), np.arange(100)),                         # under two blocks
+    (np.r_[np.zeros(500), np.full(12, np.nan)], np.arange(512)),
+    (np.r_[np.zeros(448), np.full(64, 1e-9)], np.arange(512)),  # never settles
+])
+def test_settle_cycles_refuses_a_short_garbled_or_unsettled_record(values, cycles):
+    with pytest.raises(measure.MeasureError):
+        measure.settle_cycles(values, cycles, 0, 0.0)
+
+
+def switch_records(flag=100, rise=102, decision=700, end=1000):
+    locked = np.r_[np.zeros(flag), np.ones(end - flag)].astype(int)
+    lin = np.r_[np.zeros(rise), np.ones(end - rise)].astype(int)
+    trim = np.full(end, 16)
+    trim[rise + decision:] = 24
+    return lin, locked, trim
+
+
+def test_switch_timing_of_a_clean_switch():
+    lin, locked, trim = switch_records()
+    timing = measure.switch_timing(lin, locked, trim, 100)
+    print(f"switch: {timing}")
+    assert timing == {"lin_cycles": 2, "decision_cycles": 700, "held": True}
+
+
+@pytest.mark.parametrize("dropped", ["lin", "locked"])
+def test_switch_timing_sees_a_drop(dropped):
+    lin, locked, trim = switch_records()
+    {"lin": lin, "locked": locked}[dropped][500] = 0
+    timing = measure.switch_timing(lin, locked, trim, 100)
+    print(f"{dropped} low in cycle 500: {timing}")
+    assert timing["held"] is False
+
+
+def test_switch_timing_without_a_rise():
+    lin, locked, trim = switch_records()
+    timing = measure.switch_timing(np.zeros_like(lin), locked, trim, 100)
+    assert timing == {"lin_cycles": None, "decision_cycles": None, "held": False}
+
+
+@pytest.mark.parametrize("flag", [50, 5000])
+def test_switch_timing_refuses_a_cycle_without_the_flag(flag):
+    lin, locked, trim = switch_records()
+    with pytest.raises(measure.MeasureError):
+        measure.switch_timing(lin, locked, trim, flag)
+
+
+def test_only_a_true_verdict_passes():
+    results = {"good": {"passed": True}, "string": {"passed": "False"}, "missing": {},
+               "numeric": {"passed": 1}}
+    print(f"verdicts: {results}")
+    assert control_bench.count_failures(results) == 3

@@ -49,3 +49,46 @@ def test_fast_step_matches_loop_step(nominal):
     step = stepper.step(8, False, 16, 4, 24, 24)
     assert len(step.div_times) in (1, 2)
     assert 0.0 < step.vtune < nominal.vdd
+
+
+def test_fast_step_matches_loop_step_with_lin_high(nominal):
+    print("plant: linear-mode cycles against Loop.step")
+    state = loop.settled_state(nominal, 8, 24.1)
+    stepper = plant.Plant(nominal, state, 8)
+    reference = loop.Loop(plant.with_latency_zero(nominal), state, 8, first_periods=[])
+    for cycle in range(30):
+        got = stepper.step(8, False, 16, 4, 24, 24, cycle >= 10)
+        expected = reference.step(8, False, 16, 4, [24, 24], cycle >= 10)
+        assert np.allclose(got.div_times, expected.div_times, rtol=0, atol=1e-18)
+        assert (got.early, got.pwin) == (expected.early, expected.pwin)
+
+
+def test_plant_refuses_lin_without_a_linear_curve(nominal):
+    import dataclasses
+    bare = dataclasses.replace(nominal, linear_offset=None, linear_charge=None, linear_delay=None)
+    stepper = plant.Plant(bare, loop.State(0.85, 0.85, 0.85), 8)
+    with pytest.raises(plant.PlantError):
+        stepper.step(8, False, 16, 4, 24, 24, True)
+
+
+@pytest.mark.parametrize("missing", [0.03, -0.03])
+def test_mismatched_pump_moves_both_lock_points(nominal, missing):
+    # Linear mode: (1 - m) Iu (x + D + o) - Id (o - x) = 0 with the overlap o on both pulses
+    pump = plant.mismatched(nominal, missing)
+    delay, overlap = nominal.linear_delay, nominal.overlap
+    ratio = 1 - missing
+    linear = loop.settled_state(pump, 8, 24.1, linear=True).offset
+    expected_linear = (overlap - ratio * (delay + overlap)) / (1 + ratio)
+    tristate = loop.settled_state(pump, 8, 24.1).offset
+    expected_tristate = missing * nominal.overlap / (1 - missing if missing > 0 else 1)
+    print(f"up current {-missing:+.0%}: linear lock {linear * 1e12:.2f} ps, "
+          f"tri-state {tristate * 1e12:.2f} ps")
+    assert abs(linear - expected_linear) < 0.1e-12
+    assert abs(tristate - expected_tristate) < 0.1e-12
+    assert np.all(np.diff(pump.pump_charge) > 0) and np.all(np.diff(pump.linear_charge) > 0)
+
+
+def test_linear_shift_is_half_the_delay_for_a_matched_pump(nominal):
+    shift = plant.linear_shift(nominal, 8, 24.1, 16, 4)
+    print(f"matched pump: the lock point moves {shift * 1e12:.1f} ps at the switch")
+    assert abs(shift + nominal.linear_delay / 2) < 0.1e-12

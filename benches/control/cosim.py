@@ -33,7 +33,22 @@ SPARE = 6554
 
 # registers
 CTRL, NINT, FRAC, BAND, TRIM, ICP, STATUS = range(7)
-LOCKED, LOST, CAL_DONE, CAL_FAIL, TRIM_DONE, WORD_ERROR = (1 << bit for bit in range(6))
+LOCKED, LOST, CAL_DONE, CAL_FAIL, TRIM_DONE, WORD_ERROR, LINEAR = (1 << bit for bit in range(7))
+# CTRL at reset: enable, calibration, relock, order 2, linear mode, phase step of 4
+CTRL_RESET = 0x137
+CTRL_LINEAR = 1 << 5
+PHASE_STEPS = 4
+
+# Cycles from the lock flag to LIN, from LIN to the trim's start, and of the lock
+# detector's PWIN mask, all REFCK cycles
+LIN_CYCLES = 7
+LINEAR_SETTLE_CYCLES = 512
+SWITCH_MASK = 64
+# PWIN reaches the lock detector through two flops
+PWIN_LATENCY = 2
+# Move of the oscillator's phase at the switch against the model's. The loop still carries
+# up to 60 ps of its acquisition tail when LIN rises, and a missing phase step reads 1.6 ns.
+SHIFT_TOLERANCE = 100e-12
 
 
 def word_of(frequency, fref=100e6):
@@ -80,7 +95,7 @@ class Harness:
         self.pending_fix = None
         self.last_edge = None
 
-        self.hold, self.locked, self.band, self.trim, self.scale = [], [], [], [], []
+        self.hold, self.lin, self.locked, self.band, self.trim, self.scale = [], [], [], [], [], []
         self.flags, self.vtune, self.vtune_mean, self.frequency = [], [], [], []
         self.early, self.pwin = [], []
         self.edge_time, self.edge_modulus, self.edge_ratio, self.edge_hold = [], [], [], []
@@ -115,7 +130,8 @@ class Harness:
         # P is unknown until DIV has clocked the requantizer out of its reset
         if self.cycle % 256 == 8:
             fields = {name: getattr(dut, name).value
-                      for name in ("p_before", "p", "hold", "locked", "band", "trim", "scale")}
+                      for name in ("p_before", "p", "hold", "lin", "locked", "band", "trim",
+                                   "scale")}
             if not all(value.is_resolvable for value in fields.values()):
                 raise plant.PlantError(f"logic outputs unknown in cycle {self.cycle}: "
                                        f"{ {name: str(value) for name, value in fields.items()} }")
@@ -126,14 +142,15 @@ class Harness:
                 raise plant.PlantError(f"sample counts differ in cycle {self.cycle}: "
                                        f"requantizer {counts[0]}, trim {counts[1]}")
 
-        flags = status & 0x3F
-        scale = (status >> 6) & 0x7
-        trim = (status >> 9) & 0x1F
-        band = (status >> 14) & 0xF
-        locked = (status >> 18) & 1
-        hold = (status >> 19) & 1
-        p_now = (status >> 20) & 0xF
-        p_before = (status >> 24) & 0xF
+        flags = status & 0x7F
+        scale = (status >> 7) & 0x7
+        trim = (status >> 10) & 0x1F
+        band = (status >> 15) & 0xF
+        locked = (status >> 19) & 1
+        hold = (status >> 20) & 1
+        p_now = (status >> 21) & 0xF
+        p_before = (status >> 25) & 0xF
+        lin = (status >> 29) & 1
 
         # STATUS reads back only while no write is on the bus
         if self.writing:
@@ -162,9 +179,9 @@ class Harness:
         if self.pending_fix is not None:
             saved, arguments, edges = self.pending_fix
             self.pending_fix = None
-            if arguments[-1] != p_before + 16:
+            if arguments[5] != p_before + 16:
                 self.plant.restore(saved)
-                arguments = arguments[:-1] + (p_before + 16,)
+                arguments = arguments[:5] + (p_before + 16,) + arguments[6:]
                 redo = self.plant.step(*arguments)
                 if not np.allclose(redo.div_times, edges, rtol=0, atol=1e-15):
                     raise plant.PlantError("a redone cycle moved its DIV edges")
@@ -173,9 +190,12 @@ class Harness:
         if self.fixed_div is not None:
             self._fixed_cycle()
         else:
-            self._model_cycle(band, hold, trim, scale, p_now, ratio)
+            self._model_cycle(band, hold, lin, trim, scale, p_now, ratio)
 
+        if hold and lin:
+            raise plant.PlantError(f"LIN high while HOLD is asserted in cycle {self.cycle}")
         self.hold.append(hold)
+        self.lin.append(lin)
         self.locked.append(locked)
         self.band.append(band)
         self.trim.append(trim)
@@ -184,7 +204,7 @@ class Harness:
         self.cycle += 1
         await FallingEdge(dut.ref_clock)
 
-    def _model_cycle(self, band, hold, trim, scale, p_now, ratio):
+    def _model_cycle(self, band, hold, lin, trim, scale, p_now, ratio):
         model_band = band if self.force_band is None else self.force_band
         model_scale = scale if self.force_scale is None else self.force_scale
         wanted = self.hold_parameters if hold else self.closed_parameters
@@ -194,7 +214,7 @@ class Harness:
 
         # feed each edge the P registered one edge before it
         first = p_now + 16
-        arguments = (model_band, bool(hold), trim, model_scale, first, first)
+        arguments = (model_band, bool(hold), trim, model_scale, first, first, bool(lin))
         saved = self.plant.snapshot()
         step = self.plant.step(*arguments)
         edges = step.div_times
@@ -213,7 +233,9 @@ class Harness:
             self.edge_hold.append(bool(hold))
             self.edge_cycle.append(self.cycle)
         if not math.isnan(step.offset):
-            decided = HALF_PS + max(step.offset, 0.0) * 1e12 + ARBITER_PS
+            # a linear-mode pair ends at the later of REF and DIV + D
+            late = step.offset + self.plant.parameters.linear_delay if lin else step.offset
+            decided = HALF_PS + max(late, 0.0) * 1e12 + ARBITER_PS
             level = (min(int(round(decided)), PERIOD_PS - 1) << 3
                      | 1 | step.early << 1 | step.pwin << 2)
             word |= level << 32
@@ -256,7 +278,8 @@ class Harness:
         folder = os.environ.get("CONTROL_RECORDS")
         if not folder:
             return
-        np.savez(Path(folder) / f"{name}.npz", hold=self.hold, locked=self.locked, band=self.band,
+        np.savez(Path(folder) / f"{name}.npz", hold=self.hold, lin=self.lin, locked=self.locked,
+                 band=self.band,
                  trim=self.trim, scale=self.scale, flags=self.flags, vtune=self.vtune,
                  vtune_mean=self.vtune_mean, frequency=self.frequency, early=self.early,
                  pwin=self.pwin, edge_time=self.edge_time, edge_modulus=self.edge_modulus,
@@ -303,6 +326,12 @@ def closed_means(harness, block=20, acquisition=100):
     return np.asarray(blocks)
 
 
+def block_means(values, block=20):
+    values = np.asarray(values, dtype=float)
+    count = values.size // block
+    return values[:count * block].reshape(count, block).mean(axis=1)
+
+
 def searches(harness, after=0):
     holds = np.asarray(harness.hold)
     return [int(index) for index in measure.rising_edges(holds) if index >= after]
@@ -310,8 +339,13 @@ def searches(harness, after=0):
 
 # Cases
 
-async def lock_time(dut, parameters):
-    """Lock from reset release with the default word, from the corrected phase error."""
+async def lock_time(dut, parameters, after=1000):
+    """Lock from reset release with the default word, from the corrected phase error.
+
+    The loop is judged at its final point, so a switch to the linear mode after the
+    lock flag counts until the loop has settled there. The tri-state lock, judged on
+    the cycles before LIN rises, is returned beside it.
+    """
     harness = Harness(dut, parameters)
     await harness.begin(parameters=parameters)
     harness.locked_at = None
@@ -319,16 +353,23 @@ async def lock_time(dut, parameters):
     def done(h):
         if h.locked[-1] and h.locked_at is None:
             h.locked_at = h.cycle
-        return h.locked_at is not None and h.cycle > h.locked_at + 400
+        return h.locked_at is not None and h.cycle > h.locked_at + after
 
-    if not await harness.run(4000, done):
+    if not await harness.run(4000 + after, done):
         raise measure.MeasureError("the logic never flagged lock within 40 us")
     harness.save("lock_time")
     release = last_release(harness)
-    times, errors, _ = harness.phase_errors(release)
+    times, errors, cycles = harness.phase_errors(release)
     index = measure.settle_index(errors, 50e-12)
-    return {"lock_us": times[index] * 1e6, "flag_us": harness.locked_at / harness.fref * 1e6,
-            "release_us": release / harness.fref * 1e6, "band": harness.band[-1]}
+    result = {"lock_us": times[index] * 1e6, "flag_us": harness.locked_at / harness.fref * 1e6,
+              "release_us": release / harness.fref * 1e6, "band": harness.band[-1],
+              "lin_us": None, "tristate_lock_us": None}
+    switch = measure.first_rise(harness.lin, release)
+    if switch is not None:
+        before = cycles < switch
+        result["lin_us"] = switch / harness.fref * 1e6
+        result["tristate_lock_us"] = times[measure.settle_index(errors[before], 50e-12)] * 1e6
+    return result
 
 
 async def case_hold_kept(dut, parameters):
@@ -403,10 +444,12 @@ async def case_band_off(dut, parameters):
             "locked_cycles": int(np.sum(harness.locked[start:]))}
 
 
-async def trim_once(harness, frequency, skew_ps=0):
+async def trim_once(harness, frequency, skew_ps=0, control=None):
     """Lock at a frequency and trim; the cycles of lock and of trim_done, None where missed."""
     await harness.begin(frequency, skew_ps=skew_ps)
-    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+    if control is not None:
+        harness.write(CTRL, control)
+    if not await harness.run(5000, lambda h: h.locked[-1] == 1 and not h.writes):
         return None, None
     locked_at = harness.cycle
     if not await harness.run(40000, lambda h: h.flags[-1] & TRIM_DONE != 0):
@@ -414,10 +457,21 @@ async def trim_once(harness, frequency, skew_ps=0):
     return locked_at, harness.cycle
 
 
+def switch_timing(harness, locked_at):
+    return measure.switch_timing(harness.lin, harness.locked, harness.trim, locked_at - 1)
+
+
+def switch_passed(timing):
+    return (timing["held"] and timing["lin_cycles"] == LIN_CYCLES
+            and timing["decision_cycles"] is not None
+            and timing["decision_cycles"] > LINEAR_SETTLE_CYCLES)
+
+
 async def case_trim(dut, parameters, frequency, full=False):
     """R4: trim once after lock, then T frozen, no line near 195 kHz above -55 dBc, T near the null.
 
-    The full run lasts 2 ms after lock; the short one stops 0.2 ms after trim_done.
+    The trim runs with LIN high. The full run lasts 2 ms after lock; the short one stops
+    0.2 ms after trim_done.
     """
     harness = Harness(dut, parameters)
     locked_at, frozen = await trim_once(harness, frequency)
@@ -434,26 +488,31 @@ async def case_trim(dut, parameters, frequency, full=False):
     phase = 2 * math.pi * frequency * (errors - errors.mean())
     line = measure.strongest_line(phase, harness.fref, 150e3, 250e3)
     level = -math.inf if line is None else line[1]
-    null = mean_null(harness.limited, harness.band[-1], word_of(frequency), harness.scale[-1])
+    null = mean_null(harness.limited, harness.band[-1], word_of(frequency), harness.scale[-1],
+                     linear=True)
     near = abs(int(trims[0]) - null) <= NULL_TOLERANCE
-    passed = constant and level <= -55 and harness.flag(LOST)[-1] == 0 and near
+    timing = switch_timing(harness, locked_at)
+    passed = constant and level <= -55 and harness.flag(LOST)[-1] == 0 and near \
+        and switch_passed(timing)
     return {"passed": passed, "trim": int(trims[0]), "null": null,
             "trim_us": (frozen - locked_at) / harness.fref * 1e6,
             "trim_done_us": frozen / harness.fref * 1e6,
             "after_lock_us": (harness.cycle - locked_at) / harness.fref * 1e6,
-            "line_dbc": level, "line_khz": None if line is None else line[0] / 1e3}
+            "line_dbc": level, "line_khz": None if line is None else line[0] / 1e3, **timing}
 
 
 async def case_sweep(dut, parameters, full=False, signs=(1, -1)):
     """R5: targets over the range with each count at its ceiling and its floor.
 
-    The full sweep steps 1 MHz; the short one steps 4 MHz.
+    VTUNE is judged once the loop has settled after LIN rises, and the lock flag must
+    hold through the switch. The full sweep steps 1 MHz; the short one steps 4 MHz.
     """
     step = 1e6 if full else 4e6
     harness = Harness(dut, parameters)
     low, high = harness.limited.window
     failures = []
     worst = (math.inf, None)
+    peak = (-math.inf, None)
     runs = 0
     for sign in signs:
         pushed = plant.pushed(harness.limited, sign)
@@ -462,6 +521,15 @@ async def case_sweep(dut, parameters, full=False, signs=(1, -1)):
             harness.hold_parameters = pushed
             ok = await harness.run(2000, lambda h: h.cycle > 10 and h.hold[-1] == 0)
             await harness.run(500)
+            rise = measure.first_rise(harness.lin)
+            if rise is not None:
+                await harness.run(rise + LINEAR_SETTLE_CYCLES - harness.cycle)
+                flag = measure.first_rise(harness.locked)
+                ok = ok and bool(np.all(np.asarray(harness.locked[flag:]) == 1))
+                after = np.asarray(harness.vtune_mean[rise:])
+                highest = float(block_means(after).max())
+                if highest > peak[0]:
+                    peak = (highest, float(frequency))
             # settled: five 20-cycle means inside the window with a trend under 2 mV a mean
             means = np.asarray(harness.vtune_mean[-100:]).reshape(5, 20).mean(axis=1)
             trend = abs(np.polyfit(np.arange(5), means, 1)[0])
@@ -474,7 +542,9 @@ async def case_sweep(dut, parameters, full=False, signs=(1, -1)):
             if not settled:
                 failures.append((float(frequency) / 1e9, sign, float(tail.mean()), float(trend)))
     return {"passed": not failures, "runs": runs, "failures": failures,
-            "worst_margin_v": worst[0], "worst_target_ghz": worst[1] / 1e9}
+            "worst_margin_v": worst[0], "worst_target_ghz": worst[1] / 1e9,
+            "switch_peak_v": peak[0],
+            "switch_peak_target_ghz": None if peak[1] is None else peak[1] / 1e9}
 
 
 async def case_counts(dut, parameters):
@@ -487,7 +557,7 @@ async def case_counts(dut, parameters):
     previous = None
     for search in range(3):
         if search:
-            harness.write(CTRL, 0b10111)
+            harness.write(CTRL, CTRL_RESET)
         for _ in range(1500):
             await harness.run(1)
             gray = int(dut.logic_top.div_edges.gray.value)
@@ -513,40 +583,38 @@ def _gray_to_binary(value):
     return result
 
 
-# Up current short or long by 3 % of the overlap charge
+# Up current short or long by 3 %
 PUMPS = {"short": 0.03, "long": -0.03}
 NULL_TOLERANCE = 2
 
 
-def mismatched(parameters, missing=0.03):
-    """Pump whose up current falls short by a fraction of the overlap charge at zero offset."""
-    import dataclasses
-    charge = parameters.pump_charge - missing * parameters.icp_up * parameters.overlap
-    return dataclasses.replace(parameters, pump_charge=charge)
+def mean_null(parameters, band, word, scale, linear=False, cycles=20000, skip=2000, steps=10):
+    """Trim code at which the mean REF-to-DIV offset sits on EARLY's threshold.
 
-
-def mean_null(parameters, band, word, scale, cycles=20000, skip=2000, steps=10):
-    """Trim code at which the mean REF-to-DIV offset is zero, the balanced pump's code.
-
-    Found on the model alone, driven by the bit-exact reference of the requantizer, by
-    bisection on a real-valued code.
+    The threshold is zero in the tri-state mode and about -D/2 in the linear mode, and
+    the code is that of a balanced pump. Found on the model alone, driven by the
+    bit-exact reference of the requantizer, by bisection on a real-valued code.
     """
     nint, frac = word >> 16, word & 0xFFFF
     moduli = requant.fast_moduli(nint, frac, cycles + 2).astype(np.int64) + nint
     ratio = word / WORD_UNIT
+    threshold = parameters.linear_threshold if linear else 0.0
 
     def mean_offset(code):
-        state = loop.settled_state(parameters, band, ratio, trim=code, scale=scale)
+        state = loop.settled_state(parameters, band, ratio, trim=code, scale=scale, linear=linear)
         run = loop.run(parameters, moduli[1:], state, band, cycles=cycles,
-                       first_periods=[moduli[0]], trim=code, scale=scale)
-        return float(np.nanmean(run.offset[skip:]))
+                       first_periods=[moduli[0]], trim=code, scale=scale, linear=linear)
+        return float(np.nanmean(run.offset[skip:])) - threshold
 
     return measure.null_code(mean_offset, steps=steps)
 
 
 async def case_trim_null(dut, parameters, pump, runs=((200, 2.40e9), (400, 2.41e9), (600, 2.45e9))):
-    """R8: mismatched pump, sample delay 0.2 to 0.6 ns over three words: T within 2 of the null."""
-    harness = Harness(dut, mismatched(parameters, PUMPS[pump]))
+    """R8: mismatched pump, sample delay 0.2 to 0.6 ns over three words: T within 2 of the null.
+
+    The trim runs with LIN high, against the null of the linear mode.
+    """
+    harness = Harness(dut, plant.mismatched(parameters, PUMPS[pump]))
     results = []
     for delay, frequency in runs:
         locked_at, frozen = await trim_once(harness, frequency, skew_ps=delay)
@@ -556,12 +624,134 @@ async def case_trim_null(dut, parameters, pump, runs=((200, 2.40e9), (400, 2.41e
             continue
         await harness.run(500)
         trims = np.asarray(harness.trim[frozen + 2:])
-        null = mean_null(harness.limited, harness.band[-1], word_of(frequency), harness.scale[-1])
+        null = mean_null(harness.limited, harness.band[-1], word_of(frequency),
+                         harness.scale[-1], linear=True)
         code = int(trims[0])
+        timing = switch_timing(harness, locked_at)
         results.append({"delay_ps": delay, "frequency_ghz": frequency / 1e9, "trim": code,
                         "null": null, "trim_us": (frozen - locked_at) / harness.fref * 1e6,
-                        "passed": bool(np.all(trims == code)) and abs(code - null) <= NULL_TOLERANCE})
+                        **timing,
+                        "passed": bool(np.all(trims == code)) and abs(code - null) <= NULL_TOLERANCE
+                        and switch_passed(timing)})
     return {"passed": all(result["passed"] for result in results), "runs": results}
+
+
+# Linear mode
+
+async def switch_run(harness, frequency, steps, tolerance=10e-12, block=64, after=2000):
+    """One switch to the linear mode with a given phase step, judged as case_switch says."""
+    dut = harness.dut
+    await harness.begin(frequency)
+    if steps != PHASE_STEPS:
+        harness.write(CTRL, (CTRL_RESET & ~(7 << 6)) | steps << 6)
+    if not await harness.run(5000, lambda h: h.locked[-1] == 1):
+        return {"passed": False, "reason": "never locked"}
+    flag = harness.cycle - 1
+    if not await harness.run(20, lambda h: h.lin[-1] == 1):
+        return {"passed": False, "reason": "LIN did not rise after lock"}
+    rise = harness.cycle - 1
+
+    # watch the trim start while the loop settles
+    started = None
+    for _ in range(after):
+        await harness.run(1)
+        if started is None and int(dut.logic_top.trim_busy.value):
+            started = harness.cycle
+    harness.save(f"l1_switch_{steps}")
+
+    times, errors, cycles = harness.phase_errors(rise - 100)
+    before = errors[cycles < rise - 10].mean()
+    settled = errors[cycles >= rise + after - 500].mean()
+    shift = settled - before
+    # the divider's phase step takes PHASE_STEPS oscillator periods of the move
+    expected = plant.linear_shift(harness.limited, harness.band[-1], word_of(frequency) / WORD_UNIT,
+                                  harness.trim[rise], harness.scale[-1]) + steps / frequency
+    vtune = np.asarray(harness.vtune_mean)
+    kick = float(block_means(vtune[rise:]).max() - vtune[rise - 100:rise].mean())
+    settle = measure.settle_cycles(errors, cycles, rise, settled, block, tolerance)
+
+    timing = measure.switch_timing(harness.lin, harness.locked, harness.trim, flag)
+    pulses = np.flatnonzero(np.asarray(harness.pwin[rise:]) == 1)
+    last_pulse = int(pulses[-1]) if pulses.size else None
+    masked = last_pulse is None or last_pulse + PWIN_LATENCY < SWITCH_MASK
+    start_cycles = None if started is None else started - rise
+    passed = bool(timing["held"] and timing["lin_cycles"] == LIN_CYCLES and masked
+              and harness.flag(LOST)[-1] == 0 and abs(shift - expected) < SHIFT_TOLERANCE
+              and start_cycles is not None and start_cycles >= LINEAR_SETTLE_CYCLES
+              and settle < start_cycles)
+    return {"passed": passed, "lin_cycles": timing["lin_cycles"], "trim_start_cycles": start_cycles,
+            "shift_ps": shift * 1e12, "expected_shift_ps": expected * 1e12,
+            "settle_cycles": settle, "vtune_kick_v": kick, "pwin_pulses": int(pulses.size),
+            "last_pwin_cycle": last_pulse, "held": timing["held"], "steps": steps}
+
+
+async def case_switch(dut, parameters, frequency=2.41e9):
+    """LIN rises after lock: the loop moves by the model's shift and settles before the trim
+    starts, every model PWIN pulse falls inside the lock detector's mask, and lock holds.
+
+    The second run turns the divider's phase step off, so that the loop takes the whole
+    move and the mask meets the PWIN pulses it is there for.
+    """
+    harness = Harness(dut, parameters)
+    runs = [await switch_run(harness, frequency, steps) for steps in (PHASE_STEPS, 0)]
+    return {"passed": all(run["passed"] for run in runs), "runs": runs}
+
+
+async def case_relock(dut, parameters, first=2.41e9, second=2.45e9, disturbance=-40e6):
+    """A far word step, then an oscillator jump in lock: each time LIN drops, the search runs
+    with LIN low, and LIN rises again after relock."""
+    harness = Harness(dut, parameters)
+    await harness.begin(first)
+    if not await harness.run(5000, lambda h: h.lin[-1] == 1):
+        return {"passed": False, "reason": "LIN never rose"}
+    await harness.run(LINEAR_SETTLE_CYCLES + 100)
+    events = []
+    for kind in ("word", "oscillator"):
+        start = harness.cycle
+        if kind == "word":
+            harness.set_word(word_of(second))
+        else:
+            table = plant.shifted(harness.limited, disturbance)
+            harness.hold_parameters = harness.closed_parameters = table
+        dropped = await harness.run(2000, lambda h: h.lin[-1] == 0)
+        drop = harness.cycle - 1
+        relocked = await harness.run(6000, lambda h: h.locked[-1] == 1)
+        flag = harness.cycle - 1
+        await harness.run(LINEAR_SETTLE_CYCLES + 100)
+        rise = measure.first_rise(harness.lin, drop)
+        lin = np.asarray(harness.lin[drop:flag + 1])
+        searched = len(searches(harness, start)) > 0
+        frequency = float(np.mean(harness.frequency[-100:]))
+        events.append({"kind": kind, "dropped": bool(dropped), "drop_cycles": drop - start,
+                       "searched": searched, "relocked": bool(relocked),
+                       "low_until_lock": bool(np.all(lin == 0)),
+                       "lin_cycles": None if rise is None else rise - flag,
+                       "frequency_ghz": frequency / 1e9,
+                       "passed": bool(dropped and relocked and searched and np.all(lin == 0)
+                                      and rise is not None and rise - flag == LIN_CYCLES
+                                      and abs(frequency - second) < 0.5e6)})
+    lost = harness.flag(LOST)[-1] == 1
+    harness.save("l2_relock")
+    return {"passed": all(event["passed"] for event in events) and lost, "lost_flag": bool(lost),
+            "runs": events}
+
+
+async def case_tristate(dut, parameters, frequency=2.41e9):
+    """CTRL's linear bit cleared: lock and trim with LIN low, T near the tri-state null."""
+    harness = Harness(dut, parameters)
+    locked_at, frozen = await trim_once(harness, frequency, control=CTRL_RESET & ~CTRL_LINEAR)
+    if frozen is None:
+        return {"passed": False, "reason": "never locked" if locked_at is None else "trim never finished"}
+    await harness.run(500)
+    lin_high = int(np.sum(harness.lin))
+    status_high = int(np.sum(harness.flag(LINEAR)))
+    trims = np.asarray(harness.trim[frozen + 2:])
+    code = int(trims[0])
+    null = mean_null(harness.limited, harness.band[-1], word_of(frequency), harness.scale[-1])
+    passed = lin_high == 0 and status_high == 0 and bool(np.all(trims == code)) \
+        and abs(code - null) <= NULL_TOLERANCE
+    return {"passed": passed, "lin_cycles_high": lin_high, "status_lin_high": status_high,
+            "trim": code, "null": null, "trim_us": (frozen - locked_at) / harness.fref * 1e6}
 
 
 def _sr2_span(word, edges=1 << 16):
@@ -681,6 +871,9 @@ CASES = {
     "s1_skew": case_skew,
     "s2_steps": case_steps,
     "cal_fail": case_cal_fail,
+    "l1_switch": case_switch,
+    "l2_relock": case_relock,
+    "l3_tristate": case_tristate,
 }
 
 
@@ -714,6 +907,8 @@ async def control_cases(dut):
         except Exception as error:  # a crash is a failed case, reported with its cause
             result = {"passed": False, "error": f"{type(error).__name__}: {error}",
                       "trace": traceback.format_exc()}
+        # a numpy verdict would reach the JSON as a string, which reads as true
+        result["passed"] = bool(result["passed"])
         result["cpu_s"] = time.process_time() - started
         cocotb.log.info(f"case {name}: {'pass' if result['passed'] else 'FAIL'} "
                         f"({result['cpu_s']:.1f} s) {_brief(result)}")

@@ -24,6 +24,7 @@ module control_harness;
     wire  [4:0]  trim;
     wire  [2:0]  scale;
     wire         hold;
+    wire         lin;
     wire  [3:0]  p;
     wire         locked;
     logic [3:0]  p_before = '0;
@@ -31,12 +32,12 @@ module control_harness;
     // Packed into one two-state word for one fast read a cycle. An int carries no unknown
     // bit, so the cocotb side reads the outputs themselves now and then.
     int          status;
-    always @* status = {p_before, p, hold, locked, band, trim, scale, bus_read_data[5:0]};
+    always @* status = {lin, p_before, p, hold, locked, band, trim, scale, bus_read_data[6:0]};
 
     pll_logic logic_top (
         .refck, .div, .rst_n, .early, .pwin,
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
-        .band, .trim, .scale, .hold, .p, .locked
+        .band, .trim, .scale, .hold, .lin, .p, .locked
     );
 
     // reference and logic clock, both delayed from one base clock

@@ -59,6 +59,56 @@ def rising_edges(levels):
     return np.flatnonzero(np.diff(levels) == 1) + 1
 
 
+def first_rise(levels, after=0):
+    """Index of the first rise of a 0/1 record at or after an index, or None."""
+    rises = rising_edges(levels)
+    rises = rises[rises >= after]
+    return int(rises[0]) if rises.size else None
+
+
+def settle_cycles(values, cycles, start, final, block=64, tolerance=10e-12):
+    """Cycles from start after which every mean of block values stays within tolerance of final.
+
+    values[k] was taken in cycle cycles[k]; only values from cycle start on are used.
+    """
+    values = _finite("values", values)
+    cycles = _finite("cycles", cycles, values.size)[:values.size]
+    if not (block > 0 and tolerance > 0 and math.isfinite(final)):
+        raise MeasureError("block, tolerance and final must be positive and finite")
+    keep = cycles >= start
+    count = int(np.count_nonzero(keep)) // block
+    if count < 2:
+        raise MeasureError(f"fewer than two blocks of {block} values from cycle {start}")
+    means = values[keep][:count * block].reshape(count, block).mean(axis=1)
+    ends = cycles[keep][block - 1::block][:count]
+    outside = np.flatnonzero(np.abs(means - final) > tolerance)
+    if outside.size and outside[-1] == count - 1:
+        raise MeasureError(f"the last block is {abs(means[-1] - final):.3g} from the final value")
+    return 0 if outside.size == 0 else int(ends[outside[-1]] - start + 1)
+
+
+def switch_timing(lin, locked, trim, flag):
+    """LIN after a lock flag raised in cycle flag.
+
+    Returns the cycles from the flag to LIN's rise, from the rise to the first change of
+    the trim code (its first decision), and whether LIN and the flag held from then to
+    the end of the records. Without a rise the first two are None.
+    """
+    lin, locked, trim = (np.asarray(values) for values in (lin, locked, trim))
+    if not (lin.shape == locked.shape == trim.shape and lin.ndim == 1 and 0 <= flag < lin.size):
+        raise MeasureError(f"records of shapes {lin.shape}, {locked.shape}, {trim.shape} "
+                           f"do not hold cycle {flag}")
+    if locked[flag] != 1:
+        raise MeasureError(f"cycle {flag} does not carry the lock flag")
+    rise = first_rise(lin, flag)
+    if rise is None:
+        return {"lin_cycles": None, "decision_cycles": None, "held": False}
+    changed = np.flatnonzero(trim[rise:] != trim[rise])
+    held = bool(np.all(lin[rise:] == 1) and np.all(locked[flag:] == 1))
+    return {"lin_cycles": rise - flag,
+            "decision_cycles": int(changed[0]) if changed.size else None, "held": held}
+
+
 def strongest_line(phase, rate, low, high, margin_db=13.0, floor_bins=60):
     """Strongest spectral line of a phase record within [low, high] Hz.
 

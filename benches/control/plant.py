@@ -79,6 +79,25 @@ def pushed(parameters, sign):
     return shifted(parameters, shifts)
 
 
+def mismatched(parameters, missing=0.03):
+    """Pump whose up current falls short by a fraction (long where negative), in both PFD modes."""
+    charge = parameters.pump_charge - missing * parameters.icp_up * (
+        np.maximum(parameters.pump_offset, 0.0) + parameters.overlap)
+    if not parameters.has_linear:
+        return dataclasses.replace(parameters, pump_charge=charge)
+    up, _ = parameters.linear_currents
+    linear = parameters.linear_charge - missing * up * np.maximum(
+        parameters.linear_offset + parameters.linear_delay + parameters.overlap, 0.0)
+    return dataclasses.replace(parameters, pump_charge=charge, linear_charge=linear)
+
+
+def linear_shift(parameters, band, ratio, trim, scale):
+    """Move of the settled REF-to-DIV offset from the tri-state to the linear mode, in s."""
+    points = [loop.settled_state(parameters, band, ratio, trim=trim, scale=scale, linear=linear).offset
+              for linear in (False, True)]
+    return points[1] - points[0]
+
+
 @dataclasses.dataclass
 class Step:
     div_times: tuple
@@ -107,6 +126,7 @@ class Plant:
         self._moduli = np.zeros(2, dtype=np.int64)
         self._bands = np.zeros(1, dtype=np.int64)
         self._holds = np.zeros(1, dtype=np.bool_)
+        self._linears = np.zeros(1, dtype=np.bool_)
         self._up = np.zeros(1)
         self._down = np.zeros(1)
         self._outputs = [np.zeros(1) for _ in range(7)]
@@ -120,7 +140,8 @@ class Plant:
             rates, vectors, inverse = parameters.eigen
             self._tables[key] = (parameters, rates, vectors, inverse, parameters.scalars(),
                                  parameters.pump_offset, parameters.pump_charge,
-                                 parameters.band_vtune, parameters.band_frequency)
+                                 parameters.band_vtune, parameters.band_frequency,
+                                 *parameters.linear_tables())
         self._active = self._tables[key]
 
     def use(self, parameters):
@@ -146,21 +167,26 @@ class Plant:
     def time(self):
         return self.loop.time
 
-    def step(self, band, hold, trim, scale, first, second):
+    def step(self, band, hold, trim, scale, first, second, linear=False):
         """One reference cycle; first and second are the moduli of its DIV edges."""
         loop_ = self.loop
-        parameters, rates, vectors, inverse, scalars, offsets, charges, grid, table = self._active
+        (parameters, rates, vectors, inverse, scalars, offsets, charges, grid, table,
+         linear_offsets, linear_charges) = self._active
+        if linear and not parameters.has_linear:
+            raise PlantError("LIN is high but the parameters carry no linear-mode pump curve")
         self._moduli[0] = first
         self._moduli[1] = second
         self._bands[0] = band
         self._holds[0] = hold
+        self._linears[0] = linear
         self._up[0], self._down[0] = self._gain(trim, scale)
         loop_.cursor[0] = 0
         loop_.edge_count[0] = 0
         status, _ = loop._advance(1, loop_.vector, loop_.pipe, loop_.cursor, self._moduli,
                                   self._bands, self._holds, self._up, self._down, rates, vectors,
                                   inverse, scalars, offsets, charges, grid, table, *self._outputs,
-                                  loop_.edges, loop_.edge_count)
+                                  loop_.edges, loop_.edge_count, self._linears, linear_offsets,
+                                  linear_charges)
         if status != loop.OK:
             raise PlantError(f"loop model stopped with status {status} "
                              f"in cycle {int(loop_.vector[loop.CYCLE]) - 1}")
@@ -176,11 +202,12 @@ class Plant:
         reference = loop.Loop(self.parameters, state, band, first_periods=[])
         saved = self.snapshot()
         pattern = [24, 23, 25, 24, 22, 26, 24]
-        for cycle in range(40):
+        for cycle in range(60):
             hold = cycle < 10
+            linear = cycle >= 40 and self.parameters.has_linear
             modulus = pattern[cycle % len(pattern)]
-            expected = reference.step(band, hold, 16, 4, [modulus, modulus])
-            got = self.step(band, hold, 16, 4, modulus, modulus)
+            expected = reference.step(band, hold, 16, 4, [modulus, modulus], linear)
+            got = self.step(band, hold, 16, 4, modulus, modulus, linear)
             same = (len(expected.div_times) == len(got.div_times)
                     and np.allclose(expected.div_times, got.div_times, rtol=0, atol=1e-18)
                     and abs(expected.vtune - got.vtune) < 1e-12
