@@ -191,6 +191,13 @@ def test_bend_residual_of_a_cubic_is_its_third_harmonic():
     assert np.max(np.abs(residual)) < 1e-20
 
 
+def test_bend_residual_refuses_a_falling_curve():
+    print("sweeping a curve whose charge falls with the offset")
+    offsets = np.linspace(-1e-9, 1e-9, 11)
+    with pytest.raises(BenchError, match="slope"):
+        bm.bend_residual(np.linspace(-0.5e-9, 0.5e-9, 64), offsets, -300e-6 * offsets, 0.0)
+
+
 def test_estimate_follows_the_model_and_doubles_with_the_bend(near_integer_word):
     print("estimated and modelled spur of a kinked linear-mode curve, kink 2.5 and 5 %")
     nint, frac, moduli = near_integer_word
