@@ -104,8 +104,8 @@ VDIV divsource 0 PWL(@{div})
 RDIV2 divsource div 50
 
 * phase detector and pump, CP held at the level under test
-Xpfd vdda 0 ref div up upb dn dnb early pwin refck pfd
-Xcp vdda 0 up upb dn dnb ib_amp vmid hold t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
+Xpfd vdda 0 ref div 0 up upb dn dnb early pwin refck pfd
+Xcp vdda 0 up upb dn dnb ib_amp vmid hold 0 t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
 VCP cp 0 0.8
 CEARLY early 0 5f
 CPWIN pwin 0 5f

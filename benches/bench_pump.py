@@ -16,31 +16,56 @@ TRIM_BITS = 5
 TRIM_MID = 16
 TARGET_HZ = 2.41e9
 
-# Stimulus timing: REF rises at FIRST_EDGE + k PERIOD, and the charge of cycle k is
-# taken over the whole period that ends WINDOW_AFTER past the middle of its REF edge.
-# Ending the window soon after the pulses lets a search change the trim code 7.7 ns
-# before the next pulse; the leakage of the quiet part still falls in some window.
+# PFD modes, LIN high and LIN low
+LINEAR = "linear"
+TRISTATE = "tristate"
+MODES = (LINEAR, TRISTATE)
+
+# Stimulus timing: REF rises at FIRST_EDGE + k PERIOD, and the charge of cycle k is taken
+# over the period that ends WINDOW_AFTER past the middle of its REF edge. The window holds
+# the linear mode's UP pulse at the slow corner with the curve's largest offset, and a new
+# trim code still has 2 ns before the next DN pulse. EARLY and PWIN are read at the falling
+# REFCK edge, which every stop waits for.
 FIRST_EDGE = 8e-9
-WINDOW_AFTER = 2.3e-9
-SAMPLE_AFTER = 4e-9
+WINDOW_AFTER = 4.6e-9
+SAMPLE_AFTER = 5.6e-9
 PAIRING = 3e-9
 REF_RAMP = 200e-12
 DIV_RAMP = 80e-12
+DIV_HIGH = 1e-9
 DIV_DELAY_GUESS = 150e-12
+MIDWAY_AFTER = 0.3e-9
+LAST_CYCLE = 80
 
-# Lock run: a warm-up cycle, a pair of probe cycles for the first and the final trim code
-# and one cycle for each code between them, then the curve
+# Lock runs: a warm-up cycle that also measures the divider buffer's delay, a pair of probe
+# cycles for the slope and one at their null, cycles that bracket EARLY's threshold while the
+# far end of the trim range settles, two at that code, six at the final code, then the curve
+# with CP held
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
-CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 21), 15)
-SAMPLE_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
+FAR_CODE = 0
+CODE_SETTLE_CYCLES = 4
+THRESHOLD_REACH = 64e-12
+THRESHOLD_RESOLUTION = 2e-12
+THRESHOLD_CYCLES = 10
+CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
+LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
 RIPPLE_CYCLES = 2
 
-# EARLY must tell the sign of every curve offset at least this far from zero
+# Where each mode settles at code 16, and how far its null moves for one trim code
+LOCK_GUESS = {LINEAR: -1.86e-9, TRISTATE: 0.0}
+NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
+
+# EARLY must tell the side of every curve offset at least this far from its threshold
 EARLY_CLEAR = 20e-12
 
-# PWIN search, REF leading and DIV leading
+# PWIN search: offsets for LIN low, distances from the settled offset for LIN high
 PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.3e-9, 0.4e-9), 15)
+PWIN_DISTANCES = np.round(np.arange(2.0e-9, 5.1e-9, 0.5e-9), 15)
+PWIN_PAIRING = 7e-9
+
+# Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
+SPREAD = 0.83e-9
 
 # Ideal drive of the pump's linearity row: the later pulse 250 ps, 40 ps edges
 DRIVE_WIDTH = 250e-12
@@ -57,8 +82,15 @@ OSC_SETTLE = 5e-9
 OSC_CYCLES = 20
 OSC_SLOWEST = 1.9e9
 
+# Simulator settings
+# The lock runs keep their largest step at 50 ps. Their points then stay within about 0.08 fC
+# of a run at reltol 1e-5 and 20 ps, and they run faster than with 200 ps, which rejects more
+# steps. A reltol of 3e-4 already moves single points by 0.4 fC, and device bypass breaks the run.
 STEP = 2e-12
 MAX_STEP = 200e-12
+LOCK_STEP = 50e-12
+LOCK_RELTOL = 1e-4
+LOGIC_RELTOL = 1e-3
 OSC_STEP = 8e-12
 TANK_QUIET = 0.05
 
@@ -67,7 +99,10 @@ ERRORS = re.compile(r"(?im)^\s*error|simulation interrupted|aborted|timestep too
 # A run that reaches its stop condition reports itself interrupted, sometimes with an iteration message
 STOPPED = re.compile(r"(?ims)condition met: stop.*\Z")
 LOCK_VECTORS = "v(ref) v(div) i(vsense) v(early) v(pwin) v(refck) v(up) v(dn) v(vtune)"
-PROBE_VECTORS = "v(ref) v(div) i(vsense)"
+PROBE_VECTORS = "v(ref) v(div) i(vsense) v(early) v(pwin) v(refck)"
+LOADS = ("held", "filter", "oscillator")
+HOLD_OPEN = 1e9
+HOLD_CLOSED = 1e-3
 OSCILLATOR_LOAD = """* the oscillator's VTUNE input
 * The tail mirror gets no bias current, so the tank stays at rest and the run needs no
 * 2.4 GHz time steps, while the varactor wells still load VTUNE.
@@ -86,6 +121,7 @@ class Session:
         self.log_path = context.folder / f"{name}.log"
         self.log = open(self.log_path, "w")
         self.marks = 0
+        self.stops = False
         progress(f"starting {deck.name}")
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck.name], cwd=context.folder, text=True, bufsize=1,
@@ -175,10 +211,15 @@ def ref_edges(count):
     return FIRST_EDGE + PERIOD * np.arange(count)
 
 
-def div_points(offsets, delay, vdd):
-    """The divider buffer's input, so that DIV reaches the PFD each offset after REF."""
-    rises = ref_edges(len(offsets)) + REF_RAMP / 2 + np.asarray(offsets, dtype=float) - delay
-    return square_wave(rises, PERIOD / 2 - DIV_RAMP, DIV_RAMP, vdd, invert=True)
+def div_points(rises, vdd):
+    """The divider buffer's input, falling at each given time so that DIV rises a buffer delay later."""
+    return square_wave(rises, DIV_HIGH, DIV_RAMP, vdd, invert=True)
+
+
+def div_rises(offsets, delay, first=0):
+    """Source times that put DIV at each offset after REF at the PFD pins, from cycle first on."""
+    cycles = first + np.arange(len(offsets))
+    return FIRST_EDGE + PERIOD * cycles + REF_RAMP / 2 + np.asarray(offsets, dtype=float) - delay
 
 
 def drive_points(offsets, vdd, side, complement=False):
@@ -197,14 +238,13 @@ def window_starts(count):
     return ref_edges(count) + REF_RAMP / 2 + WINDOW_AFTER - PERIOD
 
 
-def stop_time(count, sampled=False):
-    """A little past the end of the charge window of the last of count cycles, or past the
-    falling REFCK edge that samples EARLY and PWIN."""
-    return window_starts(count)[-1] + PERIOD + 20e-12 + (SAMPLE_AFTER if sampled else 0.0)
+def stop_time(count):
+    """Just past the falling REFCK edge of the last of count cycles, after its charge window."""
+    return ref_edges(count)[-1] + REF_RAMP / 2 + SAMPLE_AFTER
 
 
-def tran(stop):
-    return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
+def tran(stop, step=MAX_STEP):
+    return f"tran {STEP:.3e} {stop:.6e} 0 {step:.3e}"
 
 
 # Decks
@@ -218,17 +258,24 @@ def set_trim(code, vdd):
     return [f"alter VT{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(TRIM_BITS)]
 
 
-def lock_deck(context, header, vlock, code=TRIM_MID, oscillator=False, reltol=1e-4):
-    """The real PFD, pump and filter in lock, REF from 50 Ohm and DIV from the divider's buffer.
+def lock_deck(context, header, vlock, mode=LINEAR, code=TRIM_MID, load="filter", reltol=LOCK_RELTOL):
+    """The real PFD and pump in lock, REF from 50 Ohm and DIV from the divider's buffer.
 
-    With oscillator, the oscillator's VTUNE input loads the filter. It changes the charge into
-    CP too little to measure, and it costs 40 % more time a step, so only the ripple run has it.
+    CP drives the loop filter ("filter"), the filter and the oscillator's VTUNE input
+    ("oscillator"), or the filter with CP held at vlock by the bench ("held"). The hold is a
+    source behind RCPHOLD, which a run can open (HOLD_OPEN) or close (HOLD_CLOSED) as it goes.
+    Open, it still sets CP at the operating point, so the dummy node starts where CP is.
     """
+    if mode not in MODES:
+        raise BenchError(f"no PFD mode {mode!r}")
+    if load not in LOADS:
+        raise BenchError(f"no pump load {load!r}")
     vdd = context.vdd
     pins = {f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)}
     pins.update(zip(["b0", "b1", "b2", "b3"], band_pins(8)))
     pins["hold"] = 0
-    return f"""Pump bench, PFD and pump into the loop filter
+    hold = HOLD_CLOSED if load == "held" else HOLD_OPEN
+    return f"""Pump bench, PFD and pump in lock
 .include {header}
 .include {context.netlist}
 {divider_buffer()}
@@ -246,22 +293,26 @@ VDIV divsource 0 PWL(0 {vdd} 1 {vdd})
 Xdivbuf vdda 0 divsource div pump_divider_buffer
 
 * phase detector with its logic loads
-Xpfd vdda 0 ref div up upb dn dnb early pwin refck pfd
+VLIN linsource 0 {vdd if mode == LINEAR else 0}
+RLIN linsource lin 1k
+Xpfd vdda 0 ref div lin up upb dn dnb early pwin refck pfd
 CREFCK refck 0 20f
 CEARLY early 0 5f
 CPWIN pwin 0 5f
 
-* pump and filter
-Xcp vdda 0 up upb dn dnb ib_amp vmid hold t0 t1 t2 t3 t4 s0 s1 s2 cpp chargepump
+* pump, filter and the bench's hold on CP
+Xcp vdda 0 up upb dn dnb ib_amp vmid hold lin t0 t1 t2 t3 t4 s0 s1 s2 cpp chargepump
 Vsense cpp cp 0
 Xlf cp vtune hold vmid 0 loopfilter
-{OSCILLATOR_LOAD if oscillator else ""}
+VCPHOLD holdlevel 0 {vlock:.4f}
+RCPHOLD holdlevel cp {hold:g}
+{OSCILLATOR_LOAD if load == "oscillator" else ""}
 
 * controls
 {tie_lines(pins)}
 {trim_lines(code, vdd)}
 
-.ic v(cp)={vlock:.4f} v(xlf.c1top)={vlock:.4f} v(vtune)={vlock:.4f} v(xpfd.uq)=0 v(xpfd.dq)=0
+.ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.aq)=0 v(xpfd.hq)=0
 .end
 """
 
@@ -272,6 +323,7 @@ def drive_deck(context, header):
     pins = {f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)}
     pins.update({f"t{bit}": (TRIM_MID >> bit) & 1 for bit in range(TRIM_BITS)})
     pins["hold"] = 0
+    pins["lin"] = 0
     return f"""Pump bench, pump alone with CP held
 .include {header}
 .include {context.netlist}
@@ -283,7 +335,7 @@ VUP up 0 PWL(0 0 1 0)
 VUPB upb 0 PWL(0 {vdd} 1 {vdd})
 VDN dn 0 PWL(0 0 1 0)
 VDNB dnb 0 PWL(0 {vdd} 1 {vdd})
-Xcp vdda 0 up upb dn dnb ib_amp vmid hold t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
+Xcp vdda 0 up upb dn dnb ib_amp vmid hold lin t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
 Vsense cp 0 {(vdd - 0.1) / 2:.4f}
 {tie_lines(pins)}
 .end
@@ -348,7 +400,7 @@ def falling_edges(time, voltage, threshold):
     return loopmeasure.rising_edges(time, -np.asarray(voltage), -threshold)
 
 
-def cycle_figures(vectors, vdd, cycles, current="i(vsense)", pfd=True):
+def cycle_figures(vectors, vdd, cycles, current="i(vsense)", pfd=True, pairing=PAIRING):
     """For each listed cycle: the offset at the PFD pins, the charge into the filter over one
     period, and EARLY and PWIN at the falling REFCK edge that follows its REF edge."""
     time = vectors["time"]
@@ -361,7 +413,7 @@ def cycle_figures(vectors, vdd, cycles, current="i(vsense)", pfd=True):
         raise BenchError(f"{len(refs)} REF and {len(divs)} DIV edges, {needed} needed")
     refs, divs = refs[cycles], divs[cycles]
     offsets = divs - refs
-    if np.any(np.abs(offsets) > PAIRING):
+    if np.any(np.abs(offsets) > pairing):
         raise BenchError("a DIV edge lies too far from its REF edge to pair them")
     figures = {"offsets": offsets, "charges": window_charges(time, vectors[current], window_starts(needed)[cycles])}
     if pfd:
@@ -445,6 +497,56 @@ def spur_dbc(kvco, amplitude, fref=FREF):
     return 20 * math.log10(kvco * amplitude / (2 * fref))
 
 
+class LockRun:
+    """A lock run whose cycles are added a few at a time, each DIV edge at its own offset from REF.
+
+    The first cycle measures the divider buffer's delay, which places every later DIV edge.
+    """
+
+    def __init__(self, session, vdd, saved=PROBE_VECTORS, pairing=PAIRING, step=LOCK_STEP, delay=None):
+        self.session = session
+        self.vdd = vdd
+        self.saved = saved
+        self.pairing = pairing
+        self.step = step
+        self.measure_delay = delay is None
+        self.delay = DIV_DELAY_GUESS if delay is None else delay
+        self.rises = []
+        self.started = False
+        self.vectors = None
+
+    def advance(self, stop, commands=()):
+        """Run on to stop, then send commands."""
+        lines = [f"stop when time > {stop:.6e}", "resume" if self.started else tran(stop_time(LAST_CYCLE), self.step)]
+        if self.session.stops:
+            lines.insert(0, "delete all")
+        self.session.send(lines, stopping=True)
+        self.session.stops = True
+        self.started = True
+        if commands:
+            self.session.send(list(commands))
+
+    def cycles(self, offsets, commands=(), midway=()):
+        """Send commands, run further cycles at these offsets and return their figures.
+
+        Commands in midway are sent just after the first new REF edge, while REF is high.
+        """
+        first = len(self.rises)
+        self.rises += list(div_rises(offsets, self.delay, first))
+        self.session.send(list(commands) + [f"alter @vdiv[pwl] = [ {pwl(div_points(self.rises, self.vdd))} ]"])
+        if midway:
+            self.advance(ref_edges(first + 1)[first] + REF_RAMP + MIDWAY_AFTER, midway)
+        self.advance(stop_time(len(self.rises)))
+        self.vectors = self.session.vectors(self.session.name, self.saved)
+        figures = cycle_figures(self.vectors, self.vdd, range(first, len(self.rises)), pairing=self.pairing)
+        # Follow the placement error, which drifts by about a picosecond over a run
+        if first == 0 and self.measure_delay:
+            self.delay += figures["offsets"][0] - offsets[0]
+        elif first > 0:
+            self.delay += float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
+        return figures
+
+
 # Curve and search
 
 def zero_crossing(offsets, charges):
@@ -459,21 +561,48 @@ def zero_crossing(offsets, charges):
     return -intercept / slope
 
 
-def trim_search(settle, bits=TRIM_BITS):
+def trim_search(early_at, bits=TRIM_BITS):
     """Successive approximation on T, MSB first, as the trim logic runs it.
 
-    settle(code) is the offset at which the loop settles with that code, positive
-    when REF leads DIV. REF leading means that the up current is short, so the bit stays.
+    early_at(code) is EARLY with the loop settled at that code. EARLY means that REF
+    leads its centre, so the up current is short and the bit stays.
     """
     code = 0
     history = []
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        offset = settle(trial)
-        history.append((trial, offset))
-        if offset > 0:
+        early = bool(early_at(trial))
+        history.append((trial, early))
+        if early:
             code = trial
     return code, history
+
+
+def early_bracket(offsets, early):
+    """The offsets between which EARLY's threshold lies: the latest offset read late and the earliest read early."""
+    offsets = np.asarray(offsets, dtype=float)
+    early = np.asarray(early)
+    if offsets.shape != early.shape or offsets.size == 0:
+        raise BenchError("offsets and EARLY differ in length")
+    if early.all() or not early.any():
+        raise BenchError("EARLY reads the same on every offset tried")
+    low, high = offsets[early == 0].max(), offsets[early == 1].min()
+    if low >= high:
+        raise BenchError(f"EARLY is not monotonic in the offset near {low * 1e12:+.1f} ps")
+    return low, high
+
+
+def predicted_null(nulls, code, mode):
+    """Null offset of a code from those measured: along the last two codes, or one code and the usual step."""
+    if not nulls:
+        raise BenchError("no null measured to predict from")
+    codes = list(nulls)
+    last = codes[-1]
+    others = [other for other in codes[:-1] if other != last]
+    step = NULL_PER_CODE[mode]
+    if others:
+        step = (nulls[last] - nulls[others[-1]]) / (last - others[-1])
+    return nulls[last] + (code - last) * step
 
 
 def line_departure(offsets, charges):
@@ -497,23 +626,6 @@ def curve_order(offsets):
     return offsets[np.lexsort((offsets < 0, np.abs(offsets)))]
 
 
-def lock_schedule(curve_offsets=CURVE_OFFSETS):
-    """Offsets of every cycle of the lock run, the probe cycles of each trim step, and where the curve starts.
-
-    The first and the final code get a pair of cycles either side of zero, which gives the slope;
-    the codes between them get one cycle at zero offset and borrow the first pair's slope.
-    """
-    offsets = [0.0] * WARM_CYCLES
-    probes = []
-    for step in range(TRIM_BITS + 1):
-        pair = step in (0, TRIM_BITS)
-        probes.append(tuple(range(len(offsets), len(offsets) + (2 if pair else 1))))
-        offsets += [-PROBE_OFFSET, PROBE_OFFSET] if pair else [0.0]
-    curve = len(offsets)
-    offsets += list(curve_order(curve_offsets))
-    return offsets, probes, curve
-
-
 def settled_offset(offsets, charges, slope=None):
     """Offset at which the loop carries no charge a cycle: through two points or more, or from one point and a slope."""
     offsets = np.asarray(offsets, dtype=float)
@@ -525,62 +637,160 @@ def settled_offset(offsets, charges, slope=None):
     return float(offsets[0] - charges[0] / slope), slope
 
 
-def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS):
-    """Trim search and charge-versus-phase curve of the real PFD and pump in lock.
+def threshold_probe(offsets, early, reach=THRESHOLD_REACH):
+    """Next offset to try for EARLY's threshold: the middle of the bracket, or a reach past the reads
+    towards the side not yet seen."""
+    offsets = np.asarray(offsets, dtype=float)
+    early = np.asarray(early)
+    if offsets.shape != early.shape or offsets.size == 0:
+        raise BenchError("offsets and EARLY differ in length")
+    if early.all():
+        return float(offsets.min() - reach)
+    if not early.any():
+        return float(offsets.max() + reach)
+    low, high = early_bracket(offsets, early)
+    return 0.5 * (low + high)
 
-    Offsets are REF-to-DIV at the PFD pins, positive when REF leads DIV. Charges
-    are per reference cycle, positive into the filter. CP starts at vlock (VMID
-    unless given). Returns offsets_s and charge_c (sorted by offset), icp_a (the
-    slope of their least-squares line), trim (the final code) and spe_s (the
-    offset at which the loop settles with that code, signed).
+
+def settled_between(offsets, charges):
+    """Offset of no charge, between the two neighbouring points whose charges change sign."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise BenchError("a null needs two points or more")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError("charge does not rise with the offset at every point")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise BenchError(f"no point of the curve lies on each side of its null ({charges[0] * 1e15:+.2f} "
+                         f"to {charges[-1] * 1e15:+.2f} fC)")
+    return float(np.interp(0.0, charges, offsets))
+
+
+def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mode=LINEAR, levels=None):
+    """Trim search into the loop filter, then the charge-versus-phase curve with CP held at vlock.
+
+    Offsets are DIV-to-REF at the PFD pins, positive when REF leads DIV, so the linear mode
+    settles near -D/2. Charges are per reference cycle, positive into CP. vlock is VMID
+    unless given. The search runs with the pump into the loop filter, where the loop really
+    settles. It takes its decisions from EARLY's measured threshold and from the nulls of the
+    codes, which move along a line in the code because every trim bit is a binary copy of one
+    unit. The curve follows at the final code with CP held, so that no cycle's charge depends
+    on CP left over from the cycles before it.
+
+    Returns offsets_s and charge_c (the curve, sorted by offset), icp_a (its least-squares
+    slope), icp_filter_a (the slope into the filter), trim (the final code), settled_s (where
+    the loop settles at the final code), curve_null_s (the null of the curve), centre_s
+    (EARLY's threshold), spe_s (settled_s against centre_s in the linear mode, against REF at
+    DIV in the tri-state mode, signed), and the curve's EARLY and PWIN. With levels, a dict of
+    CP levels, each level gets a short held run of LEVEL_OFFSETS, and levels_found holds its
+    gain_a and offset_s (its null against curve_null_s).
     """
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2 if vlock is None else vlock
-    offsets, probes, curve = lock_schedule(curve_offsets)
-    with Session(context, "pump_lock", lock_deck(context, header, vlock)) as session:
-        # Measure the divider buffer's delay on the first cycle, then move every later DIV edge
-        session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(offsets, DIV_DELAY_GUESS, vdd))} ]",
-                      f"stop when time > {stop_time(1):.6e}", tran(stop_time(len(offsets), sampled=True))],
-                     stopping=True)
-        first = cycle_figures(session.vectors("pump_lock", PROBE_VECTORS), vdd, [0], pfd=False)
-        delay = DIV_DELAY_GUESS + first["offsets"][0] - offsets[0]
-        session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(offsets, delay, vdd))} ]"])
+    guess = LOCK_GUESS.get(mode)
+    if guess is None:
+        raise BenchError(f"no PFD mode {mode!r}")
+    reads = []
+    nulls = {}
 
-        codes = []
-        settled = []
-        code = 0
-        slope = None
-        for step, cycles in enumerate(probes):
-            trial = code | (1 << (TRIM_BITS - 1 - step)) if step < TRIM_BITS else code
-            codes.append(trial)
-            session.send(set_trim(trial, vdd) + ["delete all", f"stop when time > {stop_time(cycles[-1] + 1):.6e}",
-                                                 "resume"], stopping=True)
-            figures = cycle_figures(session.vectors("pump_lock", PROBE_VECTORS), vdd, cycles, pfd=False)
-            offset, slope = settled_offset(figures["offsets"], figures["charges"], slope if step else None)
-            settled.append(offset)
-            progress(f"trim {trial:2d}: settles at {settled[-1] * 1e12:+.2f} ps")
-            if step < TRIM_BITS and settled[-1] > 0:
-                code = trial
-        session.send(["delete all", "resume"])
-        vectors = session.vectors("pump_lock", LOCK_VECTORS)
+    with Session(context, f"pump_{mode}", lock_deck(context, header, vlock, mode)) as session:
+        run = LockRun(session, vdd)
 
-    # The searched code must be the one that the same rule picks from the recorded decisions
-    replay = dict(zip(codes[:TRIM_BITS], settled[:TRIM_BITS]))
-    if trim_search(replay.__getitem__)[0] != code or codes[-1] != code:
-        raise BenchError("the trim search did not follow its own decisions")
+        def note(figures):
+            reads.extend(zip(figures["offsets"], figures["early"]))
+            return figures
 
-    figures = cycle_figures(vectors, vdd, range(curve, len(offsets)))
+        # Take the null and slope at code 16
+        run.cycles([guess] * WARM_CYCLES)
+        pair = note(run.cycles([guess - PROBE_OFFSET, guess + PROBE_OFFSET]))
+        estimate, slope = settled_offset(pair["offsets"], pair["charges"])
+        check = note(run.cycles([estimate]))
+        nulls[TRIM_MID] = settled_offset(check["offsets"], check["charges"], slope)[0]
+        progress(f"{mode} code {TRIM_MID}: null at {nulls[TRIM_MID] * 1e12:+.2f} ps, slope {slope * 1e6:.1f} uA")
+
+        # Find EARLY's threshold, while the far code settles
+        commands = set_trim(FAR_CODE, vdd)
+        for _ in range(THRESHOLD_CYCLES):
+            probe = threshold_probe(*zip(*reads))
+            note(run.cycles([probe], commands))
+            commands = ()
+            early = np.array([read for _, read in reads])
+            if early.any() and not early.all():
+                low, high = early_bracket(*zip(*reads))
+                if high - low <= THRESHOLD_RESOLUTION:
+                    break
+        else:
+            raise BenchError(f"EARLY's threshold is not found to {THRESHOLD_RESOLUTION * 1e12:.0f} ps "
+                             f"in {THRESHOLD_CYCLES} cycles")
+        centre = 0.5 * (low + high)
+        progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
+
+        def null_at(offset, commands=()):
+            """Null from two cycles, the second at the first's estimate.
+
+            Part of a cycle's charge is still on the pump's own output capacitance when its
+            window closes, so a cycle far from the null moves the next cycle's reading.
+            """
+            first = note(run.cycles([offset], commands))
+            estimate = settled_offset(first["offsets"], first["charges"], slope)[0]
+            second = note(run.cycles([estimate]))
+            return settled_offset(second["offsets"], second["charges"], slope)[0]
+
+        # Take the null of the far code
+        nulls[FAR_CODE] = null_at(predicted_null(nulls, FAR_CODE, mode))
+        progress(f"{mode} code {FAR_CODE}: null at {nulls[FAR_CODE] * 1e12:+.2f} ps")
+
+        # Search T as the trim logic does
+        code, history = trim_search(lambda trial: predicted_null(nulls, trial, mode) > centre)
+        progress(f"{mode} trim search: " + ", ".join(f"{trial} {'early' if early else 'late'}"
+                                                     for trial, early in history) + f", code {code}")
+
+        # Settle the loop at the final code
+        # A code change moves the up current for about 50 ns, because the switched units kick
+        # the slow reference loop on vg_up, so the null is read only after a few cycles.
+        predicted = predicted_null(nulls, code, mode)
+        note(run.cycles([predicted] * CODE_SETTLE_CYCLES, set_trim(code, vdd)))
+        settled = null_at(predicted)
+        progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
+
+        # Hold CP and measure the curve about the settled offset
+        run.cycles([settled] * WARM_CYCLES, [f"alter rcphold = {HOLD_CLOSED:g}"])
+        figures = run.cycles(settled + curve_order(curve_offsets))
+        cycles = len(run.rises)
+        curve_null = settled_between(figures["offsets"], figures["charges"])
+
+        # Take the gain and null at each other CP level, from a fresh start there
+        levels_found = {}
+        for name, level in (levels or {}).items():
+            session.send([f"alter vcphold dc = {level:.4f}"])
+            extra = LockRun(session, vdd, delay=run.delay)
+            extra.cycles([curve_null] * WARM_CYCLES)
+            found = extra.cycles(curve_null + LEVEL_OFFSETS)
+            cycles += len(extra.rises)
+            gain, intercept = np.polyfit(found["offsets"], found["charges"], 1)
+            if not gain > 0:
+                raise BenchError(f"charge does not rise with the offset at CP {level:.3f} V")
+            levels_found[name] = {"gain_a": gain, "offset_s": -intercept / gain - curve_null}
+            progress(f"{mode} CP held at {level:.3f} V: gain {gain * 1e6:.1f} uA, "
+                     f"null {levels_found[name]['offset_s'] * 1e12:+.2f} ps from the middle's")
+
     order = np.argsort(figures["offsets"])
     measured, charges = figures["offsets"][order], figures["charges"][order]
-    slope, _, _ = line_departure(measured, charges)
-    return {"offsets_s": measured, "charge_c": charges, "icp_a": slope, "trim": code,
-            "spe_s": settled[-1], "history": list(zip(codes, settled)), "delay_s": delay,
-            "early": figures["early"][order], "pwin": figures["pwin"][order]}
+    curve_slope, _, _ = line_departure(measured, charges)
+    reference = centre if mode == LINEAR else 0.0
+    return {"offsets_s": measured, "charge_c": charges, "icp_a": curve_slope, "icp_filter_a": slope,
+            "trim": code, "mode": mode, "settled_s": settled, "curve_null_s": curve_null,
+            "centre_s": centre, "centre_width_s": high - low, "spe_s": settled - reference,
+            "history": history, "nulls": dict(nulls), "delay_s": run.delay,
+            "early": figures["early"][order], "pwin": figures["pwin"][order], "cycles": cycles,
+            "levels_found": levels_found}
 
 
-def decision_errors(offsets, early, pwin, least=EARLY_CLEAR):
-    """Cycles whose EARLY disagrees with the sign of a clear offset, and cycles with PWIN set."""
-    offsets = np.asarray(offsets, dtype=float)
+def decision_errors(offsets, early, pwin, centre=0.0, least=EARLY_CLEAR):
+    """Cycles whose EARLY disagrees with the side of the centre on which a clear offset lies, and cycles with PWIN set."""
+    offsets = np.asarray(offsets, dtype=float) - centre
     early = np.asarray(early)
     pwin = np.asarray(pwin)
     if not offsets.shape == early.shape == pwin.shape or offsets.size == 0:
@@ -596,40 +806,64 @@ def check_tank(vectors):
 
 # Runs at nominal only
 
-def lock_extras(context, header, code, offset, vlock, delay):
-    """VTUNE ripple and pulse widths in lock at the settled offset, then the PWIN thresholds.
+def ripple_run(context, header, result, vlock):
+    """VTUNE ripple and pulse widths in lock at the settled offset, with the oscillator's input as load."""
+    vdd = context.vdd
+    deck = lock_deck(context, header, vlock, result["mode"], result["trim"], load="oscillator")
+    with Session(context, f"pump_ripple_{result['mode']}", deck) as session:
+        run = LockRun(session, vdd, LOCK_VECTORS + " v(tp) v(tn)")
+        run.delay = result["delay_s"]
+        figures = run.cycles([result["settled_s"]] * RIPPLE_CYCLES)
+        vectors = run.vectors
+    check_tank(vectors)
+    last = RIPPLE_CYCLES - 1
+    start = window_starts(RIPPLE_CYCLES)[last]
+    return {"ripple_v": ripple_amplitude(vectors["time"], vectors["v(vtune)"], start, start + PERIOD),
+            "widths_s": pulse_widths(vectors, vdd, last), "offset_s": figures["offsets"][last],
+            "charge_c": figures["charges"][last]}
 
-    PWIN is a logic level, so its run takes the simulator's default tolerance.
+
+def logic_run(context, header, result, vlock):
+    """PWIN and the pulses over the mode switch, as the logic drives LIN.
+
+    The run starts in LIN low: REF and DIV together give the reset overlap, then the LIN-low
+    PWIN thresholds. LIN rises just after a REF edge, as the logic moves it, and the next
+    cycles put REF at DIV and at either end of the spread about it. The LIN-high PWIN
+    thresholds follow, as distances from the settled offset. PWIN is a logic level, so this
+    run takes the simulator's default tolerance.
     """
     vdd = context.vdd
-    ripple_offsets = [offset] * RIPPLE_CYCLES
-    pwin_offsets = [0.0] + [sign * value for value in PWIN_OFFSETS for sign in (1, -1)]
-    with Session(context, "pump_ripple", lock_deck(context, header, vlock, code, oscillator=True)) as session:
-        session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(ripple_offsets, delay, vdd))} ]",
-                      tran(stop_time(RIPPLE_CYCLES, sampled=True))])
-        vectors = session.vectors("pump_ripple", LOCK_VECTORS + " v(tp) v(tn)")
-        check_tank(vectors)
-        last = RIPPLE_CYCLES - 1
-        start = window_starts(RIPPLE_CYCLES)[last]
-        ripple = ripple_amplitude(vectors["time"], vectors["v(vtune)"], start, start + PERIOD)
-        widths = pulse_widths(vectors, vdd, last)
-        pins = cycle_figures(vectors, vdd, [last])["offsets"][0]
+    settled = result["settled_s"]
+    deck = lock_deck(context, header, vlock, TRISTATE, result["trim"], reltol=LOGIC_RELTOL)
+    with Session(context, "pump_logic", deck) as session:
+        run = LockRun(session, vdd, LOCK_VECTORS, pairing=PWIN_PAIRING, step=MAX_STEP)
+        run.delay = result["delay_s"]
+        together = run.cycles([0.0, 0.0])
+        tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
+        switch = run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
+        switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
+        early = [settled + distance for distance in PWIN_DISTANCES]
+        late = [settled - distance for distance in PWIN_DISTANCES]
+        linear = run.cycles(early + [settled] + late)
+        vectors = run.vectors
+    first = len(run.rises) - len(early) - 1 - len(late) - 4
+    return {"widths_s": pulse_widths(vectors, vdd, 1),
+            "step_widths_s": pulse_widths(vectors, vdd, first),
+            "switch_pwin": int(np.count_nonzero(switch["pwin"])),
+            **pwin_thresholds(np.concatenate([together["offsets"][1:], tristate["offsets"]]),
+                              np.concatenate([together["pwin"][1:], tristate["pwin"]])),
+            **{f"{name}_linear": value for name, value in
+               pwin_thresholds(linear["offsets"], linear["pwin"], centre=settled).items()}}
 
-    with Session(context, "pump_pwin", lock_deck(context, header, vlock, code, reltol=1e-3)) as session:
-        session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(pwin_offsets, delay, vdd))} ]",
-                      tran(stop_time(len(pwin_offsets), sampled=True))])
-        vectors = session.vectors("pump_pwin", LOCK_VECTORS)
-        figures = cycle_figures(vectors, vdd, range(len(pwin_offsets)))
-    return {"ripple_v": ripple, "widths_s": widths, "ripple_offset_s": pins,
-            **pwin_thresholds(figures["offsets"], figures["pwin"])}
 
-
-def pwin_thresholds(offsets, pwin):
-    """Smallest offset of each sign from which PWIN is set, checked to be set beyond it and clear inside."""
-    offsets = np.asarray(offsets, dtype=float)
+def pwin_thresholds(offsets, pwin, centre=0.0):
+    """Smallest distance from the centre on each side from which PWIN is set, checked to be set beyond it and clear inside."""
+    offsets = np.asarray(offsets, dtype=float) - centre
     pwin = np.asarray(pwin)
+    if offsets.shape != pwin.shape:
+        raise BenchError("offsets and PWIN differ in length")
     found = {}
-    for name, side in (("pwin_ref_s", offsets > 0), ("pwin_div_s", offsets < 0)):
+    for name, side in (("pwin_ref_s", offsets > 1e-12), ("pwin_div_s", offsets < -1e-12)):
         magnitude = np.abs(offsets[side])
         flags = pwin[side][np.argsort(magnitude)]
         magnitude = np.sort(magnitude)
@@ -639,8 +873,8 @@ def pwin_thresholds(offsets, pwin):
         if not flags[first:].all():
             raise BenchError(f"PWIN clears again beyond {magnitude[first] * 1e9:.2f} ns")
         found[name] = 0.5 * (magnitude[first - 1] + magnitude[first]) if first else magnitude[0]
-    if np.any(pwin[np.abs(offsets) < 1e-12]):
-        raise BenchError("PWIN is set with REF and DIV together")
+    if np.any(pwin[np.abs(offsets) <= 1e-12]):
+        raise BenchError("PWIN is set at the centre")
     return found
 
 
@@ -746,48 +980,77 @@ def nearest_band(low, high, target, bands=16):
     return int(np.argmin(np.abs(inverse ** -0.5 - target)))
 
 
+def curve_figures(result, prefix=""):
+    """Figures of one post-trim curve."""
+    slope, _, departure = line_departure(result["offsets_s"], result["charge_c"])
+    centre = result["centre_s"] if result["mode"] == LINEAR else 0.0
+    early_errors, pwin_errors = decision_errors(result["offsets_s"], result["early"], result["pwin"], centre)
+    return {
+        f"{prefix}spe_ps": abs(result["spe_s"]) * 1e12,
+        f"{prefix}trim": result["trim"],
+        f"{prefix}icp_ua": slope * 1e6,
+        f"{prefix}nonlinearity_ps": departure * 1e12,
+        f"{prefix}early_errors": early_errors,
+        f"{prefix}pwin_errors": pwin_errors,
+    }
+
+
 def run(context):
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2
-    samples = context.seed is not None
-    result = post_trim_curve(context, context.header, vlock, SAMPLE_CURVE_OFFSETS if samples else CURVE_OFFSETS)
-    slope, _, departure = line_departure(result["offsets_s"], result["charge_c"])
-    early_errors, pwin_errors = decision_errors(result["offsets_s"], result["early"], result["pwin"])
-    figures = {
-        "spe_ps": abs(result["spe_s"]) * 1e12,
-        "trim": result["trim"],
-        "icp_ua": slope * 1e6,
-        "nonlinearity_ps": departure * 1e12,
-        "early_errors": early_errors,
-        "pwin_errors": pwin_errors,
-    }
-    if samples:
+    levels = window_levels(vdd) if context.seed is None else None
+    if levels:
+        levels.pop("mid")
+    result = post_trim_curve(context, context.header, vlock, levels=levels)
+    figures = curve_figures(result)
+    figures["settled_ns"] = result["settled_s"] * 1e9
+    figures["centre_ns"] = result["centre_s"] * 1e9
+    progress(f"post-trim curve: {result['cycles']} cycles")
+    if context.seed is not None:
         return figures
 
-    extras = lock_extras(context, context.header, result["trim"], result["spe_s"], vlock, result["delay_s"])
-    band, kvco = oscillator_gain(context, context.header, vlock)
-    figures.update({
-        "ref_spur_dbc": spur_dbc(kvco, extras["ripple_v"]),
-        "ripple_uv": extras["ripple_v"] * 1e6,
-        "kvco_mhz_v": kvco / 1e6,
-        "band": band,
-        "pfd_overlap_ps": np.mean(extras["widths_s"]) * 1e12,
-        "pwin_ref_ns": extras["pwin_ref_s"] * 1e9,
-        "pwin_div_ns": extras["pwin_div_s"] * 1e9,
-    })
-    levels = drive_levels(context, context.header)
-    for name, found in levels.items():
+    # Take the gain and null at the window's ends
+    figures["gain_mid_ua"] = result["icp_a"] * 1e6
+    for name, found in result["levels_found"].items():
         figures[f"gain_{name}_ua"] = found["gain_a"] * 1e6
         figures[f"offset_{name}_ps"] = found["offset_s"] * 1e12
+
+    ripple = ripple_run(context, context.header, result, vlock)
+    logic = logic_run(context, context.header, result, vlock)
+    band, kvco = oscillator_gain(context, context.header, vlock)
+    overlap = np.mean(logic["widths_s"])
+    up, down = ripple["widths_s"]
+    figures.update({
+        "ref_spur_dbc": spur_dbc(kvco, ripple["ripple_v"]),
+        "ripple_uv": ripple["ripple_v"] * 1e6,
+        "filter_null_shift_ps": -ripple["charge_c"] / result["icp_a"] * 1e12,
+        "kvco_mhz_v": kvco / 1e6,
+        "band": band,
+        "up_ns": up * 1e9,
+        "dn_ns": down * 1e9,
+        "step_up_ns": logic["step_widths_s"][0] * 1e9,
+        "switch_pwin": logic["switch_pwin"],
+        "pwin_ref_linear_ns": logic["pwin_ref_s_linear"] * 1e9,
+        "pwin_div_linear_ns": logic["pwin_div_s_linear"] * 1e9,
+        "pfd_overlap_ps": overlap * 1e12,
+        "pwin_ref_ns": logic["pwin_ref_s"] * 1e9,
+        "pwin_div_ns": logic["pwin_div_s"] * 1e9,
+    })
+
+    # Drive the pump alone as the tri-state PFD does
+    drive = drive_levels(context, context.header)
+    for name, found in drive.items():
+        figures[f"drive_gain_{name}_ua"] = found["gain_a"] * 1e6
+        figures[f"drive_offset_{name}_ps"] = found["offset_s"] * 1e12
         figures[f"drive_nonlinearity_{name}_ps"] = found["departure_s"] * 1e12
-    figures["drive_nonlinearity_ps"] = max(found["departure_s"] for found in levels.values()) * 1e12
+    figures["drive_nonlinearity_ps"] = max(found["departure_s"] for found in drive.values()) * 1e12
     figures["amplifier_gain_min"] = amplifier_gains(context, context.header)
     figures.update(bias_figures(context, context.header))
-    for offset, charge in zip(result["offsets_s"], result["charge_c"]):
+    for offset, charge in zip(result["offsets_s"] - result["settled_s"], result["charge_c"]):
         figures[f"curve_{curve_label(offset)}_fc"] = charge * 1e15
     return figures
 
 
 def curve_label(offset):
-    picoseconds = round(offset * 1e12)
+    picoseconds = 10 * round(offset * 1e11)
     return f"{'m' if picoseconds < 0 else 'p'}{abs(picoseconds)}ps"

@@ -53,7 +53,7 @@ Cwzc zc VSS 1f $ estimated wire load
 CwOUT OUT VSS 6f $ estimated wire load
 .ends chargepump_amp
 
-.subckt chargepump VDD VSS UP UPB DN DNB IB_AMP VMID HOLD T0 T1 T2 T3 T4 S0 S1 S2 CP
+.subckt chargepump VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP
 
 * take the amplifier bias
 XMB IB_AMP IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 20 uA in, 5 uA a finger at 0.19 V overdrive
@@ -66,6 +66,12 @@ XMRLD ref_mir ref_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.
 XMRLO vg_up ref_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MRLD
 XM0 m0_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ 20 units carry I0, 0.14 V overdrive at S = 4; L = 2 for matching
 XM0C rnode vcasp m0_d VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same density as MUPC
+
+* halve every copy in LIN mode
+* Both currents act in every cycle in LIN mode, so the charge per unit of phase
+* would double. Twenty more units share I0 there, which halves vg_up's currents.
+XM0L m0l_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ same 20 units as M0
+XM0S m0_d linb m0l_d VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 mV drop at 19 uA
 
 * switch the Rref branches, I0 = 3.125 uA x (8 + S)
 XRREF rnode VSS VSS sky130_fd_pr__res_high_po w=1 l=103.51 $ 34 k at tt, 25 uA from 0.85 V
@@ -104,6 +110,13 @@ XMUT3 ut3 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=
 XMTS3 ut3 tb3 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 10 mV drop
 XMUT4 ut4 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ trim bit 4, 16 units
 XMTS4 ut4 tb4 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 10 mV drop
+
+* recentre the trim in LIN mode
+* In LIN mode the null of code 16 sat 63 ps (11.5 codes) from EARLY's threshold at tt, on the
+* side of too little up current, because of the reset paths and the charge shared at the
+* steering switches. Twelve more up units, switched in with LIN, put it back mid-range.
+XMUL ul vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=12 $ 12 units, one trim code each
+XMULS ul linb up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 10 mV drop, as the trim switches
 
 * sink the down current
 XMDN dn_a gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=32 $ 32 units, 8 I0
@@ -163,6 +176,8 @@ XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10 $ 10 x 2 pF, the f
 * invert the static controls
 XMIHN holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMIHP holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMILN linb LIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMILP linb LIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMIT0N tb0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMIT0P tb0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMIT1N tb1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -201,4 +216,7 @@ Cwm_d m_d VSS 1f $ estimated wire load
 Cwn_c n_c VSS 1f $ estimated wire load
 Cwn_d n_d VSS 1f $ estimated wire load
 Cwholdb holdb VSS 2f $ estimated wire load
+Cwlinb linb VSS 3f $ estimated wire load
+Cwul ul VSS 1f $ estimated wire load
+Cwm0l_d m0l_d VSS 2f $ estimated wire load
 .ends chargepump

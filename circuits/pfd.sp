@@ -1,4 +1,4 @@
-* Tri-state phase-frequency detector
+* Phase-frequency detector with a linear mode
 
 * inverter
 .subckt pfd_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.15
@@ -31,6 +31,18 @@ XPA y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0
 XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ minimum width unless set
 XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ minimum width unless set
 .ends pfd_nor2
+
+* AND-OR-invert, y = not(a1 a2 + b1 b2), inputs a1 and b1 next to the output
+.subckt pfd_aoi22 a1 a2 b1 b2 y vdd vss wn=0.84 wp=1.68
+XPA1 y a1 pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ doubled for the two-high stack
+XPA2 y a2 pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ doubled for the two-high stack
+XPB1 pm b1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ doubled for the two-high stack
+XPB2 pm b2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ doubled for the two-high stack
+XNA1 y a1 na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ doubled for the two-high stack
+XNA2 na a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ doubled for the two-high stack
+XNB1 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ doubled for the two-high stack
+XNB2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ doubled for the two-high stack
+.ends pfd_aoi22
 
 * resettable flop, D tied high, clear active low
 .subckt pfd_flop ck clrb q vdd vss
@@ -67,11 +79,28 @@ X4 out outb vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
 X5 outb out vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
 .ends pfd_outpair
 
-.subckt pfd VDD VSS REF DIV UP UPB DN DNB EARLY PWIN REFCK
+* delay of a rising edge, cleared at once by a falling one
+* The ramp is an RC charge, so the delay follows the filter's own RC product over
+* the corners and its one slow node charges along a smooth curve.
+.subckt pfd_delay in out vdd vss
+XI in inb vdd vss pfd_inv wn=0.84 wp=1.68 $ drives both switch gates
+XG top inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 k, small beside R
+XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l=36 $ 37 k, with C sets 1.7 ns at tt
+XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 ps of delay
+XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
+XO1 ramp o1 vdd vss pfd_inv wn=0.84 wp=1.68 $ switches near VDD/2
+XO2 o1 out vdd vss pfd_inv wn=1.26 wp=2.52 $ one flop clock or one delay and two gates
+Cwtop top vss 0.5f $ estimated wire load
+Cwramp ramp vss 1f $ estimated wire load
+Cwo1 o1 vss 0.5f $ estimated wire load
+Cwout out vss 1f $ estimated wire load
+.ends pfd_delay
+
+.subckt pfd VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK
 
 * reference input and REFCK
 XRIN1 REF refb VDD VSS pfd_inv wn=10 wp=40 $ wide, so the slow REF edge adds little delay at any corner
-XRIN2 refb refi VDD VSS pfd_inv wn=0.84 wp=1.68 $ drives one flop clock
+XRIN2 refb refi VDD VSS pfd_inv wn=0.84 wp=1.68 $ drives two flop clocks
 XRCK1 refi rckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ light load on refi
 XRCK2 rckb REFCK VDD VSS pfd_inv wn=1.26 wp=2.52 $ 20 fF logic load
 Cwrefck REFCK VSS 2f $ estimated wire load
@@ -81,32 +110,76 @@ XDIN1 DIV divb VDD VSS pfd_inv wn=10 wp=40 $ same as XRIN1
 XDIN2 divb divi VDD VSS pfd_inv wn=0.84 wp=1.68 $ same as XRIN2
 XDCK1 divi dckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ dummy of XRCK1 to balance refi and divi
 
+* take LIN while REF is low
+* The logic moves LIN while REF is high, so the mode changes on the falling REF
+* edge, 5 ns from any pulse in either mode, and a pulse never starts in one mode
+* and ends in the other.
+XLTN LIN rckb lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLTP LIN refi lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLHN mode refi lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLHP mode rckb lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XLI1 lm modeb VDD VSS pfd_inv
+XLI2 modeb mode VDD VSS pfd_inv wn=0.84 wp=1.68 $ four gate inputs and the hold gate
+Cwmode mode VSS 3f $ estimated wire load
+Cwlm lm VSS 0.5f $ estimated wire load
+Cwmodeb modeb VSS 3f $ estimated wire load
+
 * state flops
-XUF refi clrb uq VDD VSS pfd_flop
-XDF divi clrb dq VDD VSS pfd_flop
+XUF refi clrbu uq VDD VSS pfd_flop
+XDF divi clrbd dq VDD VSS pfd_flop
+
+* linear-mode flops, idle while LIN is low
+XAF divi clrba aq VDD VSS pfd_flop
+XHF divh clrbu hq VDD VSS pfd_flop
+XAFD refi afd VDD VSS pfd_inv wn=2.94 wp=3.36 $ dummy of AF's clock input on refi
+XHFD clrbd hfd VDD VSS pfd_inv wn=5.04 wp=5.88 $ dummy of HF's clear inputs on clrbd
 
 * output drivers
 XUO uq UP UPB VDD VSS pfd_outpair
 XDO dq DN DNB VDD VSS pfd_outpair
 
+* delay D in two matched halves
+XHA aq divh VDD VSS pfd_delay
+XHB divh divd VDD VSS pfd_delay
+XHBD divd hbd VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XHB's input, so both halves see the same load
+Cwaq aq VSS 1f $ estimated wire load
+Cwdivh divh VSS 2f $ estimated wire load
+Cwdivd divd VSS 2f $ estimated wire load
+
+* In LIN mode the arbiter compares REF with DIV after D/2. Both of its inputs must fall
+* together, or the later one takes the latch, so HF shares UF's clear rather than the
+* arbiter taking the middle tap itself.
+
 * Buffer the flop outputs before any gate whose output may hold still.
 * A reset NAND or arbiter on uq and dq loads the leading flop less than the
-* late one and bends UP minus DN by about 8 ps near zero phase.
-XUT uq uon VDD VSS pfd_inv wn=1.26 wp=2.52 $ drives reset, arbiter and window gates
-XDT dq don VDD VSS pfd_inv wn=1.26 wp=2.52 $ same as XUT
+* late one and bends UP minus DN by about 8 ps near zero phase. Each gate on
+* dq selects the DIV edge of the mode, and a copy with its select tied sits on uq.
+XSU1 uq VDD VSS VSS su1 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ drives the UF reset pair and the window gate
+XSD1 dq modeb divd mode sd1 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ DIV, or DIV after D in LIN mode
+XSU2 uq VDD VSS VSS su2 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ drives the DF reset pair
+XSD2 dq VDD VSS VSS sd2 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ DIV in both modes
+XSU3 uq VDD VSS VSS su3 VDD VSS pfd_aoi22 $ arbiter
+XSD3 dq modeb hq mode sd3 VDD VSS pfd_aoi22 $ DIV, or DIV after D/2 in LIN mode
 
-* reset AND and delay
+* reset ANDs and delay
 * Two half stacks with their inputs swapped, so the reset comes as fast whichever
 * input is last. With one stack the late input at its supply end waited for the
 * middle node, and the reset came 14 ps later when DIV was last.
-XRA1 uon don rst VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ half of a 5 um stack, sets the 250 ps overlap
-XRA2 don uon rst VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ mirror of XRA1
-XRD rst clrb VDD VSS pfd_inv wn=2.52 wp=5.04 $ six clear inputs and wiring
-Cwclrb clrb VSS 2f $ estimated wire load
+XRU1 su1 sd1 rstu VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ half of a 5 um stack, sets the 250 ps overlap
+XRU2 sd1 su1 rstu VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ mirror of XRU1
+XRD1 su2 sd2 rstd VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ same as XRU1
+XRD2 sd2 su2 rstd VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ mirror of XRD1
+XCU rstu clrbu VDD VSS pfd_inv wn=2.52 wp=5.04 $ six clear inputs and wiring
+XCD rstd clrbd VDD VSS pfd_inv wn=2.52 wp=5.04 $ same as XCU
+XCA rstu modeb clrba VDD VSS pfd_nor2 $ holds AF clear while LIN is low
+XCAD rstd VDD cad VDD VSS pfd_nor2 $ dummy of XCA on rstd
+Cwclrbu clrbu VSS 2f $ estimated wire load
+Cwclrbd clrbd VSS 2f $ estimated wire load
+Cwclrba clrba VSS 1f $ estimated wire load
 
 * arbiter latch
-XMU uon mgd mgu VDD VSS pfd_nor2
-XMD don mgu mgd VDD VSS pfd_nor2
+XMU su3 mgd mgu VDD VSS pfd_nor2
+XMD sd3 mgu mgd VDD VSS pfd_nor2
 
 * metastability filter
 XFUP egub mgu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the grant off while mgu sits mid-rail
@@ -120,15 +193,13 @@ XED egdb e eb VDD VSS pfd_nand2
 XEO eb EARLY VDD VSS pfd_inv
 XEOD e earlydummy VDD VSS pfd_inv $ balances the latch nodes
 
-* window delay, slow on the rising edge only
-XWA uon don anyq VDD VSS pfd_nand2
-XW1 anyq w1 VDD VSS pfd_inv wn=0.42 wp=0.84 lenn=1.15 $ long pull-down sets 1.5 ns over four stages
-XW2 w1 w2 VDD VSS pfd_inv wn=0.84 wp=0.42 lenp=1.15 $ long pull-up sets 1.5 ns over four stages
-XW3 w2 w3 VDD VSS pfd_inv wn=0.42 wp=0.84 lenn=1.15 $ long pull-down sets 1.5 ns over four stages
-XW4 w3 late VDD VSS pfd_inv wn=0.84 wp=0.42 lenp=1.15 $ long pull-up sets 1.5 ns over four stages
+* window delay, a copy of one half of D
+XWA su1 sd1 anyq VDD VSS pfd_nand2
+XWD anyq late VDD VSS pfd_delay
 
-* window flop, clocked when the later edge arrives
-XWC clrb rstw VDD VSS pfd_inv
+* window flop, clocked when both flops are set
+XWC clrbd rstw VDD VSS pfd_inv
+XWCD clrbu rstwd VDD VSS pfd_inv $ dummy of XWC on clrbu
 XWF rstw late PWIN VDD VSS pfd_dff
 
 .ends pfd

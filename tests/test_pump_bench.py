@@ -22,7 +22,7 @@ def lock_record(offsets, widths, early, pwin, drop=None):
     """A lock run with REF and DIV edges, a known current pulse a cycle and known levels."""
     count = len(offsets)
     refs = bp.ref_edges(count) + bp.REF_RAMP / 2
-    time = np.linspace(0, bp.stop_time(count, sampled=True), 400001)
+    time = np.linspace(0, bp.stop_time(count), 400001)
     divs = [ref + offset for ref, offset in zip(refs, offsets)]
     if drop is not None:
         divs.pop(drop)
@@ -98,7 +98,7 @@ def test_levels():
 def test_pulse_widths_of_known_pulses():
     print("measuring a 400 ps UP and a 250 ps DN in cycle 1")
     refs = bp.ref_edges(2) + bp.REF_RAMP / 2
-    time = np.linspace(0, bp.stop_time(2, sampled=True), 200001)
+    time = np.linspace(0, bp.stop_time(2), 200001)
     vectors = {"time": time, "v(up)": pulses(time, refs, 400e-12), "v(dn)": pulses(time, refs + 150e-12, 250e-12)}
     assert bp.pulse_widths(vectors, VDD, 1) == pytest.approx([400e-12, 250e-12], abs=0.2e-12)
     vectors["v(dn)"] = np.zeros_like(time)
@@ -130,14 +130,14 @@ def test_zero_crossing_and_settled_offset():
 
 @pytest.mark.parametrize("null, expected", [(20.4, 20), (9.6, 9), (0.5, 0), (31.5, 31), (16.2, 16)])
 def test_trim_search_lands_below_the_null(null, expected):
-    print(f"searching T for a loop whose offset crosses zero at code {null}")
+    print(f"searching T for a loop whose null meets EARLY's threshold at code {null}")
     calls = []
 
-    def settle(code):
+    def early_at(code):
         calls.append(code)
-        return 1.5e-12 * (null - code)
+        return code < null
 
-    code, history = bp.trim_search(settle)
+    code, history = bp.trim_search(early_at)
     assert code == expected
     assert len(calls) == 5 and calls[0] == 16
     assert [trial for trial, _ in history] == calls
@@ -166,19 +166,91 @@ def test_line_departure_of_a_known_bend():
         bp.line_departure(offsets, -charges)
 
 
-def test_curve_order_and_schedule():
-    print("ordering offsets outwards with alternating sign, and laying out the lock run")
+def test_curve_order():
+    print("ordering offsets outwards with alternating sign")
     order = bp.curve_order([-0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9])
     assert list(order) == pytest.approx([0.0, 0.1e-9, -0.1e-9, 0.2e-9, -0.2e-9])
-    offsets, probes, curve = bp.lock_schedule()
-    assert len(probes) == bp.TRIM_BITS + 1
-    assert [len(cycles) for cycles in probes] == [2, 1, 1, 1, 1, 2]
-    assert [offsets[index] for index in probes[0]] == [-bp.PROBE_OFFSET, bp.PROBE_OFFSET]
-    assert [offsets[index] for index in probes[-1]] == [-bp.PROBE_OFFSET, bp.PROBE_OFFSET]
-    assert [offsets[index] for index in sum(probes[1:-1], ())] == [0.0] * 4
-    assert curve == probes[-1][-1] + 1
-    assert sorted(offsets[curve:]) == pytest.approx(list(bp.CURVE_OFFSETS))
-    assert len(bp.lock_schedule(bp.SAMPLE_CURVE_OFFSETS)[0]) == curve + 11
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
+def test_threshold_probe_reaches_then_halves(mirror):
+    print(f"probing for EARLY's threshold from one side, then inside a bracket, {'mirrored' if mirror else 'as built'}")
+
+    def ordered(*values):
+        return [value[::-1] for value in values] if mirror else list(values)
+
+    offsets, early = ordered([-10e-12, 30e-12], [1, 1])
+    assert bp.threshold_probe(offsets, early, 64e-12) == pytest.approx(-74e-12)
+    offsets, early = ordered([-10e-12, 30e-12], [0, 0])
+    assert bp.threshold_probe(offsets, early, 64e-12) == pytest.approx(94e-12)
+    offsets, early = ordered([-40e-12, -20e-12, 10e-12, 30e-12], [0, 0, 1, 1])
+    assert bp.threshold_probe(offsets, early) == pytest.approx(-5e-12)
+
+
+def test_threshold_probe_fails():
+    print("rejecting reads of unequal length, no reads, and EARLY set below a late read")
+    with pytest.raises(BenchError):
+        bp.threshold_probe([0.0, 1e-12], [1])
+    with pytest.raises(BenchError):
+        bp.threshold_probe([], [])
+    with pytest.raises(BenchError):
+        bp.threshold_probe([-20e-12, 20e-12], [1, 0])
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
+def test_settled_between_neighbours(mirror):
+    print(f"finding the null of a bent 300 uA curve at -1.8 ns between its neighbours, {'mirrored' if mirror else 'as built'}")
+    offsets = -1.8e-9 + np.linspace(-1e-9, 1e-9, 11)
+    relative = offsets + 1.8e-9
+    charges = CURRENT * (relative - 7e-12) + 2e-15 * (relative / 1e-9) ** 2
+    if mirror:
+        offsets, charges = offsets[::-1], charges[::-1]
+    expected = -1.8e-9 + 7e-12
+    assert bp.settled_between(offsets, charges) == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_settled_between_fails():
+    print("rejecting a curve all on one side of zero, a falling point, a NaN and one point")
+    offsets = np.linspace(-1e-9, 1e-9, 5)
+    with pytest.raises(BenchError):
+        bp.settled_between(offsets, CURRENT * (offsets + 2e-9))
+    charges = CURRENT * offsets
+    charges[3] = charges[1]
+    with pytest.raises(BenchError):
+        bp.settled_between(offsets, charges)
+    charges = CURRENT * offsets
+    charges[2] = np.nan
+    with pytest.raises(BenchError):
+        bp.settled_between(offsets, charges)
+    with pytest.raises(BenchError):
+        bp.settled_between([0.0], [0.0])
+
+
+def test_curve_label_rounds_to_10_ps():
+    print("labelling curve points 0.997 ns before and 0.2 ns after the null")
+    assert bp.curve_label(-0.997e-9) == "m1000ps"
+    assert bp.curve_label(0.2013e-9) == "p200ps"
+
+
+class Deck:
+    vdd = VDD
+    netlist = "cells.spice"
+
+
+def test_lock_deck_loads_and_modes():
+    print("writing the lock deck into the filter, with CP held and with the oscillator, then with bad names")
+    filtered = bp.lock_deck(Deck(), "header.spice", 0.85)
+    assert "Xlf cp vtune" in filtered and "Xvco" not in filtered
+    assert f"RCPHOLD holdlevel cp {bp.HOLD_OPEN:g}" in filtered and "VCPHOLD holdlevel 0 0.8500" in filtered
+    assert "VLIN linsource 0 1.8" in filtered
+    held = bp.lock_deck(Deck(), "header.spice", 0.85, bp.TRISTATE, load="held")
+    assert f"RCPHOLD holdlevel cp {bp.HOLD_CLOSED:g}" in held
+    assert "VLIN linsource 0 0" in held
+    assert "Xvco" in bp.lock_deck(Deck(), "header.spice", 0.85, load="oscillator")
+    with pytest.raises(BenchError):
+        bp.lock_deck(Deck(), "header.spice", 0.85, "nomode")
+    with pytest.raises(BenchError):
+        bp.lock_deck(Deck(), "header.spice", 0.85, load="open")
 
 
 @pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
