@@ -561,7 +561,7 @@ def linear_table(curve):
         delay = float(curve["linear_delay_s"]) if "linear_delay_s" in curve else -2 * centre
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the linear-mode curve has no EARLY threshold or delay ({error})") from None
-    if not (math.isfinite(delay) and 0 < delay < 0.45 / FREF):
+    if not (math.isfinite(delay) and 0 < delay < loop.LINEAR_DELAY_LIMIT / FREF):
         raise BenchError(f"the linear-mode delay {delay!r} s is out of range")
     if not -delay < centre < 0:
         raise BenchError(f"EARLY's threshold {centre!r} s lies outside the window of D {delay!r} s")

@@ -201,6 +201,11 @@ def _check_table(name, offsets, charges):
         raise ModelError(f"the {name} charge must change sign over the table")
 
 
+# A cycle spans half a period either side of its REF edge, so DIV at -D/2 with T_vco t[n]
+# of +-1 ns about it stays inside the cycle up to D of 0.6 periods.
+LINEAR_DELAY_LIMIT = 0.6
+
+
 def _check_linear(p):
     """The linear-mode table and its delay come together or not at all."""
     given = [p.linear_offset is not None, p.linear_charge is not None, p.linear_delay is not None]
@@ -210,9 +215,9 @@ def _check_linear(p):
         raise ModelError("a linear-mode curve needs linear_offset, linear_charge and linear_delay")
     _check_table("linear", p.linear_offset, p.linear_charge)
     if not (isinstance(p.linear_delay, (int, float, np.floating)) and math.isfinite(p.linear_delay)
-            and 0 < p.linear_delay < 0.45 / p.fref):
-        raise ModelError(f"linear_delay {p.linear_delay!r} must lie between 0 and 0.45 of a "
-                         "reference period")
+            and 0 < p.linear_delay < LINEAR_DELAY_LIMIT / p.fref):
+        raise ModelError(f"linear_delay {p.linear_delay!r} must lie between 0 and "
+                         f"{LINEAR_DELAY_LIMIT} of a reference period")
     trim = p.linear_code
     if not (isinstance(trim, (int, np.integer)) and 0 <= trim < TRIM_CODES):
         raise ModelError(f"linear_trim {trim!r} is outside the codes")

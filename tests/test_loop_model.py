@@ -224,6 +224,18 @@ def test_linear_mode_locks_half_the_delay_before_ref(nominal):
     assert not np.any(trajectory.pwin)
 
 
+def test_linear_mode_locks_with_the_slow_corner_delay(nominal):
+    print("settling in linear mode with D of 5.5 ns, longer than half a period")
+    delay = 5.5e-9
+    offsets = np.linspace(-delay, 0.0, 31)
+    slow = dataclasses.replace(nominal, linear_offset=offsets, linear_delay=delay,
+                               linear_charge=600e-6 * (offsets + 0.5 * delay))
+    state, trajectory = linear_run(slow, 700, step=200e-12)
+    assert state.offset == pytest.approx(-0.5 * delay, rel=1e-6)
+    assert trajectory.offset[-1] == pytest.approx(state.offset, abs=0.1e-12)
+    assert not np.any(trajectory.pwin)
+
+
 def test_linear_mode_lock_point_follows_the_current_ratio(nominal):
     print("settling in linear mode with the up current 10 % strong and then 10 % weak")
     delay = nominal.linear_delay
@@ -344,7 +356,7 @@ def test_linear_mode_without_its_curve_fails(nominal):
 
 @pytest.mark.parametrize("change, message", [
     ({"linear_delay": None}, "linear_delay"),
-    ({"linear_delay": 6e-9}, "linear_delay"),
+    ({"linear_delay": 6.5e-9}, "linear_delay"),
     ({"linear_charge": np.linspace(1e-12, -1e-12, 31)}, "increase"),
     ({"linear_charge": np.full(31, np.nan)}, "not finite"),
     ({"linear_charge": np.zeros(5)}, "shape|values"),

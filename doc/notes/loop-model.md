@@ -78,4 +78,4 @@ tests/test_loop_model.py holds these known answers:
 | linear mode, REF 0.3 and 1.8 ns either side of the window's middle | EARLY and PWIN | exact |
 | LIN raised in lock | settles at −D/2 without leaving the window | 1 ps |
 
-Garbled tables (out of order, not finite, wrong lengths, falling bands), moduli outside 16 to 31 or not whole, a state beyond half a cycle, codes outside their range, a linear curve without its delay or with a delay over 0.45 of a period, and a linear-mode run on parameters without a linear curve all raise `ModelError`.
+Garbled tables (out of order, not finite, wrong lengths, falling bands), moduli outside 16 to 31 or not whole, a state beyond half a cycle, codes outside their range, a linear curve without its delay or with a delay over 0.6 of a period, and a linear-mode run on parameters without a linear curve all raise `ModelError`.
