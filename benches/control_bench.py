@@ -76,7 +76,7 @@ def reset_verdict(log):
     return int(found[0][1])
 
 
-def simulate(folder, cases, parameters, full=False):
+def simulate(folder, cases, parameters, full=False, lin_delay=None):
     """Build the harness and run the named cases in one Icarus run under cocotb."""
     from cocotb_tools.runner import get_runner
 
@@ -85,9 +85,10 @@ def simulate(folder, cases, parameters, full=False):
     tool("iverilog")
     runner = get_runner("icarus")
     progress(f"building the harness in {folder}")
+    overrides = {} if lin_delay is None else {"LIN_DELAY": lin_delay}
     runner.build(sources=[*sources(), HARNESS], hdl_toplevel="control_harness",
                  build_dir=folder / "sim", timescale=("1ns", "1ps"), always=True,
-                 log_file=folder / "build.log")
+                 parameters=overrides, log_file=folder / "build.log")
 
     with open(folder / "parameters.pickle", "wb") as handle:
         pickle.dump(parameters, handle)
@@ -145,17 +146,19 @@ def count_failures(results):
     return failures
 
 
-def figures(folder, cases=None, parameters=None, full=False):
+def figures(folder, cases=None, parameters=None, full=False, lin_delay=None):
     """ctrl_failures and reset_unknown_outputs, with each case's verdict printed.
 
     The full lengths run R4 for 2 ms after lock and R5 in 1 MHz steps; the default
-    lengths (0.2 ms after trim_done, 4 MHz steps) keep the bench near 3 CPU minutes.
+    lengths (0.2 ms after trim_done, 4 MHz steps) keep the bench near 4 CPU minutes.
+    lin_delay rebuilds the top with another LIN_DELAY, for tables outside CI.
     """
     folder = Path(folder)
     started = time.process_time()
     unknown = reset_unknowns(folder / "reset")
     progress(f"reset test: {unknown} unknown outputs")
-    results = simulate(folder / "cases", cases or CASES, parameters or nominal(), full=full)
+    results = simulate(folder / "cases", cases or CASES, parameters or nominal(), full=full,
+                       lin_delay=lin_delay)
     failures = count_failures(results)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     progress(f"cpu {time.process_time() - started + usage.ru_utime + usage.ru_stime:.0f} s")
@@ -168,12 +171,14 @@ def main():
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--lock", action="store_true", help="print lock_us at nominal parameters")
     parser.add_argument("--full", action="store_true", help="R4 for 2 ms and R5 in 1 MHz steps")
+    parser.add_argument("--lin-delay", type=int, help="REFCK cycles from the phase step to LIN")
     args = parser.parse_args()
     try:
         if args.lock:
             print(f"lock_us = {lock_time_us(nominal(), args.dir / 'lock'):.6g}")
             return
-        for name, value in figures(args.dir, args.case, full=args.full).items():
+        for name, value in figures(args.dir, args.case, full=args.full,
+                                   lin_delay=args.lin_delay).items():
             print(f"{name} = {value}")
     except ControlBenchError as error:
         print(f"control_bench: {error}", file=sys.stderr)

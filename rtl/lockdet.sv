@@ -19,6 +19,7 @@ module lockdet #(
 
     localparam int CLEAN_BITS = $clog2(CLEAN_CYCLES);
     localparam int MASK_BITS = $clog2(SWITCH_MASK + 1);
+    localparam logic [2:0] PWIN_LAST = 3'(PWIN_RUN - 1);
 
     logic [COUNT_BITS-1:0] ref_count, difference, difference_last, difference_locked;
     logic [COUNT_BITS-1:0] drift;
@@ -41,7 +42,7 @@ module lockdet #(
 
     // REF starts at the edge of the linear-mode window, so PWIN is ignored while it moves in
     assign pwin_seen = pwin && mask == '0;
-    assign pwin_held = pwin_seen && pwin_cycles == PWIN_RUN - 1;
+    assign pwin_held = pwin_seen && pwin_cycles == PWIN_LAST;
 
     // start the mask as the PFD enters its linear mode
     always_ff @(posedge clk or negedge rst_n) begin
@@ -68,8 +69,8 @@ module lockdet #(
             lost            <= 1'b0;
 
             // count PWIN cycles in a row
-            if (!pwin_seen)                       pwin_cycles <= '0;
-            else if (pwin_cycles != PWIN_RUN - 1) pwin_cycles <= pwin_cycles + 1'b1;
+            if (!pwin_seen)                    pwin_cycles <= '0;
+            else if (pwin_cycles != PWIN_LAST) pwin_cycles <= pwin_cycles + 1'b1;
 
             if (!arm) begin
                 clean  <= '0;

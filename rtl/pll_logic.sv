@@ -40,23 +40,28 @@ module pll_logic #(
     logic [LIN_DELAY-1:0] linear_delayed;
     logic [3:0]  modulus_p;
     logic [20:0] word, div_word;
-    logic        word_commit, control_write, band_write, trim_write, icp_write;
+    logic        word_commit, control_write, band_write, trim_write;
     logic        band_override, trim_override, icp_override;
     logic [3:0]  band_code;
     logic [4:0]  trim_code;
     logic [2:0]  icp_scale, table_scale;
 
     logic        lost, lock_arm;
-    logic        search_start, search_done, search_fail, search_busy, count_valid;
+    logic        search_start, search_done, search_fail;
     logic [3:0]  search_band, sequencer_band;
-    logic [COUNT_BITS-1:0] search_count;
-    logic        trim_start, trim_enable, trim_busy, trim_done, trim_finished;
+    logic        trim_start, trim_enable, trim_done, trim_finished;
     logic [4:0]  trim_search;
     logic        sequencer_hold, sequencer_linear, cal_done, cal_fail;
-    logic        div_hold, word_busy;
+    logic        div_hold;
     logic        sweep, div_running, div_window, running, window;
     logic [ABOVE_BITS-1:0] above_gray, above;
     logic [20:0] modulator_word;
+
+    // status that only the benches read
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        icp_write, search_busy, count_valid, trim_busy, word_busy;
+    logic [COUNT_BITS-1:0] search_count;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // release resets on each clock
     sync_bit refck_release (.clk(refck), .rst_n, .d(1'b1), .q(refck_rst_n));
@@ -149,7 +154,8 @@ module pll_logic #(
             lin            <= 1'b0;
         end else begin
             linear_request <= sequencer_linear;
-            linear_delayed <= {linear_delayed, linear_request} & {LIN_DELAY{sequencer_linear}};
+            linear_delayed <= LIN_DELAY'({linear_delayed, linear_request})
+                              & {LIN_DELAY{sequencer_linear}};
             lin            <= linear_delayed[LIN_DELAY-1] && sequencer_linear;
         end
     end

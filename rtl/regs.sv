@@ -10,7 +10,10 @@ module regs #(
 
     input  logic        bus_write,
     input  logic [2:0]  bus_address,
+    // no register is wider than 16 bits
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [31:0] bus_write_data,
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic [31:0] bus_read_data,
 
     output logic        enable,

@@ -1,4 +1,6 @@
 """Control logic closed around the loop model"""
+import dataclasses
+import gc
 import json
 import math
 import os
@@ -44,6 +46,9 @@ PHASE_STEPS = 4
 LIN_CYCLES = 7
 LINEAR_SETTLE_CYCLES = 512
 SWITCH_MASK = 64
+# The sweep judges VTUNE this many cycles after LIN. With the divider's phase step the
+# phase error settles within 128 cycles of the switch, and the last 100 cycles are judged.
+SWEEP_SETTLE_CYCLES = 256
 # PWIN reaches the lock detector through two flops
 PWIN_LATENCY = 2
 # Move of the oscillator's phase at the switch against the model's. The loop still carries
@@ -523,7 +528,7 @@ async def case_sweep(dut, parameters, full=False, signs=(1, -1)):
             await harness.run(500)
             rise = measure.first_rise(harness.lin)
             if rise is not None:
-                await harness.run(rise + LINEAR_SETTLE_CYCLES - harness.cycle)
+                await harness.run(rise + SWEEP_SETTLE_CYCLES - harness.cycle)
                 flag = measure.first_rise(harness.locked)
                 ok = ok and bool(np.all(np.asarray(harness.locked[flag:]) == 1))
                 after = np.asarray(harness.vtune_mean[rise:])
@@ -667,7 +672,9 @@ async def switch_run(harness, frequency, steps, tolerance=10e-12, block=64, afte
     expected = plant.linear_shift(harness.limited, harness.band[-1], word_of(frequency) / WORD_UNIT,
                                   harness.trim[rise], harness.scale[-1]) + steps / frequency
     vtune = np.asarray(harness.vtune_mean)
-    kick = float(block_means(vtune[rise:]).max() - vtune[rise - 100:rise].mean())
+    # largest move of a 20-cycle mean either way before the trim starts
+    moves = block_means(vtune[rise:rise + LINEAR_SETTLE_CYCLES]) - vtune[rise - 100:rise].mean()
+    kick = float(moves[np.argmax(np.abs(moves))])
     settle = measure.settle_cycles(errors, cycles, rise, settled, block, tolerance)
 
     timing = measure.switch_timing(harness.lin, harness.locked, harness.trim, flag)
@@ -695,6 +702,31 @@ async def case_switch(dut, parameters, frequency=2.41e9):
     harness = Harness(dut, parameters)
     runs = [await switch_run(harness, frequency, steps) for steps in (PHASE_STEPS, 0)]
     return {"passed": all(run["passed"] for run in runs), "runs": runs}
+
+
+def with_linear_delay(parameters, delay):
+    """The nominal linear-mode curve, a line of slope Iup + Idn through the middle of -D..0."""
+    offsets = np.linspace(-delay, 0.0, 31)
+    charges = (parameters.icp_up + parameters.icp_dn) * (offsets + 0.5 * delay)
+    return dataclasses.replace(parameters, linear_offset=offsets, linear_charge=charges,
+                               linear_delay=delay)
+
+
+async def case_kick_table(dut, parameters, delays=(2.5e-9, 3e-9, 4e-9), steps=(0, 3, 4, 5),
+                          frequencies=(2.34e9, 2.46e9)):
+    """VTUNE kick and PWIN pulses at the switch over D and the phase step, outside CI."""
+    rows = []
+    for delay in delays:
+        harness = Harness(dut, with_linear_delay(parameters, delay))
+        for count in steps:
+            for frequency in frequencies:
+                run = await switch_run(harness, frequency, count)
+                kick = run.get("vtune_kick_v", math.nan) * 1e3
+                rows.append({"delay_ns": delay * 1e9, "steps": count,
+                             "frequency_ghz": frequency / 1e9, "kick_mv": kick,
+                             "lin_cycles": run.get("lin_cycles"),
+                             "pwin_pulses": run.get("pwin_pulses"), "held": run.get("held", False)})
+    return {"passed": all(row["held"] for row in rows), "runs": rows}
 
 
 async def case_relock(dut, parameters, first=2.41e9, second=2.45e9, disturbance=-40e6):
@@ -874,6 +906,7 @@ CASES = {
     "l1_switch": case_switch,
     "l2_relock": case_relock,
     "l3_tristate": case_tristate,
+    "l1_kick_table": case_kick_table,
 }
 
 
@@ -888,6 +921,10 @@ async def control_cases(dut):
     with open(job["parameters"], "rb") as handle:
         parameters = pickle.load(handle)
     results = {}
+
+    # Keep the loaded modules out of the collector. Numba, scipy and cocotb leave a few
+    # hundred thousand objects that every full collection would walk again.
+    gc.freeze()
     profile = None
     if os.environ.get("CONTROL_PROFILE"):
         import cProfile

@@ -1,7 +1,9 @@
 // Control logic harness
 `timescale 1ns/1ps
 
-module control_harness;
+module control_harness #(
+    parameter int LIN_DELAY = 4
+);
 
     // Edge times come from the cocotb side once a reference cycle, as delays in ps from the
     // falling REF edge that opens the cycle.
@@ -34,7 +36,7 @@ module control_harness;
     int          status;
     always @* status = {lin, p_before, p, hold, locked, band, trim, scale, bus_read_data[6:0]};
 
-    pll_logic logic_top (
+    pll_logic #(.LIN_DELAY(LIN_DELAY)) logic_top (
         .refck, .div, .rst_n, .early, .pwin,
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
         .band, .trim, .scale, .hold, .lin, .p, .locked

@@ -193,8 +193,9 @@ class Plant:
         edges = int(loop_.edge_count[0])
         if edges > 2:
             raise PlantError(f"{edges} DIV edges in one reference cycle")
-        offset, vtune, mean, frequency, _, early, pwin = (values[0] for values in self._outputs)
-        return Step(tuple(loop_.edges[:edges]), vtune, mean, frequency, offset,
+        # plain floats, because rounding numpy scalars costs more than the model step
+        offset, vtune, mean, frequency, _, early, pwin = (values.item(0) for values in self._outputs)
+        return Step(tuple(loop_.edges[:edges].tolist()), vtune, mean, frequency, offset,
                     int(early), int(pwin))
 
     def _check_against_loop(self, state, band):
