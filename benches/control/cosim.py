@@ -675,6 +675,7 @@ async def switch_run(harness, frequency, steps, tolerance=10e-12, block=64, afte
     # largest move of a 20-cycle mean either way before the trim starts
     moves = block_means(vtune[rise:rise + LINEAR_SETTLE_CYCLES]) - vtune[rise - 100:rise].mean()
     kick = float(moves[np.argmax(np.abs(moves))])
+    peak = float(block_means(vtune[rise:rise + LINEAR_SETTLE_CYCLES]).max())
     settle = measure.settle_cycles(errors, cycles, rise, settled, block, tolerance)
 
     timing = measure.switch_timing(harness.lin, harness.locked, harness.trim, flag)
@@ -688,7 +689,7 @@ async def switch_run(harness, frequency, steps, tolerance=10e-12, block=64, afte
               and settle < start_cycles)
     return {"passed": passed, "lin_cycles": timing["lin_cycles"], "trim_start_cycles": start_cycles,
             "shift_ps": shift * 1e12, "expected_shift_ps": expected * 1e12,
-            "settle_cycles": settle, "vtune_kick_v": kick, "pwin_pulses": int(pulses.size),
+            "settle_cycles": settle, "vtune_kick_v": kick, "vtune_peak_v": peak, "pwin_pulses": int(pulses.size),
             "last_pwin_cycle": last_pulse, "held": timing["held"], "steps": steps}
 
 
@@ -724,6 +725,7 @@ async def case_kick_table(dut, parameters, delays=(2.5e-9, 3e-9, 4e-9), steps=(0
                 kick = run.get("vtune_kick_v", math.nan) * 1e3
                 rows.append({"delay_ns": delay * 1e9, "steps": count,
                              "frequency_ghz": frequency / 1e9, "kick_mv": kick,
+                             "peak_v": run.get("vtune_peak_v"),
                              "lin_cycles": run.get("lin_cycles"),
                              "pwin_pulses": run.get("pwin_pulses"), "held": run.get("held", False)})
     return {"passed": all(row["held"] for row in rows), "runs": rows}
