@@ -65,6 +65,8 @@ Control bench (`benches/control_bench.py`), RTL in Icarus around the loop model 
 | s1_skew | lock held through the switch with REFCK skewed by -1 to 1 ns |
 | r5_sweep | 62 landings, lock held through every switch, VTUNE inside the window with 0.187 V to spare, highest 20-cycle mean after a switch 1.059 V |
 
+The full lengths (`benches/control_bench.py --full`, 582 CPU s) pass as well. R4 runs 2 ms after lock at 2.40, 2.41 and 2.45 GHz, and T holds at 16, 15 and 15 after trim_done with no line near 195 kHz. R5 steps 1 MHz over 242 landings with lock held through every switch, a settled margin of 0.159 V at 2.342 GHz and a highest 20-cycle mean of 1.071 V after a switch. Every other case gives the same figures as in the default run.
+
 The null in the linear mode is the trim code at which the model's mean REF-to-DIV offset sits on EARLY's threshold (-D/2), with the requantizer's own sequence. Lock from reset release (`benches/control_bench.py --lock`) takes 14.79 µs, from the phase error judged at the linear-mode lock point. The lock flag comes at 14.61 µs, LIN at 14.67 µs, and the phase error is within 50 ps of the tri-state lock point at 13.61 µs.
 
 The control bench takes 265 CPU s alone and 257 CPU s inside the logic bench, which takes 337 CPU s in all (`signoff sim signoff/pll.toml logic`, every logic row met).
