@@ -689,8 +689,9 @@ async def switch_run(harness, frequency, steps, tolerance=10e-12, block=64, afte
               and settle < start_cycles)
     return {"passed": passed, "lin_cycles": timing["lin_cycles"], "trim_start_cycles": start_cycles,
             "shift_ps": shift * 1e12, "expected_shift_ps": expected * 1e12,
-            "settle_cycles": settle, "vtune_kick_v": kick, "vtune_peak_v": peak, "pwin_pulses": int(pulses.size),
-            "last_pwin_cycle": last_pulse, "held": timing["held"], "steps": steps}
+            "settle_cycles": settle, "vtune_kick_v": kick, "vtune_peak_v": peak,
+            "pwin_pulses": int(pulses.size), "last_pwin_cycle": last_pulse, "held": timing["held"],
+            "steps": steps}
 
 
 async def case_switch(dut, parameters, frequency=2.41e9):

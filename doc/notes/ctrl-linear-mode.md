@@ -69,4 +69,4 @@ The full lengths (`benches/control_bench.py --full`, 582 CPU s) pass as well. R4
 
 The null in the linear mode is the trim code at which the model's mean REF-to-DIV offset sits on EARLY's threshold (-D/2), with the requantizer's own sequence. Lock from reset release (`benches/control_bench.py --lock`) takes 14.79 µs, from the phase error judged at the linear-mode lock point. The lock flag comes at 14.61 µs, LIN at 14.67 µs, and the phase error is within 50 ps of the tri-state lock point at 13.61 µs.
 
-The control bench takes 265 CPU s alone and 257 CPU s inside the logic bench, which takes 337 CPU s in all (`signoff sim signoff/pll.toml logic`, every logic row met).
+The control bench takes 249 CPU s inside the logic bench, which takes 329 CPU s in all (`signoff sim signoff/pll.toml logic`, every logic row met). The CPU time of a run varies by about 10 % on a loaded machine.
