@@ -489,6 +489,10 @@ def oscillator_table(context):
 # Pump curves
 
 MISMATCH_SEEDS = tuple(range(1, 11))
+
+# Each cycle of the pump bench's session costs 5 to 9 CPU s, so the curve in CI takes five
+# offsets instead of the pump bench's eleven to keep the bench within 6 CPU minutes at ss.
+CI_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 5), 15)
 SLOPE_FROM = 0.3e-9
 SPAN = 1.05e-9
 NOMINAL_OVERLAP = 262e-12
@@ -504,14 +508,19 @@ SMOOTH_POINTS = 201
 SMOOTH_SCALE = 1e-9
 
 
-def pump_curve(context, header, mode):
-    """The pump bench's trim search and charge curve under one header, in one PFD mode."""
+def pump_curve(context, header, mode, offsets=None):
+    """The pump bench's trim search and charge curve under one header, in one PFD mode.
+
+    offsets replaces the pump bench's own curve offsets about the settled point.
+    """
     try:
         from bench_pump import post_trim_curve as measure
     except ImportError as error:
         raise BenchError(f"the pump bench's post_trim_curve is not available ({error})") from None
     if "mode" in inspect.signature(measure).parameters:
-        return measure(context, header, mode=mode)
+        if offsets is None:
+            return measure(context, header, mode=mode)
+        return measure(context, header, curve_offsets=offsets, mode=mode)
     if mode == LINEAR:
         raise BenchError("the pump bench's post_trim_curve has no mode, so it cannot measure "
                          "the linear-mode curve")
@@ -526,7 +535,7 @@ def curve_points(curve):
         trim = int(curve["trim"])
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the pump curve is incomplete ({error})") from None
-    if offsets.shape != charges.shape or offsets.ndim != 1 or offsets.size < 7:
+    if offsets.shape != charges.shape or offsets.ndim != 1 or offsets.size < 5:
         raise BenchError(f"the pump curve has {offsets.shape} offsets and {charges.shape} charges")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise BenchError("the pump curve holds values that are not finite")
@@ -1279,7 +1288,7 @@ def run(context, samples=False, tristate=False, attempts=False):
     if samples:
         curves = sample_curves(context, LINEAR)
     else:
-        curves = [("nominal", pump_curve(context, context.header, LINEAR))]
+        curves = [("nominal", pump_curve(context, context.header, LINEAR, CI_CURVE_OFFSETS))]
     laps("pump curves")
     result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR,
                         fitted=samples)

@@ -428,6 +428,19 @@ def test_linear_curve_reads_its_slope_delay_and_lock_point():
         2 / 3 * 0.02 * 1.05 ** 2 * 1e3, rel=0.1)
 
 
+def test_five_point_linear_curve_is_enough_and_four_are_not():
+    print("reading a linear-mode curve of five points about its lock point, then of four")
+    curve = linear_curve(ratio=1.1)
+    keep = np.argsort(np.abs(curve["offsets_s"] + 1.1 * 3e-9 / 2.1))[:5]
+    short = dict(curve, offsets_s=curve["offsets_s"][keep], charge_c=curve["charge_c"][keep])
+    assert bm.linear_table(short)[2] == pytest.approx(300e-6)
+    assert "slope 300.0 uA" in bm.curve_summary(short, bm.LINEAR)
+    keep = keep[:4]
+    shorter = dict(curve, offsets_s=curve["offsets_s"][keep], charge_c=curve["charge_c"][keep])
+    with pytest.raises(BenchError, match="offsets"):
+        bm.linear_table(shorter)
+
+
 @pytest.mark.parametrize("change, message", [
     ({"centre_s": None}, "threshold"),
     ({"centre_s": -3.5e-9}, "out of range"),
@@ -526,7 +539,8 @@ class FakePump:
     def __init__(self, with_mode):
         self.calls = []
         if with_mode:
-            self.post_trim_curve = lambda context, header, mode: self.calls.append(mode) or {"mode": mode}
+            self.post_trim_curve = lambda context, header, mode, curve_offsets=None: \
+                self.calls.append((mode, curve_offsets)) or {"mode": mode}
         else:
             self.post_trim_curve = lambda context, header: self.calls.append(None) or {}
 
@@ -536,6 +550,9 @@ def test_pump_curve_asks_for_the_mode(monkeypatch):
     pump = FakePump(True)
     monkeypatch.setitem(sys.modules, "bench_pump", pump)
     assert bm.pump_curve(None, None, bm.LINEAR) == {"mode": bm.LINEAR}
+    bm.pump_curve(None, None, bm.LINEAR, bm.CI_CURVE_OFFSETS)
+    assert pump.calls[0] == (bm.LINEAR, None)
+    assert pump.calls[1][1] is bm.CI_CURVE_OFFSETS
     old = FakePump(False)
     monkeypatch.setitem(sys.modules, "bench_pump", old)
     assert bm.pump_curve(None, None, bm.TRISTATE) == {}
