@@ -811,7 +811,8 @@ KICK_SPACING = 6
 KICK_SETTLE = 3
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 4e-12
-START_CYCLES = 20
+# The tank's amplitude is within 1 % of its final value after 12 cycles.
+START_CYCLES = 12
 STEPS_A_CYCLE = 200
 
 # The oscillator's loads in these decks are the divider's CML cell, with 5 fF

@@ -71,6 +71,7 @@ tests/test_loop_model.py holds these known answers:
 | requantizer's sequence out by one cycle | corrected error spans over 300 ps against under 60 ps | |
 | trim at 0 and 31 | lock offset from the balance of the up share | 2 % |
 | linear mode, nominal curve | lock at −D/2, no PWIN | 0.05 ps |
+| linear mode, D of 5.5 ns (over half a period, as at ss), 200 ps step | settles at −D/2, no PWIN | 0.1 ps |
 | linear mode, up current 10 % strong and 10 % weak | lock at −D·r/(1 + r) | 0.1 ps |
 | linear mode, 200 ps phase step | linear loop at Iup + Idn, and not at Icp | 4 % of the step; over 10 % |
 | linear mode, trim at 0 and 31 | lock at −(r·D + (r − 1)·overlap)/(1 + r) from the trimmed up current | 0.1 ps |
