@@ -29,7 +29,7 @@ MODES = (LINEAR, TRISTATE)
 FIRST_EDGE = 8e-9
 WINDOW_AFTER = 4.6e-9
 SAMPLE_AFTER = 5.6e-9
-PAIRING = 3e-9
+PAIRING = 4.5e-9
 REF_RAMP = 200e-12
 DIV_RAMP = 80e-12
 DIV_HIGH = 1e-9
@@ -37,14 +37,18 @@ DIV_DELAY_GUESS = 150e-12
 MIDWAY_AFTER = 0.3e-9
 LAST_CYCLE = 80
 
-# Lock runs: a warm-up cycle that also measures the divider buffer's delay, a pair of probe
-# cycles for the slope and one at their null, cycles that bracket EARLY's threshold while the
-# far end of the trim range settles, two at that code, six at the final code, then the curve
-# with CP held
+# Lock runs: a few cycles that walk from the guess to the null (the first also measures the
+# divider buffer's delay), a pair of probe cycles for the slope and one at their null, cycles
+# that bracket EARLY's threshold while the far end of the trim range settles, three at that
+# code, six at the final code, then the curve with CP held
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
+APPROACH_CYCLES = 5
+APPROACH_CLOSE = 20e-12
+SLOPE_GUESS = 250e-6
 FAR_CODE = 0
-CODE_SETTLE_CYCLES = 4
+CODE_SETTLE_CYCLES = 3
+NULL_CYCLES = 3
 THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 2e-12
 THRESHOLD_CYCLES = 10
@@ -60,9 +64,9 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 EARLY_CLEAR = 20e-12
 
 # PWIN search: offsets for LIN low, distances from the settled offset for LIN high
-PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.3e-9, 0.4e-9), 15)
-PWIN_DISTANCES = np.round(np.arange(2.0e-9, 5.1e-9, 0.5e-9), 15)
-PWIN_PAIRING = 7e-9
+PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.7e-9, 0.4e-9), 15)
+PWIN_DISTANCES = np.round(np.arange(2.0e-9, 5.6e-9, 0.5e-9), 15)
+PWIN_PAIRING = 8.5e-9
 
 # Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
 SPREAD = 0.83e-9
@@ -702,9 +706,20 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             reads.extend(zip(figures["offsets"], figures["early"]))
             return figures
 
-        # Take the null and slope at code 16
-        run.cycles([guess] * WARM_CYCLES)
-        pair = note(run.cycles([guess - PROBE_OFFSET, guess + PROBE_OFFSET]))
+        # Walk from the guess to the null of code 16, then take its slope
+        # A cycle far from the null leaves charge that moves the next cycles' readings, and
+        # the lock offset moves by 0.8 ns between ss and ff, so no pair is taken far out.
+        offset = guess
+        for _ in range(APPROACH_CYCLES):
+            figures = run.cycles([offset])
+            estimate = offset - figures["charges"][0] / SLOPE_GUESS
+            if abs(estimate - offset) <= APPROACH_CLOSE:
+                break
+            offset = estimate
+        else:
+            raise BenchError(f"the loop is still {(estimate - offset) * 1e12:+.0f} ps from its null "
+                             f"after {APPROACH_CYCLES} cycles")
+        pair = note(run.cycles([estimate - PROBE_OFFSET, estimate + PROBE_OFFSET]))
         estimate, slope = settled_offset(pair["offsets"], pair["charges"])
         check = note(run.cycles([estimate]))
         nulls[TRIM_MID] = settled_offset(check["offsets"], check["charges"], slope)[0]
@@ -727,16 +742,16 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         centre = 0.5 * (low + high)
         progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
 
-        def null_at(offset, commands=()):
-            """Null from two cycles, the second at the first's estimate.
+        def null_at(offset):
+            """Null from a few cycles, each at the one before's estimate.
 
             Part of a cycle's charge is still on the pump's own output capacitance when its
             window closes, so a cycle far from the null moves the next cycle's reading.
             """
-            first = note(run.cycles([offset], commands))
-            estimate = settled_offset(first["offsets"], first["charges"], slope)[0]
-            second = note(run.cycles([estimate]))
-            return settled_offset(second["offsets"], second["charges"], slope)[0]
+            for _ in range(NULL_CYCLES):
+                figures = note(run.cycles([offset]))
+                offset = settled_offset(figures["offsets"], figures["charges"], slope)[0]
+            return offset
 
         # Take the null of the far code
         nulls[FAR_CODE] = null_at(predicted_null(nulls, FAR_CODE, mode))

@@ -286,6 +286,27 @@ def test_decision_errors(mirror):
         bp.decision_errors(offsets[1:], early, pwin)
 
 
+@pytest.mark.parametrize("mode", [bp.LINEAR, bp.TRISTATE])
+def test_curve_figures_of_a_known_curve(mode):
+    print(f"reading spe, slope, departure and EARLY errors from a known {mode} curve")
+    centre = -1.85e-9 if mode == bp.LINEAR else 0.0
+    offsets = centre + np.linspace(-1e-9, 1e-9, 11)
+    relative = offsets - centre
+    bend = 3e-12 * ((relative / 1e-9) ** 2 - np.mean((relative / 1e-9) ** 2))
+    charges = CURRENT * (relative + bend)
+    early = (relative > 0).astype(int)
+    early[0] = 1
+    result = {"offsets_s": offsets, "charge_c": charges, "centre_s": centre, "mode": mode,
+              "spe_s": -4e-12, "trim": 14, "early": early, "pwin": np.zeros(11, dtype=int)}
+    figures = bp.curve_figures(result)
+    assert figures["spe_ps"] == pytest.approx(4.0)
+    assert figures["icp_ua"] == pytest.approx(300.0, rel=1e-3)
+    assert figures["nonlinearity_ps"] == pytest.approx(bp.line_departure(offsets, charges)[2] * 1e12)
+    assert 1.5 < figures["nonlinearity_ps"] < 3.1
+    assert (figures["early_errors"], figures["pwin_errors"]) == (1, 0)
+    assert figures["trim"] == 14
+
+
 # Spur and oscillator
 
 def test_ripple_amplitude_and_spur():

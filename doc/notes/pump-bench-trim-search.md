@@ -16,7 +16,7 @@ The oscillator's rest state is the unstable balance of its cross-coupled pairs, 
 
 ## Fix
 
-The oscillator in the lock runs gets no tail bias, so its tank stays at rest while its varactor wells still load VTUNE, and it sits only in the ripple run, where VTUNE matters; in the trim and curve runs it changed the charge into CP by less than could be measured and cost 40 % more time a step. Each charge window now ends 2.3 ns after REF, so a new code has 7.7 ns to settle before its first pulse, and the first and final codes are judged from a pair of cycles. The remaining error of a single-cycle decision is about 1 ps at ss. A response that reports its stop condition is not taken as an error, and a run that stops short of the time asked for fails the bench when its cycles are read.
+The oscillator in the lock runs gets no tail bias, so its tank stays at rest while its varactor wells still load VTUNE, and it sits only in the ripple run, where VTUNE matters; in the trim and curve runs it changed the charge into CP by less than could be measured and cost 40 % more time a step. Each charge window then ended 2.3 ns after REF, so a new code had 7.7 ns to settle before its first pulse, and the first and final codes were judged from a pair of cycles. The linear mode has since changed the search (see the note on the pump bench curve in the linear mode). The remaining error of a single-cycle decision is about 1 ps at ss. A response that reports its stop condition is not taken as an error, and a run that stops short of the time asked for fails the bench when its cycles are read.
 
 ## Runs
 
