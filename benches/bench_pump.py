@@ -43,9 +43,11 @@ LAST_CYCLE = 80
 # code, six at the final code, then the curve with CP held
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
-APPROACH_CYCLES = 5
+APPROACH_CYCLES = 6
 APPROACH_CLOSE = 20e-12
 SLOPE_GUESS = 250e-6
+SLOPE_LEAST = 150e-6
+SLOPE_MOST = 500e-6
 FAR_CODE = 0
 CODE_SETTLE_CYCLES = 3
 NULL_CYCLES = 3
@@ -465,7 +467,7 @@ def pulse_widths(vectors, vdd, cycle):
         if rises.size != 1:
             raise BenchError(f"{name} rises {rises.size} times in cycle {cycle}")
         falls = falls[falls > rises[0]]
-        if falls.size == 0 or falls[0] > start + PERIOD:
+        if falls.size == 0 or falls[0] > rises[0] + PERIOD:
             raise BenchError(f"{name} does not fall in cycle {cycle}")
         widths.append(falls[0] - rises[0])
     return widths
@@ -630,6 +632,20 @@ def curve_order(offsets):
     return offsets[np.lexsort((offsets < 0, np.abs(offsets)))]
 
 
+def approach_step(walked, guess=SLOPE_GUESS, least=SLOPE_LEAST, most=SLOPE_MOST):
+    """Next offset towards the null from the cycles so far: through the last two when they lie
+    apart, else along the guessed slope."""
+    if not walked:
+        raise BenchError("no cycle to walk from")
+    offset, charge = walked[-1]
+    slope = guess
+    if len(walked) >= 2:
+        before, charge_before = walked[-2]
+        if abs(offset - before) > APPROACH_CLOSE:
+            slope = min(max((charge - charge_before) / (offset - before), least), most)
+    return offset - charge / slope
+
+
 def settled_offset(offsets, charges, slope=None):
     """Offset at which the loop carries no charge a cycle: through two points or more, or from one point and a slope."""
     offsets = np.asarray(offsets, dtype=float)
@@ -710,14 +726,16 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         # A cycle far from the null leaves charge that moves the next cycles' readings, and
         # the lock offset moves by 0.8 ns between ss and ff, so no pair is taken far out.
         offset = guess
+        walked = []
         for _ in range(APPROACH_CYCLES):
             figures = run.cycles([offset])
-            estimate = offset - figures["charges"][0] / SLOPE_GUESS
-            if abs(estimate - offset) <= APPROACH_CLOSE:
+            walked.append((figures["offsets"][0], figures["charges"][0]))
+            estimate = approach_step(walked)
+            if abs(estimate - walked[-1][0]) <= APPROACH_CLOSE:
                 break
             offset = estimate
         else:
-            raise BenchError(f"the loop is still {(estimate - offset) * 1e12:+.0f} ps from its null "
+            raise BenchError(f"the loop is still {(estimate - walked[-1][0]) * 1e12:+.0f} ps from its null "
                              f"after {APPROACH_CYCLES} cycles")
         pair = note(run.cycles([estimate - PROBE_OFFSET, estimate + PROBE_OFFSET]))
         estimate, slope = settled_offset(pair["offsets"], pair["charges"])

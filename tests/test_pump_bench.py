@@ -101,6 +101,9 @@ def test_pulse_widths_of_known_pulses():
     time = np.linspace(0, bp.stop_time(2), 200001)
     vectors = {"time": time, "v(up)": pulses(time, refs, 400e-12), "v(dn)": pulses(time, refs + 150e-12, 250e-12)}
     assert bp.pulse_widths(vectors, VDD, 1) == pytest.approx([400e-12, 250e-12], abs=0.2e-12)
+    print("measuring a 5.3 ns UP that ends past its charge window")
+    vectors["v(up)"] = pulses(time, refs, 5.3e-9)
+    assert bp.pulse_widths(vectors, VDD, 1)[0] == pytest.approx(5.3e-9, abs=0.2e-12)
     vectors["v(dn)"] = np.zeros_like(time)
     with pytest.raises(BenchError):
         bp.pulse_widths(vectors, VDD, 1)
@@ -224,6 +227,26 @@ def test_settled_between_fails():
         bp.settled_between(offsets, charges)
     with pytest.raises(BenchError):
         bp.settled_between([0.0], [0.0])
+
+
+def test_approach_step_walks_to_a_known_null():
+    print("walking to the null of a 340 uA line at -1.31 ns from -1.86 ns, then through two cycles")
+    null, slope = -1.31e-9, 340e-6
+
+    def charge(offset):
+        return slope * (offset - null)
+
+    first = bp.approach_step([(-1.86e-9, charge(-1.86e-9))], guess=250e-6)
+    assert first == pytest.approx(-1.86e-9 + 0.55e-9 * 340 / 250)
+    walked = [(-1.86e-9, charge(-1.86e-9)), (first, charge(first))]
+    assert bp.approach_step(walked) == pytest.approx(null)
+    assert bp.approach_step(walked[::-1]) == pytest.approx(null)
+
+    print("clamping a slope read from two noisy cycles, and walking from nothing")
+    noisy = [(-1.40e-9, 30e-15), (-1.37e-9, 31e-15)]
+    assert bp.approach_step(noisy, least=150e-6, most=500e-6) == pytest.approx(-1.37e-9 - 31e-15 / 150e-6)
+    with pytest.raises(BenchError):
+        bp.approach_step([])
 
 
 def test_curve_label_rounds_to_10_ps():
