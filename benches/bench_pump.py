@@ -52,7 +52,7 @@ FAR_CODE = 0
 CODE_SETTLE_CYCLES = 3
 NULL_CYCLES = 3
 THRESHOLD_REACH = 64e-12
-THRESHOLD_RESOLUTION = 2e-12
+THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 10
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
 LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
@@ -545,11 +545,12 @@ class LockRun:
         self.advance(stop_time(len(self.rises)))
         self.vectors = self.session.vectors(self.session.name, self.saved)
         figures = cycle_figures(self.vectors, self.vdd, range(first, len(self.rises)), pairing=self.pairing)
-        # Follow the placement error, which drifts by about a picosecond over a run
+        # Follow the placement error halfway, because it drifts by a picosecond over a run and
+        # scatters by about as much from cycle to cycle at ss
         if first == 0 and self.measure_delay:
             self.delay += figures["offsets"][0] - offsets[0]
         elif first > 0:
-            self.delay += float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
+            self.delay += 0.5 * float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
         return figures
 
 
