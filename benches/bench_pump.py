@@ -66,9 +66,10 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 EARLY_CLEAR = 20e-12
 
 # PWIN search: offsets for LIN low, distances from the settled offset for LIN high
-PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.7e-9, 0.4e-9), 15)
-PWIN_DISTANCES = np.round(np.arange(2.0e-9, 5.6e-9, 0.5e-9), 15)
-PWIN_PAIRING = 8.5e-9
+PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
+PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
+PWIN_PAIRING = 9e-9
+PWIN_RECOVERY_CYCLES = 2
 
 # Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
 SPREAD = 0.83e-9
@@ -874,20 +875,25 @@ def logic_run(context, header, result, vlock):
         run.delay = result["delay_s"]
         together = run.cycles([0.0, 0.0])
         tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
-        switch = run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
+        run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
+        first = len(run.rises)
         switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
-        early = [settled + distance for distance in PWIN_DISTANCES]
-        late = [settled - distance for distance in PWIN_DISTANCES]
-        linear = run.cycles(early + [settled] + late)
+
+        # Sweep each side outwards from the settled offset
+        # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
+        # cycle or two after it. The loop returns to the settled offset between the sides.
+        early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
+        run.cycles([settled] * PWIN_RECOVERY_CYCLES)
+        late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
         vectors = run.vectors
-    first = len(run.rises) - len(early) - 1 - len(late) - 4
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
             "switch_pwin": int(np.count_nonzero(switch["pwin"])),
             **pwin_thresholds(np.concatenate([together["offsets"][1:], tristate["offsets"]]),
                               np.concatenate([together["pwin"][1:], tristate["pwin"]])),
             **{f"{name}_linear": value for name, value in
-               pwin_thresholds(linear["offsets"], linear["pwin"], centre=settled).items()}}
+               pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
+                               np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
