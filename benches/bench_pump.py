@@ -40,7 +40,7 @@ LAST_CYCLE = 80
 # Lock runs: a few cycles that walk from the guess to the null (the first also measures the
 # divider buffer's delay), a pair of probe cycles for the slope and one at their null, cycles
 # that bracket EARLY's threshold while the far end of the trim range settles, three at that
-# code, six at the final code, then the curve with CP held
+# code, six at the final code, three more with CP held, then the curve
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
 APPROACH_CYCLES = 6
@@ -51,6 +51,7 @@ SLOPE_MOST = 500e-6
 FAR_CODE = 0
 CODE_SETTLE_CYCLES = 3
 NULL_CYCLES = 3
+HOLD_SETTLE_CYCLES = 3
 THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 10
@@ -791,7 +792,8 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
 
         # Hold CP and measure the curve about the settled offset
-        run.cycles([settled] * WARM_CYCLES, [f"alter rcphold = {HOLD_CLOSED:g}"])
+        # The dummy amplifier follows the step of CP onto the hold level over tens of ns.
+        run.cycles([settled] * HOLD_SETTLE_CYCLES, [f"alter rcphold = {HOLD_CLOSED:g}"])
         figures = run.cycles(settled + curve_order(curve_offsets))
         cycles = len(run.rises)
         curve_null = settled_between(figures["offsets"], figures["charges"])
