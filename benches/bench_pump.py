@@ -40,7 +40,8 @@ LAST_CYCLE = 80
 # Lock runs: a few cycles that walk from the guess to the null (the first also measures the
 # divider buffer's delay), a pair of probe cycles for the slope and one at their null, cycles
 # that bracket EARLY's threshold while the far end of the trim range settles, three at that
-# code, six at the final code, three more with CP held, then the curve
+# code and six at the final code. The curve follows from a fresh start with CP held, after
+# two cycles
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
 APPROACH_CYCLES = 6
@@ -51,7 +52,7 @@ SLOPE_MOST = 500e-6
 FAR_CODE = 0
 CODE_SETTLE_CYCLES = 3
 NULL_CYCLES = 3
-HOLD_SETTLE_CYCLES = 3
+HOLD_SETTLE_CYCLES = 2
 THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 10
@@ -791,18 +792,21 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         settled = null_at(predicted)
         progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
 
-        # Hold CP and measure the curve about the settled offset
-        # The dummy amplifier follows the step of CP onto the hold level over tens of ns.
-        run.cycles([settled] * HOLD_SETTLE_CYCLES, [f"alter rcphold = {HOLD_CLOSED:g}"])
-        figures = run.cycles(settled + curve_order(curve_offsets))
-        cycles = len(run.rises)
+        # Measure the curve about the settled offset from a fresh start with CP held
+        # Closing the hold in the running loop steps CP, and the dummy amplifier took more
+        # than three cycles to follow it at ss. A fresh start puts the dummy node at CP.
+        session.send([f"alter rcphold = {HOLD_CLOSED:g}"])
+        held = LockRun(session, vdd, delay=run.delay)
+        held.cycles([settled] * HOLD_SETTLE_CYCLES)
+        figures = held.cycles(settled + curve_order(curve_offsets))
+        cycles = len(run.rises) + len(held.rises)
         curve_null = settled_between(figures["offsets"], figures["charges"])
 
         # Take the gain and null at each other CP level, from a fresh start there
         levels_found = {}
         for name, level in (levels or {}).items():
             session.send([f"alter vcphold dc = {level:.4f}"])
-            extra = LockRun(session, vdd, delay=run.delay)
+            extra = LockRun(session, vdd, delay=held.delay)
             extra.cycles([curve_null] * WARM_CYCLES)
             found = extra.cycles(curve_null + LEVEL_OFFSETS)
             cycles += len(extra.rises)
