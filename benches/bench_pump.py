@@ -29,7 +29,7 @@ MODES = (LINEAR, TRISTATE)
 FIRST_EDGE = 8e-9
 WINDOW_AFTER = 4.6e-9
 SAMPLE_AFTER = 5.6e-9
-PAIRING = 3e-9
+PAIRING = 4.5e-9
 REF_RAMP = 200e-12
 DIV_RAMP = 80e-12
 DIV_HIGH = 1e-9
@@ -37,16 +37,24 @@ DIV_DELAY_GUESS = 150e-12
 MIDWAY_AFTER = 0.3e-9
 LAST_CYCLE = 80
 
-# Lock runs: a warm-up cycle that also measures the divider buffer's delay, a pair of probe
-# cycles for the slope and one at their null, cycles that bracket EARLY's threshold while the
-# far end of the trim range settles, two at that code, six at the final code, then the curve
-# with CP held
+# Lock runs: a few cycles that walk from the guess to the null (the first also measures the
+# divider buffer's delay), a pair of probe cycles for the slope and one at their null, cycles
+# that bracket EARLY's threshold while the far end of the trim range settles, three at that
+# code and six at the final code. The curve follows from a fresh start with CP held, after
+# two cycles
 WARM_CYCLES = 1
 PROBE_OFFSET = 40e-12
+APPROACH_CYCLES = 6
+APPROACH_CLOSE = 20e-12
+SLOPE_GUESS = 250e-6
+SLOPE_LEAST = 150e-6
+SLOPE_MOST = 500e-6
 FAR_CODE = 0
-CODE_SETTLE_CYCLES = 4
+CODE_SETTLE_CYCLES = 3
+NULL_CYCLES = 3
+HOLD_SETTLE_CYCLES = 2
 THRESHOLD_REACH = 64e-12
-THRESHOLD_RESOLUTION = 2e-12
+THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 10
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
 LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
@@ -60,9 +68,10 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 EARLY_CLEAR = 20e-12
 
 # PWIN search: offsets for LIN low, distances from the settled offset for LIN high
-PWIN_OFFSETS = np.round(np.arange(1.0e-9, 2.3e-9, 0.4e-9), 15)
-PWIN_DISTANCES = np.round(np.arange(2.0e-9, 5.1e-9, 0.5e-9), 15)
-PWIN_PAIRING = 7e-9
+PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
+PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
+PWIN_PAIRING = 9e-9
+PWIN_RECOVERY_CYCLES = 2
 
 # Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
 SPREAD = 0.83e-9
@@ -461,7 +470,7 @@ def pulse_widths(vectors, vdd, cycle):
         if rises.size != 1:
             raise BenchError(f"{name} rises {rises.size} times in cycle {cycle}")
         falls = falls[falls > rises[0]]
-        if falls.size == 0 or falls[0] > start + PERIOD:
+        if falls.size == 0 or falls[0] > rises[0] + PERIOD:
             raise BenchError(f"{name} does not fall in cycle {cycle}")
         widths.append(falls[0] - rises[0])
     return widths
@@ -539,11 +548,12 @@ class LockRun:
         self.advance(stop_time(len(self.rises)))
         self.vectors = self.session.vectors(self.session.name, self.saved)
         figures = cycle_figures(self.vectors, self.vdd, range(first, len(self.rises)), pairing=self.pairing)
-        # Follow the placement error, which drifts by about a picosecond over a run
+        # Follow the placement error halfway, because it drifts by a picosecond over a run and
+        # scatters by about as much from cycle to cycle at ss
         if first == 0 and self.measure_delay:
             self.delay += figures["offsets"][0] - offsets[0]
         elif first > 0:
-            self.delay += float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
+            self.delay += 0.5 * float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
         return figures
 
 
@@ -626,6 +636,20 @@ def curve_order(offsets):
     return offsets[np.lexsort((offsets < 0, np.abs(offsets)))]
 
 
+def approach_step(walked, guess=SLOPE_GUESS, least=SLOPE_LEAST, most=SLOPE_MOST):
+    """Next offset towards the null from the cycles so far: through the last two when they lie
+    apart, else along the guessed slope."""
+    if not walked:
+        raise BenchError("no cycle to walk from")
+    offset, charge = walked[-1]
+    slope = guess
+    if len(walked) >= 2:
+        before, charge_before = walked[-2]
+        if abs(offset - before) > APPROACH_CLOSE:
+            slope = min(max((charge - charge_before) / (offset - before), least), most)
+    return offset - charge / slope
+
+
 def settled_offset(offsets, charges, slope=None):
     """Offset at which the loop carries no charge a cycle: through two points or more, or from one point and a slope."""
     offsets = np.asarray(offsets, dtype=float)
@@ -702,9 +726,22 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             reads.extend(zip(figures["offsets"], figures["early"]))
             return figures
 
-        # Take the null and slope at code 16
-        run.cycles([guess] * WARM_CYCLES)
-        pair = note(run.cycles([guess - PROBE_OFFSET, guess + PROBE_OFFSET]))
+        # Walk from the guess to the null of code 16, then take its slope
+        # A cycle far from the null leaves charge that moves the next cycles' readings, and
+        # the lock offset moves by 0.8 ns between ss and ff, so no pair is taken far out.
+        offset = guess
+        walked = []
+        for _ in range(APPROACH_CYCLES):
+            figures = run.cycles([offset])
+            walked.append((figures["offsets"][0], figures["charges"][0]))
+            estimate = approach_step(walked)
+            if abs(estimate - walked[-1][0]) <= APPROACH_CLOSE:
+                break
+            offset = estimate
+        else:
+            raise BenchError(f"the loop is still {(estimate - walked[-1][0]) * 1e12:+.0f} ps from its null "
+                             f"after {APPROACH_CYCLES} cycles")
+        pair = note(run.cycles([estimate - PROBE_OFFSET, estimate + PROBE_OFFSET]))
         estimate, slope = settled_offset(pair["offsets"], pair["charges"])
         check = note(run.cycles([estimate]))
         nulls[TRIM_MID] = settled_offset(check["offsets"], check["charges"], slope)[0]
@@ -727,16 +764,16 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         centre = 0.5 * (low + high)
         progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
 
-        def null_at(offset, commands=()):
-            """Null from two cycles, the second at the first's estimate.
+        def null_at(offset):
+            """Null from a few cycles, each at the one before's estimate.
 
             Part of a cycle's charge is still on the pump's own output capacitance when its
             window closes, so a cycle far from the null moves the next cycle's reading.
             """
-            first = note(run.cycles([offset], commands))
-            estimate = settled_offset(first["offsets"], first["charges"], slope)[0]
-            second = note(run.cycles([estimate]))
-            return settled_offset(second["offsets"], second["charges"], slope)[0]
+            for _ in range(NULL_CYCLES):
+                figures = note(run.cycles([offset]))
+                offset = settled_offset(figures["offsets"], figures["charges"], slope)[0]
+            return offset
 
         # Take the null of the far code
         nulls[FAR_CODE] = null_at(predicted_null(nulls, FAR_CODE, mode))
@@ -755,17 +792,21 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         settled = null_at(predicted)
         progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
 
-        # Hold CP and measure the curve about the settled offset
-        run.cycles([settled] * WARM_CYCLES, [f"alter rcphold = {HOLD_CLOSED:g}"])
-        figures = run.cycles(settled + curve_order(curve_offsets))
-        cycles = len(run.rises)
+        # Measure the curve about the settled offset from a fresh start with CP held
+        # Closing the hold in the running loop steps CP, and the dummy amplifier took more
+        # than three cycles to follow it at ss. A fresh start puts the dummy node at CP.
+        session.send([f"alter rcphold = {HOLD_CLOSED:g}"])
+        held = LockRun(session, vdd, delay=run.delay)
+        held.cycles([settled] * HOLD_SETTLE_CYCLES)
+        figures = held.cycles(settled + curve_order(curve_offsets))
+        cycles = len(run.rises) + len(held.rises)
         curve_null = settled_between(figures["offsets"], figures["charges"])
 
         # Take the gain and null at each other CP level, from a fresh start there
         levels_found = {}
         for name, level in (levels or {}).items():
             session.send([f"alter vcphold dc = {level:.4f}"])
-            extra = LockRun(session, vdd, delay=run.delay)
+            extra = LockRun(session, vdd, delay=held.delay)
             extra.cycles([curve_null] * WARM_CYCLES)
             found = extra.cycles(curve_null + LEVEL_OFFSETS)
             cycles += len(extra.rises)
@@ -840,20 +881,25 @@ def logic_run(context, header, result, vlock):
         run.delay = result["delay_s"]
         together = run.cycles([0.0, 0.0])
         tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
-        switch = run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
+        run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
+        first = len(run.rises)
         switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
-        early = [settled + distance for distance in PWIN_DISTANCES]
-        late = [settled - distance for distance in PWIN_DISTANCES]
-        linear = run.cycles(early + [settled] + late)
+
+        # Sweep each side outwards from the settled offset
+        # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
+        # cycle or two after it. The loop returns to the settled offset between the sides.
+        early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
+        run.cycles([settled] * PWIN_RECOVERY_CYCLES)
+        late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
         vectors = run.vectors
-    first = len(run.rises) - len(early) - 1 - len(late) - 4
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
             "switch_pwin": int(np.count_nonzero(switch["pwin"])),
             **pwin_thresholds(np.concatenate([together["offsets"][1:], tristate["offsets"]]),
                               np.concatenate([together["pwin"][1:], tristate["pwin"]])),
             **{f"{name}_linear": value for name, value in
-               pwin_thresholds(linear["offsets"], linear["pwin"], centre=settled).items()}}
+               pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
+                               np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
