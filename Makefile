@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: all loop loop-full test unit signoff pending venv clean
+.PHONY: all loop loop-full bench control-full test unit signoff pending venv clean
 
 all: loop
 
@@ -15,6 +15,15 @@ loop: venv
 # Whole transistor loop through the settling time, hours a corner
 loop-full: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/pll_bench.py loop_full --corner $(CORNER)
+
+# One bench at one corner through signoff
+BENCH ?= loop
+bench: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
+
+# Control bench at full length, about 10 CPU minutes
+control-full: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/control_bench.py --full --dir build/control_full
 
 # What CI runs
 test: unit signoff pending
