@@ -2,26 +2,26 @@
 
 ## What failed
 
-The specification's jitter row asks for at most 1.5 ps rms from 10 kHz to 50 MHz at tt. The model bench's budget at tt reads 5.87 ps, and no loop inside the bandwidth and margin rows comes near 1.5 ps. The row stays unmet and pending with its best figure.
+The specification's jitter row asks for at most 1.5 ps rms from 10 kHz to 50 MHz at tt. The model bench's budget at tt reads 7.01 ps with the PFD in its linear mode, and no loop inside the bandwidth and margin rows comes near 1.5 ps. The row stays unmet and pending with its best figure.
 
 ## Budget
 
-The model bench (`benches/pll_bench.py model`) builds the budget at tt for 2.41 GHz (Nint 24, FRAC 6554). Every figure is an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis.
+The model bench (`benches/pll_bench.py model`) builds the budget at tt for 2.41 GHz (Nint 24, FRAC 6554), with the present filter and the corner's post-trim linear-mode pump curve. Every figure is an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis.
 
-| Source | How it is found | Nominal loop (ps) |
-|---|---|---|
-| quantization | the loop model driven by the requantizer for 2^17 cycles, with the pump's measured curve; the oscillator's timing error integrated over the band | 5.81 |
-| oscillator | sensitivity from 24 kicks of 5 fC round the cycle in one transient, beside an unkicked copy; .noise of the tank's short-circuit current at 8 bias points of the cycle, plus the coil's loss; suppressed by 1/(1+G) | 0.09 |
-| pump | .noise of the pump's output current with UP and DN on, weighted by the time they conduct (262 ps overlap plus the mean offset) | 0.80 |
-| filter | thermal noise of R1 and R3 at VTUNE | 0.11 |
-| reference | .noise of the PFD's reference buffers at their switching point, over the slope of a 200 ps edge | 0.003 |
-| total | root sum of squares | 5.87 |
+| Source | How it is found | Linear mode (ps) | Tri-state mode (ps) |
+|---|---|---|---|
+| quantization | the loop model driven by the requantizer for 2^17 cycles, with the pump's measured curve; the oscillator's timing error integrated over the band | 6.93 | 6.86 |
+| oscillator | sensitivity from 8 kicks of 5 fC round the cycle in one transient, beside an unkicked copy; .noise of the tank's short-circuit current at 8 bias points of the cycle, plus the coil's loss; suppressed by 1/(1+G) | 0.075 | 0.075 |
+| pump | .noise of the pump's output current in each state that conducts, weighted by the time it conducts: with LIN high each switch alone for about D/2 plus the overlap, with LIN low both together for the overlap plus the mean offset | 1.01 | 0.43 |
+| filter | thermal noise of R1 and R3 at VTUNE | 0.11 | 0.11 |
+| reference | .noise of the PFD's reference buffers at their switching point, over the slope of a 200 ps edge | 0.001 | 0.001 |
+| total | root sum of squares | 7.01 | 6.87 |
 
-The oscillator reads −125 dBc/Hz at 1 MHz. The pump's share comes mostly from its flicker noise below 100 kHz.
+The linear mode doubles the pump's share, because each switch conducts for about 1.9 ns a cycle instead of the 262 ps overlap, though at half the current. The quantization figure is higher than the 5.81 ps of the first-cut filter because the present filter (R1 5.6 kΩ, C1 176 pF) filters less above the crossover.
 
 ## Cause
 
-SR2 makes the means of t[n] and t²[n] constant, which needs |t[n]| up to 2. Its running sum t[n] has an rms of 0.58 and moves each DIV edge by T_vco·t[n], and the loop passes that to the oscillator through G/(1+G) up to its bandwidth. With the crossover held near 1 MHz, this quantization noise alone exceeds the row nearly four times over. The linear loop gives 5.77 ps for a straight pump at the same figures, so the measured curve adds little.
+SR2 makes the means of t[n] and t²[n] constant, which needs |t[n]| up to 2. Its running sum t[n] has an rms of 0.58 and moves each DIV edge by T_vco·t[n], and the loop passes that to the oscillator through G/(1+G) up to its bandwidth. With the crossover held near 1 MHz, this quantization noise alone exceeds the row more than four times over.
 
 ## Three attempts
 
@@ -29,16 +29,18 @@ Each attempt ran in the model bench at tt, with the blocks' schematic figures at
 
 | Attempt | Loop | Crossover over RC and gain | Quantization (ps) | Total (ps) |
 |---|---|---|---|---|
-| 1. nominal loop | first-cut filter, Icp 292 µA at S = 4 | 0.985 MHz nominal, 52.4° | 5.81 | 5.87 |
-| 2. optimised inside the bandwidth and margin rows | Icp 213 µA, R1 8.50 kΩ, C1 2.0 nF, C2 7.01 pF, R3 1.12 kΩ, C3 2.01 pF | 0.750 to 1.156 MHz | 5.23 | 5.30 |
-| 3. the best the SR2 rule allows | Icp 145 µA (below the pump's range), R1 9.95 kΩ, C1 1.65 nF, C2 0.52 pF, R3 1.90 kΩ, C3 7.99 pF, with the bandwidth row held only at the nominal RC product and gain | 0.594 to 0.917 MHz (0.750 nominal) | 3.71 | 3.84 |
+| 1. nominal loop | present filter, Icp 313 µA (the halved up and down currents together) at S = 4, linear mode | 0.978 MHz nominal, 66.4° | 6.93 | 7.01 |
+| 2. optimised inside the bandwidth and margin rows | Icp 213 µA, R1 8.52 kΩ, C1 1.83 nF, C2 0.58 pF, R3 1.34 kΩ, C3 7.56 pF | 0.750 to 1.157 MHz | 5.19 | 5.38 |
+| 3. the best the SR2 rule allows | Icp 75 µA (below the pump's range), R1 19.3 kΩ, C1 1.58 nF, C2 0.53 pF, R3 1.15 kΩ, C3 4.44 pF, with the bandwidth row held only at the nominal RC product and gain | 0.595 to 0.918 MHz (0.751 nominal) | 3.68 | 5.21 |
 
-Attempt 2 keeps the pump within 200 to 400 µA and every combination inside 0.75 to 1.25 MHz. Its C1 sits at the search's bound, and more capacitance moves the figure by little, because the lower edge of the bandwidth row sets the crossover. Attempt 3 is the most lenient reading of the rows. It lets the loop sit at 0.75 MHz at the nominal corner and fall below the row at the others, and it still leaves two and a half times the row. It matches the design review's 3.8 ps for its normalised loop. Note that the nominal loop's margin is 52.4° at tt and falls to 44.6° over the RC and gain spread, below the margin row.
+Before the linear mode, with the first-cut filter and the tri-state PFD, the same three attempts read 5.87, 5.30 and 3.84 ps.
+
+Attempt 2 keeps the pump within 200 to 400 µA and every combination inside 0.75 to 1.25 MHz. Its C1 sits near the search's bound of 2 nF, and more capacitance moves the figure by little, because the lower edge of the bandwidth row sets the crossover. Attempt 3 is the most lenient reading of the rows. It lets the loop sit at 0.75 MHz at the nominal corner and fall below the row at the others. Its quantization part, 3.68 ps, matches the design review's 3.8 ps for its normalised loop, but at 75 µA the pump's own noise grows to 3.68 ps as well, so the best total is 5.21 ps, three and a half times the row.
 
 ## Fix
 
-None with SR2. A third-order requantizer, a linearised pump response, and a smaller quantization step at the PFD (half-period divider edges or a digital-to-time converter) are the routes that remain, and each goes beyond the present specification.
+None with SR2. The linear mode keeps the pump's curve straight, which the spur row needs, but it does not touch the quantization noise and it doubles the pump's own share. A third-order requantizer and a smaller quantization step at the PFD (half-period divider edges or a digital-to-time converter) are the routes that remain, and each goes beyond the present specification.
 
 ## Runs
 
-`signoff sim signoff/pll.toml model --corner tt` on the schematics of this branch (make-before-break pump, first-cut filter). The three attempts come from its jitter step with the pump curve without mismatch. The linear figure for a straight pump comes from `noise.quantization_shaped` with the same tt figures (no further simulation).
+The budget of attempt 1 comes from `benches/pll_bench.py model --corner tt` at commit 9a0ca9c (in a copy with the change to the control bench's lock case, which touches no jitter figure). Attempts 2 and 3 come from `benches/bench_model.py --corner tt --samples --attempts` at commit 3d2c283, whose nominal loop read the same budget to within 0.01 ps. The tri-state figures before the linear mode come from `signoff sim signoff/pll.toml model --corner tt` with the make-before-break pump and the first-cut filter. All are model estimates on the schematics.
