@@ -21,7 +21,7 @@ Two parts of the tri-state curve act on SR2's T_vco·t[n], which spans about ±1
 
 ## Fix
 
-The PFD now has a linear mode (LIN high after lock), as in the charge pump linearization of the reference (Familier and Galton, "Second and Third-Order Successive Requantizers for Spurious Tone Reduction in Low-Noise Fractional-N PLLs", section "Charge Pump Linearization"). DN runs from DIV to REF and UP from REF to DIV delayed by D, with both currents halved, so the loop locks with REF near DIV + D/2. Both switches conduct in every cycle and the pair's charge is (I_up + I_dn)·Δ + I_up·D, which is straight in the offset whatever the mismatch. The bend at the swap of UP and DN moves to the window's ends, at least 0.3 ns outside the span of T_vco·t[n] at every corner (D is 2.61, 3.71 and 5.18 ns at ff, tt and ss).
+The PFD now has a linear mode (LIN high after lock), as in the charge pump linearization of the reference (Familier and Galton, "Second and Third-Order Successive Requantizers for Spurious Tone Reduction in Low-Noise Fractional-N PLLs", section "Charge Pump Linearization"). DN runs from DIV to REF and UP from REF to DIV delayed by D, with both currents halved, so the loop locks with REF near DIV + D/2. Both switches conduct in every cycle and the pair's charge is (I_up + I_dn)·Δ + I_up·D, which is straight in the offset whatever the mismatch. The bend at the swap of UP and DN moves to the window's ends, at least 0.26 ns outside the span of T_vco·t[n] at every corner (D is 2.61, 3.71 and 5.18 ns at ff, tt and ss).
 
 The model bench's figure with LIN high, from the post-trim linear-mode curve of the corner measured at five offsets over ±1 ns about its lock point:
 
