@@ -55,7 +55,7 @@ NULL_CYCLES = 3
 HOLD_SETTLE_CYCLES = 2
 THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
-THRESHOLD_CYCLES = 10
+THRESHOLD_CYCLES = 16
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
 LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
 RIPPLE_CYCLES = 2
@@ -662,16 +662,18 @@ def settled_offset(offsets, charges, slope=None):
 
 
 def threshold_probe(offsets, early, reach=THRESHOLD_REACH):
-    """Next offset to try for EARLY's threshold: the middle of the bracket, or a reach past the reads
-    towards the side not yet seen."""
+    """Next offset to try for EARLY's threshold: the middle of the bracket, or past the reads
+    towards the side not yet seen, by the reach or by their spread if that is larger, so a
+    distant threshold is found in a few cycles."""
     offsets = np.asarray(offsets, dtype=float)
     early = np.asarray(early)
     if offsets.shape != early.shape or offsets.size == 0:
         raise BenchError("offsets and EARLY differ in length")
+    step = max(reach, float(np.ptp(offsets)))
     if early.all():
-        return float(offsets.min() - reach)
+        return float(offsets.min() - step)
     if not early.any():
-        return float(offsets.max() + reach)
+        return float(offsets.max() + step)
     low, high = early_bracket(offsets, early)
     return 0.5 * (low + high)
 

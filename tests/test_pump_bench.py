@@ -189,6 +189,10 @@ def test_threshold_probe_reaches_then_halves(mirror):
     offsets, early = ordered([-40e-12, -20e-12, 10e-12, 30e-12], [0, 0, 1, 1])
     assert bp.threshold_probe(offsets, early) == pytest.approx(-5e-12)
 
+    print("doubling the search span while every read stays on one side")
+    offsets, early = ordered([-3.34e-9, -3.30e-9, -3.20e-9], [0, 0, 0])
+    assert bp.threshold_probe(offsets, early, 64e-12) == pytest.approx(-3.20e-9 + 0.14e-9)
+
 
 def test_threshold_probe_fails():
     print("rejecting reads of unequal length, no reads, and EARLY set below a late read")
