@@ -678,22 +678,6 @@ def threshold_probe(offsets, early, reach=THRESHOLD_REACH):
     return 0.5 * (low + high)
 
 
-def settled_between(offsets, charges):
-    """Offset of no charge, between the two neighbouring points whose charges change sign."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
-        raise BenchError("a null needs two points or more")
-    order = np.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
-    if np.any(np.diff(charges) <= 0):
-        raise BenchError("charge does not rise with the offset at every point")
-    if not charges[0] <= 0 <= charges[-1]:
-        raise BenchError(f"no point of the curve lies on each side of its null ({charges[0] * 1e15:+.2f} "
-                         f"to {charges[-1] * 1e15:+.2f} fC)")
-    return float(np.interp(0.0, charges, offsets))
-
-
 def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mode=LINEAR, levels=None):
     """Trim search into the loop filter, then the charge-versus-phase curve with CP held at vlock.
 
@@ -707,10 +691,10 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
 
     Returns offsets_s and charge_c (the curve, sorted by offset), icp_a (its least-squares
     slope), icp_filter_a (the slope into the filter), trim (the final code), settled_s (where
-    the loop settles at the final code), curve_null_s (the null of the curve), centre_s
+    the loop settles at the final code), curve_null_s (where the curve's line crosses zero), centre_s
     (EARLY's threshold), spe_s (settled_s against centre_s in the linear mode, against REF at
     DIV in the tri-state mode, signed), and the curve's EARLY and PWIN. With levels, a dict of
-    CP levels, each level gets a short held run of LEVEL_OFFSETS, and levels_found holds its
+    CP levels, each level gets a short held run of LEVEL_OFFSETS about settled_s, and levels_found holds its
     gain_a and offset_s (its null against curve_null_s).
     """
     vdd = context.vdd
@@ -802,15 +786,15 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         held.cycles([settled] * HOLD_SETTLE_CYCLES)
         figures = held.cycles(settled + curve_order(curve_offsets))
         cycles = len(run.rises) + len(held.rises)
-        curve_null = settled_between(figures["offsets"], figures["charges"])
+        curve_null = zero_crossing(figures["offsets"], figures["charges"])
 
         # Take the gain and null at each other CP level, from a fresh start there
         levels_found = {}
         for name, level in (levels or {}).items():
             session.send([f"alter vcphold dc = {level:.4f}"])
             extra = LockRun(session, vdd, delay=held.delay)
-            extra.cycles([curve_null] * WARM_CYCLES)
-            found = extra.cycles(curve_null + LEVEL_OFFSETS)
+            extra.cycles([settled] * WARM_CYCLES)
+            found = extra.cycles(settled + LEVEL_OFFSETS)
             cycles += len(extra.rises)
             gain, intercept = np.polyfit(found["offsets"], found["charges"], 1)
             if not gain > 0:

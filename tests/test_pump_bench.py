@@ -204,35 +204,6 @@ def test_threshold_probe_fails():
         bp.threshold_probe([-20e-12, 20e-12], [1, 0])
 
 
-@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
-def test_settled_between_neighbours(mirror):
-    print(f"finding the null of a bent 300 uA curve at -1.8 ns between its neighbours, {'mirrored' if mirror else 'as built'}")
-    offsets = -1.8e-9 + np.linspace(-1e-9, 1e-9, 11)
-    relative = offsets + 1.8e-9
-    charges = CURRENT * (relative - 7e-12) + 2e-15 * (relative / 1e-9) ** 2
-    if mirror:
-        offsets, charges = offsets[::-1], charges[::-1]
-    expected = -1.8e-9 + 7e-12
-    assert bp.settled_between(offsets, charges) == pytest.approx(expected, abs=0.05e-12)
-
-
-def test_settled_between_fails():
-    print("rejecting a curve all on one side of zero, a falling point, a NaN and one point")
-    offsets = np.linspace(-1e-9, 1e-9, 5)
-    with pytest.raises(BenchError):
-        bp.settled_between(offsets, CURRENT * (offsets + 2e-9))
-    charges = CURRENT * offsets
-    charges[3] = charges[1]
-    with pytest.raises(BenchError):
-        bp.settled_between(offsets, charges)
-    charges = CURRENT * offsets
-    charges[2] = np.nan
-    with pytest.raises(BenchError):
-        bp.settled_between(offsets, charges)
-    with pytest.raises(BenchError):
-        bp.settled_between([0.0], [0.0])
-
-
 def test_approach_step_walks_to_a_known_null():
     print("walking to the null of a 340 uA line at -1.31 ns from -1.86 ns, then through two cycles")
     null, slope = -1.31e-9, 340e-6
