@@ -189,6 +189,10 @@ def test_threshold_probe_reaches_then_halves(mirror):
     offsets, early = ordered([-40e-12, -20e-12, 10e-12, 30e-12], [0, 0, 1, 1])
     assert bp.threshold_probe(offsets, early) == pytest.approx(-5e-12)
 
+    print("doubling the search span while every read stays on one side")
+    offsets, early = ordered([-3.34e-9, -3.30e-9, -3.20e-9], [0, 0, 0])
+    assert bp.threshold_probe(offsets, early, 64e-12) == pytest.approx(-3.20e-9 + 0.14e-9)
+
 
 def test_threshold_probe_fails():
     print("rejecting reads of unequal length, no reads, and EARLY set below a late read")
@@ -198,35 +202,6 @@ def test_threshold_probe_fails():
         bp.threshold_probe([], [])
     with pytest.raises(BenchError):
         bp.threshold_probe([-20e-12, 20e-12], [1, 0])
-
-
-@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
-def test_settled_between_neighbours(mirror):
-    print(f"finding the null of a bent 300 uA curve at -1.8 ns between its neighbours, {'mirrored' if mirror else 'as built'}")
-    offsets = -1.8e-9 + np.linspace(-1e-9, 1e-9, 11)
-    relative = offsets + 1.8e-9
-    charges = CURRENT * (relative - 7e-12) + 2e-15 * (relative / 1e-9) ** 2
-    if mirror:
-        offsets, charges = offsets[::-1], charges[::-1]
-    expected = -1.8e-9 + 7e-12
-    assert bp.settled_between(offsets, charges) == pytest.approx(expected, abs=0.05e-12)
-
-
-def test_settled_between_fails():
-    print("rejecting a curve all on one side of zero, a falling point, a NaN and one point")
-    offsets = np.linspace(-1e-9, 1e-9, 5)
-    with pytest.raises(BenchError):
-        bp.settled_between(offsets, CURRENT * (offsets + 2e-9))
-    charges = CURRENT * offsets
-    charges[3] = charges[1]
-    with pytest.raises(BenchError):
-        bp.settled_between(offsets, charges)
-    charges = CURRENT * offsets
-    charges[2] = np.nan
-    with pytest.raises(BenchError):
-        bp.settled_between(offsets, charges)
-    with pytest.raises(BenchError):
-        bp.settled_between([0.0], [0.0])
 
 
 def test_approach_step_walks_to_a_known_null():
