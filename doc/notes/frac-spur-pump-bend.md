@@ -37,4 +37,4 @@ The ten mismatch samples run outside CI (`benches/bench_model.py --samples`, ele
 
 ## Runs
 
-The tri-state figures come from `signoff sim signoff/pll.toml model` at tt, ss and ff with the make-before-break pump, before the linear mode. The linear-mode figures of the corner's curve come from `benches/pll_bench.py model` at tt, ss and ff at commit 9a0ca9c (tt in a copy with the change to the control bench's lock case in the note on the lock time with the measured curve at tt). The samples at tt come from `benches/bench_model.py --corner tt --samples --attempts` at commit 3d2c283 with the pump bench of that time, in a copy with the same change. All figures are from the model with the schematic pump.
+The tri-state figures come from `signoff sim signoff/pll.toml model` at tt, ss and ff with the make-before-break pump, before the linear mode. The linear-mode figures of the corner's curve come from `benches/pll_bench.py model` at tt, ss and ff at commit c4fd685 (tt in a copy with the change to the control bench's lock case in the note on the lock time with the measured curve at tt). The samples at tt come from `benches/bench_model.py --corner tt --samples --attempts` at commit 3d2c283 with the pump bench of that time, in a copy with the same change. All figures are from the model with the schematic pump.

@@ -43,4 +43,4 @@ None with SR2. The linear mode keeps the pump's curve straight, which the spur r
 
 ## Runs
 
-The budget of attempt 1 comes from `benches/pll_bench.py model --corner tt` at commit 9a0ca9c (in a copy with the change to the control bench's lock case, which touches no jitter figure). Attempts 2 and 3 come from `benches/bench_model.py --corner tt --samples --attempts` at commit 3d2c283, whose nominal loop read the same budget to within 0.01 ps. The tri-state figures before the linear mode come from `signoff sim signoff/pll.toml model --corner tt` with the make-before-break pump and the first-cut filter. All are model estimates on the schematics.
+The budget of attempt 1 comes from `benches/pll_bench.py model --corner tt` at commit c4fd685 (in a copy with the change to the control bench's lock case, which touches no jitter figure). Attempts 2 and 3 come from `benches/bench_model.py --corner tt --samples --attempts` at commit 3d2c283, whose nominal loop read the same budget to within 0.01 ps. The tri-state figures before the linear mode come from `signoff sim signoff/pll.toml model --corner tt` with the make-before-break pump and the first-cut filter. All are model estimates on the schematics.

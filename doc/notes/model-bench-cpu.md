@@ -19,16 +19,16 @@ CPU seconds by step in CI (`benches/pll_bench.py model`, schematics):
 | Step | tt | ss | ff |
 |---|---|---|---|
 | filter by AC | 1 | 1 | 2 |
-| oscillator bands, four runs | 49 | 54 | 73 |
-| requantizer moduli, 64 words | 4 | 4 | 5 |
-| post-trim linear-mode curve | 282 | 313 | 348 |
-| spur table in the model | 32 | 31 | 27 |
-| jitter (tt only) | 108 | 0 | 0 |
-| lock with the control RTL | 5 | 5 | 4 |
-| whole bench | 481 | 410 | 459 |
+| oscillator bands, four runs | 62 | 60 | 53 |
+| requantizer moduli, 64 words | 5 | 5 | 4 |
+| post-trim linear-mode curve | 277 | 264 | 275 |
+| spur table in the model | 31 | 28 | 31 |
+| jitter (tt only) | 73 | 0 | 0 |
+| lock with the control RTL | 4 | 4 | 4 |
+| whole bench | 454 | 364 | 369 |
 
-The bench still misses its 6 minutes. Its own steps take about 100 s a corner, and the pump bench's trim search and curve take the rest. The machine was shared with other runs, and the same step varied by up to 100 % between runs (the oscillator bands read 37 to 73 s). With the pump bench as it stood six commits earlier, the same bench took 378, 318 and 328 s at tt, ss and ff. A trim search at a looser tolerance, or a curve at a given trim code for a caller that needs no search, would bring the bench within its budget, and both belong to the pump bench.
+The bench still misses its 6 minutes. Its own steps take about 100 s a corner, and the pump bench's trim search and curve take the rest. The machine was shared with other runs, and the same step varied by up to 100 % between runs (the oscillator bands read 37 to 73 s over five runs at ss and ff). With the pump bench as it stood six commits earlier, the same bench took 378, 318 and 328 s at tt, ss and ff. A trim search at a looser tolerance, or a curve at a given trim code for a caller that needs no search, would bring the bench within its budget, and both belong to the pump bench.
 
 ## Runs
 
-`benches/pll_bench.py model` at tt, ss and ff at commit 9a0ca9c. The tt run was made in a copy of the worktree that carried the change to the control bench's lock case described in the note on the lock time with the measured curve at tt. The earlier times come from the same bench at commit 3d2c283, in a copy that also widened the pump bench's pairing window to 4.5 ns as the pump bench now does, and from `signoff sim signoff/pll.toml model` before the linear mode.
+`benches/pll_bench.py model` at tt, ss and ff at commit c4fd685. The tt run was made in a copy of the worktree that carried the change to the control bench's lock case described in the note on the lock time with the measured curve at tt. The earlier times come from the same bench at commit 3d2c283, in a copy that also widened the pump bench's pairing window to 4.5 ns as the pump bench now does, and from `signoff sim signoff/pll.toml model` before the linear mode.
