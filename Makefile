@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: all loop loop-full bench control-full test unit signoff pending venv clean
+.PHONY: all loop loop-full bench control-full model-extras test unit signoff pending venv clean
 
 all: loop
 
@@ -24,6 +24,10 @@ bench: venv
 # Control bench at full length, about 10 CPU minutes
 control-full: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/control_bench.py --full --dir build/control_full
+
+# Model bench with the ten mismatch samples, the tri-state table and the searched loops
+model-extras: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/bench_model.py --corner $(CORNER) --samples --tristate --attempts --dir build/model-extras/$(CORNER)
 
 # What CI runs
 test: unit signoff pending

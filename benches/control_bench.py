@@ -127,8 +127,9 @@ def lock_time_us(parameters, folder=None):
     progress(f"lock {result['lock_us']:.2f} us from the phase error, "
              f"flag at {result['flag_us']:.2f} us, HOLD released at {result['release_us']:.2f} us")
     if result.get("lin_us") is not None:
+        settled = result.get("tristate_lock_us")
         progress(f"LIN raised at {result['lin_us']:.2f} us, tri-state lock "
-                 f"{result['tristate_lock_us']:.2f} us")
+                 + (f"{settled:.2f} us" if settled is not None else "not settled before LIN"))
     return float(result["lock_us"])
 
 

@@ -373,7 +373,12 @@ async def lock_time(dut, parameters, after=1000):
     if switch is not None:
         before = cycles < switch
         result["lin_us"] = switch / harness.fref * 1e6
-        result["tristate_lock_us"] = times[measure.settle_index(errors[before], 50e-12)] * 1e6
+        # LIN may rise before the tri-state error settles, because the detector counts
+        # clean cycles, not a settled phase; lock_us is judged after the switch anyway
+        try:
+            result["tristate_lock_us"] = times[measure.settle_index(errors[before], 50e-12)] * 1e6
+        except measure.MeasureError:
+            result["tristate_lock_us"] = None
     return result
 
 

@@ -10,7 +10,7 @@ Beside lock_us, the control bench's lock case reports the time at which the loop
 
 ## Fix
 
-Not on this branch, because the lock case belongs to the control bench. In a copy of the worktree that reports the tri-state figure as missing (NaN) when the cycles before LIN have not settled, the lock run at tt gives lock_us = 15.05 µs, and ss and ff read 16.05 and 16.55 µs on this branch as it stands. The model bench at tt fails until the control bench's lock case stops raising on that secondary figure.
+The control bench's lock case now reports the tri-state figure as missing (printed as "not settled before LIN") when the cycles before LIN have not settled. With that the lock run at tt gives lock_us = 15.05 µs, and ss and ff read 16.05 and 16.55 µs in the same runs.
 
 ## Runs
 
