@@ -10,41 +10,45 @@ The loop locks with LIN high, in the PFD's linear mode. DN then runs from the DI
 | DN | DIV to the later edge, plus the reset overlap | DIV to REF |
 | EARLY | REF before DIV | REF before DIV after D/2 |
 | PWIN | a pulse longer than about D/2 | REF farther than about D from DIV + D/2 |
-| Pump currents | Icp each | Icp/2 each, so the slope of the charge stays Icp |
+| Pump currents | Icp each | Icp/2 each, so the slope of the charge stays near Icp |
 
-D is two matched halves of an RC ramp (res_high_po and cap_mim_m3_1), so it follows the filter's own RC product over the corners. A third copy of one half delays the window gate for PWIN in both modes. The loop locks near REF = DIV + D/2, about 1.86 ns at tt, and the span of T_vco·t[n] (±0.83 ns) stays inside the straight part of the curve on both sides. The PFD takes LIN while REF is low, so the mode changes on a falling REF edge, far from any pulse.
+D is two matched halves of an RC ramp (res_high_po and cap_mim_m3_1), 3.7 ns at tt, 2.6 ns at ff and 5.2 ns at ss. A third copy of one half delays the window gate for PWIN in both modes. The loop locks near REF = DIV + D/2, and the span of T_vco·t[n] (±0.83 ns) stays inside the straight part of the curve on both sides. The PFD takes LIN while REF is low, so the mode changes on a falling REF edge, far from any pulse.
 
 The pump halves every copy of I0 in LIN mode by letting twenty more units share I0 with the twenty of M0. Twelve more up units switch in with LIN and centre the trim range on EARLY's threshold (see below).
 
 ## Figures
 
-The pump bench at each corner, CP at VMID, the trim search into the loop filter, the curve with CP held (schematic):
+The pump bench, CP at VMID, the trim search into the loop filter, the curve with CP held (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Static phase error after trim, against EARLY's threshold | 2.09 ps (code 14) | | |
-| Lock offset, DIV before REF | 1.857 ns | | |
-| Departure of the curve from its line over ±1 ns | 0.76 ps | | |
-| Slope of the curve | 312.9 µA | | |
-| Gain at 0.45 V and VDD - 0.55 V | 310.8, 311.5 µA | | |
-| Null at 0.45 V and VDD - 0.55 V, from the middle's | -15.7, -1.6 ps | | |
-| Reference spur | -52.5 dBc | | |
-| PWIN thresholds, REF and DIV side | 3.28, 3.24 ns | | |
-| Tri-state reset overlap | 307 ps | | |
-| Tri-state PWIN thresholds | 1.55, 1.63 ns | | |
+| Static phase error after trim, against EARLY's threshold | 1.96 ps (code 14) | 9.08 ps (code 16) | 3.66 ps (code 10) |
+| Lock offset, DIV before REF | 1.857 ns | 2.580 ns | 1.309 ns |
+| Departure of the curve from its line over ±1 ns | 0.82 ps | 1.49 ps | 5.22 ps |
+| Slope of the curve | 313.0 µA | 254.8 µA | 385.3 µA |
+| Gain at 0.45 V and VDD - 0.55 V | 310.8, 311.6 µA | 253.5, 253.9 µA | 383.0, 385.1 µA |
+| Null at 0.45 V and VDD - 0.55 V, from the middle's | -15.4, -1.3 ps | -15.5, -1.4 ps | -20.5, -3.8 ps |
+| Reference spur | -52.5 dBc | -51.7 dBc | -53.7 dBc |
+| PWIN thresholds, REF and DIV side | 3.30, 3.24 ns | 4.82, 4.75 ns | 2.77, 2.30 ns |
+| Tri-state reset overlap | 305 ps | 394 ps | 242 ps |
+| Tri-state PWIN thresholds, REF and DIV side | 1.58, 1.64 ns | 2.40, 2.34 ns | 1.20, 0.83 ns |
 
-The reference spur rises from below -100 dBc in the tri-state mode to -52.5 dBc at tt, because CP now dips by about 130 mV during DN and recovers during UP in every cycle, and R3 with C3 passes 5.6 mV of that to VTUNE at 100 MHz.
+Ten mismatch samples at tt (signoff's fixed seeds) settle 0.37 to 8.25 ps from EARLY's threshold after trim, at codes 0 to 24, and their curves depart from their lines by 0.47 to 1.66 ps. The tri-state PFD's post-trim curves departed by up to 8.1 ps in the ten samples of the earlier bench. Sample 2 ends at code 0, the end of the trim range, 2.6 ps from the threshold.
+
+The reference spur rises from below -100 dBc in the tri-state mode to about -52 dBc, because CP now dips by about 130 mV during DN and recovers during UP in every cycle, and R3 with C3 pass 5.6 mV of that to VTUNE at 100 MHz at tt.
+
+At ff the curve departs 5.22 ps from its line, against the pump's own goal of 5 ps, with both ends low. With D at 2.6 ns the ends of the ±1 ns span leave pulses of about 0.3 ns, which may account for it, but no run has separated that. At ss the curve first read 8.7 ps while the bench closed the hold on CP inside the running loop, and 1.5 ps from a fresh start with CP held (see the note on the pump bench curve in the linear mode). The tri-state PWIN threshold at ff on the DIV side is 0.83 ns, which still clears the phase spread of a locked loop. The tri-state overlap at ss is 394 ps, within the 150 to 400 ps of the PFD's row by 6 ps, because the reset path now passes AND-OR gates that select the mode.
 
 ## What failed on the way
 
-EARLY's threshold first sat 63 ps from the null of code 16 at tt, on the side of too little up current, so the trim needed code 27 to 28 of 31 and kept under 20 ps of reach for mismatch and corners. EARLY's DIV input passes one more flop (AF) than the REF input, and the reset paths and the charge shared at the steering switches add to it. Three changes were tried:
+EARLY's threshold first sat 63 ps from the null of code 16 at tt, on the side of too little up current, so the trim needed code 27 to 28 of 31 and kept under 20 ps of reach for mismatch and corners. Three changes were tried:
 
 1. The arbiter took the middle tap of D straight from the delay. EARLY then read low at every offset, because the tap falls about 0.3 ns after UF's output at the end of the cycle and the later falling input takes the latch.
-2. A flop clocked by UF's output put REF through two flops as well. That moved the threshold by 172 ps, not 63 ps, because UF's output is a slow, loaded edge, and the search ended at code 0 with its null 7 ps short of the threshold.
-3. Twelve up units, switched in with LIN, shift the null of code 16 by about 75 ps. The search ends at code 14 at tt, 2.1 ps from the threshold.
+2. A flop clocked by UF's output put REF through two flops, as DIV passes AF and HF. That moved the threshold by 172 ps, not 63 ps, because UF's output is a slow, loaded edge, and the search ended at code 0 with its null 7 ps short of the threshold.
+3. Twelve up units, switched in with LIN, shift the null of code 16 by about 75 ps. The search ends at code 14 at tt, 2 ps from the threshold.
 
 The third is built.
 
 ## Runs
 
-The pump bench standalone at tt (`benches/pll_bench.py pump --corner tt`), 429 CPU seconds, and `signoff sim signoff/pll.toml pump --corner ss,ff --samples 0`. The attempts above come from standalone runs of the same bench at tt. All figures come from the schematic.
+`signoff sim signoff/pll.toml pump` on the schematics: tt from the nominal run of `--corner tt --samples 10` at commit 9e6e872 (540 CPU seconds), ss at commit f08efd0 (650 CPU seconds), ff at commit c6021cb (799 CPU seconds), and the ten samples at commits 9e6e872 to c6021cb, each taking the bench as it stood when it started. The commits differ only in the bench's cycle schedule, not in the search. A sample took 301 to 444 CPU seconds. The attempts above come from standalone runs of the pump bench at tt. The fault fault_pump_dummy_amplifier, applied to a copy at commit c6021cb, leaves the trim at code 0 and reads a static phase error of 516 ps at tt, so static_phase_error is missed there.

@@ -16,9 +16,9 @@ Three effects, each seen in the cycle records:
 
 The trim search still runs into the loop filter, where the loop really settles, but it reads each null from two cycles, the second placed at the first one's estimate, and reads the final code's null only after four more cycles at that code. Its decisions come from EARLY's threshold, bracketed to 2 ps, and from the nulls of codes 16 and 0, because the nulls of the codes lie on a line (every trim bit is a binary copy of one unit). The null of code 14 at tt lies 2.5 ps from that line.
 
-The curve is then taken at the final code with CP held at the lock level by the bench, through a source that the same run switches in, so no cycle depends on its neighbours. The lock runs keep their largest step at 50 ps. A held curve at tt then agrees with one at reltol 1e-5 and 20 ps within 0.08 fC about a common offset of 0.18 fC, and runs 1.5 times faster than at 200 ps, which rejects more steps. The loop filter's effect on the null is printed as filter_null_shift_ps: the ripple run puts the filter back at the settled offset and reads -0.5 ps at tt.
+The curve is then taken at the final code with CP held at the lock level by the bench, so no cycle depends on its neighbours. The hold is a source behind a resistor that the session closes before it starts a fresh transient, so the operating point puts the dummy node at CP. Closing it in the running loop instead stepped CP, and the first points of the curve at ss read up to 9 ps low after one cycle of hold and 5.5 ps low after three, while the dummy amplifier followed. The lock runs keep their largest step at 50 ps. A held curve at tt then agrees with one at reltol 1e-5 and 20 ps within 0.08 fC about a common offset of 0.18 fC, and runs 1.5 times faster than at 200 ps, which rejects more steps. The loop filter's effect on the null is printed as filter_null_shift_ps: the ripple run puts the filter back at the settled offset and reads -0.5 ps at tt.
 
-The bench does not reach its CPU targets. At tt a cycle costs about 7 CPU seconds, each ngspice start about 9, and the post-trim curve takes 35 cycles in the nominal run and 29 in a mismatch sample. The nominal run took 429 CPU seconds at tt.
+The bench does not reach its CPU targets of 150 CPU seconds for a nominal run, 60 for a mismatch sample and 20 for the post-trim curve. At tt a lock cycle costs about 7 CPU seconds and each ngspice start about 9, and the post-trim curve takes about 33 cycles in a mismatch sample and 6 more for the window's ends in the nominal run. A mismatch sample took 301 to 444 CPU seconds at tt, and the nominal run 540 at tt, 650 at ss and 799 at ff.
 
 ## Runs
 
