@@ -1,9 +1,14 @@
 """Loop bench: settling run on the models, then ten cycles on transistors"""
-import re
+import math
+import resource
 import shutil
+import subprocess
+from dataclasses import dataclass
 
 import numpy as np
 
+import bench_osc
+import loop as loop_model
 import loopmeasure
 from benchlib import (ROOT, BenchError, DeckTemplate, band_pins, compile_logic, measures,
                       progress, tie_lines)
@@ -16,32 +21,62 @@ FREF = 100e6
 TARGET_HZ = 2.41e9
 NINT = 24
 FRAC = round((TARGET_HZ / FREF - NINT) * 2**16)
-REF_STEP = 1e-9
+RATIO = NINT + FRAC / 2**16
+T_VCO = 1 / (FREF * RATIO)
+BANDS = 16
 
-# Controls held during the loop run
+# Controls held during the loop runs
 TRIM = 16
 SCALE = 4
-
-# Loop runs
-STOP = 5.5e-6
-CYCLES = 10
-PROBE_REF = 1e-6
-PROBE_STOP = 30e-9
-MODEL_STEP = 200e-12
-OSC_CYCLES = 40
-POWER_WINDOW = 50e-9
-
-# REF lags DIV by 1 ns at the start, so the pump must lower VTUNE
-EXPECTED_CORRECTION = -1
+LOCK_MODULUS = NINT
 
 # Divider latency: P registered at DIV edge k sets the period from edge k+1
 MMD_LATENCY = 1
+
+# Settling run: REF 1 ns behind the first DIV edge, judged over its last cycles
+REF_STEP = 1e-9
+SETTLE_CYCLES = 500
+SETTLE_WINDOW = 100
+MODEL_STEP = 200e-12
+
+# Ten transistor cycles, started in lock with a phase step. The loop takes back about
+# 0.3 of a step in ten cycles, and the transistor tank's own start leaves up to 17 ps
+# of drift over them at tt, so a 50 ps step could not show the sign of its correction.
+CYCLES = 10
+CYCLE_STEP = 200e-12
+CYCLE_STEP_TIME = 1 / (TARGET_HZ * 50)
+RESET_RELEASE = 0.5e-9
+POWER_WINDOW = 50e-9
+PROBE_LENGTH = 20e-9
+STARTUP_WINDOW = 2e-9
+
+# Oscillator runs: 50 steps a cycle to measure, coarser while the bias nodes settle
+OSC_COARSE_STEP = 25e-12
+OSC_SETTLE = 640e-9
+OSC_WINDOW = 40e-9
+OSC_SECOND_SETTLE = 60e-9
+OSC_LEVEL_STEP = 0.08
+OSC_SKIP = 5e-9
+GAIN_GUESS = 80e6
+
+# Pump curve: REF-to-DIV offsets, one a cycle after two cycles at zero
+PUMP_OFFSETS = np.array([-1.5, -1.0, -0.6, -0.3, -0.12, -0.04, 0.0, 0.04, 0.12, 0.3, 0.6, 1.0, 1.5]) * 1e-9
+PUMP_WARMUP = 2
+DIV_EDGE = 40e-12
+
+# Filter AC run and the schematic values that start its fit
+FILTER_GUESS = {"r1": 6.7e3, "c1": 140e-12, "c2": 5.3e-12, "r3": 6.7e3, "c3": 2.0e-12}
+FILTER_FREQUENCIES = (1e4, 1e9)
+
+# The oscillator's input is a capacitor up to the loop's own frequencies only; above
+# 100 MHz the well resistance shows, so its share of C3 is fitted below that
+OSCILLATOR_INPUT_TOP = 1e8
 
 # Requantizer behind bridges whose delays are all set
 LOGIC_SOURCES = [ROOT / "rtl" / "requant2.sv", COSIM / "requant2_cosim.sv"]
 MODULUS_LOG = "requant2_moduli.log"
 LOGIC_TRANSISTORS = """
-VRESET resetsource 0 PWL(0 0 2n 0 2.1n {{vdd}})
+VRESET resetsource 0 PWL(0 0 {release:.4e} 0 {ramp:.4e} {{vdd}})
 RRESET resetsource reset 1k
 CRESET reset 0 5f
 Abridge_in [div reset hold] [clock_d reset_d hold_d] bridge_in
@@ -57,70 +92,289 @@ LOGIC_MODEL = """
 + sim_args=["{image}" "+nint={nint}" "+frac={frac}"])
 """
 
-
-# Oscillator preset
-
-def oscillator_frequency(context, band, vtune):
-    """Frequency of the oscillator with its loads at one band and VTUNE."""
-    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
-    text = DeckTemplate((DECKS / "osc_point.sp").read_text()).substitute(
-        header=context.header, netlist=context.netlist, root=ROOT,
-        vtune=f"{vtune:.4f}", controls=tie_lines(pins))
-    log = context.run(f"osc_b{band}_v{vtune:.3f}", text)
-    values = measures(log, ["first_rise", "last_rise"])
-    return OSC_CYCLES / (values["last_rise"] - values["first_rise"])
+# XSPICE sets trtol to 1 whenever code models are present, which triples the settling
+# run's time points. The divider model's edge guard keeps its edges exact at the
+# usual 7, and steps stay under 200 ps because a PFD flop left with its clock high
+# after a reset flipped state on a 384 ps step at 500 ps. The transistor runs take 7
+# as well, so that their steps stay at T/50 as in the oscillator fit: trapezoidal
+# steps slow an LC tank by (w h)^2 / 12, 0.9 MHz more at 7 ps than at 8.3 ps.
+SETTLE_OPTIONS = ".option xtrtol=7\n.option gminsteps=0"
+CYCLE_OPTIONS = SETTLE_OPTIONS
 
 
-def preset(context):
-    """Highest band at or below the target at mid-window, VTUNE by interpolation, and the gain."""
-    centre = (context.vdd - 0.1) / 2
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high + 1) // 2
-        if oscillator_frequency(context, middle, centre) <= TARGET_HZ:
-            low = middle
+@dataclass
+class OscillatorFit:
+    band: int
+    vtune: float
+    frequency: float
+    gain: float
+    curvature: float
+    load_current: float
+    nodes: dict
+
+    def at(self, vtune):
+        offset = vtune - self.vtune
+        return self.frequency + self.gain * offset + self.curvature * offset**2
+
+
+def vmid(context):
+    return (context.vdd - 0.1) / 2
+
+
+def window(context):
+    return 0.45, context.vdd - 0.55
+
+
+def compile_model(context, name):
+    """Compile a Verilog-A helper of the behavioural models into the run folder."""
+    if shutil.which("openvaf") is None:
+        raise BenchError("openvaf is not on PATH")
+    output = context.folder / f"{name}.osdi"
+    result = subprocess.run(["openvaf", str(BEHAVIOURAL / f"{name}.va"), "-o", str(output)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not output.is_file():
+        raise BenchError(f"openvaf failed on {name}.va:\n{result.stdout}{result.stderr}")
+    return output
+
+
+# Band as the band search picks it
+
+def band_frequencies(context, bands, name):
+    """Frequencies at VMID of some bands, from the oscillator bench's short runs."""
+    points = bench_osc.measure(context, [(band, vmid(context)) for band in bands], name,
+                               keep_stress=False)
+    return {point.band: point.frequency for point in points}
+
+
+def pick_band(frequencies, target):
+    """The band search's choice: the highest band at or below the target and the next one
+    up, and of these two the one nearer the target."""
+    bands = sorted(frequencies)
+    values = [frequencies[band] for band in bands]
+    if any(b - a != 1 for a, b in zip(bands, bands[1:])) or len(bands) < 2:
+        raise BenchError(f"the bands {bands} are not a run of neighbours")
+    if np.any(np.diff(values) <= 0):
+        raise BenchError("band frequencies do not rise with the code")
+    below = [band for band in bands if frequencies[band] <= target]
+    if not below or below[-1] == bands[-1]:
+        return None
+    lower = below[-1]
+    upper = lower + 1
+    return min((lower, upper), key=lambda band: abs(frequencies[band] - target))
+
+
+def find_band(context):
+    """Bracket the target between two neighbouring bands at VMID and keep the nearer."""
+    spread = band_frequencies(context, [4, 11], "band_spread")
+
+    # 1/f^2 falls close to linearly with the code of a binary bank
+    inverse = {band: frequency**-2 for band, frequency in spread.items()}
+    slope = (inverse[11] - inverse[4]) / 7
+    code = 4 + (TARGET_HZ**-2 - inverse[4]) / slope
+    lower = int(np.clip(math.floor(code), 0, BANDS - 2))
+
+    measured = dict(spread)
+    for _ in range(4):
+        missing = [band for band in (lower, lower + 1) if band not in measured]
+        if missing:
+            measured.update(band_frequencies(context, missing, f"band_{lower}"))
+        if measured[lower] > TARGET_HZ and lower > 0:
+            lower -= 1
+        elif measured[lower + 1] <= TARGET_HZ and lower < BANDS - 2:
+            lower += 1
         else:
-            high = middle - 1
-    band = low
-    lower, upper = centre - 0.2, centre + 0.2
-    f_lower = oscillator_frequency(context, band, lower)
-    f_upper = oscillator_frequency(context, band, upper)
-    gain = (f_upper - f_lower) / (upper - lower)
-    if gain <= 0:
-        raise BenchError(f"oscillator gain is not positive in band {band}")
-    vtune = lower + (TARGET_HZ - f_lower) / gain
-    window = (0.45, context.vdd - 0.55)
-    if not window[0] <= vtune <= window[1]:
-        raise BenchError(f"preset VTUNE {vtune:.3f} V of band {band} is outside {window}")
-    progress(f"preset band {band}, VTUNE {vtune:.3f} V, Kvco {gain / 1e6:.1f} MHz/V")
-    return band, vtune, gain
+            break
+    pair = {band: measured[band] for band in (lower, lower + 1)}
+    band = pick_band(pair, TARGET_HZ)
+    if band is None:
+        raise BenchError(f"{TARGET_HZ / 1e9:.3f} GHz lies outside bands {lower} and {lower + 1} "
+                         f"({pair[lower] / 1e9:.4f} and {pair[lower + 1] / 1e9:.4f} GHz at VMID)")
+    progress(f"band {band}: {measured[band] / 1e6:.1f} MHz at VMID in a short run")
+    return band, measured[band]
+
+
+# Oscillator in the loop's surroundings, at its settled bias
+
+def settled_oscillator(context, band, guess):
+    """Frequency, gain and VTUNE load of the oscillator at two VTUNE levels near guess,
+    each measured after the oscillator's slow bias nodes have settled."""
+    levels = (guess, guess - OSC_LEVEL_STEP)
+    low, high = window(context)
+    if not low - 0.1 <= levels[1] and levels[0] <= high + 0.1:
+        raise BenchError(f"VTUNE levels {levels} lie outside the window")
+    first = (OSC_SETTLE, OSC_SETTLE + OSC_WINDOW)
+    step = first[1] + 1e-9
+    second = (step + OSC_SECOND_SETTLE, step + OSC_SECOND_SETTLE + OSC_WINDOW)
+    cp_wave = f"0 {levels[0]:.5f} {step:.4e} {levels[0]:.5f} {step + 1e-9:.4e} {levels[1]:.5f}"
+
+    text = bench_osc.subcircuit(context.netlist, "vco")
+    if text is None:
+        raise BenchError(f"no vco subcircuit in {context.netlist}")
+    ports, devices = bench_osc.transistors(text)
+    nodes = bench_osc.deck_nodes(ports, devices)
+    inside = sorted({vector for vector in nodes.values() if vector.startswith("xvco.")})
+    saved = " ".join(["v(tp)", "v(tn)", "v(vtune)", "i(vcp)"] + [f"v({node})" for node in inside])
+
+    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
+    pins["hold"] = 0
+    osdi = compile_model(context, "step_window")
+    deck = DeckTemplate((DECKS / "osc_steady.sp").read_text()).substitute(
+        header=context.header, netlist=context.netlist, root=ROOT, controls=tie_lines(pins),
+        cp_wave=cp_wave, first_start=f"{first[0]:.4e}", first_stop=f"{first[1]:.4e}",
+        second_start=f"{second[0]:.4e}", second_stop=f"{second[1]:.4e}",
+        fine_step=f"{CYCLE_STEP_TIME:.4e}", osdi=f"pre_osdi {osdi}", saved=saved,
+        coarse_step=f"{OSC_COARSE_STEP:.3e}", stop=f"{second[1]:.4e}", raw="osc_steady.raw")
+    context.run("osc_steady", deck)
+    wave = loopmeasure.read_raw(context.folder / "osc_steady.raw")
+
+    points = []
+    for start, stop in (first, second):
+        inside_window = (wave["time"] >= start + OSC_SKIP) & (wave["time"] <= stop)
+        crossings = loopmeasure.rising_edges(wave["time"][inside_window],
+                                             (wave["v(tp)"] - wave["v(tn)"])[inside_window], 0.0)
+        if crossings.size < 40:
+            raise BenchError(f"the oscillator ran {crossings.size} cycles in a window of the settled run")
+        frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+        vtune = float(np.mean(loopmeasure.window_means(wave["time"], wave["v(vtune)"], crossings)))
+        # ngspice gives the current into the source's positive node, so the load is its negative
+        load = -float(np.mean(loopmeasure.window_means(wave["time"], wave["i(vcp)"], crossings)))
+        averages = {node: float(np.mean(loopmeasure.window_means(wave["time"], wave[f"v({node})"],
+                                                                  crossings)))
+                    for node in inside}
+        points.append((vtune, frequency, load, averages))
+        progress(f"band {band} settled: {frequency / 1e6:.2f} MHz at VTUNE {vtune:.4f} V")
+
+    # The filter's C1 is still charging through R1 in the second window, so only the
+    # first window's source current is the oscillator's own load on VTUNE.
+    (v1, f1, i1, nodes_first), (v2, f2, _, _) = points
+    if abs(v1 - v2) < 0.02 or f1 <= f2:
+        raise BenchError(f"the two settled levels give no gain ({v1:.3f} V, {v2:.3f} V)")
+    gain = (f1 - f2) / (v1 - v2)
+    return OscillatorFit(band, v1, f1, gain, 0.0, i1, nodes_first)
+
+
+# Filter and the oscillator's VTUNE input at the corner
+
+def filter_values(context, band, vtune):
+    """Filter elements from an AC run, and the capacitance the oscillator adds at VTUNE."""
+    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
+    table = context.folder / "filter_ac.txt"
+    deck = DeckTemplate((DECKS / "filter_ac.sp").read_text()).substitute(
+        header=context.header, netlist=context.netlist, vcp=f"{vtune:.5f}",
+        controls=tie_lines(pins), table=table.name)
+    context.run("filter_ac", deck)
+    columns = loopmeasure.read_columns(table, 16)
+    frequency = columns[:, 0]
+    inside = (frequency >= FILTER_FREQUENCIES[0]) & (frequency <= FILTER_FREQUENCIES[1])
+    response = [columns[inside, 2 * index + 1] + 1j * columns[inside, 2 * index + 3]
+                for index in range(0, 8, 2)]
+    alone, _ = loopmeasure.fit_filter(frequency[inside], response[0], response[1], FILTER_GUESS)
+    low = inside & (frequency <= OSCILLATOR_INPUT_TOP)
+    loaded, _ = loopmeasure.fit_filter(frequency[low], response[2][low[inside]],
+                                       response[3][low[inside]], FILTER_GUESS)
+    oscillator = loaded["c3"] - alone["c3"]
+    if oscillator <= 0:
+        raise BenchError(f"the oscillator adds {oscillator * 1e12:.2f} pF at VTUNE")
+    progress("filter: " + ", ".join(f"{name} {value:.4g}" for name, value in alone.items())
+             + f"; oscillator input {oscillator * 1e12:.3f} pF")
+    return alone, oscillator
+
+
+# Pump charge per cycle against the REF-to-DIV offset
+
+def pump_curve(context, vcp):
+    """Net charge into the filter per cycle against the DIV-less-REF offset, and the overlap."""
+    offsets = np.concatenate((np.zeros(PUMP_WARMUP), PUMP_OFFSETS))
+    first_ref = 6e-9
+    refs = first_ref + 100e-12 + np.arange(offsets.size + 1) / FREF
+    wave = ["0 0"]
+    for ref, offset in zip(refs, offsets):
+        edge = ref + offset
+        wave.append(f"{edge - DIV_EDGE / 2:.5e} 0 {edge + DIV_EDGE / 2:.5e} {{vdd}}")
+        wave.append(f"{edge + 4e-9 - DIV_EDGE / 2:.5e} {{vdd}} {edge + 4e-9 + DIV_EDGE / 2:.5e} 0")
+    pins = {f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)}
+    pins.update({f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)})
+    pins["hold"] = 0
+    stop = refs[-1]
+    deck = DeckTemplate((DECKS / "pump_curve.sp").read_text()).substitute(
+        header=context.header, netlist=context.netlist, ref_delay=f"{first_ref:.4e}",
+        div_wave=" ".join(wave), controls=tie_lines(pins), vcp=f"{vcp:.5f}",
+        step=f"{MODEL_STEP:.3e}", stop=f"{stop:.4e}", raw="pump_curve.raw")
+    context.run("pump_curve", deck)
+    wave = loopmeasure.read_raw(context.folder / "pump_curve.raw")
+
+    # each cycle's window runs from half a period before its REF edge to half after
+    measured_refs = loopmeasure.rising_edges(wave["time"], wave["v(ref)"], context.vdd / 2)
+    divs = loopmeasure.rising_edges(wave["time"], wave["v(div)"], context.vdd / 2)
+    if measured_refs.size != offsets.size or divs.size != offsets.size:
+        raise BenchError(f"the pump curve run has {measured_refs.size} REF and {divs.size} DIV edges, "
+                         f"{offsets.size} expected")
+    edges = np.concatenate((measured_refs - 0.5 / FREF, [measured_refs[-1] + 0.5 / FREF]))
+    edges[-1] = min(edges[-1], wave["time"][-1])
+    charges = loopmeasure.interval_charges(wave["time"], wave["i(vcp)"], edges)
+    seen = (divs - measured_refs)[PUMP_WARMUP:]
+    charge = charges[PUMP_WARMUP:]
+    order = np.argsort(seen)
+    seen, charge = seen[order], charge[order]
+    if np.any(np.diff(charge) <= 0):
+        raise BenchError("the pump's charge does not rise with the offset")
+
+    # overlap of UP and DN at the zero-offset cycles
+    both = np.minimum(wave["v(up)"], wave["v(dn)"]) > context.vdd / 2
+    overlap = float(np.trapezoid(both.astype(float), wave["time"])) / offsets.size
+    progress(f"pump: {charge[0] * 1e15:.1f} fC at {seen[0] * 1e9:.2f} ns to "
+             f"{charge[-1] * 1e15:.1f} fC at {seen[-1] * 1e9:.2f} ns, overlap {overlap * 1e12:.0f} ps")
+    return seen, charge, overlap
 
 
 # Loop decks
 
-def loop_deck(context, kind, band, vtune, gain, ref_delay, stop):
-    """A closed-loop deck: 'settle' with the oscillator and divider models, else transistors."""
+def model_top(text, parameters):
+    """Swap the oscillator and divider for their phase-domain models."""
+    import re
+
+    # The models carry no tank, so the coil and the output buffer leave the run
+    text, removed = re.subn(r"(?m)^X(coil|buf) .*\n", "", text)
+    values = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
+    text, swapped_vco = re.subn(r"(?m)^(Xvco .*) vco$", rf"\1 vco_model {values}", text)
+    text, swapped_mmd = re.subn(r"(?m)^(Xmmd .*) mmd$", r"\1 mmd_model", text)
+    if (removed, swapped_vco, swapped_mmd) != (2, 1, 1):
+        raise BenchError("the top's coil, buffer, oscillator or divider instance is not where expected")
+    return text
+
+
+def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=None, name=None):
+    """A closed-loop deck: 'settle' with the oscillator and divider models, else transistors.
+
+    start holds the filter's node voltages, and REF's first edge begins at ref_delay."""
     pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
     pins.update({f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)})
     pins.update({f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)})
     pins["hold"] = 0
 
     top = (ROOT / "circuits" / "pll.sp").read_text()
-    saved = "v(ref) v(div) v(vtune) i(vdda)"
+    saved = ["v(ref)", "v(div)", "v(vtune)", "v(xpll.cp)", "v(xpll.xlf.c1top)", "i(vdda)"]
     if kind == "settle":
-        top = model_top(top, {"fcentre": TARGET_HZ, "kvco": gain, "vcentre": vtune})
+        top = model_top(top, model)
         levels = [BEHAVIOURAL / "vco_model.sp", BEHAVIOURAL / "mmd_model.sp"]
         logic = LOGIC_MODEL.format(image="loop_logic_model", nint=NINT, frac=FRAC)
         step = MODEL_STEP
         kick = ""
         load = "* outputs left open by the absent buffer\nROUTP outp 0 1meg\nROUTN outn 0 1meg"
+        osdi = f"pre_osdi {compile_model(context, 'edge_guard')}"
+        options = SETTLE_OPTIONS
+        saved.append("v(xpll.tp)")
     else:
         levels = [ROOT / "circuits" / "mmd.sp"]
-        logic = LOGIC_TRANSISTORS.format(image="requant2_cosim", nint=NINT, frac=FRAC)
-        step = 1 / (TARGET_HZ * 50)
-        kick = "v(xpll.tp)=1.0 v(xpll.tn)=0.8"
+        logic = LOGIC_TRANSISTORS.format(image="requant2_cosim", nint=NINT, frac=FRAC,
+                                         release=RESET_RELEASE, ramp=RESET_RELEASE + 100e-12)
+        step = CYCLE_STEP_TIME
+        kick = " ".join(f"v(xpll.{node})={value:.5f}" for node, value in (nodes or {}).items())
         load = "* output load across the buffer\nCLOAD outp outn 200f"
-        saved += " v(xpll.tp) v(xpll.tn)"
+        osdi = ""
+        options = CYCLE_OPTIONS
+        saved += ["v(xpll.tp)", "v(xpll.tn)"]
+        saved += [f"v(xpll.{node})" for node in (nodes or {}) if node not in ("tp", "tn")]
     top_file = context.folder / f"top_{kind}.sp"
     top_file.write_text(top)
 
@@ -128,43 +382,89 @@ def loop_deck(context, kind, band, vtune, gain, ref_delay, stop):
         header=context.header, netlist=context.netlist,
         levels="\n".join(f".include {path}" for path in levels),
         top=top_file, controls=tie_lines(pins), logic=logic, load=load,
-        ref_delay=f"{ref_delay:.4e}", vtune=f"{vtune:.4f}", kick=kick,
-        saved=saved, raw=f"{kind}.raw", step=f"{step:.3e}", stop=f"{stop:.4e}")
+        vtune=f"{start['vtune']:.5f}", cp=f"{start['cp']:.5f}", c1top=f"{start['c1top']:.5f}",
+        kick=kick, options=options, osdi=osdi, saved=" ".join(saved),
+        ref_delay=f"{ref_delay:.5e}", step=f"{step:.3e}", stop=f"{stop:.5e}",
+        raw=f"{name or kind}.raw")
 
 
-def model_top(text, fit):
-    """Swap the oscillator and divider for their phase-domain models."""
-    # The models carry no tank, so the coil and the output buffer leave the run
-    text, removed = re.subn(r"(?m)^X(coil|buf) .*\n", "", text)
-    parameters = " ".join(f"{key}={value:.6g}" for key, value in fit.items())
-    text, swapped_vco = re.subn(r"(?m)^(Xvco .*) vco$", rf"\1 vco_model {parameters}", text)
-    text, swapped_mmd = re.subn(r"(?m)^(Xmmd .*) mmd$", r"\1 mmd_model", text)
-    if (removed, swapped_vco, swapped_mmd) != (2, 1, 1):
-        raise BenchError("the top's coil, buffer, oscillator or divider instance is not where expected")
-    return text
+def first_edge(context, kind, band, start, model=None, nodes=None):
+    """Time of the first DIV edge, from a run with no REF that stops at that edge, and how
+    far VTUNE and the oscillator's preset nodes moved while the tank started."""
+    name = f"{kind}_probe"
+    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name)
+    text = text.replace(".control", f".meas tran div_first when v(div)={context.vdd / 2:.4f} rise=1\n"
+                        ".option autostop\n.control", 1)
+    log = context.run(name, text)
+    edge = measures(log, ["div_first"])["div_first"]
+    if kind == "settle":
+        return edge, {}
+
+    vectors = loopmeasure.read_raw(context.folder / f"{name}.raw")
+    inside = (vectors["time"] >= edge - STARTUP_WINDOW) & (vectors["time"] <= edge)
+    if edge < 2 * STARTUP_WINDOW or not np.any(inside):
+        raise BenchError(f"the transistor run's first DIV edge at {edge * 1e9:.2f} ns comes before "
+                         f"its start-up window ends")
+    moved = {"vtune": float(np.mean(vectors["v(vtune)"][inside])) - start["vtune"]}
+    for node, value in (nodes or {}).items():
+        if node not in ("tp", "tn"):
+            moved[node] = float(np.mean(vectors[f"v(xpll.{node})"][inside])) - value
+    return edge, moved
 
 
-def run_with_reference_step(context, kind, band, vtune, gain, stop):
-    """Find the first whole DIV period, then run with REF's first edge 1 ns after its start."""
-    probe = loop_deck(context, kind, band, vtune, gain, PROBE_REF, PROBE_STOP)
-    context.run(f"{kind}_probe", probe)
-    vectors = loopmeasure.read_raw(context.folder / f"{kind}.raw")
-    edges = loopmeasure.rising_edges(vectors["time"], vectors["v(div)"], context.vdd / 2)
+def run_loop(context, kind, band, start, lead, length, model=None, nodes=None):
+    """Run a loop deck with REF's first edge lead after the first DIV edge, and return its
+    waveforms, edges and modulus log."""
+    edge, moved = first_edge(context, kind, band, start, model, nodes)
 
-    # Skip the short periods a transistor divider gives while the oscillator starts
-    whole = np.nonzero(np.diff(edges) > 0.8 / FREF)[0]
-    if whole.size == 0:
-        raise BenchError(f"no whole DIV period in the first {PROBE_STOP * 1e9:.0f} ns of the {kind} run")
-    ref_delay = edges[whole[0]] + REF_STEP - 100e-12
-
-    context.run(kind, loop_deck(context, kind, band, vtune, gain, ref_delay, ref_delay + stop))
+    # The tank's start shifts the averages of VTUNE and of the oscillator's AC-coupled
+    # nodes, which then relax over hundreds of ns. Each starts short of its locked
+    # level by the shift seen in the probe, so that it lands there once the tank swings.
+    if moved:
+        start = dict(start, vtune=start["vtune"] - moved["vtune"])
+        nodes = {node: value - moved.get(node, 0.0) for node, value in nodes.items()}
+    ref_delay = edge + lead - 100e-12
+    text = loop_deck(context, kind, band, start, ref_delay, ref_delay + length, model, nodes)
+    context.run(kind, text)
     vectors = loopmeasure.read_raw(context.folder / f"{kind}.raw")
     log = context.folder / MODULUS_LOG
     shutil.copy(log, context.folder / f"{kind}_moduli.log")
-    vectors["ref_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(ref)"], context.vdd / 2)
-    vectors["div_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(div)"], context.vdd / 2)
+    half = context.vdd / 2
+    vectors["ref_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(ref)"], half)
+    vectors["div_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(div)"], half)
     vectors["log"] = loopmeasure.read_modulus_log(log)
+    if vectors["ref_edges"].size == 0:
+        raise BenchError(f"the {kind} run placed no REF edge")
+    if vectors["div_edges"].size == 0 or abs(vectors["div_edges"][0] - vectors["log"][0][0]) > loopmeasure.LOG_MATCH:
+        raise BenchError(f"the {kind} run's first DIV edge is not the requantizer's first")
     return vectors
+
+
+# Settling run and its judgement
+
+def first_period(vectors, log):
+    """Modulus of the period from the first logged DIV edge to the next, from the model's phase."""
+    div = vectors["div_edges"]
+    if div.size < 2 or abs(div[0] - log[0][0]) > loopmeasure.LOG_MATCH:
+        raise BenchError("the settling run's first DIV edge is not the first logged one")
+    phase = np.interp(div[:2], vectors["time"], vectors["v(xpll.tp)"])
+    cycles = phase[1] - phase[0]
+    if abs(cycles - round(cycles)) > 0.05:
+        raise BenchError(f"the first DIV period holds {cycles:.3f} oscillator cycles")
+    return int(round(cycles))
+
+
+def trajectory(ref_edges, div_edges, log, first):
+    """Corrected REF-to-DIV offset of each DIV edge from the first logged one on, with the
+    running sum t counted from that edge."""
+    times, moduli = log
+    start = int(np.argmin(np.abs(div_edges - times[0])))
+    if abs(div_edges[start] - times[0]) > loopmeasure.LOG_MATCH:
+        raise BenchError("the first logged DIV edge is missing from the waveform")
+    div = div_edges[start:]
+    periods = loopmeasure.period_moduli(div, times, moduli, MMD_LATENCY)
+    periods[0] = first
+    return loopmeasure.corrected_offsets(ref_edges, div, periods, NINT, FRAC, FREF)
 
 
 def judge_settling(vectors):
@@ -174,62 +474,240 @@ def judge_settling(vectors):
                              MMD_LATENCY, start=vectors["ref_edges"][0])
 
 
-def vtune_change(vectors, cycles):
-    """VTUNE's mean over the last of the first cycles REF periods less its value at the first REF edge."""
-    edges = vectors["ref_edges"]
-    if len(edges) < cycles + 1:
-        raise BenchError(f"{len(edges)} REF edges, {cycles + 1} needed")
-    start = np.interp(edges[0], vectors["time"], vectors["v(vtune)"])
-    end = loopmeasure.window_means(vectors["time"], vectors["v(vtune)"], edges[cycles - 1:cycles + 1])[0]
-    return end - start
+def end_state(vectors):
+    """Filter voltages at the settling run's last REF edge."""
+    edge = vectors["ref_edges"][-1]
+    return {name: float(np.interp(edge, vectors["time"], vectors[vector]))
+            for name, vector in (("vtune", "v(vtune)"), ("cp", "v(xpll.cp)"),
+                                 ("c1top", "v(xpll.xlf.c1top)"))}
+
+
+# Loop model from this bench's own runs
+
+def model_parameters(context, fit, filter_elements, oscillator_capacitance, pump):
+    """Parameters of the loop model, with the oscillator's VTUNE load taken out of the pump's
+    charge once a cycle."""
+    offsets, charges, overlap = pump
+    low, high = window(context)
+    grid = np.linspace(low - 0.2, high + 0.2, 13)
+    table = np.array([fit.at(value) for value in grid])[None, :]
+    slope_up = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    slope_down = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    load = fit.load_current / FREF
+    return loop_model.Parameters(
+        fref=FREF, pump_offset=offsets, pump_charge=charges - load, icp_up=slope_up,
+        icp_dn=slope_down, overlap=overlap, table_trim=TRIM, table_scale=SCALE, trim_step=0.0,
+        r1=filter_elements["r1"], c1=filter_elements["c1"], c2=filter_elements["c2"],
+        r3=filter_elements["r3"], c3=filter_elements["c3"] + oscillator_capacitance,
+        band_vtune=grid, band_frequency=table, vdd=context.vdd, vmid=vmid(context),
+        window=window(context), latency=MMD_LATENCY,
+        source=f"loop bench at {context.corner}: settled oscillator, filter AC fit, pump curve run")
+
+
+def model_trajectory(parameters, state, moduli, first, cycles):
+    """Corrected offsets of the model, in the sign of the transistor runs (REF less DIV)."""
+    run = loop_model.run(parameters, moduli, state, 0, cycles=cycles, first_periods=[first])
+    return -run.vco_error(RATIO, FREF)
+
+
+# Ten cycles on transistors, started in lock
+
+def cycle_nodes(fit):
+    """The oscillator's inner nodes at their settled averages, and a small differential
+    kick on the tank around its common mode."""
+    if "xvco.vcm" not in fit.nodes:
+        raise BenchError("the settled run has no tank common mode (vcm)")
+    nodes = dict(fit.nodes)
+    nodes["tp"] = nodes["xvco.vcm"] + 0.02
+    nodes["tn"] = nodes["xvco.vcm"] - 0.02
+    return nodes
+
+
+def check_sequence(reference, other, count):
+    """The first count logged moduli of two runs must agree, since both start from the
+    requantizer's own start-up."""
+    first, second = reference[1][:count], other[1][:count]
+    if first.size < count or second.size < count or np.any(first != second):
+        raise BenchError(f"the transistor run's moduli {second.tolist()} differ from the "
+                         f"settling run's {first.tolist()}")
 
 
 # Benches
 
+class CpuClock:
+    """CPU seconds of this process and its simulations, by part of the bench."""
+
+    def __init__(self):
+        self.parts = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+    def mark(self, part):
+        now = self.now()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
+        self.last = now
+
+
+def lock_vtune(context, fit):
+    """VTUNE at which the settled oscillator runs at the target, inside the window."""
+    vtune = fit.vtune + (TARGET_HZ - fit.frequency) / fit.gain
+    low, high = window(context)
+    if not low <= vtune <= high:
+        raise BenchError(f"band {fit.band} needs VTUNE {vtune:.3f} V, outside {low:.2f} to {high:.2f} V")
+    return vtune
+
+
+def presets(context):
+    """Band, settled oscillator, filter and pump at the corner."""
+    band, short = find_band(context)
+    guess = vmid(context) + (TARGET_HZ - short) / GAIN_GUESS
+    fit = settled_oscillator(context, band, guess)
+    vtune = lock_vtune(context, fit)
+    elements, capacitance = filter_values(context, band, vtune)
+    cp = vtune + fit.load_current * elements["r3"]
+    pump = pump_curve(context, cp)
+    progress(f"preset band {band}, VTUNE {vtune:.4f} V, Kvco {fit.gain / 1e6:.1f} MHz/V, "
+             f"{(fit.at(vmid(context)) - short) / 1e6:+.2f} MHz once settled")
+    return band, short, fit, vtune, elements, capacitance, pump
+
+
+def settling_run(context, band, fit, vtune, elements, capacitance):
+    """The loop on the oscillator and divider models from a 1 ns REF step."""
+    compile_logic(context, "loop_logic_model", LOGIC_SOURCES + [BEHAVIOURAL / "loop_logic_model.sv"])
+    cp = vtune + fit.load_current * elements["r3"]
+    start = {"vtune": vtune, "cp": cp, "c1top": cp}
+    model = {"fcentre": fit.frequency, "kvco": fit.gain, "curvature": fit.curvature,
+             "vcentre": fit.vtune, "cin": capacitance, "iload": fit.load_current}
+    return run_loop(context, "settle", band, start, REF_STEP,
+                    (SETTLE_CYCLES + 0.5) / FREF, model=model)
+
+
+def model_comparison(context, settle, parameters, first):
+    """Largest gap between the model's corrected offsets and the settling run's, in % of the step."""
+    _, measured = trajectory(settle["ref_edges"], settle["div_edges"], settle["log"], first)
+    edge = settle["div_edges"][0]
+    state = loop_model.State(*(float(np.interp(edge, settle["time"], settle[vector]))
+                               for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")),
+                             offset=float(edge - settle["ref_edges"][0]))
+    predicted = model_trajectory(parameters, state, settle["log"][1], first, SETTLE_CYCLES)
+    count = min(measured.size, predicted.size, SETTLE_CYCLES)
+    return loopmeasure.trajectory_error(measured[:count], predicted[:count], REF_STEP), measured
+
+
+def ten_cycles(context, band, fit, settle, phase, first, parameters):
+    """Ten reference cycles on transistors from the settling run's end, with a phase step."""
+    compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
+    start = end_state(settle)
+    lead = phase + CYCLE_STEP
+    cycles = run_loop(context, "cycles", band, start, lead, (CYCLES + 0.5) / FREF,
+                      nodes=cycle_nodes(fit))
+
+    # the requantizer starts at reset release, so its sequence is the settling run's
+    log_times, log_moduli = cycles["log"]
+    after = log_times > RESET_RELEASE
+    log = (log_times[after], log_moduli[after])
+    check_sequence(settle["log"], log, CYCLES + 1)
+    times, offsets = trajectory(cycles["ref_edges"], cycles["div_edges"], log, first)
+    if offsets.size < CYCLES + 1 or abs(times[0] - cycles["ref_edges"][0]) > 2e-9:
+        raise BenchError("the transistor run's first REF edge is not paired with its first DIV edge")
+    offsets = offsets[:CYCLES + 1]
+
+    # count oscillator cycles in every DIV period from the first logged edge on
+    start_index = int(np.argmin(np.abs(cycles["div_edges"] - log[0][0])))
+    if start_index != 0:
+        raise BenchError("a DIV edge came before the requantizer's first")
+    div = cycles["div_edges"][:CYCLES + 1]
+    periods = loopmeasure.period_moduli(div, *log, MMD_LATENCY)
+    periods[0] = first
+    crossings = loopmeasure.rising_edges(cycles["time"], cycles["v(xpll.tp)"] - cycles["v(xpll.tn)"], 0.0)
+    miscounts = loopmeasure.count_errors(crossings, div, periods)
+
+    ref = cycles["ref_edges"]
+    span = (crossings >= ref[0]) & (crossings <= ref[CYCLES])
+    inside = crossings[span]
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    mean_vtune = float(np.mean(loopmeasure.window_means(cycles["time"], cycles["v(vtune)"], ref[:CYCLES + 1])))
+    ripple = loopmeasure.twice_frequency_ripple(cycles["time"], cycles["v(vtune)"], inside)
+    power = loopmeasure.mean_power(cycles["time"], cycles["i(vdda)"], context.vdd,
+                                   ref[CYCLES] - POWER_WINDOW, ref[CYCLES])
+    # the model from the same state and with the same moduli, for the size of the correction
+    edge = cycles["ref_edges"][0]
+    state = loop_model.State(*(float(np.interp(edge, cycles["time"], cycles[vector]))
+                               for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")),
+                             offset=float(div[0] - edge))
+    predicted = model_trajectory(parameters, state, log[1], first, CYCLES + 1)[:CYCLES + 1]
+
+    return {
+        "cycles": cycles, "offsets": offsets, "predicted": predicted, "miscounts": miscounts, "log": log,
+        "frequency_error": frequency - fit.at(mean_vtune), "ripple": ripple, "power": power,
+    }
+
+
 def run(context):
     """Settling run on the models, then ten reference cycles on transistors."""
-    band, vtune, gain = preset(context)
-    compile_logic(context, "loop_logic_model", LOGIC_SOURCES + [BEHAVIOURAL / "loop_logic_model.sv"])
-    compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
+    clock = CpuClock()
+    band, short, fit, vtune, elements, capacitance, pump = presets(context)
+    clock.mark("presets")
 
-    settle = run_with_reference_step(context, "settle", band, vtune, gain, STOP)
+    settle = settling_run(context, band, fit, vtune, elements, capacitance)
     result = judge_settling(settle)
+    first = first_period(settle, settle["log"])
+    clock.mark("settle")
 
-    cycles = run_with_reference_step(context, "cycles", band, vtune, gain, (CYCLES + 0.5) / FREF)
-    log_times, log_moduli = cycles["log"]
-    moduli = loopmeasure.period_moduli(cycles["div_edges"], log_times, log_moduli, MMD_LATENCY)
-    crossings = loopmeasure.rising_edges(cycles["time"], cycles["v(xpll.tp)"] - cycles["v(xpll.tn)"], 0.0)
-    miscounts = loopmeasure.count_errors(crossings, cycles["div_edges"], moduli)
-    change = vtune_change(cycles, CYCLES)
-    change_model = vtune_change(settle, CYCLES)
-    same_sign = np.sign(change) == np.sign(change_model) == np.sign(EXPECTED_CORRECTION)
-    end = cycles["ref_edges"][CYCLES]
-    power = loopmeasure.mean_power(cycles["time"], cycles["i(vdda)"], context.vdd,
-                                   end - POWER_WINDOW, end)
+    parameters = model_parameters(context, fit, elements, capacitance, pump)
+    model_error, measured = model_comparison(context, settle, parameters, first)
+    phase = float(np.mean(measured[-SETTLE_WINDOW:]))
+    clock.mark("model")
+
+    cycles = ten_cycles(context, band, fit, settle, phase, first, parameters)
+    offsets = cycles["offsets"]
+    step = offsets[0] - phase
+    correction = float(np.mean(offsets[-3:]) - offsets[0])
+    predicted = cycles["predicted"]
+    correction_model = float(np.mean(predicted[-3:]) - predicted[0])
+    corrected = np.sign(correction) == -np.sign(CYCLE_STEP) and np.sign(step) == np.sign(CYCLE_STEP)
+    clock.mark("cycles")
 
     return {
         "band": band,
         "vtune_preset_v": vtune,
-        "kvco_mhz_v": gain / 1e6,
-        "locked": int(result.locked and miscounts == 0 and same_sign),
+        "kvco_mhz_v": fit.gain / 1e6,
+        "osc_settled_shift_mhz": (fit.at(vmid(context)) - short) / 1e6,
+        "vtune_load_ua": fit.load_current * 1e6,
+        "osc_input_pf": capacitance * 1e12,
+        "locked": int(result.locked and cycles["miscounts"] == 0 and corrected),
         "settle_locked": int(result.locked),
         "residual_ps": result.residual_ps,
         "vtune_step_mv": result.vtune_step_mv,
         "settle_us": result.settle_us,
-        "miscounts": miscounts,
-        "vtune_change_mv": change * 1e3,
-        "vtune_change_model_mv": change_model * 1e3,
-        "power_mw": power * 1e3,
+        "model_err_pct": model_error,
+        "static_phase_ps": phase * 1e12,
+        "cycle_miscounts": cycles["miscounts"],
+        "cycle_step_ps": step * 1e12,
+        "cycle_correction_ps": correction * 1e12,
+        "cycle_correction_model_ps": correction_model * 1e12,
+        "cycle_osc_error_mhz": cycles["frequency_error"] / 1e6,
+        "vtune_ripple_2f0_mv": cycles["ripple"] * 1e3,
+        "power_mw": cycles["power"] * 1e3,
+        **{f"cpu_{part}_s": seconds for part, seconds in clock.parts.items()},
     }
 
 
 def loop_full(context):
-    """The whole transistor loop through the settling time."""
-    band, vtune, gain = preset(context)
+    """The whole transistor loop from the settling run's start, through the settling time."""
+    band, _, fit, vtune, elements, _, _ = presets(context)
     compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
-    vectors = run_with_reference_step(context, "full", band, vtune, gain, STOP)
+    cp = vtune + fit.load_current * elements["r3"]
+    start = {"vtune": vtune, "cp": cp, "c1top": cp}
+    vectors = run_loop(context, "full", band, start, REF_STEP,
+                       (SETTLE_CYCLES + 0.5) / FREF, nodes=cycle_nodes(fit))
     result = judge_settling(vectors)
-    end = vectors["time"][-1]
+    end = vectors["ref_edges"][-1]
     power = loopmeasure.mean_power(vectors["time"], vectors["i(vdda)"], context.vdd,
                                    end - POWER_WINDOW, end)
     return {
@@ -239,7 +717,6 @@ def loop_full(context):
         "residual_ps": result.residual_ps,
         "vtune_step_mv": result.vtune_step_mv,
         "settle_us": result.settle_us,
+        "vtune_end_v": end_state(vectors)["vtune"],
         "power_mw": power * 1e3,
     }
-
-

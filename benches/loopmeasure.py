@@ -276,3 +276,106 @@ def count_errors(crossings, div_edges, moduli):
         raise MeasurementError("no DIV period has a logged modulus")
     counts = np.diff(np.searchsorted(crossings, boundaries))
     return int(np.count_nonzero(counts[known] != moduli[known]))
+
+
+def twice_frequency_ripple(time, value, crossings, points=64):
+    """Peak-to-peak size of the component of value at twice the oscillation frequency.
+
+    The oscillation's phase is taken as linear between its rising crossings. Each
+    whole cycle is sampled evenly in phase, less the straight line through its end
+    values, so that a slow ramp or a pump step leaves the result alone.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasurementError("the waveform is empty, garbled or of unequal vectors")
+    if crossings.size < 3 or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError(f"{crossings.size} crossings, at least 3 increasing ones needed")
+    if crossings[0] < time[0] or crossings[-1] > time[-1]:
+        raise MeasurementError("the crossings lie outside the waveform")
+
+    fraction = np.arange(points + 1) / points
+    grid = crossings[:-1, None] + np.diff(crossings)[:, None] * fraction[None, :]
+    samples = np.interp(grid, time, value)
+    samples = samples - (samples[:, :1] + (samples[:, -1:] - samples[:, :1]) * fraction[None, :])
+    angle = 4 * np.pi * fraction[:-1]
+    in_phase = 2 * np.mean(samples[:, :-1] * np.cos(angle)[None, :])
+    quadrature = 2 * np.mean(samples[:, :-1] * np.sin(angle)[None, :])
+    return 2 * float(np.hypot(in_phase, quadrature))
+
+
+def interval_charges(time, current, edges):
+    """Integral of a current over each interval between consecutive edges."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise MeasurementError("the current record is empty, garbled or of unequal vectors")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("at least two increasing edges are needed")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("the edges lie outside the current record")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return np.diff(np.interp(edges, time, cumulative))
+
+
+def trajectory_error(reference, other, scale):
+    """Largest distance between two trajectories over their common cycles, in % of scale."""
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    count = min(reference.size, other.size)
+    if count < 2 or reference.ndim != 1 or other.ndim != 1:
+        raise MeasurementError("the trajectories share fewer than two cycles")
+    if not (np.all(np.isfinite(reference[:count])) and np.all(np.isfinite(other[:count]))):
+        raise MeasurementError("a trajectory holds a value that is not finite")
+    if not (math.isfinite(scale) and scale != 0):
+        raise MeasurementError(f"the step size {scale!r} is not a finite, non-zero number")
+    return float(np.max(np.abs(other[:count] - reference[:count])) / abs(scale) * 100)
+
+
+FILTER_ELEMENTS = ("r1", "c1", "c2", "r3", "c3")
+FILTER_FIT_LIMIT = 0.02
+
+
+def filter_response(values, frequency):
+    """Impedance at CP and the CP-to-VTUNE transfer of C2 || (R1 + C1) || (R3 + C3)."""
+    r1, c1, c2, r3, c3 = (values[name] for name in FILTER_ELEMENTS)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    admittance = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    return 1 / admittance, 1 / (1 + s * r3 * c3)
+
+
+def fit_filter(frequency, impedance, transfer, guess):
+    """Element values of the loop filter from an AC run, and the fit's largest relative error."""
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 6:
+        raise MeasurementError("the filter fit needs at least six frequencies")
+    if impedance.shape != frequency.shape or transfer.shape != frequency.shape:
+        raise MeasurementError("the filter's responses and frequencies differ in length")
+    if not (np.all(np.isfinite(impedance)) and np.all(np.isfinite(transfer))
+            and np.all(np.abs(impedance) > 0) and np.all(np.abs(transfer) > 0)):
+        raise MeasurementError("the filter's response holds a zero or a value that is not finite")
+    if set(guess) != set(FILTER_ELEMENTS) or min(guess.values()) <= 0:
+        raise MeasurementError(f"the guess must give positive {', '.join(FILTER_ELEMENTS)}")
+
+    scale = np.array([guess[name] for name in FILTER_ELEMENTS])
+
+    def residual(logs):
+        values = dict(zip(FILTER_ELEMENTS, scale * np.exp(logs)))
+        model_impedance, model_transfer = filter_response(values, frequency)
+        errors = np.concatenate((model_impedance / impedance - 1, model_transfer / transfer - 1))
+        return np.concatenate((errors.real, errors.imag))
+
+    solution = least_squares(residual, np.zeros(len(FILTER_ELEMENTS)), xtol=1e-12, ftol=1e-12)
+    values = dict(zip(FILTER_ELEMENTS, scale * np.exp(solution.x)))
+    model_impedance, model_transfer = filter_response(values, frequency)
+    error = float(max(np.max(np.abs(model_impedance / impedance - 1)),
+                      np.max(np.abs(model_transfer / transfer - 1))))
+    if error > FILTER_FIT_LIMIT:
+        raise MeasurementError(f"the filter fit misses the AC run by {error * 100:.1f} %")
+    return values, error

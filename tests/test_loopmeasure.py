@@ -255,3 +255,113 @@ def test_read_columns_checks_shape(tmp_path):
         lm.read_columns(path, 3)
     with pytest.raises(lm.MeasurementError):
         lm.read_columns(tmp_path / "missing.txt", 3)
+
+
+def tank(frequency=2.41e9, ripple_mvpp=50.0, harmonic=2, stop=40e-9, steps=50):
+    """Oscillator crossings and a VTUNE with a ripple at a harmonic, a ramp and a pump step."""
+    time = np.arange(0, stop, 1 / (frequency * steps))
+    phase = 2 * np.pi * frequency * time
+    crossings = lm.rising_edges(time, np.sin(phase), 0.0)
+    vtune = (0.85 + 2e5 * time + 0.012 * (time > stop / 2)
+             + ripple_mvpp * 1e-3 / 2 * np.cos(harmonic * phase + 0.7))
+    return time, vtune, crossings
+
+
+def test_ripple_at_twice_the_frequency_of_a_known_tank():
+    print("demodulating 50 mVpp at 2 f0 under a ramp and a 12 mV step")
+    time, vtune, crossings = tank()
+    assert lm.twice_frequency_ripple(time, vtune, crossings) == pytest.approx(0.050, rel=0.01)
+
+
+def test_ripple_ignores_the_fundamental_and_tells_sizes_apart():
+    print("demodulating 30 mVpp at f0 and 20 mVpp at 2 f0")
+    time, vtune, crossings = tank(ripple_mvpp=30.0, harmonic=1)
+    assert lm.twice_frequency_ripple(time, vtune, crossings) < 1e-3
+    time, vtune, crossings = tank(ripple_mvpp=20.0)
+    assert lm.twice_frequency_ripple(time, vtune, crossings) == pytest.approx(0.020, rel=0.02)
+
+
+def test_ripple_of_a_garbled_or_short_record_fails():
+    print("demodulating with two crossings, crossings past the record and a NaN")
+    time, vtune, crossings = tank()
+    with pytest.raises(lm.MeasurementError):
+        lm.twice_frequency_ripple(time, vtune, crossings[:2])
+    with pytest.raises(lm.MeasurementError):
+        lm.twice_frequency_ripple(time, vtune, crossings + 1e-9)
+    vtune[100] = np.nan
+    with pytest.raises(lm.MeasurementError):
+        lm.twice_frequency_ripple(time, vtune, crossings)
+
+
+def test_interval_charges_of_a_known_current():
+    print("integrating 300 uA pulses of 0.5 and 1.0 ns over two 10 ns intervals")
+    time = np.linspace(0, 20e-9, 20001)
+    current = 300e-6 * (((time > 2e-9) & (time < 2.5e-9)) | ((time > 12e-9) & (time < 13e-9)))
+    charges = lm.interval_charges(time, current, [0.0, 10e-9, 20e-9])
+    assert charges == pytest.approx([150e-15, 300e-15], rel=2e-3)
+    with pytest.raises(lm.MeasurementError):
+        lm.interval_charges(time, current, [0.0, 25e-9])
+    with pytest.raises(lm.MeasurementError):
+        lm.interval_charges(time, current, [10e-9, 5e-9])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_trajectory_error_picks_the_largest_gap_in_either_order(swap):
+    print("comparing trajectories that differ by 30 ps and 120 ps")
+    reference = np.linspace(1e-9, 0, 50)
+    other = reference.copy()
+    other[10] += 30e-12
+    other[40] -= 120e-12
+    first, second = (other, reference) if swap else (reference, other)
+    assert lm.trajectory_error(first, second, 1e-9) == pytest.approx(12.0)
+
+
+def test_trajectory_error_refuses_garbage():
+    print("comparing a trajectory with a NaN, a single cycle and a zero step")
+    reference = np.linspace(1e-9, 0, 50)
+    broken = reference.copy()
+    broken[5] = np.nan
+    with pytest.raises(lm.MeasurementError):
+        lm.trajectory_error(reference, broken, 1e-9)
+    with pytest.raises(lm.MeasurementError):
+        lm.trajectory_error(reference[:1], reference[:1], 1e-9)
+    with pytest.raises(lm.MeasurementError):
+        lm.trajectory_error(reference, reference, 0.0)
+
+
+FILTER = {"r1": 7.7e3, "c1": 150e-12, "c2": 5.9e-12, "r3": 7.5e3, "c3": 3.6e-12}
+GUESS = {"r1": 6.7e3, "c1": 140e-12, "c2": 5.3e-12, "r3": 6.7e3, "c3": 2.0e-12}
+
+
+def test_filter_fit_recovers_known_elements():
+    print("fitting the AC response of a known filter from the schematic's guess")
+    frequency = np.logspace(4, 9, 41)
+    impedance, transfer = lm.filter_response(FILTER, frequency)
+    values, error = lm.fit_filter(frequency, impedance, transfer, GUESS)
+    for name, value in FILTER.items():
+        assert values[name] == pytest.approx(value, rel=1e-4), name
+    assert error < 1e-6
+
+
+def test_filter_fit_tells_c2_from_c3():
+    print("fitting filters whose C2 and C3 are swapped")
+    frequency = np.logspace(4, 9, 41)
+    swapped = dict(FILTER, c2=FILTER["c3"], c3=FILTER["c2"])
+    impedance, transfer = lm.filter_response(swapped, frequency)
+    values, _ = lm.fit_filter(frequency, impedance, transfer, GUESS)
+    assert values["c2"] == pytest.approx(FILTER["c3"], rel=1e-3)
+    assert values["c3"] == pytest.approx(FILTER["c2"], rel=1e-3)
+
+
+def test_filter_fit_refuses_a_response_it_cannot_match_or_read():
+    print("fitting a response with an extra pole, one too short and one with a zero")
+    frequency = np.logspace(4, 9, 41)
+    impedance, transfer = lm.filter_response(FILTER, frequency)
+    with pytest.raises(lm.MeasurementError):
+        lm.fit_filter(frequency, impedance / (1 + 1j * frequency / 50e6), transfer, GUESS)
+    with pytest.raises(lm.MeasurementError):
+        lm.fit_filter(frequency[:4], impedance[:4], transfer[:4], GUESS)
+    broken = transfer.copy()
+    broken[3] = 0
+    with pytest.raises(lm.MeasurementError):
+        lm.fit_filter(frequency, impedance, broken, GUESS)

@@ -41,6 +41,10 @@ Bfall fall VSS V = V(fa0) + 2*V(fa1) + 4*V(fa2) + 8*V(fa3) + 16*V(fa4) + 32*V(fa
 + + 64*V(fa6) + 128*V(fa7) + 256*V(fa8) + 512*V(fa9) + 1024*V(fa10) + 2048*V(fa11)
 + + 4096*V(fa12) + 8192*V(fa13) + 16384*V(fa14) + 32768*V(fa15)
 
+* bound the time step as the phase nears the rise threshold, so a step never jumps the edge
+Nguard INP rise edge_guard_model
+.model edge_guard_model edge_guard frequency=2.41e9 fraction=0.8 finest=6e-12 reach=1.5
+
 * divider output and its driver
 Bdiv divint VSS V = {vdd}*(0.5 + 0.5*tanh(20*(V(INP,VSS) - V(rise,VSS))))
 + *(0.5 - 0.5*tanh(20*(V(INP,VSS) - V(fall,VSS))))

@@ -22,11 +22,14 @@ XPLL vdda 0 ref outp outn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 s2 hold
 * logic
 @{logic}
 
-* start from the preset VTUNE and a cleared PFD, with a kick on a tank
-.ic v(vtune)=@{vtune} v(xpll.cp)=@{vtune} v(xpll.xlf.c1top)=@{vtune}
+* start from the filter's voltages and a cleared PFD
+.ic v(vtune)=@{vtune} v(xpll.cp)=@{cp} v(xpll.xlf.c1top)=@{c1top}
 + v(xpll.xpfd.uq)=0 v(xpll.xpfd.dq)=0 @{kick}
 
+@{options}
+
 .control
+@{osdi}
 set filetype=binary
 save @{saved}
 tran @{step} @{stop} 0 @{step}

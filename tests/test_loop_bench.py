@@ -1,0 +1,193 @@
+"""Loop bench tests"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(1, str(ROOT / "model"))
+import bench_loop as bl  # noqa: E402
+import loopmeasure as lm  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+
+TARGET = bl.TARGET_HZ
+
+
+# Band choice
+
+def bank(centre):
+    """Sixteen bands 24 MHz apart with band 9 at centre."""
+    return {band: centre + 24e6 * (band - 9) for band in range(16)}
+
+
+@pytest.mark.parametrize("centre, expected", [(TARGET - 5e6, 9), (TARGET - 15e6, 10),
+                                              (TARGET + 5e6, 9), (TARGET + 15e6, 8)])
+def test_pick_band_keeps_the_nearer_of_the_two_bracketing_bands(centre, expected):
+    print(f"picking a band with band 9 at {(centre - TARGET) / 1e6:+.0f} MHz from the target")
+    frequencies = bank(centre)
+    lower = max(band for band, value in frequencies.items() if value <= TARGET)
+    pair = {band: frequencies[band] for band in (lower, lower + 1)}
+    assert bl.pick_band(pair, TARGET) == expected
+
+
+def test_pick_band_is_not_the_highest_below_when_the_next_is_nearer():
+    print("picking between a band 20 MHz below and one 4 MHz above the target")
+    assert bl.pick_band({6: TARGET - 20e6, 7: TARGET + 4e6}, TARGET) == 7
+
+
+def test_pick_band_refuses_a_target_outside_or_a_broken_table():
+    print("picking with the target above both bands, with a gap and with a falling bank")
+    assert bl.pick_band({6: TARGET - 40e6, 7: TARGET - 16e6}, TARGET) is None
+    with pytest.raises(BenchError):
+        bl.pick_band({6: TARGET - 4e6, 8: TARGET + 20e6}, TARGET)
+    with pytest.raises(BenchError):
+        bl.pick_band({6: TARGET + 4e6, 7: TARGET - 20e6}, TARGET)
+
+
+# Oscillator fit
+
+def test_oscillator_fit_and_lock_vtune():
+    print("solving a fit of 80 MHz/V for the target")
+
+    class Corner:
+        vdd = 1.8
+    fit = bl.OscillatorFit(9, 0.87, TARGET + 2.4e6, 80e6, 0.0, 0.0, {})
+    assert fit.at(0.84) == pytest.approx(TARGET, abs=1)
+    assert bl.lock_vtune(Corner, fit) == pytest.approx(0.84, abs=1e-9)
+    with pytest.raises(BenchError):
+        bl.lock_vtune(Corner, bl.OscillatorFit(9, 0.87, TARGET + 40e6, 80e6, 0.0, 0.0, {}))
+
+
+def test_cycle_nodes_kick_the_tank_around_its_common_mode():
+    print("building the transistor run's initial voltages from settled averages")
+    fit = bl.OscillatorFit(9, 0.87, TARGET, 80e6, 0.0, 0.0, {"xvco.vcm": 1.07, "xvco.plate0p": 0.62})
+    nodes = bl.cycle_nodes(fit)
+    assert nodes["tp"] - nodes["tn"] == pytest.approx(0.04)
+    assert (nodes["tp"] + nodes["tn"]) / 2 == pytest.approx(1.07)
+    assert nodes["xvco.plate0p"] == 0.62
+    with pytest.raises(BenchError):
+        bl.cycle_nodes(bl.OscillatorFit(9, 0.87, TARGET, 80e6, 0.0, 0.0, {"xvco.plate0p": 0.62}))
+
+
+# Corrected trajectories
+
+def locked_record(offset=20e-12, cycles=40, first=25, shift=0):
+    """REF and DIV edges of a locked loop, and a log of the moduli registered at each edge."""
+    rng = np.random.default_rng(3)
+    error = first - bl.RATIO
+    moduli = []
+    for _ in range(cycles + 2):
+        moduli.append(int(np.clip(round(bl.RATIO - error + rng.integers(-1, 2)), 20, 28)))
+        error += moduli[-1] - bl.RATIO
+    moduli = np.array(moduli)
+    periods = np.concatenate(([first], moduli[:-1]))
+    running = np.concatenate(([0.0], np.cumsum(periods - bl.RATIO)))
+    ref = 11e-9 + np.arange(cycles + 1) / bl.FREF
+    div = ref - offset + bl.T_VCO * running[:cycles + 1]
+    log = (div + 3e-12, np.roll(moduli[:cycles + 1], shift))
+    return ref, div, log
+
+
+def test_trajectory_takes_out_the_quantization():
+    print("correcting the offsets of a record locked 20 ps late")
+    ref, div, log = locked_record()
+    times, offsets = bl.trajectory(ref, div, log, 25)
+    assert np.allclose(offsets, 20e-12, atol=1e-15)
+    assert times[0] == div[0]
+
+
+def test_trajectory_with_a_wrong_first_period_or_shifted_log_is_not_flat():
+    print("correcting with the first period one count off and with the log one edge late")
+    ref, div, log = locked_record()
+    _, offsets = bl.trajectory(ref, div, log, 26)
+    assert np.ptp(offsets) > 0.3e-9
+    ref, div, log = locked_record(shift=1)
+    _, offsets = bl.trajectory(ref, div, log, 25)
+    assert np.ptp(offsets) > 0.3e-9
+
+
+def test_trajectory_refuses_a_log_that_misses_the_record():
+    print("correcting with a log 5 ns away from every DIV edge")
+    ref, div, log = locked_record()
+    with pytest.raises(BenchError):
+        bl.trajectory(ref, div, (log[0] + 5e-9, log[1]), 25)
+
+
+def test_check_sequence_compares_the_first_moduli():
+    print("checking a transistor run's moduli against the settling run's")
+    reference = (np.arange(12) * 1e-8, np.array([24, 25, 23, 24, 26, 22, 24, 25, 24, 23, 24, 25]))
+    bl.check_sequence(reference, (reference[0] + 5e-9, reference[1].copy()), 12)
+    other = reference[1].copy()
+    other[7] = 26
+    with pytest.raises(BenchError):
+        bl.check_sequence(reference, (reference[0], other), 12)
+    with pytest.raises(BenchError):
+        bl.check_sequence(reference, (reference[0][:5], reference[1][:5]), 12)
+
+
+# Model from the bench's own figures
+
+class Corner:
+    vdd = 1.8
+    corner = "tt"
+
+
+def test_model_parameters_carry_the_bench_figures_and_the_oscillator_load():
+    print("building loop model parameters from a fit, a filter and a pump curve")
+    fit = bl.OscillatorFit(9, 0.87, TARGET + 2.4e6, 80e6, 0.0, 2e-6, {})
+    elements = {"r1": 6.7e3, "c1": 140e-12, "c2": 5.3e-12, "r3": 6.7e3, "c3": 2.0e-12}
+    offsets = np.linspace(-1.5e-9, 1.5e-9, 7)
+    pump = (offsets, 300e-6 * offsets, 210e-12)
+    parameters = bl.model_parameters(Corner, fit, elements, 1.7e-12, pump)
+    assert parameters.c3 == pytest.approx(3.7e-12)
+    assert parameters.icp_up == pytest.approx(300e-6)
+    assert parameters.pump_charge[3] == pytest.approx(-2e-6 / bl.FREF)
+    assert parameters.band_frequency.shape == (1, 13)
+    assert np.interp(0.84, parameters.band_vtune, parameters.band_frequency[0]) == pytest.approx(TARGET, abs=1)
+
+
+def test_model_trajectory_of_a_locked_model_is_flat_and_steps_decay():
+    print("running the loop model locked and after a 1 ns REF step")
+    fit = bl.OscillatorFit(9, 0.87, TARGET + 2.4e6, 80e6, 0.0, 0.0, {})
+    elements = {"r1": 6.7e3, "c1": 140e-12, "c2": 5.3e-12, "r3": 6.7e3, "c3": 2.0e-12}
+    offsets = np.linspace(-1.5e-9, 1.5e-9, 7)
+    parameters = bl.model_parameters(Corner, fit, elements, 1.7e-12, (offsets, 300e-6 * offsets, 210e-12))
+    rng = np.random.default_rng(1)
+    moduli = rng.choice([23, 24, 25, 26], 400, p=[0.2, 0.4, 0.3, 0.1])
+    locked = bl.loop_model.State(0.84, 0.84, 0.84, 0.0)
+    flat = bl.model_trajectory(parameters, locked, moduli, 24, 300)
+    stepped = bl.model_trajectory(parameters, bl.loop_model.State(0.84, 0.84, 0.84, -1e-9), moduli, 24, 300)
+    assert stepped[0] - flat[0] == pytest.approx(1e-9, abs=5e-12)
+    assert abs(np.mean(stepped[-20:] - flat[-20:])) < 0.1e-9
+
+
+def test_model_top_swaps_the_blocks_and_refuses_a_changed_top():
+    print("swapping the oscillator and divider of the top for their models")
+    text = (ROOT / "circuits" / "pll.sp").read_text()
+    swapped = bl.model_top(text, {"fcentre": 2.41e9})
+    assert "vco_model fcentre=2.41e+09" in swapped and "mmd_model" in swapped
+    assert "Xcoil" not in swapped and "Xbuf" not in swapped
+    with pytest.raises(BenchError):
+        bl.model_top(text.replace("Xmmd", "Xdivider"), {"fcentre": 2.41e9})
+
+
+# Edge-placing control script
+
+def test_loop_deck_places_ref_after_the_first_edge(tmp_path):
+    print("checking the control script of a settling deck")
+
+    class Context:
+        folder = tmp_path
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        vdd = 1.8
+
+    bl.compile_model = lambda context, name: tmp_path / f"{name}.osdi"
+    start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
+    text = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9})
+    assert "PULSE(0 {vdd} 1.09000e-08 200p 200p 4.8n 10n)" in text
+    assert "tran 2.000e-10 5.00000e-06 0 2.000e-10" in text
+    assert "pre_osdi" in text and ".option xtrtol=7" in text
+    assert ".ic v(vtune)=0.84000" in text
