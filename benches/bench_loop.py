@@ -39,9 +39,9 @@ SETTLE_CYCLES = 500
 SETTLE_WINDOW = 100
 MODEL_STEP = 200e-12
 
-# Ten transistor cycles, started in lock with a phase step. The loop takes back about
-# 0.3 of a step in ten cycles, and the transistor tank's own start leaves up to 17 ps
-# of drift over them at tt, so a 50 ps step could not show the sign of its correction.
+# Ten transistor cycles, started in lock with a phase step. The loop takes back only
+# 0.15 to 0.25 of a step in ten cycles, and the transistors part from the model by
+# about 5 ps over them, so the step is 200 ps to show the sign of its correction.
 CYCLES = 10
 CYCLE_STEP = 200e-12
 CYCLE_STEP_TIME = 1 / (TARGET_HZ * 50)
@@ -49,6 +49,7 @@ RESET_RELEASE = 0.5e-9
 POWER_WINDOW = 50e-9
 PROBE_LENGTH = 20e-9
 STARTUP_WINDOW = 2e-9
+STARTUP_SKIP = 0.5e-9
 
 # Oscillator runs: 50 steps a cycle to measure, coarser while the bias nodes settle
 OSC_COARSE_STEP = 25e-12
@@ -111,6 +112,7 @@ class OscillatorFit:
     curvature: float
     load_current: float
     nodes: dict
+    kick: float = 0.04
 
     def at(self, vtune):
         offset = vtune - self.vtune
@@ -213,7 +215,8 @@ def settled_oscillator(context, band, guess):
     ports, devices = bench_osc.transistors(text)
     nodes = bench_osc.deck_nodes(ports, devices)
     inside = sorted({vector for vector in nodes.values() if vector.startswith("xvco.")})
-    saved = " ".join(["v(tp)", "v(tn)", "v(vtune)", "i(vcp)"] + [f"v({node})" for node in inside])
+    saved = " ".join(["v(tp)", "v(tn)", "v(vtune)", "i(vcp)", "v(xcoil.mid)"]
+                     + [f"v({node})" for node in inside])
 
     pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
     pins["hold"] = 0
@@ -241,16 +244,19 @@ def settled_oscillator(context, band, guess):
         averages = {node: float(np.mean(loopmeasure.window_means(wave["time"], wave[f"v({node})"],
                                                                   crossings)))
                     for node in inside}
-        points.append((vtune, frequency, load, averages))
+        # the coil's series resistor carries the coil current, so its peak voltage is the
+        # differential preset at which the coil starts with its full current
+        coil = (wave["v(xcoil.mid)"] - wave["v(tn)"])[inside_window]
+        points.append((vtune, frequency, load, averages, float(np.max(np.abs(coil)))))
         progress(f"band {band} settled: {frequency / 1e6:.2f} MHz at VTUNE {vtune:.4f} V")
 
     # The filter's C1 is still charging through R1 in the second window, so only the
     # first window's source current is the oscillator's own load on VTUNE.
-    (v1, f1, i1, nodes_first), (v2, f2, _, _) = points
+    (v1, f1, i1, nodes_first, kick), (v2, f2, _, _, _) = points
     if abs(v1 - v2) < 0.02 or f1 <= f2:
         raise BenchError(f"the two settled levels give no gain ({v1:.3f} V, {v2:.3f} V)")
     gain = (f1 - f2) / (v1 - v2)
-    return OscillatorFit(band, v1, f1, gain, 0.0, i1, nodes_first)
+    return OscillatorFit(band, v1, f1, gain, 0.0, i1, nodes_first, kick)
 
 
 # Filter and the oscillator's VTUNE input at the corner
@@ -401,8 +407,8 @@ def first_edge(context, kind, band, start, model=None, nodes=None):
         return edge, {}
 
     vectors = loopmeasure.read_raw(context.folder / f"{name}.raw")
-    inside = (vectors["time"] >= edge - STARTUP_WINDOW) & (vectors["time"] <= edge)
-    if edge < 2 * STARTUP_WINDOW or not np.any(inside):
+    inside = (vectors["time"] >= max(edge - STARTUP_WINDOW, STARTUP_SKIP)) & (vectors["time"] <= edge)
+    if edge < 2 * STARTUP_SKIP or not np.any(inside):
         raise BenchError(f"the transistor run's first DIV edge at {edge * 1e9:.2f} ns comes before "
                          f"its start-up window ends")
     moved = {"vtune": float(np.mean(vectors["v(vtune)"][inside])) - start["vtune"]}
@@ -513,13 +519,15 @@ def model_trajectory(parameters, state, moduli, first, cycles):
 # Ten cycles on transistors, started in lock
 
 def cycle_nodes(fit):
-    """The oscillator's inner nodes at their settled averages, and a small differential
-    kick on the tank around its common mode."""
+    """The oscillator's inner nodes at their settled averages, and the tank preset so that
+    the coil starts with its full current, as at a zero crossing of the running tank."""
     if "xvco.vcm" not in fit.nodes:
         raise BenchError("the settled run has no tank common mode (vcm)")
+    if not 0 < fit.kick < 0.5:
+        raise BenchError(f"the coil's peak voltage {fit.kick:.3f} V is not a usable preset")
     nodes = dict(fit.nodes)
-    nodes["tp"] = nodes["xvco.vcm"] + 0.02
-    nodes["tn"] = nodes["xvco.vcm"] - 0.02
+    nodes["tp"] = nodes["xvco.vcm"] + fit.kick / 2
+    nodes["tn"] = nodes["xvco.vcm"] - fit.kick / 2
     return nodes
 
 
@@ -635,15 +643,19 @@ def ten_cycles(context, band, fit, settle, phase, first, parameters):
     ripple = loopmeasure.twice_frequency_ripple(cycles["time"], cycles["v(vtune)"], inside)
     power = loopmeasure.mean_power(cycles["time"], cycles["i(vdda)"], context.vdd,
                                    ref[CYCLES] - POWER_WINDOW, ref[CYCLES])
-    # the model from the same state and with the same moduli, for the size of the correction
+    # the model from the same state and with the same moduli, with the step and without it
     edge = cycles["ref_edges"][0]
-    state = loop_model.State(*(float(np.interp(edge, cycles["time"], cycles[vector]))
-                               for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")),
-                             offset=float(div[0] - edge))
-    predicted = model_trajectory(parameters, state, log[1], first, CYCLES + 1)[:CYCLES + 1]
+    voltages = [float(np.interp(edge, cycles["time"], cycles[vector]))
+                for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")]
+    step = offsets[0] - phase
+    predicted = {}
+    for name, offset in (("step", div[0] - edge), ("level", div[0] - edge + step)):
+        state = loop_model.State(*voltages, offset=float(offset))
+        predicted[name] = model_trajectory(parameters, state, log[1], first, CYCLES + 1)[:CYCLES + 1]
 
     return {
         "cycles": cycles, "offsets": offsets, "predicted": predicted, "miscounts": miscounts, "log": log,
+        "step": step,
         "frequency_error": frequency - fit.at(mean_vtune), "ripple": ripple, "power": power,
     }
 
@@ -665,11 +677,16 @@ def run(context):
     clock.mark("model")
 
     cycles = ten_cycles(context, band, fit, settle, phase, first, parameters)
-    offsets = cycles["offsets"]
-    step = offsets[0] - phase
-    correction = float(np.mean(offsets[-3:]) - offsets[0])
-    predicted = cycles["predicted"]
-    correction_model = float(np.mean(predicted[-3:]) - predicted[0])
+    step = cycles["step"]
+
+    # The correction is the change of the corrected offset over the ten cycles less the
+    # change that the model shows from the same state without the step, which the
+    # requantizer's charge alone makes in so few cycles.
+    def change(values):
+        return float(np.mean(values[-3:]) - values[0])
+    level = change(cycles["predicted"]["level"])
+    correction = change(cycles["offsets"]) - level
+    correction_model = change(cycles["predicted"]["step"]) - level
     corrected = np.sign(correction) == -np.sign(CYCLE_STEP) and np.sign(step) == np.sign(CYCLE_STEP)
     clock.mark("cycles")
 

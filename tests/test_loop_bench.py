@@ -62,13 +62,15 @@ def test_oscillator_fit_and_lock_vtune():
 
 def test_cycle_nodes_kick_the_tank_around_its_common_mode():
     print("building the transistor run's initial voltages from settled averages")
-    fit = bl.OscillatorFit(9, 0.87, TARGET, 80e6, 0.0, 0.0, {"xvco.vcm": 1.07, "xvco.plate0p": 0.62})
+    fit = bl.OscillatorFit(9, 0.87, TARGET, 80e6, 0.0, 0.0, {"xvco.vcm": 1.07, "xvco.plate0p": 0.62}, 0.14)
     nodes = bl.cycle_nodes(fit)
-    assert nodes["tp"] - nodes["tn"] == pytest.approx(0.04)
+    assert nodes["tp"] - nodes["tn"] == pytest.approx(0.14)
     assert (nodes["tp"] + nodes["tn"]) / 2 == pytest.approx(1.07)
     assert nodes["xvco.plate0p"] == 0.62
     with pytest.raises(BenchError):
         bl.cycle_nodes(bl.OscillatorFit(9, 0.87, TARGET, 80e6, 0.0, 0.0, {"xvco.plate0p": 0.62}))
+    with pytest.raises(BenchError):
+        bl.cycle_nodes(bl.OscillatorFit(9, 0.87, TARGET, 80e6, 0.0, 0.0, {"xvco.vcm": 1.07}, 1.2))
 
 
 # Corrected trajectories
@@ -175,7 +177,7 @@ def test_model_top_swaps_the_blocks_and_refuses_a_changed_top():
 
 # Edge-placing control script
 
-def test_loop_deck_places_ref_after_the_first_edge(tmp_path):
+def test_loop_deck_places_ref_after_the_first_edge(tmp_path, monkeypatch):
     print("checking the control script of a settling deck")
 
     class Context:
@@ -184,10 +186,62 @@ def test_loop_deck_places_ref_after_the_first_edge(tmp_path):
         netlist = tmp_path / "cells.spice"
         vdd = 1.8
 
-    bl.compile_model = lambda context, name: tmp_path / f"{name}.osdi"
+    monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
     start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
     text = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9})
     assert "PULSE(0 {vdd} 1.09000e-08 200p 200p 4.8n 10n)" in text
     assert "tran 2.000e-10 5.00000e-06 0 2.000e-10" in text
     assert "pre_osdi" in text and ".option xtrtol=7" in text
     assert ".ic v(vtune)=0.84000" in text
+
+
+# Edge guard of the divider model
+
+GUARD_DECK = """edge guard check
+Vphase phase 0 PWL(0 {start} 10n {stop})
+Vthreshold threshold 0 20.3
+{guard}
+Bdiv divint 0 V = 0.9 + 0.9*tanh(20*(V(phase) - 20.3))
+Rdiv divint div 200
+Cdiv div 0 30f
+* a code model, so that XSPICE's own tolerance applies
+Vclock clock 0 PULSE(0 1 1n 1n 1n 100n 200n)
+Aclock [clock] [clock_d] clock_bridge
+.model clock_bridge adc_bridge(in_low=0.5 in_high=0.5)
+.option xtrtol=7
+.control
+pre_osdi {osdi}
+set filetype=binary
+tran 200p 10n 0 200p
+write {raw} v(div)
+.endc
+.end
+"""
+
+
+def guarded_edge(folder, osdi, start, guard):
+    import subprocess
+    text = GUARD_DECK.format(start=start, stop=start + 24.1, osdi=osdi, raw="guard.raw",
+                             guard="Nguard phase threshold guard_model\n"
+                                   ".model guard_model edge_guard frequency=2.41e9" if guard else "")
+    (folder / "guard.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "guard.sp"], cwd=folder, check=True, capture_output=True)
+    vectors = lm.read_raw(folder / "guard.raw")
+    return lm.rising_edges(vectors["time"], vectors["v(div)"], 0.9)[0]
+
+
+def test_edge_guard_keeps_the_divider_edge_on_time(tmp_path):
+    print("timing a tanh edge of the phase at xtrtol 7, with and without the guard")
+
+    class Context:
+        folder = tmp_path
+    osdi = bl.compile_model(Context, "edge_guard")
+    errors_guarded, errors_bare = [], []
+    for start in np.linspace(0, 0.45, 4):
+        # the phase reaches 20.3 cycles at this time, and the RC adds 6 ps to the 0.9 V crossing
+        exact = (20.3 - start) / 24.1 * 10e-9
+        errors_guarded.append(guarded_edge(tmp_path, osdi, start, True) - exact)
+        errors_bare.append(guarded_edge(tmp_path, osdi, start, False) - exact)
+    spread_guarded = np.ptp(errors_guarded)
+    assert spread_guarded < 1e-12
+    assert np.ptp(errors_bare) > 10e-12
