@@ -58,6 +58,7 @@ OSC_WINDOW = 40e-9
 OSC_SECOND_SETTLE = 60e-9
 OSC_LEVEL_STEP = 0.08
 OSC_SKIP = 5e-9
+OSC_POLISH = 150e-9
 GAIN_GUESS = 80e6
 
 # Pump curve: REF-to-DIV offsets, one a cycle after two cycles at zero
@@ -226,7 +227,8 @@ def settled_oscillator(context, band, guess):
         cp_wave=cp_wave, first_start=f"{first[0]:.4e}", first_stop=f"{first[1]:.4e}",
         second_start=f"{second[0]:.4e}", second_stop=f"{second[1]:.4e}",
         fine_step=f"{CYCLE_STEP_TIME:.4e}", osdi=f"pre_osdi {osdi}", saved=saved,
-        coarse_step=f"{OSC_COARSE_STEP:.3e}", stop=f"{second[1]:.4e}", raw="osc_steady.raw")
+        coarse_step=f"{OSC_COARSE_STEP:.3e}", stop=f"{second[1]:.4e}", raw="osc_steady.raw",
+        preset="")
     context.run("osc_steady", deck)
     wave = loopmeasure.read_raw(context.folder / "osc_steady.raw")
 
@@ -257,6 +259,47 @@ def settled_oscillator(context, band, guess):
         raise BenchError(f"the two settled levels give no gain ({v1:.3f} V, {v2:.3f} V)")
     gain = (f1 - f2) / (v1 - v2)
     return OscillatorFit(band, v1, f1, gain, 0.0, i1, nodes_first, kick)
+
+
+def polished_oscillator(context, fit, vtune):
+    """The settled oscillator again at the lock VTUNE, started from the first fit's node
+    averages, so that the transistor cycles start from nodes settled at that VTUNE."""
+    text = bench_osc.subcircuit(context.netlist, "vco")
+    ports, devices = bench_osc.transistors(text)
+    inside = sorted({vector for vector in bench_osc.deck_nodes(ports, devices).values()
+                     if vector.startswith("xvco.")})
+    if set(inside) != set(fit.nodes):
+        raise BenchError("the oscillator's inner nodes differ from the first fit's")
+    saved = " ".join(["v(tp)", "v(tn)", "v(vtune)", "v(xcoil.mid)"] + [f"v({node})" for node in inside])
+    nodes = cycle_nodes(fit)
+    preset = ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items())
+    pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(fit.band)))
+    pins["hold"] = 0
+    osdi = compile_model(context, "step_window")
+    start, stop = OSC_POLISH, OSC_POLISH + OSC_WINDOW
+    deck = DeckTemplate((DECKS / "osc_steady.sp").read_text()).substitute(
+        header=context.header, netlist=context.netlist, root=ROOT, controls=tie_lines(pins),
+        cp_wave=f"0 {vtune:.5f}", first_start=f"{start:.4e}", first_stop=f"{stop:.4e}",
+        second_start="0", second_stop="0", fine_step=f"{CYCLE_STEP_TIME:.4e}",
+        osdi=f"pre_osdi {osdi}", saved=saved, coarse_step=f"{OSC_COARSE_STEP:.3e}",
+        stop=f"{stop:.4e}", raw="osc_polish.raw",
+        preset=preset)
+    context.run("osc_polish", deck.replace("ISTART tp tn PULSE(0 1m 10p 20p 20p 200p 1)\n", ""))
+    wave = loopmeasure.read_raw(context.folder / "osc_polish.raw")
+
+    inside_window = (wave["time"] >= start + OSC_SKIP) & (wave["time"] <= stop)
+    crossings = loopmeasure.rising_edges(wave["time"][inside_window],
+                                         (wave["v(tp)"] - wave["v(tn)"])[inside_window], 0.0)
+    if crossings.size < 40:
+        raise BenchError(f"the oscillator ran {crossings.size} cycles in the polishing run's window")
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    level = float(np.mean(loopmeasure.window_means(wave["time"], wave["v(vtune)"], crossings)))
+    averages = {node: float(np.mean(loopmeasure.window_means(wave["time"], wave[f"v({node})"], crossings)))
+                for node in inside}
+    coil = (wave["v(xcoil.mid)"] - wave["v(tn)"])[inside_window]
+    progress(f"band {fit.band} settled again: {frequency / 1e6:.2f} MHz at VTUNE {level:.4f} V")
+    return OscillatorFit(fit.band, level, frequency, fit.gain, fit.curvature, fit.load_current,
+                         averages, float(np.max(np.abs(coil))))
 
 
 # Filter and the oscillator's VTUNE input at the corner
@@ -575,6 +618,7 @@ def presets(context):
     band, short = find_band(context)
     guess = vmid(context) + (TARGET_HZ - short) / GAIN_GUESS
     fit = settled_oscillator(context, band, guess)
+    fit = polished_oscillator(context, fit, lock_vtune(context, fit))
     vtune = lock_vtune(context, fit)
     elements, capacitance = filter_values(context, band, vtune)
     cp = vtune + fit.load_current * elements["r3"]

@@ -30,6 +30,7 @@ Nwindow vdda step_window_model
 .model step_window_model step_window first_start=@{first_start} first_stop=@{first_stop}
 + second_start=@{second_start} second_stop=@{second_stop} finest=@{fine_step}
 
+@{preset}
 .option gminsteps=0
 
 .control

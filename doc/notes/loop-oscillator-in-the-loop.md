@@ -23,8 +23,8 @@ The step size matters because trapezoidal integration slows an LC tank by (w h)^
 
 ## Fix
 
-The loop bench fits the settling run's oscillator from one run of its own at the corner (benches/decks/osc_steady.sp): the oscillator with its bias, the first divider cell and the output buffer, VTUNE fed from CP through the loop filter. It runs 640 ns at 25 ps steps while the bias settles, measures 40 ns at T/50, steps CP down by 80 mV and measures again 60 ns later. The frequency and gain come from the two windows, and the averages of the oscillator's inner nodes from the first become the preset of the transistor cycles. The band comes from the oscillator bench's short runs as the band search picks it: the highest band at or below the target at VMID and the next, and the nearer of the two. Every transistor loop run takes xtrtol 7, so its steps stay at T/50 like the fit's.
+The loop bench fits the settling run's oscillator from one run of its own at the corner (benches/decks/osc_steady.sp): the oscillator with its bias, the first divider cell and the output buffer, VTUNE fed from CP through the loop filter. It runs 640 ns at 25 ps steps while the bias settles, measures 40 ns at T/50, steps CP down by 80 mV and measures again 60 ns later, which gives the gain. A second run of 150 ns then starts at the VTUNE that this fit gives for the target, from the first window's node averages, and measures once more; its frequency centres the fit, and its node averages become the preset of the transistor cycles. The second run matters: at ss the first window sat 51 mV above the lock point, and the fit's line missed the frequency there by 1.7 MHz, because the gain from a window 60 ns after a step holds only part of the nodes' own response to VTUNE. The band comes from the oscillator bench's short runs as the band search picks it: the highest band at or below the target at VMID and the next, and the nearer of the two. Every transistor loop run takes xtrtol 7, so its steps stay at T/50 like the fit's.
 
 ## Run
 
-`benches/pll_bench.py loop` at tt and the runs in the table, schematic. With the fix the ten transistor cycles at tt ran 0.18 MHz slower than the fit at the same VTUNE, against 1.28 MHz faster before it.
+`benches/pll_bench.py loop` at tt and ss and the runs in the table, schematic. With the fix the ten transistor cycles ran 0.22 MHz slower than the fit at the same VTUNE at tt (1.28 MHz faster before it) and 0.37 MHz slower at ss (0.57 MHz faster without the second run).

@@ -17,23 +17,23 @@ XSPICE sets the truncation tolerance trtol to 1 (option xtrtol) whenever code mo
 | xtrtol 1, reltol 3e-3 | 21,961 | | 24 ps |
 | xtrtol 7, Gear | 23,827 | 8.6 ps | 8.4 ps |
 
-At the usual tolerance the truncation error control does not see the divider model's edge coming. Its DIV is a tanh of the phase less a threshold, and a 200 ps step can jump the whole 40 ps edge, which then lands on the time grid. Without the code models the same deck at trtol 7 needs a third of the points, and trtol has no effect at all while they are present. The REF edges and the divider model's word updates add breakpoints, but slower word ramps changed the count by less than 1 %.
+At the usual tolerance the truncation error control does not see the divider model's edge coming. Its DIV is a tanh of the phase less a threshold, and a 200 ps step can jump the whole 40 ps edge, which then lands on the time grid. Without the code models the same deck at trtol 7 needs a third of the points, and trtol has no effect at all while they are present. The REF edges and the divider model's word updates add breakpoints, but slower word ramps changed the count by less than 1 %. The rest of the points sit on the edges of REF and DIV and of the PFD's reset and window chain, about 115 a cycle, and the remaining 200 ps steps between them.
 
 ## Fix
 
-The settling run sets xtrtol to 7 and guards the divider edge with a small Verilog-A module (benches/behavioural/edge_guard.va, compiled by openvaf at run time). It bounds the next step to 0.8 of the time left before the phase reaches the threshold, down to 6 ps, once the phase is within 1.5 cycles of it. The step stays at most 200 ps, because at 500 ps a PFD flop flipped state (see the note on that). The transistor runs take xtrtol 7 as well, so their steps stay at the oscillator fit's T/50.
+The settling run sets xtrtol to 7 and guards the divider edge with a small Verilog-A module (benches/behavioural/edge_guard.va, compiled by openvaf at run time). It bounds the next step to 0.8 of the time left before the phase reaches the threshold, down to 6 ps, once the phase is within 1.5 cycles of it. The step stays at most 200 ps, because at 500 ps a PFD flop flipped state (see the note on that). The transistor runs take xtrtol 7 as well, so their steps stay at the oscillator fit's T/50. The REF edge is placed from a probe that stops itself at the first DIV edge (`.option autostop` on a `.meas`), so no run is repeated in full, and the settling run is 500 reference cycles (5 us) long, which leaves at least 100 cycles after the 3.5 us that the loop now takes to settle.
 
-The REF edge is placed from a probe that stops itself at the first DIV edge (`.option autostop` on a `.meas`), so no run is repeated in full.
+| Settling run at tt | First loop | Same circuits, this fix | Present circuits |
+|---|---|---|---|
+| Time points (accepted / rejected) | about 105,000 / 30,000 | 59,541 / 9,952 | 68,025 / 14,335 |
+| Transient iterations | about 500,000 | 296,723 | 340,487 |
+| CPU | 778 s | 353 s | 490 s |
+| Residual over the last 20 cycles | 15.1 ps | 9.1 ps | 9.0 ps |
 
-| Run at tt | Before | After |
-|---|---|---|
-| Settling run, time points (accepted / rejected) | about 105,000 / 30,000 | 59,541 / 9,952 |
-| Settling run, transient iterations | about 500,000 | 296,723 |
-| Settling run, CPU | 778 s | 353 s |
-| Settled offset, largest distance from its mean over the last 20 cycles | 15.1 ps | 9.1 ps |
+With the first loop's oscillator fit, the run locked with a residual of 14.8 ps, a VTUNE trend of 0.38 mV a window and a settling time of 2.80 us, against 15.1 ps, 0.27 mV and 2.78 us at the tighter tolerance. The present PFD and pump add about 15 % more points, and each iteration costs more at ss (100 C) than at tt.
 
-The run to 5 us with the first loop's oscillator fit locked with a residual of 14.8 ps, a VTUNE trend of 0.38 mV a window and a settling time of 2.80 us, against 15.1 ps, 0.27 mV and 2.78 us from the first loop's run at the tighter tolerance.
+The whole bench at tt now takes 748 CPU s with the circuits this fix was made on and 839 s with the present ones: 123 s for the band, the settled oscillator, the filter and the pump curve, 493 s for the settling run and 222 s for the ten cycles. That is still above the 600 s budget. The oscillator's own bias takes 640 ns to settle (see the note on the oscillator in the loop), and the ten cycles on every block's transistors cost about 2 ms an iteration at T/50.
 
 ## Run
 
-`benches/pll_bench.py loop` at tt: the 300 ns runs in the table, and the full settling runs before and after, all on the schematic.
+`benches/pll_bench.py loop` at tt: the 300 ns runs in the table, and the full settling runs, all on the schematic.
