@@ -61,10 +61,16 @@ OSC_SKIP = 5e-9
 OSC_POLISH = 150e-9
 GAIN_GUESS = 80e6
 
-# Pump curve: REF-to-DIV offsets, one a cycle after two cycles at zero
+# Pump curve: REF-to-DIV offsets about the mode's lock, one a cycle after two at its centre
 PUMP_OFFSETS = np.array([-1.5, -1.0, -0.6, -0.3, -0.12, -0.04, 0.0, 0.04, 0.12, 0.3, 0.6, 1.0, 1.5]) * 1e-9
 PUMP_WARMUP = 2
 DIV_EDGE = 40e-12
+
+# PFD mode: the loop acquires with LIN low, as the sequencer has it, and the product
+# holds lock with LIN high, where DIV leads REF by about 1.8 ns
+SETTLE_LIN = 0
+CYCLE_LIN = 0
+LINEAR_CENTRE = -1.8e-9
 
 # Filter AC run and the schematic values that start its fit
 FILTER_GUESS = {"r1": 6.7e3, "c1": 140e-12, "c2": 5.3e-12, "r3": 6.7e3, "c3": 2.0e-12}
@@ -331,9 +337,9 @@ def filter_values(context, band, vtune):
 
 # Pump charge per cycle against the REF-to-DIV offset
 
-def pump_curve(context, vcp):
+def pump_curve(context, vcp, lin=0, centre=0.0, name="pump_curve"):
     """Net charge into the filter per cycle against the DIV-less-REF offset, and the overlap."""
-    offsets = np.concatenate((np.zeros(PUMP_WARMUP), PUMP_OFFSETS))
+    offsets = centre + np.concatenate((np.zeros(PUMP_WARMUP), PUMP_OFFSETS))
     first_ref = 6e-9
     refs = first_ref + 100e-12 + np.arange(offsets.size + 1) / FREF
     wave = ["0 0"]
@@ -344,13 +350,14 @@ def pump_curve(context, vcp):
     pins = {f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)}
     pins.update({f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)})
     pins["hold"] = 0
+    pins["lin"] = lin
     stop = refs[-1]
     deck = DeckTemplate((DECKS / "pump_curve.sp").read_text()).substitute(
         header=context.header, netlist=context.netlist, ref_delay=f"{first_ref:.4e}",
         div_wave=" ".join(wave), controls=tie_lines(pins), vcp=f"{vcp:.5f}",
-        step=f"{MODEL_STEP:.3e}", stop=f"{stop:.4e}", raw="pump_curve.raw")
-    context.run("pump_curve", deck)
-    wave = loopmeasure.read_raw(context.folder / "pump_curve.raw")
+        step=f"{MODEL_STEP:.3e}", stop=f"{stop:.4e}", raw=f"{name}.raw")
+    context.run(name, deck)
+    wave = loopmeasure.read_raw(context.folder / f"{name}.raw")
 
     # each cycle's window runs from half a period before its REF edge to half after
     measured_refs = loopmeasure.rising_edges(wave["time"], wave["v(ref)"], context.vdd / 2)
@@ -366,14 +373,29 @@ def pump_curve(context, vcp):
     order = np.argsort(seen)
     seen, charge = seen[order], charge[order]
     if np.any(np.diff(charge) <= 0):
-        raise BenchError("the pump's charge does not rise with the offset")
+        raise BenchError(f"the pump's charge does not rise with the offset (LIN {lin})")
 
-    # overlap of UP and DN at the zero-offset cycles
+    # overlap of UP and DN, averaged over the cycles
     both = np.minimum(wave["v(up)"], wave["v(dn)"]) > context.vdd / 2
     overlap = float(np.trapezoid(both.astype(float), wave["time"])) / offsets.size
-    progress(f"pump: {charge[0] * 1e15:.1f} fC at {seen[0] * 1e9:.2f} ns to "
+    progress(f"pump, LIN {lin}: {charge[0] * 1e15:.1f} fC at {seen[0] * 1e9:.2f} ns to "
              f"{charge[-1] * 1e15:.1f} fC at {seen[-1] * 1e9:.2f} ns, overlap {overlap * 1e12:.0f} ps")
     return seen, charge, overlap
+
+
+def lock_offset(offsets, charges, level):
+    """Offset at which the pump's charge per cycle equals level, between measured points."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise BenchError("the pump curve's offsets and charges differ in shape or are too few")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges)) and math.isfinite(level)):
+        raise BenchError("the pump curve holds a value that is not finite")
+    if np.any(np.diff(offsets) <= 0) or np.any(np.diff(charges) <= 0):
+        raise BenchError("the pump curve does not rise with the offset")
+    if not charges[0] <= level <= charges[-1]:
+        raise BenchError(f"the pump curve never delivers {level * 1e15:.2f} fC a cycle")
+    return float(np.interp(level, charges, offsets))
 
 
 # Loop decks
@@ -392,7 +414,7 @@ def model_top(text, parameters):
     return text
 
 
-def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=None, name=None):
+def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=None, name=None, lin=0):
     """A closed-loop deck: 'settle' with the oscillator and divider models, else transistors.
 
     start holds the filter's node voltages, and REF's first edge begins at ref_delay."""
@@ -400,6 +422,7 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
     pins.update({f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)})
     pins.update({f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)})
     pins["hold"] = 0
+    pins["lin"] = lin
 
     top = (ROOT / "circuits" / "pll.sp").read_text()
     saved = ["v(ref)", "v(div)", "v(vtune)", "v(xpll.cp)", "v(xpll.xlf.c1top)", "i(vdda)"]
@@ -437,11 +460,11 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
         raw=f"{name or kind}.raw")
 
 
-def first_edge(context, kind, band, start, model=None, nodes=None):
+def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
     """Time of the first DIV edge, from a run with no REF that stops at that edge, and how
     far VTUNE and the oscillator's preset nodes moved while the tank started."""
     name = f"{kind}_probe"
-    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name)
+    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name, lin)
     text = text.replace(".control", f".meas tran div_first when v(div)={context.vdd / 2:.4f} rise=1\n"
                         ".option autostop\n.control", 1)
     log = context.run(name, text)
@@ -461,10 +484,10 @@ def first_edge(context, kind, band, start, model=None, nodes=None):
     return edge, moved
 
 
-def run_loop(context, kind, band, start, lead, length, model=None, nodes=None):
+def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, lin=0):
     """Run a loop deck with REF's first edge lead after the first DIV edge, and return its
     waveforms, edges and modulus log."""
-    edge, moved = first_edge(context, kind, band, start, model, nodes)
+    edge, moved = first_edge(context, kind, band, start, model, nodes, lin)
 
     # The tank's start shifts the averages of VTUNE and of the oscillator's AC-coupled
     # nodes, which then relax over hundreds of ns. Each starts short of its locked
@@ -473,7 +496,7 @@ def run_loop(context, kind, band, start, lead, length, model=None, nodes=None):
         start = dict(start, vtune=start["vtune"] - moved["vtune"])
         nodes = {node: value - moved.get(node, 0.0) for node, value in nodes.items()}
     ref_delay = edge + lead - 100e-12
-    text = loop_deck(context, kind, band, start, ref_delay, ref_delay + length, model, nodes)
+    text = loop_deck(context, kind, band, start, ref_delay, ref_delay + length, model, nodes, lin=lin)
     context.run(kind, text)
     vectors = loopmeasure.read_raw(context.folder / f"{kind}.raw")
     log = context.folder / MODULUS_LOG
@@ -574,6 +597,30 @@ def cycle_nodes(fit):
     return nodes
 
 
+def step_correction(measured, with_step, without_step, tail=3):
+    """How far the loop took back a phase step over the cycles, in the transistors and the model.
+
+    Each is the change of the corrected offset from the first cycle to the mean of the last
+    tail cycles, less the change that the model shows from the same state without the step,
+    which the requantizer's charge alone makes in so few cycles."""
+    runs = [np.asarray(values, dtype=float) for values in (measured, with_step, without_step)]
+    count = runs[0].size
+    if count < tail + 1 or any(values.shape != (count,) for values in runs):
+        raise BenchError("the cycles' trajectories are too short or differ in length")
+    if not all(np.all(np.isfinite(values)) for values in runs):
+        raise BenchError("a trajectory of the cycles holds a value that is not finite")
+    changes = [float(np.mean(values[-tail:]) - values[0]) for values in runs]
+    return changes[0] - changes[2], changes[1] - changes[2]
+
+
+def corrects_step(correction, step, intended):
+    """The step went in with its intended sign and the loop moved against it."""
+    values = (correction, step, intended)
+    if not all(math.isfinite(value) for value in values) or intended == 0:
+        raise BenchError(f"the step or its correction is not a usable number: {values}")
+    return bool(np.sign(step) == np.sign(intended) and np.sign(correction) == -np.sign(intended))
+
+
 def check_sequence(reference, other, count):
     """The first count logged moduli of two runs must agree, since both start from the
     requantizer's own start-up."""
@@ -636,7 +683,7 @@ def settling_run(context, band, fit, vtune, elements, capacitance):
     model = {"fcentre": fit.frequency, "kvco": fit.gain, "curvature": fit.curvature,
              "vcentre": fit.vtune, "cin": capacitance, "iload": fit.load_current}
     return run_loop(context, "settle", band, start, REF_STEP,
-                    (SETTLE_CYCLES + 0.5) / FREF, model=model)
+                    (SETTLE_CYCLES + 0.5) / FREF, model=model, lin=SETTLE_LIN)
 
 
 def model_comparison(context, settle, parameters, first):
@@ -651,13 +698,16 @@ def model_comparison(context, settle, parameters, first):
     return loopmeasure.trajectory_error(measured[:count], predicted[:count], REF_STEP), measured
 
 
-def ten_cycles(context, band, fit, settle, phase, first, parameters):
-    """Ten reference cycles on transistors from the settling run's end, with a phase step."""
+def ten_cycles(context, band, fit, settle, phase, first, parameters, shift=0.0):
+    """Ten reference cycles on transistors from the settling run's end, with a phase step.
+
+    phase is the corrected REF-less-DIV offset of the lock in the cycles' PFD mode, and
+    the model's pump table is that mode's curve moved by shift towards zero offset."""
     compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
     start = end_state(settle)
     lead = phase + CYCLE_STEP
     cycles = run_loop(context, "cycles", band, start, lead, (CYCLES + 0.5) / FREF,
-                      nodes=cycle_nodes(fit))
+                      nodes=cycle_nodes(fit), lin=CYCLE_LIN)
 
     # the requantizer starts at reset release, so its sequence is the settling run's
     log_times, log_moduli = cycles["log"]
@@ -693,7 +743,7 @@ def ten_cycles(context, band, fit, settle, phase, first, parameters):
                 for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")]
     step = offsets[0] - phase
     predicted = {}
-    for name, offset in (("step", div[0] - edge), ("level", div[0] - edge + step)):
+    for name, offset in (("step", div[0] - edge - shift), ("level", div[0] - edge - shift + step)):
         state = loop_model.State(*voltages, offset=float(offset))
         predicted[name] = model_trajectory(parameters, state, log[1], first, CYCLES + 1)[:CYCLES + 1]
 
@@ -720,23 +770,28 @@ def run(context):
     phase = float(np.mean(measured[-SETTLE_WINDOW:]))
     clock.mark("model")
 
-    cycles = ten_cycles(context, band, fit, settle, phase, first, parameters)
-    step = cycles["step"]
+    # Move the lock by the shift between the two modes' curves, when the cycles run with LIN high
+    shift, cycle_parameters = 0.0, parameters
+    if CYCLE_LIN != SETTLE_LIN:
+        cp = end_state(settle)["cp"]
+        linear = pump_curve(context, cp, lin=CYCLE_LIN, centre=LINEAR_CENTRE, name="pump_curve_lin")
+        load = fit.load_current / FREF
+        shift = lock_offset(linear[0], linear[1], load) - lock_offset(pump[0], pump[1], load)
+        cycle_parameters = model_parameters(context, fit, elements, capacitance,
+                                            (linear[0] - shift, linear[1], linear[2]))
+        progress(f"LIN {CYCLE_LIN} locks {shift * 1e12:+.0f} ps from LIN {SETTLE_LIN} by the pump curves")
 
-    # The correction is the change of the corrected offset over the ten cycles less the
-    # change that the model shows from the same state without the step, which the
-    # requantizer's charge alone makes in so few cycles.
-    def change(values):
-        return float(np.mean(values[-3:]) - values[0])
-    level = change(cycles["predicted"]["level"])
-    correction = change(cycles["offsets"]) - level
-    correction_model = change(cycles["predicted"]["step"]) - level
-    corrected = np.sign(correction) == -np.sign(CYCLE_STEP) and np.sign(step) == np.sign(CYCLE_STEP)
+    cycles = ten_cycles(context, band, fit, settle, phase - shift, first, cycle_parameters, shift)
+    step = cycles["step"]
+    correction, correction_model = step_correction(cycles["offsets"], cycles["predicted"]["step"],
+                                                   cycles["predicted"]["level"])
+    corrected = corrects_step(correction, step, CYCLE_STEP)
     clock.mark("cycles")
 
     return {
         "band": band,
         "vtune_preset_v": vtune,
+        "preset_from_vmid_mv": (vtune - vmid(context)) * 1e3,
         "kvco_mhz_v": fit.gain / 1e6,
         "osc_settled_shift_mhz": (fit.at(vmid(context)) - short) / 1e6,
         "vtune_load_ua": fit.load_current * 1e6,
@@ -748,6 +803,8 @@ def run(context):
         "settle_us": result.settle_us,
         "model_err_pct": model_error,
         "static_phase_ps": phase * 1e12,
+        "cycle_lin": CYCLE_LIN,
+        "cycle_lock_shift_ps": shift * 1e12,
         "cycle_miscounts": cycles["miscounts"],
         "cycle_step_ps": step * 1e12,
         "cycle_correction_ps": correction * 1e12,

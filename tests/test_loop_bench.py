@@ -245,3 +245,66 @@ def test_edge_guard_keeps_the_divider_edge_on_time(tmp_path):
     spread_guarded = np.ptp(errors_guarded)
     assert spread_guarded < 1e-12
     assert np.ptp(errors_bare) > 10e-12
+
+
+# Lock offset of a pump curve
+
+def test_lock_offset_finds_where_the_charge_meets_the_load():
+    print("finding the lock of a 300 uA curve centred 1.8 ns early, against a 2 fC load")
+    offsets = -1.8e-9 + np.linspace(-1.0e-9, 1.0e-9, 9)
+    charges = 300e-6 * (offsets + 1.8e-9)
+    assert bl.lock_offset(offsets, charges, 0.0) == pytest.approx(-1.8e-9, abs=1e-15)
+    assert bl.lock_offset(offsets, charges, 2e-15) == pytest.approx(-1.8e-9 + 2e-15 / 300e-6, abs=1e-15)
+    assert bl.lock_offset(offsets, 2 * charges, 2e-15) == pytest.approx(-1.8e-9 + 1e-15 / 300e-6, abs=1e-15)
+
+
+def test_lock_offset_refuses_a_curve_that_misses_the_level_or_is_garbled():
+    print("finding the lock of curves that never reach the level, fall, or hold a NaN")
+    offsets = np.linspace(-1e-9, 1e-9, 5)
+    charges = 300e-6 * offsets
+    with pytest.raises(BenchError):
+        bl.lock_offset(offsets, charges, 1e-12)
+    with pytest.raises(BenchError):
+        bl.lock_offset(offsets, -charges, 0.0)
+    with pytest.raises(BenchError):
+        bl.lock_offset(offsets, np.where(offsets > 0, np.nan, charges), 0.0)
+    with pytest.raises(BenchError):
+        bl.lock_offset(offsets[:3], charges, 0.0)
+
+
+# Correction of the phase step in the ten cycles
+
+def test_step_correction_nets_out_the_motion_without_the_step():
+    print("a step taken back by 40 ps while the requantizer alone moves the offset by 15 ps")
+    drift = np.linspace(0, 15e-12, 11)
+    measured = 200e-12 + drift - np.linspace(0, 40e-12, 11)
+    model = 200e-12 + drift - np.linspace(0, 30e-12, 11)
+    correction, correction_model = bl.step_correction(measured, model, drift)
+    assert correction == pytest.approx(-36e-12, abs=1e-15)
+    assert correction_model == pytest.approx(-27e-12, abs=1e-15)
+
+
+def test_step_correction_refuses_short_unequal_or_garbled_runs():
+    print("correcting from runs of 3 cycles, of unequal length, and with a NaN")
+    values = np.linspace(0, 1e-12, 11)
+    with pytest.raises(BenchError):
+        bl.step_correction(values[:3], values[:3], values[:3])
+    with pytest.raises(BenchError):
+        bl.step_correction(values, values[:10], values)
+    with pytest.raises(BenchError):
+        bl.step_correction(np.where(values > 5e-13, np.nan, values), values, values)
+
+
+@pytest.mark.parametrize("correction, step, expected", [(-40e-12, 190e-12, True), (40e-12, 190e-12, False),
+                                                         (-40e-12, -190e-12, False), (40e-12, -190e-12, False)])
+def test_corrects_step_wants_the_step_in_and_taken_back(correction, step, expected):
+    print(f"judging a correction of {correction * 1e12:+.0f} ps after a step of {step * 1e12:+.0f} ps")
+    assert bl.corrects_step(correction, step, 200e-12) is expected
+
+
+def test_corrects_step_refuses_a_missing_figure():
+    print("judging a correction that is NaN and a step intended as zero")
+    with pytest.raises(BenchError):
+        bl.corrects_step(float("nan"), 190e-12, 200e-12)
+    with pytest.raises(BenchError):
+        bl.corrects_step(-40e-12, 190e-12, 0.0)
