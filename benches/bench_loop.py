@@ -35,8 +35,8 @@ MMD_LATENCY = 1
 
 # Settling run: REF 1 ns behind the first DIV edge, judged over its last cycles
 REF_STEP = 1e-9
-SETTLE_CYCLES = 500
-SETTLE_WINDOW = 100
+SETTLE_CYCLES = 400
+SETTLE_WINDOW = 50
 MODEL_STEP = 200e-12
 
 # Ten transistor cycles, started in lock with a phase step. The loop takes back only
@@ -51,14 +51,18 @@ PROBE_LENGTH = 20e-9
 STARTUP_WINDOW = 2e-9
 STARTUP_SKIP = 0.5e-9
 
+# The two bands that aim the search only need to be within a band step
+SPREAD_STOP = 20e-9
+SPREAD_SETTLE = 10e-9
+
 # Oscillator runs: 50 steps a cycle to measure, coarser while the bias nodes settle
 OSC_COARSE_STEP = 25e-12
-OSC_SETTLE = 640e-9
+OSC_SETTLE = 320e-9
 OSC_WINDOW = 40e-9
 OSC_SECOND_SETTLE = 60e-9
 OSC_LEVEL_STEP = 0.08
 OSC_SKIP = 5e-9
-OSC_POLISH = 150e-9
+OSC_POLISH = 100e-9
 GAIN_GUESS = 80e6
 
 # Pump curve: REF-to-DIV offsets about the mode's lock, one a cycle after two at its centre
@@ -72,13 +76,17 @@ SETTLE_LIN = 0
 CYCLE_LIN = 0
 LINEAR_CENTRE = -1.8e-9
 
-# Filter AC run and the schematic values that start its fit
-FILTER_GUESS = {"r1": 6.7e3, "c1": 140e-12, "c2": 5.3e-12, "r3": 6.7e3, "c3": 2.0e-12}
+# Filter AC run and the schematic values that start its fit. C3 is the oscillator's own
+# input, so the filter alone carries only its wiring there.
+FILTER_GUESS = {"r1": 5.6e3, "c1": 176e-12, "c2": 2.1e-12, "r3": 6.5e3, "c3": 0.05e-12}
 FILTER_FREQUENCIES = (1e4, 1e9)
 
-# The oscillator's input is a capacitor up to the loop's own frequencies only; above
-# 100 MHz the well resistance shows, so its share of C3 is fitted below that
-OSCILLATOR_INPUT_TOP = 1e8
+# The oscillator's input falls from about 2.5 to 2.3 pF between 1 and 10 MHz, where its
+# 10 kOhm varactor gate bias lets go, so no single capacitor fits it within 2 %. It is
+# taken as its mean over the loop's own band, from the crossover's decade below to the
+# lower true pole, and must stay within 10 % there.
+OSCILLATOR_INPUT_BAND = (1e5, 4e6)
+OSCILLATOR_INPUT_SPREAD = 0.1
 
 # Requantizer behind bridges whose delays are all set
 LOGIC_SOURCES = [ROOT / "rtl" / "requant2.sv", COSIM / "requant2_cosim.sv"]
@@ -148,10 +156,11 @@ def compile_model(context, name):
 
 # Band as the band search picks it
 
-def band_frequencies(context, bands, name):
+def band_frequencies(context, bands, name, short=False):
     """Frequencies at VMID of some bands, from the oscillator bench's short runs."""
+    lengths = {"stop": SPREAD_STOP, "settle": SPREAD_SETTLE} if short else {}
     points = bench_osc.measure(context, [(band, vmid(context)) for band in bands], name,
-                               keep_stress=False)
+                               keep_stress=False, **lengths)
     return {point.band: point.frequency for point in points}
 
 
@@ -174,7 +183,7 @@ def pick_band(frequencies, target):
 
 def find_band(context):
     """Bracket the target between two neighbouring bands at VMID and keep the nearer."""
-    spread = band_frequencies(context, [4, 11], "band_spread")
+    spread = band_frequencies(context, [4, 11], "band_spread", short=True)
 
     # 1/f^2 falls close to linearly with the code of a binary bank
     inverse = {band: frequency**-2 for band, frequency in spread.items()}
@@ -324,15 +333,32 @@ def filter_values(context, band, vtune):
     response = [columns[inside, 2 * index + 1] + 1j * columns[inside, 2 * index + 3]
                 for index in range(0, 8, 2)]
     alone, _ = loopmeasure.fit_filter(frequency[inside], response[0], response[1], FILTER_GUESS)
-    low = inside & (frequency <= OSCILLATOR_INPUT_TOP)
-    loaded, _ = loopmeasure.fit_filter(frequency[low], response[2][low[inside]],
-                                       response[3][low[inside]], FILTER_GUESS)
-    oscillator = loaded["c3"] - alone["c3"]
+    loaded = input_capacitance(frequency[inside], response[3], alone["r3"], OSCILLATOR_INPUT_BAND)
+    oscillator = loaded - alone["c3"]
     if oscillator <= 0:
         raise BenchError(f"the oscillator adds {oscillator * 1e12:.2f} pF at VTUNE")
     progress("filter: " + ", ".join(f"{name} {value:.4g}" for name, value in alone.items())
              + f"; oscillator input {oscillator * 1e12:.3f} pF")
     return alone, oscillator
+
+
+def input_capacitance(frequency, transfer, r3, band):
+    """Mean capacitance at VTUNE over band, from the CP-to-VTUNE transfer through R3."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape:
+        raise BenchError("the filter's frequencies and transfer differ in length")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise BenchError(f"fewer than three AC points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    if not (np.all(np.isfinite(transfer[inside])) and np.all(transfer[inside] != 0) and r3 > 0):
+        raise BenchError("the filter's transfer holds a zero or a value that is not finite")
+    values = ((1 / transfer[inside] - 1) / (2j * np.pi * frequency[inside] * r3)).real
+    mean = float(np.mean(values))
+    if mean <= 0 or np.ptp(values) > OSCILLATOR_INPUT_SPREAD * mean:
+        raise BenchError(f"the capacitance at VTUNE runs from {values.min() * 1e12:.3f} to "
+                         f"{values.max() * 1e12:.3f} pF over the loop's band")
+    return mean
 
 
 # Pump charge per cycle against the REF-to-DIV offset
@@ -414,10 +440,12 @@ def model_top(text, parameters):
     return text
 
 
-def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=None, name=None, lin=0):
+def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=None, name=None, lin=0,
+              guess=None):
     """A closed-loop deck: 'settle' with the oscillator and divider models, else transistors.
 
-    start holds the filter's node voltages, and REF's first edge begins at ref_delay."""
+    start holds the filter's node voltages, and REF's first edge begins at ref_delay. guess
+    gives node voltages as a .nodeset for the operating point."""
     pins = dict(zip(["b0", "b1", "b2", "b3"], band_pins(band)))
     pins.update({f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)})
     pins.update({f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)})
@@ -447,6 +475,8 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
         options = CYCLE_OPTIONS
         saved += ["v(xpll.tp)", "v(xpll.tn)"]
         saved += [f"v(xpll.{node})" for node in (nodes or {}) if node not in ("tp", "tn")]
+    preset = {"vtune", "xpll.cp", "xpll.xlf.c1top", "xpll.xpfd.uq", "xpll.xpfd.dq"}
+    preset |= {f"xpll.{node}" for node in (nodes or {})}
     top_file = context.folder / f"top_{kind}.sp"
     top_file.write_text(top)
 
@@ -455,9 +485,47 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
         levels="\n".join(f".include {path}" for path in levels),
         top=top_file, controls=tie_lines(pins), logic=logic, load=load,
         vtune=f"{start['vtune']:.5f}", cp=f"{start['cp']:.5f}", c1top=f"{start['c1top']:.5f}",
-        kick=kick, options=options, osdi=osdi, saved=" ".join(saved),
+        kick=kick, options=options + nodeset_lines(guess, preset), osdi=osdi, saved=" ".join(saved),
         ref_delay=f"{ref_delay:.5e}", step=f"{step:.3e}", stop=f"{stop:.5e}",
         raw=f"{name or kind}.raw")
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = log.splitlines()
+    heading = [index for index, line in enumerate(lines) if line.startswith("Initial Transient Solution")]
+    if len(heading) != 1:
+        raise BenchError("the log holds no single initial transient solution")
+    values = {}
+    table = iter(lines[heading[0] + 1:])
+    for line in table:
+        if line.split() == ["Node", "Voltage"]:
+            break
+    else:
+        raise BenchError("the initial transient solution has no node table")
+    next(table, None)
+    for line in table:
+        parts = line.split()
+        if len(parts) != 2:
+            break
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise BenchError(f"unparsed line in the initial transient solution: {line!r}") from None
+        if "#" not in parts[0]:
+            values[parts[0]] = value
+    if not values:
+        raise BenchError("the initial transient solution lists no node")
+    return values
+
+
+def nodeset_lines(guess, preset):
+    """A .nodeset card of the guessed voltages, leaving out the nodes that the deck presets."""
+    items = [f"v({node})={value:.6g}" for node, value in (guess or {}).items() if node not in preset]
+    if not items:
+        return ""
+    rows = [" ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+    return "\n* start the operating point from the probe's\n.nodeset " + "\n+ ".join(rows)
 
 
 def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
@@ -469,8 +537,9 @@ def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
                         ".option autostop\n.control", 1)
     log = context.run(name, text)
     edge = measures(log, ["div_first"])["div_first"]
+    guess = operating_point(log)
     if kind == "settle":
-        return edge, {}
+        return edge, {}, guess
 
     vectors = loopmeasure.read_raw(context.folder / f"{name}.raw")
     inside = (vectors["time"] >= max(edge - STARTUP_WINDOW, STARTUP_SKIP)) & (vectors["time"] <= edge)
@@ -481,13 +550,13 @@ def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
     for node, value in (nodes or {}).items():
         if node not in ("tp", "tn"):
             moved[node] = float(np.mean(vectors[f"v(xpll.{node})"][inside])) - value
-    return edge, moved
+    return edge, moved, guess
 
 
 def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, lin=0):
     """Run a loop deck with REF's first edge lead after the first DIV edge, and return its
     waveforms, edges and modulus log."""
-    edge, moved = first_edge(context, kind, band, start, model, nodes, lin)
+    edge, moved, guess = first_edge(context, kind, band, start, model, nodes, lin)
 
     # The tank's start shifts the averages of VTUNE and of the oscillator's AC-coupled
     # nodes, which then relax over hundreds of ns. Each starts short of its locked
@@ -496,7 +565,8 @@ def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, l
         start = dict(start, vtune=start["vtune"] - moved["vtune"])
         nodes = {node: value - moved.get(node, 0.0) for node, value in nodes.items()}
     ref_delay = edge + lead - 100e-12
-    text = loop_deck(context, kind, band, start, ref_delay, ref_delay + length, model, nodes, lin=lin)
+    text = loop_deck(context, kind, band, start, ref_delay, ref_delay + length, model, nodes, lin=lin,
+                     guess=guess)
     context.run(kind, text)
     vectors = loopmeasure.read_raw(context.folder / f"{kind}.raw")
     log = context.folder / MODULUS_LOG

@@ -308,3 +308,76 @@ def test_corrects_step_refuses_a_missing_figure():
         bl.corrects_step(float("nan"), 190e-12, 200e-12)
     with pytest.raises(BenchError):
         bl.corrects_step(-40e-12, 190e-12, 0.0)
+
+
+# Capacitance at VTUNE from the filter's transfer
+
+def rc_transfer(frequency, r3, capacitance):
+    return 1 / (1 + 2j * np.pi * frequency * r3 * capacitance)
+
+
+def test_input_capacitance_of_a_plain_capacitor():
+    print("reading 2.4 pF behind 6.5 kOhm from its transfer")
+    frequency = np.logspace(4, 9, 41)
+    value = bl.input_capacitance(frequency, rc_transfer(frequency, 6.5e3, 2.4e-12), 6.5e3, (1e5, 4e6))
+    assert value == pytest.approx(2.4e-12, rel=1e-9)
+    half = bl.input_capacitance(frequency, rc_transfer(frequency, 6.5e3, 2.4e-12), 13e3, (1e5, 4e6))
+    assert half == pytest.approx(1.2e-12, rel=1e-9)
+
+
+def test_input_capacitance_refuses_a_spread_input_a_gap_or_a_nan():
+    print("reading a capacitance that halves inside the band, one with no points there, and a NaN")
+    frequency = np.logspace(4, 9, 41)
+    falling = np.where(frequency < 1e6, 2.4e-12, 1.2e-12)
+    with pytest.raises(BenchError):
+        bl.input_capacitance(frequency, rc_transfer(frequency, 6.5e3, falling), 6.5e3, (1e5, 4e6))
+    with pytest.raises(BenchError):
+        bl.input_capacitance(frequency, rc_transfer(frequency, 6.5e3, 2.4e-12), 6.5e3, (2e9, 3e9))
+    garbled = rc_transfer(frequency, 6.5e3, 2.4e-12)
+    garbled[20] = np.nan
+    with pytest.raises(BenchError):
+        bl.input_capacitance(frequency, garbled, 6.5e3, (1e5, 4e6))
+
+
+# Operating point of a probe, as a guess for the run after it
+
+PROBE_LOG = """Note: Source stepping completed
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdda                                       1.8
+vtune                                   0.9025
+xpll.xbias.vn                         0.671484
+xpll.xvco.vcm                            1.064
+abridge_out#branch_1_1                   1e-12
+
+Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_reads_the_node_table():
+    print("reading the initial transient solution of a probe's log")
+    values = bl.operating_point(PROBE_LOG)
+    assert values == {"vdda": 1.8, "vtune": 0.9025, "xpll.xbias.vn": 0.671484, "xpll.xvco.vcm": 1.064}
+
+
+def test_operating_point_refuses_a_missing_or_garbled_table():
+    print("reading logs with no solution, two solutions, no table and a garbled value")
+    with pytest.raises(BenchError):
+        bl.operating_point("Note: Source stepping completed\n")
+    with pytest.raises(BenchError):
+        bl.operating_point(PROBE_LOG + PROBE_LOG)
+    with pytest.raises(BenchError):
+        bl.operating_point("Initial Transient Solution\n---\n")
+    with pytest.raises(BenchError):
+        bl.operating_point(PROBE_LOG.replace("0.671484", "0.67x"))
+
+
+def test_nodeset_leaves_out_the_preset_nodes():
+    print("writing a .nodeset from a probe's solution with VTUNE and vcm preset")
+    text = bl.nodeset_lines(bl.operating_point(PROBE_LOG), {"vtune", "xpll.xvco.vcm"})
+    assert ".nodeset v(vdda)=1.8 v(xpll.xbias.vn)=0.671484" in text
+    assert "vtune" not in text and "vcm" not in text
+    assert bl.nodeset_lines({}, set()) == ""
