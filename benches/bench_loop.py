@@ -785,7 +785,7 @@ def ten_cycles(context, band, fit, settle, phase, first, parameters, shift=0.0):
     log = (log_times[after], log_moduli[after])
     check_sequence(settle["log"], log, CYCLES + 1)
     times, offsets = trajectory(cycles["ref_edges"], cycles["div_edges"], log, first)
-    if offsets.size < CYCLES + 1 or abs(times[0] - cycles["ref_edges"][0]) > 2e-9:
+    if offsets.size < CYCLES + 1 or abs(cycles["ref_edges"][0] - times[0] - lead) > 1e-9:
         raise BenchError("the transistor run's first REF edge is not paired with its first DIV edge")
     offsets = offsets[:CYCLES + 1]
 

@@ -23,7 +23,9 @@ The step size matters because trapezoidal integration slows an LC tank by (w h)^
 
 ## Fix
 
-The loop bench fits the settling run's oscillator from one run of its own at the corner (benches/decks/osc_steady.sp): the oscillator with its bias, the first divider cell and the output buffer, VTUNE fed from CP through the loop filter. It runs 640 ns at 25 ps steps while the bias settles, measures 40 ns at T/50, steps CP down by 80 mV and measures again 60 ns later, which gives the gain. A second run of 150 ns then starts at the VTUNE that this fit gives for the target, from the first window's node averages, and measures once more; its frequency centres the fit, and its node averages become the preset of the transistor cycles. The second run matters: at ss the first window sat 51 mV above the lock point, and the fit's line missed the frequency there by 1.7 MHz, because the gain from a window 60 ns after a step holds only part of the nodes' own response to VTUNE. The band comes from the oscillator bench's short runs as the band search picks it: the highest band at or below the target at VMID and the next, and the nearer of the two. Every transistor loop run takes xtrtol 7, so its steps stay at T/50 like the fit's.
+The loop bench fits the settling run's oscillator from one run of its own at the corner (benches/decks/osc_steady.sp): the oscillator with its bias, the first divider cell and the output buffer, VTUNE fed from CP through the loop filter. It runs 320 ns at 25 ps steps while the bias settles, measures 40 ns at T/50, steps CP down by 80 mV and measures again 60 ns later, which gives the gain. A second run of 100 ns then starts at the VTUNE that this fit gives for the target, from the first window's node averages, and measures once more; its frequency centres the fit, and its node averages become the preset of the transistor cycles. The second run matters: at ss the first window sat 51 mV above the lock point, and the fit's line missed the frequency there by 1.7 MHz, because the gain from a window 60 ns after a step holds only part of the nodes' own response to VTUNE. The band comes from the oscillator bench's short runs as the band search picks it: the highest band at or below the target at VMID and the next, and the nearer of the two. Every transistor loop run takes xtrtol 7, so its steps stay at T/50 like the fit's.
+
+With the present oscillator (plates on 20 kOhm, a 40 uA ladder) the slow node is vbias1, which starts 60 mV high and returns with a time constant near 80 ns. In band 9 at tt the frequency read at 25 ps steps was 0.22 MHz short of its 600 ns value at 260 ns and 0.06 MHz short at 340 ns, so the settling part was cut from 640 to 320 ns. The polishing run starts from settled nodes and needs 100 ns.
 
 ## Run
 
