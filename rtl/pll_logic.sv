@@ -3,7 +3,9 @@
 
 module pll_logic #(
     parameter logic [4:0]  RESET_NINT = 5'd24,
-    parameter logic [15:0] RESET_FRAC = 16'd6554
+    parameter logic [15:0] RESET_FRAC = 16'd6554,
+    parameter int          LIN_DELAY = 4,
+    parameter int          LINEAR_SETTLE_CYCLES = 512
 ) (
     input  logic        refck,
     input  logic        div,
@@ -20,6 +22,7 @@ module pll_logic #(
     output logic [4:0]  trim,
     output logic [2:0]  scale,
     output logic        hold,
+    output logic        lin,
     output logic [3:0]  p,
     output logic        locked
 );
@@ -31,25 +34,34 @@ module pll_logic #(
     logic        early_sampled, pwin_sampled;
     logic [COUNT_BITS-1:0] div_count;
 
-    logic        enable, auto_cal, relock;
+    logic        enable, auto_cal, relock, linear_enable;
+    logic [2:0]  linear_steps;
+    logic        linear_request;
+    logic [LIN_DELAY-1:0] linear_delayed;
+    logic [3:0]  modulus_p;
     logic [20:0] word, div_word;
-    logic        word_commit, control_write, band_write, trim_write, icp_write;
+    logic        word_commit, control_write, band_write, trim_write;
     logic        band_override, trim_override, icp_override;
     logic [3:0]  band_code;
     logic [4:0]  trim_code;
     logic [2:0]  icp_scale, table_scale;
 
     logic        lost, lock_arm;
-    logic        search_start, search_done, search_fail, search_busy, count_valid;
+    logic        search_start, search_done, search_fail;
     logic [3:0]  search_band, sequencer_band;
-    logic [COUNT_BITS-1:0] search_count;
-    logic        trim_start, trim_enable, trim_busy, trim_done, trim_finished;
+    logic        trim_start, trim_enable, trim_done, trim_finished;
     logic [4:0]  trim_search;
-    logic        sequencer_hold, cal_done, cal_fail;
-    logic        div_hold, word_busy;
+    logic        sequencer_hold, sequencer_linear, cal_done, cal_fail;
+    logic        div_hold;
     logic        sweep, div_running, div_window, running, window;
     logic [ABOVE_BITS-1:0] above_gray, above;
     logic [20:0] modulator_word;
+
+    // status that only the benches read
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        icp_write, search_busy, count_valid, trim_busy, word_busy;
+    logic [COUNT_BITS-1:0] search_count;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     // release resets on each clock
     sync_bit refck_release (.clk(refck), .rst_n, .d(1'b1), .q(refck_rst_n));
@@ -71,20 +83,21 @@ module pll_logic #(
     regs #(.RESET_NINT(RESET_NINT), .RESET_FRAC(RESET_FRAC)) registers (
         .clk(refck), .rst_n(refck_rst_n),
         .bus_write, .bus_address, .bus_write_data, .bus_read_data,
-        .enable, .auto_cal, .relock, .word, .word_commit,
+        .enable, .auto_cal, .relock, .linear_enable, .linear_steps, .word, .word_commit,
         .control_write, .band_write, .trim_write, .icp_write,
         .band_override, .band_code, .trim_override, .trim_code, .icp_override, .icp_scale,
-        .locked, .lost, .cal_done, .cal_fail, .trim_done(trim_finished),
+        .locked, .lost, .cal_done, .cal_fail, .trim_done(trim_finished), .linear(lin),
         .band, .trim, .scale
     );
 
-    sequencer control (
+    // the trim's wait runs from LIN at the PFD
+    sequencer #(.LINEAR_SETTLE_CYCLES(LINEAR_SETTLE_CYCLES + LIN_DELAY + 1)) control (
         .clk(refck), .rst_n(refck_rst_n),
-        .enable, .auto_cal, .relock, .word, .word_commit,
+        .enable, .auto_cal, .relock, .linear_enable, .word, .word_commit,
         .control_write, .band_write, .trim_write, .band_override, .band_code, .trim_override,
         .locked, .lost, .search_done, .search_fail, .search_band, .trim_done,
-        .hold(sequencer_hold), .lock_arm, .search_start, .trim_start, .trim_enable,
-        .band(sequencer_band), .cal_done, .cal_fail, .trim_finished
+        .hold(sequencer_hold), .linear(sequencer_linear), .lock_arm, .search_start, .trim_start,
+        .trim_enable, .band(sequencer_band), .cal_done, .cal_fail, .trim_finished
     );
 
     bandsearch #(.COUNT_BITS(COUNT_BITS)) search (
@@ -112,7 +125,7 @@ module pll_logic #(
 
     lockdet #(.COUNT_BITS(COUNT_BITS)) lock_detector (
         .clk(refck), .rst_n(refck_rst_n), .arm(lock_arm), .div_count, .pwin(pwin_sampled),
-        .locked, .lost
+        .linear(lin), .locked, .lost
     );
 
     pump_scale scale_table (.word, .scale(table_scale));
@@ -129,6 +142,21 @@ module pll_logic #(
             trim  <= trim_override ? trim_code : trim_search;
             scale <= icp_override ? icp_scale : table_scale;
             hold  <= sequencer_hold;
+        end
+    end
+
+    // The divider steps its phase by about D/2 first, and LIN follows once the shorter
+    // periods reach the PFD, so the loop sees no phase step at the switch. LIN falls at once.
+    always_ff @(posedge refck or negedge refck_rst_n) begin
+        if (!refck_rst_n) begin
+            linear_request <= 1'b0;
+            linear_delayed <= '0;
+            lin            <= 1'b0;
+        end else begin
+            linear_request <= sequencer_linear;
+            linear_delayed <= LIN_DELAY'({linear_delayed, linear_request})
+                              & {LIN_DELAY{sequencer_linear}};
+            lin            <= linear_delayed[LIN_DELAY-1] && sequencer_linear;
         end
     end
 
@@ -149,7 +177,11 @@ module pll_logic #(
 
     requant2 modulator (
         .clk(div), .rst_n(div_rst_n), .hold(div_hold),
-        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p
+        .nint(modulator_word[20:16]), .frac(modulator_word[15:0]), .p(modulus_p)
+    );
+
+    phase_step switch_step (
+        .div, .div_rst_n, .linear(linear_request), .steps(linear_steps), .p_in(modulus_p), .p
     );
 
 endmodule
