@@ -73,7 +73,7 @@ DIV_EDGE = 40e-12
 # PFD mode: the loop acquires with LIN low, as the sequencer has it, and the product
 # holds lock with LIN high, where DIV leads REF by about 1.8 ns
 SETTLE_LIN = 0
-CYCLE_LIN = 0
+CYCLE_LIN = 1
 LINEAR_CENTRE = -1.8e-9
 
 # Filter AC run and the schematic values that start its fit. C3 is the oscillator's own

@@ -193,7 +193,7 @@ def test_loop_deck_places_ref_after_the_first_edge(tmp_path, monkeypatch):
     assert "tran 2.000e-10 5.00000e-06 0 2.000e-10" in text
     assert "pre_osdi" in text and ".option xtrtol=7" in text
     assert ".ic v(vtune)=0.84000" in text
-    assert "Rlin lin 0 1k" in text
+    assert "Rlin lin 0 1k" in text and "s2 hold lin" in text
     linear = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9}, lin=1)
     assert "Rlin lin vdda 1k" in linear
 

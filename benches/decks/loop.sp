@@ -11,10 +11,10 @@ VDDA vdda 0 {vdd}
 VREF refsource 0 PULSE(0 {vdd} @{ref_delay} 200p 200p 4.8n 10n)
 RREF refsource ref 50
 
-* band, trim, scale and hold
+* band, trim, scale, hold and PFD mode
 @{controls}
 
-XPLL vdda 0 ref outp outn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 s2 hold
+XPLL vdda 0 ref outp outn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 s0 s1 s2 hold lin
 + p0 p1 p2 p3 div refck early pwin pll
 
 @{load}

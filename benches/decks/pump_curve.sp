@@ -13,12 +13,12 @@ VDIV divsource 0 PWL(@{div_wave})
 RDIV divsource div 200
 CDIV div 0 30f
 
-* trim, scale and hold
+* trim, scale, hold and PFD mode
 @{controls}
 
 Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-Xpfd vdda 0 ref div up upb dn dnb early pwin refck pfd
-Xcp vdda 0 up upb dn dnb ib_amp vmid hold t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
+Xpfd vdda 0 ref div lin up upb dn dnb early pwin refck pfd
+Xcp vdda 0 up upb dn dnb ib_amp vmid hold lin t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
 RIBVCO ib_vco 0 10k
 RIBDIV ib_div 0 20k
 RIBBUF ib_buf 0 20k
