@@ -115,7 +115,12 @@ LOGIC_MODEL = """
 # as well, so that their steps stay at T/50 as in the oscillator fit: trapezoidal
 # steps slow an LC tank by (w h)^2 / 12, 0.9 MHz more at 7 ps than at 8.3 ps.
 SETTLE_OPTIONS = ".option xtrtol=7\n.option gminsteps=0"
-CYCLE_OPTIONS = SETTLE_OPTIONS
+
+# At ff source stepping fails on the whole transistor loop and ngspice falls back to a
+# transient operating point that ran for over 14 minutes. Gmin stepping finds it in about
+# a minute, so the transistor runs keep it, and the run after the probe starts from the
+# probe's solution.
+CYCLE_OPTIONS = ".option xtrtol=7"
 
 
 @dataclass
