@@ -21,7 +21,7 @@ At the usual tolerance the truncation error control does not see the divider mod
 
 ## Fix
 
-The settling run sets xtrtol to 7 and guards the divider edge with a small Verilog-A module (benches/behavioural/edge_guard.va, compiled by openvaf at run time). It bounds the next step to 0.8 of the time left before the phase reaches the threshold, down to 6 ps, once the phase is within 1.5 cycles of it. The step stays at most 200 ps, because at 500 ps a PFD flop flipped state (see the note on that). The transistor runs take xtrtol 7 as well, so their steps stay at the oscillator fit's T/50. The REF edge is placed from a probe that stops itself at the first DIV edge (`.option autostop` on a `.meas`), so no run is repeated in full, and the settling run is 500 reference cycles (5 us) long, which leaves at least 100 cycles after the 3.5 us that the loop now takes to settle.
+The settling run sets xtrtol to 7 and guards the divider edge with a small Verilog-A module (benches/behavioural/edge_guard.va, compiled by openvaf at run time). It bounds the next step to 0.8 of the time left before the phase reaches the threshold, down to 6 ps, once the phase is within 1.5 cycles of it. The step stays at most 200 ps, because at 500 ps a PFD flop flipped state (see the note on that). The transistor runs take xtrtol 7 as well, so their steps stay at the oscillator fit's T/50. The REF edge is placed from a probe that stops itself at the first DIV edge (`.option autostop` on a `.meas`), so no run is repeated in full, and the settling run is 400 reference cycles (4 us) long, which leaves 50 cycles after the 3.5 us that the loop takes to settle. The lock phase that the ten transistor cycles start from is the mean corrected offset of its last 50 cycles.
 
 | Settling run at tt | First loop | Same circuits, this fix | Present circuits |
 |---|---|---|---|
@@ -32,8 +32,21 @@ The settling run sets xtrtol to 7 and guards the divider edge with a small Veril
 
 With the first loop's oscillator fit, the run locked with a residual of 14.8 ps, a VTUNE trend of 0.38 mV a window and a settling time of 2.80 us, against 15.1 ps, 0.27 mV and 2.78 us at the tighter tolerance. The present PFD and pump add about 15 % more points, and each iteration costs more at ss (100 C) than at tt.
 
-The whole bench at tt now takes 748 CPU s with the circuits this fix was made on and 839 s with the present ones: 123 s for the band, the settled oscillator, the filter and the pump curve, 493 s for the settling run and 222 s for the ten cycles. That is still above the 600 s budget. The oscillator's own bias takes 640 ns to settle (see the note on the oscillator in the loop), and the ten cycles on every block's transistors cost about 2 ms an iteration at T/50.
+## CPU of the whole bench
+
+The bench is meant to take at most 600 CPU s a corner, and it does not. The settling run still takes most of it, and the PFD's linear mode nearly doubled the transistors it carries (the PFD went from 176 to 330 MOSFETs, the settling run from about 300 to 460). Its count of iterations hardly moved, 272,350 before the linear mode and 284,286 after it at tt, but each costs more. The CPU figures of these notes come from a shared machine that ran other simulations at the same time (load average 4 to 6 on 8 cores), and the load time of one settling iteration varied between 1.2 and 2.5 ms with it.
+
+| Change | Effect at tt |
+|---|---|
+| settling run of 400 reference cycles instead of 500 | 20 % fewer points; the loop settles by 3.5 us, and lock is judged over the last 100 cycles |
+| oscillator settling run of 320 ns instead of 640 ns, polishing run of 100 ns instead of 150 ns | about 16,000 fewer oscillator points (see the note on the oscillator in the loop) |
+| the two bands that aim the band search timed at 10 to 20 ns | half of that run |
+| the run after each probe starts from the probe's solution (.nodeset) | its operating point in 5 s instead of 20 s |
+| reltol 2e-3 in the settling run | 19 % fewer iterations, but its REF-to-DIV offsets moved by up to 26 ps (2.6 % of the step) over 1.5 us, so it was not kept |
+| device bypass | the operating point failed and fell back to a transient operating point, slower than the whole run; not kept |
+
+The final runs of the bench are listed in the note on the loop bench's figures.
 
 ## Run
 
-`benches/pll_bench.py loop` at tt: the 300 ns runs in the table, and the full settling runs, all on the schematic.
+`benches/pll_bench.py loop` at tt: the 300 ns runs in the first table, and the full settling runs, all on the schematic. The reltol and bypass trials ran the bench's own settling deck at tt for 1.5 us and 0.6 us.
