@@ -34,12 +34,13 @@ The first four rows give the plain change over the ten cycles.
 
 The product holds lock with LIN high, so the ten cycles run in the PFD's linear mode, while the settling run acquires with LIN low as the sequencer does. The lock moves between the modes, since DIV leads REF by about D/2 with LIN high. The bench measures the pump's curve in both modes at the corner, with CP held at the lock level, and finds each mode's lock where the charge per cycle meets the oscillator's VTUNE load. REF is then placed at the settling run's lock phase plus the shift between the two locks, plus the 200 ps step. The model of the ten cycles takes the linear-mode curve moved by the same shift, so that it spans zero offset as the model requires.
 
-The cycles take back less of the step than the model does. At tt with LIN high the transistors took back 24.0 ps of a 196.5 ps step, and the model 64.2 ps. The oscillator is not the cause: from cycle to cycle it followed the VTUNE means at 71 to 97 MHz/V against the fit's 86.3 MHz/V, and over the ten cycles it ran 0.04 MHz from its fit. The charge per cycle is. Read from the filter's node voltages (each averaged over 1 ns, 5 ns after a REF edge, where no pulse runs), the pump delivered 15 to 37 fC a cycle more than the curve with CP held gives for the same offset, about 70 ps of offset, in each of the first nine cycles. In the linear mode CP falls by about 130 mV during DN and recovers during UP, and the pump's charge follows CP (see the note on the pump bench's linear curve). The step that the loop saw was therefore smaller than its nominal 200 ps. The tri-state cycles of an earlier run at tt showed the same ratio (29.7 ps against 62.7 ps), which is not yet explained.
+The cycles take back less of the step than the model does. At tt with LIN high the transistors took back 24.0 ps of a 196.5 ps step, and the model 64.2 ps. The oscillator is not the cause: from cycle to cycle it followed the VTUNE means at 71 to 97 MHz/V against the fit's 86.3 MHz/V, and over the ten cycles it ran 0.04 MHz from its fit. The charge per cycle is. Read from the filter's node voltages (each averaged over 1 ns, 5 ns after a REF edge, where no pulse runs), the pump delivered 15 to 37 fC a cycle more than the curve with CP held gives for the same offset, about 70 ps of offset, in each of the first nine cycles. In the linear mode CP falls by about 130 mV during DN and recovers during UP, and the pump's charge follows CP (see the note on the pump bench's linear curve). The step that the loop saw was therefore smaller than its nominal 200 ps. At ss the excess was 2 to 29 fC a cycle, and the transistors took back 41.6 ps against the model's 54.7 ps. The tri-state cycles of an earlier run at tt showed the same ratio (29.7 ps against 62.7 ps), which is not yet explained.
 
 | Run | LIN | Step | Correction, transistors | Correction, model |
 |---|---|---|---|---|
 | tt, before the linear mode | low | 196.5 ps | -29.7 ps | -62.7 ps |
 | tt | high | 196.5 ps | -24.0 ps | -64.2 ps |
+| ss | high | 196.1 ps | -41.6 ps | -54.7 ps |
 
 ## Run
 

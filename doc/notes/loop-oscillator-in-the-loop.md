@@ -29,4 +29,4 @@ With the present oscillator (plates on 20 kOhm, a 40 uA ladder) the slow node is
 
 ## Run
 
-`benches/pll_bench.py loop` at tt and ss and the runs in the table, schematic. With the fix the ten transistor cycles ran 0.22 MHz slower than the fit at the same VTUNE at tt (1.28 MHz faster before it) and 0.37 MHz slower at ss (0.57 MHz faster without the second run).
+`benches/pll_bench.py loop` at tt and ss and the runs in the table, schematic. With the fix the ten transistor cycles ran 0.22 MHz slower than the fit at the same VTUNE at tt (1.28 MHz faster before it) and 0.37 MHz slower at ss (0.57 MHz faster without the second run). With the present oscillator and filter, and the settling part cut to 320 ns, they ran 0.04 MHz (tt), 0.11 MHz (ss) and 0.11 MHz (ff) slower than the fit (see the note on the loop bench's figures).
