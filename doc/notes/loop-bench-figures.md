@@ -34,7 +34,7 @@ locked is 1 when the settling run holds lock (corrected offset within 50 ps of i
 | oscillator against its fit (MHz) | -0.042 | -0.109 | -0.113 | transistor cycles |
 | VTUNE ripple at 2 f0 (mVpp) | 66.5 | 55.1 | 74.4 | transistor cycles |
 | power (mW) | 21.73 | 20.43 | 23.14 | transistor cycles, last 50 ns |
-| CPU (s) | 1628 | 2051 | 2721 | whole bench |
+| CPU (s) | 1925 | 2051 | 2721 | whole bench |
 
 A negative correction is against the step. Both corrections are net of the motion that the model shows from the same state without the step.
 
@@ -54,8 +54,8 @@ The oscillator's wells put 55 to 74 mVpp of 2 f0 ripple on VTUNE in the transist
 
 ## CPU
 
-The bench exceeds its target of 600 CPU s a corner at every corner, by 2.7 to 4.5 times in these runs. The settling run took 981 s (tt), 1245 s (ss) and 1886 s (ff) of it, and the ten cycles with their probe, pump curve and operating points 480 s, 641 s and 605 s. The machine ran other simulations at the same time, so the same runs can take less on their own. See the note on the settling run's time points.
+The bench exceeds its target of 600 CPU s a corner at every corner, by 3.2 to 4.5 times in these runs. The settling run took 1057 s (tt), 1245 s (ss) and 1886 s (ff) of it, and the ten cycles with their probe, pump curve and operating points 655 s, 641 s and 605 s. The machine ran other simulations at the same time, so the same runs can take less on their own. See the note on the settling run's time points.
 
 ## Runs
 
-`benches/pll_bench.py loop --corner tt`, `--corner ss` and `--corner ff`, standalone, on the schematic, with the circuits of the PFD's linear mode. The run at tt found the transistor runs' operating point by source stepping, which the bench used before the fix for ff (see the note on the operating point at ff); the figures do not depend on it.
+`benches/pll_bench.py loop --corner tt`, `--corner ss` and `--corner ff`, standalone, on the schematic, with the circuits of the PFD's linear mode.
