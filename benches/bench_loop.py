@@ -1,5 +1,6 @@
 """Loop bench: settling run on the models, then ten cycles on transistors"""
 import math
+import re
 import resource
 import shutil
 import subprocess
@@ -114,7 +115,14 @@ LOGIC_MODEL = """
 # after a reset flipped state on a 384 ps step at 500 ps. The transistor runs take 7
 # as well, so that their steps stay at T/50 as in the oscillator fit: trapezoidal
 # steps slow an LC tank by (w h)^2 / 12, 0.9 MHz more at 7 ps than at 8.3 ps.
+#
+# Device bypass skips the load of a device whose terminals have not moved, which takes
+# about 40 % off the settling run. It stays out of every run with the transistor
+# oscillator, where it lets the varactor's charge leak and VTUNE drifted by 170 mV in
+# 140 ns. Its operating point converges only from the probe's .nodeset, so the probe
+# runs without it.
 SETTLE_OPTIONS = ".option xtrtol=7\n.option gminsteps=0"
+SETTLE_BYPASS = "\n.option bypass=1"
 
 # At ff source stepping fails on the whole transistor loop and ngspice falls back to a
 # transient operating point that ran for over 14 minutes. Gmin stepping finds it in about
@@ -433,8 +441,6 @@ def lock_offset(offsets, charges, level):
 
 def model_top(text, parameters):
     """Swap the oscillator and divider for their phase-domain models."""
-    import re
-
     # The models carry no tank, so the coil and the output buffer leave the run
     text, removed = re.subn(r"(?m)^X(coil|buf) .*\n", "", text)
     values = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
@@ -467,7 +473,7 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
         kick = ""
         load = "* outputs left open by the absent buffer\nROUTP outp 0 1meg\nROUTN outn 0 1meg"
         osdi = f"pre_osdi {compile_model(context, 'edge_guard')}"
-        options = SETTLE_OPTIONS
+        options = SETTLE_OPTIONS + (SETTLE_BYPASS if guess else "")
         saved.append("v(xpll.tp)")
     else:
         levels = [ROOT / "circuits" / "mmd.sp"]
@@ -725,6 +731,35 @@ class CpuClock:
         self.parts[part] = self.parts.get(part, 0.0) + now - self.last
         self.last = now
 
+    def watch(self, context):
+        """Report the CPU, time points and iterations of every ngspice run of the context."""
+        run = context.run
+
+        def timed(name, text):
+            before = self.now()
+            log = run(name, text)
+            line = f"{name}.sp took {self.now() - before:.1f} CPU s"
+            if "rusage" in text:
+                counts = run_counts(log)
+                line += (f", {counts['timepoints']} time points, {counts['rejected']} rejected, "
+                         f"{counts['iterations']} iterations")
+            progress(line)
+            return log
+
+        context.run = timed
+
+
+def run_counts(log):
+    """Transient time points, rejected points and iterations from an ngspice rusage report."""
+    counts = {}
+    for key, label in (("iterations", "Transient iterations"), ("timepoints", "Transient timepoints"),
+                       ("rejected", "Rejected timepoints")):
+        found = re.findall(rf"(?m)^{label} = (.*)$", log)
+        if len(found) != 1 or not re.fullmatch(r"\s*\d+\s*", found[0]):
+            raise BenchError(f"the log holds no single usable '{label}' line")
+        counts[key] = int(found[0])
+    return counts
+
 
 def lock_vtune(context, fit):
     """VTUNE at which the settled oscillator runs at the target, inside the window."""
@@ -832,6 +867,7 @@ def ten_cycles(context, band, fit, settle, phase, first, parameters, shift=0.0):
 def run(context):
     """Settling run on the models, then ten reference cycles on transistors."""
     clock = CpuClock()
+    clock.watch(context)
     band, short, fit, vtune, elements, capacitance, pump = presets(context)
     clock.mark("presets")
 

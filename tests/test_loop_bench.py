@@ -198,6 +198,28 @@ def test_loop_deck_places_ref_after_the_first_edge(tmp_path, monkeypatch):
     assert "Rlin lin vdda 1k" in linear
 
 
+def test_only_the_settling_run_from_a_probe_takes_device_bypass(tmp_path, monkeypatch):
+    print("checking where the decks set device bypass")
+
+    class Context:
+        folder = tmp_path
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        vdd = 1.8
+
+    monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
+    start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
+    guess = {"xpll.xbias.vn": 0.67}
+    probe = bl.loop_deck(Context, "settle", 9, start, 1.0, 20e-9, model={"fcentre": 2.41e9})
+    settle = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
+                          guess=guess)
+    cycles = bl.loop_deck(Context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
+                          lin=1, guess=guess)
+    assert ".option bypass=1" in settle and ".nodeset v(xpll.xbias.vn)=0.67" in settle
+    assert "bypass" not in probe
+    assert "bypass" not in cycles
+
+
 # Edge guard of the divider model
 
 GUARD_DECK = """edge guard check
@@ -384,3 +406,59 @@ def test_nodeset_leaves_out_the_preset_nodes():
     assert ".nodeset v(vdda)=1.8 v(xpll.xbias.vn)=0.671484" in text
     assert "vtune" not in text and "vcm" not in text
     assert bl.nodeset_lines({}, set()) == ""
+
+
+# CPU ledger
+
+RUSAGE = """Total analysis time (seconds) = 62.4381
+Transient iterations = 101088
+Transient timepoints = 25065
+Accepted timepoints = 25054
+Rejected timepoints = 11
+Transient iterations for the last time point = 0
+"""
+
+
+def test_run_counts_reads_the_rusage_report():
+    print("reading the counts of an ngspice rusage report")
+    assert bl.run_counts(RUSAGE) == {"iterations": 101088, "timepoints": 25065, "rejected": 11}
+
+
+@pytest.mark.parametrize("log", [RUSAGE.replace("Rejected timepoints = 11\n", ""),
+                                 RUSAGE.replace("= 101088", "= 1.0e5"),
+                                 RUSAGE + "Transient timepoints = 3\n", ""])
+def test_run_counts_refuses_a_missing_garbled_or_doubled_line(log):
+    print("reading a broken rusage report")
+    with pytest.raises(BenchError):
+        bl.run_counts(log)
+
+
+def test_cpu_ledger_reports_each_run(capsys):
+    print("timing two runs through the ledger")
+
+    class Context:
+        def run(self, name, text):
+            return RUSAGE if "rusage" in text else "no report"
+
+    context = Context()
+    clock = bl.CpuClock()
+    clock.watch(context)
+    assert context.run("settle", "tran 1n 1u\nrusage all") == RUSAGE
+    assert context.run("band", "tran 1n 1u") == "no report"
+    lines = [line for line in capsys.readouterr().err.splitlines() if "CPU s" in line]
+    assert len(lines) == 2
+    assert "settle.sp took" in lines[0] and "25065 time points, 11 rejected, 101088 iterations" in lines[0]
+    assert "band.sp took" in lines[1] and "iterations" not in lines[1]
+
+
+def test_cpu_ledger_fails_on_a_run_without_its_report():
+    print("timing a run whose rusage report is missing")
+
+    class Context:
+        def run(self, name, text):
+            return "no report"
+
+    context = Context()
+    bl.CpuClock().watch(context)
+    with pytest.raises(BenchError):
+        context.run("settle", "tran 1n 1u\nrusage all")
