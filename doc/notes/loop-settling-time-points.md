@@ -43,10 +43,48 @@ The bench is meant to take at most 600 CPU s a corner, and it does not. The sett
 | the two bands that aim the band search timed at 10 to 20 ns | half of that run |
 | the run after each probe starts from the probe's solution (.nodeset) | its operating point in 5 s instead of 20 s |
 | reltol 2e-3 in the settling run | 19 % fewer iterations, but its REF-to-DIV offsets moved by up to 26 ps (2.6 % of the step) over 1.5 us, so it was not kept |
-| device bypass | the operating point failed and fell back to a transient operating point, slower than the whole run; not kept |
+| device bypass from the probe's solution | kept in the settling run, see below |
 
 The final runs of the bench are listed in the note on the loop bench's figures.
 
+## Profile of one run at tt
+
+The bench prints the CPU of every ngspice run it makes, with the time points, rejected points and iterations of each run whose deck reports them. These are the runs of one bench at tt on the schematic, with the load average of the machine at 3 to 6.
+
+| Run | CPU (s) | Time points (rejected) | Iterations |
+|---|---|---|---|
+| band_spread (bands 4 and 11, 20 ns) | 14.7 | | |
+| band_9 (bands 9 and 10) | 31.4 | | |
+| osc_steady (320 ns, two windows at T/50) | 70.0 | 25,065 (11) | 101,088 |
+| osc_polish (140 ns) | 23.6 | 8,875 (6) | 34,292 |
+| filter_ac | 0.7 | | |
+| pump_curve, LIN low | 48.6 | | |
+| settle_probe | 13.7 | 99 (8) | 301 |
+| settle, without bypass | 1117 | 68,623 (12,533) | 284,286 |
+| settle, with bypass | 902.5 | 68,599 (12,498) | 284,108 |
+| pump_curve_lin, LIN high | 35.0 | | |
+| cycles_probe | CYCLESPROBE | | |
+| cycles | CYCLESRUN | | |
+
+The settling run is half to two thirds of the bench. Its matrix loads took 803 of its 1117 s, the factorisations and solutions 223 s, and the truncation checks 20 s. Over the first 500 ns a reference cycle held about 140 points: about 55 within 1 ns of the REF edge, where the DIV edge, the PFD's reset and its window chain fall, about 35 within 0.5 ns of the falling edges of REF and DIV with the requantizer's word updates, and about 50 in the rest of the cycle, 34 of them steps of 200 ps.
+
+## Device bypass
+
+The settling run sets `.option bypass=1`, so that ngspice skips the load of a device whose terminal voltages have not moved since its last evaluation. Most of the PFD's and the pump's devices sit still for most of a cycle, and the load time of the settling run fell from 803 to 617 s, with the same time points and iterations. An earlier trial failed because the operating point with bypass does not converge from scratch. It now starts from the probe's solution as a .nodeset, while the probe itself runs without bypass.
+
+| Settling run at tt | Without bypass | With bypass |
+|---|---|---|
+| CPU (s) | 1117 | 902.5 |
+| locked | 1 | 1 |
+| residual over the last 20 cycles (ps) | 5.09 | 5.31 |
+| VTUNE trend (mV a window) | 0.154 | 0.102 |
+| settling time (us) | 3.49 | 3.47 |
+| mean corrected offset of the last 50 cycles (ps) | -15.26 | -14.47 |
+
+Over the first 500 ns the DIV edges of the two runs part by at most 3.1 ps, against 1.3 ps between the sparse and the KLU solver on the same deck. Bypass stays out of every run that carries the transistor oscillator. In the polishing run of the oscillator at tt it let VTUNE drift from 0.902 to 0.729 V in 140 ns, with VTUNE fed from a fixed CP through R3, and the oscillator ran 20 MHz slow. The varactor's charge is not conserved once its evaluations are skipped. The pump bench's curve broke with bypass as well, so the pump curves keep it off.
+
+Two more settings were tried on the first 500 ns of the settling deck at tt and not kept. KLU cut the factor and solve time from 26 to 15 s, but it cannot place a .nodeset in this circuit, and bypass needs one. An abstol of 1e-10 A left the iterations unchanged (37,484 against 37,638).
+
 ## Run
 
-`benches/pll_bench.py loop` at tt: the 300 ns runs in the first table, and the full settling runs, all on the schematic. The reltol and bypass trials ran the bench's own settling deck at tt for 1.5 us and 0.6 us.
+`benches/pll_bench.py loop` at tt: the 300 ns runs in the first table, and the full settling runs, all on the schematic. The reltol and first bypass trials ran the bench's own settling deck at tt for 1.5 us and 0.6 us. The profile comes from two runs of the bench at tt with the present circuits, one without and one with bypass in the settling run. The KLU, abstol and bypass comparisons ran that bench's settling deck for 510 ns, and the oscillator trial its polishing deck, all on the schematic.
