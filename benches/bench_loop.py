@@ -130,10 +130,6 @@ SETTLE_BYPASS = "\n.option bypass=1"
 # probe's solution.
 CYCLE_OPTIONS = ".option xtrtol=7"
 
-# The transistor probe's own operating point took over two minutes at tt, so it starts
-# from the settling probe's solution of the blocks that both runs carry.
-SHARED_BLOCKS = ("xpll.xbias.", "xpll.xpfd.", "xpll.xcp.", "xpll.xlf.")
-
 
 @dataclass
 class OscillatorFit:
@@ -534,14 +530,6 @@ def operating_point(log):
     return values
 
 
-def shared_nodes(point):
-    """Node voltages of the blocks that the settling run and the transistor runs share."""
-    shared = {node: value for node, value in point.items() if node.startswith(SHARED_BLOCKS)}
-    if not shared:
-        raise BenchError("the operating point holds no node of the bias, PFD, pump or filter")
-    return shared
-
-
 def nodeset_lines(guess, preset):
     """A .nodeset card of the guessed voltages, leaving out the nodes that the deck presets."""
     items = [f"v({node})={value:.6g}" for node, value in (guess or {}).items() if node not in preset]
@@ -551,11 +539,11 @@ def nodeset_lines(guess, preset):
     return "\n* start the operating point from the probe's\n.nodeset " + "\n+ ".join(rows)
 
 
-def first_edge(context, kind, band, start, model=None, nodes=None, lin=0, guess=None):
+def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
     """Time of the first DIV edge, from a run with no REF that stops at that edge, and how
     far VTUNE and the oscillator's preset nodes moved while the tank started."""
     name = f"{kind}_probe"
-    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name, lin, guess)
+    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name, lin)
     text = text.replace(".control", f".meas tran div_first when v(div)={context.vdd / 2:.4f} rise=1\n"
                         ".option autostop\n.control", 1)
     log = context.run(name, text)
@@ -576,11 +564,10 @@ def first_edge(context, kind, band, start, model=None, nodes=None, lin=0, guess=
     return edge, moved, guess
 
 
-def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, lin=0,
-             probe_guess=None):
+def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, lin=0):
     """Run a loop deck with REF's first edge lead after the first DIV edge, and return its
-    waveforms, edges, modulus log and the probe's operating point."""
-    edge, moved, guess = first_edge(context, kind, band, start, model, nodes, lin, probe_guess)
+    waveforms, edges and modulus log."""
+    edge, moved, guess = first_edge(context, kind, band, start, model, nodes, lin)
 
     # The tank's start shifts the averages of VTUNE and of the oscillator's AC-coupled
     # nodes, which then relax over hundreds of ns. Each starts short of its locked
@@ -599,7 +586,6 @@ def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, l
     vectors["ref_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(ref)"], half)
     vectors["div_edges"] = loopmeasure.rising_edges(vectors["time"], vectors["v(div)"], half)
     vectors["log"] = loopmeasure.read_modulus_log(log)
-    vectors["operating_point"] = guess
     if vectors["ref_edges"].size == 0:
         raise BenchError(f"the {kind} run placed no REF edge")
     if vectors["div_edges"].size == 0 or abs(vectors["div_edges"][0] - vectors["log"][0][0]) > loopmeasure.LOG_MATCH:
@@ -831,8 +817,7 @@ def ten_cycles(context, band, fit, settle, phase, first, parameters, shift=0.0):
     start = end_state(settle)
     lead = phase + CYCLE_STEP
     cycles = run_loop(context, "cycles", band, start, lead, (CYCLES + 0.5) / FREF,
-                      nodes=cycle_nodes(fit), lin=CYCLE_LIN,
-                      probe_guess=shared_nodes(settle["operating_point"]))
+                      nodes=cycle_nodes(fit), lin=CYCLE_LIN)
 
     # the requantizer starts at reset release, so its sequence is the settling run's
     log_times, log_moduli = cycles["log"]

@@ -408,18 +408,6 @@ def test_nodeset_leaves_out_the_preset_nodes():
     assert bl.nodeset_lines({}, set()) == ""
 
 
-def test_shared_nodes_keep_the_blocks_of_both_runs():
-    print("picking the bias, PFD, pump and filter nodes of a settling probe's solution")
-    point = {"vdda": 1.8, "xpll.xbias.vn": 0.67, "xpll.xpfd.mode": 0.0, "xpll.xcp.gn": 0.70,
-             "xpll.xlf.c1top": 0.90, "xpll.xvco.phase": 0.0, "xpll.xmmd.rise": 24.0, "div": 0.45}
-    assert bl.shared_nodes(point) == {"xpll.xbias.vn": 0.67, "xpll.xpfd.mode": 0.0,
-                                      "xpll.xcp.gn": 0.70, "xpll.xlf.c1top": 0.90}
-    with pytest.raises(BenchError):
-        bl.shared_nodes({"vdda": 1.8, "xpll.xvco.phase": 0.0})
-    with pytest.raises(BenchError):
-        bl.shared_nodes({})
-
-
 # CPU ledger
 
 RUSAGE = """Total analysis time (seconds) = 62.4381

@@ -22,19 +22,19 @@ locked is 1 when the settling run holds lock (corrected offset within 50 ps of i
 | settled against short run at VMID (MHz) | 4.43 | 2.42 | 3.95 | oscillator runs |
 | oscillator input at VTUNE (pF) | 2.42 | 2.92 | 2.59 | filter AC run |
 | locked | 1 | 1 | 1 | both runs |
-| residual over the last 20 cycles (ps) | 5.1 | 4.5 | 4.6 | settling run |
-| VTUNE trend (mV a window) | 0.15 | 0.03 | 0.20 | settling run |
-| settling time (us) | 3.49 | 3.48 | 3.45 | settling run |
-| model_err_pct (%) | 2.62 | 3.59 | 3.92 | loop model against the settling run |
-| lock shift with LIN high (ps) | -1799.4 | -2583.7 | -1274.2 | pump curves |
+| residual over the last 20 cycles (ps) | 5.3 | 4.5 | 4.6 | settling run |
+| VTUNE trend (mV a window) | 0.10 | 0.03 | 0.20 | settling run |
+| settling time (us) | 3.47 | 3.48 | 3.45 | settling run |
+| model_err_pct (%) | 2.53 | 3.59 | 3.92 | loop model against the settling run |
+| lock shift with LIN high (ps) | -1786.9 | -2583.7 | -1274.2 | pump curves |
 | miscounted periods | 0 | 0 | 0 | transistor cycles |
 | step (ps) | 196.5 | 196.1 | 197.1 | transistor cycles |
-| correction (ps) | -24.0 | -41.6 | -55.1 | transistor cycles |
-| correction in the model (ps) | -64.2 | -54.7 | -62.6 | loop model |
-| oscillator against its fit (MHz) | -0.042 | -0.109 | -0.113 | transistor cycles |
+| correction (ps) | -31.5 | -41.6 | -55.1 | transistor cycles |
+| correction in the model (ps) | -66.3 | -54.7 | -62.6 | loop model |
+| oscillator against its fit (MHz) | -0.047 | -0.109 | -0.113 | transistor cycles |
 | VTUNE ripple at 2 f0 (mVpp) | 66.5 | 55.1 | 74.4 | transistor cycles |
 | power (mW) | 21.73 | 20.43 | 23.14 | transistor cycles, last 50 ns |
-| CPU (s) | 1925 | 2051 | 2721 | whole bench |
+| CPU (s) | 1644 | 2051 | 2721 | whole bench |
 
 A negative correction is against the step. Both corrections are net of the motion that the model shows from the same state without the step.
 
@@ -54,8 +54,8 @@ The oscillator's wells put 55 to 74 mVpp of 2 f0 ripple on VTUNE in the transist
 
 ## CPU
 
-The bench exceeds its target of 600 CPU s a corner at every corner, by 3.2 to 4.5 times in these runs. The settling run took 1057 s (tt), 1245 s (ss) and 1886 s (ff) of it, and the ten cycles with their probe, pump curve and operating points 655 s, 641 s and 605 s. The machine ran other simulations at the same time, so the same runs can take less on their own. See the note on the settling run's time points.
+The bench exceeds its target at every corner. At tt it took 1644 CPU s with device bypass in the settling run, against 1925 s before. The settling run took 917 s of it, the transistor probe 158 s (mostly its operating point), the ten cycles 343 s and the presets 191 s. The machine ran other simulations at the same time (load average 3 to 6), so the same runs can take less on their own. See the note on the settling run's time points for the profile of every run.
 
 ## Runs
 
-`benches/pll_bench.py loop --corner tt`, `--corner ss` and `--corner ff`, standalone, on the schematic, with the circuits of the PFD's linear mode.
+`benches/pll_bench.py loop --corner tt`, `--corner ss` and `--corner ff`, standalone, on the schematic, with the circuits of the PFD's linear mode. The tt column comes from the run with device bypass in the settling run. The ss and ff columns come from the runs before it, without bypass.

@@ -63,8 +63,8 @@ The bench prints the CPU of every ngspice run it makes, with the time points, re
 | settle, without bypass | 1117 | 68,623 (12,533) | 284,286 |
 | settle, with bypass | 902.5 | 68,599 (12,498) | 284,108 |
 | pump_curve_lin, LIN high | 35.0 | | |
-| cycles_probe | CYCLESPROBE | | |
-| cycles | CYCLESRUN | | |
+| cycles_probe | 157.8 | 752 (0) | 2,766 |
+| cycles | 342.9 | 13,793 (7) | 52,104 |
 
 The settling run is half to two thirds of the bench. Its matrix loads took 803 of its 1117 s, the factorisations and solutions 223 s, and the truncation checks 20 s. Over the first 500 ns a reference cycle held about 140 points: about 55 within 1 ns of the REF edge, where the DIV edge, the PFD's reset and its window chain fall, about 35 within 0.5 ns of the falling edges of REF and DIV with the requantizer's word updates, and about 50 in the rest of the cycle, 34 of them steps of 200 ps.
 
@@ -84,6 +84,12 @@ The settling run sets `.option bypass=1`, so that ngspice skips the load of a de
 Over the first 500 ns the DIV edges of the two runs part by at most 3.1 ps, against 1.3 ps between the sparse and the KLU solver on the same deck. Bypass stays out of every run that carries the transistor oscillator. In the polishing run of the oscillator at tt it let VTUNE drift from 0.902 to 0.729 V in 140 ns, with VTUNE fed from a fixed CP through R3, and the oscillator ran 20 MHz slow. The varactor's charge is not conserved once its evaluations are skipped. The pump bench's curve broke with bypass as well, so the pump curves keep it off.
 
 Two more settings were tried on the first 500 ns of the settling deck at tt and not kept. KLU cut the factor and solve time from 26 to 15 s, but it cannot place a .nodeset in this circuit, and bypass needs one. An abstol of 1e-10 A left the iterations unchanged (37,484 against 37,638).
+
+The transistor probe spends about 135 of its 158 s in the operating point, where dynamic and true gmin stepping fail at tt before source stepping finds it. A .nodeset of the bias, PFD, pump and filter nodes from the settling probe's solution did not let Newton converge directly. Gmin stepping ran again and had taken 80 s when the trial was stopped, so it was not kept. Turning gmin stepping off in the transistor runs would save this time at tt, but at ff source stepping fails on the same deck (see the comment at CYCLE_OPTIONS in the bench), and that corner has not been run with it.
+
+## Where the bench stands
+
+At tt the bench took 1644 CPU s with bypass in the settling run, against 1925 s in the last run before it, and it still misses its target of 1000 s. The settling run (917 s with its probe and logic build), the transistor probe's operating point (about 135 s) and the ten cycles at T/50 (343 s) are what remains. Neither the run's length nor its maximum step was changed, because the settling time of 3.5 us leaves 50 cycles of the 400 and a PFD flop flips at longer steps.
 
 ## Run
 
