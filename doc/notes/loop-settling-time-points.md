@@ -49,7 +49,7 @@ The final runs of the bench are listed in the note on the loop bench's figures.
 
 ## Profile of one run at tt
 
-The bench prints the CPU of every ngspice run it makes, with the time points, rejected points and iterations of each run whose deck reports them. These are the runs of one bench at tt on the schematic, with the load average of the machine at 3 to 6.
+The bench prints the CPU of every ngspice run it makes, with the time points, rejected points and iterations of each run whose deck reports them. These are the runs of one bench at tt on the schematic, with the load average of the machine at 3 to 6. The settling run without bypass comes from a run of the bench just before it, which was stopped after its settling run, and its CPU is the simulator's own analysis time.
 
 | Run | CPU (s) | Time points (rejected) | Iterations |
 |---|---|---|---|
@@ -81,7 +81,7 @@ The settling run sets `.option bypass=1`, so that ngspice skips the load of a de
 | settling time (us) | 3.49 | 3.47 |
 | mean corrected offset of the last 50 cycles (ps) | -15.26 | -14.47 |
 
-Over the first 500 ns the DIV edges of the two runs part by at most 3.1 ps, against 1.3 ps between the sparse and the KLU solver on the same deck. Bypass stays out of every run that carries the transistor oscillator. In the polishing run of the oscillator at tt it let VTUNE drift from 0.902 to 0.729 V in 140 ns, with VTUNE fed from a fixed CP through R3, and the oscillator ran 20 MHz slow. The varactor's charge is not conserved once its evaluations are skipped. The pump bench's curve broke with bypass as well, so the pump curves keep it off.
+Over the first 500 ns the DIV edges of the two runs part by at most 3.1 ps, against 1.3 ps between the sparse and the KLU solver on the same deck. Bypass stays out of every run that carries the transistor oscillator. In the polishing run of the oscillator at tt it let VTUNE drift from 0.902 to 0.729 V in 140 ns, with VTUNE fed from a fixed CP through R3, and the oscillator ran 20 MHz slow. Most likely the skipped evaluations leave the varactor's charge unbalanced. The pump bench's curve broke with bypass as well, so the pump curves keep it off.
 
 Two more settings were tried on the first 500 ns of the settling deck at tt and not kept. KLU cut the factor and solve time from 26 to 15 s, but it cannot place a .nodeset in this circuit, and bypass needs one. An abstol of 1e-10 A left the iterations unchanged (37,484 against 37,638).
 
