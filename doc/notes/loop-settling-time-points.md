@@ -49,7 +49,7 @@ The final runs of the bench are listed in the note on the loop bench's figures.
 
 ## Profile of one run at tt
 
-The bench prints the CPU of every ngspice run it makes, with the time points, rejected points and iterations of each run whose deck reports them. These are the runs of one bench at tt on the schematic, with the load average of the machine at 3 to 6. The settling run without bypass comes from a run of the bench just before it, which was stopped after its settling run, and its CPU is the simulator's own analysis time.
+The bench prints the CPU of every ngspice run it makes, with the time points, rejected points and iterations of each run whose deck reports them. These are the runs of one bench at tt on the schematic, with the load average of the machine at 3 to 6. The settling run without bypass comes from a run of the bench just before it, which was stopped after its settling run, and its CPU is the simulator's own elapsed time, with one thread.
 
 | Run | CPU (s) | Time points (rejected) | Iterations |
 |---|---|---|---|
