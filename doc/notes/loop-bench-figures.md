@@ -22,19 +22,19 @@ locked is 1 when the settling run holds lock (corrected offset within 50 ps of i
 | settled against short run at VMID (MHz) | 4.43 | 2.42 | 3.95 | oscillator runs |
 | oscillator input at VTUNE (pF) | 2.42 | 2.92 | 2.59 | filter AC run |
 | locked | 1 | 1 | 1 | both runs |
-| residual over the last 20 cycles (ps) | 5.3 | 4.5 | 4.6 | settling run |
-| VTUNE trend (mV a window) | 0.10 | 0.03 | 0.20 | settling run |
-| settling time (us) | 3.47 | 3.48 | 3.45 | settling run |
-| model_err_pct (%) | 2.53 | 3.59 | 3.92 | loop model against the settling run |
-| lock shift with LIN high (ps) | -1786.9 | -2583.7 | -1274.2 | pump curves |
+| residual over the last 20 cycles (ps) | 5.3 | 5.6 | 4.6 | settling run |
+| VTUNE trend (mV a window) | 0.10 | 0.05 | 0.20 | settling run |
+| settling time (us) | 3.47 | 3.45 | 3.45 | settling run |
+| model_err_pct (%) | 2.53 | 3.47 | 3.92 | loop model against the settling run |
+| lock shift with LIN high (ps) | -1786.9 | -2583.6 | -1274.2 | pump curves |
 | miscounted periods | 0 | 0 | 0 | transistor cycles |
 | step (ps) | 196.5 | 196.1 | 197.1 | transistor cycles |
-| correction (ps) | -31.5 | -41.6 | -55.1 | transistor cycles |
+| correction (ps) | -31.5 | -40.8 | -55.1 | transistor cycles |
 | correction in the model (ps) | -66.3 | -54.7 | -62.6 | loop model |
-| oscillator against its fit (MHz) | -0.047 | -0.109 | -0.113 | transistor cycles |
+| oscillator against its fit (MHz) | -0.047 | -0.108 | -0.113 | transistor cycles |
 | VTUNE ripple at 2 f0 (mVpp) | 66.5 | 55.1 | 74.4 | transistor cycles |
 | power (mW) | 21.73 | 20.43 | 23.14 | transistor cycles, last 50 ns |
-| CPU (s) | 1644 | 2051 | 2721 | whole bench |
+| CPU (s) | 1644 | 1455 | 2721 | whole bench |
 
 A negative correction is against the step. Both corrections are net of the motion that the model shows from the same state without the step.
 
@@ -54,8 +54,8 @@ The oscillator's wells put 55 to 74 mVpp of 2 f0 ripple on VTUNE in the transist
 
 ## CPU
 
-The bench exceeds its target at every corner. At tt it took 1644 CPU s with device bypass in the settling run, against 1925 s before. The settling run took 917 s of it, the transistor probe 158 s (mostly its operating point), the ten cycles 343 s and the presets 191 s. The machine ran other simulations at the same time (load average 3 to 6), so the same runs can take less on their own. See the note on the settling run's time points for the profile of every run.
+The bench exceeds its target at every corner. With device bypass in the settling run it took 1644 CPU s at tt and 1455 s at ss, against 1925 s and 2051 s before. The ff figures are from the run before bypass (2721 s). The settling run took 917 s of it, the transistor probe 158 s (mostly its operating point), the ten cycles 343 s and the presets 191 s. The machine ran other simulations at the same time (load average 3 to 6), so the same runs can take less on their own. See the note on the settling run's time points for the profile of every run.
 
 ## Runs
 
-`benches/pll_bench.py loop --corner tt`, `--corner ss` and `--corner ff`, standalone, on the schematic, with the circuits of the PFD's linear mode. The tt column comes from the run with device bypass in the settling run. The ss and ff columns come from the runs before it, without bypass.
+`benches/pll_bench.py loop --corner tt`, `--corner ss` and `--corner ff`, standalone, on the schematic, with the circuits of the PFD's linear mode. The tt and ss columns come from the runs with device bypass in the settling run. The ff column comes from the run before it, without bypass, because the bench has not been run at ff with bypass.
