@@ -54,7 +54,7 @@ The oscillator's wells put 55 to 74 mVpp of 2 f0 ripple on VTUNE in the transist
 
 ## CPU
 
-The bench exceeds its target at every corner. With device bypass in the settling run it took 1644 CPU s at tt and 1455 s at ss, against 1925 s and 2051 s before. The ff figures are from the run before bypass (2721 s). The settling run took 917 s of it, the transistor probe 158 s (mostly its operating point), the ten cycles 343 s and the presets 191 s. The machine ran other simulations at the same time (load average 3 to 6), so the same runs can take less on their own. See the note on the settling run's time points for the profile of every run.
+The bench exceeds its target at every corner. With device bypass in the settling run it took 1644 CPU s at tt and 1455 s at ss, against 1925 s and 2051 s before. The ff figures are from the run before bypass (2721 s). At tt the settling run took 917 s of it, the transistor probe 158 s (mostly its operating point), the ten cycles 343 s and the presets 191 s. The machine ran other simulations at the same time (load average 3 to 6), so the same runs can take less on their own. See the note on the settling run's time points for the profile of every run.
 
 ## Runs
 
