@@ -18,8 +18,12 @@ OUTER = 0.3
 BANK_SETTLE = 10e-9
 BANK_STOP = 20e-9
 
-# Pump transient: one settling cycle, then one cycle at each REF-to-DIV offset
-OFFSETS = (0.0, -150e-12, -50e-12, 50e-12, 150e-12)
+# Pump transient: settling cycles at zero offset, then the offsets out and back
+# The pump takes about 80 ns to recover from its start at ss and still drifts by a
+# few fC a cycle after that, so the offsets run in a palindrome, which takes a
+# linear drift out of the slope.
+SETTLE_CYCLES = 6
+OFFSETS = (-150e-12, -50e-12, 50e-12, 150e-12, 150e-12, 50e-12, -50e-12, -150e-12)
 EDGE = 200e-12
 FIRST_EDGE = 2e-9
 
@@ -293,12 +297,13 @@ def pump_gains(context, scales, levels, name):
     """Pump gain at each (scale, CP level), from the charge per cycle over REF-to-DIV offsets."""
     period = 1 / FREF
     points = ["0 0"]
-    for cycle, offset in enumerate(OFFSETS):
+    cycles = (0.0,) * SETTLE_CYCLES + OFFSETS
+    for cycle, offset in enumerate(cycles):
         rise = FIRST_EDGE + cycle * period + offset
         points += [f"{rise - EDGE / 2:.5e} 0", f"{rise + EDGE / 2:.5e} {context.vdd}",
                    f"{rise + period / 2 - EDGE / 2:.5e} {context.vdd}",
                    f"{rise + period / 2 + EDGE / 2:.5e} 0"]
-    stop = FIRST_EDGE + len(OFFSETS) * period
+    stop = FIRST_EDGE + len(cycles) * period
     pins = {f"t{bit}": (TRIM >> bit) & 1 for bit in range(5)}
     pins["hold"] = 0
     controls = "\n".join(f"R{pin} {pin} {'vdda' if level else '0'} 1k" for pin, level in pins.items())
@@ -315,8 +320,8 @@ def pump_gains(context, scales, levels, name):
         period=f"{period:.4e}", div=" ".join(points), runs="\n".join(runs))
     context.run(name, deck)
 
-    # REF's mid-swing edges; the first cycle only settles the pump
-    edges = FIRST_EDGE + np.arange(len(OFFSETS)) * period
+    # REF's mid-swing edges of the measured cycles
+    edges = FIRST_EDGE + np.arange(SETTLE_CYCLES, len(cycles)) * period
     gains = {}
     for index, case in enumerate(cases):
         path = context.folder / f"{name}_{index}.txt"
@@ -325,7 +330,7 @@ def pump_gains(context, scales, levels, name):
         data = np.loadtxt(path, ndmin=2)
         if data.shape[1] != 2:
             raise BenchError(f"{path}: {data.shape[1]} columns, 2 expected")
-        slope, zero = charge_slope(data[:, 0], data[:, 1], edges[1:], OFFSETS[1:], period)
+        slope, zero = charge_slope(data[:, 0], data[:, 1], edges, OFFSETS, period)
         gains[case] = slope
         progress(f"pump at S = {case[0]}, CP {case[1]:.3f} V: {slope * 1e6:.1f} uA, "
                  f"{zero * 1e15:.2f} fC at zero offset")
