@@ -1,36 +1,75 @@
 # Odis-Requant
 
-Odis-Requant is a fractional-N clock synthesiser IP on SKY130 (sky130A). It makes 2.34 to 2.46 GHz from a 100 MHz reference, as the sampling clock of a high-speed data converter, from 1.8 V ±5 % over -40 to 100 °C. It is a type-II charge-pump loop with a 1 MHz bandwidth. Its divider is driven by a second-order successive requantizer in place of a delta-sigma modulator, so that the running sums t[n] and t²[n] of the quantization error carry no spurs for pump mismatch to turn into tones.
+Odis-Requant is a fractional-N clock synthesiser IP on SKY130 (sky130A). It makes 2.34 to 2.46 GHz from a 100 MHz reference, as the sampling clock of a high-speed data converter, from 1.8 V ±5 % over -40 to 100 °C. It is a type-II charge-pump loop with a 1 MHz bandwidth. Its divider is driven by a second-order successive requantizer in place of a delta-sigma modulator, so that the running sums t[n] and t²[n] of the quantization error carry no spurs for the pump's mismatch to turn into tones.
 
 ```
  REF ──► pfd ──UP/DN──► chargepump ──CP──► loopfilter ──VTUNE──► vco ══TP/TN══► cmlbuf ══► OUTP/OUTN
-          ▲   │ EARLY, PWIN, REFCK  ▲ T, S, HOLD                 ▲ B         ║  (coil outside)
+          ▲   │ EARLY, PWIN, REFCK  ▲ T, S, HOLD, LIN             ▲ B         ║  (coil outside)
           │   ▼                     │                            │           ║
           │  logic ─────────────────┴────────────────────────────┘           ║
           │   │ P = N - 16                                                   ║
           └─DIV ◄─────────────────── mmd (16 to 31) ◄════════════════════════╝
 ```
 
+The logic acquires lock with the PFD in its tri-state mode. Once the lock detector declares lock, it raises LIN and the PFD enters its linear mode, in which DN runs from DIV to REF and UP from REF to DIV delayed by D, so both currents act in every cycle and the pump's charge is a straight line in the phase whatever the mismatch of its currents. The loop then sits with REF near DIV + D/2, outside the span of T_vco·t[n], and the trim centres the pump's null there. This is the charge-pump linearisation of "Second and Third-Order Successive Requantizers for Spurious Tone Reduction in Low-Noise Fractional-N PLLs" (E. Familier and I. Galton, section "Charge Pump Linearization"), with D made inside the PFD instead of by a second divider output.
+
 ## Results
 
-This is the first landing: every block is a first-cut schematic, the requantizer is the only logic, and the loop locks at tt, ss and ff. Every other row of the specification stands on the open list (signoff/pending) with its reason.
+Each row of the specification, with its figure at tt, ss and ff. Every figure comes from the schematic (no block is drawn yet), either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The bench runs named are standalone runs of `benches/pll_bench.py BENCH --corner C` or `signoff sim signoff/pll.toml BENCH --corner C` on the circuits of this commit. CI's own figures are in build/signoff/pll/report.json after `make test`.
 
-The table holds the figures of one CI run (`make test` on a clean clone, commit "Add estimated wire loads to six blocks"), bench `loop` of `signoff run signoff/pll.toml`. "Settling run" figures come from transistor bias, PFD, pump and filter with the phase-domain oscillator and divider models fitted at the corner; "transistor cycles" figures come from every block on transistors. Every block is simulated from its schematic, none from an extracted layout.
+| Row | Limit | tt | ss | ff | Run, source |
+|---|---|---|---|---|---|
+| range_low | f_min ≤ 2.34 GHz | 2.186 | 2.097 | 2.282 | osc bench, schematic |
+| range_high | f_max ≥ 2.46 GHz | 2.608 | 2.511 | 2.711 | osc bench, schematic |
+| band_overlap | ≥ 1/3 of a band | 0.63 | 0.58 | 0.67 | osc bench, schematic |
+| bandwidth | 0.75 to 1.25 MHz | 0.91 to 1.01 | 0.95 to 1.03 | 0.91 to 1.00 | gain bench (AC of the filter with the oscillator's input, measured pump gain and Kvco), schematic; worst over the words and both ends of the window |
+| phase_margin | ≥ 55° | 62.0 | 59.0 | 61.9 | gain bench, schematic |
+| ref_spur | ≤ -45 dBc | -52.5 | -51.7 | -53.7 | pump bench, PFD in its linear mode, schematic |
+| static_phase_error | ≤ 25 ps | 1.96 | 9.08 | 3.66 | pump bench after the trim search, linear mode, schematic |
+| static_phase_error_mismatch | ≤ 25 ps, 10 samples | 0.37 to 8.25 | | | pump bench, ten fixed-seed samples at tt, schematic |
+| frac_spur | ≤ -45 dBc | -51.3 | -50.8 | -51.5 | model bench, 64 words at 1 kHz resolution, the corner's post-trim linear-mode curve (schematic pump) in the loop model |
+| frac_spur_stretch | ≤ -55 dBc (stretch) | -51.3 | -50.8 | -51.5 | same run; not met |
+| jitter | ≤ 1.5 ps at tt | 7.01 | | | model bench, estimate by source; out of reach (open list) |
+| jitter_sr3 | ≤ 1.5 ps (stretch) | not built | | | open list |
+| lock_time | ≤ 25 µs | 15.05 | 16.05 | 16.55 | model bench: the RTL sequencer and band search around the loop model from reset release |
+| power | ≤ 90 mW at tt | 21.7 | 20.4 | 23.1 | loop bench, ten transistor cycles, schematic |
+| lock_typical, locked | lock at every corner | 1 | 1 | 1 | loop bench, settling run and ten transistor cycles, schematic |
+| model_agreement | ≤ 20 % | 2.6 | 3.6 | 3.9 | loop bench, loop model against the settling run on the same moduli |
+| divider | 0 miscounts | 0 | 0 | 0 | divider bench, 1.9 and 2.9 GHz, moduli 16 to 31 and a random sequence, schematic |
+| output_swing | ≥ 600 mVpp | 1075 | 1177 | 950 | outbuf bench, 2.46 GHz into 200 fF, schematic |
+| oscillator_oxide (own row) | ≤ 1.95 V | 1.823 | 1.730 | 1.916 | osc bench, every band and the VTUNE window, schematic |
+| requantizer_bit_exact | 0 | 0 | | | logic bench (RTL in Verilator against model/requant.py) |
+| requantizer_sum | 0 | 0 of 1197 periods | | | logic bench |
+| requantizer_range | ≤ 4 | 4 | | | logic bench |
+| t_spurs, t2_spurs | ≤ 6 dB | 3.49, 3.46 | | | logic bench, model/spectra.py |
+| t2_spurs_control | ≥ 6 dB | 63 | | | logic bench, dithered second-order delta-sigma modulator |
+| s_spurs, t3_spurs | ≤ 6 dB (stretch) | 3.49, 3.51 | | | logic bench |
+| control_bench | 0 failures | 0 | | | logic bench, the RTL in Icarus around the loop model |
+| reset_unknowns | 0 | 0 | | | logic bench, Icarus reset test with DIV stopped |
+| route_violations and slack rows | | not built | | | open list (the logic's flow script) |
 
-| Figure | tt | ss | ff | Run, source |
+The logic rows run once, since no transistor corner bears on RTL simulation. The layout's rows come with the drawn PFD and pump.
+
+## Crossed corners
+
+Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there, before the PFD's linear mode was added (schematic):
+
+| Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| Locked (row lock_typical at tt, row locked at every corner) | yes | yes | yes | both runs |
-| Settling of the 1 ns REF step to 10 ps (20-cycle mean of the corrected offset) | 2.78 us | 3.53 us | 2.04 us | settling run, schematic and models |
-| Corrected REF-to-DIV offset over the last 20 cycles, largest distance from its mean | 15.1 ps | 15.4 ps | 16.1 ps | settling run, schematic and models |
-| Trend of the 20-cycle VTUNE means | 0.27 mV | 0.29 mV | 0.21 mV | settling run, schematic and models |
-| DIV periods with a wrong count of oscillator cycles, of 10 | 0 | 0 | 0 | transistor cycles, schematic |
-| VTUNE change over the first 10 cycles, transistors and models | -183.6 / -168.8 mV | -166.9 / -147.2 mV | -251.0 / -187.6 mV | both runs |
-| Band and VTUNE preset for 2.41 GHz | 7, 1.176 V | 11, 0.984 V | 3, 1.083 V | oscillator runs, schematic |
-| Oscillator gain at the preset | 78.2 MHz/V | 85.5 MHz/V | 75.6 MHz/V | oscillator runs, schematic |
-| Power of the analog blocks over the last 50 ns of the ten cycles (row power, at most 90 mW at tt) | 21.1 mW | 19.5 mW | 22.6 mW | transistor cycles, schematic |
-| CPU time of the loop bench, one corner | 1535 s | 1464 s | 1606 s | whole bench, one thread |
+| bw_mhz (worst) | 0.898 | 0.826 | 0.879 | 0.900 |
+| pm_deg | 60.9 | 61.9 | 61.7 | 60.6 |
 
-The full transistor loop is too slow for CI. `make loop-full` runs it at tt for 5.5 us with every block on transistors, at a time step of at most T_vco/50. One run of it, made with the circuits of the first commit (before six blocks got their estimated wire loads), simulated 2.04 us in 66.5 CPU minutes at a steady rate, so the whole run needs about 3 CPU hours a corner, six times the 30 minutes that the specification allows. Its lock verdict is not recorded yet.
+The pump bench ran at ss_cold and ff_hot_low in the linear mode (schematic):
+
+| Figure | ss_cold | ff_hot_low |
+|---|---|---|
+| spe_ps | 4.04 | 2.10 |
+| ref_spur_dbc | -51.2 | -51.4 |
+| curve departure over ±1 ns (ps) | 1.15 | 7.94 |
+| tri-state reset overlap (ps) | 372 | 312 |
+| amplifier gain, least over the window | 24,206 | 19,516 |
+
+The oscillator, divider and buffer benches ran at all four crossed corners, and the pump bench in its tri-state mode, before the PFD's linear mode was added. They failed first at ss_cold (oscillator start-up, the bias block's second operating point) and ss_passives_low (divider), and each failure was mended and is described in its note under doc/notes. Still open: Kvco flatness at ff_hot_low (8.5 % against ±8 %), and the curve's departure at ff and ff_hot_low (5.22 and 7.94 ps) against the drawn pump's 5 ps. The pump bench has not run at ss_passives_low and ff_passives_high in its linear mode.
 
 ## Set-up
 
@@ -39,56 +78,80 @@ You need these tools on the machine:
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on signoff/pending. |
-| ngspice 45 with XSPICE d_cosim and its Icarus link (ivlng) | All circuit simulation |
-| Icarus Verilog 13 | The requantizer inside ngspice, and the RTL tests |
-| sky130A under `$PDK_ROOT` | Device models (libs.tech/combined) |
-| Python 3.11 | Benches and measurements; `make` installs numpy and pytest in build/venv |
-
-Two commands do everything on a fresh machine:
+| ngspice 45 with XSPICE d_cosim and its Icarus link (ivlng) | Circuit simulation, with the requantizer as RTL inside the loop bench |
+| Icarus Verilog 13 | The logic around the loop model (control bench) and the RTL tests |
+| Verilator 5 | The requantizer against its Python reference over long runs (logic bench), and lint |
+| Yosys with read_slang | Synthesis of the logic onto sky130_fd_sc_hd in the unit tests |
+| sky130A under `$PDK_ROOT` | Device models (libs.tech/combined) and the standard cells |
+| Python 3.11 | Benches, measurements and the model; `make` installs numpy, scipy, numba, python-control, pytest and cocotb in build/venv |
 
 | Command | What it runs |
 |---|---|
 | `make` | The loop bench at tt, standalone, and prints its figures (`make CORNER=ss` for another corner) |
+| `make bench BENCH=pump CORNER=ss` | One bench at one corner through `signoff sim` |
 | `make test` | What CI runs: the unit tests, `signoff run signoff/pll.toml`, and the open list |
-| `make loop-full` | The whole transistor loop for 5.5 us at tt, which takes hours (see below) |
+| `make control-full` | The control bench at full length (R4 for 2 ms after lock, R5 in 1 MHz steps), about 10 CPU minutes |
+| `make loop-full` | The whole transistor loop for 5.5 µs at tt, about 3 CPU hours |
 
-## Loop bench
+A bench prints each figure as `name = value` in the unit of its row, and its CPU time as `cpu_s`. Each run works in its own folder under build/, and no bench reads another's results.
 
-`benches/pll_bench.py loop` is a command bench of signoff/pll.toml with every leaf block as a cell. At each corner it does the following:
+## Benches
 
-1. It finds the band and VTUNE for 2.41 GHz from short runs of the transistor oscillator with its real loads (bias, divider and output buffer), and fits the oscillator gain there.
-2. The settling run: bias, PFD, charge pump and loop filter on transistors, with the oscillator and divider as phase-domain models fitted in step 1 (benches/behavioural). The requantizer runs as RTL inside ngspice's d_cosim. REF starts 1 ns behind the first DIV edge, and the run lasts 5.5 us.
-3. Ten reference cycles with every block on transistors, started from the same state. They must show the right count of oscillator cycles in every DIV period and a VTUNE correction of the same sign as the settling run's.
-4. It prints `locked`, which is 1 only when the settling run is locked and step 3 holds, and the supply power of the analog blocks over the last 50 ns of step 3.
+Each bench is a sub-command of `benches/pll_bench.py` and a command bench of signoff/pll.toml, run at tt, ss and ff (the logic bench once). A bench builds its own decks from $SIGNOFF_HEADER and circuits/, runs ngspice with one thread in its own folder, and shares no results with another bench.
 
-The full transistor loop takes about 3 CPU hours a corner (see Results), so CI uses these two runs, as the specification allows, and the full loop is the make target `loop-full`.
+| Bench | What it runs | Figures |
+|---|---|---|
+| osc | The oscillator with its bias, first divider cell and output buffer, VTUNE through the filter: every band at six VTUNE points, start-up loop gain in band 0, oxide and junction voltages | f_min_ghz, f_max_ghz, overlap_min, V and Kvco of every band, kvco_flatness_pct, vox_max_v, startup_gain |
+| gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz, pm_deg (worst over the words and both ends of the window), HOLD settling |
+| pump | PFD, pump, bias and filter: the trim search in the linear mode, the post-trim charge-versus-phase curve over ±1 ns, gain and null at the window's ends, the reference spur with the oscillator's gain, the tri-state reset overlap and PWIN | spe_ps, ref_spur_dbc, curve departure, overlap and PWIN thresholds |
+| divider | The multi-modulus divider from a tank-like differential source at 1.9 and 2.9 GHz, every fixed modulus 16 to 31 and a random sequence in 19 to 28 | miscounts |
+| outbuf | The output buffer at 2.46 GHz into 200 fF differential | swing_mvpp, duty |
+| model | The pump bench's trim and linear-mode curve at the corner, then the loop model over 64 words, the noise budget, and the RTL sequencer around the model from reset | frac_spur_dbc with its spur table, jitter_ps by source, lock_us |
+| logic | The requantizer in Verilator against its Python reference, sums over every aligned period, spectra of t, t², s and t³, the delta-sigma control, the control bench and the Icarus reset test | the logic rows |
+| loop | The settling run (transistor bias, PFD, pump and filter, phase-domain oscillator and divider fitted at the corner, the requantizer as RTL in d_cosim) from a 1 ns phase error, the loop model on the same moduli, then ten reference cycles on transistors alone, started in lock with LIN high and a 200 ps step | locked, settle_us, model_err_pct, miscounts, step correction, vtune_ripple_2f0_mv, power_mw |
 
-Lock is judged as follows. The requantizer logs its modulus N[k] at every DIV edge. Because each DIV edge moves by T_vco·t[n], with t[n] the running sum of N[k] - Nint - α, the REF-to-DIV offset is judged after adding T_vco·t[n]. The loop is locked when, over the last 20 reference cycles, the corrected offset stays within 50 ps of its mean and the 20-cycle means of VTUNE over the last 100 cycles show a trend of less than 2 mV a window. The requantizer moves single 20-cycle means by a few millivolts in a loop that is locked, so a trend is judged rather than the last step (see the note on VTUNE means under doc/notes). The divider sets each period from the P registered one DIV edge earlier.
+The whole transistor loop is too slow for CI (about 2.4 CPU hours a corner), so the loop bench runs the specification's two runs in its place. `make loop-full` runs it; its verdict with the present circuits is not recorded yet.
 
 ## Blocks
 
-One block a file under circuits/, each a hand-written SPICE subcircuit on sky130_fd_pr devices with junction areas and estimated wire loads. The coil's pi model is the only ideal network.
+One block a file under circuits/, each a hand-written SPICE subcircuit on sky130_fd_pr devices with junction areas, estimated wire loads and the reason for each size beside the device. The coil's pi model is the only ideal network.
 
-| Block | Ports | First cut | Figures from its block deck at tt (schematic) |
-|---|---|---|---|
-| bias | VDD VSS IB_VCO IB_DIV IB_BUF IB_AMP VMID | Beta multiplier in weak inversion with res_high_po and start-up, PMOS mirror outputs, VMID from a res_high_po divider and an LVT push-pull follower | 101.9, 51.1, 51.1, 20.5 uA; VMID 0.8495 V; start-up 0.30 us; 211 uW for core and VMID |
-| pfd | VDD VSS REF DIV UP UPB DN DNB EARLY PWIN REFCK | NAND reset flops, NOR reset with 262 ps overlap, complementary outputs through pass gates, NOR arbiter with filter and hold latch, PWIN from a four-stage delay | UP - DN within 2.4 ps of the phase offset; arbiter offset -1.9 ps; PWIN at 1.51 ns; 0.148 mW |
-| chargepump | VDD VSS UP UPB DN DNB IB_AMP VMID HOLD T0..T4 S0..S2 CP | VMID forced across res_high_po, cascoded steering with a dummy branch held at CP by a unity-gain amplifier, 5-bit up trim, 3-bit scale | 299.6 / 300.4 uA at S = 4; trim step 0.621 %; 0.89 mW |
-| loopfilter | CP VTUNE HOLD VMID VSS | C2 5.3 pF, R1 6.7 kOhm with C1 140 pF, R3 6.7 kOhm with C3 2 pF, NMOS hold switches | zero at 170 kHz; HOLD settles in 718 ns |
-| vco | VDD VSS VTUNE B0..B3 TP TN IB_VCO | Complementary cross-coupled pairs, x40 tail, three staggered pfet_01v8 varactor segments per side, 4-bit MIM bank | 2.21 to 2.66 GHz in 16 bands; 82 MHz/V at 2.41 GHz; 3.7 mA |
-| coil | TP TN VSS | Pi model: 2 nH with 3.016 Ohm for Q of 10 at 2.4 GHz, 30 fF a side | |
-| div23_cml | VDD VSS INP INN MODIN P MODOUT OUT IB_DIV | CML 2/3 cell with differential latch inputs and a CML-to-CMOS converter | 1.35 mA at 2.41 GHz |
-| div23_tspc | VDD VSS CK MODIN P MODOUT OUT | TSPC 2/3 cell | |
-| cmlbuf | VDD VSS INP INN OUTP OUTN IB_BUF | Two CML stages (1.5 and 4 mA) with res_high_po loads | 998 mVpp into 200 fF at 2.46 GHz; 5.4 mA |
+| Block | Ports | Design |
+|---|---|---|
+| bias | VDD VSS IB_VCO IB_DIV IB_BUF IB_AMP VMID | Beta multiplier with res_high_po and start-up, PMOS mirror outputs, VMID from a divider and an LVT follower |
+| pfd | VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK | Tri-state PFD with a reset overlap of 240 to 390 ps, and a linear mode (LIN high) in which DN runs from DIV to REF and UP from REF to DIV after an RC delay D of 2.6 to 5.2 ns over the corners; arbiter for EARLY held until the next REF edge; PWIN window |
+| chargepump | VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0..T4 S0..S2 CP | Cascoded steering pairs that make before they break, a dummy branch held at CP by a two-stage amplifier, 5-bit up trim, 3-bit scale; currents halved in the linear mode |
+| loopfilter | CP VTUNE HOLD VMID VSS | R1 5.6 kOhm with C1 176 pF, C2 2.1 pF, R3 6.5 kOhm; C3 is the oscillator's VTUNE input with its 1 pF decoupling |
+| vco | VDD VSS VTUNE B0..B3 TP TN IB_VCO | Complementary cross-coupled pairs, staggered varactors, 4-bit MIM bank, oxide kept under 1.95 V |
+| coil | TP TN VSS | Pi model: 2 nH, Q of 10 at 2.4 GHz |
+| div23_cml, div23_tspc, mmd | see circuits/mmd.sp | One CML and three TSPC 2/3 cells, dividing by 16 + P, P registered at each DIV edge |
+| cmlbuf | VDD VSS INP INN OUTP OUTN IB_BUF | Two CML stages with res_high_po loads |
+| pll | the blocks' pins, REF, OUTP/OUTN, HOLD, LIN | Top level with the coil |
 
-The multi-modulus divider (mmd: one div23_cml, three div23_tspc, a hold register for P0..P2 and a retiming flop) divides by 16 + P, with P registered at DIV edge k setting the period from edge k+1. Its block deck counted no period wrong over 64 random words in 19..28 at 1.9, 2.41 and 2.9 GHz at tt, and at 2.9 GHz at ss and ff. The top level, pll, joins the blocks and the coil.
+## Logic
 
-These block figures come from each block's own deck in benches/blocks, run with `benches/run_deck.py` on the schematic with ideal bias currents and estimated loads, and are not yet signoff figures. They were measured before bias, chargepump, div23_cml, div23_tspc, loopfilter and vco got their own estimated wire loads. Rerun after that change, every oscillator band sits about 11 MHz lower, the divider still counted no period wrong at 2.9 GHz at ss, the bias currents, pump currents and filter settling moved by less than 1 %, and the pump's charge at zero width went from -0.37 to -0.42 fC.
+The logic (rtl/, one module a file) holds the requantizer (requant2.sv), the start-up sequencer, band search by frequency count, the trim, the lock detector, the register block, the pump scale table, the divider's phase step and the synchronisers and handshakes between the REFCK and DIV domains. Its top is pll_logic. The requantizer's bit-exact Python reference is model/requant.py.
 
-The requantizer is rtl/requant2.sv, with its bit-exact Python reference in model/requant.py. The word Nint·2^16 + FRAC enters the pipeline whole. Each of the sixteen stages adds a sequence s_d[n] with the parity of its input and halves the sum. Each stage chooses its running sum t_d from -2..2 with the input's parity, with |t_d| = 2 one time in four when the parity is even so that the mean of t_d² is the same for either parity, and with the sign against the running sum of t_d, so that s_d is second-order shaped. Random choices come from a 127-bit LFSR (x^127 + x^63 + 1), three bits a stage a cycle, with no other dither. P = N - 16 is registered on DIV and held at 3 while HOLD is asserted.
+The sequencer runs the band search at modulus 19 with HOLD asserted, closes the loop, waits for lock, then raises LIN and trims the pump once by binary search. Lock is declared after 256 clean cycles of a REF-minus-DIV edge difference that is never cleared, and lost on a drift of two edges or four PWIN cycles.
+
+| Address | Register | Fields (bits, reset) |
+|---|---|---|
+| 0 | CTRL | enable (0, 1), auto calibration (1, 1), relock on loss (2, 1), modulator order (4:3, 2; 3 reserved), linear enable (5, 1), phase step in VCO periods (8:6, 4); resets to 0x137 |
+| 1 | NINT | integer part (4:0, 24), shadowed until FRAC is written |
+| 2 | FRAC | 2^16·alpha (15:0, 6554); the write commits NINT and FRAC together, and a NINT other than 23 or 24 commits nothing and sets the word error |
+| 3 | BAND | code (3:0, 0), override (8, 0) |
+| 4 | TRIM | code (4:0, 16), override (8, 0) |
+| 5 | ICP | scale (2:0, 4), override (8, 0) |
+| 6 | STATUS (read) | locked (0), loss of lock (1, sticky, write 1 to clear), cal_done (2), cal_fail (3), trim_done (4), word error (5), lin (6), band (11:8), trim (20:16), scale (26:24) |
+
+Output lin of pll_logic drives the PFD's LIN input. It rises seven REFCK cycles after the lock flag, after the divider has advanced by CTRL[8:6] VCO periods, and falls on loss of lock, a new search or HOLD. The trim starts 512 REFCK cycles after LIN rises, and the lock detector ignores PWIN for 64 cycles after it.
+
+## Open items
+
+signoff/pending lists every row, cell and fault that is not built or not met, with its reason, and CI prints it. The main ones are the jitter row (out of reach with the second-order requantizer, three attempts in doc/notes), the layout of the PFD and pump, the logic's flow rows, the whole transistor loop's verdict and the CPU time of the benches.
 
 ## Documents
 
-- doc/design_review.rst: the design review's failing cases, fixes and the test or run that covers each.
-- doc/notes/: one note for each design failure met, with its cause and fix.
-- signoff/pending: every row, cell and fault not yet built or met, with its reason.
+- doc/design_review.rst: the design review's failing cases, their fixes and the test or run that covers each.
+- doc/notes/: one note for each design failure met, with its cause, fix and run.
+- signoff/pending: the open list.
