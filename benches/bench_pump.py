@@ -2,7 +2,9 @@
 import math
 import os
 import re
+import resource
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
@@ -52,6 +54,7 @@ SLOPE_MOST = 500e-6
 FAR_CODE = 0
 CODE_SETTLE_CYCLES = 3
 NULL_CYCLES = 3
+NULL_AGREE = 0.3e-12
 HOLD_SETTLE_CYCLES = 2
 THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
@@ -72,6 +75,7 @@ PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
 PWIN_PAIRING = 9e-9
 PWIN_RECOVERY_CYCLES = 2
+PWIN_BEYOND = 2
 
 # Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
 SPREAD = 0.83e-9
@@ -137,6 +141,22 @@ class Session:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             env={**os.environ, "SPICE_USERINIT_DIR": str(context.folder)})
         self.send([])
+        self.start_cpu = self.cpu()
+        self.last_cpu = self.start_cpu
+
+    def cpu(self):
+        """CPU seconds that ngspice has used so far."""
+        try:
+            fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return math.nan
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def lap(self):
+        """CPU seconds since the last lap."""
+        now = self.cpu()
+        spent, self.last_cpu = now - self.last_cpu, now
+        return spent
 
     def send(self, commands, stopping=False):
         """Send commands and return what ngspice printed for them; any error fails the bench.
@@ -175,6 +195,7 @@ class Session:
         return loopmeasure.read_raw(self.folder / f"{name}.raw")
 
     def close(self):
+        progress(f"{self.name}: {self.cpu():.1f} CPU s, {self.start_cpu:.1f} s of them to start")
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -548,6 +569,7 @@ class LockRun:
         self.advance(stop_time(len(self.rises)))
         self.vectors = self.session.vectors(self.session.name, self.saved)
         figures = cycle_figures(self.vectors, self.vdd, range(first, len(self.rises)), pairing=self.pairing)
+        progress(f"{self.session.name}: cycles {first} to {len(self.rises) - 1}, {self.session.lap():.1f} CPU s")
         # Follow the placement error halfway, because it drifts by a picosecond over a run and
         # scatters by about as much from cycle to cycle at ss
         if first == 0 and self.measure_delay:
@@ -661,6 +683,14 @@ def settled_offset(offsets, charges, slope=None):
     return float(offsets[0] - charges[0] / slope), slope
 
 
+def null_converged(estimates, agree=NULL_AGREE):
+    """Whether the last two null estimates agree, so a further cycle would not move the null."""
+    estimates = np.asarray(estimates, dtype=float)
+    if not np.all(np.isfinite(estimates)):
+        raise BenchError("a null estimate is not finite")
+    return estimates.size >= 2 and abs(estimates[-1] - estimates[-2]) <= agree
+
+
 def threshold_probe(offsets, early, reach=THRESHOLD_REACH):
     """Next offset to try for EARLY's threshold: the middle of the bracket, or past the reads
     towards the side not yet seen, by the reach or by their spread if that is larger, so a
@@ -756,9 +786,13 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             Part of a cycle's charge is still on the pump's own output capacitance when its
             window closes, so a cycle far from the null moves the next cycle's reading.
             """
+            estimates = []
             for _ in range(NULL_CYCLES):
                 figures = note(run.cycles([offset]))
                 offset = settled_offset(figures["offsets"], figures["charges"], slope)[0]
+                estimates.append(offset)
+                if null_converged(estimates):
+                    break
             return offset
 
         # Take the null of the far code
@@ -874,9 +908,9 @@ def logic_run(context, header, result, vlock):
         # Sweep each side outwards from the settled offset
         # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
         # cycle or two after it. The loop returns to the settled offset between the sides.
-        early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
+        early = pwin_sweep(run, settled + PWIN_DISTANCES)
         run.cycles([settled] * PWIN_RECOVERY_CYCLES)
-        late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
+        late = pwin_sweep(run, settled - PWIN_DISTANCES)
         vectors = run.vectors
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
@@ -886,6 +920,33 @@ def logic_run(context, header, result, vlock):
             **{f"{name}_linear": value for name, value in
                pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
                                np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
+
+
+def pwin_sweep(run, offsets, beyond=PWIN_BEYOND):
+    """Cycles at the offsets in turn, until PWIN has been set in the last few of them.
+
+    The DIV placement is corrected once after the sweep, as for one call of cycles, so the
+    placements do not follow the far cycles one by one.
+    """
+    delay = run.delay
+    found, pwin = [], []
+    for offset in offsets:
+        run.delay = delay
+        figures = run.cycles([offset])
+        found.append(figures["offsets"][0])
+        pwin.append(figures["pwin"][0])
+        if sweep_done(pwin, beyond):
+            break
+    run.delay = delay + 0.5 * float(np.mean(np.array(found) - np.asarray(offsets[:len(found)], dtype=float)))
+    return {"offsets": np.array(found), "pwin": np.array(pwin)}
+
+
+def sweep_done(pwin, beyond=PWIN_BEYOND):
+    """Whether PWIN was set in each of the last few cycles of an outward sweep."""
+    pwin = np.asarray(pwin)
+    if pwin.ndim != 1 or np.any((pwin != 0) & (pwin != 1)):
+        raise BenchError("PWIN reads are not logic levels")
+    return pwin.size >= beyond and bool(pwin[-beyond:].all())
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
@@ -1027,6 +1088,12 @@ def curve_figures(result, prefix=""):
     }
 
 
+def finished_cpu():
+    """CPU seconds of the bench's finished ngspice runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(context):
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2
@@ -1047,9 +1114,13 @@ def run(context):
         figures[f"gain_{name}_ua"] = found["gain_a"] * 1e6
         figures[f"offset_{name}_ps"] = found["offset_s"] * 1e12
 
+    progress(f"post-trim curve done, {finished_cpu():.0f} CPU s in ngspice")
     ripple = ripple_run(context, context.header, result, vlock)
+    progress(f"ripple done, {finished_cpu():.0f} CPU s in ngspice")
     logic = logic_run(context, context.header, result, vlock)
+    progress(f"logic done, {finished_cpu():.0f} CPU s in ngspice")
     band, kvco = oscillator_gain(context, context.header, vlock)
+    progress(f"oscillator gain done, {finished_cpu():.0f} CPU s in ngspice")
     overlap = np.mean(logic["widths_s"])
     up, down = ripple["widths_s"]
     figures.update({
@@ -1076,8 +1147,10 @@ def run(context):
         figures[f"drive_offset_{name}_ps"] = found["offset_s"] * 1e12
         figures[f"drive_nonlinearity_{name}_ps"] = found["departure_s"] * 1e12
     figures["drive_nonlinearity_ps"] = max(found["departure_s"] for found in drive.values()) * 1e12
+    progress(f"drive done, {finished_cpu():.0f} CPU s in ngspice")
     figures["amplifier_gain_min"] = amplifier_gains(context, context.header)
     figures.update(bias_figures(context, context.header))
+    progress(f"amplifier and bias done, {finished_cpu():.0f} CPU s in ngspice")
     for offset, charge in zip(result["offsets_s"] - result["settled_s"], result["charge_c"]):
         figures[f"curve_{curve_label(offset)}_fc"] = charge * 1e15
     return figures

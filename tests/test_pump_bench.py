@@ -390,3 +390,79 @@ def test_session_runs_stops_and_fails(tmp_path):
             session.send(["tran 10p 2n"], stopping=True)
         with pytest.raises(BenchError):
             session.send(["alter nosuchdevice dc = 1", "tran 10p 1n"])
+
+
+def test_null_converged():
+    print("null estimates that agree end the null's cycles")
+    assert not bp.null_converged([-1857.0e-12])
+    assert not bp.null_converged([-1855.0e-12, -1857.0e-12])
+    assert bp.null_converged([-1855.0e-12, -1857.2e-12, -1857.4e-12])
+    assert bp.null_converged([-1857.4e-12, -1857.2e-12])
+    assert not bp.null_converged([-1857.2e-12, -1857.2e-12 + 2 * bp.NULL_AGREE])
+    assert not bp.null_converged([-1857.2e-12 + 2 * bp.NULL_AGREE, -1857.2e-12])
+
+
+def test_null_converged_fails():
+    print("a null estimate that is not finite fails")
+    with pytest.raises(BenchError):
+        bp.null_converged([-1857e-12, math.nan])
+
+
+def test_sweep_done():
+    print("an outward PWIN sweep ends after two cycles in a row with PWIN set")
+    assert not bp.sweep_done([0, 0, 1])
+    assert not bp.sweep_done([1])
+    assert not bp.sweep_done([0, 1, 0, 1])
+    assert bp.sweep_done([0, 0, 1, 1])
+    assert bp.sweep_done([0, 1, 1], beyond=2)
+    assert not bp.sweep_done([0, 1, 1], beyond=3)
+
+
+def test_sweep_done_fails():
+    print("PWIN reads that are not logic levels fail")
+    with pytest.raises(BenchError):
+        bp.sweep_done([0, 0.5, 1])
+    with pytest.raises(BenchError):
+        bp.sweep_done([[0, 1], [1, 1]])
+
+
+class FakeRun:
+    """A lock run whose PWIN is set beyond a threshold and whose DIV lands 2 ps late."""
+
+    def __init__(self, threshold, centre):
+        self.threshold = threshold
+        self.centre = centre
+        self.delay = 100e-12
+        self.requested = []
+
+    def cycles(self, offsets):
+        self.requested += list(offsets)
+        self.delay += 1e-9
+        placed = np.asarray(offsets, dtype=float) + 2e-12
+        return {"offsets": placed, "pwin": (np.abs(placed - self.centre) > self.threshold).astype(int)}
+
+
+def test_pwin_sweep_stops_past_a_known_threshold():
+    print("each side's sweep stops two cycles past a 3.3 ns threshold")
+    centre = -1.86e-9
+    run = FakeRun(3.3e-9, centre)
+    early = bp.pwin_sweep(run, centre + bp.PWIN_DISTANCES)
+    assert len(run.requested) == 5
+    assert list(early["pwin"]) == [0, 0, 0, 1, 1]
+    assert run.delay == pytest.approx(100e-12 + 1e-12)
+    late = bp.pwin_sweep(run, centre - bp.PWIN_DISTANCES)
+    assert len(run.requested) == 10
+    thresholds = bp.pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
+                                     np.concatenate([early["pwin"], late["pwin"]]), centre=centre)
+    assert thresholds["pwin_ref_s"] == pytest.approx(3.252e-9, abs=1e-13)
+    assert thresholds["pwin_div_s"] == pytest.approx(3.248e-9, abs=1e-13)
+
+
+def test_pwin_sweep_runs_every_offset_when_pwin_stays_clear():
+    print("a sweep that never sees PWIN runs every offset and then fails in the thresholds")
+    run = FakeRun(10e-9, 0.0)
+    found = bp.pwin_sweep(run, bp.PWIN_DISTANCES)
+    assert len(run.requested) == len(bp.PWIN_DISTANCES)
+    with pytest.raises(BenchError):
+        bp.pwin_thresholds(np.concatenate([found["offsets"], -found["offsets"]]),
+                           np.concatenate([found["pwin"], found["pwin"]]))
