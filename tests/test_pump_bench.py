@@ -385,11 +385,20 @@ def test_session_runs_stops_and_fails(tmp_path):
         late = session.vectors("rc", "v(b)")
         assert np.interp(6e-9, late["time"], late["v(b)"]) == pytest.approx(1 - math.exp(-5), abs=2e-3)
 
+        print("reading ngspice's own CPU seconds")
+        used = session.cpu()
+        assert 0 <= session.start_cpu <= used < 60
+        assert session.lap() == pytest.approx(used - session.start_cpu, abs=0.05)
+        assert session.lap() == pytest.approx(0.0, abs=0.05)
+
         print("asking for a stop that the run never reaches, then sending a bad command")
         with pytest.raises(BenchError):
             session.send(["tran 10p 2n"], stopping=True)
         with pytest.raises(BenchError):
             session.send(["alter nosuchdevice dc = 1", "tran 10p 1n"])
+
+    print("a closed session has no CPU figure")
+    assert math.isnan(session.cpu())
 
 
 def test_null_converged():
