@@ -556,14 +556,18 @@ class LockRun:
         if commands:
             self.session.send(list(commands))
 
-    def cycles(self, offsets, commands=(), midway=()):
+    def cycles(self, offsets, commands=(), midway=(), ahead=()):
         """Send commands, run further cycles at these offsets and return their figures.
 
         Commands in midway are sent just after the first new REF edge, while REF is high.
+        DIV edges at the offsets in ahead are placed for the cycles that follow, because a
+        DIV edge that leads its REF edge by more than PERIOD - SAMPLE_AFTER falls before
+        this call's stop.
         """
         first = len(self.rises)
         self.rises += list(div_rises(offsets, self.delay, first))
-        self.session.send(list(commands) + [f"alter @vdiv[pwl] = [ {pwl(div_points(self.rises, self.vdd))} ]"])
+        placed = self.rises + list(div_rises(ahead, self.delay, len(self.rises)))
+        self.session.send(list(commands) + [f"alter @vdiv[pwl] = [ {pwl(div_points(placed, self.vdd))} ]"])
         if midway:
             self.advance(ref_edges(first + 1)[first] + REF_RAMP + MIDWAY_AFTER, midway)
         self.advance(stop_time(len(self.rises)))
@@ -930,9 +934,9 @@ def pwin_sweep(run, offsets, beyond=PWIN_BEYOND):
     """
     delay = run.delay
     found, pwin = [], []
-    for offset in offsets:
+    for index, offset in enumerate(offsets):
         run.delay = delay
-        figures = run.cycles([offset])
+        figures = run.cycles([offset], ahead=offsets[index + 1:index + 2])
         found.append(figures["offsets"][0])
         pwin.append(figures["pwin"][0])
         if sweep_done(pwin, beyond):

@@ -443,9 +443,11 @@ class FakeRun:
         self.centre = centre
         self.delay = 100e-12
         self.requested = []
+        self.ahead = []
 
-    def cycles(self, offsets):
+    def cycles(self, offsets, ahead=()):
         self.requested += list(offsets)
+        self.ahead.append(list(ahead))
         self.delay += 1e-9
         placed = np.asarray(offsets, dtype=float) + 2e-12
         return {"offsets": placed, "pwin": (np.abs(placed - self.centre) > self.threshold).astype(int)}
@@ -459,6 +461,7 @@ def test_pwin_sweep_stops_past_a_known_threshold():
     assert len(run.requested) == 5
     assert list(early["pwin"]) == [0, 0, 0, 1, 1]
     assert run.delay == pytest.approx(100e-12 + 1e-12)
+    assert run.ahead == [[offset] for offset in centre + bp.PWIN_DISTANCES[1:6]]
     late = bp.pwin_sweep(run, centre - bp.PWIN_DISTANCES)
     assert len(run.requested) == 10
     thresholds = bp.pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
@@ -472,6 +475,7 @@ def test_pwin_sweep_runs_every_offset_when_pwin_stays_clear():
     run = FakeRun(10e-9, 0.0)
     found = bp.pwin_sweep(run, bp.PWIN_DISTANCES)
     assert len(run.requested) == len(bp.PWIN_DISTANCES)
+    assert run.ahead[-1] == []
     with pytest.raises(BenchError):
         bp.pwin_thresholds(np.concatenate([found["offsets"], -found["offsets"]]),
                            np.concatenate([found["pwin"], found["pwin"]]))
