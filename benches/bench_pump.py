@@ -75,7 +75,6 @@ PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
 PWIN_PAIRING = 9e-9
 PWIN_RECOVERY_CYCLES = 2
-PWIN_BEYOND = 2
 
 # Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
 SPREAD = 0.83e-9
@@ -556,18 +555,14 @@ class LockRun:
         if commands:
             self.session.send(list(commands))
 
-    def cycles(self, offsets, commands=(), midway=(), ahead=()):
+    def cycles(self, offsets, commands=(), midway=()):
         """Send commands, run further cycles at these offsets and return their figures.
 
         Commands in midway are sent just after the first new REF edge, while REF is high.
-        DIV edges at the offsets in ahead are placed for the cycles that follow, because a
-        DIV edge that leads its REF edge by more than PERIOD - SAMPLE_AFTER falls before
-        this call's stop.
         """
         first = len(self.rises)
         self.rises += list(div_rises(offsets, self.delay, first))
-        placed = self.rises + list(div_rises(ahead, self.delay, len(self.rises)))
-        self.session.send(list(commands) + [f"alter @vdiv[pwl] = [ {pwl(div_points(placed, self.vdd))} ]"])
+        self.session.send(list(commands) + [f"alter @vdiv[pwl] = [ {pwl(div_points(self.rises, self.vdd))} ]"])
         if midway:
             self.advance(ref_edges(first + 1)[first] + REF_RAMP + MIDWAY_AFTER, midway)
         self.advance(stop_time(len(self.rises)))
@@ -912,9 +907,9 @@ def logic_run(context, header, result, vlock):
         # Sweep each side outwards from the settled offset
         # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
         # cycle or two after it. The loop returns to the settled offset between the sides.
-        early = pwin_sweep(run, settled + PWIN_DISTANCES)
+        early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
         run.cycles([settled] * PWIN_RECOVERY_CYCLES)
-        late = pwin_sweep(run, settled - PWIN_DISTANCES)
+        late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
         vectors = run.vectors
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
@@ -924,33 +919,6 @@ def logic_run(context, header, result, vlock):
             **{f"{name}_linear": value for name, value in
                pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
                                np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
-
-
-def pwin_sweep(run, offsets, beyond=PWIN_BEYOND):
-    """Cycles at the offsets in turn, until PWIN has been set in the last few of them.
-
-    The DIV placement is corrected once after the sweep, as for one call of cycles, so the
-    placements do not follow the far cycles one by one.
-    """
-    delay = run.delay
-    found, pwin = [], []
-    for index, offset in enumerate(offsets):
-        run.delay = delay
-        figures = run.cycles([offset], ahead=offsets[index + 1:index + 2])
-        found.append(figures["offsets"][0])
-        pwin.append(figures["pwin"][0])
-        if sweep_done(pwin, beyond):
-            break
-    run.delay = delay + 0.5 * float(np.mean(np.array(found) - np.asarray(offsets[:len(found)], dtype=float)))
-    return {"offsets": np.array(found), "pwin": np.array(pwin)}
-
-
-def sweep_done(pwin, beyond=PWIN_BEYOND):
-    """Whether PWIN was set in each of the last few cycles of an outward sweep."""
-    pwin = np.asarray(pwin)
-    if pwin.ndim != 1 or np.any((pwin != 0) & (pwin != 1)):
-        raise BenchError("PWIN reads are not logic levels")
-    return pwin.size >= beyond and bool(pwin[-beyond:].all())
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
