@@ -18,7 +18,7 @@ The trim search still runs into the loop filter, where the loop really settles, 
 
 The curve is then taken at the final code with CP held at the lock level by the bench, so no cycle depends on its neighbours. The hold is a source behind a resistor that the session closes before it starts a fresh transient, so the operating point puts the dummy node at CP. Closing it in the running loop instead stepped CP, and the first points of the curve at ss read up to 9 ps low after one cycle of hold and 5.5 ps low after three, while the dummy amplifier followed. The lock runs keep their largest step at 50 ps. A held curve at tt then agrees with one at reltol 1e-5 and 20 ps within 0.08 fC about a common offset of 0.18 fC, and runs 1.5 times faster than at 200 ps, which rejects more steps. The loop filter's effect on the null is printed as filter_null_shift_ps: the ripple run puts the filter back at the settled offset and reads -0.5 ps at tt.
 
-The bench does not reach its CPU targets of 150 CPU seconds for a nominal run, 60 for a mismatch sample and 20 for the post-trim curve. At tt a lock cycle costs about 7 CPU seconds and each ngspice start about 9, and the post-trim curve takes about 33 cycles in a mismatch sample and 6 more for the window's ends in the nominal run. A mismatch sample took 301 to 444 CPU seconds at tt, and the nominal run 540 at tt, 650 at ss and 799 at ff.
+The bench's CPU time, by step and cycle, is given in the note on the pump bench's CPU time.
 
 ## Runs
 
