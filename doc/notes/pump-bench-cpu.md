@@ -60,10 +60,12 @@ The bench keeps the null's early end and the CPU figures in its progress lines. 
 | Run | Cycles in the curve session before, after | CPU s before | CPU s after |
 |---|---|---|---|
 | nominal tt | 37, 37 | 536 | 438 (655 in a run at 2859bc1 with the same 37 cycles in the curve session) |
-| nominal ss | 36, 36 | 650 | SS_AFTER |
-| nominal ff | FF_CYCLES | 799 | FF_AFTER |
+| nominal ss | 36, 36 | 650 | 501 |
+| nominal ff | 38, 38 | 799 | 693 |
 | tt sample 1 | 34, 34 | 294 | 413 |
 | tt sample 2 | 33, 31 | 345 | 364 |
+
+At ff every figure of the table above reads as in the run before. At ss they do too, except offset_low_ps and offset_high_ps (-17.44 and -2.96 against -15.51 and -1.36 ps), whose run before predates the window's ends being taken about the settled offset.
 
 With the deliberate fault of the dummy amplifier (tests/faults/pump_dummy_amplifier.patch) applied to a copy, `signoff sim signoff/pll.toml pump --corner tt --samples 0` still misses static_phase_error with 516.2 ps at tt, in 529 CPU s.
 
