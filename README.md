@@ -34,7 +34,7 @@ Each row of the specification, with its figure at tt, ss and ff. Every figure co
 | lock_time | ≤ 25 µs | 15.05 | 16.05 | 16.55 | model bench: the RTL sequencer and band search around the loop model from reset release |
 | power | ≤ 90 mW at tt | 21.7 | 20.4 | 23.1 | loop bench, ten transistor cycles, schematic |
 | lock_typical, locked | lock at every corner | 1 | 1 | 1 | loop bench, settling run and ten transistor cycles, schematic |
-| model_agreement | ≤ 20 % | 2.6 | 3.6 | 3.9 | loop bench, loop model against the settling run on the same moduli |
+| model_agreement | ≤ 20 % | 2.5 | 3.5 | 3.9 | loop bench, loop model against the settling run on the same moduli |
 | divider | 0 miscounts | 0 | 0 | 0 | divider bench, 1.9 and 2.9 GHz, moduli 16 to 31 and a random sequence, schematic |
 | output_swing | ≥ 600 mVpp | 1075 | 1177 | 950 | outbuf bench, 2.46 GHz into 200 fF, schematic |
 | oscillator_oxide (own row) | ≤ 1.95 V | 1.823 | 1.730 | 1.916 | osc bench, every band and the VTUNE window, schematic |
