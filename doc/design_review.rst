@@ -123,11 +123,10 @@ figures. A case that is not built or not met stands on the open list
      - Measure it at the first landing, and use the specification's two runs in
        CI if it does.
      - The loop bench prints cpu_s, and CI prints its wall and CPU time. The
-       loop bench took 1644 and 1455 CPU s at tt and ss in its last standalone
-       runs on a shared machine, and 2721 s at ff before device bypass was
-       added to its settling run, against 600 s (loop_bench_cpu). The whole
-       transistor loop takes about 2.4 CPU hours a corner, so CI runs the two
-       runs that the specification allows (loop_full_verdict).
+       loop bench took 1382, 1317 and 1690 CPU s at tt, ss and ff in the CI
+       run, against 600 s (loop_bench_cpu). The whole transistor loop takes
+       about 2.4 CPU hours a corner, so CI runs the two runs that the
+       specification allows (loop_full_verdict).
    * - R11
      - serious
      - A second-order quantizer leaves at least 2.6 ps of jitter at 1.0 MHz
@@ -167,7 +166,7 @@ figures. A case that is not built or not met stands on the open list
        sample, and compute frac_spur_dbc from the worst curve at the corner.
      - Pump bench: every mismatch sample measures its curve after trim (post-
        trim bend 1.8 to 8.1 ps over ten samples at tt in the tri-state mode,
-       0.47 to 1.66 ps in the linear mode). Model bench: the worst post-trim
+       0.95 to 1.45 ps in the linear mode). Model bench: the worst post-trim
        curve of ten fixed-seed samples at every corner
        (tests/test_bench_model.py picks the worst in either order). Model bench
        frac_spur_dbc -51.3, -50.8 and -51.5 dBc at tt, ss and ff with each
@@ -203,8 +202,8 @@ figures. A case that is not built or not met stands on the open list
        the charge is straight in the phase whatever the mismatch. This is the
        charge-pump linearisation of the published design. Acquisition stays in
        the tri-state mode.
-     - Pump bench in the linear mode at tt, ss and ff: curve departure 0.82,
-       1.49 and 5.22 ps (0.47 to 1.66 ps over ten samples at tt), spe_ps 1.96,
+     - Pump bench in the linear mode at tt, ss and ff: curve departure 1.11,
+       1.49 and 5.22 ps (0.95 to 1.45 ps over ten samples at tt), spe_ps 1.96,
        9.08 and 3.66, ref_spur_dbc -52.5, -51.7 and -53.7 (schematic). Model
        bench frac_spur_dbc -51.3, -50.8 and -51.5 dBc. Control bench cases
        l1_switch, l2_relock and l3_tristate (RTL around the model).
@@ -247,7 +246,7 @@ figures. A case that is not built or not met stands on the open list
      - Pump bench in the tri-state mode: departure from a straight line 3.1,
        4.0 and 2.5 ps with the real PFD after trim, and at most 2.1 ps with the
        drawn row's drive, at tt, ss and ff (schematic). In the linear mode the
-       post-trim curve departs 0.82, 1.49 and 5.22 ps (the last above the drawn
+       post-trim curve departs 1.11, 1.49 and 5.22 ps (the last above the drawn
        pump's 5 ps, pump_post_trim_mismatch_bend).
    * - F4
      - major
@@ -327,10 +326,10 @@ figures. A case that is not built or not met stands on the open list
        MHz), and every transistor run now takes steps of T/50.
      - Loop bench at tt, ss and ff: the ten transistor cycles run within 0.04,
        0.11 and 0.11 MHz of the fit, model_err_pct 2.5, 3.5 and 3.9 %, settling
-       3.47, 3.45 and 3.45 us (schematic). The ten cycles take back less of a
-       200 ps step than the model (-31.5 ps at tt, where the model took back
-       -64.2 ps in the run before device bypass), and the whole transistor loop
-       has not run with the present circuits (loop_full_verdict).
+       3.47, 3.45 and 3.42 us (schematic, CI run). The ten cycles take back
+       less of a 200 ps step than the model (-31.5 against -66.3 ps at tt), and
+       the whole transistor loop has not run with the present circuits
+       (loop_full_verdict).
    * - F11
      - minor
      - Start-up loop gain at ss in band 0 is 1.85.

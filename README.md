@@ -15,7 +15,7 @@ The logic acquires lock with the PFD in its tri-state mode. Once the lock detect
 
 ## Results
 
-Each row of the specification, with its figure at tt, ss and ff. Every figure comes from the schematic (no block is drawn yet), either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The bench runs named are standalone runs of `benches/pll_bench.py BENCH --corner C` or `signoff sim signoff/pll.toml BENCH --corner C` on the circuits of this commit. CI's own figures are in build/signoff/pll/report.json after `make test`.
+Each row of the specification, with its figure at tt, ss and ff. Every figure comes from the schematic (no block is drawn yet), either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Design review with S5 and F1 to F15 and the runs that cover them"), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -92,6 +92,8 @@ You need these tools on the machine:
 | `make test` | What CI runs: the unit tests, `signoff run signoff/pll.toml`, and the open list |
 | `make control-full` | The control bench at full length (R4 for 2 ms after lock, R5 in 1 MHz steps), about 10 CPU minutes |
 | `make loop-full` | The whole transistor loop for 5.5 µs at tt, about 3 CPU hours |
+
+One CI run (`make test` on a clean clone with an empty HOME, 8 cores) took 55 min 28 s of wall time and 252.4 CPU minutes, against about 150 CPU minutes that would let a 2-core machine finish within CI's 120 minutes. The pump, loop and model benches take most of it, and the open list says so (ci_cpu_time).
 
 A bench prints each figure as `name = value` in the unit of its row, and its CPU time as `cpu_s`. Each run works in its own folder under build/, and no bench reads another's results.
 
