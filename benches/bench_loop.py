@@ -226,6 +226,34 @@ def find_band(context):
 
 # Oscillator in the loop's surroundings, at its settled bias
 
+@dataclass
+class SettledWindow:
+    crossings: np.ndarray
+    frequency: float
+    vtune: float
+    averages: dict
+    coil_peak: float
+
+
+def settled_window(wave, start, stop, inside, name):
+    """Frequency, mean VTUNE and inner-node averages over one window of a settled oscillator run."""
+    inside_window = (wave["time"] >= start + OSC_SKIP) & (wave["time"] <= stop)
+    crossings = loopmeasure.rising_edges(wave["time"][inside_window],
+                                         (wave["v(tp)"] - wave["v(tn)"])[inside_window], 0.0)
+    if crossings.size < 40:
+        raise BenchError(f"the oscillator ran {crossings.size} cycles in a window of {name}")
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+    def mean(vector):
+        return float(np.mean(loopmeasure.window_means(wave["time"], wave[vector], crossings)))
+
+    # the coil's series resistor carries the coil current, so its peak voltage is the
+    # differential preset at which the coil starts with its full current
+    coil = (wave["v(xcoil.mid)"] - wave["v(tn)"])[inside_window]
+    return SettledWindow(crossings, frequency, mean("v(vtune)"),
+                         {node: mean(f"v({node})") for node in inside}, float(np.max(np.abs(coil))))
+
+
 def settled_oscillator(context, band, guess):
     """Frequency, gain and VTUNE load of the oscillator at two VTUNE levels near guess,
     each measured after the oscillator's slow bias nodes have settled."""
@@ -262,23 +290,11 @@ def settled_oscillator(context, band, guess):
 
     points = []
     for start, stop in (first, second):
-        inside_window = (wave["time"] >= start + OSC_SKIP) & (wave["time"] <= stop)
-        crossings = loopmeasure.rising_edges(wave["time"][inside_window],
-                                             (wave["v(tp)"] - wave["v(tn)"])[inside_window], 0.0)
-        if crossings.size < 40:
-            raise BenchError(f"the oscillator ran {crossings.size} cycles in a window of the settled run")
-        frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
-        vtune = float(np.mean(loopmeasure.window_means(wave["time"], wave["v(vtune)"], crossings)))
+        found = settled_window(wave, start, stop, inside, "the settled run")
         # ngspice gives the current into the source's positive node, so the load is its negative
-        load = -float(np.mean(loopmeasure.window_means(wave["time"], wave["i(vcp)"], crossings)))
-        averages = {node: float(np.mean(loopmeasure.window_means(wave["time"], wave[f"v({node})"],
-                                                                  crossings)))
-                    for node in inside}
-        # the coil's series resistor carries the coil current, so its peak voltage is the
-        # differential preset at which the coil starts with its full current
-        coil = (wave["v(xcoil.mid)"] - wave["v(tn)"])[inside_window]
-        points.append((vtune, frequency, load, averages, float(np.max(np.abs(coil)))))
-        progress(f"band {band} settled: {frequency / 1e6:.2f} MHz at VTUNE {vtune:.4f} V")
+        load = -float(np.mean(loopmeasure.window_means(wave["time"], wave["i(vcp)"], found.crossings)))
+        points.append((found.vtune, found.frequency, load, found.averages, found.coil_peak))
+        progress(f"band {band} settled: {found.frequency / 1e6:.2f} MHz at VTUNE {found.vtune:.4f} V")
 
     # The filter's C1 is still charging through R1 in the second window, so only the
     # first window's source current is the oscillator's own load on VTUNE.
@@ -315,19 +331,10 @@ def polished_oscillator(context, fit, vtune):
     context.run("osc_polish", deck.replace("ISTART tp tn PULSE(0 1m 10p 20p 20p 200p 1)\n", ""))
     wave = loopmeasure.read_raw(context.folder / "osc_polish.raw")
 
-    inside_window = (wave["time"] >= start + OSC_SKIP) & (wave["time"] <= stop)
-    crossings = loopmeasure.rising_edges(wave["time"][inside_window],
-                                         (wave["v(tp)"] - wave["v(tn)"])[inside_window], 0.0)
-    if crossings.size < 40:
-        raise BenchError(f"the oscillator ran {crossings.size} cycles in the polishing run's window")
-    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
-    level = float(np.mean(loopmeasure.window_means(wave["time"], wave["v(vtune)"], crossings)))
-    averages = {node: float(np.mean(loopmeasure.window_means(wave["time"], wave[f"v({node})"], crossings)))
-                for node in inside}
-    coil = (wave["v(xcoil.mid)"] - wave["v(tn)"])[inside_window]
-    progress(f"band {fit.band} settled again: {frequency / 1e6:.2f} MHz at VTUNE {level:.4f} V")
-    return OscillatorFit(fit.band, level, frequency, fit.gain, fit.curvature, fit.load_current,
-                         averages, float(np.max(np.abs(coil))))
+    found = settled_window(wave, start, stop, inside, "the polishing run")
+    progress(f"band {fit.band} settled again: {found.frequency / 1e6:.2f} MHz at VTUNE {found.vtune:.4f} V")
+    return OscillatorFit(fit.band, found.vtune, found.frequency, fit.gain, fit.curvature,
+                         fit.load_current, found.averages, found.coil_peak)
 
 
 # Filter and the oscillator's VTUNE input at the corner

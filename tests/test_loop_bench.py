@@ -462,3 +462,28 @@ def test_cpu_ledger_fails_on_a_run_without_its_report():
     bl.CpuClock().watch(context)
     with pytest.raises(BenchError):
         context.run("settle", "tran 1n 1u\nrusage all")
+
+
+# Settled oscillator window
+
+def settled_wave(frequency=2.4e9, stop=60e-9):
+    time = np.arange(0, stop, 1 / (frequency * 50))
+    swing = np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "v(tp)": 0.9 + swing / 2, "v(tn)": 0.9 - swing / 2,
+            "v(vtune)": np.full_like(time, 0.84), "v(xvco.gate)": 0.6 + 0.01 * swing,
+            "v(xcoil.mid)": 0.9 - swing / 2 + 0.05 * np.cos(2 * np.pi * frequency * time)}
+
+
+def test_settled_window_reads_a_known_oscillator():
+    print("checking the settled window on a 2.4 GHz sine")
+    found = bl.settled_window(settled_wave(), 10e-9, 50e-9, ["xvco.gate"], "a test run")
+    assert found.frequency == pytest.approx(2.4e9, rel=1e-4)
+    assert found.vtune == pytest.approx(0.84, abs=1e-9)
+    assert found.averages["xvco.gate"] == pytest.approx(0.6, abs=1e-4)
+    assert found.coil_peak == pytest.approx(0.05, rel=1e-2)
+
+
+def test_settled_window_refuses_a_short_window():
+    print("checking that a window of too few cycles fails")
+    with pytest.raises(bl.BenchError, match="cycles in a window of a test run"):
+        bl.settled_window(settled_wave(), 10e-9, 20e-9, ["xvco.gate"], "a test run")
