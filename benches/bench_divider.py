@@ -3,6 +3,7 @@ import random
 
 import numpy as np
 
+from bench_osc import cpu_seconds, time_points
 from benchlib import ROOT, BenchError, DeckTemplate, progress
 from loopmeasure import MeasurementError, mean_power, read_raw, rising_edges
 
@@ -64,8 +65,9 @@ Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 @{tank}
 
 * Keep the usual trtol with the XSPICE word sequencer in the deck, because
-* ngspice otherwise cuts it to 1 and takes twice the steps
-.option klu xtrtol=7
+* ngspice otherwise cuts it to 1 and takes twice the steps. Device bypass skips
+* the idle later cells and the bias, about a seventh of the run.
+.option klu xtrtol=7 bypass=1
 
 * divide
 XDUT vdiv 0 inp inn p0 p1 p2 p3 div ib_div mmd
@@ -99,6 +101,7 @@ set filetype=binary
 save v(inp) v(inn) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.mod2) v(xdut.mod3) v(xdut.out1)
 + v(xdut.xcell1.state_p) v(xdut.xcell1.state_n) i(vdiv)
 tran @{step} @{stop} 0 @{step}
+rusage tranpoints traniter
 write @{raw}
 .endc
 .end
@@ -284,7 +287,9 @@ def run_case(context, name, frequency, moduli):
         frequency_ghz=f"{frequency / 1e9:g}", tank=tank_source(context.corner, frequency),
         clock_to_q=f"{clock_to_q(context.corner):.4g}",
         step=f"{1 / (STEPS_PER_CYCLE * frequency):.4g}", stop=f"{stop:.5g}", raw=f"{name}.raw")
-    context.run(name, text)
+    log = context.run(name, text)
+    steps, iterations = time_points(log)
+    progress(f"{name}: {steps} time points, {iterations} iterations, {cpu_seconds():.0f} CPU s so far")
     return measure_case(context, name, read_raw(context.folder / f"{name}.raw"), moduli)
 
 

@@ -14,15 +14,20 @@ HOLD_SETTLE_BAND = 1e-3
 INNER = 0.2
 OUTER = 0.3
 
+# The profile points are timed from 14 to 22 ns, which moves the worst crossover
+# by 0.2 % and the margin by 0.1 deg against 22 to 32 ns. Their steps are T/50 at
+# VMID's frequency with room for 0.3 V of tuning and the two-point bank's error.
+PROFILE_SETTLE = 14e-9
+PROFILE_STOP = 22e-9
+PROFILE_CEILING = 1.04
+
 # The two bank points only pick bands, so a few MHz of settling does not matter
 BANK_SETTLE = 10e-9
 BANK_STOP = 20e-9
 
 # Pump transient: settling cycles at zero offset, then the offsets out and back
-# The pump takes about 80 ns to recover from its start at ss and still drifts by a
-# few fC a cycle after that, so the offsets run in a palindrome, which takes a
-# linear drift out of the slope.
-SETTLE_CYCLES = 6
+# in a palindrome, which takes a linear drift out of the slope
+SETTLE_CYCLES = 3
 OFFSETS = (-150e-12, -50e-12, 50e-12, 150e-12, 150e-12, 50e-12, -50e-12, -150e-12)
 EDGE = 200e-12
 FIRST_EDGE = 2e-9
@@ -115,7 +120,11 @@ CEARLY early 0 5f
 CPWIN pwin 0 5f
 CREFCK refck 0 20f
 
+* Start with UP and DN low. An operating point found with UP on left the pump at ss
+* recovering for about 80 ns, which the palindrome did not take out.
+.ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 .options method=trap
+.option klu
 .control
 set noaskquit
 @{runs}
@@ -313,12 +322,15 @@ def pump_gains(context, scales, levels, name):
     for index, (scale, level) in enumerate(cases):
         runs += [f"alter vs{bit} dc = {context.vdd * ((scale >> bit) & 1):.4f}" for bit in range(3)]
         runs += [f"alter vcp dc = {level:.5f}", f"tran 2p {stop:.4e} 0 50p",
+                 "rusage tranpoints traniter",
                  f"wrdata {name}_{index}.txt i(vcp)", "destroy all"]
     deck = DeckTemplate(PUMP_DECK).substitute(
         header=context.header, netlist=context.netlist, controls=controls,
         first=f"{FIRST_EDGE - EDGE / 2:.4e}", edge=f"{EDGE:.3e}", high=f"{period / 2 - EDGE:.4e}",
         period=f"{period:.4e}", div=" ".join(points), runs="\n".join(runs))
-    context.run(name, deck)
+    log = context.run(name, deck)
+    count, iterations = bench_osc.time_points(log)
+    progress(f"{name}: {len(cases)} runs, {count} time points, {iterations} iterations")
 
     # REF's mid-swing edges of the measured cycles
     edges = FIRST_EDGE + np.arange(SETTLE_CYCLES, len(cycles)) * period
@@ -399,8 +411,9 @@ def run(context):
     # Profile the bands of the lowest and highest words about VMID
     offsets = (-OUTER, -INNER, INNER, OUTER)
     cases = [(band, centre + offset) for band in ends_of_range for offset in offsets]
+    ceilings = [PROFILE_CEILING * middle(band) for band, _ in cases]
     swept = bench_osc.measure(context, cases, "gain_profiles", keep_stress=False, common_mode=start,
-                              stop=bench_osc.PROFILE_STOP, settle=bench_osc.PROFILE_SETTLE)
+                              stop=PROFILE_STOP, settle=PROFILE_SETTLE, ceilings=ceilings)
     measured = {}
     for band in ends_of_range:
         profile = [(point.vcp, point.frequency) for point in swept if point.band == band]
@@ -420,9 +433,12 @@ def run(context):
     # Filter with the oscillator's input, and the pump, at both ends
     cases = [(band, level) for band in ends_of_range for level in levels]
     responses = dict(zip(cases, filter_response(context, cases, "gain_filter")))
+    progress(f"filter responses done, {bench_osc.cpu_seconds():.0f} CPU s so far")
     scales = sorted({scale for _, scale, _ in chosen})
     pumps = pump_gains(context, scales, levels, "gain_pump")
+    progress(f"pump gains done, {bench_osc.cpu_seconds():.0f} CPU s so far")
     settle = hold_settling(context, (low, high), "gain_hold")
+    progress(f"hold settling done, {bench_osc.cpu_seconds():.0f} CPU s so far")
 
     # Open loop for every word at both ends
     bandwidths, margins = [], []

@@ -1,5 +1,6 @@
 """Oscillator bench"""
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,24 +15,29 @@ WINDOW_TOP_DROP = 0.55
 COUNT_RESOLUTION = 7.4e6
 TARGETS = {"low": 2.34e9, "high": 2.46e9}
 
-# Time step is T/50 at 2.85 GHz, above the highest band at ff
+# Time step is T/50 at 2.85 GHz, above the highest band at ff, unless a case
+# comes with a frequency ceiling. Each bank point is timed over 8 ns, 16 cycles
+# or more, from 16 ns after its start.
 STEP = 7e-12
-SETTLE = 30e-9
-STOP = 40e-9
+STEPS_PER_CYCLE = 50
+SETTLE = 16e-9
+STOP = 24e-9
 MIN_AMPLITUDE = 0.2
-MIN_CYCLES = 20
+MIN_CYCLES = 15
 
 # The tank starts from its running common mode, found once from band 8 at VMID
 CALIBRATION_BAND = 8
 CALIBRATION_STOP = 20e-9
 START_SWING = 0.04
 
-# Profile of a used band, in shares of its estimated reach about VMID. Its gains are
-# differences of neighbouring points, whose settling errors largely cancel, so the
-# profile settles for less time than the bank.
+# Profile of a used band, in shares of its estimated reach about VMID. Its local
+# gains are differences of neighbouring points 10 to 15 MHz apart, and the VTUNE
+# tail after the start still moves them, so the profile settles for longer than
+# the bank. Its steps come from the bank fit's frequency with a margin.
 PROFILE = (-1.0, -1 / 3, 1 / 3, 1.0)
 PROFILE_SETTLE = 22e-9
 PROFILE_STOP = 32e-9
+CEILING_MARGIN = 1.02
 
 DECK = """Oscillator with its loads, VTUNE fed through the loop filter
 .include @{header}
@@ -119,6 +125,24 @@ class Point:
 def window(vdd):
     """VTUNE window and its centre VMID."""
     return WINDOW_LOW, vdd - WINDOW_TOP_DROP, (vdd - 0.1) / 2
+
+
+# Run statistics
+
+def cpu_seconds():
+    """CPU seconds spent so far by this bench and the simulators it started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def time_points(log):
+    """Transient time points and iterations of every run in an ngspice log, from its rusage lines."""
+    points = [int(value) for value in re.findall(r"(?m)^Transient timepoints\s*=\s*(\d+)", log)]
+    iterations = [int(value) for value in re.findall(r"(?m)^Transient iterations\s*=\s*(\d+)", log)]
+    if not points or len(points) != len(iterations):
+        raise BenchError("the ngspice log lacks its transient statistics")
+    return points[-1], iterations[-1]
 
 
 # Waveform measurements
@@ -244,15 +268,27 @@ def deck_nodes(ports, devices):
     return nodes
 
 
-def measure(context, cases, name, keep_stress=True, common_mode=None, stop=STOP, settle=SETTLE):
+def case_steps(count, ceilings=None):
+    """Time step of each case: STEP, or T/50 at the case's frequency ceiling."""
+    if ceilings is None:
+        return [STEP] * count
+    if len(ceilings) != count or not all(ceiling > 0 for ceiling in ceilings):
+        raise BenchError(f"{len(ceilings)} frequency ceilings for {count} cases")
+    return [1 / (STEPS_PER_CYCLE * ceiling) for ceiling in ceilings]
+
+
+def measure(context, cases, name, keep_stress=True, common_mode=None, stop=STOP, settle=SETTLE,
+            ceilings=None):
     """Run each (band, vcp) case once in one ngspice process and measure it.
 
     With common_mode given, every case starts with the tank there, so the coupling
     capacitors begin near their running charge and the 20 ns settling of the varactor
-    gates and of VTUNE through R3 is left to the settling time alone.
+    gates and of VTUNE through R3 is left to the settling time alone. ceilings, one
+    frequency a case, set each case's step to T/50 there instead of STEP.
     """
     if not cases:
         raise BenchError("no oscillator case to run")
+    steps = case_steps(len(cases), ceilings)
     text = subcircuit(context.netlist, "vco")
     if text is None:
         raise BenchError(f"no vco subcircuit in {context.netlist}")
@@ -263,14 +299,15 @@ def measure(context, cases, name, keep_stress=True, common_mode=None, stop=STOP,
         vectors |= {f"v({node})" for node in nodes.values() if node != "0"}
     saved = " ".join(sorted(vectors))
 
-    runs = []
-    for index, (band, vcp) in enumerate(cases):
+    runs = [f"save {saved}"]
+    for index, ((band, vcp), step) in enumerate(zip(cases, steps)):
         if not 0 <= band < BANDS:
             raise BenchError(f"band {band} is outside 0..{BANDS - 1}")
         runs.append(f"alter vcp dc = {vcp:.5f}")
         for bit, level in enumerate(band_pins(band)):
             runs.append(f"alter vb{bit} dc = {context.vdd * level:.4f}")
-        runs += [f"tran {STEP:.3e} {stop:.3e} 0 {STEP:.3e}",
+        runs += [f"tran {step:.4e} {stop:.3e} 0 {step:.4e}",
+                 "rusage tranpoints traniter",
                  f"write {name}_{index}.raw {saved}",
                  "destroy all"]
     start = "" if common_mode is None else (
@@ -278,16 +315,22 @@ def measure(context, cases, name, keep_stress=True, common_mode=None, stop=STOP,
     analysis = DeckTemplate(TRAN).substitute(runs="\n".join(runs), start=start)
     deck = DeckTemplate(DECK).substitute(header=context.header, netlist=context.netlist,
                                          vcp=f"{cases[0][1]:.5f}", analysis=analysis)
-    context.run(name, deck)
+    log = context.run(name, deck)
+    count, iterations = time_points(log)
+    progress(f"{name}: {len(cases)} runs, {count} time points, {iterations} iterations, "
+             f"{cpu_seconds():.0f} CPU s so far")
 
     points = []
-    for index, (band, vcp) in enumerate(cases):
+    for index, ((band, vcp), step) in enumerate(zip(cases, steps)):
         wave = loopmeasure.read_raw(context.folder / f"{name}_{index}.raw")
         missing = vectors - set(wave)
         if missing:
             raise BenchError(f"{name}_{index}.raw lacks {sorted(missing)[0]}")
         values = oscillation(wave["time"], wave["v(tp)"], wave["v(tn)"], wave["v(vtune)"], settle)
         point = Point(band, vcp, *values)
+        if point.frequency * step > 1 / STEPS_PER_CYCLE:
+            raise BenchError(f"band {band} at CP {vcp:.3f} V ran at {point.frequency / 1e6:.1f} MHz, "
+                             f"only {1 / (point.frequency * step):.1f} steps a cycle")
         if keep_stress:
             inside = wave["time"] >= settle
             zero = np.zeros(int(inside.sum()))
@@ -383,6 +426,12 @@ def overlaps(table, low, high):
     shares = [(table[(band, round(high, 6))] - table[(band + 1, round(low, 6))]) / ranges[band]
               for band in range(BANDS - 1)]
     return ranges, shares
+
+
+def expected_frequency(table, band, level, levels):
+    """A band's frequency at any level, interpolated between the table's levels."""
+    levels = sorted(levels)
+    return float(np.interp(level, levels, [table[(band, round(value, 6))] for value in levels]))
 
 
 def used_band(table, centre, target):
@@ -517,8 +566,9 @@ def run(context):
         half = min(expected_reach(table, band, centre, low, high), centre - low - 0.02, high - centre - 0.02)
         cases += [(band, level) for level in [low] + [centre + share * half for share in PROFILE] + [high]]
     progress(f"profiles of bands {sorted(set(used.values()))}")
+    ceilings = [CEILING_MARGIN * expected_frequency(table, band, level, levels) for band, level in cases]
     swept = measure(context, cases, "osc_profiles", common_mode=start,
-                    stop=PROFILE_STOP, settle=PROFILE_SETTLE)
+                    stop=PROFILE_STOP, settle=PROFILE_SETTLE, ceilings=ceilings)
     points += swept
     profiles = {band: [(point.vcp, point.frequency) for point in swept if point.band == band]
                 for band in set(used.values())}

@@ -331,6 +331,36 @@ def test_measure_runs_each_case_in_one_deck(tmp_path):
     assert points[1].stress == pytest.approx(1.8, abs=0.01)
 
 
+@pytest.mark.filterwarnings("ignore")
+def test_measure_steps_each_case_from_its_ceiling(tmp_path):
+    print("running the 2.4 GHz stand-in tank at T/50 of a 2.5 GHz ceiling, then of a 1.2 GHz one")
+    context = FakeContext(tmp_path)
+    point = osc.measure(context, [(0, 0.6)], "ceiling", ceilings=[2.5e9])[0]
+    assert point.frequency == pytest.approx(2.4e9, rel=1e-4)
+    assert "tran 8.0000e-12 " in (tmp_path / "ceiling.sp").read_text()
+    with pytest.raises(BenchError, match="steps a cycle"):
+        osc.measure(context, [(0, 0.6)], "coarse", ceilings=[1.2e9])
+
+
+def test_case_steps_need_one_ceiling_a_case():
+    print("checking steps from ceilings and refusing a missing or zero ceiling")
+    assert osc.case_steps(2) == [osc.STEP, osc.STEP]
+    assert osc.case_steps(2, [2e9, 2.5e9]) == pytest.approx([10e-12, 8e-12])
+    with pytest.raises(BenchError):
+        osc.case_steps(2, [2e9])
+    with pytest.raises(BenchError):
+        osc.case_steps(1, [0.0])
+
+
+def test_expected_frequency_interpolates_between_levels():
+    print("interpolating a band's frequency between the table's three levels")
+    table = {(3, 0.45): 2.30e9, (3, 0.85): 2.34e9, (3, 1.25): 2.36e9}
+    levels = (0.45, 0.85, 1.25)
+    assert osc.expected_frequency(table, 3, 0.65, levels) == pytest.approx(2.32e9)
+    assert osc.expected_frequency(table, 3, 1.05, levels) == pytest.approx(2.35e9)
+    assert osc.expected_frequency(table, 3, 0.85, levels[::-1]) == pytest.approx(2.34e9)
+
+
 def test_measure_fails_without_a_vco(tmp_path):
     print("running the bench on a netlist without a vco")
     context = FakeContext(tmp_path)
