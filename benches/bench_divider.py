@@ -65,9 +65,8 @@ Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 @{tank}
 
 * Keep the usual trtol with the XSPICE word sequencer in the deck, because
-* ngspice otherwise cuts it to 1 and takes twice the steps. Device bypass skips
-* the idle later cells and the bias, about a seventh of the run.
-.option klu xtrtol=7 bypass=1
+* ngspice otherwise cuts it to 1 and takes twice the steps
+.option klu xtrtol=7
 
 * divide
 XDUT vdiv 0 inp inn p0 p1 p2 p3 div ib_div mmd

@@ -22,12 +22,12 @@ PROFILE_STOP = 22e-9
 PROFILE_CEILING = 1.04
 
 # The two bank points only pick bands, so a few MHz of settling does not matter
-BANK_SETTLE = 10e-9
-BANK_STOP = 20e-9
+BANK_SETTLE = 8e-9
+BANK_STOP = 16e-9
 
 # Pump transient: settling cycles at zero offset, then the offsets out and back
 # in a palindrome, which takes a linear drift out of the slope
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
 OFFSETS = (-150e-12, -50e-12, 50e-12, 150e-12, 150e-12, 50e-12, -50e-12, -150e-12)
 EDGE = 200e-12
 FIRST_EDGE = 2e-9

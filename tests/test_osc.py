@@ -342,6 +342,17 @@ def test_measure_steps_each_case_from_its_ceiling(tmp_path):
         osc.measure(context, [(0, 0.6)], "coarse", ceilings=[1.2e9])
 
 
+def test_time_points_reads_the_last_totals():
+    print("reading cumulative time points and iterations from two rusage reports")
+    log = ("Transient timepoints = 1008\nTransient iterations = 2014\n"
+           "Transient timepoints = 3016\nTransient iterations = 6028\n")
+    assert osc.time_points(log) == (3016, 6028)
+    with pytest.raises(BenchError):
+        osc.time_points("Initial Transient Solution\n")
+    with pytest.raises(BenchError):
+        osc.time_points("Transient timepoints = 1008\n")
+
+
 def test_case_steps_need_one_ceiling_a_case():
     print("checking steps from ceilings and refusing a missing or zero ceiling")
     assert osc.case_steps(2) == [osc.STEP, osc.STEP]
