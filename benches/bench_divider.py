@@ -1,5 +1,6 @@
 """Divider bench"""
 import random
+import re
 
 import numpy as np
 
@@ -66,7 +67,8 @@ Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
 
 * Keep the usual trtol with the XSPICE word sequencer in the deck, because
 * ngspice otherwise cuts it to 1 and takes twice the steps
-.option klu xtrtol=7
+.option klu xtrtol=7 @{bypass}
+@{nodeset}
 
 * divide
 XDUT vdiv 0 inp inn p0 p1 p2 p3 div ib_div mmd
@@ -97,14 +99,16 @@ Cwp3 p3 0 10f $ estimated wire load
 
 .control
 set filetype=binary
-save v(inp) v(inn) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.mod2) v(xdut.mod3) v(xdut.out1)
-+ v(xdut.xcell1.state_p) v(xdut.xcell1.state_n) i(vdiv)
-tran @{step} @{stop} 0 @{step}
-rusage tranpoints traniter
-write @{raw}
+@{analysis}
 .endc
 .end
 """
+
+COUNT = """save v(inp) v(inn) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.mod2) v(xdut.mod3) v(xdut.out1)
++ v(xdut.xcell1.state_p) v(xdut.xcell1.state_n) i(vdiv)
+tran @{step} @{stop} 0 @{step}
+rusage tranpoints traniter
+write @{raw}"""
 
 
 # Word sequences
@@ -276,16 +280,51 @@ def least_lead(events, references):
 
 # Runs
 
+def source_nodes(text):
+    """Nodes that an independent voltage source of a deck drives against ground."""
+    nodes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0] in "Vv" and fields[2] == "0":
+            nodes.add(fields[1].lower())
+    return nodes
+
+
+def nodeset_lines(solution, driven):
+    """.nodeset lines from an operating point's vectors, less device-internal and driven nodes."""
+    lines = []
+    for vector, value in solution.items():
+        match = re.fullmatch(r"v\((.+)\)", vector)
+        if not match or "#" in match[1] or match[1] in driven:
+            continue
+        value = float(np.ravel(value)[0])
+        if not np.isfinite(value):
+            raise BenchError(f"operating point of {match[1]} is {value}")
+        lines.append(f".nodeset v({match[1]})={value:.6g}")
+    if not lines:
+        raise BenchError("the operating point holds no node voltage")
+    return "\n".join(lines)
+
+
 def run_case(context, name, frequency, moduli):
     """Run the divider on one word sequence and return its waves' figures."""
     words = context.folder / f"{name}_words.txt"
     words.write_text(words_text(moduli))
     stop = (sum(moduli) + 16 * TAIL_PERIODS) / frequency + SAMPLE_AFTER_EDGE
-    text = DeckTemplate(DECK).substitute(
-        header=context.header, netlist=context.netlist, root=ROOT, words=words,
-        frequency_ghz=f"{frequency / 1e9:g}", tank=tank_source(context.corner, frequency),
-        clock_to_q=f"{clock_to_q(context.corner):.4g}",
-        step=f"{1 / (STEPS_PER_CYCLE * frequency):.4g}", stop=f"{stop:.5g}", raw=f"{name}.raw")
+    values = dict(header=context.header, netlist=context.netlist, root=ROOT, words=words,
+                  frequency_ghz=f"{frequency / 1e9:g}", tank=tank_source(context.corner, frequency),
+                  clock_to_q=f"{clock_to_q(context.corner):.4g}")
+
+    # Find the operating point without device bypass, because with it DIV settles at mid-rail
+    text = DeckTemplate(DECK).substitute(values, bypass="", nodeset="",
+                                         analysis=f"op\nwrite {name}_op.raw")
+    context.run(f"{name}_op", text)
+    solution = nodeset_lines(read_raw(context.folder / f"{name}_op.raw"), source_nodes(text))
+
+    # Count from there with bypass, which skips the idle cells and the bias
+    count = DeckTemplate(COUNT).substitute(step=f"{1 / (STEPS_PER_CYCLE * frequency):.4g}",
+                                           stop=f"{stop:.5g}", raw=f"{name}.raw")
+    text = DeckTemplate(DECK).substitute(values, bypass="bypass=1", nodeset=solution, analysis=count)
     log = context.run(name, text)
     steps, iterations = time_points(log)
     progress(f"{name}: {steps} time points, {iterations} iterations, {cpu_seconds():.0f} CPU s so far")

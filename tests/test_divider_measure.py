@@ -236,6 +236,29 @@ def test_unknown_corner_fails():
     assert bench.clock_to_q("ss_cold") == bench.CLOCK_TO_Q["ss"]
 
 
+def test_source_nodes_of_the_deck():
+    print("finding the nodes that the supplies, the tank sines and the zero level drive")
+    text = bench.DECK + bench.TANK_SOURCE
+    assert bench.source_nodes(text) == {"vdda", "vdiv", "zero_a", "sp", "sn"}
+
+
+def test_nodeset_keeps_free_nodes_only():
+    print("building .nodeset lines from an operating point with driven and device-internal nodes")
+    solution = {"v(div)": np.array([0.0]), "v(xdut.out1)": np.array([1.8]), "v(vdda)": np.array([1.8]),
+                "v(m.xbias.xm1.msky130_fd_pr__nfet_01v8#body)": np.array([0.1]),
+                "i(vdiv)": np.array([-1e-3])}
+    lines = bench.nodeset_lines(solution, {"vdda"}).splitlines()
+    assert lines == [".nodeset v(div)=0", ".nodeset v(xdut.out1)=1.8"]
+
+
+def test_nodeset_rejects_an_empty_or_broken_solution():
+    print("refusing an operating point with no node or a node that is not a number")
+    with pytest.raises(BenchError):
+        bench.nodeset_lines({"i(vdiv)": np.array([1e-3])}, set())
+    with pytest.raises(BenchError):
+        bench.nodeset_lines({"v(div)": np.array([np.nan])}, set())
+
+
 # Whole record
 
 class Corner:

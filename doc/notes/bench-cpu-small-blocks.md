@@ -25,15 +25,17 @@ Gain bench:
 - The profile points are timed from 14 to 22 ns and run at T/50 of the bank's frequency at VMID plus 4 %. The two bank points run for 16 ns.
 - The pump deck uses KLU and starts with UP and DN held low for the operating point, so it settles in two cycles at every corner and runs two settling cycles instead of six (see the note on the pump gain at ss).
 
-Divider bench: no setting was found that cuts its time without cutting its cycles (see below), so it only gained its time points in the progress lines.
+Divider bench:
 
-CPU seconds under `signoff sim` on the schematic, with the machine's load average between 5 and 9 on 8 cores:
+- Each count runs with device bypass, which skips the loads of the idle TSPC cells, the retiming flop and the bias. With bypass the operating point itself goes wrong (DIV settles at 0.886 V and glitches at the start, which advances the word sequencer), so a short session finds the operating point without bypass first, and the count starts from it as a `.nodeset` of every node that no source drives. The time points and iterations stay the same.
+
+CPU seconds under `signoff sim` on the schematic. The runs before the change saw a load average of 7 to 9 on 8 cores and the runs after it 3 to 7, except the divider at ff, where both ran side by side at about 3.5. The time points and iterations, which do not depend on the load, back the comparison.
 
 | Bench | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | osc | 310 | 208 | 310 | 218 | 313 | 222 |
 | gain | 260 | 161 | 225 | 162 | 302 | 183 |
-| divider | 228 | | 203 | | 318 | 301 |
+| divider | 228 | 183 | 203 | 168 | 276 | 226 |
 
 | Time points at tt | before | after |
 |---|---|---|
@@ -68,7 +70,7 @@ Gain bench (schematic):
 
 At tt and ff the figures stay inside 0.01 MHz and 0.3 deg. At ss the pump gain falls by 9 and 12 %, which is a correction: the earlier figure came from a pump still recovering from its operating point (see the note on the pump gain at ss). The fault fault_filter_c2 on a patched copy at tt still fails phase_margin (29.6 deg) and bandwidth.
 
-The divider's figures are unchanged (ff: every margin within 0.005 ps, the same counts and periods).
+The divider counts the same periods at every corner with no miscount. Its margins move by at most 1.4 ps, except p_setup_ns_1g9 at tt (4.747 to 4.708 ns), and supply_ma by at most 0.2 %.
 
 ## Attempts not kept
 
@@ -82,12 +84,13 @@ The divider's figures are unchanged (ff: every margin within 0.005 ps, the same 
 | osc: VTUNE started 28 mV low to cancel its kick | VTUNE settles at once, but band 15 still drifts by 2.4 MHz from 4 to 40 ns through another slow node |
 | gain pump: 100 and 200 ps step limit | 2543 and 1975 time points against 3673, but the gain reads 1.0 and 2.9 % low |
 | gain pump: device bypass | 159.5 uA against 316.8 uA |
-| divider: device bypass | 14 % less CPU with the same points, but its operating point leaves DIV at 0.886 V, whose glitch advances the word sequencer. At tt two fewer periods are checked, and at ss supply_ma reads 3.3 % higher from another mix of moduli. Starting from an operating point without bypass gives the same operating point. |
+| divider: device bypass from scratch | 14 % less CPU, but its operating point leaves DIV at 0.886 V, whose glitch advances the word sequencer. At tt two fewer periods are checked, and at ss supply_ma reads 3.3 % higher from another mix of moduli. An `op` without bypass in the same session does not help, because the transient finds its own operating point. |
 | divider: Gear | 45,537 iterations against 40,202 (fixed moduli at 2.9 GHz, ff) |
 | divider: 8 and 16 steps a cycle | 46,088 and 41,041 iterations |
 | divider: reltol 3e-3 | 39,614 iterations |
+| divider: gmin 1e-10, or abstol 1e-10 with vntol 1e-5 | 40,425 and 39,044 iterations |
 
-Counting each fixed modulus once instead of twice would cut the divider's main runs by about a third, but then no period with P held would be counted for moduli 17 to 31, so it was not done. Even with it, the divider would take about 220 s at ff.
+Counting each fixed modulus once instead of twice would cut the divider's main runs by about a third, but then no period with P held would be counted for moduli 17 to 31, so it was not done.
 
 ## Runs
 
