@@ -1,6 +1,7 @@
 """Logic bench"""
 import shutil
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -13,6 +14,7 @@ from loopmeasure import MeasurementError, read_modulus_log
 
 RTL = [ROOT / "rtl" / "reset_sync.sv", ROOT / "rtl" / "requant2.sv"]
 TRACE_BENCH = ROOT / "tests" / "requant2_tb.sv"
+TRACE_DRIVER = ROOT / "tests" / "requant2_trace.cpp"
 COSIM = ROOT / "benches" / "cosim"
 COSIM_SOURCES = [ROOT / "rtl" / "requant2.sv", COSIM / "requant2_cosim.sv", COSIM / "requant2_cosim_tb.sv"]
 
@@ -63,10 +65,15 @@ THRESHOLD_DB = 6.0
 DSM_SEED = 1
 
 STIMULUS_CODES = {"word": 0, "hold": 1, "reset": 2}
+TRACE_LEVELS = {b"x": -1, **{str(level).encode(): level for level in range(16)}}
+TRACE_TAGS = {b"r": 0, b"e": 1}
 
 
 class TraceError(MeasurementError):
     pass
+
+
+Peak = namedtuple("Peak", "frequency excess_db")
 
 
 # RTL runs
@@ -90,31 +97,54 @@ def read_trace(path, edges):
     if len(tokens) % 2:
         raise TraceError(f"{path}: odd number of fields")
     tags, values = tokens[0::2], tokens[1::2]
-    resets, after_edges = [], []
-    for number, (tag, value) in enumerate(zip(tags, values), 1):
-        if value == b"x":
-            level = -1
-        elif value.isdigit() and int(value) < 16:
-            level = int(value)
-        else:
-            raise TraceError(f"{path}: entry {number} has P {value!r}")
-        if tag == b"r":
-            resets.append(level)
-        elif tag == b"e":
-            after_edges.append(level)
-        else:
-            raise TraceError(f"{path}: entry {number} has tag {tag!r}")
-    if len(after_edges) != edges:
-        raise TraceError(f"{path}: {len(after_edges)} edges, {edges} expected")
-    return np.array(resets, dtype=np.int64), np.array(after_edges, dtype=np.int64)
+
+    # look every value and tag up once, and name the first bad entry
+    levels = np.array([TRACE_LEVELS.get(value, -2) for value in values], dtype=np.int64)
+    kinds = np.array([TRACE_TAGS.get(tag, -1) for tag in tags], dtype=np.int64)
+    bad = np.flatnonzero(levels == -2)
+    if bad.size:
+        raise TraceError(f"{path}: entry {bad[0] + 1} has P {values[bad[0]]!r}")
+    bad = np.flatnonzero(kinds < 0)
+    if bad.size:
+        raise TraceError(f"{path}: entry {bad[0] + 1} has tag {tags[bad[0]]!r}")
+    resets, after = kinds == 0, kinds == 1
+    if np.count_nonzero(after) != edges:
+        raise TraceError(f"{path}: {np.count_nonzero(after)} edges, {edges} expected")
+    return levels[resets], levels[after]
 
 
-def expected_edges(nint, frac, edges, changes=()):
+class Reference:
+    """Fast reference runs of SAMPLES samples, each word and change case run once a bench run.
+
+    A shorter run of the same word is a prefix of a longer one, so the RTL traces are
+    checked against the first samples of the run that the sums and spectra use.
+    """
+
+    def __init__(self, samples=SAMPLES):
+        self.samples = samples
+        self.runs = {}
+
+    def offsets(self, nint, frac, samples, changes=()):
+        if samples > self.samples:
+            raise BenchError(f"{samples} samples asked of a reference of {self.samples}")
+        key = (nint, frac, tuple(changes))
+        if key not in self.runs:
+            self.runs[key] = requant.fast_moduli(nint, frac, self.samples, list(changes))
+        return self.runs[key][:samples]
+
+
+def reference_offsets(nint, frac, samples, changes=(), reference=None):
+    if reference is None:
+        return requant.fast_moduli(nint, frac, samples, list(changes))
+    return reference.offsets(nint, frac, samples, changes)
+
+
+def expected_edges(nint, frac, edges, changes=(), reference=None):
     """P after each DIV edge from reset release, from the fast reference."""
     first = requant.SYNC_EDGES + 1
     samples = edges - requant.LATENCY + 1
     moved = [(edge - first, change_nint, change_frac) for edge, change_nint, change_frac in changes]
-    offsets = requant.fast_moduli(nint, frac, samples, moved).astype(np.int64)
+    offsets = reference_offsets(nint, frac, samples, moved, reference).astype(np.int64)
     parked = np.full(requant.LATENCY - 1, P_PARKED, dtype=np.int64)
     return np.concatenate((parked, offsets + nint - requant.P_OFFSET))
 
@@ -127,18 +157,22 @@ def mismatches(measured, expected):
 
 
 def verilator_image(folder):
-    """Build the trace bench with Verilator, for the long runs."""
+    """Build the requantizer with its C++ trace driver in Verilator, for the long runs.
+
+    The driver applies the trace bench's stimulus and writes its trace format, cycle by
+    cycle without timing, which runs three times as fast as the bench itself in Verilator.
+    """
     if shutil.which("verilator") is None:
         raise BenchError("verilator is not on PATH")
     build = Path(folder) / "verilator"
-    command = ["verilator", "--binary", "--timing", "--x-initial-edge", "-j", "1",
-               "-CFLAGS", "-O1", "--top-module", "requant2_tb", "-Mdir", str(build),
-               *[str(path) for path in RTL + [TRACE_BENCH]]]
-    progress("building the trace bench with Verilator")
+    command = ["verilator", "--cc", "--exe", "--build", "--x-initial-edge", "-j", "1",
+               "-CFLAGS", "-O1", "--top-module", "requant2", "-Mdir", str(build),
+               "-o", "Vrequant2_trace", *[str(path) for path in RTL + [TRACE_DRIVER]]]
+    progress("building the requantizer and its trace driver with Verilator")
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"verilator failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return [str(build / "Vrequant2_tb")]
+    return [str(build / "Vrequant2_trace")]
 
 
 def icarus_image(folder):
@@ -179,14 +213,14 @@ def trace_sums(measured, nint, frac, changes=()):
     return int(np.count_nonzero(excess[single] != 0)), int(np.count_nonzero(single)), int(np.count_nonzero(~single))
 
 
-def exact_runs(folder):
+def exact_runs(folder, reference=None):
     """Verilator traces of every word and change case against the fast reference, and their sums."""
     command = verilator_image(folder)
     failures = 0
     sums = np.zeros(3, dtype=np.int64)
     for nint, frac in WORDS:
         _, measured = run_trace(command, folder, f"word_{nint}_{frac}", nint, frac, RTL_WORD_EDGES)
-        count = mismatches(measured, expected_edges(nint, frac, RTL_WORD_EDGES))
+        count = mismatches(measured, expected_edges(nint, frac, RTL_WORD_EDGES, reference=reference))
         failures += count
         sums += trace_sums(measured, nint, frac)
         if count:
@@ -197,7 +231,7 @@ def exact_runs(folder):
         moved = change_edges(changes)
         schedule = [(edge, "word", change_nint, change_frac) for edge, change_nint, change_frac in moved]
         _, measured = run_trace(command, folder, name, nint, frac, RTL_CHANGE_EDGES, schedule)
-        count = mismatches(measured, expected_edges(nint, frac, RTL_CHANGE_EDGES, moved))
+        count = mismatches(measured, expected_edges(nint, frac, RTL_CHANGE_EDGES, moved, reference))
         failures += count
         sums += trace_sums(measured, nint, frac, changes)
         progress(f"change case {name}: {count} of {RTL_CHANGE_EDGES} edges differ")
@@ -244,9 +278,9 @@ def cosim_runs(folder):
 
 # Reference runs
 
-def period_check(nint, frac, samples, changes=()):
+def period_check(nint, frac, samples, changes=(), reference=None):
     """Offsets, per-sample words and period sums of one reference run."""
-    offsets = requant.fast_moduli(nint, frac, samples, changes)
+    offsets = reference_offsets(nint, frac, samples, changes, reference)
     words = requant.sample_words(nint, frac, samples, changes)
     excess, single = requant.period_sums(offsets, nint, words)
     errors = int(np.count_nonzero(excess[single] != 0))
@@ -257,17 +291,25 @@ def period_check(nint, frac, samples, changes=()):
 
 
 def largest(sequence):
-    return spectra.largest_line(sequence, FREF, segment=SEGMENT)
+    """Highest line over the floor, its frequency and excess as spectra.largest_line gives them.
+
+    The highest local maximum of the excess is its first global maximum, so the bench takes
+    that from the spectrum and builds no list of every peak, which took 40 % of the time.
+    """
+    result = spectra.spectrum(sequence, FREF, segment=SEGMENT)
+    excess = result.excess_db
+    index = int(np.argmax(excess))
+    return Peak(float(result.frequency[index]), float(excess[index]))
 
 
-def reference_runs():
+def reference_runs(reference=None):
     """Period sums, range and spectra over every word and change case."""
     figures = {"sr_sum_errors": 0, "sr_sum_periods": 0, "sr_sum_skipped": 0, "sr_out_peak": 0}
     lowest, highest = 99, 0
     spurs = {"s": [], "t": [], "t2": [], "t3": [], "dsm_t2": []}
 
     for nint, frac in WORDS:
-        offsets, errors, skipped, peak, span = period_check(nint, frac, SAMPLES)
+        offsets, errors, skipped, peak, span = period_check(nint, frac, SAMPLES, reference=reference)
         alpha = frac / PERIOD
         t = requant.running_sum(offsets, alpha)
         lines = {"s": largest(offsets - alpha), "t": largest(t), "t2": largest(t ** 2), "t3": largest(t ** 3)}
@@ -286,7 +328,7 @@ def reference_runs():
                              for name, line in lines.items()))
 
     for name, ((nint, frac), changes) in CHANGES.items():
-        _, errors, skipped, peak, span = period_check(nint, frac, SAMPLES, changes)
+        _, errors, skipped, peak, span = period_check(nint, frac, SAMPLES, changes, reference)
         figures["sr_sum_errors"] += errors
         figures["sr_sum_periods"] += SAMPLES // PERIOD - skipped
         figures["sr_sum_skipped"] += skipped
@@ -335,7 +377,8 @@ def run(context):
     progress(f"logic bench in {folder}")
 
     # compare the RTL with the reference
-    exact, rtl_sums = exact_runs(folder)
+    reference = Reference()
+    exact, rtl_sums = exact_runs(folder, reference)
     reset_mismatches, unknown = reset_run(folder)
     cosim = cosim_runs(folder)
     figures = {
@@ -344,7 +387,7 @@ def run(context):
     }
 
     # check sums, range and spectra on the reference
-    figures.update(reference_runs())
+    figures.update(reference_runs(reference))
 
     # add the RTL's own periods
     figures["sr_sum_errors"] += int(rtl_sums[0])

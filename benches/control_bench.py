@@ -100,9 +100,13 @@ def simulate(folder, cases, parameters, full=False, lin_delay=None):
                                "results": str(results), "full": full}))
     path = os.pathsep.join([str(HERE), str(ROOT / "model"), os.environ.get("PYTHONPATH", "")])
     progress(f"running {len(cases)} case(s): {', '.join(cases)}")
+
+    # Let cocotb write straight through VPI. Its default queues each write for a ReadWrite
+    # callback, a second trip through the scheduler every cycle for the same time step.
     runner.test(test_module="cosim", hdl_toplevel="control_harness", build_dir=folder / "sim",
                 test_dir=folder, extra_env={"CONTROL_JOB": str(job), "PYTHONPATH": path,
-                                            "COCOTB_REWRITE_ASSERTION_FILES": ""},
+                                            "COCOTB_REWRITE_ASSERTION_FILES": "",
+                                            "COCOTB_TRUST_INERTIAL_WRITES": "1"},
                 log_file=folder / "cosim.log")
     if not results.is_file():
         raise ControlBenchError(f"the cosimulation wrote no results, see {folder / 'cosim.log'}")
@@ -151,7 +155,7 @@ def figures(folder, cases=None, parameters=None, full=False, lin_delay=None):
     """ctrl_failures and reset_unknown_outputs, with each case's verdict printed.
 
     The full lengths run R4 for 2 ms after lock and R5 in 1 MHz steps; the default
-    lengths (0.2 ms after trim_done, 4 MHz steps) keep the bench near 4 CPU minutes.
+    lengths (0.1 ms after trim_done, 4 MHz steps) keep the bench near 3 CPU minutes.
     lin_delay rebuilds the top with another LIN_DELAY, for tables outside CI.
     """
     folder = Path(folder)

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bench_logic  # noqa: E402
 import requant  # noqa: E402
+import spectra  # noqa: E402
 from benchlib import BenchError  # noqa: E402
 
 PERIOD = requant.PERIOD
@@ -81,8 +82,9 @@ def test_expected_edges_equal_register_reference():
 def test_verilator_trace_equals_icarus_trace(tmp_path):
     tool("verilator")
     tool("iverilog")
-    schedule = [(700, "word", 23, 65470), (900, "hold", 1, 0), (950, "hold", 0, 0)]
-    print("building the trace bench with Verilator and Icarus, 1500 edges each")
+    schedule = [(700, "word", 23, 65470), (900, "hold", 1, 0), (950, "hold", 0, 0),
+                (1100, "reset", 0, 0), (1200, "reset", 3, 0), (1300, "word", 7, 0)]
+    print("building the trace driver with Verilator and the trace bench with Icarus, 1500 edges each")
     fast = bench_logic.verilator_image(tmp_path)
     slow = bench_logic.icarus_image(tmp_path)
     first = bench_logic.run_trace(fast, tmp_path, "verilator", 24, 6554, 1500, schedule)
@@ -174,3 +176,28 @@ def test_trace_sums_of_a_known_trace():
     assert bench_logic.trace_sums(measured, nint, frac, changes) == (0, 2, 1)
     measured[requant.LATENCY - 1 + 2 * PERIOD + 3] += 1
     assert bench_logic.trace_sums(measured, nint, frac, changes) == (1, 2, 1)
+
+
+@pytest.mark.parametrize("levels", [(1.0, 0.5), (0.5, 1.0)])
+def test_largest_line_equals_the_spectrum_routine(levels):
+    print(f"two tones at amplitudes {levels}: the bench's largest line against spectra.largest_line")
+    samples = 1 << 19
+    n = np.arange(samples)
+    noise = np.random.default_rng(3).normal(0, 1, samples)
+    sequence = noise + levels[0] * np.sin(2 * np.pi * 0.1 * n) + levels[1] * np.sin(2 * np.pi * 0.3 * n)
+    found = bench_logic.largest(sequence)
+    routine = spectra.largest_line(sequence, bench_logic.FREF, segment=bench_logic.SEGMENT)
+    assert (found.frequency, found.excess_db) == (routine.frequency, routine.excess_db)
+    louder = 0.1 if levels[0] > levels[1] else 0.3
+    assert found.frequency == pytest.approx(louder * bench_logic.FREF, abs=2e3)
+
+
+def test_reference_prefix_equals_a_short_run():
+    print("a short reference run is the prefix of the bench's long one, with and without changes")
+    reference = bench_logic.Reference(samples=3 * PERIOD)
+    (nint, frac), changes = bench_logic.CHANGES["hop_up_odd"]
+    for moved in ((), changes):
+        short = requant.fast_moduli(nint, frac, 2 * PERIOD + 77, list(moved))
+        assert np.array_equal(reference.offsets(nint, frac, 2 * PERIOD + 77, moved), short)
+    with pytest.raises(BenchError):
+        reference.offsets(nint, frac, 3 * PERIOD + 1)

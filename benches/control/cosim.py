@@ -49,6 +49,10 @@ SWITCH_MASK = 64
 # The sweep judges VTUNE this many cycles after LIN. With the divider's phase step the
 # phase error settles within 128 cycles of the switch, and the last 100 cycles are judged.
 SWEEP_SETTLE_CYCLES = 256
+# The short trim case watches 0.1 ms after trim_done. That holds two more trim windows of
+# 4096 cycles, in which a trim that started again would move T, and gives the line search
+# 10 kHz bins, within the 12.5 kHz that it needs to resolve 150 to 250 kHz.
+AFTER_TRIM_CYCLES = 10000
 # PWIN reaches the lock detector through two flops
 PWIN_LATENCY = 2
 # Move of the oscillator's phase at the switch against the model's. The loop still carries
@@ -66,6 +70,11 @@ class Harness:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.base = parameters
+
+        # look the per-cycle handles up once
+        self.status_signal = dut.status
+        self.schedule_signal = dut.schedule
+        self.falling = FallingEdge(dut.ref_clock)
         self.limited = plant.window_limited(parameters)
         self.fref = parameters.fref
 
@@ -130,7 +139,7 @@ class Harness:
 
     async def _cycle(self):
         dut = self.dut
-        status = int(dut.status.value)
+        status = int(self.status_signal.value)
 
         # P is unknown until DIV has clocked the requantizer out of its reset
         if self.cycle % 256 == 8:
@@ -207,7 +216,7 @@ class Harness:
         self.scale.append(scale)
         self.flags.append(flags)
         self.cycle += 1
-        await FallingEdge(dut.ref_clock)
+        await self.falling
 
     def _model_cycle(self, band, hold, lin, trim, scale, p_now, ratio):
         model_band = band if self.force_band is None else self.force_band
@@ -245,7 +254,7 @@ class Harness:
                      | 1 | step.early << 1 | step.pwin << 2)
             word |= level << 32
         word |= len(edges) << 1 | (self.cycle & 1)
-        self.dut.schedule.value = word
+        self.schedule_signal.value = word
 
         self.vtune.append(step.vtune)
         self.vtune_mean.append(step.vtune_mean)
@@ -269,7 +278,7 @@ class Harness:
             word |= min(max(delay, 1), PERIOD_PS - 1) << (3 + 14 * edges)
             edges += 1
         word |= edges << 1 | (self.cycle & 1)
-        self.dut.schedule.value = word
+        self.schedule_signal.value = word
         self.vtune.append(math.nan)
         self.vtune_mean.append(math.nan)
         self.frequency.append(math.nan)
@@ -481,7 +490,7 @@ async def case_trim(dut, parameters, frequency, full=False):
     """R4: trim once after lock, then T frozen, no line near 195 kHz above -55 dBc, T near the null.
 
     The trim runs with LIN high. The full run lasts 2 ms after lock; the short one stops
-    0.2 ms after trim_done.
+    AFTER_TRIM_CYCLES after trim_done.
     """
     harness = Harness(dut, parameters)
     locked_at, frozen = await trim_once(harness, frequency)
@@ -489,7 +498,7 @@ async def case_trim(dut, parameters, frequency, full=False):
         return {"passed": False, "reason": "never locked"}
     if frozen is None:
         return {"passed": False, "reason": "trim never finished"}
-    end = locked_at + 200000 if full else frozen + 20000
+    end = locked_at + 200000 if full else frozen + AFTER_TRIM_CYCLES
     await harness.run(end - harness.cycle)
     harness.save(f"r4_trim_{int(frequency / 1e7)}")
     trims = np.asarray(harness.trim[frozen + 2:])

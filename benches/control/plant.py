@@ -129,7 +129,9 @@ class Plant:
         self._linears = np.zeros(1, dtype=np.bool_)
         self._up = np.zeros(1)
         self._down = np.zeros(1)
-        self._outputs = [np.zeros(1) for _ in range(7)]
+        # one row of a block for each output, read back in one call
+        self._block = np.zeros((7, 1))
+        self._outputs = list(self._block)
         self._use(self.parameters)
         self._check_against_loop(state, band)
 
@@ -194,7 +196,7 @@ class Plant:
         if edges > 2:
             raise PlantError(f"{edges} DIV edges in one reference cycle")
         # plain floats, because rounding numpy scalars costs more than the model step
-        offset, vtune, mean, frequency, _, early, pwin = (values.item(0) for values in self._outputs)
+        offset, vtune, mean, frequency, _, early, pwin = self._block[:, 0].tolist()
         return Step(tuple(loop_.edges[:edges].tolist()), vtune, mean, frequency, offset,
                     int(early), int(pwin))
 
