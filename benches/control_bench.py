@@ -103,10 +103,12 @@ def simulate(folder, cases, parameters, full=False, lin_delay=None):
 
     # Let cocotb write straight through VPI. Its default queues each write for a ReadWrite
     # callback, a second trip through the scheduler every cycle for the same time step.
+    # Keep BLAS on one thread, because its idle threads spin between the model's calls.
     runner.test(test_module="cosim", hdl_toplevel="control_harness", build_dir=folder / "sim",
                 test_dir=folder, extra_env={"CONTROL_JOB": str(job), "PYTHONPATH": path,
                                             "COCOTB_REWRITE_ASSERTION_FILES": "",
-                                            "COCOTB_TRUST_INERTIAL_WRITES": "1"},
+                                            "COCOTB_TRUST_INERTIAL_WRITES": "1",
+                                            "OPENBLAS_NUM_THREADS": "1"},
                 log_file=folder / "cosim.log")
     if not results.is_file():
         raise ControlBenchError(f"the cosimulation wrote no results, see {folder / 'cosim.log'}")
