@@ -1,4 +1,5 @@
 """Logic bench"""
+import resource
 import shutil
 import subprocess
 from collections import namedtuple
@@ -363,6 +364,13 @@ def control_figures(folder):
     return dict(control_bench.figures(control_folder))
 
 
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def merge(own, other):
     clash = sorted(set(own) & set(other))
     if clash:
@@ -381,6 +389,7 @@ def run(context):
     exact, rtl_sums = exact_runs(folder, reference)
     reset_mismatches, unknown = reset_run(folder)
     cosim = cosim_runs(folder)
+    progress(f"RTL runs done, {cpu_seconds():.0f} CPU s so far")
     figures = {
         "sr_mismatches": exact + reset_mismatches + cosim,
         "sr_reset_unknowns": unknown,
@@ -388,6 +397,7 @@ def run(context):
 
     # check sums, range and spectra on the reference
     figures.update(reference_runs(reference))
+    progress(f"reference runs done, {cpu_seconds():.0f} CPU s so far")
 
     # add the RTL's own periods
     figures["sr_sum_errors"] += int(rtl_sums[0])
@@ -395,4 +405,6 @@ def run(context):
     figures["sr_sum_skipped"] += int(rtl_sums[2])
 
     # take the control logic's figures
-    return merge(figures, control_figures(folder))
+    figures = merge(figures, control_figures(folder))
+    progress(f"control bench done, {cpu_seconds():.0f} CPU s so far")
+    return figures

@@ -162,13 +162,16 @@ def figures(folder, cases=None, parameters=None, full=False, lin_delay=None):
     """
     folder = Path(folder)
     started = time.process_time()
+    earlier = resource.getrusage(resource.RUSAGE_CHILDREN)
     unknown = reset_unknowns(folder / "reset")
     progress(f"reset test: {unknown} unknown outputs")
     results = simulate(folder / "cases", cases or CASES, parameters or nominal(), full=full,
                        lin_delay=lin_delay)
     failures = count_failures(results)
+    # count only the children of this call, not those of a bench that called it
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    progress(f"cpu {time.process_time() - started + usage.ru_utime + usage.ru_stime:.0f} s")
+    children = usage.ru_utime + usage.ru_stime - earlier.ru_utime - earlier.ru_stime
+    progress(f"cpu {time.process_time() - started + children:.0f} s")
     return {"ctrl_failures": failures, "reset_unknown_outputs": unknown}
 
 
