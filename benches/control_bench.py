@@ -157,7 +157,7 @@ def figures(folder, cases=None, parameters=None, full=False, lin_delay=None):
     """ctrl_failures and reset_unknown_outputs, with each case's verdict printed.
 
     The full lengths run R4 for 2 ms after lock and R5 in 1 MHz steps; the default
-    lengths (0.1 ms after trim_done, 4 MHz steps) keep the bench near 3 CPU minutes.
+    lengths (0.12 ms after trim_done, 4 MHz steps) keep the bench near 5 CPU minutes.
     lin_delay rebuilds the top with another LIN_DELAY, for tables outside CI.
     """
     folder = Path(folder)

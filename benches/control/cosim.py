@@ -49,10 +49,10 @@ SWITCH_MASK = 64
 # The sweep judges VTUNE this many cycles after LIN. With the divider's phase step the
 # phase error settles within 128 cycles of the switch, and the last 100 cycles are judged.
 SWEEP_SETTLE_CYCLES = 256
-# The short trim case watches 0.1 ms after trim_done. That holds two more trim windows of
-# 4096 cycles, in which a trim that started again would move T, and gives the line search
-# 10 kHz bins, within the 12.5 kHz that it needs to resolve 150 to 250 kHz.
-AFTER_TRIM_CYCLES = 10000
+# The short trim case watches 0.12 ms after trim_done. A trim that started again there
+# would make its first decision about 10000 cycles later, and the line search needs at
+# least 8000 cycles to resolve 150 to 250 kHz.
+AFTER_TRIM_CYCLES = 12000
 # PWIN reaches the lock detector through two flops
 PWIN_LATENCY = 2
 # Move of the oscillator's phase at the switch against the model's. The loop still carries
@@ -70,13 +70,13 @@ class Harness:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.base = parameters
+        self.limited = plant.window_limited(parameters)
+        self.fref = parameters.fref
 
         # look the per-cycle handles up once
         self.status_signal = dut.status
         self.schedule_signal = dut.schedule
         self.falling = FallingEdge(dut.ref_clock)
-        self.limited = plant.window_limited(parameters)
-        self.fref = parameters.fref
 
     async def begin(self, frequency=None, skew_ps=0, parameters=None, state=None):
         """Reset the logic with DIV stopped, then start the model at REF edge 0."""
