@@ -6,14 +6,14 @@ The logic bench took 398 CPU s in CI, and the requantizer parity fault reruns it
 
 ## Cause
 
-The bench has three parts. The CPU seconds below come from standalone runs on the shared machine, before and after the changes, with numba's cache of model/loop.py cleared first. The first two rows come from a script that calls the bench's own steps, the others from `benches/pll_bench.py logic`.
+The bench has three parts. The CPU seconds below come from standalone runs on the shared machine, before and after the changes, with numba's cache of model/loop.py cleared first. The first two rows come from a script that calls the bench's own steps (at commit 85c4af0 for the after column, with the same code for these parts), the others from `benches/pll_bench.py logic`.
 
 | Part | Before | After |
 |---|---|---|
 | Verilator build, 26 word traces of 147475 edges, 9 change traces of 327699 edges, Icarus reset trace, d_cosim wrapper | 30.2 | 32.3, of which 17 s are the reference runs that it now shares |
 | Reference runs of 2^21 samples for 35 words and cases, period sums, 130 spectra | 86.4 | 51.8 |
-| Control bench, sum of the 17 cases | 328.8 | 286.1 |
-| Whole bench (cpu_s) | 466.6 | 391.2 |
+| Control bench, sum of the 17 cases | 328.8 | 287.4 |
+| Whole bench (cpu_s) | 466.6 | 394.1 |
 
 The control bench simulates 532757 reference cycles (508757 after the changes), and each costs about 0.55 ms. A plain Icarus testbench of rtl/pll_logic.sv with free-running clocks takes 13.6 CPU s for 50000 cycles, so the RTL alone costs 0.27 ms a cycle whatever the harness does. Timers around the harness's own Python in r4_trim_240 read 0.12 ms a cycle, half of it in the loop model's step, which leaves about 0.16 ms for cocotb's scheduler and VPI. Each of the ten trim runs (R4, R8 and the tri-state case) needs about 28500 cycles for lock and trim alone, because the RTL's binary search takes five decisions of 4096 cycles after lock, and R5's 62 landings take 110000 cycles, each with its own band search.
 
@@ -52,4 +52,4 @@ The bench still takes nearly twice its share. With Icarus, the RTL alone costs 1
 
 ## Runs
 
-`benches/pll_bench.py logic` standalone at commit 85c4af0 (391.2 CPU s) and at d7b4057 before the changes (466.6 CPU s), back to back on a machine loaded by five to seven other runs, each with a cold numba cache. The case results come from the cocotb logs of both runs. The fault run is the same command in a copy with tests/faults/requantizer_parity.patch applied. Every figure comes from RTL simulation and the model.
+`benches/pll_bench.py logic` standalone at commit 104bd05 (394.1 CPU s) and at d7b4057 before the changes (466.6 CPU s), close in time on a machine loaded by five to seven other runs, each with a cold numba cache. The case results come from the cocotb logs of both runs. The fault run is the same command in a copy with tests/faults/requantizer_parity.patch applied. Every figure comes from RTL simulation and the model.
