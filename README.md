@@ -52,24 +52,25 @@ The logic rows run once, since no transistor corner bears on RTL simulation. The
 
 ## Crossed corners
 
-Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there, before the PFD's linear mode was added (schematic):
+Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there (schematic, `benches/pll_bench.py gain --corner C` outside signoff at commit d7b4057):
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| bw_mhz (worst) | 0.898 | 0.826 | 0.879 | 0.900 |
-| pm_deg | 60.9 | 61.9 | 61.7 | 60.6 |
+| bw_mhz (worst) | 0.861 | 0.854 | 0.861 | 0.912 |
+| largest crossover (MHz) | 0.976 | 0.964 | 0.956 | 1.080 |
+| pm_deg | 61.3 | 61.9 | 61.7 | 60.4 |
 
-The pump bench ran at ss_cold and ff_hot_low in the linear mode (schematic):
+The pump bench ran at all four crossed corners in the linear mode (schematic; `benches/pll_bench.py pump --corner C` outside signoff, ss_cold and ff_hot_low at commit 4ee3679, the other two at d7b4057):
 
-| Figure | ss_cold | ff_hot_low |
-|---|---|---|
-| spe_ps | 4.04 | 2.10 |
-| ref_spur_dbc | -51.2 | -51.4 |
-| curve departure over ±1 ns (ps) | 1.15 | 7.94 |
-| tri-state reset overlap (ps) | 372 | 312 |
-| amplifier gain, least over the window | 24,206 | 19,516 |
+| Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| spe_ps | 4.04 | 2.10 | 6.01 | 2.19 |
+| ref_spur_dbc | -51.2 | -51.4 | -50.2 | -53.9 |
+| curve departure over ±1 ns (ps) | 1.15 | 7.94 | 5.39 | 1.17 |
+| tri-state reset overlap (ps) | 372 | 312 | 394 | 241 |
+| amplifier gain, least over the window | 24,206 | 19,516 | 16,081 | 28,332 |
 
-The oscillator, divider and buffer benches ran at all four crossed corners, and the pump bench in its tri-state mode, before the PFD's linear mode was added. They failed first at ss_cold (oscillator start-up, the bias block's second operating point) and ss_passives_low (divider), and each failure was mended and is described in its note under doc/notes. Still open: Kvco flatness at ff_hot_low (8.5 % against ±8 %), and the curve's departure at ff and ff_hot_low (5.22 and 7.94 ps) against the drawn pump's 5 ps. The pump bench has not run at ss_passives_low and ff_passives_high in its linear mode.
+The oscillator, divider and buffer benches ran at all four crossed corners, and the pump bench in its tri-state mode, before the PFD's linear mode was added. They failed first at ss_cold (oscillator start-up, the bias block's second operating point) and ss_passives_low (divider), and each failure was mended and is described in its note under doc/notes. Still open: Kvco flatness at ff_hot_low (8.5 % against ±8 %), and the linear-mode curve's departure wherever the passives are low (5.22 ps at ff, 7.94 ps at ff_hot_low and 5.39 ps at ss_passives_low) against the drawn pump's 5 ps. With nominal or high passives it departs 1.1 to 1.5 ps.
 
 ## Set-up
 
