@@ -37,7 +37,7 @@ Ten mismatch samples at tt (signoff's fixed seeds) settle 0.37 to 8.25 ps from E
 
 The reference spur rises from below -100 dBc in the tri-state mode to about -52 dBc, because CP now dips by about 130 mV during DN and recovers during UP in every cycle, and R3 with C3 pass 5.6 mV of that to VTUNE at 100 MHz at tt.
 
-At ff the curve departs 5.22 ps from its line, against the pump's own goal of 5 ps, with both ends low. With D at 2.6 ns the ends of the ±1 ns span leave pulses of about 0.3 ns, which may account for it, but no run has separated that. The crossed corners point at the passives rather than at D. The curve departs 5.39 ps at ss_passives_low (ss transistors, 100 °C, passives low), where D is long, and 1.17 ps at ff_passives_high (ff transistors, passives high), against 7.94 ps at ff_hot_low and 1.15 ps at ss_cold (pump bench outside signoff at commit d7b4057, schematic). Every corner with low passives departs by more than 5 ps, and no corner with nominal or high passives by more than 1.5 ps. At ss the curve first read 8.7 ps while the bench closed the hold on CP inside the running loop, and 1.5 ps from a fresh start with CP held (see the note on the pump bench curve in the linear mode). The tri-state PWIN threshold at ff on the DIV side is 0.83 ns, which still clears the phase spread of a locked loop. The tri-state overlap at ss is 394 ps, within the 150 to 400 ps of the PFD's row by 6 ps, because the reset path now passes AND-OR gates that select the mode.
+At ff the curve departs 5.22 ps from its line, against the pump's own goal of 5 ps, with both ends low. With D at 2.6 ns the ends of the ±1 ns span leave pulses of about 0.3 ns, which may account for it, but no run has separated that. The crossed corners agree with that. D follows the passives, and the curve departs by more than 5 ps wherever D is short: 5.39 ps at ss_passives_low (D about 3.35 ns) and 5.22 ps at ff (2.6 ns), against 1.17 ps at ff_passives_high (4.16 ns), 1.11 ps at tt (3.7 ns) and 1.49 ps at ss (5.2 ns). D is twice the settled offset of the pump bench (outside signoff at commit d7b4057 for the crossed corners, CI run for tt, ss and ff, schematic). At ss the curve first read 8.7 ps while the bench closed the hold on CP inside the running loop, and 1.5 ps from a fresh start with CP held (see the note on the pump bench curve in the linear mode). The tri-state PWIN threshold at ff on the DIV side is 0.83 ns, which still clears the phase spread of a locked loop. The tri-state overlap at ss is 394 ps, within the 150 to 400 ps of the PFD's row by 6 ps, because the reset path now passes AND-OR gates that select the mode.
 
 ## What failed on the way
 
