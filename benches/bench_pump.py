@@ -60,6 +60,7 @@ THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 16
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
+SAMPLE_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 5), 15)
 LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
 RIPPLE_CYCLES = 2
 
@@ -78,15 +79,6 @@ PWIN_RECOVERY_CYCLES = 2
 
 # Largest T_vco t[n] of the requantizer's words, so the spread of REF about DIV in lock
 SPREAD = 0.83e-9
-
-# Ideal drive of the pump's linearity row: the later pulse 250 ps, 40 ps edges
-DRIVE_WIDTH = 250e-12
-DRIVE_RAMP = 40e-12
-DRIVE_END = 0.5e-9
-DRIVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
-
-# Bias outputs, each into a diode load
-BIAS_CURRENTS = ["ib_vco", "ib_div", "ib_buf", "ib_amp"]
 
 # Oscillator runs for the gain
 OSC_DELTA = 0.1
@@ -251,18 +243,6 @@ def div_rises(offsets, delay, first=0):
     return FIRST_EDGE + PERIOD * cycles + REF_RAMP / 2 + np.asarray(offsets, dtype=float) - delay
 
 
-def drive_points(offsets, vdd, side, complement=False):
-    """UP or DN as the tri-state PFD drives them: both pulses end together, the earlier one longer."""
-    low, high = (vdd, 0.0) if complement else (0.0, vdd)
-    points = [(0.0, low)]
-    for end, offset in zip(ref_edges(len(offsets)) + DRIVE_END, offsets):
-        lead = max(offset, 0.0) if side == "up" else max(-offset, 0.0)
-        start = end - DRIVE_WIDTH - lead
-        points += [(start - DRIVE_RAMP / 2, low), (start + DRIVE_RAMP / 2, high),
-                   (end - DRIVE_RAMP / 2, high), (end + DRIVE_RAMP / 2, low)]
-    return points
-
-
 def window_starts(count):
     return ref_edges(count) + REF_RAMP / 2 + WINDOW_AFTER - PERIOD
 
@@ -342,58 +322,6 @@ RCPHOLD holdlevel cp {hold:g}
 {trim_lines(code, vdd)}
 
 .ic v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.aq)=0 v(xpfd.hq)=0
-.end
-"""
-
-
-def drive_deck(context, header):
-    """The pump alone with CP held, UP and DN from ideal pulses as the pump's linearity row drives them."""
-    vdd = context.vdd
-    pins = {f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)}
-    pins.update({f"t{bit}": (TRIM_MID >> bit) & 1 for bit in range(TRIM_BITS)})
-    pins["hold"] = 0
-    pins["lin"] = 0
-    return f"""Pump bench, pump alone with CP held
-.include {header}
-.include {context.netlist}
-.option reltol=1e-4
-
-VDDA vdda 0 {vdd}
-Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-VUP up 0 PWL(0 0 1 0)
-VUPB upb 0 PWL(0 {vdd} 1 {vdd})
-VDN dn 0 PWL(0 0 1 0)
-VDNB dnb 0 PWL(0 {vdd} 1 {vdd})
-Xcp vdda 0 up upb dn dnb ib_amp vmid hold lin t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
-Vsense cp 0 {(vdd - 0.1) / 2:.4f}
-{tie_lines(pins)}
-.end
-"""
-
-
-def amplifier_deck(context, header, levels):
-    """The dummy amplifier alone in open loop, closed at DC through a large inductor."""
-    vdd = context.vdd
-    runs = []
-    for index, level in enumerate(levels):
-        runs += [f"alter vcm dc = {level:.4f}", "ac dec 10 10 100", f"meas ac gain{index} find vm(out) at=10"]
-    return f"""Pump bench, dummy amplifier in open loop
-.include {header}
-.include {context.netlist}
-
-VDDA vdda 0 {vdd}
-Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-XMB ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-VCM inp 0 {(vdd - 0.1) / 2:.4f}
-LFB out inn 1e6
-CIN inn ac 1
-VAC ac 0 0 ac 1
-XCD out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10
-Xamp vdda 0 inp inn out ib_amp chargepump_amp
-
-.control
-{chr(10).join(runs)}
-.endc
 .end
 """
 
@@ -555,6 +483,13 @@ class LockRun:
         if commands:
             self.session.send(list(commands))
 
+    def lowest(self):
+        """Most negative offset whose DIV edge still falls after the previous cycle's stop."""
+        return -(PERIOD - SAMPLE_AFTER) + self.delay + DIV_RAMP
+
+    def placeable(self, offset):
+        return self.lowest() < offset < self.pairing
+
     def cycles(self, offsets, commands=(), midway=()):
         """Send commands, run further cycles at these offsets and return their figures.
 
@@ -707,7 +642,62 @@ def threshold_probe(offsets, early, reach=THRESHOLD_REACH):
     return 0.5 * (low + high)
 
 
-def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mode=LINEAR, levels=None):
+def walk_to_null(run, guess):
+    """Walk from the guess towards the null along the secant of the last two cycles.
+
+    Returns the null's estimate, whether its probe pair can be placed, and the walk's EARLY
+    reads. A null beyond the placement range is returned as soon as the walk points there.
+    """
+    offset = guess
+    walked = []
+    reads = []
+    for _ in range(APPROACH_CYCLES):
+        figures = run.cycles([offset])
+        walked.append((figures["offsets"][0], figures["charges"][0]))
+        reads.append((figures["offsets"][0], figures["early"][0]))
+        estimate = approach_step(walked)
+        if not (run.placeable(estimate - PROBE_OFFSET) and run.placeable(estimate + PROBE_OFFSET)):
+            return estimate, False, reads
+        if abs(estimate - walked[-1][0]) <= APPROACH_CLOSE:
+            return estimate, True, reads
+        offset = estimate
+    raise BenchError(f"the loop is still {(estimate - walked[-1][0]) * 1e12:+.0f} ps from its null "
+                     f"after {APPROACH_CYCLES} cycles")
+
+
+def early_threshold(run, note, reads, commands=()):
+    """EARLY's threshold from the reads so far and further cycles, bracketed to THRESHOLD_RESOLUTION."""
+    for _ in range(THRESHOLD_CYCLES):
+        probe = threshold_probe(*zip(*reads))
+        note(run.cycles([probe], commands))
+        commands = ()
+        early = np.array([read for _, read in reads])
+        if early.any() and not early.all():
+            low, high = early_bracket(*zip(*reads))
+            if high - low <= THRESHOLD_RESOLUTION:
+                return 0.5 * (low + high), low, high
+    raise BenchError(f"EARLY's threshold is not found to {THRESHOLD_RESOLUTION * 1e12:.0f} ps "
+                     f"in {THRESHOLD_CYCLES} cycles")
+
+
+def beyond_range(run, note, reads, estimate, mode):
+    """Static phase error of a loop whose null at code 16 lies beyond the offsets the bench can place.
+
+    The null is the walk's own estimate from its measured cycles, taken against EARLY's
+    measured threshold, so a broken pump still reads a (failing) figure.
+    """
+    progress(f"{mode} code {TRIM_MID}: the walk puts the null at {estimate * 1e12:+.0f} ps, beyond the "
+             f"{run.lowest() * 1e12:+.0f} to {run.pairing * 1e12:+.0f} ps that the bench can place, "
+             "so spe_ps is taken there without a trim search or curve")
+    centre, low, high = early_threshold(run, note, reads)
+    progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
+    return {"beyond_range": True, "trim": TRIM_MID, "mode": mode, "settled_s": estimate,
+            "centre_s": centre, "spe_s": estimate - (centre if mode == LINEAR else 0.0),
+            "cycles": len(run.rises)}
+
+
+def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mode=LINEAR, levels=None,
+                    logic=False):
     """Trim search into the loop filter, then the charge-versus-phase curve with CP held at vlock.
 
     Offsets are DIV-to-REF at the PFD pins, positive when REF leads DIV, so the linear mode
@@ -724,7 +714,8 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     (EARLY's threshold), spe_s (settled_s against centre_s in the linear mode, against REF at
     DIV in the tri-state mode, signed), and the curve's EARLY and PWIN. With levels, a dict of
     CP levels, each level gets a short held run of LEVEL_OFFSETS about settled_s, and levels_found holds its
-    gain_a and offset_s (its null against curve_null_s).
+    gain_a and offset_s (its null against curve_null_s). With logic, the session goes on to the
+    logic run, whose figures are in logic.
     """
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2 if vlock is None else vlock
@@ -744,18 +735,10 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         # Walk from the guess to the null of code 16, then take its slope
         # A cycle far from the null leaves charge that moves the next cycles' readings, and
         # the lock offset moves by 0.8 ns between ss and ff, so no pair is taken far out.
-        offset = guess
-        walked = []
-        for _ in range(APPROACH_CYCLES):
-            figures = run.cycles([offset])
-            walked.append((figures["offsets"][0], figures["charges"][0]))
-            estimate = approach_step(walked)
-            if abs(estimate - walked[-1][0]) <= APPROACH_CLOSE:
-                break
-            offset = estimate
-        else:
-            raise BenchError(f"the loop is still {(estimate - walked[-1][0]) * 1e12:+.0f} ps from its null "
-                             f"after {APPROACH_CYCLES} cycles")
+        estimate, placed, walk_reads = walk_to_null(run, guess)
+        if not placed:
+            reads.extend(walk_reads)
+            return beyond_range(run, note, reads, estimate, mode)
         pair = note(run.cycles([estimate - PROBE_OFFSET, estimate + PROBE_OFFSET]))
         estimate, slope = settled_offset(pair["offsets"], pair["charges"])
         check = note(run.cycles([estimate]))
@@ -763,20 +746,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         progress(f"{mode} code {TRIM_MID}: null at {nulls[TRIM_MID] * 1e12:+.2f} ps, slope {slope * 1e6:.1f} uA")
 
         # Find EARLY's threshold, while the far code settles
-        commands = set_trim(FAR_CODE, vdd)
-        for _ in range(THRESHOLD_CYCLES):
-            probe = threshold_probe(*zip(*reads))
-            note(run.cycles([probe], commands))
-            commands = ()
-            early = np.array([read for _, read in reads])
-            if early.any() and not early.all():
-                low, high = early_bracket(*zip(*reads))
-                if high - low <= THRESHOLD_RESOLUTION:
-                    break
-        else:
-            raise BenchError(f"EARLY's threshold is not found to {THRESHOLD_RESOLUTION * 1e12:.0f} ps "
-                             f"in {THRESHOLD_CYCLES} cycles")
-        centre = 0.5 * (low + high)
+        centre, low, high = early_threshold(run, note, reads, set_trim(FAR_CODE, vdd))
         progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
 
         def null_at(offset):
@@ -836,6 +806,9 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             progress(f"{mode} CP held at {level:.3f} V: gain {gain * 1e6:.1f} uA, "
                      f"null {levels_found[name]['offset_s'] * 1e12:+.2f} ps from the middle's")
 
+        # Run the logic's cycles in the same session, which saves loading the netlist again
+        logic_figures = logic_run(session, vdd, vlock, settled, run.delay) if logic else None
+
     order = np.argsort(figures["offsets"])
     measured, charges = figures["offsets"][order], figures["charges"][order]
     curve_slope, _, _ = line_departure(measured, charges)
@@ -845,7 +818,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             "centre_s": centre, "centre_width_s": high - low, "spe_s": settled - reference,
             "history": history, "nulls": dict(nulls), "delay_s": run.delay,
             "early": figures["early"][order], "pwin": figures["pwin"][order], "cycles": cycles,
-            "levels_found": levels_found}
+            "levels_found": levels_found, "logic": logic_figures}
 
 
 def decision_errors(offsets, early, pwin, centre=0.0, least=EARLY_CLEAR):
@@ -883,34 +856,33 @@ def ripple_run(context, header, result, vlock):
             "charge_c": figures["charges"][last]}
 
 
-def logic_run(context, header, result, vlock):
-    """PWIN and the pulses over the mode switch, as the logic drives LIN.
+def logic_run(session, vdd, vlock, settled, delay):
+    """PWIN and the pulses over the mode switch, as the logic drives LIN, from a fresh start
+    of the lock session at its final code.
 
-    The run starts in LIN low: REF and DIV together give the reset overlap, then the LIN-low
-    PWIN thresholds. LIN rises just after a REF edge, as the logic moves it, and the next
-    cycles put REF at DIV and at either end of the spread about it. The LIN-high PWIN
-    thresholds follow, as distances from the settled offset. PWIN is a logic level, so this
-    run takes the simulator's default tolerance.
+    The run starts in LIN low with the hold open: REF and DIV together give the reset
+    overlap, then the LIN-low PWIN thresholds. LIN rises just after a REF edge, as the logic
+    moves it, and the next cycles put REF at DIV and at either end of the spread about it.
+    The LIN-high PWIN thresholds follow, as distances from the settled offset. PWIN is a
+    logic level, so this run takes the simulator's default tolerance.
     """
-    vdd = context.vdd
-    settled = result["settled_s"]
-    deck = lock_deck(context, header, vlock, TRISTATE, result["trim"], reltol=LOGIC_RELTOL)
-    with Session(context, "pump_logic", deck) as session:
-        run = LockRun(session, vdd, LOCK_VECTORS, pairing=PWIN_PAIRING, step=MAX_STEP)
-        run.delay = result["delay_s"]
-        together = run.cycles([0.0, 0.0])
-        tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
-        run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
-        first = len(run.rises)
-        switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
+    session.send([f"option reltol={LOGIC_RELTOL:g}", "alter vlin dc = 0", f"alter rcphold = {HOLD_OPEN:g}",
+                  f"alter vcphold dc = {vlock:.4f}"])
+    run = LockRun(session, vdd, LOCK_VECTORS, pairing=PWIN_PAIRING, step=MAX_STEP)
+    run.delay = delay
+    together = run.cycles([0.0, 0.0])
+    tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
+    run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
+    first = len(run.rises)
+    switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
 
-        # Sweep each side outwards from the settled offset
-        # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
-        # cycle or two after it. The loop returns to the settled offset between the sides.
-        early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
-        run.cycles([settled] * PWIN_RECOVERY_CYCLES)
-        late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
-        vectors = run.vectors
+    # Sweep each side outwards from the settled offset
+    # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
+    # cycle or two after it. The loop returns to the settled offset between the sides.
+    early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
+    run.cycles([settled] * PWIN_RECOVERY_CYCLES)
+    late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
+    vectors = run.vectors
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
             "switch_pwin": int(np.count_nonzero(switch["pwin"])),
@@ -943,83 +915,8 @@ def pwin_thresholds(offsets, pwin, centre=0.0):
     return found
 
 
-def drive_levels(context, header):
-    """Gain, zero-width offset and departure of the pump with CP held at the window's ends and middle."""
-    vdd = context.vdd
-    offsets = [0.0] * WARM_CYCLES + list(curve_order(DRIVE_OFFSETS))
-    found = {}
-    with Session(context, "pump_drive", drive_deck(context, header)) as session:
-        for name, level in window_levels(vdd).items():
-            session.send([f"alter vsense dc = {level:.4f}"] +
-                         [f"alter @v{pin}[pwl] = [ {pwl(drive_points(offsets, vdd, side, complement))} ]"
-                          for pin, side, complement in (("up", "up", False), ("upb", "up", True),
-                                                        ("dn", "dn", False), ("dnb", "dn", True))] +
-                         [tran(stop_time(len(offsets)))])
-            vectors = session.vectors(f"pump_drive_{name}", "i(vsense)")
-            charges = window_charges(vectors["time"], vectors["i(vsense)"], window_starts(len(offsets)))[WARM_CYCLES:]
-            order = np.argsort(offsets[WARM_CYCLES:])
-            points = np.asarray(offsets[WARM_CYCLES:])[order]
-            slope, intercept, departure = line_departure(points, charges[order])
-            found[name] = {"gain_a": slope, "offset_s": -intercept / slope, "departure_s": departure}
-            progress(f"CP at {level:.3f} V: gain {slope * 1e6:.1f} uA, offset {-intercept / slope * 1e12:+.2f} ps, "
-                     f"departure {departure * 1e12:.2f} ps")
-    return found
-
-
 def window_levels(vdd):
     return {"low": 0.45, "mid": (vdd - 0.1) / 2, "high": vdd - 0.55}
-
-
-def bias_deck(context, header):
-    """The bias block from a supply ramp, each current into a diode behind an ammeter."""
-    vdd = context.vdd
-    loads = "\n".join(f"V{name} {name} d{name} 0\nXD{name} d{name} d{name} 0 0 sky130_fd_pr__nfet_01v8 "
-                      f"w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58" for name in BIAS_CURRENTS)
-    late = " or ".join(f"(abs(i(v{name}) - ${name}_dc) gt 0.01 * ${name}_dc)" for name in BIAS_CURRENTS)
-    keep = "\n".join(f"let {name}_dc = i(v{name})\nset {name}_dc = $&{name}_dc" for name in BIAS_CURRENTS)
-    show = " ".join(f"{name}_ua" for name in BIAS_CURRENTS)
-    scale = "\n".join(f"let {name}_ua = {name}_dc * 1e6" for name in BIAS_CURRENTS)
-    return f"""Pump bench, bias block
-.include {header}
-.include {context.netlist}
-
-VDDA vdda 0 DC {vdd} PWL(0 0 10n 0 110n {vdd})
-Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-{loads}
-IPROBE 0 vmid DC 0 AC 1
-
-.control
-op
-{keep}
-let vmid_dc = v(vmid)
-set vmid_dc = $&vmid_dc
-{scale}
-let vmid_error_mv = (v(vmid) - ({vdd} - 0.1) / 2) * 1e3
-print {show} vmid_error_mv
-ac dec 10 1k 10meg
-meas ac vmid_zout_ohm max vm(vmid) from=1k to=1meg
-tran 2n 3u 0 5n uic
-let late = ({late} or (abs(v(vmid) - $vmid_dc) gt 5m))
-let startup_us = (vecmax(time * late) - 10n) * 1e6
-print startup_us
-.endc
-.end
-"""
-
-
-def bias_figures(context, header):
-    """Currents and VMID at the operating point, VMID's output impedance and the start-up time."""
-    log = context.run("pump_bias", bias_deck(context, header))
-    names = [f"{name}_ua" for name in BIAS_CURRENTS] + ["vmid_error_mv", "vmid_zout_ohm", "startup_us"]
-    values = measures(log, names)
-    return {f"bias_{name}": value for name, value in values.items()}
-
-
-def amplifier_gains(context, header):
-    levels = list(window_levels(context.vdd).values())
-    log = context.run("pump_amplifier", amplifier_deck(context, header, levels))
-    values = measures(log, [f"gain{index}" for index in range(len(levels))])
-    return min(values.values())
 
 
 def oscillator_gain(context, header, vlock):
@@ -1072,7 +969,13 @@ def run(context):
     levels = window_levels(vdd) if context.seed is None else None
     if levels:
         levels.pop("mid")
-    result = post_trim_curve(context, context.header, vlock, levels=levels)
+    offsets = CURVE_OFFSETS if context.seed is None else SAMPLE_CURVE_OFFSETS
+    result = post_trim_curve(context, context.header, vlock, curve_offsets=offsets, levels=levels,
+                             logic=context.seed is None)
+    if result.get("beyond_range"):
+        return {"spe_ps": abs(result["spe_s"]) * 1e12, "trim": result["trim"],
+                "settled_ns": result["settled_s"] * 1e9, "centre_ns": result["centre_s"] * 1e9,
+                "null_beyond_range": 1}
     figures = curve_figures(result)
     figures["settled_ns"] = result["settled_s"] * 1e9
     figures["centre_ns"] = result["centre_s"] * 1e9
@@ -1086,11 +989,10 @@ def run(context):
         figures[f"gain_{name}_ua"] = found["gain_a"] * 1e6
         figures[f"offset_{name}_ps"] = found["offset_s"] * 1e12
 
-    progress(f"post-trim curve done, {finished_cpu():.0f} CPU s in ngspice")
+    progress(f"post-trim curve and logic done, {finished_cpu():.0f} CPU s in ngspice")
+    logic = result["logic"]
     ripple = ripple_run(context, context.header, result, vlock)
     progress(f"ripple done, {finished_cpu():.0f} CPU s in ngspice")
-    logic = logic_run(context, context.header, result, vlock)
-    progress(f"logic done, {finished_cpu():.0f} CPU s in ngspice")
     band, kvco = oscillator_gain(context, context.header, vlock)
     progress(f"oscillator gain done, {finished_cpu():.0f} CPU s in ngspice")
     overlap = np.mean(logic["widths_s"])
@@ -1112,17 +1014,6 @@ def run(context):
         "pwin_div_ns": logic["pwin_div_s"] * 1e9,
     })
 
-    # Drive the pump alone as the tri-state PFD does
-    drive = drive_levels(context, context.header)
-    for name, found in drive.items():
-        figures[f"drive_gain_{name}_ua"] = found["gain_a"] * 1e6
-        figures[f"drive_offset_{name}_ps"] = found["offset_s"] * 1e12
-        figures[f"drive_nonlinearity_{name}_ps"] = found["departure_s"] * 1e12
-    figures["drive_nonlinearity_ps"] = max(found["departure_s"] for found in drive.values()) * 1e12
-    progress(f"drive done, {finished_cpu():.0f} CPU s in ngspice")
-    figures["amplifier_gain_min"] = amplifier_gains(context, context.header)
-    figures.update(bias_figures(context, context.header))
-    progress(f"amplifier and bias done, {finished_cpu():.0f} CPU s in ngspice")
     for offset, charge in zip(result["offsets_s"] - result["settled_s"], result["charge_c"]):
         figures[f"curve_{curve_label(offset)}_fc"] = charge * 1e15
     return figures

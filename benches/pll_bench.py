@@ -16,6 +16,7 @@ BENCHES = {
     "osc": "bench_osc",
     "gain": "bench_gain",
     "pump": "bench_pump",
+    "chargepump": "bench_chargepump",
     "divider": "bench_divider",
     "outbuf": "bench_outbuf",
     "model": "bench_model",

@@ -224,6 +224,70 @@ def test_approach_step_walks_to_a_known_null():
         bp.approach_step([])
 
 
+class LineRun:
+    """A lock run whose cycles carry the charge of a straight line, with EARLY set past a threshold."""
+
+    def __init__(self, null, slope, threshold=-1.855e-9, delay=150e-12):
+        self.null, self.slope, self.threshold = null, slope, threshold
+        self.delay = delay
+        self.pairing = bp.PAIRING
+        self.rises = []
+
+    lowest = bp.LockRun.lowest
+    placeable = bp.LockRun.placeable
+
+    def cycles(self, offsets, commands=()):
+        if not all(self.placeable(offset) for offset in offsets):
+            raise BenchError("a DIV edge was asked for outside the placement range")
+        self.rises += list(offsets)
+        offsets = np.asarray(offsets, dtype=float)
+        return {"offsets": offsets, "charges": self.slope * (offsets - self.null),
+                "early": (offsets > self.threshold).astype(int)}
+
+
+def test_walk_stops_at_a_null_it_can_place():
+    print("walking to a null at -1.90 ns, then to one at -6 ns that lies beyond the placement range")
+    estimate, placed, reads = bp.walk_to_null(LineRun(-1.90e-9, 300e-6), -1.86e-9)
+    assert placed and estimate == pytest.approx(-1.90e-9, abs=1e-12)
+    assert [read for _, read in reads] == [0] * len(reads)
+    estimate, placed, reads = bp.walk_to_null(LineRun(-6e-9, 600e-6), -1.86e-9)
+    assert not placed and estimate < -(bp.PERIOD - bp.SAMPLE_AFTER)
+    assert len(reads) <= 2
+
+    print("a walk that never closes in fails")
+    run = LineRun(-1.90e-9, 300e-6)
+    run.cycles = lambda offsets, commands=(): {"offsets": np.asarray(offsets), "charges": np.array([10e-15]),
+                                               "early": np.array([0])}
+    with pytest.raises(BenchError):
+        bp.walk_to_null(run, -1.86e-9)
+
+
+def test_placement_range_follows_the_buffer_delay():
+    print("a DIV edge 4.2 ns ahead of REF can be placed with a 150 ps buffer, one 4.4 ns ahead cannot")
+    run = LineRun(0.0, 300e-6)
+    assert run.placeable(-4.1e-9) and not run.placeable(-4.4e-9)
+    assert run.placeable(4.4e-9) and not run.placeable(4.6e-9)
+    run.delay = 400e-12
+    assert not run.placeable(-4.1e-9)
+
+
+def test_null_beyond_range_reads_a_failing_static_phase_error():
+    print("taking spe from a null 4 ns beyond EARLY's threshold, with the threshold found by its own cycles")
+    run = LineRun(-6e-9, 600e-6)
+    estimate, placed, walk_reads = bp.walk_to_null(run, -1.86e-9)
+    reads = list(walk_reads)
+
+    def note(figures):
+        reads.extend(zip(figures["offsets"], figures["early"]))
+        return figures
+
+    result = bp.beyond_range(run, note, reads, estimate, bp.LINEAR)
+    assert result["beyond_range"] and result["trim"] == bp.TRIM_MID
+    assert result["centre_s"] == pytest.approx(-1.855e-9, abs=bp.THRESHOLD_RESOLUTION)
+    assert result["spe_s"] == pytest.approx(estimate + 1.855e-9, abs=bp.THRESHOLD_RESOLUTION)
+    assert abs(result["spe_s"]) > 25e-12
+
+
 def test_curve_label_rounds_to_10_ps():
     print("labelling curve points 0.997 ns before and 0.2 ns after the null")
     assert bp.curve_label(-0.997e-9) == "m1000ps"
@@ -333,18 +397,6 @@ def test_nearest_band_of_a_binary_bank():
 
 
 # Stimulus
-
-def test_drive_points_follow_the_pfd():
-    print("driving +300 ps: UP 550 ps wide, DN 250 ps, both ending together, complements mirrored")
-    points = bp.drive_points([300e-12], VDD, "up")
-    time = np.linspace(0, 10e-9, 100001)
-    up = np.interp(time, *zip(*points))
-    dn = np.interp(time, *zip(*bp.drive_points([300e-12], VDD, "dn")))
-    upb = np.interp(time, *zip(*bp.drive_points([300e-12], VDD, "up", complement=True)))
-    assert np.trapezoid(up, time) / VDD == pytest.approx(550e-12, rel=1e-3)
-    assert np.trapezoid(dn, time) / VDD == pytest.approx(250e-12, rel=1e-3)
-    assert np.allclose(up + upb, VDD)
-
 
 def test_divider_buffer_comes_from_the_divider(tmp_path, monkeypatch):
     print("taking the DIV buffer from circuits/mmd.sp, then from a copy with one line missing")
