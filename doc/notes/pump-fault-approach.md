@@ -2,16 +2,24 @@
 
 ## What failed
 
-In a CI run the fault fault_pump_dummy_amplifier (the dummy amplifier's output left off the dummy node) was not caught. With the patch applied, the pump bench read spe_ps = 516 ps at tt, but at ss and ff it stopped with "the loop is still -186 ps from its null after 6 cycles" and "+27 ps after 6 cycles". A row whose bench gives no value at a corner is an error, not a failure, so the fault's row never went from pass to fail.
+In a CI run the fault fault_pump_dummy_amplifier (the dummy amplifier's output left off the dummy node) was not caught. With the patch applied, the pump bench read spe_ps = 516 ps at tt, but at ss and ff it stopped with "the loop is still -186 ps from its null after 6 cycles" and "+27 ps after 6 cycles". A row whose bench gives no value at a corner is an error, not a failure, so the fault's row never went from pass to fail. The fault also reran the whole pump bench at every corner, about 530 CPU s at tt.
 
 ## Cause
 
-The trim search first walks REF from the lock guess to the null of code 16 along the secant of the last two cycles, and gave up after six cycles. With the amplifier disconnected, the null of code 16 lies about 1.5 ns from the guess and the pump's slope doubles, so the walk needs more steps. The walk converges in two or three cycles with the pump as designed.
+The trim search first walks REF from the lock guess to the null of code 16 along the secant of the last two cycles. With the amplifier disconnected, the null of code 16 lies about 1.5 ns from the guess and the pump's slope doubles, so the walk needs more steps. With the walk lengthened to twelve cycles, the walk at ss went on until it asked for a DIV edge more than 4.4 ns ahead of REF (PERIOD - SAMPLE_AFTER), which falls before the cycle starts, and the bench stopped with "10 REF and 9 DIV edges, 10 needed".
 
 ## Fix
 
-The walk may take up to twelve cycles. A pump as designed still stops after two or three, so the nominal runs cost the same. This is not enough. On a copy with the patch applied, the walk at ss now goes on until it asks for a DIV edge more than 4.4 ns ahead of REF, which falls before the cycle starts, and the bench stops with "10 REF and 9 DIV edges, 10 needed". The fault stays on the open list until the bench can report a null that lies outside the range it can place, as a failing figure that is measured and not assumed.
+The fault is now aimed at the charge pump bench (`benches/pll_bench.py chargepump`), which drives the pump alone with UP and DN as the tri-state PFD drives them and holds CP at 0.45 V, VMID and VDD - 0.55 V. Its project row pump_linearity holds the schematic pump to the drawn pump's 5 ps. Without the dummy amplifier the dummy node drifts with every unpaired pulse, and the curve bends.
 
-## Run
+| Corner | nonlinearity_ps as designed | With the fault | CPU s with the fault |
+|---|---|---|---|
+| tt | 1.81 | 26.17 | 19 |
+| ss | 2.06 | 38.58 | 23 |
+| ff | 2.04 | 17.99 | 24 |
 
-CI's fault run at tt, ss and ff, then the pump bench standalone at ss and ff on a copy with the patch applied and the longer walk.
+The pump bench also no longer stops when the walk points at a null beyond the offsets it can place. Once the walk's estimate, less or plus the probe offset, falls outside that range, the bench reads EARLY's threshold at code 16 and prints spe_ps as the distance of the walk's estimate from it, with `null_beyond_range = 1` and a progress line that gives the estimate and the range. No trim search or curve follows, so a broken pump still gives a failing static phase error at every corner.
+
+## Runs
+
+CI's fault run at tt, ss and ff, then the pump bench standalone at ss and ff on a copy with the patch applied and the longer walk. `signoff sim signoff/pll.toml chargepump --corner C` at tt, ss and ff on a copy of the worktree with the patch applied, and the charge pump bench standalone at the same corners without it (schematic).
