@@ -56,16 +56,16 @@ All runs are of the schematic at commit 4412ae9 (after) and d7b4057 (before). Th
 |---|---|---|---|
 | nominal tt | 78, 78 (plus 36 pump-alone cycles before) | 692 | 573 |
 | nominal ss | 77, 77 (plus 36) | 635 | 578 |
-| nominal ff | | 864 | |
+| nominal ff | 79, 79 (plus 36) | 864 | 888 |
 | tt sample 1 | 34, 28 | 406 | 348 |
-| tt sample 2 | | 299 | |
-| model bench at tt (its call of the search and curve) | | | |
+| tt sample 2 | 31, 25 | 377 | 301 |
+| model bench at tt (its call of the search and curve) | 25, 25 | 514 (305) | 493 (298) |
 | chargepump bench at tt, ss, ff | | | 25, 21, 24 |
 
-At tt and ss every figure that the pump bench still prints reads exactly as before. The charge pump bench prints the pump-alone figures at tt exactly as the pump bench printed them under the drive_ prefix. In sample 1 spe_ps (5.619), trim (8) and centre_ns (-1.85575) read as before, and the five-offset curve departs 1.542 ps from its line against 1.329 ps for eleven offsets.
+At tt, ss and ff every figure that the pump bench still prints reads exactly as before, and so does every figure of the model bench at tt. The charge pump bench prints the pump-alone figures at tt exactly as the pump bench printed them under the drive_ prefix. In samples 1 and 2 spe_ps (5.619 and 1.601 ps), trim (8 and 0) and centre_ns read as before, and the five-offset curves depart 1.542 and 1.320 ps from their lines against 1.329 and 1.211 ps for eleven offsets. At ff the logic run costs twice as much a cycle as at tt (305 to 338 s for its 39 cycles), so the nominal run there gained nothing that the load did not take back.
 
 None of the three targets is met. What remains is the search (17 to 21 cycles), the held curve and its warm-up, the CP-level runs and the logic run's 39 cycles, and no setting found in these runs makes a cycle cheaper without moving the figures.
 
 ## Runs
 
-Before: `signoff sim signoff/pll.toml pump --corner tt --samples 2` and `benches/pll_bench.py pump --corner ss` and `--corner ff` at d7b4057. After: `benches/pll_bench.py pump` at tt, ss and ff, and the bench under signoff's headers for tt samples 1 and 2 (SIGNOFF_SEED 1 and 2). The numerical attempts ran the bench's held lock deck at tt, code 14, for seven cycles about the settled offset, with `rusage all`; the operating-point attempts ran the lock deck's `op` and the first 50 ps of its transient.
+Before: `signoff sim signoff/pll.toml pump --corner tt --samples 2` (nominal tt and sample 1), `benches/pll_bench.py pump --corner ss` and `--corner ff`, the bench under signoff's header for tt sample 2 (SIGNOFF_SEED 2) and `benches/pll_bench.py model --corner tt`, all at d7b4057. After: the same commands at 4412ae9, with both samples under signoff's headers. The numerical attempts ran the bench's held lock deck at tt, code 14, for seven cycles about the settled offset, with `rusage all`. The operating-point attempts ran the lock deck's `op` and the first 50 ps of its transient.

@@ -18,8 +18,8 @@ The fault is now aimed at the charge pump bench (`benches/pll_bench.py chargepum
 | ss | 2.06 | 38.58 | 23 |
 | ff | 2.04 | 17.99 | 24 |
 
-The pump bench also no longer stops when the walk points at a null beyond the offsets it can place. Once the walk's estimate, less or plus the probe offset, falls outside that range, the bench reads EARLY's threshold at code 16 and prints spe_ps as the distance of the walk's estimate from it, with `null_beyond_range = 1` and a progress line that gives the estimate and the range. No trim search or curve follows, so a broken pump still gives a failing static phase error at every corner.
+The pump bench also no longer stops when the walk points at a null beyond the offsets it can place. Once the walk's estimate, less or plus the probe offset, falls outside that range, the bench reads EARLY's threshold at code 16 and prints spe_ps as the distance of the walk's estimate from it, with `null_beyond_range = 1` and a progress line that gives the estimate and the range. No trim search or curve follows, so a broken pump still gives a failing static phase error at every corner. On a copy with the patch applied the pump bench at ss walked to an estimated null at -4.664 ns, beyond the -4.074 ns that it can place, and printed spe_ps = 2075 ps against EARLY's threshold at -2.589 ns, in 177 CPU s.
 
 ## Runs
 
-CI's fault run at tt, ss and ff, then the pump bench standalone at ss and ff on a copy with the patch applied and the longer walk. `signoff sim signoff/pll.toml chargepump --corner C` at tt, ss and ff on a copy of the worktree with the patch applied, and the charge pump bench standalone at the same corners without it (schematic).
+CI's fault run at tt, ss and ff, then the pump bench standalone at ss and ff on a copy with the patch applied and the longer walk. `signoff sim signoff/pll.toml chargepump --corner C` at tt, ss and ff on a copy of the worktree with the patch applied and in the worktree without it, and `benches/pll_bench.py pump --corner ss` on the patched copy (schematic).
