@@ -29,6 +29,8 @@ CPU seconds by step in CI (`benches/pll_bench.py model`, schematics):
 
 The bench still misses its 6 minutes. Its own steps take about 100 s a corner, and the pump bench's trim search and curve take the rest. The machine was shared with other runs, and the same step varied by up to 100 % between runs (the oscillator bands read 37 to 73 s over five runs at ss and ff). With the pump bench as it stood six commits earlier, the same bench took 378, 318 and 328 s at tt, ss and ff. A trim search at a looser tolerance, or a curve at a given trim code for a caller that needs no search, would bring the bench within its budget, and both belong to the pump bench.
 
+A later round on the pump bench's own time left the model bench's call as it was: it still runs 18 search cycles and 7 curve cycles at tt, 298 CPU s of the bench's 493 s in a standalone run on the shared machine, with every figure as before. The note on the pump bench's CPU time lists what was tried.
+
 ## Runs
 
 `benches/pll_bench.py model` at tt, ss and ff at commit c4fd685. The tt run was made in a copy of the worktree that carried the change to the control bench's lock case described in the note on the lock time with the measured curve at tt. The earlier times come from the same bench at commit 3d2c283, in a copy that also widened the pump bench's pairing window to 4.5 ns as the pump bench now does, and from `signoff sim signoff/pll.toml model` before the linear mode.

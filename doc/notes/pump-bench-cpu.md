@@ -42,6 +42,7 @@ Each attempt ran at tt on the schematic. The reference for the numerical ones is
 | a `.nodeset` of the lock deck's own operating point | the operating point in 70 instead of 992 iterations (0.7 instead of 4.2 s) | the dummy node started 25 mV above CP instead of 25 µV below it | a different starting state for the held curve; ngspice has no command to set a nodeset in a running session either |
 | operating point by source stepping (`noopiter gminsteps=0`) | 529 instead of 992 iterations | EARLY started at the other logic level | a different starting state |
 | the final code's null counted from its three settle cycles once two of them agree | three cycles in sample 2, none in sample 1, whose estimates kept moving for six cycles after the code change | spe_ps 1.785 instead of 1.601 ps in sample 2, and 5.892 instead of 5.619 ps in sample 1, where the null cycles then start from the last estimate | two settle cycles that agree within 0.3 ps do not show that the code has settled, and the three cycles that follow still moved the null by 0.18 ps |
+| the logic run at ff with a 50 ps largest step instead of 200 ps (reltol 1e-3) | its first 15 cycles took 117 instead of 99 CPU s, run side by side | not compared, the run was stopped | slower |
 | one warm-up cycle before the held curve instead of two | one cycle a curve | slope 312.98 against 312.89 µA and departure 1.115 against 1.018 ps, with single points up to 0.24 fC apart | the model bench's fractional spur follows single points of the curve at this level |
 
 Earlier attempts, measured before these changes, are still valid. A trim search at reltol 1e-3 took 3.8 instead of 8.5 s a cycle but moved EARLY's threshold from -1855.37 to -1867.03 ps. A search at 1e-3 followed by the final null from a fresh run at 1e-4 read -1855.72 against -1857.33 ps, because the fresh run starts with CP at VMID. The held curve without warm-up cycles moved points by up to 0.64 fC. Ending each linear-mode PWIN sweep two cycles after PWIN is first set moved the PWIN thresholds by up to 26 ps. A null that ends once two estimates agree within 0.3 ps is kept.
