@@ -38,6 +38,7 @@ Each row of the specification, with its figure at tt, ss and ff. Every figure co
 | divider | 0 miscounts | 0 | 0 | 0 | divider bench, 1.9 and 2.9 GHz, moduli 16 to 31 and a random sequence, schematic |
 | output_swing | ≥ 600 mVpp | 1075 | 1177 | 950 | outbuf bench, 2.46 GHz into 200 fF, schematic |
 | oscillator_oxide (own row) | ≤ 1.95 V | 1.823 | 1.730 | 1.916 | osc bench, every band and the VTUNE window, schematic |
+| pump_linearity (own row) | ≤ 5 ps | 1.81 | 2.06 | 2.04 | charge pump bench, the schematic pump alone held to the drawn pump's limit |
 | requantizer_bit_exact | 0 | 0 | | | logic bench (RTL in Verilator against model/requant.py) |
 | requantizer_sum | 0 | 0 of 1197 periods | | | logic bench |
 | requantizer_range | ≤ 4 | 4 | | | logic bench |
@@ -107,6 +108,7 @@ Each bench is a sub-command of `benches/pll_bench.py` and a command bench of sig
 | osc | The oscillator with its bias, first divider cell and output buffer, VTUNE through the filter: every band at six VTUNE points, start-up loop gain in band 0, oxide and junction voltages | f_min_ghz, f_max_ghz, overlap_min, V and Kvco of every band, kvco_flatness_pct, vox_max_v, startup_gain |
 | gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz, pm_deg (worst over the words and both ends of the window), HOLD settling |
 | pump | PFD, pump, bias and filter: the trim search in the linear mode, the post-trim charge-versus-phase curve over ±1 ns, gain and null at the window's ends, the reference spur with the oscillator's gain, the tri-state reset overlap and PWIN | spe_ps, ref_spur_dbc, curve departure, overlap and PWIN thresholds |
+| chargepump | The pump alone with UP and DN as the tri-state PFD drives them, CP held at 0.45 V, VMID and VDD - 0.55 V, the dummy amplifier in open loop, and the bias block | nonlinearity_ps, gain, offset and departure at each CP level, amplifier_gain_min, bias figures |
 | divider | The multi-modulus divider from a tank-like differential source at 1.9 and 2.9 GHz, every fixed modulus 16 to 31 and a random sequence in 19 to 28 | miscounts |
 | outbuf | The output buffer at 2.46 GHz into 200 fF differential | swing_mvpp, duty |
 | model | The pump bench's trim and linear-mode curve at the corner, then the loop model over 64 words, the noise budget, and the RTL sequencer around the model from reset | frac_spur_dbc with its spur table, jitter_ps by source, lock_us |
