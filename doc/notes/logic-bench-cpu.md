@@ -33,13 +33,13 @@ In the reference part, the numba requantizer of model/requant.py takes 0.5 s for
 
 The shorter R4 case still decides its row the same way. The RTL freezes T at trim_done and drops the modulator's word offset within one block of 1024 samples, so the state that the case judges is reached early. A trim that started again at trim_done would make its first decision about 10000 cycles later (10008 cycles from the trim's start in these runs), so it still shows in the 12000 cycles, and the line search from 150 to 250 kHz gets 8.3 kHz bins where it needs 12.5 kHz. T stays at 16, 15 and 15 and no line stands out, as before.
 
-Every printed figure is the same before and after, and so is every case's detail except R4's after_lock_us (469.34 to 389.34 µs, 468.39 to 388.39 µs at 2.45 GHz). The model bench's call of the lock case gives lock_us = 14.7886 µs both ways. The requantizer parity fault, applied to a copy, gives sr_mismatches = 4122110 (and 87 sum errors and 7 failed control cases), while the worktree gives 0.
+Every printed figure is the same before and after, and so is every case's detail except R4's after_lock_us (469.34 to 389.34 µs, 468.39 to 388.39 µs at 2.45 GHz). The model bench's call of the lock case gives lock_us = 14.7886 µs both ways. The requantizer parity fault, applied to a copy, gives sr_mismatches = 4.12211e+06 (with 87 sum errors and 7 failed control cases), while the worktree gives 0.
 
 ## Attempts not kept
 
 | Attempt | Result |
 |---|---|
-| Control harness in Verilator under cocotb (`--timing`) | The build took 47.6 CPU s. r3_band_off ran 3114 cycles in 0.72 s instead of 2.1 s, but r3_frac_rewrite failed: after HOLD fell, P stayed at 3 and the harness's registered P at 0, so the model ran at 2.61 GHz. Verilator is also two-state, so the harness's check for unknown outputs would pass by construction. |
+| Control harness in Verilator under cocotb (`--timing`) | The build took 47.6 CPU s. r3_band_off ran 3114 cycles in 0.72 s instead of 2.1 s, but r3_frac_rewrite never locked and ended at 2.61 GHz. The records of r3_band_off show why: after HOLD fell, P read 3 and the harness's registered P read 0, so the model ran at moduli 19 and 16. Verilator is also two-state, so the harness's check for unknown outputs would pass by construction. |
 | Verilator trace bench at -O0 | Build 17.2 s instead of 19.4 s, but 2.6 s a word instead of 0.42 s. |
 | C++ driver with Verilator's runtime at -O0 and the model at -O1 | Build 18.3 s instead of 19.9 s, 0.20 s a word instead of 0.12 s, a loss over 35 runs. |
 | Trace reading with np.unique over object arrays | 0.24 s a word, slower than the loop it replaced. |
