@@ -2,9 +2,13 @@
 """Odis-Requant benches"""
 import argparse
 import importlib
+import os
 import resource
 import sys
 from pathlib import Path
+
+# Keep BLAS on one thread, because its idle threads spin between calls
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
@@ -32,6 +36,14 @@ def main():
     parser.add_argument("--corner", default="tt", help="standalone runs only")
     parser.add_argument("--dir", type=Path, help="standalone run folder")
     args = parser.parse_args()
+
+    # Compile numba kernels into this run's folder, so that no bench reads another's cache
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = args.dir or Path(__file__).resolve().parent.parent / "build" / args.bench / args.corner
+    os.environ["NUMBA_CACHE_DIR"] = str(folder.resolve() / "numba")
+
     try:
         module = importlib.import_module(BENCHES[args.bench])
     except ModuleNotFoundError as error:
