@@ -38,6 +38,7 @@ Each row of the specification, with its figure at tt, ss and ff. Every figure co
 | divider | 0 miscounts | 0 | 0 | 0 | divider bench, 1.9 and 2.9 GHz, moduli 16 to 31 and a random sequence, schematic |
 | output_swing | ≥ 600 mVpp | 1075 | 1177 | 950 | outbuf bench, 2.46 GHz into 200 fF, schematic |
 | oscillator_oxide (own row) | ≤ 1.95 V | 1.823 | 1.730 | 1.916 | osc bench, every band and the VTUNE window, schematic |
+| pump_linearity (own row) | ≤ 5 ps | 1.81 | 2.06 | 2.04 | charge pump bench, the schematic pump alone held to the drawn pump's limit |
 | requantizer_bit_exact | 0 | 0 | | | logic bench (RTL in Verilator against model/requant.py) |
 | requantizer_sum | 0 | 0 of 1197 periods | | | logic bench |
 | requantizer_range | ≤ 4 | 4 | | | logic bench |
@@ -52,24 +53,25 @@ The logic rows run once, since no transistor corner bears on RTL simulation. The
 
 ## Crossed corners
 
-Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there, before the PFD's linear mode was added (schematic):
+Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there (schematic, `benches/pll_bench.py gain --corner C` outside signoff at commit d7b4057):
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| bw_mhz (worst) | 0.898 | 0.826 | 0.879 | 0.900 |
-| pm_deg | 60.9 | 61.9 | 61.7 | 60.6 |
+| bw_mhz (worst) | 0.861 | 0.854 | 0.861 | 0.912 |
+| largest crossover (MHz) | 0.976 | 0.964 | 0.956 | 1.080 |
+| pm_deg | 61.3 | 61.9 | 61.7 | 60.4 |
 
-The pump bench ran at ss_cold and ff_hot_low in the linear mode (schematic):
+The pump bench ran at all four crossed corners in the linear mode (schematic; `benches/pll_bench.py pump --corner C` outside signoff, ss_cold and ff_hot_low at commit 4ee3679, the other two at d7b4057):
 
-| Figure | ss_cold | ff_hot_low |
-|---|---|---|
-| spe_ps | 4.04 | 2.10 |
-| ref_spur_dbc | -51.2 | -51.4 |
-| curve departure over ±1 ns (ps) | 1.15 | 7.94 |
-| tri-state reset overlap (ps) | 372 | 312 |
-| amplifier gain, least over the window | 24,206 | 19,516 |
+| Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| spe_ps | 4.04 | 2.10 | 6.01 | 2.19 |
+| ref_spur_dbc | -51.2 | -51.4 | -50.2 | -53.9 |
+| curve departure over ±1 ns (ps) | 1.15 | 7.94 | 5.39 | 1.17 |
+| tri-state reset overlap (ps) | 372 | 312 | 394 | 241 |
+| amplifier gain, least over the window | 24,206 | 19,516 | 16,081 | 28,332 |
 
-The oscillator, divider and buffer benches ran at all four crossed corners, and the pump bench in its tri-state mode, before the PFD's linear mode was added. They failed first at ss_cold (oscillator start-up, the bias block's second operating point) and ss_passives_low (divider), and each failure was mended and is described in its note under doc/notes. Still open: Kvco flatness at ff_hot_low (8.5 % against ±8 %), and the curve's departure at ff and ff_hot_low (5.22 and 7.94 ps) against the drawn pump's 5 ps. The pump bench has not run at ss_passives_low and ff_passives_high in its linear mode.
+The oscillator, divider and buffer benches ran at all four crossed corners, and the pump bench in its tri-state mode, before the PFD's linear mode was added. They failed first at ss_cold (oscillator start-up, the bias block's second operating point) and ss_passives_low (divider), and each failure was mended and is described in its note under doc/notes. Still open: Kvco flatness at ff_hot_low (8.5 % against ±8 %), and the linear-mode curve's departure wherever the passives are low (5.22 ps at ff, 7.94 ps at ff_hot_low and 5.39 ps at ss_passives_low) against the drawn pump's 5 ps. With nominal or high passives it departs 1.1 to 1.5 ps.
 
 ## Set-up
 
@@ -106,6 +108,7 @@ Each bench is a sub-command of `benches/pll_bench.py` and a command bench of sig
 | osc | The oscillator with its bias, first divider cell and output buffer, VTUNE through the filter: every band at six VTUNE points, start-up loop gain in band 0, oxide and junction voltages | f_min_ghz, f_max_ghz, overlap_min, V and Kvco of every band, kvco_flatness_pct, vox_max_v, startup_gain |
 | gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz, pm_deg (worst over the words and both ends of the window), HOLD settling |
 | pump | PFD, pump, bias and filter: the trim search in the linear mode, the post-trim charge-versus-phase curve over ±1 ns, gain and null at the window's ends, the reference spur with the oscillator's gain, the tri-state reset overlap and PWIN | spe_ps, ref_spur_dbc, curve departure, overlap and PWIN thresholds |
+| chargepump | The pump alone with UP and DN as the tri-state PFD drives them, CP held at 0.45 V, VMID and VDD - 0.55 V, the dummy amplifier in open loop, and the bias block | nonlinearity_ps, gain, offset and departure at each CP level, amplifier_gain_min, bias figures |
 | divider | The multi-modulus divider from a tank-like differential source at 1.9 and 2.9 GHz, every fixed modulus 16 to 31 and a random sequence in 19 to 28 | miscounts |
 | outbuf | The output buffer at 2.46 GHz into 200 fF differential | swing_mvpp, duty |
 | model | The pump bench's trim and linear-mode curve at the corner, then the loop model over 64 words, the noise budget, and the RTL sequencer around the model from reset | frac_spur_dbc with its spur table, jitter_ps by source, lock_us |
