@@ -8,7 +8,7 @@ In the last CI run the oscillator bench took 279, 274 and 290 CPU s at tt, ss an
 
 Each bench now prints the time points, the transient iterations and the CPU seconds of its ngspice sessions in its progress lines.
 
-- The oscillator runs sit on their step limit of 7 ps at about 3.2 Newton iterations a point, so their cost is the simulated time. Before this change the bench simulated 824 ns a corner: 20 ns for the common mode, ten bank points of 40 ns and twelve profile points of 32 ns.
+- The oscillator runs sit on their step limit of 7 ps at about 3.2 Newton iterations a point, so their cost is the simulated time. Before this change the bench simulated 804 ns a corner: 20 ns for the common mode, ten bank points of 40 ns and twelve profile points of 32 ns.
 - The gain bench spent about half of its time on the two pump transients (14 reference cycles each at a 50 ps step limit, about 4 ms an iteration, two thirds of it in device loads) and most of the rest on eight profile points of 32 ns.
 - The divider runs sit on their 12 steps a cycle and take 5 to 8 iterations a point, the most at ff and 1.9 GHz (8.4). Each of the two main runs counts about 1150 input cycles.
 
@@ -53,7 +53,7 @@ Oscillator bench (schematic):
 | overlap_min | 0.63162 | 0.63345 | 0.57831 | 0.57902 | 0.66981 | 0.67194 |
 | kvco_flatness_pct | 5.695 | 5.671 | 6.868 | 6.994 | 6.230 | 6.156 |
 | vox_max_v | 1.82253 | 1.82255 | 1.73021 | 1.73034 | 1.91619 | 1.91623 |
-| startup_gain | 2.96316 | 2.96316 | 2.49955 | 2.49955 | | |
+| startup_gain | 2.96316 | 2.96316 | 2.49955 | 2.49955 | 3.20536 | 3.20536 |
 | Kvco of every band | | +0.30 to +0.51 % | | +0.09 to +0.26 % | | +0.42 to +0.65 % |
 
 Every change lies inside the tolerances set for this work (2 MHz, 0.01, 1 %, 5 mV). Note that the earlier bank window is further from the settled oscillator: band 15 at the top of the window at tt reads 2607.4 MHz from 36 to 40 ns and is still falling at 116 to 120 ns (2605.5 MHz).
@@ -78,12 +78,12 @@ The divider counts the same periods at every corner with no miscount. Its margin
 |---|---|
 | osc: KLU | 7.3 and 8.2 s against 7.7 and 7.9 s for a 20 ns point, the same answer |
 | osc: reltol 2e-3 and 5e-3 | 2 and 4 % fewer iterations |
-| osc: device bypass | band 0 at 0.45 V read 2179.4 MHz against 2185.7 MHz, with VTUNE at 0.391 V against 0.454 V |
+| osc: device bypass from scratch | band 0 at 0.45 V read 2179.4 MHz against 2185.7 MHz, with VTUNE at 0.391 V against 0.454 V |
 | osc: profiles timed 14 to 22 ns | flatness at ss 7.51 against 6.87; it reads 6.63, 6.25 and 6.01 % from 30, 40 and 50 ns, so a shorter profile moves it further from the settled value |
 | osc: bank timed 14 to 22 ns | Kvco 0.41 to 0.63 % higher at tt, too near the 1 % allowed at ff |
 | osc: VTUNE started 28 mV low to cancel its kick | VTUNE settles at once, but band 15 still drifts by 2.4 MHz from 4 to 40 ns through another slow node |
 | gain pump: 100 and 200 ps step limit | 2543 and 1975 time points against 3673, but the gain reads 1.0 and 2.9 % low |
-| gain pump: device bypass | 159.5 uA against 316.8 uA |
+| gain pump: device bypass | 159.5 µA against 316.8 µA from scratch. From an operating point found without bypass (a `.nodeset` as in the divider) it reads 316.94 µA against 316.84 µA and saves about 9 s a level, but the extra session costs 12 s of parsing and operating point. |
 | divider: device bypass from scratch | 14 % less CPU, but its operating point leaves DIV at 0.886 V, whose glitch advances the word sequencer. At tt two fewer periods are checked, and at ss supply_ma reads 3.3 % higher from another mix of moduli. An `op` without bypass in the same session does not help, because the transient finds its own operating point. |
 | divider: Gear | 45,537 iterations against 40,202 (fixed moduli at 2.9 GHz, ff) |
 | divider: 8 and 16 steps a cycle | 46,088 and 41,041 iterations |
