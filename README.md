@@ -53,13 +53,13 @@ The logic rows run once, since no transistor corner bears on RTL simulation. The
 
 ## Crossed corners
 
-Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there (schematic, `benches/pll_bench.py gain --corner C` outside signoff at commit d7b4057):
+Each block's shortest bench has run once outside CI at the four crossed corners of benches/corners.toml: ss_cold (ss, 1.71 V, -40 °C, passives high), ff_hot_low (ff, 1.71 V, 100 °C, passives low), ss_passives_low and ff_passives_high. The gain bench read the following there (schematic, `benches/pll_bench.py gain --corner C` outside signoff at commit 52d6284):
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| bw_mhz (worst) | 0.861 | 0.854 | 0.861 | 0.912 |
-| largest crossover (MHz) | 0.976 | 0.964 | 0.956 | 1.080 |
-| pm_deg | 61.3 | 61.9 | 61.7 | 60.4 |
+| bw_mhz (worst) | 0.864 | 0.850 | 0.873 | 0.916 |
+| largest crossover (MHz) | 0.981 | 0.967 | 0.982 | 1.076 |
+| pm_deg | 61.3 | 61.9 | 61.6 | 60.3 |
 
 The pump bench ran at all four crossed corners in the linear mode (schematic; `benches/pll_bench.py pump --corner C` outside signoff, ss_cold and ff_hot_low at commit 4ee3679, the other two at d7b4057):
 
