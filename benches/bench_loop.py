@@ -31,6 +31,9 @@ TRIM = 16
 SCALE = 4
 LOCK_MODULUS = NINT
 
+# Bias outputs that the oscillator runs and the transistor loop share
+BIAS_NODES = ("ib_vco", "ib_div", "ib_buf", "ib_amp", "vmid")
+
 # Divider latency: P registered at DIV edge k sets the period from edge k+1
 MMD_LATENCY = 1
 
@@ -121,14 +124,19 @@ LOGIC_MODEL = """
 # oscillator, where it lets the varactor's charge leak and VTUNE drifted by 170 mV in
 # 140 ns. Its operating point converges only from the probe's .nodeset, so the probe
 # runs without it.
+#
+# The settling run keeps the sparse solver. KLU took 17 % off its CPU, but its round-off
+# moved the end state enough to shift the ten cycles' correction by 12 ps.
 SETTLE_OPTIONS = ".option xtrtol=7\n.option gminsteps=0"
 SETTLE_BYPASS = "\n.option bypass=1"
 
 # At ff source stepping fails on the whole transistor loop and ngspice falls back to a
 # transient operating point that ran for over 14 minutes. Gmin stepping finds it in about
-# a minute, so the transistor runs keep it, and the run after the probe starts from the
-# probe's solution.
-CYCLE_OPTIONS = ".option xtrtol=7"
+# a minute, so the transistor runs keep it. The probe starts from a .nodeset pieced
+# together from this bench's own oscillator, pump curve and divider runs, and the run
+# after the probe from the probe's solution, so both converge by plain Newton steps.
+# KLU takes a quarter off the ten cycles and leaves their figures unchanged.
+CYCLE_OPTIONS = ".option xtrtol=7\n.option klu"
 
 
 @dataclass
@@ -141,6 +149,7 @@ class OscillatorFit:
     load_current: float
     nodes: dict
     kick: float = 0.04
+    solution: dict = None
 
     def at(self, vtune):
         offset = vtune - self.vtune
@@ -328,13 +337,13 @@ def polished_oscillator(context, fit, vtune):
         osdi=f"pre_osdi {osdi}", saved=saved, coarse_step=f"{OSC_COARSE_STEP:.3e}",
         stop=f"{stop:.4e}", raw="osc_polish.raw",
         preset=preset)
-    context.run("osc_polish", deck.replace("ISTART tp tn PULSE(0 1m 10p 20p 20p 200p 1)\n", ""))
+    log = context.run("osc_polish", deck.replace("ISTART tp tn PULSE(0 1m 10p 20p 20p 200p 1)\n", ""))
     wave = loopmeasure.read_raw(context.folder / "osc_polish.raw")
 
     found = settled_window(wave, start, stop, inside, "the polishing run")
     progress(f"band {fit.band} settled again: {found.frequency / 1e6:.2f} MHz at VTUNE {found.vtune:.4f} V")
     return OscillatorFit(fit.band, found.vtune, found.frequency, fit.gain, fit.curvature,
-                         fit.load_current, found.averages, found.coil_peak)
+                         fit.load_current, found.averages, found.coil_peak, operating_point(log))
 
 
 # Filter and the oscillator's VTUNE input at the corner
@@ -402,7 +411,7 @@ def pump_curve(context, vcp, lin=0, centre=0.0, name="pump_curve"):
         header=context.header, netlist=context.netlist, ref_delay=f"{first_ref:.4e}",
         div_wave=" ".join(wave), controls=tie_lines(pins), vcp=f"{vcp:.5f}",
         step=f"{MODEL_STEP:.3e}", stop=f"{stop:.4e}", raw=f"{name}.raw")
-    context.run(name, deck)
+    log = context.run(name, deck)
     wave = loopmeasure.read_raw(context.folder / f"{name}.raw")
 
     # each cycle's window runs from half a period before its REF edge to half after
@@ -426,7 +435,7 @@ def pump_curve(context, vcp, lin=0, centre=0.0, name="pump_curve"):
     overlap = float(np.trapezoid(both.astype(float), wave["time"])) / offsets.size
     progress(f"pump, LIN {lin}: {charge[0] * 1e15:.1f} fC at {seen[0] * 1e9:.2f} ns to "
              f"{charge[-1] * 1e15:.1f} fC at {seen[-1] * 1e9:.2f} ns, overlap {overlap * 1e12:.0f} ps")
-    return seen, charge, overlap
+    return seen, charge, overlap, operating_point(log)
 
 
 def lock_offset(offsets, charges, level):
@@ -546,11 +555,11 @@ def nodeset_lines(guess, preset):
     return "\n* start the operating point from the probe's\n.nodeset " + "\n+ ".join(rows)
 
 
-def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
+def first_edge(context, kind, band, start, model=None, nodes=None, lin=0, guess=None):
     """Time of the first DIV edge, from a run with no REF that stops at that edge, and how
     far VTUNE and the oscillator's preset nodes moved while the tank started."""
     name = f"{kind}_probe"
-    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name, lin)
+    text = loop_deck(context, kind, band, start, 1.0, PROBE_LENGTH, model, nodes, name, lin, guess)
     text = text.replace(".control", f".meas tran div_first when v(div)={context.vdd / 2:.4f} rise=1\n"
                         ".option autostop\n.control", 1)
     log = context.run(name, text)
@@ -571,10 +580,10 @@ def first_edge(context, kind, band, start, model=None, nodes=None, lin=0):
     return edge, moved, guess
 
 
-def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, lin=0):
+def run_loop(context, kind, band, start, lead, length, model=None, nodes=None, lin=0, guess=None):
     """Run a loop deck with REF's first edge lead after the first DIV edge, and return its
-    waveforms, edges and modulus log."""
-    edge, moved, guess = first_edge(context, kind, band, start, model, nodes, lin)
+    waveforms, edges and modulus log. guess starts the probe's operating point."""
+    edge, moved, guess = first_edge(context, kind, band, start, model, nodes, lin, guess)
 
     # The tank's start shifts the averages of VTUNE and of the oscillator's AC-coupled
     # nodes, which then relax over hundreds of ns. Each starts short of its locked
@@ -647,7 +656,7 @@ def end_state(vectors):
 def model_parameters(context, fit, filter_elements, oscillator_capacitance, pump):
     """Parameters of the loop model, with the oscillator's VTUNE load taken out of the pump's
     charge once a cycle."""
-    offsets, charges, overlap = pump
+    offsets, charges, overlap = pump[:3]
     low, high = window(context)
     grid = np.linspace(low - 0.2, high + 0.2, 13)
     table = np.array([fit.at(value) for value in grid])[None, :]
@@ -683,6 +692,35 @@ def cycle_nodes(fit):
     nodes["tp"] = nodes["xvco.vcm"] + fit.kick / 2
     nodes["tn"] = nodes["xvco.vcm"] - fit.kick / 2
     return nodes
+
+
+def divider_solution(context, nodes):
+    """Operating point of the divider with the tank held at its preset."""
+    deck = DeckTemplate((DECKS / "mmd_op.sp").read_text()).substitute(
+        header=context.header, netlist=context.netlist, mmd=ROOT / "circuits" / "mmd.sp",
+        tp=f"{nodes['tp']:.5f}", tn=f"{nodes['tn']:.5f}")
+    return operating_point(context.run("mmd_op", deck))
+
+
+def probe_guess(oscillator, pump, divider):
+    """The transistor loop's operating point pieced together from smaller runs: oscillator,
+    bias and buffer from the polishing run, PFD and pump from the pump curve in the cycles'
+    PFD mode, and the divider from its own run."""
+    parts = [
+        (oscillator, ("xvco.", "xbias.", "xbuf.", "xcoil."), BIAS_NODES, ("outp", "outn")),
+        (pump, ("xpfd.", "xcp."), ("up", "upb", "dn", "dnb"), ("early", "pwin", "refck")),
+        (divider, ("xmmd.",), (), ("div",)),
+    ]
+    guess = {}
+    for solution, inner, local, top in parts:
+        if not solution:
+            raise BenchError("a run that the transistor probe starts from gave no solution")
+        for node, value in solution.items():
+            if node.startswith(inner) or node in local:
+                guess[f"xpll.{node}"] = value
+            elif node in top:
+                guess[node] = value
+    return guess
 
 
 def step_correction(measured, with_step, without_step, tail=3):
@@ -815,16 +853,19 @@ def model_comparison(context, settle, parameters, first):
     return loopmeasure.trajectory_error(measured[:count], predicted[:count], REF_STEP), measured
 
 
-def ten_cycles(context, band, fit, settle, phase, first, parameters, shift=0.0):
+def ten_cycles(context, band, fit, settle, phase, first, parameters, pump_solution, shift=0.0):
     """Ten reference cycles on transistors from the settling run's end, with a phase step.
 
     phase is the corrected REF-less-DIV offset of the lock in the cycles' PFD mode, and
-    the model's pump table is that mode's curve moved by shift towards zero offset."""
+    the model's pump table is that mode's curve moved by shift towards zero offset.
+    pump_solution is the operating point of that mode's pump curve run."""
     compile_logic(context, "requant2_cosim", LOGIC_SOURCES)
     start = end_state(settle)
     lead = phase + CYCLE_STEP
+    nodes = cycle_nodes(fit)
+    guess = probe_guess(fit.solution, pump_solution, divider_solution(context, nodes))
     cycles = run_loop(context, "cycles", band, start, lead, (CYCLES + 0.5) / FREF,
-                      nodes=cycle_nodes(fit), lin=CYCLE_LIN)
+                      nodes=nodes, lin=CYCLE_LIN, guess=guess)
 
     # the requantizer starts at reset release, so its sequence is the settling run's
     log_times, log_moduli = cycles["log"]
@@ -889,7 +930,7 @@ def run(context):
     clock.mark("model")
 
     # Move the lock by the shift between the two modes' curves, when the cycles run with LIN high
-    shift, cycle_parameters = 0.0, parameters
+    shift, cycle_parameters, pump_solution = 0.0, parameters, pump[3]
     if CYCLE_LIN != SETTLE_LIN:
         cp = end_state(settle)["cp"]
         linear = pump_curve(context, cp, lin=CYCLE_LIN, centre=LINEAR_CENTRE, name="pump_curve_lin")
@@ -897,9 +938,11 @@ def run(context):
         shift = lock_offset(linear[0], linear[1], load) - lock_offset(pump[0], pump[1], load)
         cycle_parameters = model_parameters(context, fit, elements, capacitance,
                                             (linear[0] - shift, linear[1], linear[2]))
+        pump_solution = linear[3]
         progress(f"LIN {CYCLE_LIN} locks {shift * 1e12:+.0f} ps from LIN {SETTLE_LIN} by the pump curves")
 
-    cycles = ten_cycles(context, band, fit, settle, phase - shift, first, cycle_parameters, shift)
+    cycles = ten_cycles(context, band, fit, settle, phase - shift, first, cycle_parameters,
+                        pump_solution, shift)
     step = cycles["step"]
     correction, correction_model = step_correction(cycles["offsets"], cycles["predicted"]["step"],
                                                    cycles["predicted"]["level"])

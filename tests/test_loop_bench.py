@@ -218,6 +218,7 @@ def test_only_the_settling_run_from_a_probe_takes_device_bypass(tmp_path, monkey
     assert ".option bypass=1" in settle and ".nodeset v(xpll.xbias.vn)=0.67" in settle
     assert "bypass" not in probe
     assert "bypass" not in cycles
+    assert ".option klu" in cycles and "klu" not in settle and "klu" not in probe
 
 
 # Edge guard of the divider model
@@ -406,6 +407,26 @@ def test_nodeset_leaves_out_the_preset_nodes():
     assert ".nodeset v(vdda)=1.8 v(xpll.xbias.vn)=0.671484" in text
     assert "vtune" not in text and "vcm" not in text
     assert bl.nodeset_lines({}, set()) == ""
+
+
+def test_probe_guess_maps_each_run_onto_the_loop_top():
+    print("piecing the transistor probe's start from the oscillator, pump and divider solutions")
+    oscillator = {"xvco.vcm": 1.06, "xbias.vn": 0.67, "ib_div": 0.95, "outp": 1.68, "xdiv.tail1": 0.3,
+                  "xfilter.c1top": 0.9, "vtune": 0.9}
+    pump = {"xpfd.uq": 0.0, "xcp.x_up": 1.11, "up": 1.8, "early": 0.0, "xbias.vn": 0.61, "ib_div": 1.0}
+    divider = {"xmmd.out1": 1.8, "xmmd.xcell1.tail1": 0.28, "div": 0.0, "tp": 1.13, "ib_div": 0.9}
+    guess = bl.probe_guess(oscillator, pump, divider)
+    assert guess == {"xpll.xvco.vcm": 1.06, "xpll.xbias.vn": 0.67, "xpll.ib_div": 0.95, "outp": 1.68,
+                     "xpll.xpfd.uq": 0.0, "xpll.xcp.x_up": 1.11, "xpll.up": 1.8, "early": 0.0,
+                     "xpll.xmmd.out1": 1.8, "xpll.xmmd.xcell1.tail1": 0.28, "div": 0.0}
+
+
+def test_probe_guess_refuses_a_missing_solution():
+    print("piecing the probe's start with the divider solution missing")
+    with pytest.raises(BenchError):
+        bl.probe_guess({"xvco.vcm": 1.06}, {"xpfd.uq": 0.0}, {})
+    with pytest.raises(BenchError):
+        bl.probe_guess(None, {"xpfd.uq": 0.0}, {"div": 0.0})
 
 
 # CPU ledger
