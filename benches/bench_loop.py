@@ -80,6 +80,12 @@ SETTLE_LIN = 0
 CYCLE_LIN = 1
 LINEAR_CENTRE = -1.8e-9
 
+# The PFD's linear-mode flops hold either state at the operating point of the transistor
+# loop, and the first cycle's pulses follow it, so the transistor runs clear them as they
+# clear the state flops. Left free, source stepping cleared them at tt and ss and set
+# them at ff, and a .nodeset from the pump curve set them at ss.
+LINEAR_FLOPS = ("xpfd.aq", "xpfd.hq")
+
 # Filter AC run and the schematic values that start its fit. C3 is the oscillator's own
 # input, so the filter alone carries only its wiring there.
 FILTER_GUESS = {"r1": 5.6e3, "c1": 176e-12, "c2": 2.1e-12, "r3": 6.5e3, "c3": 0.05e-12}
@@ -496,14 +502,15 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
         logic = LOGIC_TRANSISTORS.format(image="requant2_cosim", nint=NINT, frac=FRAC,
                                          release=RESET_RELEASE, ramp=RESET_RELEASE + 100e-12)
         step = CYCLE_STEP_TIME
-        kick = " ".join(f"v(xpll.{node})={value:.5f}" for node, value in (nodes or {}).items())
+        kick = " ".join([f"v(xpll.{flop})=0" for flop in LINEAR_FLOPS]
+                        + [f"v(xpll.{node})={value:.5f}" for node, value in (nodes or {}).items()])
         load = "* output load across the buffer\nCLOAD outp outn 200f"
         osdi = ""
         options = CYCLE_OPTIONS
         saved += ["v(xpll.tp)", "v(xpll.tn)"]
         saved += [f"v(xpll.{node})" for node in (nodes or {}) if node not in ("tp", "tn")]
     preset = {"vtune", "xpll.cp", "xpll.xlf.c1top", "xpll.xpfd.uq", "xpll.xpfd.dq"}
-    preset |= {f"xpll.{node}" for node in (nodes or {})}
+    preset |= {f"xpll.{node}" for node in list(nodes or {}) + (list(LINEAR_FLOPS) if kind != "settle" else [])}
     top_file = context.folder / f"top_{kind}.sp"
     top_file.write_text(top)
 

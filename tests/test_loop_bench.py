@@ -221,6 +221,27 @@ def test_only_the_settling_run_from_a_probe_takes_device_bypass(tmp_path, monkey
     assert ".option klu" in cycles and "klu" not in settle and "klu" not in probe
 
 
+def test_transistor_runs_clear_the_linear_mode_flops(tmp_path, monkeypatch):
+    print("checking that only the transistor decks preset the PFD's linear-mode flops")
+
+    class Context:
+        folder = tmp_path
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        vdd = 1.8
+
+    monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
+    start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
+    guess = {"xpll.xpfd.aq": 1.8, "xpll.xpfd.hq": 1.8, "xpll.xpfd.late": 1.8}
+    cycles = bl.loop_deck(Context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
+                          lin=1, guess=guess)
+    settle = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
+                          guess=guess)
+    assert "v(xpll.xpfd.aq)=0 v(xpll.xpfd.hq)=0 v(xpll.xvco.vcm)=0.90000" in cycles
+    assert "v(xpll.xpfd.aq)=1.8" not in cycles and ".nodeset v(xpll.xpfd.late)=1.8" in cycles
+    assert "v(xpll.xpfd.aq)=0" not in settle and "v(xpll.xpfd.aq)=1.8" in settle
+
+
 # Edge guard of the divider model
 
 GUARD_DECK = """edge guard check

@@ -21,6 +21,8 @@ The transistor runs set `.option gminsteps=0`, which leaves source stepping as t
 
 The transistor runs leave gmin stepping on, which costs about 75 s more at tt than before. The run after each probe reads the probe's initial transient solution from its log and gives it as a `.nodeset` for every node that its `.ic` card does not preset, so that run converges by plain Newton steps.
 
+The probe itself now starts from a `.nodeset` pieced together from the bench's oscillator, pump curve and divider runs, and also converges by plain Newton steps (see the note on the loop bench's CPU time).
+
 ## Run
 
 The probe deck of `benches/pll_bench.py loop --corner ff` (schematic, before the PFD's linear mode), cut to a 20 ps transient, with the variants in the table, and the probe deck at tt likewise.

@@ -85,7 +85,7 @@ Over the first 500 ns the DIV edges of the two runs part by at most 3.1 ps, agai
 
 Two more settings were tried on the first 500 ns of the settling deck at tt and not kept. KLU cut the factor and solve time from 26 to 15 s, but it cannot place a .nodeset in this circuit, and bypass needs one. An abstol of 1e-10 A left the iterations unchanged (37,484 against 37,638).
 
-The transistor probe spends about 135 of its 158 s in the operating point, where dynamic and true gmin stepping fail at tt before source stepping finds it. A .nodeset of the bias, PFD, pump and filter nodes from the settling probe's solution did not let Newton converge directly. Gmin stepping ran again and had taken 80 s when the trial was stopped, so it was not kept. Turning gmin stepping off in the transistor runs would save this time at tt, but at ff source stepping fails on the same deck (see the comment at CYCLE_OPTIONS in the bench), and that corner has not been run with it.
+The transistor probe spends about 135 of its 158 s in the operating point, where dynamic and true gmin stepping fail at tt before source stepping finds it. A .nodeset of the bias, PFD, pump and filter nodes from the settling probe's solution did not let Newton converge directly. Gmin stepping ran again and had taken 80 s when the trial was stopped, so it was not kept. Turning gmin stepping off in the transistor runs would save this time at tt, but at ff source stepping fails on the same deck (see the comment at CYCLE_OPTIONS in the bench), and that corner has not been run with it. The probe now starts from a .nodeset that also holds the divider's own operating point and the PFD in the cycles' linear mode, and converges by plain Newton steps (see the note on the loop bench's CPU time).
 
 ## Where the bench stands
 
