@@ -510,7 +510,9 @@ def loop_deck(context, kind, band, start, ref_delay, stop, model=None, nodes=Non
         saved += ["v(xpll.tp)", "v(xpll.tn)"]
         saved += [f"v(xpll.{node})" for node in (nodes or {}) if node not in ("tp", "tn")]
     preset = {"vtune", "xpll.cp", "xpll.xlf.c1top", "xpll.xpfd.uq", "xpll.xpfd.dq"}
-    preset |= {f"xpll.{node}" for node in list(nodes or {}) + (list(LINEAR_FLOPS) if kind != "settle" else [])}
+    preset |= {f"xpll.{node}" for node in (nodes or {})}
+    if kind != "settle":
+        preset |= {f"xpll.{flop}" for flop in LINEAR_FLOPS}
     top_file = context.folder / f"top_{kind}.sp"
     top_file.write_text(top)
 
@@ -559,7 +561,7 @@ def nodeset_lines(guess, preset):
     if not items:
         return ""
     rows = [" ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
-    return "\n* start the operating point from the probe's\n.nodeset " + "\n+ ".join(rows)
+    return "\n* start the operating point near a known solution\n.nodeset " + "\n+ ".join(rows)
 
 
 def first_edge(context, kind, band, start, model=None, nodes=None, lin=0, guess=None):

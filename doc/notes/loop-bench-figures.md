@@ -38,6 +38,8 @@ locked is 1 when the settling run holds lock (corrected offset within 50 ps of i
 
 A negative correction is against the step. Both corrections are net of the motion that the model shows from the same state without the step.
 
+The ten cycles now start with the PFD's linear-mode flops cleared at every corner. In the CI run at ff they started set, and clearing them moved the correction there from -47.4 to -23.7 ps with the model's at -63.4 ps (see the note on those flops).
+
 ## Band preset
 
 The preset band is the one the band search keeps: the nearer of the two bands that bracket the target at VMID. The preset then lands 48 to 73 mV from VMID, inside the window's reach of half a band step. An earlier version preset the highest band below the target, which at tt needed VTUNE 74 mV below the window top.
@@ -55,6 +57,8 @@ The oscillator's wells put 55 to 74 mVpp of 2 f0 ripple on VTUNE in the transist
 ## CPU
 
 The bench exceeds its target at every corner. With device bypass in the settling run it took 1644 CPU s at tt and 1455 s at ss, against 1925 s and 2051 s before. The ff figures are from the run before bypass (2721 s). At tt the settling run took 917 s of it, the transistor probe 158 s (mostly its operating point), the ten cycles 343 s and the presets 191 s. The machine ran other simulations at the same time (load average 3 to 6), so the same runs can take less on their own. See the note on the settling run's time points for the profile of every run.
+
+The transistor probe now starts from a `.nodeset` and the ten cycles run on KLU, which took about 320 s off the bench at tt (see the note on the loop bench's CPU time).
 
 ## Runs
 

@@ -1,0 +1,54 @@
+# Loop bench CPU time
+
+## What failed
+
+The loop bench took 1382, 1317 and 1690 CPU s at tt, ss and ff in the last CI run, against a target of about 700 s a corner under CI's load. At tt the settling run took 726 s of it, the transistor probe 150 s and the ten transistor cycles 297 s.
+
+## Cause
+
+Two parts of the transistor runs did work that their figures do not need. The probe before the ten cycles spent about 135 s in its operating point, because dynamic and true gmin stepping both fail on the whole transistor loop before source stepping finds it. The probe and the ten cycles also ran on the Sparse 1.3 solver, whose factor and solve steps took a fifth of the ten cycles' CPU.
+
+The settling run is where most of the time goes, and it cannot be cut without moving the figures (see below).
+
+## Fix
+
+The probe now starts from a `.nodeset` pieced together from runs that the bench makes anyway, plus one small run of its own:
+
+| Nodes | Taken from |
+|---|---|
+| Oscillator, coil, bias, output buffer (`xvco`, `xcoil`, `xbias`, `xbuf`, bias outputs, OUTP, OUTN) | the oscillator's polishing run |
+| PFD and pump (`xpfd`, `xcp`, UP, DN, EARLY, PWIN, REFCK) | the pump curve in the cycles' PFD mode (LIN high) |
+| Divider (`xmmd`, DIV) | an operating point of the divider alone, with the tank held at its preset (benches/decks/mmd_op.sp) |
+
+With it, the probe converges by plain Newton steps. The run after the probe still starts from the probe's own solution. The probe and the ten cycles run on KLU, and the settling run stays on Sparse 1.3. The transistor runs also preset the PFD's linear-mode flops cleared, since a `.nodeset` moved them into the other state at ss (see the note on those flops).
+
+Note that the divider must come from its own run. Without its TSPC nodes in the `.nodeset`, dynamic gmin stepping converged in 130 s to a different divider state (DIV high instead of low). The divider run alone reproduces the whole probe's divider state within 46 uV, and the whole `.nodeset` reproduces the probe's operating point within 30 uV.
+
+| Run at tt, same load | Before | After |
+|---|---|---|
+| transistor probe (CPU s / time points / iterations) | 215.4 / 752 / 2,766 | 27.4 / 752 / 2,766 |
+| divider operating point (CPU s) | | 7.8 |
+| ten cycles (CPU s / time points / iterations) | 450.2 / 13,793 / 52,104 | 313.5 / 13,793 / 52,105 |
+
+The figures of the ten cycles agree to four digits or better: correction -31.4698 ps against -31.4694 ps, the model's -66.3282 ps in both, VTUNE ripple 66.504 mVpp, power 21.7267 mW, miscounts 0. On a 10 ns piece of the ten cycles, KLU and Sparse put the tank's zero crossings within 0.5 fs of each other. At ss the ten cycles give the CI run's figures to four digits as well. At ff their correction moves from -47.4 to -23.7 ps, because the CI run started them with the linear-mode flops set.
+
+## Attempts not kept
+
+| Attempt at tt | CPU | Effect on the figures | Kept |
+|---|---|---|---|
+| KLU in the settling run (nodes driven only by sources left out of its `.nodeset`, since KLU cannot place one there) | settling run 1038 to 859 s, time points 68,599 to 68,603, iterations 284,108 to 284,219 | model_err_pct 2.53 to 2.28 %, settle time 3.470 to 3.490 us, correction -31.5 to -19.8 ps, lock shift with LIN high -1787 to -1808 ps | no |
+| Settling run cut short (the CI run at tt read up to 250, 280, 300, 320, 340, 360 or 380 cycles) | up to 37 % of the run | settle time 2.05, 2.15, 2.55, 2.98, 3.22, 3.50 and 2.59 us against 3.47 us at 400 cycles | no |
+| Device bypass in the pump curve with LIN high, from a `.nodeset` of its own solution | 63.5 to 46.6 s | charge per cycle moved by up to 8.4 fC | no |
+| KLU in the pump curve with LIN high | 63.5 to 56.5 s | charge per cycle moved by up to 9.9 fC, time points 3,101 to 3,082 | no |
+| KLU in the oscillator's polishing run (739 equations) | factor time 4.4 to 3.7 s of 24 to 27 s | not compared | no |
+| Probe `.nodeset` from the settling probe (LIN low) and the polishing run | 243 s, gmin and then source stepping again | | no |
+
+The settling run's time cannot be cut without moving the figures. In the CI run at tt the 20-cycle running mean of the corrected offset still swings by up to 12.7 ps about its final mean at 3.4 us, against a band of 10 ps, so the settle time jumps with any change of the trajectory larger than about 2.5 ps or of the run's length. With KLU the DIV edges of the first 300 ns moved by up to 2.6 ps. The pump curves carry numerical noise of 5 to 10 fC a cycle, as the KLU and bypass trials show, which is 15 to 30 ps of offset at the pump's gain. The lock shift between the PFD modes comes from those curves, and the ten cycles' correction, about a sixth of the step, moved by 12 ps when the settling run's end state moved by round-off. A change to the settling run, the oscillator runs or the pump curves can therefore be kept only against a run at tighter tolerance, and no such run was made.
+
+## Where the bench stands
+
+@{status}
+
+## Runs
+
+`benches/pll_bench.py loop` standalone, schematic, on the shared machine (load average 2 to 8). The before and after columns at tt ran at the same time. The KLU trial of the settling run is a whole bench run at tt. The after figures of the ten cycles at tt, ss and ff also come from the bench's own code rerun after the settling run of an earlier run at that corner, whose settling run is unchanged. The probe, pump curve, polishing run and settling run trials ran the decks of the CI run at tt, or of the run before, with one setting changed.
