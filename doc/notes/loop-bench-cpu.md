@@ -47,7 +47,17 @@ The settling run's time cannot be cut without moving the figures. In the CI run 
 
 ## Where the bench stands
 
-@{status}
+The target is not met. Taking the savings measured here off the CI run, the bench should take about 1170, 1130 and 1510 CPU s at tt, ss and ff under CI's load, of which the settling run alone is 713 to 919 s. These are the last standalone runs of the whole bench, whose CPU depends on the machine's load at the time:
+
+| Run | Whole bench (CPU s) | Presets | Settling run | Probe, pump curve with LIN high, ten cycles |
+|---|---|---|---|---|
+| tt, before (load 4 to 8) | 1989 | 208 | 1052 | 728 |
+| tt, after (load 2 to 4) | 1366 | 197 | 814 | 353 |
+| ss, after, without the flop preset (load 4 to 6) | 1592 | 204 | 995 | 391 |
+| ff, after (load 2 to 4) | 1816 | 203 | 1154 | 457 |
+| CI run, before: tt, ss, ff | 1382, 1317, 1690 | 164, 159, 218 | 737, 723, 934 | 480, 434, 537 |
+
+The figures of the settling run and the model comparison are those of the CI run at every corner, to the last printed digit. The ten cycles' figures at tt and, with the flop preset, at ss agree with the CI run's within 0.001 ps of correction, 0.001 mW of power, 0.001 mVpp of ripple and 0.0001 MHz of oscillator error, with no miscount. At ff the ten cycles' correction is -23.7 ps instead of -47.4 ps, for the reason given in the note on the linear-mode flops.
 
 ## Runs
 
