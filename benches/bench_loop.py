@@ -59,6 +59,11 @@ STARTUP_SKIP = 0.5e-9
 SPREAD_STOP = 20e-9
 SPREAD_SETTLE = 10e-9
 
+# The bracketing pair keeps its own run length, because the band choice, the first
+# oscillator run's VTUNE and the settled shift all start from its frequencies
+PAIR_STOP = 40e-9
+PAIR_SETTLE = 30e-9
+
 # Oscillator runs: 50 steps a cycle to measure, coarser while the bias nodes settle
 OSC_COARSE_STEP = 25e-12
 OSC_SETTLE = 320e-9
@@ -186,7 +191,10 @@ def compile_model(context, name):
 
 def band_frequencies(context, bands, name, short=False):
     """Frequencies at VMID of some bands, from the oscillator bench's short runs."""
-    lengths = {"stop": SPREAD_STOP, "settle": SPREAD_SETTLE} if short else {}
+    if short:
+        lengths = {"stop": SPREAD_STOP, "settle": SPREAD_SETTLE}
+    else:
+        lengths = {"stop": PAIR_STOP, "settle": PAIR_SETTLE}
     points = bench_osc.measure(context, [(band, vmid(context)) for band in bands], name,
                                keep_stress=False, **lengths)
     return {point.band: point.frequency for point in points}

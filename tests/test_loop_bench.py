@@ -37,6 +37,27 @@ def test_pick_band_is_not_the_highest_below_when_the_next_is_nearer():
     assert bl.pick_band({6: TARGET - 20e6, 7: TARGET + 4e6}, TARGET) == 7
 
 
+def test_band_runs_keep_their_own_lengths(monkeypatch):
+    print("checking the run lengths that the band runs ask of the oscillator bench")
+    asked = []
+
+    class Point:
+        def __init__(self, band):
+            self.band, self.frequency = band, 2.4e9 + band * 1e6
+
+    def measure(context, cases, name, keep_stress=True, stop=None, settle=None):
+        asked.append((name, stop, settle))
+        return [Point(band) for band, _ in cases]
+
+    class Context:
+        vdd = 1.8
+
+    monkeypatch.setattr(bl.bench_osc, "measure", measure)
+    bl.band_frequencies(Context, [4, 11], "band_spread", short=True)
+    bl.band_frequencies(Context, [9, 10], "band_9")
+    assert asked == [("band_spread", 20e-9, 10e-9), ("band_9", 40e-9, 30e-9)]
+
+
 def test_pick_band_refuses_a_target_outside_or_a_broken_table():
     print("picking with the target above both bands, with a gap and with a falling bank")
     assert bl.pick_band({6: TARGET - 40e6, 7: TARGET - 16e6}, TARGET) is None
