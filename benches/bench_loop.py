@@ -801,7 +801,9 @@ class CpuClock:
             before = self.now()
             log = run(name, text)
             line = f"{name}.sp took {self.now() - before:.1f} CPU s"
-            if "rusage" in text:
+            # Count only this bench's own decks, which end with one whole report. The
+            # oscillator bench's runs report each of their cases.
+            if "rusage all" in text:
                 counts = run_counts(log)
                 line += (f", {counts['timepoints']} time points, {counts['rejected']} rejected, "
                          f"{counts['iterations']} iterations")

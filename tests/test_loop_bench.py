@@ -508,10 +508,13 @@ def test_cpu_ledger_reports_each_run(capsys):
     clock.watch(context)
     assert context.run("settle", "tran 1n 1u\nrusage all") == RUSAGE
     assert context.run("band", "tran 1n 1u") == "no report"
+    assert context.run("band_9", "tran 7p 40n\nrusage tranpoints traniter\ntran 7p 40n\n"
+                       "rusage tranpoints traniter") == RUSAGE
     lines = [line for line in capsys.readouterr().err.splitlines() if "CPU s" in line]
-    assert len(lines) == 2
+    assert len(lines) == 3
     assert "settle.sp took" in lines[0] and "25065 time points, 11 rejected, 101088 iterations" in lines[0]
     assert "band.sp took" in lines[1] and "iterations" not in lines[1]
+    assert "band_9.sp took" in lines[2] and "iterations" not in lines[2]
 
 
 def test_cpu_ledger_fails_on_a_run_without_its_report():
