@@ -37,6 +37,27 @@ def test_pick_band_is_not_the_highest_below_when_the_next_is_nearer():
     assert bl.pick_band({6: TARGET - 20e6, 7: TARGET + 4e6}, TARGET) == 7
 
 
+def test_band_runs_keep_their_own_lengths(monkeypatch):
+    print("checking the run lengths that the band runs ask of the oscillator bench")
+    asked = []
+
+    class Point:
+        def __init__(self, band):
+            self.band, self.frequency = band, 2.4e9 + band * 1e6
+
+    def measure(context, cases, name, keep_stress=True, stop=None, settle=None):
+        asked.append((name, stop, settle))
+        return [Point(band) for band, _ in cases]
+
+    class Context:
+        vdd = 1.8
+
+    monkeypatch.setattr(bl.bench_osc, "measure", measure)
+    bl.band_frequencies(Context, [4, 11], "band_spread", short=True)
+    bl.band_frequencies(Context, [9, 10], "band_9")
+    assert asked == [("band_spread", 20e-9, 10e-9), ("band_9", 40e-9, 30e-9)]
+
+
 def test_pick_band_refuses_a_target_outside_or_a_broken_table():
     print("picking with the target above both bands, with a gap and with a falling bank")
     assert bl.pick_band({6: TARGET - 40e6, 7: TARGET - 16e6}, TARGET) is None
@@ -218,6 +239,28 @@ def test_only_the_settling_run_from_a_probe_takes_device_bypass(tmp_path, monkey
     assert ".option bypass=1" in settle and ".nodeset v(xpll.xbias.vn)=0.67" in settle
     assert "bypass" not in probe
     assert "bypass" not in cycles
+    assert ".option klu" in cycles and "klu" not in settle and "klu" not in probe
+
+
+def test_transistor_runs_clear_the_linear_mode_flops(tmp_path, monkeypatch):
+    print("checking that only the transistor decks preset the PFD's linear-mode flops")
+
+    class Context:
+        folder = tmp_path
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        vdd = 1.8
+
+    monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
+    start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
+    guess = {"xpll.xpfd.aq": 1.8, "xpll.xpfd.hq": 1.8, "xpll.xpfd.late": 1.8}
+    cycles = bl.loop_deck(Context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
+                          lin=1, guess=guess)
+    settle = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
+                          guess=guess)
+    assert "v(xpll.xpfd.aq)=0 v(xpll.xpfd.hq)=0 v(xpll.xvco.vcm)=0.90000" in cycles
+    assert "v(xpll.xpfd.aq)=1.8" not in cycles and ".nodeset v(xpll.xpfd.late)=1.8" in cycles
+    assert "v(xpll.xpfd.aq)=0" not in settle and "v(xpll.xpfd.aq)=1.8" in settle
 
 
 # Edge guard of the divider model
@@ -408,6 +451,26 @@ def test_nodeset_leaves_out_the_preset_nodes():
     assert bl.nodeset_lines({}, set()) == ""
 
 
+def test_probe_guess_maps_each_run_onto_the_loop_top():
+    print("piecing the transistor probe's start from the oscillator, pump and divider solutions")
+    oscillator = {"xvco.vcm": 1.06, "xbias.vn": 0.67, "ib_div": 0.95, "outp": 1.68, "xdiv.tail1": 0.3,
+                  "xfilter.c1top": 0.9, "vtune": 0.9}
+    pump = {"xpfd.uq": 0.0, "xcp.x_up": 1.11, "up": 1.8, "early": 0.0, "xbias.vn": 0.61, "ib_div": 1.0}
+    divider = {"xmmd.out1": 1.8, "xmmd.xcell1.tail1": 0.28, "div": 0.0, "tp": 1.13, "ib_div": 0.9}
+    guess = bl.probe_guess(oscillator, pump, divider)
+    assert guess == {"xpll.xvco.vcm": 1.06, "xpll.xbias.vn": 0.67, "xpll.ib_div": 0.95, "outp": 1.68,
+                     "xpll.xpfd.uq": 0.0, "xpll.xcp.x_up": 1.11, "xpll.up": 1.8, "early": 0.0,
+                     "xpll.xmmd.out1": 1.8, "xpll.xmmd.xcell1.tail1": 0.28, "div": 0.0}
+
+
+def test_probe_guess_refuses_a_missing_solution():
+    print("piecing the probe's start with the divider solution missing")
+    with pytest.raises(BenchError):
+        bl.probe_guess({"xvco.vcm": 1.06}, {"xpfd.uq": 0.0}, {})
+    with pytest.raises(BenchError):
+        bl.probe_guess(None, {"xpfd.uq": 0.0}, {"div": 0.0})
+
+
 # CPU ledger
 
 RUSAGE = """Total analysis time (seconds) = 62.4381
@@ -445,10 +508,13 @@ def test_cpu_ledger_reports_each_run(capsys):
     clock.watch(context)
     assert context.run("settle", "tran 1n 1u\nrusage all") == RUSAGE
     assert context.run("band", "tran 1n 1u") == "no report"
+    assert context.run("band_9", "tran 7p 40n\nrusage tranpoints traniter\ntran 7p 40n\n"
+                       "rusage tranpoints traniter") == RUSAGE
     lines = [line for line in capsys.readouterr().err.splitlines() if "CPU s" in line]
-    assert len(lines) == 2
+    assert len(lines) == 3
     assert "settle.sp took" in lines[0] and "25065 time points, 11 rejected, 101088 iterations" in lines[0]
     assert "band.sp took" in lines[1] and "iterations" not in lines[1]
+    assert "band_9.sp took" in lines[2] and "iterations" not in lines[2]
 
 
 def test_cpu_ledger_fails_on_a_run_without_its_report():
