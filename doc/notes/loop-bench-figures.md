@@ -44,6 +44,8 @@ The ten cycles now start with the PFD's linear-mode flops cleared at every corne
 
 The preset band is the one the band search keeps: the nearer of the two bands that bracket the target at VMID. The preset then lands 48 to 73 mV from VMID, inside the window's reach of half a band step. An earlier version preset the highest band below the target, which at tt needed VTUNE 74 mV below the window top.
 
+The two bracketing bands run for 40 ns and are measured after 30 ns, whatever the oscillator bench's own default, because the band choice, the VTUNE of the first settled oscillator run and the settled shift all start from their frequencies.
+
 ## Oscillator in the loop
 
 Bands, presets and Kvco all come from runs with VTUNE fed through R3 from CP and the oscillator loaded as in the loop. In the ten transistor cycles the oscillator ran within 0.11 MHz of its fit at the same mean VTUNE, against 2 to 11 MHz for the first loop's fit from 40 ns runs with an ideal VTUNE source. The causes of that gap and their sizes are in the note on the oscillator in the loop. The settling run's oscillator model is this fit.
