@@ -46,7 +46,7 @@ figures. A case that is not built or not met stands on the open list
        VTUNE input counted in C3 (see F2).
      - tests/test_gain.py: the first placement prints 45.6°, and the project's
        margin agrees with python-control's within 0.1°. Gain bench pm_deg
-       62.0°, 59.0° and 61.9° at tt, ss and ff (schematic, row phase_margin).
+       62.0°, 60.0° and 61.9° at tt, ss and ff (schematic, row phase_margin).
    * - R3
      - serious
      - A lock detector of ±1 count in 64 cycles passes 37 MHz of error, so a
@@ -67,7 +67,8 @@ figures. A case that is not built or not met stands on the open list
      - Trim once after lock by binary search of five decisions of 4096 cycles,
        then freeze T until loss of lock or a register write.
      - Control bench cases r4_trim_240, r4_trim_241 and r4_trim_245: T constant
-       for 0.2 ms after trim_done in CI, and for 2 ms after lock at 16, 15 and
+       for 0.12 ms after trim_done in CI (12000 cycles, past the first decision
+       of a search that started again), and for 2 ms after lock at 16, 15 and
        15 in the full-length run (make control-full, 582 CPU s), with no line
        near 195 kHz (RTL around the loop model).
    * - R5
@@ -90,9 +91,9 @@ figures. A case that is not built or not met stands on the open list
      - Kvco flat within ±8 % over the reachable window, so one pump scale
        serves every word (Kvco/N rises about 5 % over the range, less than one
        8 % scale step).
-     - Gain bench crossover 0.91 to 1.01, 0.95 to 1.03 and 0.91 to 1.00 MHz at
+     - Gain bench crossover 0.91 to 1.01, 0.87 to 0.95 and 0.91 to 1.01 MHz at
        tt, ss and ff over the words and both reach ends (schematic, row
-       bandwidth). Oscillator bench Kvco flatness 5.7 %, 6.9 % and 6.2 %.
+       bandwidth). Oscillator bench Kvco flatness 5.7 %, 7.0 % and 6.2 %.
    * - R7
      - major
      - A running sum of moduli crossed to REFCK as Gray code can be read up to
@@ -123,8 +124,8 @@ figures. A case that is not built or not met stands on the open list
      - Measure it at the first landing, and use the specification's two runs in
        CI if it does.
      - The loop bench prints cpu_s, and CI prints its wall and CPU time. The
-       loop bench took 1382, 1317 and 1690 CPU s at tt, ss and ff in the CI
-       run, against 600 s (loop_bench_cpu). The whole transistor loop takes
+       loop bench took 1664, 1617 and 2107 CPU s at tt, ss and ff in the last
+       CI run, against 600 s (loop_bench_cpu). The whole transistor loop takes
        about 2.4 CPU hours a corner, so CI runs the two runs that the
        specification allows (loop_full_verdict).
    * - R11
@@ -133,10 +134,10 @@ figures. A case that is not built or not met stands on the open list
        with this filter, against 1.5 ps for everything.
      - None within the specified architecture. The row is recorded as out of
        reach after three attempts.
-     - Model bench jitter_ps by source at tt (model estimate). 7.01 ps at tt,
-       6.93 ps of it from quantization. Three attempts, 7.01, 5.38 and 5.21 ps,
-       are in the note on jitter with the second-order requantizer. Open
-       (pll:spec:jitter).
+     - Model bench jitter_ps by source at tt (model estimate). 6.96 ps at tt in
+       the last CI run, most of it from quantization. Three attempts, 7.01,
+       5.38 and 5.21 ps, are in the note on jitter with the second-order
+       requantizer. Open (pll:spec:jitter).
    * - S1
      - serious
      - The lock detector reads the Gray count of DIV edges on the rising REFCK
@@ -166,10 +167,10 @@ figures. A case that is not built or not met stands on the open list
        sample, and compute frac_spur_dbc from the worst curve at the corner.
      - Pump bench: every mismatch sample measures its curve after trim (post-
        trim bend 1.8 to 8.1 ps over ten samples at tt in the tri-state mode,
-       0.95 to 1.45 ps in the linear mode). Model bench: the worst post-trim
-       curve of ten fixed-seed samples at every corner
+       1.08 to 1.93 ps over five offsets in the linear mode). Model bench: the
+       worst post-trim curve of ten fixed-seed samples at every corner
        (tests/test_bench_model.py picks the worst in either order). Model bench
-       frac_spur_dbc -51.3, -50.8 and -51.5 dBc at tt, ss and ff with each
+       frac_spur_dbc -51.3, -50.8 and -51.6 dBc at tt, ss and ff with each
        corner's post-trim linear-mode curve. The worst of the ten samples'
        curves (-50.4 dBc at tt) runs outside CI (make model-extras), so it
        stands on the open list (frac_spur_samples_outside_ci).
@@ -203,10 +204,11 @@ figures. A case that is not built or not met stands on the open list
        charge-pump linearisation of the published design. Acquisition stays in
        the tri-state mode.
      - Pump bench in the linear mode at tt, ss and ff: curve departure 1.11,
-       1.49 and 5.22 ps (0.95 to 1.45 ps over ten samples at tt), spe_ps 1.96,
-       9.08 and 3.66, ref_spur_dbc -52.5, -51.7 and -53.7 (schematic). Model
-       bench frac_spur_dbc -51.3, -50.8 and -51.5 dBc. Control bench cases
-       l1_switch, l2_relock and l3_tristate (RTL around the model).
+       1.49 and 5.22 ps (1.08 to 1.93 ps over ten samples at tt, five offsets
+       each), spe_ps 1.96, 9.08 and 3.66, ref_spur_dbc -52.5, -51.7 and -53.7
+       (schematic). Model bench frac_spur_dbc -51.3, -50.8 and -51.6 dBc.
+       Control bench cases l1_switch, l2_relock and l3_tristate (RTL around the
+       model).
    * - F1
      - serious
      - Oscillator oxide stress. Band 15 at the top of the window: open-bit
@@ -230,10 +232,10 @@ figures. A case that is not built or not met stands on the open list
        The upper pole cannot reach 12·fc with that C3
        (loopfilter_pole_placement).
      - Gain bench from an AC run of the filter with the oscillator's input at
-       each corner: pm_deg 62.0°, 59.0° and 61.9° at tt, ss and ff (schematic).
+       each corner: pm_deg 62.0°, 60.0° and 61.9° at tt, ss and ff (schematic).
        Its known-answer and python-control tests (tests/test_gain.py). Fault
-       fault_filter_c2 (C2 = C1/4) read 29.8° at tt with the tri-state pump,
-       and CI runs it at every corner.
+       fault_filter_c2 (C2 = C1/4) read 29.6°, 26.0° and 32.7° at tt, ss and ff
+       in the last CI run.
    * - F3
      - serious
      - The pump's steering pairs break before they make, so the charge gain is
@@ -254,13 +256,16 @@ figures. A case that is not built or not met stands on the open list
        falls 7 % over the window and its zero-width offset moves by 13 ps.
      - A two-stage amplifier with input pairs for both window edges drives the
        dummy node.
-     - Pump bench: amplifier open-loop gain at least 20,700 over the window at
-       every corner; pump gain within 0.6 % and zero-width offset within 1.5 ps
-       over CP at 0.45 V, VMID and VDD - 0.55 V. In the linear mode the gain
-       stays within 0.7 % over the window, and the null at its ends moves by up
-       to 15.5 ps at tt and ss and 20.5 ps at ff. Fault
-       fault_pump_dummy_amplifier (amplifier left unconnected) rails the trim
-       to code 0 and reads 516 ps at tt in the linear mode.
+     - Charge pump bench (the pump alone): amplifier open-loop gain at least
+       20,700 over the window at every corner; pump gain within 0.6 % and zero-
+       width offset within 1.5 ps over CP at 0.45 V, VMID and VDD - 0.55 V.
+       Pump bench in the linear mode: the gain stays within 0.7 % over the
+       window, and the null at its ends moves by up to 15.5 ps at tt and ss and
+       20.5 ps at ff. Fault fault_pump_dummy_amplifier (amplifier left
+       unconnected) fails the project row pump_linearity with 26.2, 38.6 and
+       18.0 ps at tt, ss and ff against 1.81, 2.06 and 2.04 ps without it
+       (schematic, charge pump bench on a patched copy), and CI runs it at
+       every corner.
    * - F5
      - major
      - Requantizer sums are exact over an aligned 2^16-cycle period in only 45
@@ -290,10 +295,10 @@ figures. A case that is not built or not met stands on the open list
        3.8 ps at best within the bandwidth and margin rows.
      - None with SR2. The jitter row is recorded out of reach with three
        attempts.
-     - Model bench jitter_ps by source at tt (model estimate). 7.01 ps at tt,
-       6.93 ps of it from quantization. Three attempts, 7.01, 5.38 and 5.21 ps,
-       are in the note on jitter with the second-order requantizer. Open
-       (pll:spec:jitter).
+     - Model bench jitter_ps by source at tt (model estimate). 6.96 ps at tt in
+       the last CI run, most of it from quantization. Three attempts, 7.01,
+       5.38 and 5.21 ps, are in the note on jitter with the second-order
+       requantizer. Open (pll:spec:jitter).
    * - F8
      - minor
      - The oscillator's wells load VTUNE with 46 to 52 mVpp at 2·f0.
@@ -327,9 +332,9 @@ figures. A case that is not built or not met stands on the open list
      - Loop bench at tt, ss and ff: the ten transistor cycles run within 0.04,
        0.11 and 0.11 MHz of the fit, model_err_pct 2.5, 3.5 and 3.9 %, settling
        3.47, 3.45 and 3.42 us (schematic, CI run). The ten cycles take back
-       less of a 200 ps step than the model (-31.5 against -66.3 ps at tt), and
-       the whole transistor loop has not run with the present circuits
-       (loop_full_verdict).
+       less of a 200 ps step than the model (-31.5 against -66.3 ps at tt,
+       -23.7 against -63.4 ps at ff), and the whole transistor loop has not run
+       with the present circuits (loop_full_verdict).
    * - F11
      - minor
      - Start-up loop gain at ss in band 0 is 1.85.
@@ -344,8 +349,11 @@ figures. A case that is not built or not met stands on the open list
      - The drawn pump's row is its departure from a least-squares line over ±1
        ns with UP and DN driven as the PFD drives them, at most 5 ps; the PFD's
        row is its reset overlap, 150 to 400 ps.
-     - Pump bench on the schematic: departure at most 2.1 ps with the row's
-       drive, tri-state reset overlap 305, 394 and 242 ps at tt, ss and ff with
+     - Charge pump bench on the schematic, project row pump_linearity (the
+       schematic pump held to the drawn pump's 5 ps): 1.81, 2.06 and 2.04 ps at
+       tt, ss and ff, and 1.81 ps at ss_cold, 3.27 ps at ff_hot_low, 2.65 ps at
+       ss_passives_low and 1.42 ps at ff_passives_high (outside CI). Pump
+       bench: tri-state reset overlap 305, 394 and 242 ps at tt, ss and ff with
        the linear-mode PFD. The drawn blocks' own rows come with the layout
        (layout_pfd, layout_chargepump).
    * - F13

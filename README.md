@@ -15,23 +15,23 @@ The logic acquires lock with the PFD in its tri-state mode. Once the lock detect
 
 ## Results
 
-Each row of the specification, with its figure at tt, ss and ff. Every figure comes from the schematic (no block is drawn yet), either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Design review with S5 and F1 to F15 and the runs that cover them"), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs.
+Each row of the specification, with its figure at tt, ss and ff. Every figure comes from the schematic (no block is drawn yet), either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Merge branch 'loopcpu'", b52047b), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | range_low | f_min ≤ 2.34 GHz | 2.186 | 2.097 | 2.282 | osc bench, schematic |
 | range_high | f_max ≥ 2.46 GHz | 2.608 | 2.511 | 2.711 | osc bench, schematic |
 | band_overlap | ≥ 1/3 of a band | 0.63 | 0.58 | 0.67 | osc bench, schematic |
-| bandwidth | 0.75 to 1.25 MHz | 0.91 to 1.01 | 0.95 to 1.03 | 0.91 to 1.00 | gain bench (AC of the filter with the oscillator's input, measured pump gain and Kvco), schematic; worst over the words and both ends of the window |
-| phase_margin | ≥ 55° | 62.0 | 59.0 | 61.9 | gain bench, schematic |
+| bandwidth | 0.75 to 1.25 MHz | 0.91 to 1.01 | 0.87 to 0.95 | 0.91 to 1.01 | gain bench (AC of the filter with the oscillator's input, measured pump gain and Kvco), schematic; worst over the words and both ends of the window |
+| phase_margin | ≥ 55° | 62.0 | 60.0 | 61.9 | gain bench, schematic |
 | ref_spur | ≤ -45 dBc | -52.5 | -51.7 | -53.7 | pump bench, PFD in its linear mode, schematic |
 | static_phase_error | ≤ 25 ps | 1.96 | 9.08 | 3.66 | pump bench after the trim search, linear mode, schematic |
 | static_phase_error_mismatch | ≤ 25 ps, 10 samples | 0.37 to 8.25 | | | pump bench, ten fixed-seed samples at tt, schematic |
-| frac_spur | ≤ -45 dBc | -51.3 | -50.8 | -51.5 | model bench, 64 words at 1 kHz resolution, the corner's post-trim linear-mode curve (schematic pump) in the loop model |
-| frac_spur_stretch | ≤ -55 dBc (stretch) | -51.3 | -50.8 | -51.5 | same run; not met |
-| jitter | ≤ 1.5 ps at tt | 7.01 | | | model bench, estimate by source; out of reach (open list) |
+| frac_spur | ≤ -45 dBc | -51.3 | -50.8 | -51.6 | model bench, 64 words at 1 kHz resolution, the corner's post-trim linear-mode curve (schematic pump) in the loop model |
+| frac_spur_stretch | ≤ -55 dBc (stretch) | -51.3 | -50.8 | -51.6 | same run; not met |
+| jitter | ≤ 1.5 ps at tt | 6.96 | | | model bench, estimate by source; out of reach (open list) |
 | jitter_sr3 | ≤ 1.5 ps (stretch) | not built | | | open list |
-| lock_time | ≤ 25 µs | 15.05 | 16.05 | 16.55 | model bench: the RTL sequencer and band search around the loop model from reset release |
+| lock_time | ≤ 25 µs | 15.14 | 15.94 | 15.76 | model bench: the RTL sequencer and band search around the loop model from reset release |
 | power | ≤ 90 mW at tt | 21.7 | 20.4 | 23.1 | loop bench, ten transistor cycles, schematic |
 | lock_typical, locked | lock at every corner | 1 | 1 | 1 | loop bench, settling run and ten transistor cycles, schematic |
 | model_agreement | ≤ 20 % | 2.5 | 3.5 | 3.9 | loop bench, loop model against the settling run on the same moduli |
@@ -95,7 +95,7 @@ You need these tools on the machine:
 | `make control-full` | The control bench at full length (R4 for 2 ms after lock, R5 in 1 MHz steps), about 10 CPU minutes |
 | `make loop-full` | The whole transistor loop for 5.5 µs at tt, about 3 CPU hours |
 
-One CI run (`make test` on a clean clone with an empty HOME, 8 cores) took 55 min 28 s of wall time and 252.4 CPU minutes, against about 150 CPU minutes that would let a 2-core machine finish within CI's 120 minutes. The pump, loop and model benches take most of it, and the open list says so (ci_cpu_time).
+The last CI run (`make test` on a clean clone with an empty HOME, 8 cores, at commit b52047b) took 62 min 3 s of wall time and 252.4 CPU minutes, against about 150 CPU minutes that would let a 2-core machine finish within CI's 120 minutes. The pump, loop and model benches take most of it, and the open list says so (ci_cpu_time). The same simulations ran about 35 % slower than in the run before, so compare time points and iterations rather than CPU seconds of one run (see the note on CI's CPU time).
 
 A bench prints each figure as `name = value` in the unit of its row, and its CPU time as `cpu_s`. Each run works in its own folder under build/, and no bench reads another's results.
 

@@ -1,0 +1,46 @@
+# CI's CPU time
+
+## What failed
+
+CI must finish within 120 minutes on a 2-core machine, so its whole run should stay under about 150 CPU minutes. Two CI runs on a clean clone with an empty HOME, on this 8-core machine, both took 252.4 CPU minutes: the first at commit 1736a4c in 55 min 28 s, the second at commit b52047b ("Merge branch 'loopcpu'") in 62 min 3 s.
+
+## Where the time goes
+
+CPU seconds of each bench summed over its corners, samples and fault runs, from the `cpu_s` figure that every bench prints:
+
+| Bench | CI at 1736a4c | CI at b52047b |
+|---|---|---|
+| pump, nominal at tt, ss and ff | 2009 | 2013 |
+| pump, ten mismatch samples at tt | 3287 | 3043 |
+| loop | 4389 | 5388 |
+| model | 1077 | 1256 |
+| osc | 843 | 658 |
+| gain | 753 | 513 |
+| divider | 629 | 632 |
+| logic | 398 | 387 |
+| chargepump | | 64 |
+| outbuf | 5 | 5 |
+| fault_pump_dummy_amplifier | 507 at tt, ss and ff stopped early | 63 |
+| fault_filter_c2 | 555 | 476 |
+| fault_requantizer_parity | 355 | 372 |
+
+The unit tests take about 130 to 150 CPU s more.
+
+## Changes between the two runs
+
+- The dummy amplifier fault is aimed at the charge pump bench's row pump_linearity, which runs the pump alone in about 20 s a corner, instead of rerunning the whole pump bench at every corner.
+- The pump bench's samples take the post-trim curve at five offsets, and its logic run shares the lock session.
+- The loop bench's transistor probe starts from a `.nodeset` built in the same run (25 to 29 s instead of 96 to 150 s), and the probe and the ten cycles run on KLU.
+- The oscillator and gain benches time shorter windows, and the gain bench's pump starts with UP and DN low, so two settling cycles serve where six did.
+- The logic bench drives Verilator from C++ and shares one reference run per word.
+- Every bench keeps BLAS on one thread and compiles its numba kernels into its own run folder.
+
+The notes on the CPU time of the pump, model, loop, logic, and oscillator, gain and divider benches hold the attempts not kept, with their numbers.
+
+## Machine speed
+
+The same simulations ran slower in the second run. The loop bench's settling run took 1006, 980 and 1342 CPU s at tt, ss and ff, for the same time points and iterations that took 737, 723 and 934 s in the first run. A pump bench run at tt alone on an idle machine took 590 CPU s, against 609 s under CI's load. So the spread comes from the host rather than from the load of CI's own runs, and CPU figures of single runs differ by up to about 40 %. Compare time points and iterations when judging a change.
+
+## What is left
+
+Three quarters of the time is in transistor runs of the PFD and pump: every lock cycle costs 7 to 10 CPU s because the PFD's edges set about 480 accepted time points a cycle at reltol 1e-4, and a coarser tolerance moves EARLY's threshold by 11 ps. The ten pump samples (25 to 28 cycles each), the loop's settling run (400 reference cycles) and the model bench's repeat of the trim search are the largest items, and no change tried so far shortens them without moving the figures that rows read.
