@@ -19,8 +19,8 @@ Each row of the specification, with its figure at tt, ss and ff. Every figure co
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| range_low | f_min ≤ 2.34 GHz | 2.186 | 2.097 | 2.282 | osc bench, schematic |
-| range_high | f_max ≥ 2.46 GHz | 2.608 | 2.511 | 2.711 | osc bench, schematic |
+| range_low | f_min ≤ 2.34 GHz | 2.186 | 2.097 | 2.283 | osc bench, schematic |
+| range_high | f_max ≥ 2.46 GHz | 2.609 | 2.512 | 2.712 | osc bench, schematic |
 | band_overlap | ≥ 1/3 of a band | 0.63 | 0.58 | 0.67 | osc bench, schematic |
 | bandwidth | 0.75 to 1.25 MHz | 0.91 to 1.01 | 0.87 to 0.95 | 0.91 to 1.01 | gain bench (AC of the filter with the oscillator's input, measured pump gain and Kvco), schematic; worst over the words and both ends of the window |
 | phase_margin | ≥ 55° | 62.0 | 60.0 | 61.9 | gain bench, schematic |
