@@ -198,9 +198,9 @@ def test_model_top_swaps_the_blocks_and_refuses_a_changed_top():
 
 # Edge-placing control script
 
-def test_loop_deck_places_ref_after_the_first_edge(tmp_path, monkeypatch):
-    print("checking the control script of a settling deck")
-
+@pytest.fixture
+def deck_context(tmp_path, monkeypatch):
+    """A run folder for loop decks, with the oscillator model's compile left out."""
     class Context:
         folder = tmp_path
         header = tmp_path / "header.spice"
@@ -208,33 +208,30 @@ def test_loop_deck_places_ref_after_the_first_edge(tmp_path, monkeypatch):
         vdd = 1.8
 
     monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
+    return Context
+
+
+def test_loop_deck_places_ref_after_the_first_edge(deck_context):
+    print("checking the control script of a settling deck")
     start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
-    text = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9})
+    text = bl.loop_deck(deck_context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9})
     assert "PULSE(0 {vdd} 1.09000e-08 200p 200p 4.8n 10n)" in text
     assert "tran 2.000e-10 5.00000e-06 0 2.000e-10" in text
     assert "pre_osdi" in text and ".option xtrtol=7" in text
     assert ".ic v(vtune)=0.84000" in text
     assert "Rlin lin 0 1k" in text and "s2 hold lin" in text
-    linear = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9}, lin=1)
+    linear = bl.loop_deck(deck_context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9}, lin=1)
     assert "Rlin lin vdda 1k" in linear
 
 
-def test_only_the_settling_run_from_a_probe_takes_device_bypass(tmp_path, monkeypatch):
+def test_only_the_settling_run_from_a_probe_takes_device_bypass(deck_context):
     print("checking where the decks set device bypass")
-
-    class Context:
-        folder = tmp_path
-        header = tmp_path / "header.spice"
-        netlist = tmp_path / "cells.spice"
-        vdd = 1.8
-
-    monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
     start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
     guess = {"xpll.xbias.vn": 0.67}
-    probe = bl.loop_deck(Context, "settle", 9, start, 1.0, 20e-9, model={"fcentre": 2.41e9})
-    settle = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
+    probe = bl.loop_deck(deck_context, "settle", 9, start, 1.0, 20e-9, model={"fcentre": 2.41e9})
+    settle = bl.loop_deck(deck_context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
                           guess=guess)
-    cycles = bl.loop_deck(Context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
+    cycles = bl.loop_deck(deck_context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
                           lin=1, guess=guess)
     assert ".option bypass=1" in settle and ".nodeset v(xpll.xbias.vn)=0.67" in settle
     assert "bypass" not in probe
@@ -242,21 +239,13 @@ def test_only_the_settling_run_from_a_probe_takes_device_bypass(tmp_path, monkey
     assert ".option klu" in cycles and "klu" not in settle and "klu" not in probe
 
 
-def test_transistor_runs_clear_the_linear_mode_flops(tmp_path, monkeypatch):
+def test_transistor_runs_clear_the_linear_mode_flops(deck_context):
     print("checking that only the transistor decks preset the PFD's linear-mode flops")
-
-    class Context:
-        folder = tmp_path
-        header = tmp_path / "header.spice"
-        netlist = tmp_path / "cells.spice"
-        vdd = 1.8
-
-    monkeypatch.setattr(bl, "compile_model", lambda context, name: tmp_path / f"{name}.osdi")
     start = {"vtune": 0.84, "cp": 0.84, "c1top": 0.84}
     guess = {"xpll.xpfd.aq": 1.8, "xpll.xpfd.hq": 1.8, "xpll.xpfd.late": 1.8}
-    cycles = bl.loop_deck(Context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
+    cycles = bl.loop_deck(deck_context, "cycles", 9, start, 10.9e-9, 110e-9, nodes={"xvco.vcm": 0.9},
                           lin=1, guess=guess)
-    settle = bl.loop_deck(Context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
+    settle = bl.loop_deck(deck_context, "settle", 9, start, 10.9e-9, 5e-6, model={"fcentre": 2.41e9},
                           guess=guess)
     assert "v(xpll.xpfd.aq)=0 v(xpll.xpfd.hq)=0 v(xpll.xvco.vcm)=0.90000" in cycles
     assert "v(xpll.xpfd.aq)=1.8" not in cycles and ".nodeset v(xpll.xpfd.late)=1.8" in cycles
