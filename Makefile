@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: all loop loop-full bench control-full model-extras test unit signoff pending venv clean
+.PHONY: all loop loop-full bench control-full model-extras layout layout-png test unit signoff pending venv clean
 
 all: loop
 
@@ -29,14 +29,34 @@ control-full: venv
 model-extras: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/bench_model.py --corner $(CORNER) --samples --tristate --attempts --dir build/model-extras/$(CORNER)
 
+# Drawn blocks, each from its Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+# Pictures and areas of the drawn blocks
+layout-png: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/png.py build/layout/$$cell.gds $$cell doc/layout_$$cell.png || exit 1; done
+
 # What CI runs
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit: venv
 	$(VENV)/bin/python -m pytest -v tests
 
+# Every configuration runs, and any that fails fails the target
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: venv
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/pll.toml
+	status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
