@@ -60,7 +60,6 @@ THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 16
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
-SAMPLE_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 5), 15)
 LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
 RIPPLE_CYCLES = 2
 
@@ -71,9 +70,11 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 # EARLY must tell the side of every curve offset at least this far from its threshold
 EARLY_CLEAR = 20e-12
 
-# PWIN search: offsets for LIN low, distances from the settled offset for LIN high
+# PWIN search: offsets for LIN low, bisected, and distances from the settled offset for LIN
+# high, swept outwards until PWIN has read set PWIN_BEYOND times
 PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
+PWIN_BEYOND = 2
 PWIN_PAIRING = 9e-9
 PWIN_RECOVERY_CYCLES = 2
 
@@ -697,7 +698,7 @@ def beyond_range(run, note, reads, estimate, mode):
 
 
 def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mode=LINEAR, levels=None,
-                    logic=False):
+                    logic=False, search_reltol=LOCK_RELTOL):
     """Trim search into the loop filter, then the charge-versus-phase curve with CP held at vlock.
 
     Offsets are DIV-to-REF at the PFD pins, positive when REF leads DIV, so the linear mode
@@ -716,6 +717,10 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     CP levels, each level gets a short held run of LEVEL_OFFSETS about settled_s, and levels_found holds its
     gain_a and offset_s (its null against curve_null_s). With logic, the session goes on to the
     logic run, whose figures are in logic.
+
+    With curve_offsets None the run ends once the final code has settled, and only the search's
+    figures are returned. search_reltol sets the tolerance of the walk and the search, after
+    which the session returns to LOCK_RELTOL for the final code.
     """
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2 if vlock is None else vlock
@@ -725,7 +730,8 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     reads = []
     nulls = {}
 
-    with Session(context, f"pump_{mode}", lock_deck(context, header, vlock, mode)) as session:
+    deck = lock_deck(context, header, vlock, mode, reltol=search_reltol)
+    with Session(context, f"pump_{mode}", deck) as session:
         run = LockRun(session, vdd)
 
         def note(figures):
@@ -749,7 +755,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         centre, low, high = early_threshold(run, note, reads, set_trim(FAR_CODE, vdd))
         progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
 
-        def null_at(offset):
+        def null_at(run, offset):
             """Null from a few cycles, each at the one before's estimate.
 
             Part of a cycle's charge is still on the pump's own output capacitance when its
@@ -765,21 +771,34 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             return offset
 
         # Take the null of the far code
-        nulls[FAR_CODE] = null_at(predicted_null(nulls, FAR_CODE, mode))
+        nulls[FAR_CODE] = null_at(run, predicted_null(nulls, FAR_CODE, mode))
         progress(f"{mode} code {FAR_CODE}: null at {nulls[FAR_CODE] * 1e12:+.2f} ps")
 
         # Search T as the trim logic does
         code, history = trim_search(lambda trial: predicted_null(nulls, trial, mode) > centre)
         progress(f"{mode} trim search: " + ", ".join(f"{trial} {'early' if early else 'late'}"
                                                      for trial, early in history) + f", code {code}")
+        search = run
 
         # Settle the loop at the final code
         # A code change moves the up current for about 50 ns, because the switched units kick
         # the slow reference loop on vg_up, so the null is read only after a few cycles.
         predicted = predicted_null(nulls, code, mode)
-        note(run.cycles([predicted] * CODE_SETTLE_CYCLES, set_trim(code, vdd)))
-        settled = null_at(predicted)
+        if search_reltol == LOCK_RELTOL:
+            note(run.cycles([predicted] * CODE_SETTLE_CYCLES, set_trim(code, vdd)))
+        else:
+            # Restart at the final code to return to the lock tolerance. ngspice keeps the
+            # tolerance of a stopped run when it resumes, whatever option sets meanwhile.
+            session.send([f"option reltol={LOCK_RELTOL:g}"] + set_trim(code, vdd))
+            run = LockRun(session, vdd, delay=run.delay)
+        settled = null_at(run, predicted)
+        cycles = len(run.rises) + (len(search.rises) if run is not search else 0)
         progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
+        reference = centre if mode == LINEAR else 0.0
+        if curve_offsets is None:
+            return {"trim": code, "mode": mode, "settled_s": settled, "centre_s": centre,
+                    "centre_width_s": high - low, "spe_s": settled - reference, "icp_filter_a": slope,
+                    "history": history, "nulls": dict(nulls), "delay_s": run.delay, "cycles": cycles}
 
         # Measure the curve about the settled offset from a fresh start with CP held
         # Closing the hold in the running loop steps CP, and the dummy amplifier took more
@@ -788,7 +807,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         held = LockRun(session, vdd, delay=run.delay)
         held.cycles([settled] * HOLD_SETTLE_CYCLES)
         figures = held.cycles(settled + curve_order(curve_offsets))
-        cycles = len(run.rises) + len(held.rises)
+        cycles += len(held.rises)
         curve_null = zero_crossing(figures["offsets"], figures["charges"])
 
         # Take the gain and null at each other CP level, from a fresh start there
@@ -812,7 +831,6 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     order = np.argsort(figures["offsets"])
     measured, charges = figures["offsets"][order], figures["charges"][order]
     curve_slope, _, _ = line_departure(measured, charges)
-    reference = centre if mode == LINEAR else 0.0
     return {"offsets_s": measured, "charge_c": charges, "icp_a": curve_slope, "icp_filter_a": slope,
             "trim": code, "mode": mode, "settled_s": settled, "curve_null_s": curve_null,
             "centre_s": centre, "centre_width_s": high - low, "spe_s": settled - reference,
@@ -871,17 +889,22 @@ def logic_run(session, vdd, vlock, settled, delay):
     run = LockRun(session, vdd, LOCK_VECTORS, pairing=PWIN_PAIRING, step=MAX_STEP)
     run.delay = delay
     together = run.cycles([0.0, 0.0])
-    tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
+
+    # Bisect both LIN-low sides at once, a REF-leading and a DIV-leading cycle each step
+    # REF and DIV together count as the innermost clear point.
+    tristate = pwin_search(run, (1, -1), PWIN_OFFSETS, 0.0, centre_clear=True)
     run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
     first = len(run.rises)
     switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
 
-    # Sweep each side outwards from the settled offset
-    # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
-    # cycle or two after it. The loop returns to the settled offset between the sides.
-    early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
+    # Sweep each LIN-high side outwards from the settled offset
+    # A far cycle with LIN high stretches UP or DN into the next cycles, and PWIN read there
+    # depends on what came before, so these sides are swept outwards, not bisected. The loop
+    # returns to the settled offset between the sides.
+    early = pwin_sweep(run, 1, PWIN_DISTANCES, settled)
     run.cycles([settled] * PWIN_RECOVERY_CYCLES)
-    late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
+    late = pwin_sweep(run, -1, PWIN_DISTANCES, settled)
+    progress(f"logic run: {len(run.rises)} cycles")
     vectors = run.vectors
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
@@ -891,6 +914,59 @@ def logic_run(session, vdd, vlock, settled, delay):
             **{f"{name}_linear": value for name, value in
                pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
                                np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
+
+
+def pwin_search(run, signs, grid, centre, centre_clear=False):
+    """Run cycles at grid distances from the centre on the sides given by signs, bisecting
+    each side's grid for the first distance at which PWIN is set, and return every cycle's
+    offset and PWIN. Each step runs one cycle a side that is still open, in the order of signs."""
+    reads = {sign: {} for sign in signs}
+    offsets, pwin = [], []
+    while True:
+        probes = {sign: grid_probe(reads[sign], len(grid), centre_clear) for sign in signs}
+        probes = {sign: index for sign, index in probes.items() if index is not None}
+        if not probes:
+            return {"offsets": np.array(offsets), "pwin": np.array(pwin, dtype=int)}
+        found = run.cycles([centre + sign * grid[index] for sign, index in probes.items()])
+        for (sign, index), offset, flag in zip(probes.items(), found["offsets"], found["pwin"]):
+            reads[sign][index] = int(flag)
+            offsets.append(offset)
+            pwin.append(flag)
+
+
+def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
+    """Run cycles at grid distances from the centre on one side, outwards, until PWIN has
+    read set on the last few, and return every cycle's offset and PWIN."""
+    offsets, pwin = [], []
+    for distance in grid:
+        found = run.cycles([centre + sign * distance])
+        offsets.append(found["offsets"][0])
+        pwin.append(int(found["pwin"][0]))
+        if len(pwin) >= beyond and all(pwin[-beyond:]):
+            break
+    return {"offsets": np.array(offsets), "pwin": np.array(pwin, dtype=int)}
+
+
+def grid_probe(reads, count, centre_clear=False):
+    """Next grid index to try for the first one at which PWIN is set, or None once a clear
+    and a set index lie next to each other.
+
+    reads maps tried indices to PWIN. The lower middle of the open bracket is tried, so
+    far cycles come last. With centre_clear, a clear read at the centre lies below index 0.
+    """
+    if any(not 0 <= index < count for index in reads):
+        raise BenchError(f"a PWIN read lies outside the grid of {count}")
+    low = max((index for index, flag in reads.items() if not flag), default=-1)
+    high = min((index for index, flag in reads.items() if flag), default=count)
+    if low > high:
+        raise BenchError(f"PWIN is set at grid index {high} but clear at {low}, further out")
+    if high - low > 1:
+        return (low + high) // 2
+    if high == count:
+        raise BenchError("PWIN is never set on the grid")
+    if low < 0 and not centre_clear:
+        raise BenchError("PWIN is already set at the grid's nearest point")
+    return None
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
@@ -969,19 +1045,21 @@ def run(context):
     levels = window_levels(vdd) if context.seed is None else None
     if levels:
         levels.pop("mid")
-    offsets = CURVE_OFFSETS if context.seed is None else SAMPLE_CURVE_OFFSETS
+
+    # A mismatch sample stops at the final code's null, because its curve is measured outside CI
+    offsets = CURVE_OFFSETS if context.seed is None else None
     result = post_trim_curve(context, context.header, vlock, curve_offsets=offsets, levels=levels,
                              logic=context.seed is None)
+    searched = {"spe_ps": abs(result["spe_s"]) * 1e12, "trim": result["trim"],
+                "settled_ns": result["settled_s"] * 1e9, "centre_ns": result["centre_s"] * 1e9}
     if result.get("beyond_range"):
-        return {"spe_ps": abs(result["spe_s"]) * 1e12, "trim": result["trim"],
-                "settled_ns": result["settled_s"] * 1e9, "centre_ns": result["centre_s"] * 1e9,
-                "null_beyond_range": 1}
-    figures = curve_figures(result)
-    figures["settled_ns"] = result["settled_s"] * 1e9
-    figures["centre_ns"] = result["centre_s"] * 1e9
-    progress(f"post-trim curve: {result['cycles']} cycles")
+        return {**searched, "null_beyond_range": 1}
+    progress(f"lock runs: {result['cycles']} cycles")
     if context.seed is not None:
-        return figures
+        return searched
+    figures = curve_figures(result)
+    figures["settled_ns"] = searched["settled_ns"]
+    figures["centre_ns"] = searched["centre_ns"]
 
     # Take the gain and null at the window's ends
     figures["gain_mid_ua"] = result["icp_a"] * 1e6

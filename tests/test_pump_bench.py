@@ -335,6 +335,94 @@ def test_pwin_thresholds_fail():
             bp.pwin_thresholds(offsets, flags)
 
 
+def probe_sequence(first_set, count, centre_clear=False):
+    reads = {}
+    sequence = []
+    while (index := bp.grid_probe(reads, count, centre_clear)) is not None:
+        sequence.append(index)
+        reads[index] = int(index >= first_set)
+    return sequence
+
+
+@pytest.mark.parametrize("first_set, expected", [(3, [4, 1, 2, 3]), (6, [4, 6, 5]), (1, [4, 1, 0]),
+                                                 (8, [4, 6, 7, 8])])
+def test_grid_probe_bisects_to_neighbours(first_set, expected):
+    print(f"bisecting a 9-point PWIN grid whose first set point is {first_set}")
+    assert probe_sequence(first_set, 9) == expected
+
+
+def test_grid_probe_takes_the_centre_as_clear():
+    print("bisecting a 6-point LIN-low grid set from its first point, with the centre read clear")
+    assert probe_sequence(0, 6, centre_clear=True) == [2, 0]
+    with pytest.raises(BenchError, match="nearest point"):
+        probe_sequence(0, 6)
+
+
+def test_grid_probe_fails():
+    print("rejecting PWIN that is never set, that clears further out, and reads off the grid")
+    with pytest.raises(BenchError, match="never set"):
+        probe_sequence(9, 9)
+    with pytest.raises(BenchError, match="further out"):
+        bp.grid_probe({2: 1, 5: 0}, 9)
+    with pytest.raises(BenchError, match="outside the grid"):
+        bp.grid_probe({9: 1}, 9)
+
+
+class GridRun:
+    """Cycles whose PWIN is set beyond a threshold on each side of a centre."""
+
+    def __init__(self, centre, ref_side, div_side):
+        self.centre, self.ref_side, self.div_side = centre, ref_side, div_side
+        self.offsets = []
+
+    def cycles(self, offsets):
+        offsets = np.asarray(offsets, dtype=float)
+        self.offsets += list(offsets)
+        distance = offsets - self.centre
+        pwin = np.where(distance > 0, distance > self.ref_side, -distance > self.div_side)
+        return {"offsets": offsets, "pwin": pwin.astype(int)}
+
+
+@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
+def test_pwin_search_finds_the_sweeps_thresholds(mirror):
+    print(f"bisecting both LIN-low sides, thresholds 1.55 and 2.35 ns, {'mirrored' if mirror else 'as built'}")
+    ref_side, div_side = (2.35e-9, 1.55e-9) if mirror else (1.55e-9, 2.35e-9)
+    run = GridRun(0.0, ref_side, div_side)
+    found = bp.pwin_search(run, (1, -1), bp.PWIN_OFFSETS, 0.0, centre_clear=True)
+    assert len(run.offsets) == found["offsets"].size <= 8
+    thresholds = bp.pwin_thresholds(np.concatenate([[0.0], found["offsets"]]),
+                                    np.concatenate([[0], found["pwin"]]))
+    sweep = GridRun(0.0, ref_side, div_side).cycles(
+        [sign * value for value in bp.PWIN_OFFSETS for sign in (1, -1)])
+    expected = bp.pwin_thresholds(np.concatenate([[0.0], sweep["offsets"]]), np.concatenate([[0], sweep["pwin"]]))
+    assert thresholds == pytest.approx(expected)
+    assert thresholds["pwin_ref_s"] == pytest.approx(1.6e-9 if not mirror else 2.4e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["ref_leading", "div_leading"])
+def test_pwin_sweep_stops_beyond_the_threshold(sign):
+    print(f"sweeping the LIN-high {'REF' if sign > 0 else 'DIV'}-leading side about -1.86 ns, thresholds 3.3 and 4.7 ns")
+    run = GridRun(-1.86e-9, 3.3e-9, 4.7e-9)
+    found = bp.pwin_sweep(run, sign, bp.PWIN_DISTANCES, -1.86e-9)
+    distances = np.round(sign * (found["offsets"] + 1.86e-9) * 1e10).tolist()
+    if sign > 0:
+        assert distances == [20, 25, 30, 35, 40]
+        assert found["pwin"].tolist() == [0, 0, 0, 1, 1]
+    else:
+        assert distances == [20, 25, 30, 35, 40, 45, 50, 55]
+        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_pwin_sweep_that_never_sets_fails_its_threshold():
+    print("sweeping a side on which PWIN never sets, then reading its threshold")
+    run = GridRun(0.0, 9e-9, 9e-9)
+    found = bp.pwin_sweep(run, 1, bp.PWIN_DISTANCES, 0.0)
+    assert found["offsets"].size == bp.PWIN_DISTANCES.size and not found["pwin"].any()
+    with pytest.raises(BenchError, match="does not change"):
+        bp.pwin_thresholds(np.concatenate([found["offsets"], -found["offsets"]]),
+                           np.concatenate([found["pwin"], found["pwin"]]))
+
+
 @pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
 def test_decision_errors(mirror):
     print(f"counting EARLY against the sign of the offset and PWIN over a curve, {'mirrored' if mirror else 'as built'}")
@@ -467,3 +555,22 @@ def test_null_converged_fails():
     print("a null estimate that is not finite fails")
     with pytest.raises(BenchError):
         bp.null_converged([-1857e-12, math.nan])
+
+
+def test_sample_run_stops_after_the_search(monkeypatch):
+    print("running a mismatch sample: trim search and the final code's null, no curve or logic run")
+    calls = []
+
+    def search(context, header, vlock, curve_offsets, levels, logic):
+        calls.append((curve_offsets, levels, logic))
+        return {"spe_s": -5.6e-12, "trim": 8, "settled_s": -1.8614e-9, "centre_s": -1.8558e-9,
+                "mode": bp.LINEAR, "cycles": 21}
+
+    monkeypatch.setattr(bp, "post_trim_curve", search)
+    context = type("Sample", (), {"vdd": 1.8, "seed": 1, "header": "header.spice"})()
+    figures = bp.run(context)
+    assert calls == [(None, None, False)]
+    assert figures == pytest.approx({"spe_ps": 5.6, "trim": 8, "settled_ns": -1.8614, "centre_ns": -1.8558})
+    monkeypatch.setattr(bp, "post_trim_curve", lambda *args, **kwargs: {"trim": 8})
+    with pytest.raises(KeyError):
+        bp.run(context)
