@@ -493,11 +493,6 @@ MISMATCH_SEEDS = tuple(range(1, 11))
 # Each cycle of the pump bench's session costs 5 to 9 CPU s, so the curve in CI takes five
 # offsets instead of the pump bench's eleven to keep the bench within 6 CPU minutes at ss.
 CI_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 5), 15)
-
-# The CI curve's trim search runs at a looser tolerance, which moves EARLY's threshold by about
-# 10 ps but leaves the final code as it was at tt, ss and ff. The final code's null and the
-# curve return to the pump bench's lock tolerance.
-CI_SEARCH_RELTOL = 1e-3
 SLOPE_FROM = 0.3e-9
 SPAN = 1.05e-9
 NOMINAL_OVERLAP = 262e-12
@@ -513,26 +508,19 @@ SMOOTH_POINTS = 201
 SMOOTH_SCALE = 1e-9
 
 
-def pump_curve(context, header, mode, offsets=None, search_reltol=None):
+def pump_curve(context, header, mode, offsets=None):
     """The pump bench's trim search and charge curve under one header, in one PFD mode.
 
-    offsets replaces the pump bench's own curve offsets about the settled point, and
-    search_reltol its tolerance for the search before the final code.
+    offsets replaces the pump bench's own curve offsets about the settled point.
     """
     try:
         from bench_pump import post_trim_curve as measure
     except ImportError as error:
         raise BenchError(f"the pump bench's post_trim_curve is not available ({error})") from None
-    accepted = inspect.signature(measure).parameters
-    if "mode" in accepted:
-        options = {"mode": mode}
-        if offsets is not None:
-            options["curve_offsets"] = offsets
-        if search_reltol is not None:
-            if "search_reltol" not in accepted:
-                raise BenchError("the pump bench's post_trim_curve takes no search tolerance")
-            options["search_reltol"] = search_reltol
-        return measure(context, header, **options)
+    if "mode" in inspect.signature(measure).parameters:
+        if offsets is None:
+            return measure(context, header, mode=mode)
+        return measure(context, header, curve_offsets=offsets, mode=mode)
     if mode == LINEAR:
         raise BenchError("the pump bench's post_trim_curve has no mode, so it cannot measure "
                          "the linear-mode curve")
@@ -1301,8 +1289,7 @@ def run(context, samples=False, tristate=False, attempts=False):
     if samples:
         curves = sample_curves(context, LINEAR)
     else:
-        curves = [("nominal", pump_curve(context, context.header, LINEAR, CI_CURVE_OFFSETS,
-                                         CI_SEARCH_RELTOL))]
+        curves = [("nominal", pump_curve(context, context.header, LINEAR, CI_CURVE_OFFSETS))]
     laps("pump curves")
     result = spur_table(context, curves, filter_values, table, moduli, words, LINEAR,
                         fitted=samples)

@@ -698,7 +698,7 @@ def beyond_range(run, note, reads, estimate, mode):
 
 
 def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mode=LINEAR, levels=None,
-                    logic=False, search_reltol=LOCK_RELTOL):
+                    logic=False):
     """Trim search into the loop filter, then the charge-versus-phase curve with CP held at vlock.
 
     Offsets are DIV-to-REF at the PFD pins, positive when REF leads DIV, so the linear mode
@@ -719,8 +719,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     logic run, whose figures are in logic.
 
     With curve_offsets None the run ends once the final code has settled, and only the search's
-    figures are returned. search_reltol sets the tolerance of the walk and the search, after
-    which the session returns to LOCK_RELTOL for the final code.
+    figures are returned.
     """
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2 if vlock is None else vlock
@@ -730,8 +729,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     reads = []
     nulls = {}
 
-    deck = lock_deck(context, header, vlock, mode, reltol=search_reltol)
-    with Session(context, f"pump_{mode}", deck) as session:
+    with Session(context, f"pump_{mode}", lock_deck(context, header, vlock, mode)) as session:
         run = LockRun(session, vdd)
 
         def note(figures):
@@ -755,7 +753,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         centre, low, high = early_threshold(run, note, reads, set_trim(FAR_CODE, vdd))
         progress(f"{mode} EARLY threshold {centre * 1e12:+.2f} ps (+-{(high - low) * 0.5e12:.2f} ps)")
 
-        def null_at(run, offset):
+        def null_at(offset):
             """Null from a few cycles, each at the one before's estimate.
 
             Part of a cycle's charge is still on the pump's own output capacitance when its
@@ -771,28 +769,21 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
             return offset
 
         # Take the null of the far code
-        nulls[FAR_CODE] = null_at(run, predicted_null(nulls, FAR_CODE, mode))
+        nulls[FAR_CODE] = null_at(predicted_null(nulls, FAR_CODE, mode))
         progress(f"{mode} code {FAR_CODE}: null at {nulls[FAR_CODE] * 1e12:+.2f} ps")
 
         # Search T as the trim logic does
         code, history = trim_search(lambda trial: predicted_null(nulls, trial, mode) > centre)
         progress(f"{mode} trim search: " + ", ".join(f"{trial} {'early' if early else 'late'}"
                                                      for trial, early in history) + f", code {code}")
-        search = run
 
         # Settle the loop at the final code
         # A code change moves the up current for about 50 ns, because the switched units kick
         # the slow reference loop on vg_up, so the null is read only after a few cycles.
         predicted = predicted_null(nulls, code, mode)
-        if search_reltol == LOCK_RELTOL:
-            note(run.cycles([predicted] * CODE_SETTLE_CYCLES, set_trim(code, vdd)))
-        else:
-            # Restart at the final code to return to the lock tolerance. ngspice keeps the
-            # tolerance of a stopped run when it resumes, whatever option sets meanwhile.
-            session.send([f"option reltol={LOCK_RELTOL:g}"] + set_trim(code, vdd))
-            run = LockRun(session, vdd, delay=run.delay)
-        settled = null_at(run, predicted)
-        cycles = len(run.rises) + (len(search.rises) if run is not search else 0)
+        note(run.cycles([predicted] * CODE_SETTLE_CYCLES, set_trim(code, vdd)))
+        settled = null_at(predicted)
+        cycles = len(run.rises)
         progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
         reference = centre if mode == LINEAR else 0.0
         if curve_offsets is None:

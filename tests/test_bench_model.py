@@ -536,14 +536,9 @@ def test_worst_linear_sample_is_taken_in_either_order(tmp_path):
 
 
 class FakePump:
-    def __init__(self, with_mode, with_reltol=True):
+    def __init__(self, with_mode):
         self.calls = []
-        if with_mode and with_reltol:
-            def measure(context, header, mode, curve_offsets=None, search_reltol=1e-4):
-                self.calls.append((mode, curve_offsets, search_reltol))
-                return {"mode": mode}
-            self.post_trim_curve = measure
-        elif with_mode:
+        if with_mode:
             self.post_trim_curve = lambda context, header, mode, curve_offsets=None: \
                 self.calls.append((mode, curve_offsets)) or {"mode": mode}
         else:
@@ -556,24 +551,13 @@ def test_pump_curve_asks_for_the_mode(monkeypatch):
     monkeypatch.setitem(sys.modules, "bench_pump", pump)
     assert bm.pump_curve(None, None, bm.LINEAR) == {"mode": bm.LINEAR}
     bm.pump_curve(None, None, bm.LINEAR, bm.CI_CURVE_OFFSETS)
-    assert pump.calls[0] == (bm.LINEAR, None, 1e-4)
+    assert pump.calls[0] == (bm.LINEAR, None)
     assert pump.calls[1][1] is bm.CI_CURVE_OFFSETS
-    bm.pump_curve(None, None, bm.LINEAR, bm.CI_CURVE_OFFSETS, bm.CI_SEARCH_RELTOL)
-    assert pump.calls[2][2] == pytest.approx(1e-3)
     old = FakePump(False)
     monkeypatch.setitem(sys.modules, "bench_pump", old)
     assert bm.pump_curve(None, None, bm.TRISTATE) == {}
     with pytest.raises(BenchError, match="no mode"):
         bm.pump_curve(None, None, bm.LINEAR)
-
-
-def test_pump_curve_refuses_a_search_tolerance_it_cannot_pass(monkeypatch):
-    print("asking a pump bench without a search tolerance for a looser search")
-    pump = FakePump(True, with_reltol=False)
-    monkeypatch.setitem(sys.modules, "bench_pump", pump)
-    assert bm.pump_curve(None, None, bm.LINEAR, bm.CI_CURVE_OFFSETS) == {"mode": bm.LINEAR}
-    with pytest.raises(BenchError, match="search tolerance"):
-        bm.pump_curve(None, None, bm.LINEAR, bm.CI_CURVE_OFFSETS, bm.CI_SEARCH_RELTOL)
 
 
 def test_instances_are_wired_by_port_name(tmp_path):
