@@ -513,6 +513,32 @@ class LockRun:
             self.delay += 0.5 * float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
         return figures
 
+    def cycles_until(self, offsets, finished):
+        """Run cycles at these offsets one at a time until finished(figures of the new cycles
+        so far) holds, and return those figures.
+
+        Every DIV edge is placed before the first new cycle runs, because an edge that leads
+        its REF edge by more than lowest() allows falls before the previous cycle's stop.
+        Edges of the cycles left out are dropped at the next placement.
+        """
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.size == 0:
+            raise BenchError("no cycle to run")
+        first = len(self.rises)
+        planned = self.rises + list(div_rises(offsets, self.delay, first))
+        self.session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(planned, self.vdd))} ]"])
+        for count in range(1, offsets.size + 1):
+            self.advance(stop_time(first + count))
+            self.vectors = self.session.vectors(self.session.name, self.saved)
+            figures = cycle_figures(self.vectors, self.vdd, range(first, first + count), pairing=self.pairing)
+            if finished(figures):
+                break
+        self.rises = planned[:first + count]
+        progress(f"{self.session.name}: cycles {first} to {first + count - 1}, {self.session.lap():.1f} CPU s")
+        if first > 0:
+            self.delay += 0.5 * float(np.mean(figures["offsets"] - offsets[:count]))
+        return figures
+
 
 # Curve and search
 
@@ -928,14 +954,11 @@ def pwin_search(run, signs, grid, centre, centre_clear=False):
 def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
     """Run cycles at grid distances from the centre on one side, outwards, until PWIN has
     read set on the last few, and return every cycle's offset and PWIN."""
-    offsets, pwin = [], []
-    for distance in grid:
-        found = run.cycles([centre + sign * distance])
-        offsets.append(found["offsets"][0])
-        pwin.append(int(found["pwin"][0]))
-        if len(pwin) >= beyond and all(pwin[-beyond:]):
-            break
-    return {"offsets": np.array(offsets), "pwin": np.array(pwin, dtype=int)}
+    def finished(figures):
+        return figures["pwin"].size >= beyond and bool(figures["pwin"][-beyond:].all())
+
+    found = run.cycles_until(centre + sign * np.asarray(grid, dtype=float), finished)
+    return {"offsets": np.asarray(found["offsets"]), "pwin": np.asarray(found["pwin"], dtype=int)}
 
 
 def grid_probe(reads, count, centre_clear=False):

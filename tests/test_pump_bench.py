@@ -382,6 +382,14 @@ class GridRun:
         pwin = np.where(distance > 0, distance > self.ref_side, -distance > self.div_side)
         return {"offsets": offsets, "pwin": pwin.astype(int)}
 
+    def cycles_until(self, offsets, finished):
+        for count in range(1, len(offsets) + 1):
+            figures = GridRun(self.centre, self.ref_side, self.div_side).cycles(offsets[:count])
+            if finished(figures):
+                break
+        self.offsets += list(figures["offsets"])
+        return figures
+
 
 @pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
 def test_pwin_search_finds_the_sweeps_thresholds(mirror):
@@ -574,3 +582,73 @@ def test_sample_run_stops_after_the_search(monkeypatch):
     monkeypatch.setattr(bp, "post_trim_curve", lambda *args, **kwargs: {"trim": 8})
     with pytest.raises(KeyError):
         bp.run(context)
+
+
+class PlannedSession:
+    """A session that answers each stop with a synthetic record of the DIV edges last placed,
+    PWIN set where the offset passes a threshold."""
+
+    name = "planned"
+
+    def __init__(self, delay, threshold):
+        self.delay, self.threshold = delay, threshold
+        self.stops = False
+        self.stop = 0.0
+        self.rises = []
+        self.records = 0
+
+    def send(self, lines, stopping=False):
+        for line in lines:
+            if line.startswith("stop when time > "):
+                self.stop = float(line.split()[-1])
+            if line.startswith("alter @vdiv[pwl]"):
+                values = [float(value) for value in line.split("[")[2].split("]")[0].split()]
+                points = list(zip(values[::2], values[1::2]))
+                self.rises = [time for (time, level), (_, after) in zip(points[1:], points[2:])
+                              if level > 0.9 and after < 0.9]
+        return ""
+
+    def lap(self):
+        return 0.0
+
+    def vectors(self, name, saved):
+        self.records += 1
+        cycles = np.arange(len(self.rises))
+        offsets = np.array(self.rises) - (bp.FIRST_EDGE + bp.PERIOD * cycles + bp.REF_RAMP / 2) + self.delay
+        flags = (np.abs(offsets) > self.threshold).astype(int)
+        record = lock_record(offsets, np.zeros(len(offsets)), np.zeros(len(offsets)), flags)
+        inside = record["time"] <= self.stop
+        return {name: values[inside] for name, values in record.items() if name != "falls"}
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["ref_leading", "div_leading"])
+def test_cycles_until_places_every_edge_and_stops(sign):
+    print(f"running {'REF' if sign > 0 else 'DIV'}-leading cycles one at a time until PWIN reads set twice")
+    session = PlannedSession(150e-12, 3.2e-9)
+    run = bp.LockRun(session, VDD, delay=150e-12)
+    run.rises = list(bp.div_rises([0.0], run.delay))
+    offsets = sign * np.array([2.0e-9, 2.5e-9, 3.0e-9, 3.5e-9, 4.0e-9, 4.5e-9, 5.0e-9])
+    figures = run.cycles_until(offsets, lambda found: found["pwin"].size >= 2 and found["pwin"][-2:].all())
+    assert figures["offsets"] == pytest.approx(offsets[:5], abs=2e-12)
+    assert figures["pwin"].tolist() == [0, 0, 0, 1, 1]
+    assert len(run.rises) == 6 and session.records == 5
+    assert len(session.rises) == 8
+
+
+def test_cycles_until_fails_without_cycles_or_edges():
+    print("asking for no cycles, then running a record whose DIV edges are lost")
+    run = bp.LockRun(PlannedSession(150e-12, 3.2e-9), VDD, delay=150e-12)
+    with pytest.raises(BenchError, match="no cycle"):
+        run.cycles_until([], lambda found: True)
+    session = PlannedSession(150e-12, 3.2e-9)
+    placed = session.send
+
+    def losing(lines, stopping=False):
+        placed(lines, stopping)
+        session.rises = session.rises[:-1]
+
+    session.send = losing
+    run = bp.LockRun(session, VDD, delay=150e-12)
+    run.rises = list(bp.div_rises([0.0, 0.0], run.delay))
+    with pytest.raises(BenchError, match="DIV edges"):
+        run.cycles_until([1e-9], lambda found: True)
