@@ -70,8 +70,8 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 # EARLY must tell the side of every curve offset at least this far from its threshold
 EARLY_CLEAR = 20e-12
 
-# PWIN search: offsets for LIN low, bisected, and distances from the settled offset for LIN
-# high, swept outwards until PWIN has read set PWIN_BEYOND times
+# PWIN search: offsets for LIN low, and distances from the settled offset for LIN high, whose
+# sweeps stop once PWIN has read set PWIN_BEYOND times
 PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
 PWIN_BEYOND = 2
@@ -906,17 +906,14 @@ def logic_run(session, vdd, vlock, settled, delay):
     run = LockRun(session, vdd, LOCK_VECTORS, pairing=PWIN_PAIRING, step=MAX_STEP)
     run.delay = delay
     together = run.cycles([0.0, 0.0])
-
-    # Bisect both LIN-low sides at once, a REF-leading and a DIV-leading cycle each step
-    # REF and DIV together count as the innermost clear point.
-    tristate = pwin_search(run, (1, -1), PWIN_OFFSETS, 0.0, centre_clear=True)
+    tristate = run.cycles([sign * value for value in PWIN_OFFSETS for sign in (1, -1)])
     run.cycles([0.0], midway=[f"alter vlin dc = {vdd}"])
     first = len(run.rises)
     switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
 
     # Sweep each LIN-high side outwards from the settled offset
     # A far cycle with LIN high stretches UP or DN into the next cycles, and PWIN read there
-    # depends on what came before, so these sides are swept outwards, not bisected. The loop
+    # depends on what came before, so each side is swept outwards and not bisected. The loop
     # returns to the settled offset between the sides.
     early = pwin_sweep(run, 1, PWIN_DISTANCES, settled)
     run.cycles([settled] * PWIN_RECOVERY_CYCLES)
@@ -933,24 +930,6 @@ def logic_run(session, vdd, vlock, settled, delay):
                                np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
 
 
-def pwin_search(run, signs, grid, centre, centre_clear=False):
-    """Run cycles at grid distances from the centre on the sides given by signs, bisecting
-    each side's grid for the first distance at which PWIN is set, and return every cycle's
-    offset and PWIN. Each step runs one cycle a side that is still open, in the order of signs."""
-    reads = {sign: {} for sign in signs}
-    offsets, pwin = [], []
-    while True:
-        probes = {sign: grid_probe(reads[sign], len(grid), centre_clear) for sign in signs}
-        probes = {sign: index for sign, index in probes.items() if index is not None}
-        if not probes:
-            return {"offsets": np.array(offsets), "pwin": np.array(pwin, dtype=int)}
-        found = run.cycles([centre + sign * grid[index] for sign, index in probes.items()])
-        for (sign, index), offset, flag in zip(probes.items(), found["offsets"], found["pwin"]):
-            reads[sign][index] = int(flag)
-            offsets.append(offset)
-            pwin.append(flag)
-
-
 def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
     """Run cycles at grid distances from the centre on one side, outwards, until PWIN has
     read set on the last few, and return every cycle's offset and PWIN."""
@@ -959,28 +938,6 @@ def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
 
     found = run.cycles_until(centre + sign * np.asarray(grid, dtype=float), finished)
     return {"offsets": np.asarray(found["offsets"]), "pwin": np.asarray(found["pwin"], dtype=int)}
-
-
-def grid_probe(reads, count, centre_clear=False):
-    """Next grid index to try for the first one at which PWIN is set, or None once a clear
-    and a set index lie next to each other.
-
-    reads maps tried indices to PWIN. The lower middle of the open bracket is tried, so
-    far cycles come last. With centre_clear, a clear read at the centre lies below index 0.
-    """
-    if any(not 0 <= index < count for index in reads):
-        raise BenchError(f"a PWIN read lies outside the grid of {count}")
-    low = max((index for index, flag in reads.items() if not flag), default=-1)
-    high = min((index for index, flag in reads.items() if flag), default=count)
-    if low > high:
-        raise BenchError(f"PWIN is set at grid index {high} but clear at {low}, further out")
-    if high - low > 1:
-        return (low + high) // 2
-    if high == count:
-        raise BenchError("PWIN is never set on the grid")
-    if low < 0 and not centre_clear:
-        raise BenchError("PWIN is already set at the grid's nearest point")
-    return None
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):

@@ -335,39 +335,6 @@ def test_pwin_thresholds_fail():
             bp.pwin_thresholds(offsets, flags)
 
 
-def probe_sequence(first_set, count, centre_clear=False):
-    reads = {}
-    sequence = []
-    while (index := bp.grid_probe(reads, count, centre_clear)) is not None:
-        sequence.append(index)
-        reads[index] = int(index >= first_set)
-    return sequence
-
-
-@pytest.mark.parametrize("first_set, expected", [(3, [4, 1, 2, 3]), (6, [4, 6, 5]), (1, [4, 1, 0]),
-                                                 (8, [4, 6, 7, 8])])
-def test_grid_probe_bisects_to_neighbours(first_set, expected):
-    print(f"bisecting a 9-point PWIN grid whose first set point is {first_set}")
-    assert probe_sequence(first_set, 9) == expected
-
-
-def test_grid_probe_takes_the_centre_as_clear():
-    print("bisecting a 6-point LIN-low grid set from its first point, with the centre read clear")
-    assert probe_sequence(0, 6, centre_clear=True) == [2, 0]
-    with pytest.raises(BenchError, match="nearest point"):
-        probe_sequence(0, 6)
-
-
-def test_grid_probe_fails():
-    print("rejecting PWIN that is never set, that clears further out, and reads off the grid")
-    with pytest.raises(BenchError, match="never set"):
-        probe_sequence(9, 9)
-    with pytest.raises(BenchError, match="further out"):
-        bp.grid_probe({2: 1, 5: 0}, 9)
-    with pytest.raises(BenchError, match="outside the grid"):
-        bp.grid_probe({9: 1}, 9)
-
-
 class GridRun:
     """Cycles whose PWIN is set beyond a threshold on each side of a centre."""
 
@@ -389,22 +356,6 @@ class GridRun:
                 break
         self.offsets += list(figures["offsets"])
         return figures
-
-
-@pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
-def test_pwin_search_finds_the_sweeps_thresholds(mirror):
-    print(f"bisecting both LIN-low sides, thresholds 1.55 and 2.35 ns, {'mirrored' if mirror else 'as built'}")
-    ref_side, div_side = (2.35e-9, 1.55e-9) if mirror else (1.55e-9, 2.35e-9)
-    run = GridRun(0.0, ref_side, div_side)
-    found = bp.pwin_search(run, (1, -1), bp.PWIN_OFFSETS, 0.0, centre_clear=True)
-    assert len(run.offsets) == found["offsets"].size <= 8
-    thresholds = bp.pwin_thresholds(np.concatenate([[0.0], found["offsets"]]),
-                                    np.concatenate([[0], found["pwin"]]))
-    sweep = GridRun(0.0, ref_side, div_side).cycles(
-        [sign * value for value in bp.PWIN_OFFSETS for sign in (1, -1)])
-    expected = bp.pwin_thresholds(np.concatenate([[0.0], sweep["offsets"]]), np.concatenate([[0], sweep["pwin"]]))
-    assert thresholds == pytest.approx(expected)
-    assert thresholds["pwin_ref_s"] == pytest.approx(1.6e-9 if not mirror else 2.4e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["ref_leading", "div_leading"])
