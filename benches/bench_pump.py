@@ -932,12 +932,23 @@ def logic_run(session, vdd, vlock, settled, delay):
 
 def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
     """Run cycles at grid distances from the centre on one side, outwards, until PWIN has
-    read set on the last few, and return every cycle's offset and PWIN."""
+    read set on the last few, and return every cycle's offset and PWIN. A side already set
+    at the grid's first distance gets one cycle a grid step further in."""
     def finished(figures):
         return figures["pwin"].size >= beyond and bool(figures["pwin"][-beyond:].all())
 
-    found = run.cycles_until(centre + sign * np.asarray(grid, dtype=float), finished)
-    return {"offsets": np.asarray(found["offsets"]), "pwin": np.asarray(found["pwin"], dtype=int)}
+    grid = np.asarray(grid, dtype=float)
+    found = run.cycles_until(centre + sign * grid, finished)
+    offsets, pwin = np.asarray(found["offsets"]), np.asarray(found["pwin"], dtype=int)
+
+    # Step inside the grid where the threshold lies at its first point
+    # At ff the DIV-leading threshold sits within 0.1 ns of 2 ns, and the first point reads
+    # either way with a few ps of placement.
+    if pwin[0] and grid.size >= 2:
+        inner = run.cycles([centre + sign * (2 * grid[0] - grid[1])])
+        offsets = np.concatenate([offsets, inner["offsets"]])
+        pwin = np.concatenate([pwin, np.asarray(inner["pwin"], dtype=int)])
+    return {"offsets": offsets, "pwin": pwin}
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
