@@ -71,7 +71,7 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 EARLY_CLEAR = 20e-12
 
 # PWIN search: offsets for LIN low, and distances from the settled offset for LIN high, whose
-# sweeps stop once PWIN has read set PWIN_BEYOND times
+# DIV-leading sweep stops once PWIN has read set PWIN_BEYOND times
 PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
 PWIN_BEYOND = 2
@@ -914,8 +914,9 @@ def logic_run(session, vdd, vlock, settled, delay):
     # Sweep each LIN-high side outwards from the settled offset
     # A far cycle with LIN high stretches UP or DN into the next cycles, and PWIN read there
     # depends on what came before, so each side is swept outwards and not bisected. The loop
-    # returns to the settled offset between the sides.
-    early = pwin_sweep(run, 1, PWIN_DISTANCES, settled)
+    # returns to the settled offset between the sides. Only the last sweep stops early,
+    # because stops between cycles shift their placement by up to 90 ps at reltol 1e-3.
+    early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
     run.cycles([settled] * PWIN_RECOVERY_CYCLES)
     late = pwin_sweep(run, -1, PWIN_DISTANCES, settled)
     progress(f"logic run: {len(run.rises)} cycles")
@@ -932,23 +933,12 @@ def logic_run(session, vdd, vlock, settled, delay):
 
 def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
     """Run cycles at grid distances from the centre on one side, outwards, until PWIN has
-    read set on the last few, and return every cycle's offset and PWIN. A side already set
-    at the grid's first distance gets one cycle a grid step further in."""
+    read set on the last few, and return every cycle's offset and PWIN."""
     def finished(figures):
         return figures["pwin"].size >= beyond and bool(figures["pwin"][-beyond:].all())
 
-    grid = np.asarray(grid, dtype=float)
-    found = run.cycles_until(centre + sign * grid, finished)
-    offsets, pwin = np.asarray(found["offsets"]), np.asarray(found["pwin"], dtype=int)
-
-    # Step inside the grid where the threshold lies at its first point
-    # At ff the DIV-leading threshold sits within 0.1 ns of 2 ns, and the first point reads
-    # either way with a few ps of placement.
-    if pwin[0] and grid.size >= 2:
-        inner = run.cycles([centre + sign * (2 * grid[0] - grid[1])])
-        offsets = np.concatenate([offsets, inner["offsets"]])
-        pwin = np.concatenate([pwin, np.asarray(inner["pwin"], dtype=int)])
-    return {"offsets": offsets, "pwin": pwin}
+    found = run.cycles_until(centre + sign * np.asarray(grid, dtype=float), finished)
+    return {"offsets": np.asarray(found["offsets"]), "pwin": np.asarray(found["pwin"], dtype=int)}
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):

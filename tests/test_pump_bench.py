@@ -372,20 +372,6 @@ def test_pwin_sweep_stops_beyond_the_threshold(sign):
         assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 1, 1]
 
 
-@pytest.mark.parametrize("sign", [1, -1], ids=["ref_leading", "div_leading"])
-def test_pwin_sweep_steps_inside_a_threshold_at_the_first_point(sign):
-    print(f"sweeping a {'REF' if sign > 0 else 'DIV'}-leading side whose threshold, 1.8 ns, lies inside the grid")
-    run = GridRun(-1.3e-9, 1.8e-9, 1.8e-9)
-    found = bp.pwin_sweep(run, sign, bp.PWIN_DISTANCES, -1.3e-9)
-    assert np.round(sign * (found["offsets"] + 1.3e-9) * 1e10).tolist() == [20, 25, 15]
-    assert found["pwin"].tolist() == [1, 1, 0]
-    side = "pwin_ref_s" if sign > 0 else "pwin_div_s"
-    other = -1.3e-9 - sign * np.array([1e-9, 3e-9])
-    thresholds = bp.pwin_thresholds(np.concatenate([found["offsets"], other]),
-                                    np.concatenate([found["pwin"], [0, 1]]), centre=-1.3e-9)
-    assert thresholds[side] == pytest.approx(1.75e-9)
-
-
 def test_pwin_sweep_that_never_sets_fails_its_threshold():
     print("sweeping a side on which PWIN never sets, then reading its threshold")
     run = GridRun(0.0, 9e-9, 9e-9)
