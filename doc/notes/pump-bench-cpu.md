@@ -26,7 +26,7 @@ A mismatch sample runs the search (17 to 21 cycles) and the curve (13 cycles). T
 ## Changes kept
 
 - The pump-alone runs (drive deck, dummy amplifier, bias block) moved to their own bench, `benches/pll_bench.py chargepump`, which takes 21 to 25 CPU s a corner. The dummy amplifier fault now reruns that bench, not the pump bench.
-- A mismatch sample measures its post-trim curve at the model bench's five offsets over ±1 ns instead of eleven, and still prints its departure. This saves six cycles a sample.
+- A mismatch sample measures its post-trim curve at the model bench's five offsets over ±1 ns instead of eleven, and still prints its departure. This saves six cycles a sample. The second round below drops the sample's curve altogether.
 - The logic run (PWIN, widths and the LIN switch) continues in the lock session from a fresh start, after the bench opens the hold and sets LIN low and reltol 1e-3 there, instead of loading the netlist in a session of its own. Every figure of the run reads exactly as before at tt and ss.
 
 ## Attempts not kept
@@ -70,3 +70,46 @@ None of the three targets is met. What remains is the search (17 to 21 cycles), 
 ## Runs
 
 Before: `signoff sim signoff/pll.toml pump --corner tt --samples 2` (nominal tt and sample 1), `benches/pll_bench.py pump --corner ss` and `--corner ff`, the bench under signoff's header for tt sample 2 (SIGNOFF_SEED 2) and `benches/pll_bench.py model --corner tt`, all at d7b4057. After: the same commands at 4412ae9, with both samples under signoff's headers. The numerical attempts ran the bench's held lock deck at tt, code 14, for seven cycles about the settled offset, with `rusage all`. The operating-point attempts ran the lock deck's `op` and the first 50 ps of its transient.
+
+## Second round
+
+CI at b52047b still spent 2013 CPU s on the nominal runs and 3043 s on the ten samples. This round drops the samples' curves and the end of the DIV-leading LIN-high PWIN sweep.
+
+### Changes kept
+
+- A mismatch sample stops once the final code's null has settled. It prints spe_ps, trim, settled_ns and centre_ns, and no longer its held curve (two warm-up cycles and five offsets). The only row that reads a sample is static_phase_error_mismatch, on spe_ps. The samples' post-trim curves are measured outside CI by the model bench's `--samples` run (make model-extras), which runs the pump bench's own trim search under each sample's mismatch header and then the held curve at eleven offsets.
+- The DIV-leading LIN-high PWIN sweep, the last cycles of the logic run, places all its DIV edges at once and runs its cycles one at a time, outwards, until PWIN has read set on two in a row. The edges must be placed together, because a DIV edge that leads REF by more than about 4.2 ns falls before the previous cycle's stop. Every cycle before this sweep runs exactly as before, and so does its first cycle.
+
+### Attempts not kept
+
+| Attempt | Effect on time | Effect on the figures | Why not kept |
+|---|---|---|---|
+| LIN-low PWIN thresholds by bisection on their grid, a REF-leading and a DIV-leading cycle each step | 6 instead of 12 cycles | thresholds 1.605 and 1.631 ns against 1.583 and 1.643 ns, step_up_ns 3.8387 against 3.8465 ns | the UP width at the mode switch depends on the cycles before it |
+| LIN-high PWIN thresholds by bisection | | after a far cycle PWIN reads set on the next cycles: at ss, after 5.0 ns REF-leading, the settled offset and then 4.5 ns read set, where the sweep reads 4.5 ns clear; at tt a DIV-leading cycle at 6 ns left PWIN set for four cycles, one of them at the settled offset | a bisection steps back inside after a set cycle, where the readings cannot be trusted |
+| each LIN-high cycle's DIV edge placed in its own call | | the nominal run at tt stopped with 25 REF and 24 DIV edges | a DIV-leading edge beyond about 4.2 ns falls before the previous stop |
+| both LIN-high sweeps stopped two cycles past the threshold | logic run 31 and 37 instead of 39 cycles at tt and ss | the LIN-high thresholds moved by -16 and +25 ps at tt and by -28 and -26 ps at ss, and at ff the DIV-leading sweep read set at its first point, so the run failed | the stops between cycles move the placement of later cycles by up to 87 ps at reltol 1e-3, and PWIN near the threshold reads with it |
+| as above, with one cycle a grid step further in where the first point reads set | logic run 28 cycles at ff | pwin_div_linear_ns 1.817 against 2.296 at ff | further from a reference sweep (below) |
+| the sweep's edges placed again before every resume | same cycles | the cycle asked at 3.5 ns still read 3.528 ns and set | the stop itself changes the steps |
+| the model bench's trim search at reltol 1e-3 | 157 instead of 277 CPU s for the curve at ss | final code 17 against 16 at ss | see the note on the model bench's CPU time |
+
+The reference for ff is a DIV-leading sweep from 1.5 to 2.5 ns in steps of 0.1 ns, at code 10 about -1.309 ns, from a fresh start with LIN high. At reltol 1e-4 every cycle landed within 2 ps of its offset and PWIN was set from 2.301 ns on and clear up to 2.202 ns, so the threshold lies near 2.25 ns. At the logic run's 1e-3 the same cycles landed up to 100 ps from their offsets and PWIN was set from 2.067 ns on. The first two rows and this reference come from standalone runs of the logic run's deck in one session, without the bench's measured DIV delay, so their thresholds are not those of CI.
+
+### Results
+
+The figures before are those of the CI run at b52047b. The runs after are `signoff sim signoff/pll.toml pump` on the schematic, the samples at commit 3eb2e8d (`--samples 2`) and the nominal runs at commit 3b70df2, side by side in pairs on a shared machine. The logic run's first 30 cycles, which did not change, took 18 % more CPU s at tt after than before, so the cycles are the better measure.
+
+| Run | Cycles before | Cycles after | CPU s before | CPU s after |
+|---|---|---|---|---|
+| nominal tt, lock runs and logic run | 37 and 39 | 37 and 35 | 609 | 583 |
+| nominal ss | 36 and 39 | 36 and 38 | 571 | 542 |
+| nominal ff | 38 and 39 | 38 and 33 | 832 | 795 |
+| tt sample 1 | 28 | 21 | 317 | 226 |
+| tt sample 2 | 25 | 18 | 280 | 185 |
+
+In samples 1 and 2 spe_ps (5.61894 and 1.60119 ps), trim (8 and 0), settled_ns and centre_ns read exactly as in CI. In the nominal runs every figure reads exactly as in CI except pwin_div_linear_ns, which moved by +1.6 ps at tt (3.22405 ns), +5.6 ps at ss (4.75925 ns) and -53.9 ps at ff (2.24223 ns), within the sweep's grid step of 0.5 ns and, at ff, nearer the reference sweep's 2.25 ns. For the ten samples of CI the cut is about 70 cycles, some 15 CPU minutes at the 93 s that samples 1 and 2 saved on average, and the DIV-leading sweep saves 4, 1 and 6 cycles at tt, ss and ff (9 against 5, 8 and 3), which took 31.9, 26.9 and 83.9 CPU s in CI and 20.2, 29.4 and 29.9 s after.
+
+Still open are the trim search (17 to 21 cycles at the lock tolerance), the held curve, the CP-level runs and the logic run's first 30 cycles, which must read as they do.
+
+### Runs
+
+Before: the CI run at b52047b. After: `signoff sim signoff/pll.toml pump --corner tt --samples 2` at 3eb2e8d for the samples, and `--corner tt`, `ss` and `ff` with `--samples 0` at 3b70df2 for the nominal runs. The attempts ran the same command at 9c18259 (both sweeps stopped early) and db80fd2 (with the step inside the grid). The standalone runs drove the bench's lock deck, LockRun and logic_run from a short script outside the project, which started the logic run from a fresh session at the corner's final code.
