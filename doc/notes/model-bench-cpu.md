@@ -37,12 +37,12 @@ The bench's call of the pump bench's trim search was run at a relative tolerance
 
 ngspice ignores `option reltol` in a stopped transient when it resumes. A lock deck at 1e-3 took 254, 254 and 242 accepted time points in three cycles, then 240 and 241 after `option reltol=1e-4` and `resume`, where a run at 1e-4 takes about 480 a cycle. The lock tolerance can only come back with a fresh start, which puts CP back at VMID.
 
-| Run | Trim code | EARLY threshold (ps) | Search cycles | Pump curve step (CPU s) | frac_spur_dbc |
+| Run | Trim code | EARLY threshold (ps) | Cycles to the final null | Pump curve step (CPU s) | frac_spur_dbc |
 |---|---|---|---|---|---|
 | tt, CI at b52047b (1e-4) | 14 | -1855.37 | 18 | 298 | -51.3042 |
 | tt, search and final null at 1e-3, curve at 1e-4 | 14 | -1867.03 | 21 | 200 | -51.3045 |
-| ss, CI at b52047b (1e-4) | 16 | -2588.89 | 18 | 277 | -50.8317 |
-| ss, search at 1e-3, final null from a fresh start at 1e-4 | 17 | -2591.81 | 17 | 157 | -50.8125 |
+| ss, CI at b52047b (1e-4) | 16 | -2588.89 | 17 | 277 | -50.8317 |
+| ss, search at 1e-3, final null from a fresh start at 1e-4 | 17 | -2591.81 | 12 and 3 | 157 | -50.8125 |
 
 At tt the five curve points moved by 24 ps along the offset, because the final null at 1e-3 read -1870.76 ps against -1857.33 ps, but every point lies within 0.1 fC of the 1e-4 curve taken at the same offset, and jitter_ps read 6.955 against 6.960 ps. At ss the last decision of the search flipped. Code 17's predicted null was -2591.30 ps against EARLY's -2591.81 ps at 1e-3, and -2590.68 ps against -2588.89 ps at 1e-4. The search at 1e-3 also needed three more cycles at tt to bracket EARLY's threshold. ff was not run once ss had failed.
 
