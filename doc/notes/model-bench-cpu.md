@@ -44,7 +44,7 @@ ngspice ignores `option reltol` in a stopped transient when it resumes. A lock d
 | ss, CI at b52047b (1e-4) | 16 | -2588.89 | 17 | 277 | -50.8317 |
 | ss, search at 1e-3, final null from a fresh start at 1e-4 | 17 | -2591.81 | 12 and 3 | 157 | -50.8125 |
 
-At tt the five curve points moved by 24 ps along the offset, because the final null at 1e-3 read -1870.76 ps against -1857.33 ps, but every point lies within 0.1 fC of the 1e-4 curve taken at the same offset, and jitter_ps read 6.955 against 6.960 ps. At ss the last decision of the search flipped. Code 17's predicted null was -2591.30 ps against EARLY's -2591.81 ps at 1e-3, and -2590.68 ps against -2588.89 ps at 1e-4. The search at 1e-3 also needed three more cycles at tt to bracket EARLY's threshold. ff was not run once ss had failed.
+At tt the five curve points moved by 24 ps along the offset, because the final null at 1e-3 read -1870.76 ps against -1857.33 ps, but every point lies within 0.18 fC of the 1e-4 curve interpolated to the same offset, and jitter_ps read 6.955 against 6.960 ps. At ss the last decision of the search flipped. Code 17's predicted null was -2591.30 ps against EARLY's -2591.81 ps at 1e-3, and -2590.68 ps against -2588.89 ps at 1e-4. The search at 1e-3 also needed three more cycles at tt to bracket EARLY's threshold. ff was not run once ss had failed.
 
 The oscillator bands were not cut. Their four runs sit on the oscillator bench's 7 ps step, which is already T/50 at 2.86 GHz, so a step set from each band's frequency would save about a tenth of their 26 to 38 CPU s. A shorter window reads every band 0.3 to 1.4 MHz higher (see the note on the CPU time of the oscillator, gain and divider benches).
 
