@@ -48,7 +48,7 @@ At tt the five curve points moved by 24 ps along the offset, because the final n
 
 The oscillator bands were not cut. Their four runs sit on the oscillator bench's 7 ps step, which is already T/50 at 2.86 GHz, so a step set from each band's frequency would save about a tenth of their 26 to 38 CPU s. A shorter window reads every band 0.3 to 1.4 MHz higher (see the note on the CPU time of the oscillator, gain and divider benches).
 
-The ten samples of `--samples` (make model-extras) still run the pump bench's own trim search under each sample's mismatch header and then its held curve at eleven offsets, so each curve follows its own search. The pump bench's mismatch samples in CI now stop after the final code's null, and no row reads their curve figures.
+The ten samples of `--samples` (make model-extras) still run the pump bench's own trim search under each sample's mismatch header and then its held curve at eleven offsets, so each curve follows its own search. The pump bench's mismatch samples in CI now stop after the final code's null, and no row reads their curve figures. With the pump bench as it now stands (commit cfe6028), `signoff sim signoff/pll.toml model --corner tt` printed every figure exactly as CI did at b52047b, in 489 against 478 CPU s.
 
 ## Runs
 
