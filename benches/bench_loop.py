@@ -136,8 +136,9 @@ LOGIC_MODEL = """
 # 140 ns. Its operating point converges only from the probe's .nodeset, so the probe
 # runs without it.
 #
-# The settling run keeps the sparse solver. KLU took 17 % off its CPU, but its round-off
-# moved the end state enough to shift the ten cycles' correction by 12 ps.
+# The settling run keeps the sparse solver. KLU takes about 15 % off its CPU, but its
+# corrected offsets lie further from a run at reltol 1e-5 (4.9 against 4.1 ps on average
+# at tt), so it was not kept.
 SETTLE_OPTIONS = ".option xtrtol=7\n.option gminsteps=0"
 SETTLE_BYPASS = "\n.option bypass=1"
 

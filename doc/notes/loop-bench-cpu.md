@@ -36,14 +36,54 @@ The figures of the ten cycles agree to four digits or better: correction -31.469
 
 | Attempt at tt | CPU | Effect on the figures | Kept |
 |---|---|---|---|
-| KLU in the settling run (nodes driven only by sources left out of its `.nodeset`, since KLU cannot place one there) | settling run 1038 to 859 s, time points 68,599 to 68,603, iterations 284,108 to 284,219 | model_err_pct 2.53 to 2.28 %, settle time 3.470 to 3.490 us, correction -31.5 to -19.8 ps, lock shift with LIN high -1787 to -1808 ps | no |
+| KLU in the settling run, first trial (nodes driven only by sources left out of its `.nodeset`, since KLU cannot place one there) | settling run 1038 to 859 s, time points 68,599 to 68,603, iterations 284,108 to 284,219 | model_err_pct 2.53 to 2.28 %, settle time 3.470 to 3.490 us, correction -31.5 to -19.8 ps, lock shift with LIN high -1787 to -1808 ps | no |
+| KLU in the settling run, against a run at reltol 1e-5 (see below) | settling run 965 to 813 s, time points 68,599 to 68,525, iterations 284,108 to 283,650 | corrected offsets further from the reference, ten cycles' correction 2.4 ps further | no |
 | Settling run cut short (the CI run at tt read up to 250, 280, 300, 320, 340, 360 or 380 cycles) | up to 37 % of the run | settle time 2.05, 2.15, 2.55, 2.98, 3.22, 3.50 and 2.59 us against 3.47 us at 400 cycles | no |
 | Device bypass in the pump curve with LIN high, from a `.nodeset` of its own solution | 63.5 to 46.6 s | charge per cycle moved by up to 8.4 fC | no |
 | KLU in the pump curve with LIN high | 63.5 to 56.5 s | charge per cycle moved by up to 9.9 fC, time points 3,101 to 3,082 | no |
 | KLU in the oscillator's polishing run (739 equations) | factor time 4.4 to 3.7 s of 24 to 27 s | not compared | no |
 | Probe `.nodeset` from the settling probe (LIN low) and the polishing run | 243 s, gmin and then source stepping again | | no |
 
-The settling run's time cannot be cut without moving the figures. In the CI run at tt the 20-cycle running mean of the corrected offset still swings by up to 12.7 ps about its final mean at 3.4 us, against a band of 10 ps, so the settle time jumps with any change of the trajectory larger than about 2.5 ps or of the run's length. With KLU the DIV edges of the first 300 ns moved by up to 2.6 ps. The pump curves carry numerical noise of 5 to 10 fC a cycle, as the KLU and bypass trials show, which is 15 to 30 ps of offset at the pump's gain. The lock shift between the PFD modes comes from those curves, and the ten cycles' correction, about a sixth of the step, moved by 12 ps when the settling run's end state moved by round-off. A change to the settling run, the oscillator runs or the pump curves can therefore be kept only against a run at tighter tolerance, and no such run was made.
+The settling run's time cannot be cut without moving the figures. In the CI run at tt the 20-cycle running mean of the corrected offset still swings by up to 12.7 ps about its final mean at 3.4 us, against a band of 10 ps, so the settle time jumps with any change of the trajectory larger than about 2.5 ps or of the run's length. The pump curves carry numerical noise of 5 to 16 fC a cycle, which is 15 to 50 ps of offset at the pump's gain. The lock shift between the PFD modes comes from those curves. A change to the settling run, the oscillator runs or the pump curves is therefore judged against a run at tighter tolerance.
+
+## Settling run against a run at reltol 1e-5
+
+The reference is the CI run's settling deck at tt with reltol 1e-5 and without device bypass, on the sparse solver, all else unchanged. It took 4697 s of the simulator's own time on one core, with 333,202 time points (89,373 rejected) and 1,160,871 iterations. The bench's present run (Sparse 1.3) and the same run on KLU were made from the same presets, which reproduce the CI run's deck exactly, at a load average of 3 to 4. The ten cycles and the pump curve with LIN high then ran at the bench's own settings from each run's end state.
+
+| Settling run at tt | reltol 1e-5 | Sparse (kept) | KLU |
+|---|---|---|---|
+| CPU s / time points / iterations | 4697 / 333,202 / 1,160,871 | 965.2 / 68,599 / 284,108 | 812.9 / 68,525 / 283,650 |
+| settle time (us) | 3.4801 | 3.4697 | 3.4905 |
+| model_err_pct | 2.584 | 2.528 | 2.551 |
+| residual over the last 20 cycles (ps) | 4.98 | 5.31 | 5.53 |
+| mean corrected offset of the last 50 cycles (ps) | -19.90 | -14.47 | -14.68 |
+| corrected offset off the reference, largest / mean (ps) | | 7.00 / 4.14 | 8.06 / 4.91 |
+| cycles nearer the reference than the other solver | | 71 % | 29 % |
+| end state VTUNE, CP, C1 top (V) | 0.892729, 0.896967, 0.902605 | 0.892532, 0.896826, 0.902594 | 0.892639, 0.896813, 0.902654 |
+| lock shift with LIN high (ps) | -1788.7 | -1786.9 | -1793.0 |
+| ten cycles' correction (ps) | -31.61 | -31.47 | -29.20 |
+| the model's correction (ps) | -63.83 | -66.33 | -66.91 |
+| power (mW) | 21.7266 | 21.7267 | 21.7266 |
+
+Every run locks, with no miscount in the ten cycles. The two solvers part by at most 3.4 ps (1.5 ps rms) along the trajectory, and both lie about 4 to 5 ps above the reference over most of it, which is the bias of reltol 1e-3 with bypass. KLU is nearer the reference in model_err_pct and in its end state, but further along the corrected offsets in the first 200 cycles and in the ten cycles' correction, so the settling run keeps Sparse. A KLU run of the whole bench at ss took 807.7 s in its settling run (67,300 time points, against 979.6 s and 67,174 in the CI run). Against that CI run it locked as well and moved model_err_pct from 3.467 to 3.086 %, the settle time from 3.450 to 3.470 us, the ten cycles' correction from -40.81 to -41.40 ps and power from 20.4263 to 20.4259 mW. No KLU run was made at ff.
+
+## Pump curves against a run at reltol 1e-5
+
+The two pump curves were rerun at tt from the presets above with one setting changed, and compared point by point with the same deck at reltol 1e-5.
+
+| Pump curve at tt | CPU s / time points | Charge off the reference, largest / rms (fC) | Lock offset (ps) |
+|---|---|---|---|
+| LIN low, reltol 1e-5 | 152.7 / 13,265 | | 20.02 |
+| LIN low, present | 38.6 / 2,575 | 4.38 / 2.53 | 10.70 |
+| LIN low, KLU | 25.8 / 2,575 | 4.38 / 2.53 | 10.70 |
+| LIN low, one warm-up cycle | 29.4 / 2,422 | 4.38 / 2.53 | 10.69 |
+| LIN high, reltol 1e-5 | | | -1802.41 |
+| LIN high, present | 55.9 / 3,101 | 15.97 / 8.08 | -1776.22 |
+| LIN high, KLU | 35.8 / 3,082 | 12.06 / 6.59 | -1799.85 |
+| LIN high, one warm-up cycle | 35.9 / 2,865 | 13.14 / 7.38 | -1775.22 |
+| LIN high, KLU and one warm-up cycle | 39.5 / 2,882 | 13.14 / 7.34 | -1778.66 |
+
+With LIN low, KLU and a single warm-up cycle leave every point within 0.01 fC at tt. With LIN high every setting moves single points by up to 10 fC, and KLU lies nearest the reference. Neither cut was kept. At ss, KLU with one warm-up cycle moved the LIN-low curve by up to 14.4 fC (lock offset 17.39 against 27.27 ps), and at ff one warm-up cycle moved the curve's first point from -560.94 to -564.19 fC, a warm-up that had not yet settled.
 
 ## Where the bench stands
 
