@@ -65,7 +65,7 @@ The reference is the CI run's settling deck at tt with reltol 1e-5 and without d
 | the model's correction (ps) | -63.83 | -66.33 | -66.91 |
 | power (mW) | 21.7266 | 21.7267 | 21.7266 |
 
-Every run locks, with no miscount in the ten cycles. The two solvers part by at most 3.4 ps (1.5 ps rms) along the trajectory, and both lie about 4 to 5 ps above the reference over most of it, which is the bias of reltol 1e-3 with bypass. KLU is nearer the reference in model_err_pct and in its end state, but further along the corrected offsets in the first 200 cycles and in the ten cycles' correction, so the settling run keeps Sparse. A KLU run of the whole bench at ss took 807.7 s in its settling run (67,300 time points, against 979.6 s and 67,174 in the CI run). Against that CI run it locked as well and moved model_err_pct from 3.467 to 3.086 %, the settle time from 3.450 to 3.470 us, the ten cycles' correction from -40.81 to -41.40 ps and power from 20.4263 to 20.4259 mW. No KLU run was made at ff.
+Every run locks, with no miscount in the ten cycles. The two solvers part by at most 3.4 ps (1.5 ps rms) along the trajectory, and both lie about 4 to 5 ps above the reference over most of it, the error of the bench's own settings (reltol 1e-3 with bypass). KLU is nearer the reference in model_err_pct and in its end state, but further along the corrected offsets in the first 200 cycles and in the ten cycles' correction, so the settling run keeps Sparse. A KLU run of the whole bench at ss took 807.7 s in its settling run (67,300 time points, against 979.6 s and 67,174 in the CI run). Against that CI run it locked as well and moved model_err_pct from 3.467 to 3.086 %, the settle time from 3.450 to 3.470 us, the ten cycles' correction from -40.81 to -41.40 ps and power from 20.4263 to 20.4259 mW. No KLU run was made at ff.
 
 ## Pump curves against a run at reltol 1e-5
 
@@ -87,7 +87,9 @@ With LIN low, KLU and a single warm-up cycle leave every point within 0.01 fC at
 
 ## Where the bench stands
 
-The target is not met. Taking the savings measured here off the CI run, the bench should take about 1170, 1130 and 1510 CPU s at tt, ss and ff under CI's load, of which the settling run alone is 713 to 919 s. These are the last standalone runs of the whole bench, whose CPU depends on the machine's load at the time:
+The target is not met. In the CI run at b52047b the bench took 1664, 1617 and 2107 CPU s at tt, ss and ff, of which the settling run took 1006, 980 and 1342 s (68,599 time points at tt). The comparisons against reltol 1e-5 above left every setting of the bench as it was, so these figures stand. The settling run at reltol 1e-3 already lies 4 to 7 ps from the reference along its trajectory, and every cheaper setting tried so far (bypass, KLU, reltol 2e-3) moves it by 3 ps or more, so a cut there needs a reference of its own at each corner.
+
+These are the standalone runs of the whole bench from the round before, whose CPU depends on the machine's load at the time:
 
 | Run | Whole bench (CPU s) | Presets | Settling run | Probe, pump curve with LIN high, ten cycles |
 |---|---|---|---|---|
@@ -102,3 +104,5 @@ The figures of the settling run and the model comparison are those of the CI run
 ## Runs
 
 `benches/pll_bench.py loop` standalone, schematic, on the shared machine (load average 2 to 8). The before and after columns at tt ran at the same time. The KLU trial of the settling run is a whole bench run at tt. The after figures of the ten cycles at tt, ss and ff also come from the bench's own code rerun after the settling run of an earlier run at that corner, whose settling run is unchanged. The probe, pump curve, polishing run and settling run trials ran the decks of the CI run at tt, or of the run before, with one setting changed.
+
+The reference at reltol 1e-5 ran the CI run's settling deck at tt (commit b52047b, whose circuits and bench code are those of this comparison) on one core. The Sparse and KLU settling runs, and the ten cycles from the end state of all three, ran through the bench's own code from one set of presets at tt, whose settling deck matched the CI run's line for line. The pump curve trials ran the bench's pump curve deck at tt, ss and ff with CP at the CI run's levels and one setting changed. The KLU run at ss is a whole standalone bench run with KLU in the settling run.
