@@ -60,7 +60,6 @@ THRESHOLD_REACH = 64e-12
 THRESHOLD_RESOLUTION = 4e-12
 THRESHOLD_CYCLES = 16
 CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 11), 15)
-SAMPLE_CURVE_OFFSETS = np.round(np.linspace(-1e-9, 1e-9, 5), 15)
 LEVEL_OFFSETS = np.round(np.array([-0.5e-9, 0.5e-9]), 15)
 RIPPLE_CYCLES = 2
 
@@ -71,9 +70,11 @@ NULL_PER_CODE = {LINEAR: -6.3e-12, TRISTATE: -1.7e-12}
 # EARLY must tell the side of every curve offset at least this far from its threshold
 EARLY_CLEAR = 20e-12
 
-# PWIN search: offsets for LIN low, distances from the settled offset for LIN high
+# PWIN search: offsets for LIN low, and distances from the settled offset for LIN high, whose
+# DIV-leading sweep stops once PWIN has read set PWIN_BEYOND times
 PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(2.0e-9, 6.1e-9, 0.5e-9), 15)
+PWIN_BEYOND = 2
 PWIN_PAIRING = 9e-9
 PWIN_RECOVERY_CYCLES = 2
 
@@ -512,6 +513,32 @@ class LockRun:
             self.delay += 0.5 * float(np.mean(figures["offsets"] - np.asarray(offsets, dtype=float)))
         return figures
 
+    def cycles_until(self, offsets, finished):
+        """Run cycles at these offsets one at a time until finished(figures of the new cycles
+        so far) holds, and return those figures.
+
+        Every DIV edge is placed before the first new cycle runs, because an edge that leads
+        its REF edge by more than lowest() allows falls before the previous cycle's stop.
+        Edges of the cycles left out are dropped at the next placement.
+        """
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.size == 0:
+            raise BenchError("no cycle to run")
+        first = len(self.rises)
+        planned = self.rises + list(div_rises(offsets, self.delay, first))
+        self.session.send([f"alter @vdiv[pwl] = [ {pwl(div_points(planned, self.vdd))} ]"])
+        for count in range(1, offsets.size + 1):
+            self.advance(stop_time(first + count))
+            self.vectors = self.session.vectors(self.session.name, self.saved)
+            figures = cycle_figures(self.vectors, self.vdd, range(first, first + count), pairing=self.pairing)
+            if finished(figures):
+                break
+        self.rises = planned[:first + count]
+        progress(f"{self.session.name}: cycles {first} to {first + count - 1}, {self.session.lap():.1f} CPU s")
+        if first > 0:
+            self.delay += 0.5 * float(np.mean(figures["offsets"] - offsets[:count]))
+        return figures
+
 
 # Curve and search
 
@@ -716,6 +743,9 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     CP levels, each level gets a short held run of LEVEL_OFFSETS about settled_s, and levels_found holds its
     gain_a and offset_s (its null against curve_null_s). With logic, the session goes on to the
     logic run, whose figures are in logic.
+
+    With curve_offsets None the run ends once the final code has settled, and only the search's
+    figures are returned.
     """
     vdd = context.vdd
     vlock = (vdd - 0.1) / 2 if vlock is None else vlock
@@ -779,7 +809,13 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         predicted = predicted_null(nulls, code, mode)
         note(run.cycles([predicted] * CODE_SETTLE_CYCLES, set_trim(code, vdd)))
         settled = null_at(predicted)
+        cycles = len(run.rises)
         progress(f"{mode} code {code}: settles at {settled * 1e12:+.2f} ps")
+        reference = centre if mode == LINEAR else 0.0
+        if curve_offsets is None:
+            return {"trim": code, "mode": mode, "settled_s": settled, "centre_s": centre,
+                    "centre_width_s": high - low, "spe_s": settled - reference, "icp_filter_a": slope,
+                    "history": history, "nulls": dict(nulls), "delay_s": run.delay, "cycles": cycles}
 
         # Measure the curve about the settled offset from a fresh start with CP held
         # Closing the hold in the running loop steps CP, and the dummy amplifier took more
@@ -788,7 +824,7 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
         held = LockRun(session, vdd, delay=run.delay)
         held.cycles([settled] * HOLD_SETTLE_CYCLES)
         figures = held.cycles(settled + curve_order(curve_offsets))
-        cycles = len(run.rises) + len(held.rises)
+        cycles += len(held.rises)
         curve_null = zero_crossing(figures["offsets"], figures["charges"])
 
         # Take the gain and null at each other CP level, from a fresh start there
@@ -812,7 +848,6 @@ def post_trim_curve(context, header, vlock=None, curve_offsets=CURVE_OFFSETS, mo
     order = np.argsort(figures["offsets"])
     measured, charges = figures["offsets"][order], figures["charges"][order]
     curve_slope, _, _ = line_departure(measured, charges)
-    reference = centre if mode == LINEAR else 0.0
     return {"offsets_s": measured, "charge_c": charges, "icp_a": curve_slope, "icp_filter_a": slope,
             "trim": code, "mode": mode, "settled_s": settled, "curve_null_s": curve_null,
             "centre_s": centre, "centre_width_s": high - low, "spe_s": settled - reference,
@@ -876,12 +911,15 @@ def logic_run(session, vdd, vlock, settled, delay):
     first = len(run.rises)
     switch = run.cycles([0.0, SPREAD, -SPREAD, 0.0])
 
-    # Sweep each side outwards from the settled offset
-    # A far REF-leading cycle stretches UP into the next cycle, so PWIN stays set for a
-    # cycle or two after it. The loop returns to the settled offset between the sides.
+    # Sweep each LIN-high side outwards from the settled offset
+    # A far cycle with LIN high stretches UP or DN into the next cycles, and PWIN read there
+    # depends on what came before, so each side is swept outwards and not bisected. The loop
+    # returns to the settled offset between the sides. Only the last sweep stops early,
+    # because stops between cycles shift their placement by up to 90 ps at reltol 1e-3.
     early = run.cycles([settled + distance for distance in PWIN_DISTANCES])
     run.cycles([settled] * PWIN_RECOVERY_CYCLES)
-    late = run.cycles([settled - distance for distance in PWIN_DISTANCES])
+    late = pwin_sweep(run, -1, PWIN_DISTANCES, settled)
+    progress(f"logic run: {len(run.rises)} cycles")
     vectors = run.vectors
     return {"widths_s": pulse_widths(vectors, vdd, 1),
             "step_widths_s": pulse_widths(vectors, vdd, first),
@@ -891,6 +929,16 @@ def logic_run(session, vdd, vlock, settled, delay):
             **{f"{name}_linear": value for name, value in
                pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
                                np.concatenate([early["pwin"], late["pwin"]]), centre=settled).items()}}
+
+
+def pwin_sweep(run, sign, grid, centre, beyond=PWIN_BEYOND):
+    """Run cycles at grid distances from the centre on one side, outwards, until PWIN has
+    read set on the last few, and return every cycle's offset and PWIN."""
+    def finished(figures):
+        return figures["pwin"].size >= beyond and bool(figures["pwin"][-beyond:].all())
+
+    found = run.cycles_until(centre + sign * np.asarray(grid, dtype=float), finished)
+    return {"offsets": np.asarray(found["offsets"]), "pwin": np.asarray(found["pwin"], dtype=int)}
 
 
 def pwin_thresholds(offsets, pwin, centre=0.0):
@@ -969,19 +1017,21 @@ def run(context):
     levels = window_levels(vdd) if context.seed is None else None
     if levels:
         levels.pop("mid")
-    offsets = CURVE_OFFSETS if context.seed is None else SAMPLE_CURVE_OFFSETS
+
+    # A mismatch sample stops at the final code's null, because its curve is measured outside CI
+    offsets = CURVE_OFFSETS if context.seed is None else None
     result = post_trim_curve(context, context.header, vlock, curve_offsets=offsets, levels=levels,
                              logic=context.seed is None)
+    searched = {"spe_ps": abs(result["spe_s"]) * 1e12, "trim": result["trim"],
+                "settled_ns": result["settled_s"] * 1e9, "centre_ns": result["centre_s"] * 1e9}
     if result.get("beyond_range"):
-        return {"spe_ps": abs(result["spe_s"]) * 1e12, "trim": result["trim"],
-                "settled_ns": result["settled_s"] * 1e9, "centre_ns": result["centre_s"] * 1e9,
-                "null_beyond_range": 1}
-    figures = curve_figures(result)
-    figures["settled_ns"] = result["settled_s"] * 1e9
-    figures["centre_ns"] = result["centre_s"] * 1e9
-    progress(f"post-trim curve: {result['cycles']} cycles")
+        return {**searched, "null_beyond_range": 1}
+    progress(f"lock runs: {result['cycles']} cycles")
     if context.seed is not None:
-        return figures
+        return searched
+    figures = curve_figures(result)
+    figures["settled_ns"] = searched["settled_ns"]
+    figures["centre_ns"] = searched["centre_ns"]
 
     # Take the gain and null at the window's ends
     figures["gain_mid_ua"] = result["icp_a"] * 1e6

@@ -335,6 +335,53 @@ def test_pwin_thresholds_fail():
             bp.pwin_thresholds(offsets, flags)
 
 
+class GridRun:
+    """Cycles whose PWIN is set beyond a threshold on each side of a centre."""
+
+    def __init__(self, centre, ref_side, div_side):
+        self.centre, self.ref_side, self.div_side = centre, ref_side, div_side
+        self.offsets = []
+
+    def cycles(self, offsets):
+        offsets = np.asarray(offsets, dtype=float)
+        self.offsets += list(offsets)
+        distance = offsets - self.centre
+        pwin = np.where(distance > 0, distance > self.ref_side, -distance > self.div_side)
+        return {"offsets": offsets, "pwin": pwin.astype(int)}
+
+    def cycles_until(self, offsets, finished):
+        for count in range(1, len(offsets) + 1):
+            figures = GridRun(self.centre, self.ref_side, self.div_side).cycles(offsets[:count])
+            if finished(figures):
+                break
+        self.offsets += list(figures["offsets"])
+        return figures
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["ref_leading", "div_leading"])
+def test_pwin_sweep_stops_beyond_the_threshold(sign):
+    print(f"sweeping the LIN-high {'REF' if sign > 0 else 'DIV'}-leading side about -1.86 ns, thresholds 3.3 and 4.7 ns")
+    run = GridRun(-1.86e-9, 3.3e-9, 4.7e-9)
+    found = bp.pwin_sweep(run, sign, bp.PWIN_DISTANCES, -1.86e-9)
+    distances = np.round(sign * (found["offsets"] + 1.86e-9) * 1e10).tolist()
+    if sign > 0:
+        assert distances == [20, 25, 30, 35, 40]
+        assert found["pwin"].tolist() == [0, 0, 0, 1, 1]
+    else:
+        assert distances == [20, 25, 30, 35, 40, 45, 50, 55]
+        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_pwin_sweep_that_never_sets_fails_its_threshold():
+    print("sweeping a side on which PWIN never sets, then reading its threshold")
+    run = GridRun(0.0, 9e-9, 9e-9)
+    found = bp.pwin_sweep(run, 1, bp.PWIN_DISTANCES, 0.0)
+    assert found["offsets"].size == bp.PWIN_DISTANCES.size and not found["pwin"].any()
+    with pytest.raises(BenchError, match="does not change"):
+        bp.pwin_thresholds(np.concatenate([found["offsets"], -found["offsets"]]),
+                           np.concatenate([found["pwin"], found["pwin"]]))
+
+
 @pytest.mark.parametrize("mirror", [False, True], ids=["as_built", "mirrored"])
 def test_decision_errors(mirror):
     print(f"counting EARLY against the sign of the offset and PWIN over a curve, {'mirrored' if mirror else 'as built'}")
@@ -467,3 +514,92 @@ def test_null_converged_fails():
     print("a null estimate that is not finite fails")
     with pytest.raises(BenchError):
         bp.null_converged([-1857e-12, math.nan])
+
+
+def test_sample_run_stops_after_the_search(monkeypatch):
+    print("running a mismatch sample: trim search and the final code's null, no curve or logic run")
+    calls = []
+
+    def search(context, header, vlock, curve_offsets, levels, logic):
+        calls.append((curve_offsets, levels, logic))
+        return {"spe_s": -5.6e-12, "trim": 8, "settled_s": -1.8614e-9, "centre_s": -1.8558e-9,
+                "mode": bp.LINEAR, "cycles": 21}
+
+    monkeypatch.setattr(bp, "post_trim_curve", search)
+    context = type("Sample", (), {"vdd": 1.8, "seed": 1, "header": "header.spice"})()
+    figures = bp.run(context)
+    assert calls == [(None, None, False)]
+    assert figures == pytest.approx({"spe_ps": 5.6, "trim": 8, "settled_ns": -1.8614, "centre_ns": -1.8558})
+    monkeypatch.setattr(bp, "post_trim_curve", lambda *args, **kwargs: {"trim": 8})
+    with pytest.raises(KeyError):
+        bp.run(context)
+
+
+class PlannedSession:
+    """A session that answers each stop with a synthetic record of the DIV edges last placed,
+    PWIN set where the offset passes a threshold."""
+
+    name = "planned"
+
+    def __init__(self, delay, threshold):
+        self.delay, self.threshold = delay, threshold
+        self.stops = False
+        self.stop = 0.0
+        self.rises = []
+        self.records = 0
+
+    def send(self, lines, stopping=False):
+        for line in lines:
+            if line.startswith("stop when time > "):
+                self.stop = float(line.split()[-1])
+            if line.startswith("alter @vdiv[pwl]"):
+                values = [float(value) for value in line.split("[")[2].split("]")[0].split()]
+                points = list(zip(values[::2], values[1::2]))
+                self.rises = [time for (time, level), (_, after) in zip(points[1:], points[2:])
+                              if level > 0.9 and after < 0.9]
+        return ""
+
+    def lap(self):
+        return 0.0
+
+    def vectors(self, name, saved):
+        self.records += 1
+        cycles = np.arange(len(self.rises))
+        offsets = np.array(self.rises) - (bp.FIRST_EDGE + bp.PERIOD * cycles + bp.REF_RAMP / 2) + self.delay
+        flags = (np.abs(offsets) > self.threshold).astype(int)
+        record = lock_record(offsets, np.zeros(len(offsets)), np.zeros(len(offsets)), flags)
+        inside = record["time"] <= self.stop
+        return {name: values[inside] for name, values in record.items() if name != "falls"}
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["ref_leading", "div_leading"])
+def test_cycles_until_places_every_edge_and_stops(sign):
+    print(f"running {'REF' if sign > 0 else 'DIV'}-leading cycles one at a time until PWIN reads set twice")
+    session = PlannedSession(150e-12, 3.2e-9)
+    run = bp.LockRun(session, VDD, delay=150e-12)
+    run.rises = list(bp.div_rises([0.0], run.delay))
+    offsets = sign * np.array([2.0e-9, 2.5e-9, 3.0e-9, 3.5e-9, 4.0e-9, 4.5e-9, 5.0e-9])
+    figures = run.cycles_until(offsets, lambda found: found["pwin"].size >= 2 and found["pwin"][-2:].all())
+    assert figures["offsets"] == pytest.approx(offsets[:5], abs=2e-12)
+    assert figures["pwin"].tolist() == [0, 0, 0, 1, 1]
+    assert len(run.rises) == 6 and session.records == 5
+    assert len(session.rises) == 8
+
+
+def test_cycles_until_fails_without_cycles_or_edges():
+    print("asking for no cycles, then running a record whose DIV edges are lost")
+    run = bp.LockRun(PlannedSession(150e-12, 3.2e-9), VDD, delay=150e-12)
+    with pytest.raises(BenchError, match="no cycle"):
+        run.cycles_until([], lambda found: True)
+    session = PlannedSession(150e-12, 3.2e-9)
+    placed = session.send
+
+    def losing(lines, stopping=False):
+        placed(lines, stopping)
+        session.rises = session.rises[:-1]
+
+    session.send = losing
+    run = bp.LockRun(session, VDD, delay=150e-12)
+    run.rises = list(bp.div_rises([0.0, 0.0], run.delay))
+    with pytest.raises(BenchError, match="DIV edges"):
+        run.cycles_until([1e-9], lambda found: True)
