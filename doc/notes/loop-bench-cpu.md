@@ -83,7 +83,15 @@ The two pump curves were rerun at tt from the presets above with one setting cha
 | LIN high, one warm-up cycle | 35.9 / 2,865 | 13.14 / 7.38 | -1775.22 |
 | LIN high, KLU and one warm-up cycle | 39.5 / 2,882 | 13.14 / 7.34 | -1778.66 |
 
-With LIN low, KLU and a single warm-up cycle leave every point within 0.01 fC at tt. With LIN high every setting moves single points by up to 10 fC, and KLU lies nearest the reference. Neither cut was kept. At ss, KLU with one warm-up cycle moved the LIN-low curve by up to 14.4 fC (lock offset 17.39 against 27.27 ps), and at ff one warm-up cycle moved the curve's first point from -560.94 to -564.19 fC, a warm-up that had not yet settled.
+With LIN low, KLU and a single warm-up cycle leave every point within 0.01 fC at tt, and with LIN high KLU lies nearest the reference there. The same trials at ss and ff, with CP at the CI run's levels, decide against both cuts:
+
+| Charge off the reference at reltol 1e-5, largest / rms (fC) | ss, LIN low | ss, LIN high | ff, LIN low | ff, LIN high |
+|---|---|---|---|---|
+| present | 11.53 / 4.14 | 17.54 / 10.51 | 6.80 / 4.01 | 5.69 / 2.86 |
+| KLU | 4.79 / 2.69 | 17.54 / 10.51 | 6.80 / 4.01 | 38.07 / 10.91 |
+| KLU and one warm-up cycle | 6.26 / 3.23 | 17.70 / 10.93 | 6.80 / 4.05 | 38.19 / 10.96 |
+
+At ff with LIN high, KLU moved the last point of the curve (-0.29 ns) from 386.93 to 350.59 fC, against 388.66 fC in the reference. One warm-up cycle moved the first point at ff with LIN low from -560.94 to -564.19 fC, because the warm-up had not yet settled. Neither cut was kept. The lock shift between the modes came out as follows, reference first, then the present curves and KLU: -1822.4, -1786.9 and -1810.6 ps at tt, -2540.0, -2583.6 and -2591.3 ps at ss, -1287.0, -1291.1 and -1290.2 ps at ff. The present curves are thus 4 to 44 ps off in the lock shift, which is the numerical noise that any change of these curves has to be held against.
 
 ## Where the bench stands
 
