@@ -44,7 +44,7 @@ The figures of the ten cycles agree to four digits or better: correction -31.469
 | KLU in the oscillator's polishing run (739 equations) | factor time 4.4 to 3.7 s of 24 to 27 s | not compared | no |
 | Probe `.nodeset` from the settling probe (LIN low) and the polishing run | 243 s, gmin and then source stepping again | | no |
 
-The settling run's time cannot be cut without moving the figures. In the CI run at tt the 20-cycle running mean of the corrected offset still swings by up to 12.7 ps about its final mean at 3.4 us, against a band of 10 ps, so the settle time jumps with any change of the trajectory larger than about 2.5 ps or of the run's length. The pump curves carry numerical noise of 5 to 16 fC a cycle, which is 15 to 50 ps of offset at the pump's gain. The lock shift between the PFD modes comes from those curves. A change to the settling run, the oscillator runs or the pump curves is therefore judged against a run at tighter tolerance.
+The settling run's time cannot be cut without moving the figures. In the CI run at tt the 20-cycle running mean of the corrected offset still swings by up to 12.7 ps about its final mean at 3.4 us, against a band of 10 ps, so the settle time jumps with any change of the trajectory larger than about 2.5 ps or of the run's length. The pump curves at the bench's settings lie up to 4 to 18 fC a cycle from a run at reltol 1e-5 (see below), which is up to 60 ps of offset at the pump's gain. The lock shift between the PFD modes comes from those curves. A change to the settling run, the oscillator runs or the pump curves is therefore judged against a run at tighter tolerance.
 
 ## Settling run against a run at reltol 1e-5
 
@@ -77,7 +77,7 @@ The two pump curves were rerun at tt from the presets above with one setting cha
 | LIN low, present | 38.6 / 2,575 | 4.38 / 2.53 | 10.70 |
 | LIN low, KLU | 25.8 / 2,575 | 4.38 / 2.53 | 10.70 |
 | LIN low, one warm-up cycle | 29.4 / 2,422 | 4.38 / 2.53 | 10.69 |
-| LIN high, reltol 1e-5 | | | -1802.41 |
+| LIN high, reltol 1e-5 | 235.1 / 20,078 | | -1802.41 |
 | LIN high, present | 55.9 / 3,101 | 15.97 / 8.08 | -1776.22 |
 | LIN high, KLU | 35.8 / 3,082 | 12.06 / 6.59 | -1799.85 |
 | LIN high, one warm-up cycle | 35.9 / 2,865 | 13.14 / 7.38 | -1775.22 |
