@@ -43,6 +43,7 @@ The figures of the ten cycles agree to four digits or better: correction -31.469
 | KLU in the pump curve with LIN high | 63.5 to 56.5 s | charge per cycle moved by up to 9.9 fC, time points 3,101 to 3,082 | no |
 | KLU in the oscillator's polishing run (739 equations) | factor time 4.4 to 3.7 s of 24 to 27 s | not compared | no |
 | Probe `.nodeset` from the settling probe (LIN low) and the polishing run | 243 s, gmin and then source stepping again | | no |
+| Oscillator's settling run with coarse steps of 40 ps instead of 25 ps while its bias settles | 69 to 80 s, time points 25,065 to 27,834, rejected 11 to 4,487, iterations 101,088 to 113,177 | gain 86.343 to 86.331 MHz/V, VTUNE load 86.10 to 87.22 nA | no, slower |
 
 The settling run's time cannot be cut without moving the figures. In the CI run at tt the 20-cycle running mean of the corrected offset still swings by up to 12.7 ps about its final mean at 3.4 us, against a band of 10 ps, so the settle time jumps with any change of the trajectory larger than about 2.5 ps or of the run's length. The pump curves at the bench's settings lie up to 4 to 18 fC a cycle from a run at reltol 1e-5 (see below), which is up to 60 ps of offset at the pump's gain. The lock shift between the PFD modes comes from those curves. A change to the settling run, the oscillator runs or the pump curves is therefore judged against a run at tighter tolerance.
 
