@@ -33,11 +33,19 @@ model-extras: venv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+# Blocks whose extraction is simulated with its parallel units merged
+MERGED := chargepump
+
+layout: $(LAYOUTS:%=build/layout/%.gds) $(MERGED:%=build/layout/%_pex.spice)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+# Extract through signoff's own match, then write each array of units as one device
+build/layout/%_pex.spice: build/layout/%.gds layout/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_parallel.py build/extracted/$*.spice $@
 
 # Pictures and areas of the drawn blocks
 layout-png: layout
