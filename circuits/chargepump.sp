@@ -36,21 +36,6 @@ XMN5 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.
 XMP5 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ 40 units, 200 uA covers the trim excess and the unpaired pulses
 XRZ o1 zc VSS sky130_fd_pr__res_high_po w=1 l=3 $ about 1 k, moves the Miller zero off the right half plane
 XCC zc OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF, 75 degrees or more with 20 pF on the output
-
-* load the amplifier nets, about 20 um each and 60 um for the output
-Cwvbp vbp VSS 4f $ estimated wire load, spans the PMOS sources
-Cwvcp vcp VSS 2f $ estimated wire load
-Cwvcn vcn VSS 2f $ estimated wire load
-Cwntail ntail VSS 1f $ estimated wire load
-Cwptail ptail VSS 1f $ estimated wire load
-Cwfa fa VSS 2f $ estimated wire load
-Cwfb fb VSS 2f $ estimated wire load
-Cwga ga VSS 2f $ estimated wire load
-Cwgb gb VSS 2f $ estimated wire load
-Cwoa oa VSS 2f $ estimated wire load
-Cwo1 o1 VSS 3f $ estimated wire load
-Cwzc zc VSS 1f $ estimated wire load
-CwOUT OUT VSS 6f $ estimated wire load
 .ends chargepump_amp
 
 .subckt chargepump VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP
@@ -188,35 +173,4 @@ XMIT3N tb3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XMIT3P tb3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMIT4N tb4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMIT4P tb4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-
-* load the output and dummy nodes, about 100 um to the filter and 150 um around the dummy capacitor
-CwCP CP VSS 10f $ estimated wire load
-Cwdummy dummy VSS 15f $ estimated wire load
-
-* load the mirror gate lines, about 400 um along the up array, 100 um for vcasp, 100 um for the down side
-Cwvg_up vg_up VSS 40f $ estimated wire load
-Cwvcasp vcasp VSS 10f $ estimated wire load
-Cwgn gn VSS 10f $ estimated wire load
-Cwvcasn vcasn VSS 5f $ estimated wire load
-
-* load the small mirror gates, about 10 um each
-Cwref_mir ref_mir VSS 1f $ estimated wire load
-
-* load the switch nodes, about 20 um from each cascode to its pair
-Cwx_up x_up VSS 2f $ estimated wire load
-Cwx_dn x_dn VSS 2f $ estimated wire load
-
-* load the switch drives, about 20 um to each switch gate and 10 um inside each gate
-Cwgu_c gu_c VSS 2f $ estimated wire load
-Cwgu_d gu_d VSS 2f $ estimated wire load
-Cwgd_c gd_c VSS 2f $ estimated wire load
-Cwgd_d gd_d VSS 2f $ estimated wire load
-Cwm_c m_c VSS 1f $ estimated wire load
-Cwm_d m_d VSS 1f $ estimated wire load
-Cwn_c n_c VSS 1f $ estimated wire load
-Cwn_d n_d VSS 1f $ estimated wire load
-Cwholdb holdb VSS 2f $ estimated wire load
-Cwlinb linb VSS 3f $ estimated wire load
-Cwul ul VSS 1f $ estimated wire load
-Cwm0l_d m0l_d VSS 2f $ estimated wire load
 .ends chargepump

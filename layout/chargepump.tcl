@@ -1,0 +1,587 @@
+# Charge pump layout
+
+drc off
+load chargepump
+
+# Snap to the 5 nm grid
+proc q {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1] [q $y1] [q $x2] [q $y2]
+    paint $layer
+}
+
+# Place one finger from the kit's generator, cell reused by size
+proc finger {kind w l x y} {
+    global generated
+    set key $kind/$w/$l
+    box [q $x] [q $y] [q $x] [q $y]
+    if {[info exists generated($key)]} {
+        getcell $generated($key)
+    } else {
+        set name finger[array size generated]
+        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+        set generated($key) [instance list celldef $name]
+    }
+}
+
+proc resistor {length x y} {
+    global generated
+    set key res/$length
+    box [q $x] [q $y] [q $x] [q $y]
+    if {[info exists generated($key)]} {
+        getcell $generated($key)
+    } else {
+        set name resistor[array size generated]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1 wmin 1 l $length nx 1 guard 0
+        set generated($key) [instance list celldef $name]
+    }
+}
+
+proc capacitor {side x y} {
+    global generated
+    set key cap/$side
+    box [q $x] [q $y] [q $x] [q $y]
+    if {[info exists generated($key)]} {
+        getcell $generated($key)
+    } else {
+        set name capacitor[array size generated]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side wmax 40 lmax 40 nx 1 ny 1
+        set generated($key) [instance list celldef $name]
+    }
+}
+
+# Vias with their landing pads
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+    rect m5 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# Common-centroid map
+# Each label gets its quota of point-symmetric pairs, handed out nearest the centre
+# first by largest deficit, so every device sees the same gradient. The self-symmetric
+# centre slot, or the centre pair, takes the labels in centre.
+proc centroid_map {rows columns quota centre} {
+    set slots {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set r2 [expr {$rows - 1 - $r}]
+            set c2 [expr {$columns - 1 - $c}]
+            if {$r * $columns + $c > $r2 * $columns + $c2} continue
+            set distance [expr {hypot(($r - ($rows - 1) / 2.0) * 2.2, $c - ($columns - 1) / 2.0)}]
+            lappend slots [list $distance $r $c $r2 $c2]
+        }
+    }
+    set slots [lsort -real -index 0 $slots]
+
+    set first [lindex $slots 0]
+    lassign $first distance r c r2 c2
+    set map($r,$c) [lindex $centre 0]
+    set map($r2,$c2) [lindex $centre end]
+
+    set total 0
+    foreach {label count} $quota { incr total $count; set given($label) 0 }
+    set step 0
+    foreach slot [lrange $slots 1 end] {
+        incr step
+        set best ""
+        foreach {label count} $quota {
+            set deficit [expr {$count * double($step) / $total - $given($label)}]
+            if {$best eq "" || $deficit > $bestDeficit + 1e-9} {
+                set best $label
+                set bestDeficit $deficit
+            }
+        }
+        incr given($best)
+        lassign $slot distance r c r2 c2
+        set map($r,$c) $best
+        set map($r2,$c2) $best
+    }
+    return [array get map]
+}
+
+# Devices, one nf=1 finger each: kind w l left-net gate right-net
+set rows {}
+
+# Build the up-current unit array
+# M0 A, M0L B, MP1 C, MP2 D, MUP U, MUT0..4 0..4, MUL L
+array set drains {A m0_d B m0l_d C p1_d D p2_d U up_a 0 ut0 1 ut1 2 ut2 3 ut3 4 ut4 L ul}
+array set upMap [centroid_map 6 42 {U 72 A 10 B 10 C 10 4 8 L 6 3 4 2 2 D 2 1 1} {D 0}]
+set upDummy {fet pfet_01v8 6 2 VDD VDD VDD}
+for {set r 0} {$r < 6} {incr r} {
+    set items [list $upDummy]
+    for {set c 0} {$c < 42} {incr c} {
+        lappend items [list fet pfet_01v8 6 2 VDD vg_up $drains($upMap($r,$c))]
+    }
+    lappend items $upDummy
+    lappend rows [list up$r p $items]
+}
+
+# Build the down-current unit array
+# MDN E, MND F, MN2 G
+array set drains {E dn_a F nd_d G n2_d}
+array set downMap [centroid_map 1 37 {E 16 F 2} {G}]
+set downDummy {fet nfet_01v8 9 3 VSS VSS VSS}
+set items [list $downDummy]
+for {set c 0} {$c < 37} {incr c} {
+    lappend items [list fet nfet_01v8 9 3 VSS gn $drains($downMap(0,$c))]
+}
+lappend items $downDummy
+set downRow [list down n $items]
+
+# Repeat a finger
+proc fingers {count item} {
+    return [lrepeat $count $item]
+}
+
+# Cascodes, steering switches and trim switches
+set items [fingers 32 {fet pfet_01v8 7.5 0.25 up_a vcasp x_up}]
+lappend items {gap 1}
+lappend items {*}[fingers 4 {fet pfet_01v8 7.5 0.25 m0_d vcasp rnode}]
+lappend items {*}[fingers 4 {fet pfet_01v8 7.5 0.25 p1_d vcasp gn}]
+lappend items {fet pfet_01v8 7.5 0.25 p2_d vcasp vcasn}
+lappend items {gap 1}
+lappend items {fet pfet_01v8 8 0.15 VDD VDD VDD} \
+    {fet pfet_01v8 8 0.15 CP gu_c x_up} {fet pfet_01v8 8 0.15 dummy gu_d x_up} \
+    {fet pfet_01v8 8 0.15 x_up gu_d dummy} {fet pfet_01v8 8 0.15 x_up gu_c CP} \
+    {fet pfet_01v8 8 0.15 VDD VDD VDD}
+lappend items {gap 1}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend items {*}[fingers [expr {1 << $bit}] [list fet pfet_01v8 1 0.15 up_a tb$bit ut$bit]]
+}
+lappend items {*}[fingers 12 {fet pfet_01v8 1 0.15 up_a linb ul}]
+lappend items {fet pfet_01v8 8 0.15 m0l_d linb m0_d}
+lappend items {gap 1}
+lappend items {fet pfet_01v8 2 1 VDD ref_mir ref_mir} {fet pfet_01v8 2 1 VDD ref_mir vg_up} \
+    {fet pfet_01v8 2.3 1 VDD vcasp vcasp}
+set cascodeRow [list cascode p $items]
+
+# NMOS cascodes, steering switches, reference and scale switches
+set items [fingers 4 {fet nfet_01v8 12 0.25 dn_a vcasn x_dn}]
+lappend items {fet nfet_01v8 6 0.25 nd_d vcasn gn} {fet nfet_01v8 1.5 0.25 n2_d vcasn vcasp} \
+    {fet nfet_01v8 1 2 VSS vcasn vcasn}
+lappend items {gap 1}
+lappend items {fet nfet_01v8 3 0.15 VSS VSS VSS} \
+    {fet nfet_01v8 3 0.15 CP gd_c x_dn} {fet nfet_01v8 3 0.15 dummy gd_d x_dn} \
+    {fet nfet_01v8 3 0.15 x_dn gd_d dummy} {fet nfet_01v8 3 0.15 x_dn gd_c CP} \
+    {fet nfet_01v8 3 0.15 VSS VSS VSS}
+lappend items {gap 1}
+lappend items {fet nfet_01v8 1 4 VSS IB_AMP vcasp}
+lappend items {*}[fingers 4 {fet nfet_01v8 1 1 VSS IB_AMP IB_AMP}]
+lappend items {*}[fingers 8 {fet nfet_01v8 1 1 VSS IB_AMP ref_tail}]
+lappend items {fet nfet_01v8 4 1 ref_tail rnode ref_mir} {fet nfet_01v8 4 1 ref_tail VMID vg_up}
+lappend items {gap 1}
+lappend items {fet nfet_01v8 2 0.15 VSS S0 rs0} {fet nfet_01v8 2 0.15 VSS S1 rs1} \
+    {fet nfet_01v8 4 0.15 VSS S2 rs2}
+set switchRow [list switch n $items]
+
+# Make-before-break drivers and static inverters, NMOS
+set items {
+    {fet nfet_01v8 4 0.15 au_n UPB m_c} {fet nfet_01v8 4 0.15 VSS m_d au_n}
+    {fet nfet_01v8 0.42 0.15 VSS HOLD m_c}
+    {fet nfet_01v8 6 0.15 bu_n UP m_d} {fet nfet_01v8 6 0.15 VSS m_c bu_n}
+    {fet nfet_01v8 4 0.15 VSS m_c gu_c} {fet nfet_01v8 4 0.15 VSS m_d gu_d}
+    {fet nfet_01v8 4 0.15 hd_n DN n_c} {fet nfet_01v8 4 0.15 hd_n n_d n_c}
+    {fet nfet_01v8 8 0.15 VSS holdb hd_n}
+    {fet nfet_01v8 2 0.15 VSS DNB n_d} {fet nfet_01v8 2 0.15 VSS n_c n_d}
+    {fet nfet_01v8 2 0.15 VSS n_c gd_c} {fet nfet_01v8 2 0.15 VSS n_d gd_d}
+    {fet nfet_01v8 0.42 0.15 VSS HOLD holdb} {fet nfet_01v8 0.42 0.15 VSS LIN linb}
+}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend items [list fet nfet_01v8 0.42 0.15 VSS T$bit tb$bit]
+}
+set logicNRow [list logicn n $items]
+
+# Make-before-break drivers and static inverters, PMOS
+set items {
+    {fet pfet_01v8 8 0.15 hu_p UPB m_c} {fet pfet_01v8 8 0.15 hu_p m_d m_c}
+    {fet pfet_01v8 8 0.15 VDD HOLD hu_p} {fet pfet_01v8 8 0.15 VDD HOLD hu_p}
+    {fet pfet_01v8 4 0.15 VDD UP m_d} {fet pfet_01v8 4 0.15 VDD m_c m_d}
+    {fet pfet_01v8 6 0.15 VDD m_c gu_c} {fet pfet_01v8 6 0.15 VDD m_d gu_d}
+    {fet pfet_01v8 10 0.15 VDD DN ad_p} {fet pfet_01v8 10 0.15 ad_p n_d n_c}
+    {fet pfet_01v8 0.84 0.15 VDD holdb n_c}
+    {fet pfet_01v8 12 0.15 VDD DNB bd_p} {fet pfet_01v8 12 0.15 bd_p n_c n_d}
+    {fet pfet_01v8 5 0.15 VDD n_c gd_c} {fet pfet_01v8 5 0.15 VDD n_d gd_d}
+    {fet pfet_01v8 0.84 0.15 VDD HOLD holdb} {fet pfet_01v8 0.84 0.15 VDD LIN linb}
+}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend items [list fet pfet_01v8 0.84 0.15 VDD T$bit tb$bit]
+}
+set logicPRow [list logicp p $items]
+
+# Dummy amplifier, NMOS
+set items {
+    {fet nfet_01v8 1 1 VSS IB_AMP vbp} {fet nfet_01v8 1 1 VSS IB_AMP vcp}
+    {fet nfet_01v8 1 4 VSS vcn vcn} {fet nfet_01v8 1 1 VSS IB_AMP ntail}
+    {gap 1}
+    {fet nfet_01v8_lvt 5 1 VSS VSS VSS}
+    {fet nfet_01v8_lvt 5 1 ntail dummy fa} {fet nfet_01v8_lvt 5 1 ntail CP fb}
+    {fet nfet_01v8_lvt 5 1 fb CP ntail} {fet nfet_01v8_lvt 5 1 fa dummy ntail}
+    {fet nfet_01v8_lvt 5 1 VSS VSS VSS}
+    {gap 1}
+    {fet nfet_01v8 2 0.5 ga vcn oa} {fet nfet_01v8 2 0.5 gb vcn o1}
+    {fet nfet_01v8 2 1 VSS oa ga} {fet nfet_01v8 2 1 VSS oa gb}
+}
+lappend items {*}[fingers 4 {fet nfet_01v8 10 0.5 VSS o1 dummy}]
+set ampNRow [list ampn n $items]
+
+# Dummy amplifier, PMOS
+set items {
+    {fet pfet_01v8 4 1 VDD vbp vbp} {fet pfet_01v8 2 2 VDD vcp vcp}
+    {fet pfet_01v8 4 1 VDD vbp vcn} {fet pfet_01v8 4 1 VDD vbp ptail}
+    {gap 1}
+    {fet pfet_01v8_lvt 10 1 VDD VDD VDD}
+    {fet pfet_01v8_lvt 10 1 ptail dummy ga} {fet pfet_01v8_lvt 10 1 ptail CP gb}
+    {fet pfet_01v8_lvt 10 1 gb CP ptail} {fet pfet_01v8_lvt 10 1 ga dummy ptail}
+    {fet pfet_01v8_lvt 10 1 VDD VDD VDD}
+    {gap 1}
+    {fet pfet_01v8 8 1 VDD vbp fa} {fet pfet_01v8 8 1 VDD vbp fb}
+    {fet pfet_01v8 4 0.5 fa vcp oa} {fet pfet_01v8 4 0.5 fb vcp o1}
+}
+lappend items {*}[fingers 40 {fet pfet_01v8 4 1 VDD vbp dummy}]
+set ampPRow [list ampp p $items]
+
+# Resistors as straight segments in series: res length top-net bottom-net
+# Rref, then the scale branches, each a chain from rnode
+set items {{res 103.51 rnode VSS}}
+foreach {branch segments length} {rs2 2 104.1 rs1 4 104.375 rs0 8 104.5375} {
+    set node rnode
+    for {set k 0} {$k < $segments} {incr k} {
+        set next [expr {$k == $segments - 1 ? $branch : "${branch}_$k"}]
+        set part [expr {$branch eq "rs0" ? ($k < 4 ? 104.54 : 104.535) : $length}]
+        if {$k % 2 == 0} {
+            lappend items [list res $part $node $next]
+        } else {
+            lappend items [list res $part $next $node]
+        }
+        set node $next
+    }
+}
+lappend items {res 3 o1 zc}
+set resistorRow [list resistors r $items]
+
+# Stack the rows, bottom to top
+set rows [concat [list $resistorRow $ampNRow $logicNRow $switchRow $downRow $cascodeRow] $rows \
+    [list $logicPRow $ampPRow]]
+
+# Lay out each row in x and collect its terminals
+set x0 2.0
+set rightmost 0
+set rowIndex 0
+foreach row $rows {
+    lassign $row name type items
+    set x $x0
+    set placed {}
+    set height 0
+    foreach item $items {
+        switch [lindex $item 0] {
+            gap {
+                set x [expr {$x + [lindex $item 1]}]
+            }
+            fet {
+                lassign $item - kind w l left gate right
+                set half [expr {$l / 2.0 + 0.29}]
+                set centre [expr {$x + $half}]
+                lappend placed [list fet $kind $w $l $left $gate $right $centre]
+                set x [expr {$x + 2 * $half + 0.8}]
+                if {$w > $height} { set height $w }
+            }
+            res {
+                lassign $item - length top bottom
+                set centre [expr {$x + 0.7}]
+                lappend placed [list res $length $top $bottom $centre]
+                set x [expr {$x + 2.4}]
+                if {$length + 4.56 > $height} { set height [expr {$length + 4.56}] }
+            }
+        }
+    }
+    set rowPlaced($rowIndex) $placed
+    set rowHeight($rowIndex) $height
+    set rowType($rowIndex) $type
+    set rowRight($rowIndex) $x
+    if {$x > $rightmost} { set rightmost $x }
+    incr rowIndex
+}
+set rowCount $rowIndex
+
+# Capacitor block beside the resistors
+set capLeft [expr {$rowRight(0) + 3.0}]
+set capPitchX 34.25
+set capPitchY 33.47
+set capBlockRight [expr {$capLeft + 4 * $capPitchX - 1.2}]
+set capBlockHeight [expr {39.5 + 1.2 + 2 * $capPitchY - 1.2}]
+if {$capBlockRight + 4.0 > $rightmost} { set rightmost [expr {$capBlockRight + 4.0}] }
+if {$capBlockHeight > $rowHeight(0)} { set rowHeight(0) $capBlockHeight }
+
+# Nets that leave a row: sources and drains go down, gates and taps go up
+for {set i 0} {$i < $rowCount} {incr i} {
+    set down($i) {}
+    set up($i) {}
+    if {$rowType($i) eq "p"} { lappend up($i) VDD }
+    if {$rowType($i) eq "n"} { lappend up($i) VSS }
+    foreach item $rowPlaced($i) {
+        if {[lindex $item 0] eq "fet"} {
+            lassign $item - kind w l left gate right
+            lappend down($i) $left $right
+            lappend up($i) $gate
+        } else {
+            lassign $item - length top bottom
+            lappend up($i) $top
+            lappend down($i) $bottom
+        }
+    }
+    set down($i) [lsort -unique $down($i)]
+    set up($i) [lsort -unique $up($i)]
+}
+
+# Place channels and rows upward
+# Channel i lies below row i: its lower tracks take row i-1's gates, its upper tracks row i's drains.
+set pitch 0.8
+set y 0.0
+for {set i 0} {$i <= $rowCount} {incr i} {
+    set y [expr {$y + 0.8}]
+    set channelBottom($i) $y
+    if {$i > 0} {
+        foreach net $up([expr {$i - 1}]) {
+            set track($i,up,$net) $y
+            set y [expr {$y + $pitch}]
+        }
+    }
+    if {$i < $rowCount} {
+        foreach net $down($i) {
+            set track($i,down,$net) $y
+            set y [expr {$y + $pitch}]
+        }
+    }
+    set channelTop($i) $y
+    if {$i == $rowCount} break
+    set rowBottom($i) [expr {$y + 0.8}]
+    set rowTop($i) [expr {$rowBottom($i) + $rowHeight($i)}]
+    set y [expr {$rowTop($i) + 1.2}]
+}
+set top [expr {$y + 1.0}]
+
+# Terminals of each track, as x positions
+proc connect {key x} {
+    global terminals
+    lappend terminals($key) $x
+}
+
+# Draw the rows
+# Generator cell box against the diffusion: left, bottom, gate pad above the top
+array set generatedOffset {
+    pfet_01v8 {0.18 0.31 0.205} pfet_01v8_lvt {0.18 0.31 0.205}
+    nfet_01v8 {0.125 0.13 0.16} nfet_01v8_lvt {0.125 0.18 0.16}
+}
+for {set i 0} {$i < $rowCount} {incr i} {
+    set yt $rowTop($i)
+    set type $rowType($i)
+    set below $i
+    set above [expr {$i + 1}]
+    foreach item $rowPlaced($i) {
+        if {[lindex $item 0] eq "fet"} {
+            lassign $item - kind w l left gate right centre
+            lassign $generatedOffset($kind) dx dy pad
+            set half [expr {$l / 2.0 + 0.29}]
+            finger $kind $w $l [expr {$centre - $half - $dx}] [expr {$yt - $w - $dy}]
+
+            # Run each stripe down to its track
+            set stripe [expr {$l / 2.0 + 0.145}]
+            foreach net [list $left $right] side {-1 1} {
+                set xs [expr {$centre + $side * $stripe}]
+                set yk $track($below,down,$net)
+                rect m1 [expr {$xs - 0.13}] [expr {$yk - 0.16}] [expr {$xs + 0.13}] [expr {$yt - $w + 0.3}]
+                connect $below,down,$net $xs
+            }
+
+            # Run the gate up to its track
+            set yk $track($above,up,$gate)
+            rect m1 [expr {$centre - 0.13}] [expr {$yt + $pad}] [expr {$centre + 0.13}] [expr {$yk + 0.16}]
+            connect $above,up,$gate $centre
+        } else {
+            lassign $item - length topNet bottomNet centre
+            set bodyTop [expr {$yt - 2.28}]
+            set bodyBottom [expr {$bodyTop - $length}]
+            resistor $length [expr {$centre - 0.7}] [expr {$bodyBottom - 2.28}]
+            set yk $track($above,up,$topNet)
+            rect m1 [expr {$centre - 0.13}] [expr {$bodyTop + 0.5}] [expr {$centre + 0.13}] [expr {$yk + 0.16}]
+            connect $above,up,$topNet $centre
+            set yk $track($below,down,$bottomNet)
+            rect m1 [expr {$centre - 0.13}] [expr {$yk - 0.16}] [expr {$centre + 0.13}] [expr {$bodyBottom - 0.5}]
+            connect $below,down,$bottomNet $centre
+        }
+    }
+
+    # Tie the well or substrate along the top of the row
+    if {$type eq "r"} continue
+    set left [expr {$x0 - 1.4}]
+    set right [expr {$rowRight($i) - 0.4}]
+    set tapBottom [expr {$yt + 0.8}]
+    set tapTop [expr {$yt + 1.2}]
+    if {$type eq "p"} {
+        set net VDD
+        rect nwell [expr {$left - 0.4}] [expr {$rowBottom($i) - 0.4}] [expr {$right + 0.4}] [expr {$tapTop + 0.4}]
+        rect nsd $left $tapBottom $right $tapTop
+        rect nsc [expr {$left + 0.1}] [expr {$tapBottom + 0.115}] [expr {$right - 0.1}] [expr {$tapTop - 0.115}]
+    } else {
+        set net VSS
+        rect psd $left $tapBottom $right $tapTop
+        rect psc [expr {$left + 0.1}] [expr {$tapBottom + 0.115}] [expr {$right - 0.1}] [expr {$tapTop - 0.115}]
+    }
+    set xt [expr {$left + 0.4}]
+    set yc [expr {($tapBottom + $tapTop) / 2.0}]
+    rect mcon [expr {$xt - 0.085}] [expr {$yc - 0.085}] [expr {$xt + 0.085}] [expr {$yc + 0.085}]
+    set yk $track($above,up,$net)
+    rect m1 [expr {$xt - 0.13}] [expr {$yc - 0.145}] [expr {$xt + 0.13}] [expr {$yk + 0.16}]
+    connect $above,up,$net $xt
+
+    # Join the wells of neighbouring PMOS rows over their channel
+    if {$type eq "p" && $i + 1 < $rowCount && $rowType($above) eq "p"} {
+        set wellRight [expr {min($rowRight($i), $rowRight($above)) - 0.4 + 0.4}]
+        rect nwell [expr {$left - 0.4}] [expr {$tapTop + 0.3}] $wellRight [expr {$rowBottom($above) - 0.3}]
+    }
+}
+
+# Nets that need a trunk: ports, capacitor nets and nets on more than one track
+set ports {VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP}
+set trunkNets {VSS VDD dummy zc}
+foreach net $ports {
+    if {[lsearch $trunkNets $net] < 0} { lappend trunkNets $net }
+}
+foreach key [lsort [array names terminals]] {
+    set net [lindex [split $key ,] 2]
+    lappend trackCount($net) $key
+}
+foreach net [lsort [array names trackCount]] {
+    if {[llength $trackCount($net)] > 1 && [lsearch $trunkNets $net] < 0} { lappend trunkNets $net }
+}
+set trunkLeft [expr {$rightmost + 3.0}]
+set index 0
+foreach net $trunkNets {
+    set trunkX($net) [expr {$trunkLeft + $index * 0.8}]
+    set trunkLow($net) 1e9
+    set trunkHigh($net) -1e9
+    incr index
+}
+
+proc reach {net y} {
+    global trunkLow trunkHigh
+    if {$y < $trunkLow($net)} { set trunkLow($net) $y }
+    if {$y > $trunkHigh($net)} { set trunkHigh($net) $y }
+}
+
+# Draw the tracks with their vias
+foreach key [array names terminals] {
+    lassign [split $key ,] channel side net
+    set yk $track($key)
+    set xs [lsort -real $terminals($key)]
+    set xa [expr {[lindex $xs 0] - 0.2}]
+    set xb [expr {[lindex $xs end] + 0.2}]
+    if {[info exists trunkX($net)]} {
+        set xb [expr {$trunkX($net) + 0.25}]
+        via2 $trunkX($net) $yk
+        reach $net $yk
+    }
+    rect m2 $xa [expr {$yk - 0.2}] $xb [expr {$yk + 0.2}]
+    foreach x $xs { via1 $x $yk }
+}
+
+# Capacitors
+# The dummy node's ten units share one bottom plate on VSS and their top plates
+# join on metal5. The compensation capacitor sits apart with its own plates.
+set capBottom $rowBottom(0)
+for {set column 0} {$column < 2} {incr column} {
+    capacitor 31.47 [expr {$capLeft + $column * $capPitchX}] $capBottom
+}
+set compensationLeft [expr {$capLeft + 2 * $capPitchX}]
+capacitor 38.7 $compensationLeft $capBottom
+for {set capRow 0} {$capRow < 2} {incr capRow} {
+    for {set column 0} {$column < 4} {incr column} {
+        capacitor 31.47 [expr {$capLeft + $column * $capPitchX}] \
+            [expr {$capBottom + 40.7 + $capRow * $capPitchY}]
+    }
+}
+set capTop [expr {$capBottom + 40.7 + 2 * $capPitchY - 1.2}]
+
+# Bottom plate to the VSS trunk
+rect m3 $capLeft $capBottom [expr {$capLeft + 2 * $capPitchX - 1.2}] $capTop
+rect m3 $capLeft [expr {$capBottom + 40.7}] $capBlockRight $capTop
+set yv [expr {$capBottom + 60.0}]
+rect m3 $capBlockRight [expr {$yv - 1.0}] [expr {$trunkX(VSS) + 0.2}] [expr {$yv + 1.0}]
+reach VSS [expr {$yv - 1.0}]
+reach VSS [expr {$yv + 1.0}]
+
+# Top plates to the dummy trunk on metal5
+set riser [expr {$capBlockRight + 2.2}]
+set rows5 [list [expr {$capBottom + 16.135}]]
+for {set capRow 0} {$capRow < 2} {incr capRow} {
+    lappend rows5 [expr {$capBottom + 40.7 + $capRow * $capPitchY + 16.135}]
+}
+foreach yr $rows5 capRowColumns {2 4 4} {
+    rect m5 [expr {$capLeft + 15.0}] [expr {$yr - 0.8}] [expr {$riser + 0.8}] [expr {$yr + 0.8}]
+    for {set column 0} {$column < $capRowColumns} {incr column} {
+        via4 [expr {$capLeft + $column * $capPitchX + 15.5}] $yr
+    }
+}
+rect m5 [expr {$riser - 0.8}] [lindex $rows5 0] [expr {$riser + 0.8}] [lindex $rows5 end]
+set yd [lindex $rows5 end]
+rect m5 $riser [expr {$yd - 0.8}] [expr {$trunkX(dummy) + 0.85}] [expr {$yd + 0.8}]
+via4 $trunkX(dummy) $yd
+via3 $trunkX(dummy) $yd
+reach dummy $yd
+
+# Compensation capacitor: bottom plate to the dummy node, top plate to zc
+set compensationCentreX [expr {$compensationLeft + 19.35 + 0.79}]
+set strip [expr {$compensationCentreX + 19.78}]
+set yr [lindex $rows5 0]
+rect m4 $strip [expr {$yr - 0.85}] [expr {$strip + 2.6}] [expr {$yr + 0.85}]
+via4 [expr {$strip + 1.7}] $yr
+set xz [expr {$compensationLeft + 10.0}]
+set yz [expr {($channelBottom(0) + $channelTop(0)) / 2.0}]
+rect m4 [expr {$xz - 0.5}] $yz [expr {$xz + 0.5}] [expr {$capBottom + 2.0}]
+rect m4 [expr {$xz - 0.5}] [expr {$yz - 0.5}] [expr {$trunkX(zc) + 0.2}] [expr {$yz + 0.5}]
+via3 $trunkX(zc) $yz
+reach zc $yz
+
+# Trunks and port labels
+foreach net $trunkNets {
+    if {$trunkLow($net) > $trunkHigh($net)} {
+        puts "chargepump: net $net has no track"
+        continue
+    }
+    set xk $trunkX($net)
+    rect m3 [expr {$xk - 0.2}] [expr {$trunkLow($net) - 0.3}] [expr {$xk + 0.2}] [expr {$trunkHigh($net) + 0.3}]
+}
+foreach net $ports {
+    set xk $trunkX($net)
+    box [q [expr {$xk - 0.2}]] [q [expr {$trunkHigh($net) - 0.1}]] [q [expr {$xk + 0.2}]] [q [expr {$trunkHigh($net) + 0.3}]]
+    label $net center m3
+}
+
+# Write the GDS
+select top cell
+puts "chargepump: [llength $trunkNets] trunks, [array size generated] generated cells"
+file mkdir build/layout
+gds write build/layout/chargepump.gds
+quit -noprompt
