@@ -1,6 +1,4 @@
 """Charge pump bench"""
-import re
-
 import numpy as np
 
 from bench_pump import (SCALE, TRIM_BITS, TRIM_MID, Session, curve_order, line_departure, pwl, ref_edges,
@@ -17,13 +15,30 @@ WARM_CYCLES = 1
 # Bias outputs, each into a diode load
 BIAS_CURRENTS = ["ib_vco", "ib_div", "ib_buf", "ib_amp"]
 
-AMPLIFIER = re.compile(r"(?im)^\s*\.subckt\s+chargepump_amp\b")
-INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)")
+# Small-signal frequency at which the dummy amplifier's loop gain is read
+GAIN_HZ = 10
+
+# The PFD's output stage, each pulse from one flop output into the pump's true and complement pins
+DRIVER = """.subckt drive_inv a y vdd vss wn=0.42 wp=0.84
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends drive_inv
+
+.subckt drive_pair q out outb vdd vss
+X1 q qn vdd vss drive_inv wn=0.84 wp=1.68
+X2 qn out vdd vss drive_inv wn=2.52 wp=5.04
+XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+X3 qt outb vdd vss drive_inv wn=2.52 wp=5.04
+X4 out outb vdd vss drive_inv wn=0.84 wp=0.84
+X5 outb out vdd vss drive_inv wn=0.84 wp=0.84
+.ends drive_pair
+"""
 
 
-def drive_points(offsets, vdd, side, complement=False):
+def drive_points(offsets, vdd, side):
     """UP or DN as the tri-state PFD drives them: both pulses end together, the earlier one longer."""
-    low, high = (vdd, 0.0) if complement else (0.0, vdd)
+    low, high = 0.0, vdd
     points = [(0.0, low)]
     for end, offset in zip(ref_edges(len(offsets)) + DRIVE_END, offsets):
         lead = max(offset, 0.0) if side == "up" else max(-offset, 0.0)
@@ -34,7 +49,7 @@ def drive_points(offsets, vdd, side, complement=False):
 
 
 def drive_deck(context):
-    """The pump alone with CP held, UP and DN from sources that the runs set."""
+    """The pump alone with CP held, UP and DN from the PFD's output stage, whose inputs the runs set."""
     vdd = context.vdd
     pins = {f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)}
     pins.update({f"t{bit}": (TRIM_MID >> bit) & 1 for bit in range(TRIM_BITS)})
@@ -45,38 +60,72 @@ def drive_deck(context):
 .include {context.netlist}
 .option reltol=1e-4
 
+{DRIVER}
 VDDA vdda 0 {vdd}
 Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-VUP up 0 PWL(0 0 1 0)
-VUPB upb 0 PWL(0 {vdd} 1 {vdd})
-VDN dn 0 PWL(0 0 1 0)
-VDNB dnb 0 PWL(0 {vdd} 1 {vdd})
+VUQ uq 0 PWL(0 0 1 0)
+VDQ dq 0 PWL(0 0 1 0)
+XUO uq up upb vdda 0 drive_pair
+XDO dq dn dnb vdda 0 drive_pair
 Xcp vdda 0 up upb dn dnb ib_amp vmid hold lin t0 t1 t2 t3 t4 s0 s1 s2 cp chargepump
-Vsense cp 0 {(vdd - 0.1) / 2:.4f}
+Vsense cp 0 DC {(vdd - 0.1) / 2:.4f} AC 1
 {tie_lines(pins)}
 .end
 """
 
 
 def drive_levels(context):
-    """Gain, zero-width offset and departure of the pump with CP held at the window's ends and middle."""
+    """Gain, zero-width offset, departure and the dummy amplifier's loop gain with CP held at the
+    window's ends and middle."""
     vdd = context.vdd
     offsets = [0.0] * WARM_CYCLES + list(curve_order(DRIVE_OFFSETS))
     found = {}
     with Session(context, "chargepump_drive", drive_deck(context)) as session:
         for name, level in window_levels(vdd).items():
             session.send([f"alter vsense dc = {level:.4f}"] +
-                         [f"alter @v{pin}[pwl] = [ {pwl(drive_points(offsets, vdd, side, complement))} ]"
-                          for pin, side, complement in (("up", "up", False), ("upb", "up", True),
-                                                        ("dn", "dn", False), ("dnb", "dn", True))] +
+                         [f"alter @v{pin}[pwl] = [ {pwl(drive_points(offsets, vdd, side))} ]"
+                          for pin, side in (("uq", "up"), ("dq", "dn"))] +
                          [tran(stop_time(len(offsets)))])
-            vectors = session.vectors(f"chargepump_drive_{name}", "i(vsense)")
+            vectors = session.vectors(f"chargepump_drive_{name}", "i(vsense) v(up) v(dn)")
             charges = window_charges(vectors["time"], vectors["i(vsense)"], window_starts(len(offsets)))
             found[name] = level_figures(offsets[WARM_CYCLES:], charges[WARM_CYCLES:])
+            found[name]["edge_s"] = max(rise_time(vectors["time"], vectors[f"v({pin})"], vdd) for pin in ("up", "dn"))
+
+            # Read the dummy node's gain from CP, the amplifier being a follower
+            answer = session.send([f"ac lin 1 {GAIN_HZ} {GAIN_HZ}", "let follow = real(v(xcp.dummy))",
+                                   "print follow"])
+            found[name]["amplifier_gain"] = loop_gain(measures(answer, ["follow"])["follow"])
             progress(f"CP at {level:.3f} V: gain {found[name]['gain_a'] * 1e6:.1f} uA, "
                      f"offset {found[name]['offset_s'] * 1e12:+.2f} ps, "
-                     f"departure {found[name]['departure_s'] * 1e12:.2f} ps, {session.lap():.1f} CPU s")
+                     f"departure {found[name]['departure_s'] * 1e12:.2f} ps, "
+                     f"edge {found[name]['edge_s'] * 1e12:.1f} ps, "
+                     f"amplifier gain {found[name]['amplifier_gain']:.0f}, {session.lap():.1f} CPU s")
     return found
+
+
+def rise_time(time, wave, vdd):
+    """10 to 90 % time of the first rising edge of a pulse train."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise BenchError("the drive record is empty or not finite")
+    crossings = []
+    for fraction in (0.1, 0.9):
+        above = np.flatnonzero((wave[:-1] < fraction * vdd) & (wave[1:] >= fraction * vdd))
+        if not above.size:
+            raise BenchError(f"the drive never rises through {fraction * 100:.0f} % of the supply")
+        index = above[0]
+        crossings.append(np.interp(fraction * vdd, wave[index:index + 2], time[index:index + 2]))
+    if crossings[1] <= crossings[0]:
+        raise BenchError("the drive's first edge falls where it should rise")
+    return crossings[1] - crossings[0]
+
+
+def loop_gain(follow):
+    """Open-loop gain of a unity-gain follower from its closed-loop gain, A / (1 + A)."""
+    if not np.isfinite(follow) or not 0 < follow < 1:
+        raise BenchError(f"the dummy node follows CP with a gain of {follow}, not between 0 and 1")
+    return follow / (1 - follow)
 
 
 def level_figures(offsets, charges):
@@ -88,63 +137,6 @@ def level_figures(offsets, charges):
     order = np.argsort(offsets)
     slope, intercept, departure = line_departure(offsets[order], charges[order])
     return {"gain_a": slope, "offset_s": -intercept / slope, "departure_s": departure}
-
-
-def netlist_text(path, seen=None):
-    """A netlist with its includes read in, so that its subcircuits can be listed."""
-    seen = set() if seen is None else seen
-    if path in seen:
-        return ""
-    seen.add(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read {path} ({error})") from None
-    parts = [text]
-    for name in INCLUDE.findall(text):
-        included = (path.parent / name.strip("'\"")).resolve()
-        if included.is_file():
-            parts.append(netlist_text(included, seen))
-    return "\n".join(parts)
-
-
-def amplifier_deck(context, levels):
-    """The dummy amplifier alone in open loop, closed at DC through a large inductor."""
-    vdd = context.vdd
-    runs = []
-    for index, level in enumerate(levels):
-        runs += [f"alter vcm dc = {level:.4f}", "ac dec 10 10 100", f"meas ac gain{index} find vm(out) at=10"]
-    return f"""Charge pump bench, dummy amplifier in open loop
-.include {context.header}
-.include {context.netlist}
-
-VDDA vdda 0 {vdd}
-Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
-XMB ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-VCM inp 0 {(vdd - 0.1) / 2:.4f}
-LFB out inn 1e6
-CIN inn ac 1
-VAC ac 0 0 ac 1
-XCD out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10
-Xamp vdda 0 inp inn out ib_amp chargepump_amp
-
-.control
-{chr(10).join(runs)}
-.endc
-.end
-"""
-
-
-def amplifier_gain(context):
-    """Smallest open-loop gain of the dummy amplifier over the window's ends and middle."""
-    # The amplifier is reached as its own subcircuit, so a drawn pump must keep it as a cell
-    if not AMPLIFIER.search(netlist_text(context.netlist)):
-        raise BenchError(f"{context.netlist} defines no chargepump_amp, so the dummy amplifier cannot be opened")
-    levels = list(window_levels(context.vdd).values())
-    log = context.run("chargepump_amplifier", amplifier_deck(context, levels))
-    values = measures(log, [f"gain{index}" for index in range(len(levels))])
-    progress("amplifier gain " + ", ".join(f"{value:.0f}" for value in values.values()))
-    return min(values.values())
 
 
 def bias_deck(context):
@@ -202,9 +194,8 @@ def run(context):
         figures[f"offset_{name}_ps"] = found["offset_s"] * 1e12
         figures[f"nonlinearity_{name}_ps"] = found["departure_s"] * 1e12
     figures["nonlinearity_ps"] = max(found["departure_s"] for found in drive.values()) * 1e12
-
-    # Open the dummy amplifier's loop
-    figures["amplifier_gain_min"] = amplifier_gain(context)
+    figures["drive_edge_ps"] = max(found["edge_s"] for found in drive.values()) * 1e12
+    figures["amplifier_gain_min"] = min(found["amplifier_gain"] for found in drive.values())
 
     # Start the bias block
     figures.update(bias_figures(context))

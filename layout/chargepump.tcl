@@ -13,44 +13,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Place one finger from the kit's generator, cell reused by size
-proc finger {kind w l x y} {
+# Place a generated device by its origin, one cell for every size
+# The generator's cell box varies with size, so every device is placed by the
+# origin at its centre instead of the box corner that gencell uses.
+proc place {key generator parameters x y} {
     global generated
-    set key $kind/$w/$l
-    box [q $x] [q $y] [q $x] [q $y]
-    if {[info exists generated($key)]} {
-        getcell $generated($key)
-    } else {
-        set name finger[array size generated]
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        set name device[array size generated]
+        magic::gencell sky130::$generator $name {*}$parameters
         set generated($key) [instance list celldef $name]
+        select cell $name
+        delete
     }
+    box [q $x] [q $y] [q $x] [q $y]
+    getcell $generated($key) child 0 0 parent [q $x] [q $y]
+}
+
+proc finger {kind w l x top} {
+    set shift [expr {[string index $kind 0] eq "p" ? 0.18 : 0.155}]
+    place $kind/$w/$l sky130_fd_pr__$kind [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] \
+        $x [expr {$top - $w / 2.0 + $shift}]
 }
 
 proc resistor {length x y} {
-    global generated
-    set key res/$length
-    box [q $x] [q $y] [q $x] [q $y]
-    if {[info exists generated($key)]} {
-        getcell $generated($key)
-    } else {
-        set name resistor[array size generated]
-        magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1 wmin 1 l $length nx 1 guard 0
-        set generated($key) [instance list celldef $name]
-    }
+    place res/$length sky130_fd_pr__res_high_po_1p41 [list w 1 wmin 1 l $length nx 1 guard 0] $x $y
 }
 
 proc capacitor {side x y} {
-    global generated
-    set key cap/$side
-    box [q $x] [q $y] [q $x] [q $y]
-    if {[info exists generated($key)]} {
-        getcell $generated($key)
-    } else {
-        set name capacitor[array size generated]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side wmax 40 lmax 40 nx 1 ny 1
-        set generated($key) [instance list celldef $name]
-    }
+    place cap/$side sky130_fd_pr__cap_mim_m3_1 [list w $side l $side wmax 40 lmax 40 nx 1 ny 1] $x $y
 }
 
 # Vias with their landing pads
@@ -330,7 +321,7 @@ set capLeft [expr {$rowRight(0) + 3.0}]
 set capPitchX 34.25
 set capPitchY 33.47
 set capBlockRight [expr {$capLeft + 4 * $capPitchX - 1.2}]
-set capBlockHeight [expr {39.5 + 1.2 + 2 * $capPitchY - 1.2}]
+set capBlockHeight [expr {41.0 + 2 * $capPitchY - 1.2}]
 if {$capBlockRight + 4.0 > $rightmost} { set rightmost [expr {$capBlockRight + 4.0}] }
 if {$capBlockHeight > $rowHeight(0)} { set rowHeight(0) $capBlockHeight }
 
@@ -378,6 +369,8 @@ for {set i 0} {$i <= $rowCount} {incr i} {
     if {$i == $rowCount} break
     set rowBottom($i) [expr {$y + 0.8}]
     set rowTop($i) [expr {$rowBottom($i) + $rowHeight($i)}]
+    puts [format "chargepump: row %-10s %3d devices, y %.2f to %.2f um" [lindex $rows $i 0] \
+        [llength $rowPlaced($i)] $rowBottom($i) $rowTop($i)]
     set y [expr {$rowTop($i) + 1.2}]
 }
 set top [expr {$y + 1.0}]
@@ -389,11 +382,6 @@ proc connect {key x} {
 }
 
 # Draw the rows
-# Generator cell box against the diffusion: left, bottom, gate pad above the top
-array set generatedOffset {
-    pfet_01v8 {0.18 0.31 0.205} pfet_01v8_lvt {0.18 0.31 0.205}
-    nfet_01v8 {0.125 0.13 0.16} nfet_01v8_lvt {0.125 0.18 0.16}
-}
 for {set i 0} {$i < $rowCount} {incr i} {
     set yt $rowTop($i)
     set type $rowType($i)
@@ -402,9 +390,8 @@ for {set i 0} {$i < $rowCount} {incr i} {
     foreach item $rowPlaced($i) {
         if {[lindex $item 0] eq "fet"} {
             lassign $item - kind w l left gate right centre
-            lassign $generatedOffset($kind) dx dy pad
-            set half [expr {$l / 2.0 + 0.29}]
-            finger $kind $w $l [expr {$centre - $half - $dx}] [expr {$yt - $w - $dy}]
+            set pad [expr {[string index $kind 0] eq "p" ? 0.205 : 0.16}]
+            finger $kind $w $l $centre $yt
 
             # Run each stripe down to its track
             set stripe [expr {$l / 2.0 + 0.145}]
@@ -423,7 +410,7 @@ for {set i 0} {$i < $rowCount} {incr i} {
             lassign $item - length topNet bottomNet centre
             set bodyTop [expr {$yt - 2.28}]
             set bodyBottom [expr {$bodyTop - $length}]
-            resistor $length [expr {$centre - 0.7}] [expr {$bodyBottom - 2.28}]
+            resistor $length $centre [expr {($bodyTop + $bodyBottom) / 2.0}]
             set yk $track($above,up,$topNet)
             rect m1 [expr {$centre - 0.13}] [expr {$bodyTop + 0.5}] [expr {$centre + 0.13}] [expr {$yk + 0.16}]
             connect $above,up,$topNet $centre
@@ -449,6 +436,7 @@ for {set i 0} {$i < $rowCount} {incr i} {
         rect psd $left $tapBottom $right $tapTop
         rect psc [expr {$left + 0.1}] [expr {$tapBottom + 0.115}] [expr {$right - 0.1}] [expr {$tapTop - 0.115}]
     }
+    rect li $left [expr {$tapBottom + 0.06}] $right [expr {$tapTop - 0.06}]
     set xt [expr {$left + 0.4}]
     set yc [expr {($tapBottom + $tapTop) / 2.0}]
     rect mcon [expr {$xt - 0.085}] [expr {$yc - 0.085}] [expr {$xt + 0.085}] [expr {$yc + 0.085}]
@@ -512,21 +500,21 @@ foreach key [array names terminals] {
 # join on metal5. The compensation capacitor sits apart with its own plates.
 set capBottom $rowBottom(0)
 for {set column 0} {$column < 2} {incr column} {
-    capacitor 31.47 [expr {$capLeft + $column * $capPitchX}] $capBottom
+    capacitor 31.47 [expr {$capLeft + $column * $capPitchX + 16.525}] [expr {$capBottom + 16.135}]
 }
-set compensationLeft [expr {$capLeft + 2 * $capPitchX}]
-capacitor 38.7 $compensationLeft $capBottom
+set compensationLeft [expr {$capLeft + 2 * $capPitchX + 0.3}]
+capacitor 38.7 [expr {$compensationLeft + 20.14}] [expr {$capBottom + 19.75}]
 for {set capRow 0} {$capRow < 2} {incr capRow} {
     for {set column 0} {$column < 4} {incr column} {
-        capacitor 31.47 [expr {$capLeft + $column * $capPitchX}] \
-            [expr {$capBottom + 40.7 + $capRow * $capPitchY}]
+        capacitor 31.47 [expr {$capLeft + $column * $capPitchX + 16.525}] \
+            [expr {$capBottom + 41.0 + $capRow * $capPitchY + 16.135}]
     }
 }
-set capTop [expr {$capBottom + 40.7 + 2 * $capPitchY - 1.2}]
+set capTop [expr {$capBottom + 41.0 + 2 * $capPitchY - 1.2}]
 
 # Bottom plate to the VSS trunk
 rect m3 $capLeft $capBottom [expr {$capLeft + 2 * $capPitchX - 1.2}] $capTop
-rect m3 $capLeft [expr {$capBottom + 40.7}] $capBlockRight $capTop
+rect m3 $capLeft [expr {$capBottom + 41.0}] $capBlockRight $capTop
 set yv [expr {$capBottom + 60.0}]
 rect m3 $capBlockRight [expr {$yv - 1.0}] [expr {$trunkX(VSS) + 0.2}] [expr {$yv + 1.0}]
 reach VSS [expr {$yv - 1.0}]
@@ -536,7 +524,7 @@ reach VSS [expr {$yv + 1.0}]
 set riser [expr {$capBlockRight + 2.2}]
 set rows5 [list [expr {$capBottom + 16.135}]]
 for {set capRow 0} {$capRow < 2} {incr capRow} {
-    lappend rows5 [expr {$capBottom + 40.7 + $capRow * $capPitchY + 16.135}]
+    lappend rows5 [expr {$capBottom + 41.0 + $capRow * $capPitchY + 16.135}]
 }
 foreach yr $rows5 capRowColumns {2 4 4} {
     rect m5 [expr {$capLeft + 15.0}] [expr {$yr - 0.8}] [expr {$riser + 0.8}] [expr {$yr + 0.8}]

@@ -16,14 +16,12 @@ CURRENT = 300e-6
 
 
 def test_drive_points_follow_the_pfd():
-    print("driving +300 ps: UP 550 ps wide, DN 250 ps, both ending together, complements mirrored")
+    print("driving +300 ps: UP 550 ps wide, DN 250 ps, both ending together")
     time = np.linspace(0, 10e-9, 100001)
     up = np.interp(time, *zip(*cp.drive_points([300e-12], VDD, "up")))
     dn = np.interp(time, *zip(*cp.drive_points([300e-12], VDD, "dn")))
-    upb = np.interp(time, *zip(*cp.drive_points([300e-12], VDD, "up", complement=True)))
     assert np.trapezoid(up, time) / VDD == pytest.approx(550e-12, rel=1e-3)
     assert np.trapezoid(dn, time) / VDD == pytest.approx(250e-12, rel=1e-3)
-    assert np.allclose(up + upb, VDD)
     ends = [np.max(time[wave > VDD / 2]) for wave in (up, dn)]
     assert ends[0] == pytest.approx(ends[1], abs=20e-12)
 
@@ -52,22 +50,45 @@ def test_level_figures_of_a_known_bend():
         cp.level_figures(offsets[:2], charges[:2])
 
 
-def test_amplifier_is_found_through_includes(tmp_path):
-    print("finding chargepump_amp in a netlist that includes the pump")
-    (tmp_path / "pump.sp").write_text(".subckt chargepump_amp VDD VSS INP INN OUT NB\n.ends\n")
-    (tmp_path / "cells.spice").write_text(f".include {tmp_path / 'pump.sp'}\n.include bias.sp\n")
-    (tmp_path / "bias.sp").write_text(".subckt bias VDD VSS\n.ends\n")
-    assert cp.AMPLIFIER.search(cp.netlist_text(tmp_path / "cells.spice"))
+def test_loop_gain_of_a_follower():
+    print("a follower at 100/101 of its input has an open-loop gain of 100, at 10/11 one of 10")
+    assert cp.loop_gain(100 / 101) == pytest.approx(100, rel=1e-9)
+    assert cp.loop_gain(10 / 11) == pytest.approx(10, rel=1e-9)
 
-    print("a flat netlist without the amplifier stops the bench before ngspice runs")
-    (tmp_path / "flat.spice").write_text(".subckt chargepump VDD VSS\n.ends\n")
-    context = SimpleNamespace(netlist=tmp_path / "flat.spice", vdd=VDD)
-    with pytest.raises(BenchError):
-        cp.amplifier_gain(context)
+    print("a gain of 1 or more, none, a negative one or nan fails")
+    for follow in (1.0, 1.02, 0.0, -0.5, float("nan")):
+        with pytest.raises(BenchError):
+            cp.loop_gain(follow)
 
-    print("a missing netlist fails")
+
+def test_rise_time_of_a_ramp():
+    print("a 50 ps ramp from 0 to VDD rises 10 to 90 % in 40 ps, a 100 ps one in 80 ps")
+    time = np.linspace(0, 2e-9, 20001)
+    for ramp, expected in ((50e-12, 40e-12), (100e-12, 80e-12)):
+        wave = np.interp(time, [0, 1e-9, 1e-9 + ramp, 1.5e-9, 1.5e-9 + ramp], [0, 0, VDD, VDD, 0])
+        assert cp.rise_time(time, wave, VDD) == pytest.approx(expected, rel=1e-3)
+
+    print("the first of two edges counts, whichever is slower")
+    wave = np.interp(time, [0, 0.2e-9, 0.25e-9, 0.5e-9, 0.55e-9, 1e-9, 1.2e-9], [0, 0, VDD, VDD, 0, 0, VDD])
+    assert cp.rise_time(time, wave, VDD) == pytest.approx(40e-12, rel=1e-3)
+
+    print("a wave that never rises, a short record and a garbled one fail")
     with pytest.raises(BenchError):
-        cp.netlist_text(tmp_path / "missing.spice")
+        cp.rise_time(time, np.zeros_like(time), VDD)
+    with pytest.raises(BenchError):
+        cp.rise_time(time[:1], time[:1], VDD)
+    with pytest.raises(BenchError):
+        cp.rise_time(time, np.full_like(time, np.nan), VDD)
+
+
+def test_drive_deck_drives_the_pump_through_the_pfd_stage():
+    print("writing the drive deck: both flop outputs through the output stage, CP held with an AC source")
+    context = SimpleNamespace(header=Path("header.spice"), netlist=Path("cells.spice"), vdd=VDD)
+    deck = cp.drive_deck(context)
+    assert "XUO uq up upb vdda 0 drive_pair" in deck
+    assert "XDO dq dn dnb vdda 0 drive_pair" in deck
+    assert "VUP " not in deck and "VUPB " not in deck
+    assert "AC 1" in deck.split("Vsense", 1)[1].splitlines()[0]
 
 
 def test_bias_deck_loads_every_output():
