@@ -1,4 +1,7 @@
 """Charge pump bench"""
+import re
+from pathlib import Path
+
 import numpy as np
 
 from bench_pump import (SCALE, TRIM_BITS, TRIM_MID, Session, curve_order, line_departure, pwl, ref_edges,
@@ -15,8 +18,12 @@ WARM_CYCLES = 1
 # Bias outputs, each into a diode load
 BIAS_CURRENTS = ["ib_vco", "ib_div", "ib_buf", "ib_amp"]
 
-# Small-signal frequency at which the dummy amplifier's loop gain is read
+# Small-signal frequency at which the dummy amplifier's open-loop gain is read
 GAIN_HZ = 10
+
+# The dummy amplifier's input devices in a flat netlist, by the nets of their channels
+AMPLIFIER_INPUTS = {frozenset({"xamp_fa", "xamp_ntail"}): "n", frozenset({"xamp_ga", "xamp_ptail"}): "p"}
+INCLUDE = re.compile(r"(?im)^[ \t]*\.include[ \t]+(\S+)[ \t]*$")
 
 # The PFD's output stage, each pulse from one flop output into the pump's true and complement pins
 DRIVER = """.subckt drive_inv a y vdd vss wn=0.42 wp=0.84
@@ -75,8 +82,7 @@ Vsense cp 0 DC {(vdd - 0.1) / 2:.4f} AC 1
 
 
 def drive_levels(context):
-    """Gain, zero-width offset, departure and the dummy amplifier's loop gain with CP held at the
-    window's ends and middle."""
+    """Gain, zero-width offset, departure and drive edge with CP held at the window's ends and middle."""
     vdd = context.vdd
     offsets = [0.0] * WARM_CYCLES + list(curve_order(DRIVE_OFFSETS))
     found = {}
@@ -90,16 +96,10 @@ def drive_levels(context):
             charges = window_charges(vectors["time"], vectors["i(vsense)"], window_starts(len(offsets)))
             found[name] = level_figures(offsets[WARM_CYCLES:], charges[WARM_CYCLES:])
             found[name]["edge_s"] = max(rise_time(vectors["time"], vectors[f"v({pin})"], vdd) for pin in ("up", "dn"))
-
-            # Read the dummy node's gain from CP, the amplifier being a follower
-            answer = session.send([f"ac lin 1 {GAIN_HZ} {GAIN_HZ}", "let follow = real(v(xcp.dummy))",
-                                   "print follow"])
-            found[name]["amplifier_gain"] = loop_gain(measures(answer, ["follow"])["follow"])
             progress(f"CP at {level:.3f} V: gain {found[name]['gain_a'] * 1e6:.1f} uA, "
                      f"offset {found[name]['offset_s'] * 1e12:+.2f} ps, "
                      f"departure {found[name]['departure_s'] * 1e12:.2f} ps, "
-                     f"edge {found[name]['edge_s'] * 1e12:.1f} ps, "
-                     f"amplifier gain {found[name]['amplifier_gain']:.0f}, {session.lap():.1f} CPU s")
+                     f"edge {found[name]['edge_s'] * 1e12:.1f} ps, {session.lap():.1f} CPU s")
     return found
 
 
@@ -121,11 +121,99 @@ def rise_time(time, wave, vdd):
     return crossings[1] - crossings[0]
 
 
-def loop_gain(follow):
-    """Open-loop gain of a unity-gain follower from its closed-loop gain, A / (1 + A)."""
-    if not np.isfinite(follow) or not 0 < follow < 1:
-        raise BenchError(f"the dummy node follows CP with a gain of {follow}, not between 0 and 1")
-    return follow / (1 - follow)
+def inline_netlist(path, seen=()):
+    """A netlist with every include replaced by the included text."""
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {path} ({error})") from None
+
+    def expand(match):
+        return inline_netlist((path.parent / match[1].strip("'\"")).resolve(), (*seen, path))
+    return INCLUDE.sub(expand, text)
+
+
+def open_amplifier(text):
+    """The pump with its dummy amplifier's inverting input on a new port AMP_INN and the dummy node on
+    a port of its own, from either the schematic, where the amplifier is a subcircuit, or a flat
+    extraction, where its input devices are found by the nets of their channels."""
+    lines = text.splitlines()
+    pins = None
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].lower() == "chargepump_amp":
+            pins = [pin.lower() for pin in fields[2:]]
+    opened = set()
+    inside = None
+    result = []
+    for line in lines:
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            inside = fields[1].lower()
+            if inside == "chargepump":
+                line += " AMP_INN dummy"
+        elif head.startswith(".ends"):
+            inside = None
+        elif inside == "chargepump" and head.startswith("x"):
+            if fields[-1].lower() == "chargepump_amp" and pins and len(fields) == len(pins) + 2:
+                fields[1 + pins.index("inn")] = "AMP_INN"
+                opened.update("np")
+                line = " ".join(fields)
+            elif len(fields) > 5 and fields[5].lower().startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+                kind = AMPLIFIER_INPUTS.get(frozenset({fields[1].lower(), fields[3].lower()}))
+                if kind and fields[2].lower() == "dummy":
+                    fields[2] = "AMP_INN"
+                    opened.add(kind)
+                    line = " ".join(fields)
+        result.append(line)
+    if opened != set("np"):
+        raise BenchError("the dummy amplifier's inputs were not found in the pump netlist, "
+                         f"so its loop cannot be opened (found {sorted(opened) or 'none'})")
+    return "\n".join(result) + "\n"
+
+
+def amplifier_deck(context, netlist, levels):
+    """The pump at rest with its dummy amplifier's loop opened, closed at DC through a large inductor."""
+    vdd = context.vdd
+    pins = {f"s{bit}": (SCALE >> bit) & 1 for bit in range(3)}
+    pins.update({f"t{bit}": (TRIM_MID >> bit) & 1 for bit in range(TRIM_BITS)})
+    pins.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0, "lin": 0})
+    runs = []
+    for index, level in enumerate(levels):
+        runs += [f"alter vsense dc = {level:.4f}", f"ac lin 1 {GAIN_HZ} {GAIN_HZ}",
+                 f"meas ac gain{index} find vm(out) at={GAIN_HZ}"]
+    return f"""Charge pump bench, dummy amplifier in open loop
+.include {context.header}
+.include {netlist}
+
+VDDA vdda 0 {vdd}
+Xbias vdda 0 ib_vco ib_div ib_buf ib_amp vmid bias
+Xcp vdda 0 up upb dn dnb ib_amp vmid hold lin t0 t1 t2 t3 t4 s0 s1 s2 cp inn out chargepump
+Vsense cp 0 {(vdd - 0.1) / 2:.4f}
+LFB out inn 1e6
+CIN inn ac 1
+VAC ac 0 0 ac 1
+{tie_lines(pins)}
+
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def amplifier_gain(context):
+    """Smallest open-loop gain of the dummy amplifier, loaded by the pump, over the window's ends and middle."""
+    netlist = context.folder / "chargepump_open.spice"
+    netlist.write_text(open_amplifier(inline_netlist(Path(context.netlist))))
+    levels = list(window_levels(context.vdd).values())
+    log = context.run("chargepump_amplifier", amplifier_deck(context, netlist, levels))
+    values = measures(log, [f"gain{index}" for index in range(len(levels))])
+    progress("amplifier gain " + ", ".join(f"{value:.0f}" for value in values.values()))
+    return min(values.values())
 
 
 def level_figures(offsets, charges):
@@ -195,7 +283,9 @@ def run(context):
         figures[f"nonlinearity_{name}_ps"] = found["departure_s"] * 1e12
     figures["nonlinearity_ps"] = max(found["departure_s"] for found in drive.values()) * 1e12
     figures["drive_edge_ps"] = max(found["edge_s"] for found in drive.values()) * 1e12
-    figures["amplifier_gain_min"] = min(found["amplifier_gain"] for found in drive.values())
+
+    # Open the dummy amplifier's loop
+    figures["amplifier_gain_min"] = amplifier_gain(context)
 
     # Start the bias block
     figures.update(bias_figures(context))

@@ -50,15 +50,62 @@ def test_level_figures_of_a_known_bend():
         cp.level_figures(offsets[:2], charges[:2])
 
 
-def test_loop_gain_of_a_follower():
-    print("a follower at 100/101 of its input has an open-loop gain of 100, at 10/11 one of 10")
-    assert cp.loop_gain(100 / 101) == pytest.approx(100, rel=1e-9)
-    assert cp.loop_gain(10 / 11) == pytest.approx(10, rel=1e-9)
+HIERARCHICAL = """.subckt chargepump_amp VDD VSS INP INN OUT NB
+XMN1A fa INN ntail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+.ends chargepump_amp
+.subckt chargepump VDD VSS CP
+XAMP VDD VSS CP dummy dummy IB_AMP chargepump_amp
+XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10
+.ends chargepump
+"""
 
-    print("a gain of 1 or more, none, a negative one or nan fails")
-    for follow in (1.0, 1.02, 0.0, -0.5, float("nan")):
-        with pytest.raises(BenchError):
-            cp.loop_gain(follow)
+FLAT = """.subckt chargepump VDD VSS CP
+X7 xamp_ntail dummy xamp_fa VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X8 xamp_fb CP xamp_ntail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+X9 xamp_ga dummy xamp_ptail VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X10 dummy xamp_o1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5
+X11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+.ends
+"""
+
+
+def test_amplifier_opened_in_the_schematic():
+    print("the schematic's amplifier instance takes AMP_INN on INN, OUT stays on the dummy node")
+    text = cp.open_amplifier(HIERARCHICAL)
+    assert ".subckt chargepump VDD VSS CP AMP_INN dummy" in text
+    assert "XAMP VDD VSS CP AMP_INN dummy IB_AMP chargepump_amp" in text
+    assert "XMN1A fa INN ntail" in text
+
+
+def test_amplifier_opened_in_a_flat_extraction():
+    print("only the two input devices' gates move to AMP_INN, whichever side is the drain")
+    text = cp.open_amplifier(FLAT)
+    assert "X7 xamp_ntail AMP_INN xamp_fa" in text
+    assert "X9 xamp_ga AMP_INN xamp_ptail" in text
+    assert "X8 xamp_fb CP xamp_ntail" in text and "X10 dummy xamp_o1" in text
+
+    print("a netlist with only one of the pairs, or neither, fails")
+    with pytest.raises(BenchError):
+        cp.open_amplifier(FLAT.replace("X9 xamp_ga dummy", "X9 xamp_ga xamp_gb"))
+    with pytest.raises(BenchError):
+        cp.open_amplifier(".subckt chargepump VDD VSS\n.ends\n")
+
+
+def test_netlist_includes_are_inlined(tmp_path):
+    print("an include is replaced by its text, so the opened pump is the only pump")
+    (tmp_path / "pump.spice").write_text(FLAT)
+    (tmp_path / "cells.spice").write_text(f"* cells\n.include {tmp_path / 'pump.spice'}\n.include bias.sp\n")
+    (tmp_path / "bias.sp").write_text(".subckt bias VDD VSS\n.ends\n")
+    text = cp.inline_netlist(tmp_path / "cells.spice")
+    assert ".include" not in text and text.count(".subckt chargepump ") == 1 and ".subckt bias" in text
+
+    print("a missing include and a file that includes itself fail")
+    (tmp_path / "broken.spice").write_text(".include missing.spice\n")
+    with pytest.raises(BenchError):
+        cp.inline_netlist(tmp_path / "broken.spice")
+    (tmp_path / "loop.spice").write_text(f".include {tmp_path / 'loop.spice'}\n")
+    with pytest.raises(BenchError):
+        cp.inline_netlist(tmp_path / "loop.spice")
 
 
 def test_rise_time_of_a_ramp():
