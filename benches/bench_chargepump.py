@@ -25,20 +25,22 @@ GAIN_HZ = 10
 AMPLIFIER_INPUTS = {frozenset({"xamp_fa", "xamp_ntail"}): "n", frozenset({"xamp_ga", "xamp_ptail"}): "p"}
 INCLUDE = re.compile(r"(?im)^[ \t]*\.include[ \t]+(\S+)[ \t]*$")
 
-# The PFD's output stage, each pulse from one flop output into the pump's true and complement pins
+# The PFD's output stage at twice its size, so that its edges at the pump's pins stay near the
+# row's 40 ps with the drawn pump's input wiring; each pulse from one flop output into the true
+# and complement pins
 DRIVER = """.subckt drive_inv a y vdd vss wn=0.42 wp=0.84
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends drive_inv
 
 .subckt drive_pair q out outb vdd vss
-X1 q qn vdd vss drive_inv wn=0.84 wp=1.68
-X2 qn out vdd vss drive_inv wn=2.52 wp=5.04
-XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-X3 qt outb vdd vss drive_inv wn=2.52 wp=5.04
-X4 out outb vdd vss drive_inv wn=0.84 wp=0.84
-X5 outb out vdd vss drive_inv wn=0.84 wp=0.84
+X1 q qn vdd vss drive_inv wn=1.68 wp=3.36
+X2 qn out vdd vss drive_inv wn=5.04 wp=10.08
+XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+X3 qt outb vdd vss drive_inv wn=5.04 wp=10.08
+X4 out outb vdd vss drive_inv wn=1.68 wp=1.68
+X5 outb out vdd vss drive_inv wn=1.68 wp=1.68
 .ends drive_pair
 """
 
@@ -104,21 +106,24 @@ def drive_levels(context):
 
 
 def rise_time(time, wave, vdd):
-    """10 to 90 % time of the first rising edge of a pulse train."""
+    """10 to 90 % time of the first rising edge of a pulse train; an edge that falls back first fails."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.size < 2 or wave.shape != time.shape or not np.all(np.isfinite(wave)):
         raise BenchError("the drive record is empty or not finite")
-    crossings = []
-    for fraction in (0.1, 0.9):
-        above = np.flatnonzero((wave[:-1] < fraction * vdd) & (wave[1:] >= fraction * vdd))
-        if not above.size:
-            raise BenchError(f"the drive never rises through {fraction * 100:.0f} % of the supply")
-        index = above[0]
-        crossings.append(np.interp(fraction * vdd, wave[index:index + 2], time[index:index + 2]))
-    if crossings[1] <= crossings[0]:
-        raise BenchError("the drive's first edge falls where it should rise")
-    return crossings[1] - crossings[0]
+    low, high = 0.1 * vdd, 0.9 * vdd
+    starts = np.flatnonzero((wave[:-1] < low) & (wave[1:] >= low))
+    if not starts.size:
+        raise BenchError("the drive never rises through 10 % of the supply")
+    start = starts[0]
+    after = wave[start + 1:]
+    tops = np.flatnonzero(after >= high)
+    falls = np.flatnonzero(after < low)
+    if not tops.size or (falls.size and falls[0] < tops[0]):
+        raise BenchError("the drive's first pulse does not reach 90 % of the supply")
+    top = start + tops[0]
+    rise = np.interp(low, wave[start:start + 2], time[start:start + 2])
+    return np.interp(high, wave[top:top + 2], time[top:top + 2]) - rise
 
 
 def inline_netlist(path, seen=()):
@@ -183,7 +188,7 @@ def amplifier_deck(context, netlist, levels):
     pins.update({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0, "lin": 0})
     runs = []
     for index, level in enumerate(levels):
-        runs += [f"alter vsense dc = {level:.4f}", f"ac lin 1 {GAIN_HZ} {GAIN_HZ}",
+        runs += [f"alter vsense dc = {level:.4f}", f"ac dec 10 {GAIN_HZ} {10 * GAIN_HZ}",
                  f"meas ac gain{index} find vm(out) at={GAIN_HZ}"]
     return f"""Charge pump bench, dummy amplifier in open loop
 .include {context.header}

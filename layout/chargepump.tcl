@@ -30,10 +30,15 @@ proc place {key generator parameters x y} {
     getcell $generated($key) child 0 0 parent [q $x] [q $y]
 }
 
-proc finger {kind w l x top} {
+proc finger {kind w l x top bottom gateSide} {
     set shift [expr {[string index $kind 0] eq "p" ? 0.18 : 0.155}]
-    place $kind/$w/$l sky130_fd_pr__$kind [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] \
-        $x [expr {$top - $w / 2.0 + $shift}]
+    if {$gateSide eq "top"} {
+        place $kind/$w/$l sky130_fd_pr__$kind [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] \
+            $x [expr {$top - $w / 2.0 + $shift}]
+    } else {
+        place $kind/$w/$l/bottom sky130_fd_pr__$kind [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1] \
+            $x [expr {$bottom + $w / 2.0 - $shift}]
+    }
 }
 
 proc resistor {length x y} {
@@ -127,6 +132,9 @@ for {set r 0} {$r < 6} {incr r} {
     }
     lappend items $upDummy
     lappend rows [list up$r p $items]
+    set line ""
+    for {set c 0} {$c < 42} {incr c} { append line $upMap($r,$c) }
+    puts "chargepump: up array row $r  x $line x"
 }
 
 # Build the down-current unit array
@@ -140,23 +148,28 @@ for {set c 0} {$c < 37} {incr c} {
 }
 lappend items $downDummy
 set downRow [list down n $items]
+set line ""
+for {set c 0} {$c < 37} {incr c} { append line $downMap(0,$c) }
+puts "chargepump: down array      x $line x"
 
 # Repeat a finger
 proc fingers {count item} {
     return [lrepeat $count $item]
 }
 
-# Cascodes, steering switches and trim switches
-set items [fingers 32 {fet pfet_01v8 7.5 0.25 up_a vcasp x_up}]
+# Steering switches, cascodes and trim switches
+set items {
+    {fet pfet_01v8 8 0.15 VDD VDD VDD}
+    {fet pfet_01v8 8 0.15 CP gu_c x_up} {fet pfet_01v8 8 0.15 dummy gu_d x_up}
+    {fet pfet_01v8 8 0.15 x_up gu_d dummy} {fet pfet_01v8 8 0.15 x_up gu_c CP}
+    {fet pfet_01v8 8 0.15 VDD VDD VDD}
+    {gap 1}
+}
+lappend items {*}[fingers 32 {fet pfet_01v8 7.5 0.25 up_a vcasp x_up}]
 lappend items {gap 1}
 lappend items {*}[fingers 4 {fet pfet_01v8 7.5 0.25 m0_d vcasp rnode}]
 lappend items {*}[fingers 4 {fet pfet_01v8 7.5 0.25 p1_d vcasp gn}]
 lappend items {fet pfet_01v8 7.5 0.25 p2_d vcasp vcasn}
-lappend items {gap 1}
-lappend items {fet pfet_01v8 8 0.15 VDD VDD VDD} \
-    {fet pfet_01v8 8 0.15 CP gu_c x_up} {fet pfet_01v8 8 0.15 dummy gu_d x_up} \
-    {fet pfet_01v8 8 0.15 x_up gu_d dummy} {fet pfet_01v8 8 0.15 x_up gu_c CP} \
-    {fet pfet_01v8 8 0.15 VDD VDD VDD}
 lappend items {gap 1}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend items {*}[fingers [expr {1 << $bit}] [list fet pfet_01v8 1 0.15 up_a tb$bit ut$bit]]
@@ -168,15 +181,17 @@ lappend items {fet pfet_01v8 2 1 VDD ref_mir ref_mir} {fet pfet_01v8 2 1 VDD ref
     {fet pfet_01v8 2.3 1 VDD vcasp vcasp}
 set cascodeRow [list cascode p $items]
 
-# NMOS cascodes, steering switches, reference and scale switches
-set items [fingers 4 {fet nfet_01v8 12 0.25 dn_a vcasn x_dn}]
+# NMOS steering switches, cascodes, reference and scale switches
+set items {
+    {fet nfet_01v8 3 0.15 VSS VSS VSS}
+    {fet nfet_01v8 3 0.15 CP gd_c x_dn} {fet nfet_01v8 3 0.15 dummy gd_d x_dn}
+    {fet nfet_01v8 3 0.15 x_dn gd_d dummy} {fet nfet_01v8 3 0.15 x_dn gd_c CP}
+    {fet nfet_01v8 3 0.15 VSS VSS VSS}
+    {gap 1}
+}
+lappend items {*}[fingers 4 {fet nfet_01v8 12 0.25 dn_a vcasn x_dn}]
 lappend items {fet nfet_01v8 6 0.25 nd_d vcasn gn} {fet nfet_01v8 1.5 0.25 n2_d vcasn vcasp} \
     {fet nfet_01v8 1 2 VSS vcasn vcasn}
-lappend items {gap 1}
-lappend items {fet nfet_01v8 3 0.15 VSS VSS VSS} \
-    {fet nfet_01v8 3 0.15 CP gd_c x_dn} {fet nfet_01v8 3 0.15 dummy gd_d x_dn} \
-    {fet nfet_01v8 3 0.15 x_dn gd_d dummy} {fet nfet_01v8 3 0.15 x_dn gd_c CP} \
-    {fet nfet_01v8 3 0.15 VSS VSS VSS}
 lappend items {gap 1}
 lappend items {fet nfet_01v8 1 4 VSS IB_AMP vcasp}
 lappend items {*}[fingers 4 {fet nfet_01v8 1 1 VSS IB_AMP IB_AMP}]
@@ -187,39 +202,33 @@ lappend items {fet nfet_01v8 2 0.15 VSS S0 rs0} {fet nfet_01v8 2 0.15 VSS S1 rs1
     {fet nfet_01v8 4 0.15 VSS S2 rs2}
 set switchRow [list switch n $items]
 
-# Make-before-break drivers and static inverters, NMOS
+# Make-before-break drivers, NMOS
 set items {
     {fet nfet_01v8 4 0.15 au_n UPB m_c} {fet nfet_01v8 4 0.15 VSS m_d au_n}
     {fet nfet_01v8 0.42 0.15 VSS HOLD m_c}
-    {fet nfet_01v8 6 0.15 bu_n UP m_d} {fet nfet_01v8 6 0.15 VSS m_c bu_n}
+    {fet nfet_01v8 9 0.15 bu_n UP m_d} {fet nfet_01v8 9 0.15 VSS m_c bu_n}
     {fet nfet_01v8 4 0.15 VSS m_c gu_c} {fet nfet_01v8 4 0.15 VSS m_d gu_d}
-    {fet nfet_01v8 4 0.15 hd_n DN n_c} {fet nfet_01v8 4 0.15 hd_n n_d n_c}
-    {fet nfet_01v8 8 0.15 VSS holdb hd_n}
+    {fet nfet_01v8 6 0.15 hd_n DN n_c} {fet nfet_01v8 6 0.15 hd_n n_d n_c}
+    {fet nfet_01v8 12 0.15 VSS holdb hd_n}
     {fet nfet_01v8 2 0.15 VSS DNB n_d} {fet nfet_01v8 2 0.15 VSS n_c n_d}
     {fet nfet_01v8 2 0.15 VSS n_c gd_c} {fet nfet_01v8 2 0.15 VSS n_d gd_d}
-    {fet nfet_01v8 0.42 0.15 VSS HOLD holdb} {fet nfet_01v8 0.42 0.15 VSS LIN linb}
 }
-for {set bit 0} {$bit < 5} {incr bit} {
-    lappend items [list fet nfet_01v8 0.42 0.15 VSS T$bit tb$bit]
-}
-set logicNRow [list logicn n $items]
+set logicNRow [list logicn n $items {gap 1.1 risers {m_c m_d n_c n_d}}]
 
-# Make-before-break drivers and static inverters, PMOS
+# Make-before-break drivers, PMOS
 set items {
-    {fet pfet_01v8 8 0.15 hu_p UPB m_c} {fet pfet_01v8 8 0.15 hu_p m_d m_c}
+    {fet pfet_01v8 12 0.15 hu_p UPB m_c} {fet pfet_01v8 12 0.15 hu_p m_d m_c}
     {fet pfet_01v8 8 0.15 VDD HOLD hu_p} {fet pfet_01v8 8 0.15 VDD HOLD hu_p}
+    {fet pfet_01v8 8 0.15 VDD HOLD hu_p}
     {fet pfet_01v8 4 0.15 VDD UP m_d} {fet pfet_01v8 4 0.15 VDD m_c m_d}
     {fet pfet_01v8 6 0.15 VDD m_c gu_c} {fet pfet_01v8 6 0.15 VDD m_d gu_d}
     {fet pfet_01v8 10 0.15 VDD DN ad_p} {fet pfet_01v8 10 0.15 ad_p n_d n_c}
     {fet pfet_01v8 0.84 0.15 VDD holdb n_c}
-    {fet pfet_01v8 12 0.15 VDD DNB bd_p} {fet pfet_01v8 12 0.15 bd_p n_c n_d}
+    {fet pfet_01v8 9 0.15 VDD DNB bd_p} {fet pfet_01v8 9 0.15 VDD DNB bd_p}
+    {fet pfet_01v8 9 0.15 bd_p n_c n_d} {fet pfet_01v8 9 0.15 bd_p n_c n_d}
     {fet pfet_01v8 5 0.15 VDD n_c gd_c} {fet pfet_01v8 5 0.15 VDD n_d gd_d}
-    {fet pfet_01v8 0.84 0.15 VDD HOLD holdb} {fet pfet_01v8 0.84 0.15 VDD LIN linb}
 }
-for {set bit 0} {$bit < 5} {incr bit} {
-    lappend items [list fet pfet_01v8 0.84 0.15 VDD T$bit tb$bit]
-}
-set logicPRow [list logicp p $items]
+set logicPRow [list logicp p $items {gap 1.1 risers {m_c m_d n_c n_d} gate bottom}]
 
 # Dummy amplifier, NMOS
 set items {
@@ -235,6 +244,12 @@ set items {
     {fet nfet_01v8 2 1 VSS oa ga} {fet nfet_01v8 2 1 VSS oa gb}
 }
 lappend items {*}[fingers 4 {fet nfet_01v8 10 0.5 VSS o1 dummy}]
+
+# Static control inverters, NMOS
+lappend items {gap 1} {fet nfet_01v8 0.42 0.15 VSS HOLD holdb} {fet nfet_01v8 0.42 0.15 VSS LIN linb}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend items [list fet nfet_01v8 0.42 0.15 VSS T$bit tb$bit]
+}
 set ampNRow [list ampn n $items]
 
 # Dummy amplifier, PMOS
@@ -251,6 +266,12 @@ set items {
     {fet pfet_01v8 4 0.5 fa vcp oa} {fet pfet_01v8 4 0.5 fb vcp o1}
 }
 lappend items {*}[fingers 40 {fet pfet_01v8 4 1 VDD vbp dummy}]
+
+# Static control inverters, PMOS
+lappend items {gap 1} {fet pfet_01v8 0.84 0.15 VDD HOLD holdb} {fet pfet_01v8 0.84 0.15 VDD LIN linb}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend items [list fet pfet_01v8 0.84 0.15 VDD T$bit tb$bit]
+}
 set ampPRow [list ampp p $items]
 
 # Resistors as straight segments in series: res length top-net bottom-net
@@ -273,15 +294,20 @@ lappend items {res 3 o1 zc}
 set resistorRow [list resistors r $items]
 
 # Stack the rows, bottom to top
-set rows [concat [list $resistorRow $ampNRow $logicNRow $switchRow $downRow $cascodeRow] $rows \
-    [list $logicPRow $ampPRow]]
+# The drivers sit between the two steering pairs, so the fast nets stay short. The PMOS
+# drivers have their gates at the bottom, and the latch nets of both driver rows leave their
+# drains by side risers, so that these nets never leave the channel between the two rows.
+set rows [concat [list $resistorRow $ampNRow $ampPRow $downRow $switchRow $logicNRow $logicPRow \
+    $cascodeRow] $rows]
 
 # Lay out each row in x and collect its terminals
 set x0 2.0
 set rightmost 0
 set rowIndex 0
 foreach row $rows {
-    lassign $row name type items
+    lassign $row name type items options
+    set rowOptions($rowIndex) [dict merge {gap 0.8 risers {} gate top} $options]
+    set gap [dict get $rowOptions($rowIndex) gap]
     set x $x0
     set placed {}
     set height 0
@@ -295,7 +321,7 @@ foreach row $rows {
                 set half [expr {$l / 2.0 + 0.29}]
                 set centre [expr {$x + $half}]
                 lappend placed [list fet $kind $w $l $left $gate $right $centre]
-                set x [expr {$x + 2 * $half + 0.8}]
+                set x [expr {$x + 2 * $half + $gap}]
                 if {$w > $height} { set height $w }
             }
             res {
@@ -326,6 +352,8 @@ if {$capBlockRight + 4.0 > $rightmost} { set rightmost [expr {$capBlockRight + 4
 if {$capBlockHeight > $rowHeight(0)} { set rowHeight(0) $capBlockHeight }
 
 # Nets that leave a row: sources and drains go down, gates and taps go up
+# A bottom-gate row sends its gates down and its drains up, and a riser net leaves by
+# the side of its drain towards the gates.
 for {set i 0} {$i < $rowCount} {incr i} {
     set down($i) {}
     set up($i) {}
@@ -334,8 +362,16 @@ for {set i 0} {$i < $rowCount} {incr i} {
     foreach item $rowPlaced($i) {
         if {[lindex $item 0] eq "fet"} {
             lassign $item - kind w l left gate right
-            lappend down($i) $left $right
-            lappend up($i) $gate
+            set risers [dict get $rowOptions($i) risers]
+            set gateSide [dict get $rowOptions($i) gate]
+            foreach net [list $left $right] {
+                if {($gateSide eq "top") == ([lsearch $risers $net] < 0)} {
+                    lappend down($i) $net
+                } else {
+                    lappend up($i) $net
+                }
+            }
+            if {$gateSide eq "top"} { lappend up($i) $gate } else { lappend down($i) $gate }
         } else {
             lassign $item - length top bottom
             lappend up($i) $top
@@ -346,8 +382,26 @@ for {set i 0} {$i < $rowCount} {incr i} {
     set up($i) [lsort -unique $up($i)]
 }
 
+# Order the tracks so that the fast nets sit next to their row, on the shortest stubs
+set fastNets {x_up x_dn gu_c gu_d gd_c gd_d m_c m_d n_c n_d hu_p au_n bu_n ad_p bd_p hd_n
+    UP UPB DN DNB up_a dn_a}
+proc by_speed {first second} {
+    global fastNets
+    set a [lsearch $fastNets $first]
+    set b [lsearch $fastNets $second]
+    if {$a < 0} { set a 1000 }
+    if {$b < 0} { set b 1000 }
+    if {$a != $b} { return [expr {$a - $b}] }
+    return [string compare $first $second]
+}
+for {set i 0} {$i < $rowCount} {incr i} {
+    set down($i) [lreverse [lsort -command by_speed $down($i)]]
+    set up($i) [lsort -command by_speed $up($i)]
+}
+
 # Place channels and rows upward
 # Channel i lies below row i: its lower tracks take row i-1's gates, its upper tracks row i's drains.
+# Fast nets get wider spacing to keep their coupling low.
 set pitch 0.8
 set y 0.0
 for {set i 0} {$i <= $rowCount} {incr i} {
@@ -355,6 +409,7 @@ for {set i 0} {$i <= $rowCount} {incr i} {
     set channelBottom($i) $y
     if {$i > 0} {
         foreach net $up([expr {$i - 1}]) {
+            if {[lsearch $fastNets $net] >= 0} { set y [expr {$y + 0.4}] }
             set track($i,up,$net) $y
             set y [expr {$y + $pitch}]
         }
@@ -363,6 +418,7 @@ for {set i 0} {$i <= $rowCount} {incr i} {
         foreach net $down($i) {
             set track($i,down,$net) $y
             set y [expr {$y + $pitch}]
+            if {[lsearch $fastNets $net] >= 0} { set y [expr {$y + 0.4}] }
         }
     }
     set channelTop($i) $y
@@ -391,21 +447,52 @@ for {set i 0} {$i < $rowCount} {incr i} {
         if {[lindex $item 0] eq "fet"} {
             lassign $item - kind w l left gate right centre
             set pad [expr {[string index $kind 0] eq "p" ? 0.205 : 0.16}]
-            finger $kind $w $l $centre $yt
+            set gateSide [dict get $rowOptions($i) gate]
+            set risers [dict get $rowOptions($i) risers]
+            set top [expr {$gateSide eq "top" ? $yt : $rowBottom($i) + $w}]
+            set bottom [expr {$top - $w}]
+            finger $kind $w $l $centre $top $bottom $gateSide
 
-            # Run each stripe down to its track
+            # Run each stripe to its track, from its far end or by a side riser
             set stripe [expr {$l / 2.0 + 0.145}]
             foreach net [list $left $right] side {-1 1} {
                 set xs [expr {$centre + $side * $stripe}]
-                set yk $track($below,down,$net)
-                rect m1 [expr {$xs - 0.13}] [expr {$yk - 0.16}] [expr {$xs + 0.13}] [expr {$yt - $w + 0.3}]
-                connect $below,down,$net $xs
+                set downward [expr {($gateSide eq "top") == ([lsearch $risers $net] < 0)}]
+                if {$downward} {
+                    set key $below,down,$net
+                    set end [expr {$bottom + 0.3}]
+                } else {
+                    set key $above,up,$net
+                    set end [expr {$top - 0.3}]
+                }
+                set yk $track($key)
+                if {[lsearch $risers $net] >= 0} {
+                    set jog [expr {$downward ? $bottom + 0.12 : $top - 0.32}]
+                    set xr [expr {$xs + $side * 0.4}]
+                    rect m1 [expr {min($xs, $xr) - 0.08}] $jog [expr {max($xs, $xr) + 0.08}] [expr {$jog + 0.2}]
+                    set xs $xr
+                    set end [expr {$jog + 0.1}]
+                }
+                if {$downward} {
+                    rect m1 [expr {$xs - 0.08}] [expr {$yk - 0.16}] [expr {$xs + 0.08}] $end
+                } else {
+                    rect m1 [expr {$xs - 0.08}] $end [expr {$xs + 0.08}] [expr {$yk + 0.16}]
+                }
+                connect $key $xs
             }
 
-            # Run the gate up to its track
-            set yk $track($above,up,$gate)
-            rect m1 [expr {$centre - 0.13}] [expr {$yt + $pad}] [expr {$centre + 0.13}] [expr {$yk + 0.16}]
-            connect $above,up,$gate $centre
+            # Run the gate to its track
+            if {$gateSide eq "top"} {
+                set key $above,up,$gate
+                set padEdge [expr {$top + $pad}]
+            } else {
+                set key $below,down,$gate
+                set padEdge [expr {$bottom - $pad}]
+            }
+            set yk $track($key)
+            rect m1 [expr {$centre - 0.08}] [expr {min($yk - 0.16, $padEdge)}] [expr {$centre + 0.08}] \
+                [expr {max($yk + 0.16, $padEdge)}]
+            connect $key $centre
         } else {
             lassign $item - length topNet bottomNet centre
             set bodyTop [expr {$yt - 2.28}]
@@ -428,7 +515,7 @@ for {set i 0} {$i < $rowCount} {incr i} {
     set tapTop [expr {$yt + 1.2}]
     if {$type eq "p"} {
         set net VDD
-        rect nwell [expr {$left - 0.4}] [expr {$rowBottom($i) - 0.4}] [expr {$right + 0.4}] [expr {$tapTop + 0.4}]
+        rect nwell [expr {$left - 0.4}] [expr {$rowBottom($i) - 0.7}] [expr {$right + 0.4}] [expr {$tapTop + 0.4}]
         rect nsd $left $tapBottom $right $tapTop
         rect nsc [expr {$left + 0.1}] [expr {$tapBottom + 0.115}] [expr {$right - 0.1}] [expr {$tapTop - 0.115}]
     } else {
@@ -453,7 +540,8 @@ for {set i 0} {$i < $rowCount} {incr i} {
 
 # Nets that need a trunk: ports, capacitor nets and nets on more than one track
 set ports {VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP}
-set trunkNets {VSS VDD dummy zc}
+set edgeNets {VSS VDD dummy zc}
+set trunkNets $edgeNets
 foreach net $ports {
     if {[lsearch $trunkNets $net] < 0} { lappend trunkNets $net }
 }
@@ -464,13 +552,53 @@ foreach key [lsort [array names terminals]] {
 foreach net [lsort [array names trackCount]] {
     if {[llength $trackCount($net)] > 1 && [lsearch $trunkNets $net] < 0} { lappend trunkNets $net }
 }
+
+# Supplies and capacitor nets run at the right edge
 set trunkLeft [expr {$rightmost + 3.0}]
 set index 0
+foreach net $edgeNets {
+    set trunkX($net) [expr {$trunkLeft + $index * 1.2}]
+    incr index
+}
 foreach net $trunkNets {
-    set trunkX($net) [expr {$trunkLeft + $index * 0.8}]
     set trunkLow($net) 1e9
     set trunkHigh($net) -1e9
-    incr index
+}
+
+# Every other trunk runs over its own devices
+# A metal3 column is taken nearest the middle of the net's terminals, clear of
+# the other columns it would overlap and of the capacitor block.
+set blocked [list [list [expr {$capLeft - 1.0}] [expr {$trunkLeft + 10.0}] 0 [expr {$rowTop(0) + 1.0}]]]
+foreach net $trunkNets {
+    if {[info exists trunkX($net)]} continue
+    set xs {}
+    set ys {}
+    foreach key $trackCount($net) {
+        lappend ys $track($key)
+        lappend xs {*}$terminals($key)
+    }
+    set xs [lsort -real $xs]
+    set ys [lsort -real $ys]
+    set y1 [expr {[lindex $ys 0] - 0.6}]
+    set y2 [expr {[lindex $ys end] + 0.6}]
+    set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set margin [expr {[lsearch $fastNets $net] >= 0 ? 0.8 : 0.4}]
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.8}]
+        if {$x < 1.0 || $x > $trunkLeft - 2.0} continue
+        set clear 1
+        foreach area $blocked {
+            lassign $area bx1 bx2 by1 by2
+            if {$x + $margin > $bx1 && $x - $margin < $bx2 && $y2 > $by1 && $y1 < $by2} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} break
+    }
+    set trunkX($net) $x
+    set margin [expr {[lsearch $fastNets $net] >= 0 ? 0.8 : 0.4}]
+    lappend blocked [list [expr {$x - $margin}] [expr {$x + $margin}] $y1 $y2]
 }
 
 proc reach {net y} {
@@ -487,7 +615,8 @@ foreach key [array names terminals] {
     set xa [expr {[lindex $xs 0] - 0.2}]
     set xb [expr {[lindex $xs end] + 0.2}]
     if {[info exists trunkX($net)]} {
-        set xb [expr {$trunkX($net) + 0.25}]
+        set xa [expr {min($xa, $trunkX($net) - 0.25)}]
+        set xb [expr {max($xb, $trunkX($net) + 0.25)}]
         via2 $trunkX($net) $yk
         reach $net $yk
     }

@@ -119,6 +119,11 @@ def test_rise_time_of_a_ramp():
     wave = np.interp(time, [0, 0.2e-9, 0.25e-9, 0.5e-9, 0.55e-9, 1e-9, 1.2e-9], [0, 0, VDD, VDD, 0, 0, VDD])
     assert cp.rise_time(time, wave, VDD) == pytest.approx(40e-12, rel=1e-3)
 
+    print("a first pulse that falls back before 90 % fails, though a later one rises fully")
+    wave = np.interp(time, [0, 0.2e-9, 0.25e-9, 0.3e-9, 1e-9, 1.05e-9], [0, 0, 0.6 * VDD, 0, 0, VDD])
+    with pytest.raises(BenchError):
+        cp.rise_time(time, wave, VDD)
+
     print("a wave that never rises, a short record and a garbled one fail")
     with pytest.raises(BenchError):
         cp.rise_time(time, np.zeros_like(time), VDD)
