@@ -25,22 +25,22 @@ GAIN_HZ = 10
 AMPLIFIER_INPUTS = {frozenset({"xamp_fa", "xamp_ntail"}): "n", frozenset({"xamp_ga", "xamp_ptail"}): "p"}
 INCLUDE = re.compile(r"(?im)^[ \t]*\.include[ \t]+(\S+)[ \t]*$")
 
-# The PFD's output stage at twice its size, so that its edges at the pump's pins stay near the
-# row's 40 ps with the drawn pump's input wiring; each pulse from one flop output into the true
-# and complement pins
+# The PFD's output stage at four times its size, so that its 10 to 90 % edges at the drawn pump's
+# pins come near the row's 40 ps ramps (35 ps at tt); each pulse from one flop output into the
+# true and complement pins
 DRIVER = """.subckt drive_inv a y vdd vss wn=0.42 wp=0.84
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends drive_inv
 
 .subckt drive_pair q out outb vdd vss
-X1 q qn vdd vss drive_inv wn=1.68 wp=3.36
-X2 qn out vdd vss drive_inv wn=5.04 wp=10.08
-XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-X3 qt outb vdd vss drive_inv wn=5.04 wp=10.08
-X4 out outb vdd vss drive_inv wn=1.68 wp=1.68
-X5 outb out vdd vss drive_inv wn=1.68 wp=1.68
+X1 q qn vdd vss drive_inv wn=3.36 wp=6.72
+X2 qn out vdd vss drive_inv wn=10.08 wp=20.16
+XTN q vdd qt vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XTP q vss qt vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+X3 qt outb vdd vss drive_inv wn=10.08 wp=20.16
+X4 out outb vdd vss drive_inv wn=3.36 wp=3.36
+X5 outb out vdd vss drive_inv wn=3.36 wp=3.36
 .ends drive_pair
 """
 

@@ -213,7 +213,7 @@ set items {
     {fet nfet_01v8 2 0.15 VSS DNB n_d} {fet nfet_01v8 2 0.15 VSS n_c n_d}
     {fet nfet_01v8 2 0.15 VSS n_c gd_c} {fet nfet_01v8 2 0.15 VSS n_d gd_d}
 }
-set logicNRow [list logicn n $items {gap 1.1 risers {m_c m_d n_c n_d}}]
+set logicNRow [list logicn n $items {gap 1.67 risers {m_c m_d n_c n_d}}]
 
 # Make-before-break drivers, PMOS
 set items {
@@ -228,7 +228,7 @@ set items {
     {fet pfet_01v8 9 0.15 bd_p n_c n_d} {fet pfet_01v8 9 0.15 bd_p n_c n_d}
     {fet pfet_01v8 5 0.15 VDD n_c gd_c} {fet pfet_01v8 5 0.15 VDD n_d gd_d}
 }
-set logicPRow [list logicp p $items {gap 1.1 risers {m_c m_d n_c n_d} gate bottom}]
+set logicPRow [list logicp p $items {gap 1.67 risers {m_c m_d n_c n_d} gate bottom shift 1.2 merge 1}]
 
 # Dummy amplifier, NMOS
 set items {
@@ -297,6 +297,8 @@ set resistorRow [list resistors r $items]
 # The drivers sit between the two steering pairs, so the fast nets stay short. The PMOS
 # drivers have their gates at the bottom, and the latch nets of both driver rows leave their
 # drains by side risers, so that these nets never leave the channel between the two rows.
+# There every net has one track: the two rows have the same 2.4 um pitch, offset by half,
+# so that no stub from below meets one from above.
 set rows [concat [list $resistorRow $ampNRow $ampPRow $downRow $switchRow $logicNRow $logicPRow \
     $cascodeRow] $rows]
 
@@ -306,9 +308,9 @@ set rightmost 0
 set rowIndex 0
 foreach row $rows {
     lassign $row name type items options
-    set rowOptions($rowIndex) [dict merge {gap 0.8 risers {} gate top} $options]
+    set rowOptions($rowIndex) [dict merge {gap 0.8 risers {} gate top shift 0 merge 0} $options]
     set gap [dict get $rowOptions($rowIndex) gap]
-    set x $x0
+    set x [expr {$x0 + [dict get $rowOptions($rowIndex) shift]}]
     set placed {}
     set height 0
     foreach item $items {
@@ -383,8 +385,10 @@ for {set i 0} {$i < $rowCount} {incr i} {
 }
 
 # Order the tracks so that the fast nets sit next to their row, on the shortest stubs
-set fastNets {x_up x_dn gu_c gu_d gd_c gd_d m_c m_d n_c n_d hu_p au_n bu_n ad_p bd_p hd_n
-    UP UPB DN DNB up_a dn_a}
+# The latch nets get the widest spacing, each beside the one that moves its own way.
+set latchNets {m_c n_d m_d n_c}
+set fastNets [concat {x_up x_dn gu_c gu_d gd_c gd_d} $latchNets {hu_p au_n bu_n ad_p bd_p hd_n
+    UP UPB DN DNB up_a dn_a}]
 proc by_speed {first second} {
     global fastNets
     set a [lsearch $fastNets $first]
@@ -407,18 +411,29 @@ set y 0.0
 for {set i 0} {$i <= $rowCount} {incr i} {
     set y [expr {$y + 0.8}]
     set channelBottom($i) $y
-    if {$i > 0} {
+    if {$i > 0 && $i < $rowCount && [dict get $rowOptions($i) merge]} {
+        foreach net [lsort -command by_speed -unique [concat $up([expr {$i - 1}]) $down($i)]] {
+            if {[lsearch $fastNets $net] >= 0} { set y [expr {$y + 0.4}] }
+            if {[lsearch $latchNets $net] >= 0} { set y [expr {$y + 0.4}] }
+            set track($i,up,$net) $y
+            set track($i,down,$net) $y
+            set y [expr {$y + $pitch}]
+        }
+        set merged($i) 1
+    } elseif {$i > 0} {
         foreach net $up([expr {$i - 1}]) {
             if {[lsearch $fastNets $net] >= 0} { set y [expr {$y + 0.4}] }
+            if {[lsearch $latchNets $net] >= 0} { set y [expr {$y + 0.4}] }
             set track($i,up,$net) $y
             set y [expr {$y + $pitch}]
         }
     }
-    if {$i < $rowCount} {
+    if {$i < $rowCount && ![info exists merged($i)]} {
         foreach net $down($i) {
             set track($i,down,$net) $y
             set y [expr {$y + $pitch}]
             if {[lsearch $fastNets $net] >= 0} { set y [expr {$y + 0.4}] }
+            if {[lsearch $latchNets $net] >= 0} { set y [expr {$y + 0.4}] }
         }
     }
     set channelTop($i) $y
@@ -433,7 +448,9 @@ set top [expr {$y + 1.0}]
 
 # Terminals of each track, as x positions
 proc connect {key x} {
-    global terminals
+    global terminals merged
+    lassign [split $key ,] channel side net
+    if {[info exists merged($channel)]} { set key $channel,up,$net }
     lappend terminals($key) $x
 }
 
@@ -468,7 +485,7 @@ for {set i 0} {$i < $rowCount} {incr i} {
                 set yk $track($key)
                 if {[lsearch $risers $net] >= 0} {
                     set jog [expr {$downward ? $bottom + 0.12 : $top - 0.32}]
-                    set xr [expr {$xs + $side * 0.4}]
+                    set xr [expr {$xs + $side * 0.58}]
                     rect m1 [expr {min($xs, $xr) - 0.08}] $jog [expr {max($xs, $xr) + 0.08}] [expr {$jog + 0.2}]
                     set xs $xr
                     set end [expr {$jog + 0.1}]
