@@ -128,7 +128,7 @@ XAUN2 au_n m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 XAUN3 m_c HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 XBUP1 m_d UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the dummy switch first at the end
 XBUP2 m_d m_c VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches BUP1
-XBUN1 m_d UP bu_n VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ opens the dummy switch inside a 250 ps pulse with the drawn wiring
+XBUN1 m_d UP bu_n VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ opens the dummy switch inside a 250 ps pulse with the drawn wiring
 XBUN2 bu_n m_c VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ two-high stack sets the make-before-break overlap
 XIUCP gu_c m_c VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the 16 um switch gate
 XIUCN gu_c m_c VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the switch in about 40 ps
@@ -140,10 +140,10 @@ XIUDN gu_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 XADP1 ad_p DN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
 XADP2 n_c n_d ad_p VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
 XADP3 n_c holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turn-on edge, sets the zero-width charge near zero with the PFD's own edges
-XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ADN1
+XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ turn-on edge, sets the zero-width charge near zero with the PFD's own edges
+XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches ADN1
 XADN3 hd_n holdb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on outside HOLD, wide to add little delay
-XBDP1 bd_p DNB VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ opens the dummy switch inside a 250 ps pulse at ss with the drawn wiring
+XBDP1 bd_p DNB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ opens the dummy switch inside a 250 ps pulse at ss with the drawn wiring
 XBDP2 n_d n_c bd_p VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ two-high stack sets the make-before-break overlap
 XBDN1 n_d DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the dummy switch first at the end
 XBDN2 n_d n_c VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches BDN1

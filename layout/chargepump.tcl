@@ -206,9 +206,10 @@ set switchRow [list switch n $items]
 set items {
     {fet nfet_01v8 4 0.15 au_n UPB m_c} {fet nfet_01v8 4 0.15 VSS m_d au_n}
     {fet nfet_01v8 0.42 0.15 VSS HOLD m_c}
-    {fet nfet_01v8 9 0.15 bu_n UP m_d} {fet nfet_01v8 9 0.15 bu_n UP m_d} {fet nfet_01v8 9 0.15 VSS m_c bu_n}
+    {fet nfet_01v8 9 0.15 bu_n UP m_d} {fet nfet_01v8 9 0.15 bu_n UP m_d} {fet nfet_01v8 9 0.15 bu_n UP m_d}
+    {fet nfet_01v8 9 0.15 bu_n UP m_d} {fet nfet_01v8 9 0.15 VSS m_c bu_n}
     {fet nfet_01v8 4 0.15 VSS m_c gu_c} {fet nfet_01v8 4 0.15 VSS m_d gu_d}
-    {fet nfet_01v8 4 0.15 hd_n DN n_c} {fet nfet_01v8 4 0.15 hd_n n_d n_c}
+    {fet nfet_01v8 5 0.15 hd_n DN n_c} {fet nfet_01v8 5 0.15 hd_n n_d n_c}
     {fet nfet_01v8 12 0.15 VSS holdb hd_n}
     {fet nfet_01v8 2 0.15 VSS DNB n_d} {fet nfet_01v8 2 0.15 VSS n_c n_d}
     {fet nfet_01v8 2 0.15 VSS n_c gd_c} {fet nfet_01v8 2 0.15 VSS n_d gd_d}
@@ -226,6 +227,7 @@ set items {
     {fet pfet_01v8 0.84 0.15 VDD holdb n_c}
     {fet pfet_01v8 9 0.15 VDD DNB bd_p} {fet pfet_01v8 9 0.15 VDD DNB bd_p}
     {fet pfet_01v8 9 0.15 VDD DNB bd_p} {fet pfet_01v8 9 0.15 VDD DNB bd_p}
+    {fet pfet_01v8 12 0.15 VDD DNB bd_p} {fet pfet_01v8 12 0.15 VDD DNB bd_p}
     {fet pfet_01v8 9 0.15 bd_p n_c n_d} {fet pfet_01v8 9 0.15 bd_p n_c n_d}
     {fet pfet_01v8 5 0.15 VDD n_c gd_c} {fet pfet_01v8 5 0.15 VDD n_d gd_d}
 }
