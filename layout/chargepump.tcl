@@ -49,7 +49,7 @@ proc capacitor {side x y} {
     place cap/$side sky130_fd_pr__cap_mim_m3_1 [list w $side l $side wmax 40 lmax 40 nx 1 ny 1] $x $y
 }
 
-# Vias with their landing pads
+# Draw vias with their landing pads
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -74,7 +74,7 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
-# Common-centroid map
+# Map a unit array in common centroid
 # Each label gets its quota of point-symmetric pairs, handed out nearest the centre
 # first by largest deficit, so every device sees the same gradient. The self-symmetric
 # centre slot, or the centre pair, takes the labels in centre.
@@ -117,11 +117,11 @@ proc centroid_map {rows columns quota centre} {
     return [array get map]
 }
 
-# Devices, one nf=1 finger each: kind w l left-net gate right-net
+# List the devices as one nf=1 finger each: kind w l left-net gate right-net
 set rows {}
 
 # Build the up-current unit array
-# M0 A, M0L B, MP1 C, MP2 D, MUP U, MUT0..4 0..4, MUL L
+# Label M0 A, M0L B, MP1 C, MP2 D, MUP U, MUT0..4 0..4, MUL L
 array set drains {A m0_d B m0l_d C p1_d D p2_d U up_a 0 ut0 1 ut1 2 ut2 3 ut3 4 ut4 L ul}
 array set upMap [centroid_map 6 42 {U 72 A 10 B 10 C 10 4 8 L 6 3 4 2 2 D 2 1 1} {D 0}]
 set upDummy {fet pfet_01v8 6 2 VDD VDD VDD}
@@ -138,7 +138,7 @@ for {set r 0} {$r < 6} {incr r} {
 }
 
 # Build the down-current unit array
-# MDN E, MND F, MN2 G
+# Label MDN E, MND F, MN2 G
 array set drains {E dn_a F nd_d G n2_d}
 array set downMap [centroid_map 1 37 {E 16 F 2} {G}]
 set downDummy {fet nfet_01v8 9 3 VSS VSS VSS}
@@ -157,7 +157,7 @@ proc fingers {count item} {
     return [lrepeat $count $item]
 }
 
-# Steering switches, cascodes and trim switches
+# Place the steering switches, cascodes and trim switches
 set items {
     {fet pfet_01v8 8 0.15 VDD VDD VDD}
     {fet pfet_01v8 8 0.15 CP gu_c x_up} {fet pfet_01v8 8 0.15 dummy gu_d x_up}
@@ -181,7 +181,7 @@ lappend items {fet pfet_01v8 2 1 VDD ref_mir ref_mir} {fet pfet_01v8 2 1 VDD ref
     {fet pfet_01v8 2.3 1 VDD vcasp vcasp}
 set cascodeRow [list cascode p $items]
 
-# NMOS steering switches, cascodes, reference and scale switches
+# Place the NMOS steering switches, cascodes, reference and scale switches
 set items {
     {fet nfet_01v8 3 0.15 VSS VSS VSS}
     {fet nfet_01v8 3 0.15 CP gd_c x_dn} {fet nfet_01v8 3 0.15 dummy gd_d x_dn}
@@ -202,7 +202,7 @@ lappend items {fet nfet_01v8 2 0.15 VSS S0 rs0} {fet nfet_01v8 2 0.15 VSS S1 rs1
     {fet nfet_01v8 4 0.15 VSS S2 rs2}
 set switchRow [list switch n $items]
 
-# Make-before-break drivers, NMOS
+# Place the make-before-break drivers, NMOS
 set items {
     {fet nfet_01v8 4 0.15 au_n UPB m_c} {fet nfet_01v8 4 0.15 VSS m_d au_n}
     {fet nfet_01v8 0.42 0.15 VSS HOLD m_c}
@@ -216,7 +216,7 @@ set items {
 }
 set logicNRow [list logicn n $items {gap 1.67 risers {m_c m_d n_c n_d}}]
 
-# Make-before-break drivers, PMOS
+# Place the make-before-break drivers, PMOS
 set items {
     {fet pfet_01v8 12 0.15 hu_p UPB m_c} {fet pfet_01v8 12 0.15 hu_p m_d m_c}
     {fet pfet_01v8 8 0.15 VDD HOLD hu_p} {fet pfet_01v8 8 0.15 VDD HOLD hu_p}
@@ -233,7 +233,7 @@ set items {
 }
 set logicPRow [list logicp p $items {gap 1.67 risers {m_c m_d n_c n_d} gate bottom shift 1.2 merge 1}]
 
-# Dummy amplifier, NMOS
+# Place the dummy amplifier, NMOS
 set items {
     {fet nfet_01v8 1 1 VSS IB_AMP vbp} {fet nfet_01v8 1 1 VSS IB_AMP vcp}
     {fet nfet_01v8 1 4 VSS vcn vcn} {fet nfet_01v8 1 1 VSS IB_AMP ntail}
@@ -248,14 +248,14 @@ set items {
 }
 lappend items {*}[fingers 4 {fet nfet_01v8 10 0.5 VSS o1 dummy}]
 
-# Static control inverters, NMOS
+# Add the static control inverters, NMOS
 lappend items {gap 1} {fet nfet_01v8 0.42 0.15 VSS HOLD holdb} {fet nfet_01v8 0.42 0.15 VSS LIN linb}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend items [list fet nfet_01v8 0.42 0.15 VSS T$bit tb$bit]
 }
 set ampNRow [list ampn n $items]
 
-# Dummy amplifier, PMOS
+# Place the dummy amplifier, PMOS
 set items {
     {fet pfet_01v8 4 1 VDD vbp vbp} {fet pfet_01v8 2 2 VDD vcp vcp}
     {fet pfet_01v8 4 1 VDD vbp vcn} {fet pfet_01v8 4 1 VDD vbp ptail}
@@ -270,15 +270,15 @@ set items {
 }
 lappend items {*}[fingers 40 {fet pfet_01v8 4 1 VDD vbp dummy}]
 
-# Static control inverters, PMOS
+# Add the static control inverters, PMOS
 lappend items {gap 1} {fet pfet_01v8 0.84 0.15 VDD HOLD holdb} {fet pfet_01v8 0.84 0.15 VDD LIN linb}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend items [list fet pfet_01v8 0.84 0.15 VDD T$bit tb$bit]
 }
 set ampPRow [list ampp p $items]
 
-# Resistors as straight segments in series: res length top-net bottom-net
-# Rref, then the scale branches, each a chain from rnode
+# Split the resistors into straight segments in series: res length top-net bottom-net
+# Rref comes first, then the scale branches, each a chain from rnode.
 set items {{res 103.51 rnode VSS}}
 foreach {branch segments length} {rs2 2 104.1 rs1 4 104.375 rs0 8 104.5375} {
     set node rnode
@@ -347,7 +347,7 @@ foreach row $rows {
 }
 set rowCount $rowIndex
 
-# Capacitor block beside the resistors
+# Reserve the capacitor block beside the resistors
 set capLeft [expr {$rowRight(0) + 3.0}]
 set capPitchX 34.25
 set capPitchY 33.47
@@ -356,7 +356,7 @@ set capBlockHeight [expr {41.0 + 2 * $capPitchY - 1.2}]
 if {$capBlockRight + 4.0 > $rightmost} { set rightmost [expr {$capBlockRight + 4.0}] }
 if {$capBlockHeight > $rowHeight(0)} { set rowHeight(0) $capBlockHeight }
 
-# Nets that leave a row: sources and drains go down, gates and taps go up
+# Sort the nets that leave each row: sources and drains go down, gates and taps up
 # A bottom-gate row sends its gates down and its drains up, and a riser net leaves by
 # the side of its drain towards the gates.
 for {set i 0} {$i < $rowCount} {incr i} {
@@ -447,9 +447,8 @@ for {set i 0} {$i <= $rowCount} {incr i} {
         [llength $rowPlaced($i)] $rowBottom($i) $rowTop($i)]
     set y [expr {$rowTop($i) + 1.2}]
 }
-set top [expr {$y + 1.0}]
 
-# Terminals of each track, as x positions
+# Collect the terminals of each track as x positions
 proc connect {key x} {
     global terminals merged
     lassign [split $key ,] channel side net
@@ -553,12 +552,12 @@ for {set i 0} {$i < $rowCount} {incr i} {
 
     # Join the wells of neighbouring PMOS rows over their channel
     if {$type eq "p" && $i + 1 < $rowCount && $rowType($above) eq "p"} {
-        set wellRight [expr {min($rowRight($i), $rowRight($above)) - 0.4 + 0.4}]
+        set wellRight [expr {min($rowRight($i), $rowRight($above))}]
         rect nwell [expr {$left - 0.4}] [expr {$tapTop + 0.3}] $wellRight [expr {$rowBottom($above) - 0.3}]
     }
 }
 
-# Nets that need a trunk: ports, capacitor nets and nets on more than one track
+# Find the nets that need a trunk: ports, capacitor nets and nets on more than one track
 set ports {VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP}
 set edgeNets {VSS VDD dummy zc}
 set trunkNets $edgeNets
@@ -573,7 +572,7 @@ foreach net [lsort [array names trackCount]] {
     if {[llength $trackCount($net)] > 1 && [lsearch $trunkNets $net] < 0} { lappend trunkNets $net }
 }
 
-# Supplies and capacitor nets run at the right edge
+# Run supplies and capacitor nets at the right edge
 set trunkLeft [expr {$rightmost + 3.0}]
 set index 0
 foreach net $edgeNets {
@@ -585,7 +584,7 @@ foreach net $trunkNets {
     set trunkHigh($net) -1e9
 }
 
-# Every other trunk runs over its own devices
+# Run every other trunk over its own devices
 # A metal3 column is taken nearest the middle of the net's terminals, clear of
 # the other columns it would overlap and of the capacitor block.
 set blocked [list [list [expr {$capLeft - 1.0}] [expr {$trunkLeft + 10.0}] 0 [expr {$rowTop(0) + 1.0}]]]
@@ -644,7 +643,7 @@ foreach key [array names terminals] {
     foreach x $xs { via1 $x $yk }
 }
 
-# Capacitors
+# Place the capacitors
 # The dummy node's ten units share one bottom plate on VSS and their top plates
 # join on metal5. The compensation capacitor sits apart with its own plates.
 set capBottom $rowBottom(0)
@@ -661,7 +660,7 @@ for {set capRow 0} {$capRow < 2} {incr capRow} {
 }
 set capTop [expr {$capBottom + 41.0 + 2 * $capPitchY - 1.2}]
 
-# Bottom plate to the VSS trunk
+# Join the bottom plate to the VSS trunk
 rect m3 $capLeft $capBottom [expr {$capLeft + 2 * $capPitchX - 1.2}] $capTop
 rect m3 $capLeft [expr {$capBottom + 41.0}] $capBlockRight $capTop
 set yv [expr {$capBottom + 60.0}]
@@ -669,7 +668,7 @@ rect m3 $capBlockRight [expr {$yv - 1.0}] [expr {$trunkX(VSS) + 0.2}] [expr {$yv
 reach VSS [expr {$yv - 1.0}]
 reach VSS [expr {$yv + 1.0}]
 
-# Top plates to the dummy trunk on metal5
+# Join the top plates to the dummy trunk on metal5
 set riser [expr {$capBlockRight + 2.2}]
 set rows5 [list [expr {$capBottom + 16.135}]]
 for {set capRow 0} {$capRow < 2} {incr capRow} {
@@ -688,7 +687,7 @@ via4 $trunkX(dummy) $yd
 via3 $trunkX(dummy) $yd
 reach dummy $yd
 
-# Compensation capacitor: bottom plate to the dummy node, top plate to zc
+# Wire the compensation capacitor: bottom plate to the dummy node, top plate to zc
 set compensationCentreX [expr {$compensationLeft + 19.35 + 0.79}]
 set strip [expr {$compensationCentreX + 19.78}]
 set yr [lindex $rows5 0]
@@ -701,7 +700,7 @@ rect m4 [expr {$xz - 0.5}] [expr {$yz - 0.5}] [expr {$trunkX(zc) + 0.2}] [expr {
 via3 $trunkX(zc) $yz
 reach zc $yz
 
-# Trunks and port labels
+# Draw the trunks and label the ports
 foreach net $trunkNets {
     if {$trunkLow($net) > $trunkHigh($net)} {
         puts "chargepump: net $net has no track"
