@@ -36,21 +36,6 @@ XMN5 OUT o1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.
 XMP5 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2 $ 40 units, 200 uA covers the trim excess and the unpaired pulses
 XRZ o1 zc VSS sky130_fd_pr__res_high_po w=1 l=3 $ about 1 k, moves the Miller zero off the right half plane
 XCC zc OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF, 75 degrees or more with 20 pF on the output
-
-* load the amplifier nets, about 20 um each and 60 um for the output
-Cwvbp vbp VSS 4f $ estimated wire load, spans the PMOS sources
-Cwvcp vcp VSS 2f $ estimated wire load
-Cwvcn vcn VSS 2f $ estimated wire load
-Cwntail ntail VSS 1f $ estimated wire load
-Cwptail ptail VSS 1f $ estimated wire load
-Cwfa fa VSS 2f $ estimated wire load
-Cwfb fb VSS 2f $ estimated wire load
-Cwga ga VSS 2f $ estimated wire load
-Cwgb gb VSS 2f $ estimated wire load
-Cwoa oa VSS 2f $ estimated wire load
-Cwo1 o1 VSS 3f $ estimated wire load
-Cwzc zc VSS 1f $ estimated wire load
-CwOUT OUT VSS 6f $ estimated wire load
 .ends chargepump_amp
 
 .subckt chargepump VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP
@@ -135,16 +120,16 @@ XMSDD x_dn gd_d dummy VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.7
 * drive the up pair, make before break
 * m_c = AOI21(UPB, m_d, HOLD) and m_d = NAND(UP, m_c): m_d falls only after m_c has risen,
 * so the dummy switch opens after the CP switch has closed, and the reverse at the end.
-XAUP1 m_c UPB hu_p VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turn-on edge
-XAUP2 m_c m_d hu_p VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches AUP1
-XAUP3 hu_p HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ on outside HOLD, wide to add little delay
+XAUP1 m_c UPB hu_p VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ turn-on edge, wide enough to settle inside a 250 ps pulse with the drawn wiring
+XAUP2 m_c m_d hu_p VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches AUP1
+XAUP3 hu_p HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ on outside HOLD, wide to add little delay
 XAUN1 m_c UPB au_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack
 XAUN2 au_n m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack
 XAUN3 m_c HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 XBUP1 m_d UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the dummy switch first at the end
 XBUP2 m_d m_c VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches BUP1
-XBUN1 m_d UP bu_n VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two-high stack sets the make-before-break overlap
-XBUN2 bu_n m_c VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two-high stack
+XBUN1 m_d UP bu_n VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ opens the dummy switch inside a 250 ps pulse with the drawn wiring
+XBUN2 bu_n m_c VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ two-high stack sets the make-before-break overlap
 XIUCP gu_c m_c VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the 16 um switch gate
 XIUCN gu_c m_c VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes the switch in about 40 ps
 XIUDP gu_d m_d VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches IUCP
@@ -155,11 +140,11 @@ XIUDN gu_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 XADP1 ad_p DN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
 XADP2 n_c n_d ad_p VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two-high stack
 XADP3 n_c holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
-XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turn-on edge, sets the zero-width charge near zero with the PFD's own edges
-XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ADN1
-XADN3 hd_n holdb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on outside HOLD, wide to add little delay
-XBDP1 bd_p DNB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-high stack sets the make-before-break overlap
-XBDP2 n_d n_c bd_p VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-high stack
+XADN1 n_c DN hd_n VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ turn-on edge, sets the zero-width charge near zero with the PFD's own edges
+XADN2 n_c n_d hd_n VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches ADN1
+XADN3 hd_n holdb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ on outside HOLD, wide to add little delay
+XBDP1 bd_p DNB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ opens the dummy switch inside a 250 ps pulse at ss with the drawn wiring
+XBDP2 n_d n_c bd_p VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ two-high stack sets the make-before-break overlap
 XBDN1 n_d DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closes the dummy switch first at the end
 XBDN2 n_d n_c VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches BDN1
 XIDCP gd_c n_c VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives the 6 um switch gate
@@ -188,35 +173,4 @@ XMIT3N tb3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XMIT3P tb3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XMIT4N tb4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMIT4P tb4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-
-* load the output and dummy nodes, about 100 um to the filter and 150 um around the dummy capacitor
-CwCP CP VSS 10f $ estimated wire load
-Cwdummy dummy VSS 15f $ estimated wire load
-
-* load the mirror gate lines, about 400 um along the up array, 100 um for vcasp, 100 um for the down side
-Cwvg_up vg_up VSS 40f $ estimated wire load
-Cwvcasp vcasp VSS 10f $ estimated wire load
-Cwgn gn VSS 10f $ estimated wire load
-Cwvcasn vcasn VSS 5f $ estimated wire load
-
-* load the small mirror gates, about 10 um each
-Cwref_mir ref_mir VSS 1f $ estimated wire load
-
-* load the switch nodes, about 20 um from each cascode to its pair
-Cwx_up x_up VSS 2f $ estimated wire load
-Cwx_dn x_dn VSS 2f $ estimated wire load
-
-* load the switch drives, about 20 um to each switch gate and 10 um inside each gate
-Cwgu_c gu_c VSS 2f $ estimated wire load
-Cwgu_d gu_d VSS 2f $ estimated wire load
-Cwgd_c gd_c VSS 2f $ estimated wire load
-Cwgd_d gd_d VSS 2f $ estimated wire load
-Cwm_c m_c VSS 1f $ estimated wire load
-Cwm_d m_d VSS 1f $ estimated wire load
-Cwn_c n_c VSS 1f $ estimated wire load
-Cwn_d n_d VSS 1f $ estimated wire load
-Cwholdb holdb VSS 2f $ estimated wire load
-Cwlinb linb VSS 3f $ estimated wire load
-Cwul ul VSS 1f $ estimated wire load
-Cwm0l_d m0l_d VSS 2f $ estimated wire load
 .ends chargepump
