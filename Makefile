@@ -43,8 +43,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 # Extract through signoff's own match, then write each array of units as one device
+# The configuration names the merged file as the cell's extraction, so signoff extract
+# would judge the old file, or none, against the schematic. A copy without that key
+# gives Magic's own extraction.
 build/layout/%_pex.spice: build/layout/%.gds layout/merge_parallel.py
-	signoff extract signoff/$*.toml $*
+	sed '/^extracted *=/d' signoff/$*.toml > build/layout/$*_magic.toml
+	signoff extract build/layout/$*_magic.toml $*
 	python3 layout/merge_parallel.py build/extracted/$*.spice $@
 
 # Pictures and areas of the drawn blocks
