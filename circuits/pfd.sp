@@ -90,10 +90,6 @@ XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 p
 XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
 XO1 ramp o1 vdd vss pfd_inv wn=0.84 wp=1.68 $ switches near VDD/2
 XO2 o1 out vdd vss pfd_inv wn=1.26 wp=2.52 $ one flop clock or one delay and two gates
-Cwtop top vss 0.5f $ estimated wire load
-Cwramp ramp vss 1f $ estimated wire load
-Cwo1 o1 vss 0.5f $ estimated wire load
-Cwout out vss 1f $ estimated wire load
 .ends pfd_delay
 
 .subckt pfd VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK
@@ -103,7 +99,6 @@ XRIN1 REF refb VDD VSS pfd_inv wn=10 wp=40 $ wide, so the slow REF edge adds lit
 XRIN2 refb refi VDD VSS pfd_inv wn=0.84 wp=1.68 $ drives two flop clocks
 XRCK1 refi rckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ light load on refi
 XRCK2 rckb REFCK VDD VSS pfd_inv wn=1.26 wp=2.52 $ 20 fF logic load
-Cwrefck REFCK VSS 2f $ estimated wire load
 
 * divider input, a copy of the reference path
 XDIN1 DIV divb VDD VSS pfd_inv wn=10 wp=40 $ same as XRIN1
@@ -120,9 +115,6 @@ XLHN mode refi lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XLHP mode rckb lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XLI1 lm modeb VDD VSS pfd_inv
 XLI2 modeb mode VDD VSS pfd_inv wn=0.84 wp=1.68 $ four gate inputs and the hold gate
-Cwmode mode VSS 3f $ estimated wire load
-Cwlm lm VSS 0.5f $ estimated wire load
-Cwmodeb modeb VSS 3f $ estimated wire load
 
 * state flops
 XUF refi clrbu uq VDD VSS pfd_flop
@@ -142,9 +134,6 @@ XDO dq DN DNB VDD VSS pfd_outpair
 XHA aq divh VDD VSS pfd_delay
 XHB divh divd VDD VSS pfd_delay
 XHBD divd hbd VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XHB's input, so both halves see the same load
-Cwaq aq VSS 1f $ estimated wire load
-Cwdivh divh VSS 2f $ estimated wire load
-Cwdivd divd VSS 2f $ estimated wire load
 
 * In LIN mode the arbiter compares REF with DIV after D/2. Both of its inputs must fall
 * together, or the later one takes the latch, so HF shares UF's clear rather than the
@@ -173,9 +162,6 @@ XCU rstu clrbu VDD VSS pfd_inv wn=2.52 wp=5.04 $ six clear inputs and wiring
 XCD rstd clrbd VDD VSS pfd_inv wn=2.52 wp=5.04 $ same as XCU
 XCA rstu modeb clrba VDD VSS pfd_nor2 $ holds AF clear while LIN is low
 XCAD rstd VDD cad VDD VSS pfd_nor2 $ dummy of XCA on rstd
-Cwclrbu clrbu VSS 2f $ estimated wire load
-Cwclrbd clrbd VSS 2f $ estimated wire load
-Cwclrba clrba VSS 1f $ estimated wire load
 
 * arbiter latch
 XMU su3 mgd mgu VDD VSS pfd_nor2
