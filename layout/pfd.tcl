@@ -171,15 +171,15 @@ proc side {in buf inner clock state clearb q out outb own other arbiter ownsel o
     concat [gate [inv $in $buf 10 40]] \
         [gate [inv $buf $inner 0.84 1.68]] \
         [gate [inv $inner $clock]] \
-        [flop $state $inner $clearb $q] \
         [outpair ${state}o $q $out $outb] \
-        [gate [aoi22 ${own}g {*}$ownsel $own 1.68 3.36]] \
-        [gate [aoi22 ${other}g {*}$othersel $other 1.68 3.36]] \
+        [flop $state $inner $clearb $q] \
         [gate [aoi22 ${arbiter}g {*}$arbsel $arbiter]] \
-        [gate [nor2 $ownnor $own $far $reset 0.42 2.52]] \
-        [gate [nor2 $othernor $far $own $reset 0.42 2.52]] \
+        [gate [aoi22 ${other}g {*}$othersel $other 1.68 3.36]] \
+        [gate [aoi22 ${own}g {*}$ownsel $own 1.68 3.36]] \
+        [gate [nor2 ${reset}ca $reset $select $selected]] \
         [gate [inv $reset $clearb 2.52 5.04]] \
-        [gate [nor2 ${reset}ca $reset $select $selected]]
+        [gate [nor2 $othernor $far $own $reset 0.42 2.52]] \
+        [gate [nor2 $ownnor $own $far $reset 0.42 2.52]]
 }
 
 set left [side REF refb refi rckb xuf clrbu uq UP UPB su1 su2 su3 \
@@ -188,19 +188,15 @@ set right [side DIV divb divi dckb xdf clrbd dq DN DNB sd2 sd1 sd3 \
     {dq VDD VSS VSS} {dq modeb divd mode} {dq modeb hq mode} su2 rstd xrd2 xrd1 VDD cad]
 if {[llength $left] != [llength $right]} { error "the two sides differ" }
 
-# Mode latch, REFCK buffer and the dummy of AF's clock
+# Mode latch, REFCK buffer, arbiter, EARLY latch and the window
 set left_end [concat \
     [gate [list [list n 0.42 rckb LIN lm] [list p 0.42 refi LIN lm]]] \
     [gate [list [list n 0.42 refi mode lm] [list p 0.42 rckb mode lm]]] \
     [gate [inv lm modeb]] \
     [gate [inv modeb mode 0.84 1.68]] \
     [gate [inv rckb REFCK 1.26 2.52]] \
-    [gate [inv refi afd 2.94 3.36]]]
-
-# Half-delay flop, arbiter, EARLY latch and the window
-set middle [concat \
-    [flop xhf divh clrbu hq] \
-    [gate [inv clrbu rstwd]] \
+    [delay xwd anyq late] \
+    [dff xwf rstw late PWIN] \
     [gate [nor2 xmu su3 mgd mgu]] \
     [gate [list [list p 0.84 mgu VDD egub] [list n 0.42 mgu mgd egub]]] \
     [gate [list [list p 0.84 mgd VDD egdb] [list n 0.42 mgd mgu egdb]]] \
@@ -209,9 +205,14 @@ set middle [concat \
     [gate [nand2 xed egdb e eb]] \
     [gate [inv eb EARLY]] \
     [gate [inv e earlydummy]] \
+    [gate [inv refi afd 2.94 3.36]]]
+
+# Loads on both clears and on both reset inputs, about the middle
+# HF takes UF's clear, so it sits next to the middle, and HF's dummy on DF's clear faces it.
+set middle [concat \
+    [flop xhf divh clrbu hq] \
+    [gate [inv clrbu rstwd]] \
     [gate [nand2 xwa su1 sd1 anyq]] \
-    [delay xwd anyq late] \
-    [dff xwf rstw late PWIN] \
     [gate [inv clrbd rstw]] \
     [gate [inv clrbd hfd 5.04 5.88]]]
 
@@ -466,28 +467,38 @@ proc terminal {row kind x c} {
         set y [expr {$row eq "p" ? $gate_p : $gate_n}]
         rect metal1 [expr {min($x - 0.13, $c - 0.145)}] [expr {$y - 0.115}] [expr {max($x + 0.13, $c + 0.145)}] [expr {$y + 0.115}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        via1_at $x $y
         return [expr {$row eq "p" ? $y + 0.16 : $y - 0.16}]
     }
     if {$row eq "p"} {
         rect metal1 [expr {$x - 0.13}] $strip_p [expr {$x + 0.13}] [expr {$strip_p + 0.32}]
-        rect via1 [expr {$x - 0.13}] [expr {$strip_p + 0.03}] [expr {$x + 0.13}] [expr {$strip_p + 0.29}]
+        via1_at $x [expr {$strip_p + 0.16}]
         return [expr {$strip_p + 0.32}]
     }
     rect metal1 [expr {$x - 0.13}] [expr {$strip_n - 0.32}] [expr {$x + 0.13}] $strip_n
-    rect via1 [expr {$x - 0.13}] [expr {$strip_n - 0.29}] [expr {$x + 0.13}] [expr {$strip_n - 0.03}]
+    via1_at $x [expr {$strip_n - 0.16}]
     return [expr {$strip_n - 0.32}]
 }
 
 proc stub {x y1 y2} {
-    rect metal2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+    rect metal2 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
+}
+
+# Via with its metal2 pad
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
 }
 
 proc tap_via {net x y} {
     global track_of
     if {![dict exists $track_of $net]} return
-    set yt [track_y $net]
-    rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
+    via2_at $x [track_y $net]
 }
 
 # Connect a strip to its row's rail
@@ -507,12 +518,12 @@ foreach column $columns {
         tie {
             set x [expr {$c - 0.22}]
             set y [track_y VDD]
-            rect via1 [expr {$x - 0.13}] [expr {$y_vdd - 0.13}] [expr {$x + 0.13}] [expr {$y_vdd + 0.13}]
+            via1_at $x $y_vdd
             stub $x [expr {$y - 0.185}] [expr {$y_vdd + 0.16}]
             tap_via VDD $x 0
             set x [expr {$c + 0.22}]
             set y [track_y VSS]
-            rect via1 [expr {$x - 0.13}] [expr {$y_vss - 0.13}] [expr {$x + 0.13}] [expr {$y_vss + 0.13}]
+            via1_at $x $y_vss
             stub $x [expr {$y_vss - 0.16}] [expr {$y + 0.185}]
             tap_via VSS $x 0
         }
@@ -596,11 +607,11 @@ foreach part $rc_parts {
 
     # Take both ends up to the channel
     rect metal1 [expr {$xt - 0.13}] [expr {$y_res + 0.29}] [expr {$xt + 0.13}] [expr {$y_res + 0.65}]
-    rect via1 [expr {$xt - 0.13}] [expr {$y_res + 0.34}] [expr {$xt + 0.13}] [expr {$y_res + 0.60}]
+    via1_at $xt [expr {$y_res + 0.47}]
     stub $xt [expr {$y_res + 0.31}] [expr {[track_y $top] + 0.185}]
     tap_via $top $xt 0
     rect metal1 [expr {$xr - 0.13}] [expr {$y_res - 0.65}] [expr {$xr + 0.13}] [expr {$y_res - 0.29}]
-    rect via1 [expr {$xr - 0.13}] [expr {$y_res - 0.60}] [expr {$xr + 0.13}] [expr {$y_res - 0.34}]
+    via1_at $xr [expr {$y_res - 0.47}]
     stub $xr [expr {$y_res - 0.63}] [expr {[track_y $ramp] + 0.185}]
     tap_via $ramp $xr 0
 
@@ -615,7 +626,8 @@ foreach part $rc_parts {
     rect metal4 [expr {$cx + 2.5}] [expr {$y_res - 0.25}] [expr {$xr + 0.25}] [expr {$y_res + 0.25}]
     rect metal3 [expr {$xr - 0.25}] [expr {$y_res - 0.25}] [expr {$xr + 0.25}] [expr {$y_res + 0.25}]
     rect via3 [expr {$xr - 0.16}] [expr {$y_res - 0.16}] [expr {$xr + 0.16}] [expr {$y_res + 0.16}]
-    rect via2 [expr {$xr - 0.14}] [expr {$y_res - 0.14}] [expr {$xr + 0.14}] [expr {$y_res + 0.14}]
+    via2_at $xr $y_res
+    rect metal2 [expr {$xr - 0.14}] [expr {$y_res - 0.63}] [expr {$xr + 0.14}] [expr {$y_res + 0.185}]
 
     # Bottom plate to the VSS rail
     rect metal3 [expr {$cx - 2.5}] [expr {$y_vss - 0.8}] [expr {$cx - 1.5}] [expr {$y_vss + 0.25}]
@@ -655,4 +667,7 @@ drc check
 drc catchup
 puts "pfd: Magic DRC"
 drc count total
+foreach {why boxes} [drc listall why] {
+    puts "pfd: DRC [llength $boxes] x $why, first at [lindex $boxes 0]"
+}
 quit -noprompt
