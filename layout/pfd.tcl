@@ -42,7 +42,7 @@ proc fingers {type w gate left right} {
 }
 
 proc inv {a y {wn 0.42} {wp 0.84}} {
-    concat [fingers p $wp $a VDD $y] [fingers n $wn $a VSS $y]
+    list [list p $wp $a VDD $y] [list n $wn $a VSS $y]
 }
 
 proc nand2 {name a b y {wn 0.84} {wp 0.84}} {
@@ -92,7 +92,9 @@ proc gate {devices} {
     set ps {}
     set ns {}
     foreach device $devices {
-        if {[lindex $device 0] eq "p"} { lappend ps $device } else { lappend ns $device }
+        foreach finger [fingers {*}$device] {
+            if {[lindex $finger 0] eq "p"} { lappend ps $finger } else { lappend ns $finger }
+        }
     }
     set used {}
     set result {}
@@ -120,7 +122,54 @@ proc gate {devices} {
             lappend result [dict create kind device p {} n [lindex $ns $i]]
         }
     }
-    return $result
+    return [best_turns $result]
+}
+
+# Turn columns so that neighbours share as many strips as possible
+proc turned {column} {
+    foreach row {p n} {
+        set device [dict get $column $row]
+        if {$device ne {}} {
+            dict set column $row [lreplace $device 3 4 [lindex $device 4] [lindex $device 3]]
+        }
+    }
+    return $column
+}
+
+proc shared_strips {columns} {
+    set count 0
+    foreach row {p n} rail {VDD VSS} {
+        set last {}
+        foreach column $columns {
+            set device [dict get $column $row]
+            if {$device eq {}} continue
+            if {$last ne {} && [lindex $last 4] eq [lindex $device 3] && [lindex $device 3] ne $rail} {
+                incr count
+            }
+            set last $device
+        }
+    }
+    return $count
+}
+
+proc best_turns {columns} {
+    set count [llength $columns]
+    if {$count > 10} { return $columns }
+    set best $columns
+    set best_score [shared_strips $columns]
+    for {set mask 1} {$mask < (1 << $count)} {incr mask} {
+        set trial {}
+        for {set i 0} {$i < $count} {incr i} {
+            set column [lindex $columns $i]
+            lappend trial [expr {($mask >> $i) & 1 ? [turned $column] : $column}]
+        }
+        set score [shared_strips $trial]
+        if {$score > $best_score} {
+            set best $trial
+            set best_score $score
+        }
+    }
+    return $best
 }
 
 # Subcircuits of the block
@@ -256,7 +305,6 @@ proc place {column} {
 
 puts "pfd: [llength $left] columns a side, [llength $left_end] + [llength $middle] + [llength $right_end] others"
 
-place [dict create kind tie]
 foreach column $left_end { place $column }
 set core_start [llength $columns]
 foreach column $left { place $column }
@@ -292,15 +340,10 @@ for {set j 0} {$j < $count} {incr j} {
     set last_right [expr {$last_x + 0.80}]
 }
 foreach column $right_end { place $column }
-place [dict create kind tie]
 set row_left [expr {[dict get [lindex $columns 0] x] - 1.2}]
 set row_right [expr {[dict get [lindex $columns end] x] + 1.2}]
 puts "pfd: [llength $columns] columns over [format %.1f [expr {$row_right - $row_left}]] um"
 
-# Slots of every column
-# A slot record is x, net, and the rows it serves (p, n or both).
-
-set slots {}
 set ports {VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK}
 
 proc device_nets {column} {
@@ -329,53 +372,113 @@ proc slot_positions {column} {
     list [expr {$x + $sign * $gate_offset}] [expr {$x - $strip_offset}] [expr {$x + $strip_offset}]
 }
 
-foreach column $columns {
+# Terminals and how they join
+# Gates and strips that need the channel are terminals. A p and an n terminal in one slot
+# are joined by a vertical, and neighbouring strips of one net by a metal1 bar at their far
+# ends. Each joined group then needs one connection to its net's track.
+set terminals [dict create]
+set parent [dict create]
+set throughs [dict create]
+set bars {}
+
+proc find {key} {
+    global parent
+    while {[dict get $parent $key] ne $key} { set key [dict get $parent $key] }
+    return $key
+}
+
+proc join_keys {a b} {
+    global parent
+    set a [find $a]
+    set b [find $b]
+    if {$a ne $b} { dict set parent $a $b }
+}
+
+proc add_terminal {key net x row} {
+    global terminals parent
+    dict set terminals $key [list $net $x $row]
+    dict set parent $key $key
+}
+
+set last_strip [dict create p {} n {}]
+for {set index 0} {$index < [llength $columns]} {incr index} {
+    set column [lindex $columns $index]
     set x [dict get $column x]
-    switch [dict get $column kind] {
-        tie {
-            lappend slots [list [expr {$x - 0.22}] VDD p] [list [expr {$x + 0.22}] VSS n]
-        }
-        rc {
-            lappend slots [list [expr {$x}] [dict get $column top] n] \
-                [list [expr {$x + 0.8}] [dict get $column ramp] n]
-        }
-        device {
-            lassign [device_nets $column] pg pl pr ng nl nr
-            foreach position [slot_positions $column] pnet [list $pg $pl $pr] nnet [list $ng $nl $nr] index {0 1 2} {
-                if {$index > 0 && $pnet eq "VDD"} { set pnet "" }
-                if {$index > 0 && $nnet eq "VSS"} { set nnet "" }
-                if {$pnet ne "" && $nnet ne ""} {
-                    if {$pnet ne $nnet} { error "slot conflict $pnet $nnet at $x" }
-                    lappend slots [list $position $pnet both]
-                } elseif {$pnet ne ""} {
-                    lappend slots [list $position $pnet p]
-                } elseif {$nnet ne ""} {
-                    lappend slots [list $position $nnet n]
-                }
+    if {[dict get $column kind] eq "rc"} {
+        add_terminal rc$index.top [dict get $column top] $x n
+        add_terminal rc$index.ramp [dict get $column ramp] [expr {$x + 0.8}] n
+        set last_strip [dict create p {} n {}]
+        continue
+    }
+    lassign [device_nets $column] pg pl pr ng nl nr
+    lassign [slot_positions $column] gx lx rx
+    foreach row {p n} rail {VDD VSS} nets [list [list $pg $pl $pr] [list $ng $nl $nr]] {
+        if {[dict get $column $row] eq {}} continue
+        lassign $nets g l r
+        if {$g ni {VDD VSS}} { add_terminal $row$index.g $g $gx $row }
+        if {$l ne $rail} { add_terminal $row$index.l $l $lx $row }
+        if {$r ne $rail} { add_terminal $row$index.r $r $rx $row }
+
+        # Bar to the strip on the left
+        set previous [dict get $last_strip $row]
+        if {$previous ne {} && $l ne $rail} {
+            lassign $previous key net width px
+            set device [dict get $column $row]
+            if {$net eq $l && $lx - $px < 3.0} {
+                join_keys $key $row$index.l
+                lappend bars [list $row $px $lx [expr {min($width, [lindex $device 1])}]]
             }
         }
+        set device [dict get $column $row]
+        if {$r ne $rail} {
+            dict set last_strip $row [list $row$index.r $r [lindex $device 1] $rx]
+        } else {
+            dict set last_strip $row {}
+        }
     }
+    foreach slot {g l r} position [list $gx $lx $rx] {
+        if {[dict exists $terminals p$index.$slot] && [dict exists $terminals n$index.$slot]} {
+            join_keys p$index.$slot n$index.$slot
+            dict set throughs $position [list p$index.$slot n$index.$slot]
+        }
+    }
+}
+
+# One connection for each group of a net
+set groups [dict create]
+dict for {key terminal} $terminals {
+    lassign $terminal net
+    dict set groups $net [find $key] $key
+}
+set connections {}
+set spans [dict create]
+set stubbed [dict create]
+dict for {net members} $groups {
+    if {[dict size $members] < 2 && $net ni $ports} continue
+    set xs {}
+    dict for {root key} $members {
+        # Prefer a vertical that already crosses the channel
+        set chosen $key
+        dict for {other terminal} $terminals {
+            if {[find $other] eq $root && [dict exists $throughs [lindex $terminal 1]]} {
+                set chosen $other
+                break
+            }
+        }
+        lassign [dict get $terminals $chosen] - x row
+        if {[dict exists $throughs $x]} { set row both }
+        lappend connections [list $net $x $row $chosen]
+        dict set stubbed $chosen 1
+        lappend xs $x
+    }
+    dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
 # Track of each net
-# Nets that do not overlap share a track; the DIV side takes its mirror's track.
-
-set spans [dict create]
-set uses [dict create]
-foreach slot $slots {
-    lassign $slot x net rows
-    dict lappend uses $net $rows
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set spans $net [list $x $x]
-    }
-}
+# Nets that do not overlap share a track, and the DIV side takes its mirror's track. Long
+# nets go on tracks of their own above the short ones, to keep them off the reset loop.
 set routed {}
 dict for {net span} $spans {
-    set list [dict get $uses $net]
-    if {[llength $list] == 1 && [lindex $list 0] eq "both" && $net ni $ports} continue
     lassign $span low high
     set low [expr {$low - 0.165}]
     set high [expr {max($high + 0.165, $low + 0.8)}]
@@ -394,15 +497,15 @@ proc track_free {track low high} {
     return 1
 }
 
-foreach item $routed {
-    lassign $item net low high
+proc assign {net low high first} {
+    global track_use track_of partner
     set chosen -1
     if {[dict exists $partner $net] && [dict exists $track_of [dict get $partner $net]]} {
         set wanted [dict get $track_of [dict get $partner $net]]
-        if {[track_free $wanted $low $high]} { set chosen $wanted }
+        if {$wanted >= $first && [track_free $wanted $low $high]} { set chosen $wanted }
     }
     if {$chosen < 0} {
-        for {set t 0} {$t < [llength $track_use]} {incr t} {
+        for {set t $first} {$t < [llength $track_use]} {incr t} {
             if {[track_free $t $low $high]} { set chosen $t; break }
         }
     }
@@ -413,8 +516,19 @@ foreach item $routed {
     lset track_use $chosen [concat [lindex $track_use $chosen] [list [list $low $high]]]
     dict set track_of $net $chosen
 }
+
+set long_net 60.0
+foreach item $routed {
+    lassign $item net low high
+    if {$high - $low <= $long_net} { assign $net $low $high 0 }
+}
+set short_tracks [llength $track_use]
+foreach item $routed {
+    lassign $item net low high
+    if {$high - $low > $long_net} { assign $net $low $high $short_tracks }
+}
 set tracks [llength $track_use]
-puts "pfd: [llength $routed] nets on $tracks tracks"
+puts "pfd: [llength $routed] nets on $tracks tracks ($short_tracks short), [llength $bars] bars"
 
 # Rows
 # The n row hangs from y = 0 and the p row stands on the channel's top.
@@ -511,57 +625,80 @@ proc rail {row x} {
     }
 }
 
+# Take a gate tied to a supply straight to that supply's rail
+# The slot is this column's own, so the stub may cross the channel and the other row.
+proc supply_gate {pnet nnet x c} {
+    global y_vdd y_vss
+    set net [expr {$pnet ne "" ? $pnet : $nnet}]
+    set ends {}
+    if {$pnet ne ""} { lappend ends [terminal p gate $x $c] }
+    if {$nnet ne ""} { lappend ends [terminal n gate $x $c] }
+    set rail [expr {$net eq "VDD" ? $y_vdd : $y_vss}]
+    lappend ends [expr {$net eq "VDD" ? $rail + 0.16 : $rail - 0.16}]
+    stub $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+    via1_at $x $rail
+}
+
 puts "pfd: placing devices"
-foreach column $columns {
+for {set index 0} {$index < [llength $columns]} {incr index} {
+    set column [lindex $columns $index]
     set c [dict get $column x]
-    switch [dict get $column kind] {
-        tie {
-            set x [expr {$c - 0.22}]
-            set y [track_y VDD]
-            via1_at $x $y_vdd
-            stub $x [expr {$y - 0.185}] [expr {$y_vdd + 0.16}]
-            tap_via VDD $x 0
-            set x [expr {$c + 0.22}]
-            set y [track_y VSS]
-            via1_at $x $y_vss
-            stub $x [expr {$y_vss - 0.16}] [expr {$y + 0.185}]
-            tap_via VSS $x 0
+    if {[dict get $column kind] eq "rc"} {
+        lappend rc_parts [list $c [dict get $column top] [dict get $column ramp]]
+        continue
+    }
+    lassign [device_nets $column] pg pl pr ng nl nr
+    foreach row {p n} {
+        set device [dict get $column $row]
+        if {$device ne {}} { device $row $device $c }
+    }
+    foreach position [slot_positions $column] kind {gate left right} slot {g l r} \
+        pnet [list $pg $pl $pr] nnet [list $ng $nl $nr] {
+        if {$kind ne "gate" && $pnet eq "VDD"} { rail p $position }
+        if {$kind ne "gate" && $nnet eq "VSS"} { rail n $position }
+        if {$kind eq "gate" && ($pnet in {VDD VSS} || $nnet in {VDD VSS})} {
+            supply_gate $pnet $nnet $position $c
+            continue
         }
-        rc {
-            lappend rc_parts [list $c [dict get $column top] [dict get $column ramp]]
-        }
-        device {
-            lassign [device_nets $column] pg pl pr ng nl nr
-            foreach row {p n} {
-                set device [dict get $column $row]
-                if {$device ne {}} { device $row $device $c }
-            }
-            foreach position [slot_positions $column] kind {gate left right} \
-                pnet [list $pg $pl $pr] nnet [list $ng $nl $nr] {
-                set ends {}
-                if {$pnet eq "VDD" && $kind ne "gate"} {
-                    rail p $position
-                    set pnet ""
-                }
-                if {$nnet eq "VSS" && $kind ne "gate"} {
-                    rail n $position
-                    set nnet ""
-                }
-                if {$pnet ne ""} { set top [terminal p $kind $position $c] }
-                if {$nnet ne ""} { set bottom [terminal n $kind $position $c] }
-                if {$pnet ne "" && $nnet ne ""} {
-                    stub $position $bottom $top
-                    tap_via $pnet $position 0
-                } elseif {$pnet ne ""} {
-                    stub $position [expr {[track_y $pnet] - 0.185}] $top
-                    tap_via $pnet $position 0
-                } elseif {$nnet ne ""} {
-                    stub $position $bottom [expr {[track_y $nnet] + 0.185}]
-                    tap_via $nnet $position 0
-                }
-            }
+        if {[dict exists $throughs $position]} {
+            set top [terminal p $kind $position $c]
+            set bottom [terminal n $kind $position $c]
+            stub $position $bottom $top
         }
     }
+}
+
+# Bars between neighbouring strips of one net
+foreach bar $bars {
+    lassign $bar row x1 x2 width
+    if {$row eq "p"} {
+        set y [expr {$strip_p + $width}]
+        rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.23}] [expr {$x2 + 0.115}] $y
+    } else {
+        set y [expr {$strip_n - $width}]
+        rect metal1 [expr {$x1 - 0.115}] $y [expr {$x2 + 0.115}] [expr {$y + 0.23}]
+    }
+}
+
+# Connections to the tracks
+foreach connection $connections {
+    lassign $connection net x row key
+    set y [track_y $net]
+    if {$row eq "both"} {
+        via2_at $x $y
+        continue
+    }
+    if {[string match rc* $key]} continue
+    set index [string range $key 1 [expr {[string first . $key] - 1}]]
+    set column [lindex $columns $index]
+    set kind [dict get {g gate l left r right} [string range $key end end]]
+    set end [terminal $row $kind $x [dict get $column x]]
+    if {$row eq "p"} {
+        stub $x [expr {$y - 0.185}] $end
+    } else {
+        stub $x $end [expr {$y + 0.185}]
+    }
+    via2_at $x $y
 }
 
 # Tracks
