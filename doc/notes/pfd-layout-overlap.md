@@ -1,0 +1,30 @@
+# Drawn PFD's reset overlap
+
+## What failed
+
+On the extracted layout the reset overlap is 610 ps at tt, 762 ps at ss and 483 ps at ff, against 150 to 400 ps. The schematic without wire loads gives 302, 392 and 238 ps with the same bench, so the wiring roughly doubles the overlap at every corner.
+
+## Cause
+
+The overlap is the time that the reset loop takes to go round once: the flop output rises, the selector pulls su1 (or sd1) low, the NOR raises rstu, the clear inverter pulls clrbu low, n2 rises and the flop output falls. On the extraction these nets carry 12 to 41 fF of wiring each, where the schematic's estimates were 1 to 3 fF. Every terminal of a net reaches the channel on its own stub, each net runs along a metal3 track whose neighbours couple to it over its whole length, and the row is long (218 columns), so nets such as uq and clrbu span 70 to 100 um. Summed over one loop this is about 130 fF, and the overlap at ss grows by about 2.8 ps for each fF of it.
+
+The schematic has only 8.5 ps of margin at ss without any wiring. At that rate no layout of this reset loop can hold the row at ss, since even a compact one would add several fF to each of the five nets. The row needs a faster reset loop in the schematic as well as a layout with short loop nets.
+
+## Attempts
+
+Each attempt was extracted and run with the pfd bench at ss. The sizing steps changed circuits/pfd.sp and the script together, and were taken back afterwards because they did not mend the row.
+
+| Attempt | Change | Extracted, ss | Schematic, ss |
+|---|---|---|---|
+| 1 | first layout: a track for every net including VDD and VSS, 0.28 um stubs, the middle block between the two reset NOR pairs | 855 ps (688 ps at tt) | 392 ps |
+| 2 | gates tied to a supply taken to its rail, 0.14 um stubs between pads, the arbiter and window logic moved to the left end so the reset pairs meet at the middle | 817 ps | 392 ps |
+| 3 | attempt 2 with the reset path upsized: selectors 2.52/5.04 um, NOR pull-ups 5.04 um, clear inverters 5.04/10.08 um | 702 ps | 363 ps |
+| 4 | attempt 3 with metal1 bars between neighbouring strips of one net (85 bars, 111 routed nets instead of 159) and long nets on their own tracks | 661 ps | 363 ps |
+| 5 | attempt 4 with the track pitch raised from 0.68 to 1.02 um | 686 ps | 363 ps |
+| 6 | attempt 4 with the whole loop upsized: flop X2 2.52/3.78 um and X5 5.04/5.04 um, selectors 3.36/6.72 um, NOR pull-ups 7.56 um, clear inverters 7.56/15.12 um | 612 ps | 326 ps |
+
+The committed layout is attempt 4 with the schematic's own sizing, which gives the figures above. Upsizing helps the extraction more than the schematic, because it drives wiring that the schematic lacks, but even the largest step left the schematic at 326 ps and the extraction at 612 ps. Spreading the tracks cost more in stub length than it saved in coupling.
+
+## Runs
+
+`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing. The wiring figures are the sums of the extracted capacitances on each net.
