@@ -1,17 +1,11 @@
 # Phase detector layout
 
-# Every device is one finger of the kit's generator. The p devices sit in a row above a
-# channel and the n devices in a row below it. Each terminal reaches its net on a metal2
-# stub at one of three slots of its column (gate, left, right), and each net runs along the
-# channel on its own metal3 track. A p and an n device share a column where their slots
-# agree. The RC parts of the delay cells sit below the VSS rail.
-
+# Column pitch, slot offsets and track pitch
 set pitch 1.38
 set gate_offset 0.66
 set strip_offset 0.22
 set finger_max 5.04
 set track_pitch 0.68
-set cells {}
 set columns {}
 set rc_parts {}
 
@@ -277,7 +271,6 @@ set right_end [concat \
 proc extent {column} {
     global gate_offset
     if {[dict get $column kind] eq "rc"} { return {0.14 0.94} }
-    if {[dict get $column kind] eq "tie"} { return {0.36 0.36} }
     if {[dict exists $column flip] && [dict get $column flip]} {
         return [list 0.36 [expr {$gate_offset + 0.14}]]
     }
@@ -609,7 +602,7 @@ proc via2_at {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
 }
 
-proc tap_via {net x y} {
+proc tap_via {net x} {
     global track_of
     if {![dict exists $track_of $net]} return
     via2_at $x [track_y $net]
@@ -746,11 +739,11 @@ foreach part $rc_parts {
     rect metal1 [expr {$xt - 0.13}] [expr {$y_res + 0.29}] [expr {$xt + 0.13}] [expr {$y_res + 0.65}]
     via1_at $xt [expr {$y_res + 0.47}]
     stub $xt [expr {$y_res + 0.31}] [expr {[track_y $top] + 0.185}]
-    tap_via $top $xt 0
+    tap_via $top $xt
     rect metal1 [expr {$xr - 0.13}] [expr {$y_res - 0.65}] [expr {$xr + 0.13}] [expr {$y_res - 0.29}]
     via1_at $xr [expr {$y_res - 0.47}]
     stub $xr [expr {$y_res - 0.63}] [expr {[track_y $ramp] + 0.185}]
-    tap_via $ramp $xr 0
+    tap_via $ramp $xr
 
     # Capacitor, top plate on the right
     set cx [expr {$x0 - 3.6}]
