@@ -8,6 +8,17 @@ On the extracted layout the reset overlap is 610 ps at tt, 762 ps at ss and 483 
 
 The overlap is the time that the reset loop takes to go round once: the flop output rises, the selector pulls su1 (or sd1) low, the NOR raises rstu, the clear inverter pulls clrbu low, n2 rises and the flop output falls. On the extraction these nets carry 12 to 41 fF of wiring each, where the schematic's estimates were 1 to 3 fF. Every terminal of a net reaches the channel on its own stub, each net runs along a metal3 track whose neighbours couple to it over its whole length, and the row is long (218 columns), so nets such as uq and clrbu span 70 to 100 um. Summed over one loop this is about 130 fF, and the overlap at ss grows by about 2.8 ps for each fF of it.
 
+Every stage of the loop takes about twice as long on the extraction, so no single stage is to blame:
+
+| Stage at ss | Schematic | Extracted layout |
+|---|---|---|
+| uq rises to su1 falls | 90 ps | 194 ps |
+| later of su1 and sd1 to rstu rises | 78 ps | 160 ps |
+| rstu rises to clrbu falls | 64 ps | 130 ps |
+| clrbu falls to n2 rises | 81 ps | 152 ps |
+| n2 rises to uq falls | 87 ps | 168 ps |
+| uq high | 400 ps | 804 ps |
+
 The schematic has only 8.5 ps of margin at ss without any wiring. At that rate no layout of this reset loop can hold the row at ss, since even a compact one would add several fF to each of the five nets. The row needs a faster reset loop in the schematic as well as a layout with short loop nets.
 
 ## Attempts
@@ -27,4 +38,4 @@ The committed layout is attempt 4 with the schematic's own sizing, which gives t
 
 ## Runs
 
-`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing. The wiring figures are the sums of the extracted capacitances on each net.
+`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing. The wiring figures are the sums of the extracted capacitances on each net. The stage delays are the crossings of half the supply in the fifth cycle of the same bench, run once more on the schematic and on the extraction of `signoff run signoff/pfd.toml` with the loop's inner nets saved.
