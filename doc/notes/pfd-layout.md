@@ -50,6 +50,6 @@ The pfd bench (benches/bench_pfd.py) drives REF from 50 Ohm with 200 ps edges an
 | ss | 391.5 ps | 762.1 ps | 150 to 400 ps |
 | ff | 238.2 ps | 483.0 ps | 150 to 400 ps |
 
-The extracted layout misses the row at every corner. The cause and the attempts are in the note on the drawn PFD's reset overlap. The extracted figures come from `signoff sim signoff/pfd.toml pfd --corner C` on the layout of commit 43f35cb, and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The bench takes 64 to 73 CPU s a corner on the extraction and 56 to 70 CPU s on the schematic.
+The extracted layout misses the row at every corner. The cause and the attempts are in the note on the drawn PFD's reset overlap. The extracted figures come from `signoff run signoff/pfd.toml` at commit 0aac5d0 (the same as `signoff sim` gave at 43f35cb), and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The bench takes 55 to 73 CPU s a corner on the extraction and 56 to 70 CPU s on the schematic.
 
 The extraction also slows REFCK. Its falling edge comes 0.84 ns after REF's at ss (0.29 ns in the schematic), which is later than the pump bench waits for it when it samples EARLY.
