@@ -6,8 +6,8 @@ set gate_offset 0.66
 set strip_offset 0.22
 set finger_max 5.04
 set track_pitch 0.68
-set columns {}
-set rc_parts {}
+set track_ys [dict create]
+set rail_ys {}
 
 proc grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -168,14 +168,16 @@ proc best_turns {columns} {
 
 # Subcircuits of the block
 
-proc flop {name ck clrb q} {
+proc flop {name ck clrb rst q {wrn 2.52} {wrp 5.04}} {
     set n ${name}_
     concat [gate [nand2 ${n}x1 ${n}n4 ${n}n2 ${n}n1]] \
         [gate [nand3 ${n}x2 $ck $clrb ${n}n1 ${n}n2 1.68 2.52]] \
         [gate [nand3 ${n}x3 ${n}n2 $ck ${n}n4 ${n}n3]] \
         [gate [nand2 ${n}x4 ${n}n3 $clrb ${n}n4]] \
-        [gate [nand2 ${n}x5 ${n}n2 ${n}qb $q 3.36 3.36]] \
-        [gate [nand3 ${n}x6 $clrb ${n}n3 $q ${n}qb 2.52 2.52]]
+        [gate [nand3 ${n}x6 $clrb ${n}n3 $q ${n}qb 2.52 2.52]] \
+        [gate [list [list p $wrp $rst VDD ${n}pm] [list n $wrn $rst $q VSS] \
+            [list p 3.36 ${n}qb ${n}pm $q] [list n 3.36 ${n}qb ${n}mid VSS] \
+            [list p 3.36 ${n}n2 ${n}pm $q] [list n 3.36 ${n}n2 $q ${n}mid]]]
 }
 
 proc dff {name ck d q} {
@@ -207,39 +209,42 @@ proc delay {name in out} {
         [gate [inv ${n}o1 $out 1.26 2.52]]
 }
 
-# Input path, state flop, outputs and reset of one side
+# Loop row: state flop, its selectors and the reset NOR pair of one side
 # The DIV side is the same list, mirrored about the middle of the block.
+proc loop_side {state clock clearb reset q own other ownsel othersel far ownnor othernor select selected} {
+    concat [flop $state $clock $clearb $reset $q 5.04 5.04] \
+        [gate [inv $reset $clearb 3.78 5.04]] \
+        [gate [nor2 ${reset}ca $reset $select $selected]] \
+        [gate [aoi22 ${own}g {*}$ownsel $own 2.52 3.36]] \
+        [gate [aoi22 ${other}g {*}$othersel $other 2.52 3.36]] \
+        [gate [nor2 $othernor $far $own $reset 0.42 4.2]] \
+        [gate [nor2 $ownnor $own $far $reset 0.42 4.2]]
+}
 
-proc side {in buf inner clock state clearb q out outb own other arbiter ownsel othersel arbsel far reset ownnor othernor select selected} {
+# Top row: input buffer, outputs and arbiter selector of one side
+proc top_side {in buf inner clock q out outb arbiter arbsel} {
     concat [gate [inv $in $buf 10 40]] \
         [gate [inv $buf $inner 0.84 1.68]] \
         [gate [inv $inner $clock]] \
-        [outpair ${state}o $q $out $outb] \
-        [flop $state $inner $clearb $q] \
-        [gate [aoi22 ${arbiter}g {*}$arbsel $arbiter]] \
-        [gate [aoi22 ${other}g {*}$othersel $other 1.68 3.36]] \
-        [gate [aoi22 ${own}g {*}$ownsel $own 1.68 3.36]] \
-        [gate [nor2 ${reset}ca $reset $select $selected]] \
-        [gate [inv $reset $clearb 2.52 5.04]] \
-        [gate [nor2 $othernor $far $own $reset 0.42 2.52]] \
-        [gate [nor2 $ownnor $own $far $reset 0.42 2.52]]
+        [outpair ${arbiter}o $q $out $outb] \
+        [gate [aoi22 ${arbiter}g {*}$arbsel $arbiter]]
 }
 
-set left [side REF refb refi rckb xuf clrbu uq UP UPB su1 su2 su3 \
-    {uq VDD VSS VSS} {uq VDD VSS VSS} {uq VDD VSS VSS} sd1 rstu xru1 xru2 modeb clrba]
-set right [side DIV divb divi dckb xdf clrbd dq DN DNB sd2 sd1 sd3 \
-    {dq VDD VSS VSS} {dq modeb divd mode} {dq modeb hq mode} su2 rstd xrd2 xrd1 VDD cad]
-if {[llength $left] != [llength $right]} { error "the two sides differ" }
+set rows {top loop bottom}
+dict set row_parts top left [top_side REF refb refi rckb uq UP UPB su3 {uq VDD VSS VSS}]
+dict set row_parts top right [top_side DIV divb divi dckb dq DN DNB sd3 {dq modeb hq mode}]
+dict set row_parts loop left [loop_side xuf refi clrbu rstu uq su1 su2 {uq VDD VSS VSS} {uq VDD VSS VSS} sd1 xru1 xru2 modeb clrba]
+dict set row_parts loop right [loop_side xdf divi clrbd rstd dq sd2 sd1 {dq VDD VSS VSS} {dq modeb divd mode} su2 xrd2 xrd1 VDD cad]
+dict set row_parts bottom left {}
+dict set row_parts bottom right {}
 
-# Mode latch, REFCK buffer, arbiter, EARLY latch and the window
-set left_end [concat \
+# Mode latch, REFCK buffer, arbiter and EARLY latch
+dict set row_parts top left_end [concat \
     [gate [list [list n 0.42 rckb LIN lm] [list p 0.42 refi LIN lm]]] \
     [gate [list [list n 0.42 refi mode lm] [list p 0.42 rckb mode lm]]] \
     [gate [inv lm modeb]] \
     [gate [inv modeb mode 0.84 1.68]] \
     [gate [inv rckb REFCK 1.26 2.52]] \
-    [delay xwd anyq late] \
-    [dff xwf rstw late PWIN] \
     [gate [nor2 xmu su3 mgd mgu]] \
     [gate [list [list p 0.84 mgu VDD egub] [list n 0.42 mgu mgd egub]]] \
     [gate [list [list p 0.84 mgd VDD egdb] [list n 0.42 mgd mgu egdb]]] \
@@ -247,21 +252,28 @@ set left_end [concat \
     [gate [nand2 xeu egub eb e]] \
     [gate [nand2 xed egdb e eb]] \
     [gate [inv eb EARLY]] \
-    [gate [inv e earlydummy]] \
-    [gate [inv refi afd 2.94 3.36]]]
+    [gate [inv e earlydummy]]]
 
-# Loads on both clears and on both reset inputs, about the middle
-# HF takes UF's clear, so it sits next to the middle, and HF's dummy on DF's clear faces it.
-set middle [concat \
-    [flop xhf divh clrbu hq] \
+# HF and the window flop's clock between the clears, with their dummies facing them
+dict set row_parts top middle [concat \
     [gate [inv clrbu rstwd]] \
-    [gate [nand2 xwa su1 sd1 anyq]] \
-    [gate [inv clrbd rstw]] \
-    [gate [inv clrbd hfd 5.04 5.88]]]
+    [flop xhf divh clrbu rstu hq 1.26 2.52] \
+    [gate [inv rstd hrd 1.26 2.52]] \
+    [gate [inv clrbd hfd 5.04 5.88]] \
+    [gate [inv clrbd rstw]]]
+dict set row_parts top right_end {}
+dict set row_parts loop left_end {}
+dict set row_parts loop middle [gate [nand2 xwa su1 sd1 anyq]]
+dict set row_parts loop right_end {}
 
-# Linear-mode flop and the delay D
-set right_end [concat \
-    [flop xaf divi clrba aq] \
+# Window delay and flop, AF and the delay D
+dict set row_parts bottom left_end [concat \
+    [gate [inv refi afd 2.94 3.36]] \
+    [delay xwd anyq late] \
+    [dff xwf rstw late PWIN]]
+dict set row_parts bottom middle {}
+dict set row_parts bottom right_end [concat \
+    [flop xaf divi clrba VSS aq] \
     [delay xha aq divh] \
     [delay xhb divh divd] \
     [gate [inv divd hbd 0.84 1.68]]]
@@ -276,10 +288,6 @@ proc extent {column} {
     }
     return [list [expr {$gate_offset + 0.14}] 0.36]
 }
-
-set last_x [expr {-$pitch}]
-set last_right -1.0
-set rc_end -100.0
 
 proc place {column} {
     global last_x last_right rc_end pitch columns
@@ -296,46 +304,63 @@ proc place {column} {
     set last_right [expr {$x + $after}]
 }
 
-puts "pfd: [llength $left] columns a side, [llength $left_end] + [llength $middle] + [llength $right_end] others"
-
-foreach column $left_end { place $column }
-set core_start [llength $columns]
-foreach column $left { place $column }
-set core_end [llength $columns]
-foreach column $middle { place $column }
-
-# Mirror the DIV side about the middle
-set first_right [dict create kind device flip 1]
-lassign [extent $first_right] before after
-set first_x [grid [expr {max($last_x + $pitch, $last_right + 0.16 + $before)}]]
-set axis2 [expr {[dict get [lindex $columns [expr {$core_end - 1}]] x] + $first_x}]
+# Place each row with its middle at x = 0
 set partner [dict create]
-set count [llength $right]
-for {set j 0} {$j < $count} {incr j} {
-    set index [expr {$count - 1 - $j}]
-    set mirror [lindex $columns [expr {$core_start + $index}]]
-    set column [lindex $right $index]
-    dict set column flip 1
-    dict set column x [grid [expr {$axis2 - [dict get $mirror x]}]]
-    lappend columns $column
-    foreach row {p n} {
-        set a [dict get $mirror $row]
-        set b [dict get $column $row]
-        foreach k {2 3 4} {
-            set na [lindex $a $k]
-            set nb [lindex $b $k]
-            if {$na eq "" || $na in {VDD VSS} || $nb in {VDD VSS}} continue
-            if {![dict exists $partner $na]} { dict set partner $na $nb }
-            if {![dict exists $partner $nb]} { dict set partner $nb $na }
-        }
+foreach level $rows {
+    set columns {}
+    set last_x [expr {-$pitch}]
+    set last_right -1.0
+    set rc_end -100.0
+    set left [dict get $row_parts $level left]
+    set right [dict get $row_parts $level right]
+    if {[llength $left] != [llength $right]} { error "the two sides of the $level row differ" }
+    foreach column [dict get $row_parts $level left_end] { place $column }
+    set core_start [llength $columns]
+    foreach column $left { place $column }
+    set core_end [llength $columns]
+    set axis2 [expr {2 * $last_x + $pitch}]
+    foreach column [dict get $row_parts $level middle] { place $column }
+
+    # Mirror the DIV side about the middle
+    if {[llength $right] > 0} {
+        set first_right [dict create kind device flip 1]
+        lassign [extent $first_right] before after
+        set first_x [grid [expr {max($last_x + $pitch, $last_right + 0.16 + $before)}]]
+        set axis2 [expr {[dict get [lindex $columns [expr {$core_end - 1}]] x] + $first_x}]
     }
-    set last_x [dict get $column x]
-    set last_right [expr {$last_x + 0.80}]
+    set count [llength $right]
+    for {set j 0} {$j < $count} {incr j} {
+        set index [expr {$count - 1 - $j}]
+        set mirror [lindex $columns [expr {$core_start + $index}]]
+        set column [lindex $right $index]
+        dict set column flip 1
+        dict set column x [grid [expr {$axis2 - [dict get $mirror x]}]]
+        lappend columns $column
+        foreach row {p n} {
+            set a [dict get $mirror $row]
+            set b [dict get $column $row]
+            foreach k {2 3 4} {
+                set na [lindex $a $k]
+                set nb [lindex $b $k]
+                if {$na eq "" || $na in {VDD VSS} || $nb in {VDD VSS}} continue
+                if {![dict exists $partner $na]} { dict set partner $na $nb }
+                if {![dict exists $partner $nb]} { dict set partner $nb $na }
+            }
+        }
+        set last_x [dict get $column x]
+        set last_right [expr {$last_x + 0.80}]
+    }
+    foreach column [dict get $row_parts $level right_end] { place $column }
+
+    set shift [grid [expr {-$axis2 / 2}]]
+    set placed {}
+    foreach column $columns {
+        dict set column x [expr {[dict get $column x] + $shift}]
+        lappend placed $column
+    }
+    set row_columns($level) $placed
+    puts "pfd: $level row, [llength $placed] columns from [dict get [lindex $placed 0] x] to [dict get [lindex $placed end] x] um"
 }
-foreach column $right_end { place $column }
-set row_left [expr {[dict get [lindex $columns 0] x] - 1.2}]
-set row_right [expr {[dict get [lindex $columns end] x] + 1.2}]
-puts "pfd: [llength $columns] columns over [format %.1f [expr {$row_right - $row_left}]] um"
 
 set ports {VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK}
 
@@ -369,11 +394,6 @@ proc slot_positions {column} {
 # Gates and strips that need the channel are terminals. A p and an n terminal in one slot
 # are joined by a vertical, and neighbouring strips of one net by a metal1 bar at their far
 # ends. Each joined group then needs one connection to its net's track.
-set terminals [dict create]
-set parent [dict create]
-set throughs [dict create]
-set bars {}
-
 proc find {key} {
     global parent
     while {[dict get $parent $key] ne $key} { set key [dict get $parent $key] }
@@ -393,94 +413,130 @@ proc add_terminal {key net x row} {
     dict set parent $key $key
 }
 
-set last_strip [dict create p {} n {}]
-for {set index 0} {$index < [llength $columns]} {incr index} {
-    set column [lindex $columns $index]
-    set x [dict get $column x]
-    if {[dict get $column kind] eq "rc"} {
-        add_terminal rc$index.top [dict get $column top] $x n
-        add_terminal rc$index.ramp [dict get $column ramp] [expr {$x + 0.8}] n
-        set last_strip [dict create p {} n {}]
-        continue
-    }
-    lassign [device_nets $column] pg pl pr ng nl nr
-    lassign [slot_positions $column] gx lx rx
-    foreach row {p n} rail {VDD VSS} nets [list [list $pg $pl $pr] [list $ng $nl $nr]] {
-        if {[dict get $column $row] eq {}} continue
-        lassign $nets g l r
-        if {$g ni {VDD VSS}} { add_terminal $row$index.g $g $gx $row }
-        if {$l ne $rail} { add_terminal $row$index.l $l $lx $row }
-        if {$r ne $rail} { add_terminal $row$index.r $r $rx $row }
+set net_rows [dict create]
+foreach level $rows {
+    set columns $row_columns($level)
+    set terminals [dict create]
+    set parent [dict create]
+    set throughs [dict create]
+    set bars {}
+    set last_strip [dict create p {} n {}]
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        set column [lindex $columns $index]
+        set x [dict get $column x]
+        if {[dict get $column kind] eq "rc"} {
+            add_terminal rc$index.top [dict get $column top] $x n
+            add_terminal rc$index.ramp [dict get $column ramp] [expr {$x + 0.8}] n
+            set last_strip [dict create p {} n {}]
+            continue
+        }
+        lassign [device_nets $column] pg pl pr ng nl nr
+        lassign [slot_positions $column] gx lx rx
+        foreach row {p n} rail {VDD VSS} nets [list [list $pg $pl $pr] [list $ng $nl $nr]] {
+            if {[dict get $column $row] eq {}} continue
+            lassign $nets g l right
+            if {$g ni {VDD VSS}} { add_terminal $row$index.g $g $gx $row }
+            if {$l ne $rail} { add_terminal $row$index.l $l $lx $row }
+            if {$right ne $rail} { add_terminal $row$index.r $right $rx $row }
 
-        # Bar to the strip on the left
-        set previous [dict get $last_strip $row]
-        if {$previous ne {} && $l ne $rail} {
-            lassign $previous key net width px
+            # Bar to the strip on the left
+            set previous [dict get $last_strip $row]
+            if {$previous ne {} && $l ne $rail} {
+                lassign $previous key net width px
+                set device [dict get $column $row]
+                if {$net eq $l && $lx - $px < 3.0} {
+                    join_keys $key $row$index.l
+                    lappend bars [list $row $px $lx [expr {min($width, [lindex $device 1])}]]
+                }
+            }
             set device [dict get $column $row]
-            if {$net eq $l && $lx - $px < 3.0} {
-                join_keys $key $row$index.l
-                lappend bars [list $row $px $lx [expr {min($width, [lindex $device 1])}]]
+            if {$right ne $rail} {
+                dict set last_strip $row [list $row$index.r $right [lindex $device 1] $rx]
+            } else {
+                dict set last_strip $row {}
             }
         }
-        set device [dict get $column $row]
-        if {$r ne $rail} {
-            dict set last_strip $row [list $row$index.r $r [lindex $device 1] $rx]
-        } else {
-            dict set last_strip $row {}
+        foreach slot {g l r} position [list $gx $lx $rx] {
+            if {[dict exists $terminals p$index.$slot] && [dict exists $terminals n$index.$slot]} {
+                join_keys p$index.$slot n$index.$slot
+                dict set throughs $position [list p$index.$slot n$index.$slot]
+            }
         }
     }
-    foreach slot {g l r} position [list $gx $lx $rx] {
-        if {[dict exists $terminals p$index.$slot] && [dict exists $terminals n$index.$slot]} {
-            join_keys p$index.$slot n$index.$slot
-            dict set throughs $position [list p$index.$slot n$index.$slot]
-        }
+    set groups [dict create]
+    dict for {key terminal} $terminals {
+        lassign $terminal net
+        dict set groups $net [find $key] $key
+        if {$net ni {VDD VSS}} { dict lappend net_rows $net $level }
     }
+    foreach name {terminals parent throughs bars groups} { set row_${name}($level) [set $name] }
 }
 
-# One connection for each group of a net
-set groups [dict create]
-dict for {key terminal} $terminals {
-    lassign $terminal net
-    dict set groups $net [find $key] $key
-}
-set connections {}
-set spans [dict create]
-set stubbed [dict create]
-dict for {net members} $groups {
-    if {[dict size $members] < 2 && $net ni $ports} continue
-    set xs {}
-    dict for {root key} $members {
-        # Prefer a vertical that already crosses the channel
-        set chosen $key
-        dict for {other terminal} $terminals {
-            if {[find $other] eq $root && [dict exists $throughs [lindex $terminal 1]]} {
-                set chosen $other
-                break
+# One connection for each group of a net, and a track for every net that needs one
+foreach level $rows {
+    foreach name {terminals parent throughs groups} { set $name [set row_${name}($level)] }
+    set connections {}
+    set spans [dict create]
+    dict for {net members} $groups {
+        set shared [expr {[llength [lsort -unique [dict get $net_rows $net]]] > 1}]
+        if {[dict size $members] < 2 && $net ni $ports && !$shared} continue
+        set xs {}
+        dict for {root key} $members {
+            # Prefer a vertical that already crosses the channel
+            set chosen $key
+            dict for {other terminal} $terminals {
+                if {[find $other] eq $root && [dict exists $throughs [lindex $terminal 1]]} {
+                    set chosen $other
+                    break
+                }
             }
+            lassign [dict get $terminals $chosen] - x row
+            if {[dict exists $throughs $x]} { set row both }
+            lappend connections [list $net $x $row $chosen]
+            lappend xs $x
         }
-        lassign [dict get $terminals $chosen] - x row
-        if {[dict exists $throughs $x]} { set row both }
-        lappend connections [list $net $x $row $chosen]
-        dict set stubbed $chosen 1
-        lappend xs $x
+        dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set row_connections($level) $connections
+    set row_spans($level) $spans
 }
+
+# Metal4 risers between rows
+# A net on several rows rises where its tracks overlap, or between their nearest ends.
+set risers [dict create]
+set riser_list {}
+foreach net [lsort [dict keys $net_rows]] {
+    set on [lsort -unique [dict get $net_rows $net]]
+    if {[llength $on] < 2} continue
+    set indices [lmap level $on { lsearch $rows $level }]
+    set first [tcl::mathfunc::min {*}$indices]
+    set last [tcl::mathfunc::max {*}$indices]
+    set lows [lmap level $on { lindex [dict get $row_spans($level) $net] 0 }]
+    set highs [lmap level $on { lindex [dict get $row_spans($level) $net] 1 }]
+    set low [tcl::mathfunc::max {*}$lows]
+    set high [tcl::mathfunc::min {*}$highs]
+    set x [grid [expr {($low + $high) / 2}]]
+    for {set step 0} {$step < 200} {incr step} {
+        set trial [grid [expr {$x + (($step + 1) / 2) * 0.8 * ($step % 2 ? 1 : -1)}]]
+        set free 1
+        foreach other $riser_list {
+            lassign $other ox ofirst olast
+            if {abs($ox - $trial) < 0.8 && $first <= $olast && $last >= $ofirst} { set free 0; break }
+        }
+        if {$free} break
+    }
+    lappend riser_list [list $trial $first $last]
+    dict set risers $net [list $trial $on]
+    foreach level $on {
+        lassign [dict get $row_spans($level) $net] a b
+        dict set row_spans($level) $net [list [expr {min($a, $trial - 0.1)}] [expr {max($b, $trial + 0.1)}]]
+    }
+}
+puts "pfd: [dict size $risers] nets rise between rows"
 
 # Track of each net
 # Nets that do not overlap share a track, and the DIV side takes its mirror's track. Long
 # nets go on tracks of their own above the short ones, to keep them off the reset loop.
-set routed {}
-dict for {net span} $spans {
-    lassign $span low high
-    set low [expr {$low - 0.165}]
-    set high [expr {max($high + 0.165, $low + 0.8)}]
-    lappend routed [list $net $low $high]
-}
-set routed [lsort -real -index 1 $routed]
-set track_use {}
-set track_of [dict create]
-
 proc track_free {track low high} {
     global track_use
     foreach interval [lindex $track_use $track] {
@@ -511,32 +567,48 @@ proc assign {net low high first} {
 }
 
 set long_net 60.0
-foreach item $routed {
-    lassign $item net low high
-    if {$high - $low <= $long_net} { assign $net $low $high 0 }
+foreach level $rows {
+    set routed {}
+    dict for {net span} $row_spans($level) {
+        lassign $span low high
+        set low [expr {$low - 0.165}]
+        set high [expr {max($high + 0.165, $low + 0.8)}]
+        lappend routed [list $net $low $high]
+    }
+    set routed [lsort -real -index 1 $routed]
+    set track_use {}
+    set track_of [dict create]
+    foreach item $routed {
+        lassign $item net low high
+        if {$high - $low <= $long_net} { assign $net $low $high 0 }
+    }
+    foreach item $routed {
+        lassign $item net low high
+        if {$high - $low > $long_net} { assign $net $low $high 0 }
+    }
+    set row_track_of($level) $track_of
+    set row_tracks($level) [llength $track_use]
+    puts "pfd: $level row, [llength $routed] nets on [llength $track_use] tracks, [llength $row_bars($level)] bars"
 }
-set short_tracks [llength $track_use]
-foreach item $routed {
-    lassign $item net low high
-    if {$high - $low > $long_net} { assign $net $low $high $short_tracks }
-}
-set tracks [llength $track_use]
-puts "pfd: [llength $routed] nets on $tracks tracks ($short_tracks short), [llength $bars] bars"
 
-# Rows
-# The n row hangs from y = 0 and the p row stands on the channel's top.
-set y_n 0.0
-set y_p [grid [expr {1.2 + ($tracks - 1) * $track_pitch}]]
-set y_vdd [expr {$y_p + 6.45}]
-set y_vss [expr {$y_n - 6.2}]
-set gate_p [expr {$y_p + 0.18}]
-set strip_p [expr {$y_p + 0.50}]
-set gate_n [expr {$y_n - 0.165}]
-set strip_n [expr {$y_n - 0.44}]
+# Rows from the top down
+# In each row the n devices hang from y_n and the p devices stand on the channel's top.
+# Each row's n-well clears the p-taps of the row above by 1 um.
+set y_vdd 0.0
+set block_left 1e9
+set block_right -1e9
+foreach level $rows {
+    set y_p [expr {$y_vdd - 6.45}]
+    set y_n [grid [expr {$y_p - 1.2 - ($row_tracks($level) - 1) * $track_pitch}]]
+    set row_y($level) [list $y_n $y_p]
+    set y_vdd [expr {$y_n - 6.2 - 0.3 - 1.0 - 0.6}]
+    set block_left [expr {min($block_left, [dict get [lindex $row_columns($level) 0] x] - 2.2)}]
+    set block_right [expr {max($block_right, [dict get [lindex $row_columns($level) end] x] + 2.2)}]
+}
 
 proc track_y {net} {
-    global track_of track_pitch
-    expr {0.6 + [dict get $track_of $net] * $track_pitch}
+    global track_of track_pitch y_n
+    expr {$y_n + 0.6 + [dict get $track_of $net] * $track_pitch}
 }
 
 load pfd -silent
@@ -632,154 +704,190 @@ proc supply_gate {pnet nnet x c} {
     via1_at $x $rail
 }
 
+
 puts "pfd: placing devices"
-for {set index 0} {$index < [llength $columns]} {incr index} {
-    set column [lindex $columns $index]
-    set c [dict get $column x]
-    if {[dict get $column kind] eq "rc"} {
-        lappend rc_parts [list $c [dict get $column top] [dict get $column ramp]]
-        continue
-    }
-    lassign [device_nets $column] pg pl pr ng nl nr
-    foreach row {p n} {
-        set device [dict get $column $row]
-        if {$device ne {}} { device $row $device $c }
-    }
-    foreach position [slot_positions $column] kind {gate left right} slot {g l r} \
-        pnet [list $pg $pl $pr] nnet [list $ng $nl $nr] {
-        if {$kind ne "gate" && $pnet eq "VDD"} { rail p $position }
-        if {$kind ne "gate" && $nnet eq "VSS"} { rail n $position }
-        if {$kind eq "gate" && ($pnet in {VDD VSS} || $nnet in {VDD VSS})} {
-            supply_gate $pnet $nnet $position $c
+foreach level $rows {
+    set columns $row_columns($level)
+    set throughs $row_throughs($level)
+    set track_of $row_track_of($level)
+    lassign $row_y($level) y_n y_p
+    set y_vdd [expr {$y_p + 6.45}]
+    set y_vss [expr {$y_n - 6.2}]
+    set gate_p [expr {$y_p + 0.18}]
+    set strip_p [expr {$y_p + 0.50}]
+    set gate_n [expr {$y_n - 0.165}]
+    set strip_n [expr {$y_n - 0.44}]
+    set rc_parts {}
+
+    # Devices and their verticals
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        set column [lindex $columns $index]
+        set c [dict get $column x]
+        if {[dict get $column kind] eq "rc"} {
+            lappend rc_parts [list $c [dict get $column top] [dict get $column ramp]]
             continue
         }
-        if {[dict exists $throughs $position]} {
-            set top [terminal p $kind $position $c]
-            set bottom [terminal n $kind $position $c]
-            stub $position $bottom $top
+        lassign [device_nets $column] pg pl pr ng nl nr
+        foreach row {p n} {
+            set device [dict get $column $row]
+            if {$device ne {}} { device $row $device $c }
+        }
+        foreach position [slot_positions $column] kind {gate left right} slot {g l r} \
+            pnet [list $pg $pl $pr] nnet [list $ng $nl $nr] {
+            if {$kind ne "gate" && $pnet eq "VDD"} { rail p $position }
+            if {$kind ne "gate" && $nnet eq "VSS"} { rail n $position }
+            if {$kind eq "gate" && ($pnet in {VDD VSS} || $nnet in {VDD VSS})} {
+                supply_gate $pnet $nnet $position $c
+                continue
+            }
+            if {[dict exists $throughs $position]} {
+                set top [terminal p $kind $position $c]
+                set bottom [terminal n $kind $position $c]
+                stub $position $bottom $top
+            }
         }
     }
-}
 
-# Bars between neighbouring strips of one net
-foreach bar $bars {
-    lassign $bar row x1 x2 width
-    if {$row eq "p"} {
-        set y [expr {$strip_p + $width}]
-        rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.23}] [expr {$x2 + 0.115}] $y
-    } else {
-        set y [expr {$strip_n - $width}]
-        rect metal1 [expr {$x1 - 0.115}] $y [expr {$x2 + 0.115}] [expr {$y + 0.23}]
+    # Bars between neighbouring strips of one net
+    foreach bar $row_bars($level) {
+        lassign $bar row x1 x2 width
+        if {$row eq "p"} {
+            set y [expr {$strip_p + $width}]
+            rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.23}] [expr {$x2 + 0.115}] $y
+        } else {
+            set y [expr {$strip_n - $width}]
+            rect metal1 [expr {$x1 - 0.115}] $y [expr {$x2 + 0.115}] [expr {$y + 0.23}]
+        }
     }
-}
 
-# Connections to the tracks
-foreach connection $connections {
-    lassign $connection net x row key
-    set y [track_y $net]
-    if {$row eq "both"} {
+    # Connections to the tracks
+    foreach connection $row_connections($level) {
+        lassign $connection net x row key
+        set y [track_y $net]
+        if {$row eq "both"} {
+            via2_at $x $y
+            continue
+        }
+        if {[string match rc* $key]} continue
+        set index [string range $key 1 [expr {[string first . $key] - 1}]]
+        set column [lindex $columns $index]
+        set kind [dict get {g gate l left r right} [string range $key end end]]
+        set end [terminal $row $kind $x [dict get $column x]]
+        if {$row eq "p"} {
+            stub $x [expr {$y - 0.185}] $end
+        } else {
+            stub $x $end [expr {$y + 0.185}]
+        }
         via2_at $x $y
-        continue
     }
-    if {[string match rc* $key]} continue
-    set index [string range $key 1 [expr {[string first . $key] - 1}]]
-    set column [lindex $columns $index]
-    set kind [dict get {g gate l left r right} [string range $key end end]]
-    set end [terminal $row $kind $x [dict get $column x]]
-    if {$row eq "p"} {
-        stub $x [expr {$y - 0.185}] $end
-    } else {
-        stub $x $end [expr {$y + 0.185}]
+
+    # Tracks
+    dict for {net track} $track_of {
+        lassign [dict get $row_spans($level) $net] low high
+        set low [expr {$low - 0.165}]
+        set high [expr {max($high + 0.165, $low + 0.8)}]
+        set y [track_y $net]
+        rect metal3 $low [expr {$y - 0.17}] $high [expr {$y + 0.17}]
+        dict set track_ys $net $level $y
     }
-    via2_at $x $y
+
+    # Rails, taps and the well
+    rect nwell [expr {$block_left - 0.4}] $y_p [expr {$block_right + 0.4}] [expr {$y_vdd + 0.6}]
+    foreach y [list $y_vdd $y_vss] diff {nsubdiff psubdiff} contact {nsubdiffcont psubdiffcont} {
+        rect $diff $block_left [expr {$y - 0.25}] $block_right [expr {$y + 0.25}]
+        rect $contact [expr {$block_left + 0.2}] [expr {$y - 0.085}] [expr {$block_right - 0.2}] [expr {$y + 0.085}]
+        rect locali [expr {$block_left + 0.1}] [expr {$y - 0.085}] [expr {$block_right - 0.1}] [expr {$y + 0.085}]
+        rect viali [expr {$block_left + 0.3}] [expr {$y - 0.085}] [expr {$block_right - 0.3}] [expr {$y + 0.085}]
+        rect metal1 $block_left [expr {$y - 0.3}] $block_right [expr {$y + 0.3}]
+    }
+    lappend rail_ys $y_vdd $y_vss
+
+    # Delay resistors and capacitors below the VSS rail
+    # The resistor is two segments of 18 um in series, so the cell stays low.
+    set y_res [expr {$y_vss - 1.81}]
+    foreach part $rc_parts {
+        lassign $part xt top ramp
+        set xr [expr {$xt + 0.8}]
+        set x0 [expr {$xt - 0.4}]
+        incr serial
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr$serial l 18 nx 2 guard 0
+        select cell xr$serial
+        rotate 90
+        move to [um $x0] [um [expr {$y_res - 0.59}]]
+        select clear
+
+        # Join the segments at the far end
+        rect metal1 [expr {$x0 + 20.11}] [expr {$y_res - 0.54}] [expr {$x0 + 22.13}] [expr {$y_res + 0.54}]
+
+        # Take both ends up to the channel
+        rect metal1 [expr {$xt - 0.13}] [expr {$y_res + 0.29}] [expr {$xt + 0.13}] [expr {$y_res + 0.65}]
+        via1_at $xt [expr {$y_res + 0.47}]
+        stub $xt [expr {$y_res + 0.31}] [expr {[track_y $top] + 0.185}]
+        tap_via $top $xt
+        rect metal1 [expr {$xr - 0.13}] [expr {$y_res - 0.65}] [expr {$xr + 0.13}] [expr {$y_res - 0.29}]
+        via1_at $xr [expr {$y_res - 0.47}]
+        stub $xr [expr {$y_res - 0.63}] [expr {[track_y $ramp] + 0.185}]
+        tap_via $ramp $xr
+
+        # Capacitor, top plate on the right
+        set cx [expr {$x0 - 3.6}]
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc$serial w 4.8 l 4.8
+        select cell xc$serial
+        sideways
+        move to [um [expr {$cx - 3.33}]] [um [expr {$y_vss - 5.9}]]
+        select clear
+        rect metal4 [expr {$cx + 2.5}] [expr {$y_res - 0.25}] [expr {$xr + 0.25}] [expr {$y_res + 0.25}]
+        rect metal3 [expr {$xr - 0.25}] [expr {$y_res - 0.25}] [expr {$xr + 0.25}] [expr {$y_res + 0.25}]
+        rect via3 [expr {$xr - 0.16}] [expr {$y_res - 0.16}] [expr {$xr + 0.16}] [expr {$y_res + 0.16}]
+        via2_at $xr $y_res
+        rect metal2 [expr {$xr - 0.14}] [expr {$y_res - 0.63}] [expr {$xr + 0.14}] [expr {$y_res + 0.185}]
+
+        # Bottom plate to the VSS rail
+        rect metal3 [expr {$cx - 2.5}] [expr {$y_vss - 0.8}] [expr {$cx - 1.5}] [expr {$y_vss + 0.25}]
+        rect metal2 [expr {$cx - 2.2}] [expr {$y_vss - 0.2}] [expr {$cx - 1.8}] [expr {$y_vss + 0.2}]
+        rect via2 [expr {$cx - 2.14}] [expr {$y_vss - 0.14}] [expr {$cx - 1.86}] [expr {$y_vss + 0.14}]
+        rect via1 [expr {$cx - 2.13}] [expr {$y_vss - 0.13}] [expr {$cx - 1.87}] [expr {$y_vss + 0.13}]
+    }
 }
 
-# Tracks
-dict for {net track} $track_of {
-    lassign [dict get $spans $net] low high
-    set low [expr {$low - 0.165}]
-    set high [expr {max($high + 0.165, $low + 0.8)}]
-    set y [track_y $net]
-    rect metal3 $low [expr {$y - 0.17}] $high [expr {$y + 0.17}]
+# Risers
+dict for {net riser} $risers {
+    lassign $riser x on
+    set ys [lmap level $on { dict get $track_ys $net $level }]
+    rect metal4 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach y $ys {
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
 }
 
-# Rails, taps and the well
-rect nwell [expr {$row_left - 0.4}] $y_p [expr {$row_right + 0.4}] [expr {$y_vdd + 0.6}]
-rect nsubdiff $row_left [expr {$y_vdd - 0.25}] $row_right [expr {$y_vdd + 0.25}]
-rect nsubdiffcont [expr {$row_left + 0.2}] [expr {$y_vdd - 0.085}] [expr {$row_right - 0.2}] [expr {$y_vdd + 0.085}]
-rect locali [expr {$row_left + 0.1}] [expr {$y_vdd - 0.085}] [expr {$row_right - 0.1}] [expr {$y_vdd + 0.085}]
-rect viali [expr {$row_left + 0.3}] [expr {$y_vdd - 0.085}] [expr {$row_right - 0.3}] [expr {$y_vdd + 0.085}]
-rect metal1 $row_left [expr {$y_vdd - 0.3}] $row_right [expr {$y_vdd + 0.3}]
-rect psubdiff $row_left [expr {$y_vss - 0.25}] $row_right [expr {$y_vss + 0.25}]
-rect psubdiffcont [expr {$row_left + 0.2}] [expr {$y_vss - 0.085}] [expr {$row_right - 0.2}] [expr {$y_vss + 0.085}]
-rect locali [expr {$row_left + 0.1}] [expr {$y_vss - 0.085}] [expr {$row_right - 0.1}] [expr {$y_vss + 0.085}]
-rect viali [expr {$row_left + 0.3}] [expr {$y_vss - 0.085}] [expr {$row_right - 0.3}] [expr {$y_vss + 0.085}]
-rect metal1 $row_left [expr {$y_vss - 0.3}] $row_right [expr {$y_vss + 0.3}]
-
-# Delay resistors and capacitors below the VSS rail
-# The resistor is two segments of 18 um in series, so the cell stays low.
-puts "pfd: [llength $rc_parts] delay RC parts"
-set y_res [expr {$y_vss - 1.81}]
-foreach part $rc_parts {
-    lassign $part xt top ramp
-    set xr [expr {$xt + 0.8}]
-    set x0 [expr {$xt - 0.4}]
-    incr serial
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr$serial l 18 nx 2 guard 0
-    select cell xr$serial
-    rotate 90
-    move to [um $x0] [um [expr {$y_res - 0.59}]]
-    select clear
-
-    # Join the segments at the far end
-    rect metal1 [expr {$x0 + 20.11}] [expr {$y_res - 0.54}] [expr {$x0 + 22.13}] [expr {$y_res + 0.54}]
-
-    # Take both ends up to the channel
-    rect metal1 [expr {$xt - 0.13}] [expr {$y_res + 0.29}] [expr {$xt + 0.13}] [expr {$y_res + 0.65}]
-    via1_at $xt [expr {$y_res + 0.47}]
-    stub $xt [expr {$y_res + 0.31}] [expr {[track_y $top] + 0.185}]
-    tap_via $top $xt
-    rect metal1 [expr {$xr - 0.13}] [expr {$y_res - 0.65}] [expr {$xr + 0.13}] [expr {$y_res - 0.29}]
-    via1_at $xr [expr {$y_res - 0.47}]
-    stub $xr [expr {$y_res - 0.63}] [expr {[track_y $ramp] + 0.185}]
-    tap_via $ramp $xr
-
-    # Capacitor, top plate on the right
-    set cx [expr {$x0 - 3.6}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc$serial w 4.8 l 4.8
-    select cell xc$serial
-    sideways
-    move to [um [expr {$cx - 3.33}]] [um [expr {$y_vss - 5.9}]]
-    select clear
-    rect metal4 [expr {$cx + 2.5}] [expr {$y_res - 0.25}] [expr {$xr + 0.25}] [expr {$y_res + 0.25}]
-    rect metal3 [expr {$xr - 0.25}] [expr {$y_res - 0.25}] [expr {$xr + 0.25}] [expr {$y_res + 0.25}]
-    rect via3 [expr {$xr - 0.16}] [expr {$y_res - 0.16}] [expr {$xr + 0.16}] [expr {$y_res + 0.16}]
-    via2_at $xr $y_res
-    rect metal2 [expr {$xr - 0.14}] [expr {$y_res - 0.63}] [expr {$xr + 0.14}] [expr {$y_res + 0.185}]
-
-    # Bottom plate to the VSS rail
-    rect metal3 [expr {$cx - 2.5}] [expr {$y_vss - 0.8}] [expr {$cx - 1.5}] [expr {$y_vss + 0.25}]
-    rect metal2 [expr {$cx - 2.2}] [expr {$y_vss - 0.2}] [expr {$cx - 1.8}] [expr {$y_vss + 0.2}]
-    rect via2 [expr {$cx - 2.14}] [expr {$y_vss - 0.14}] [expr {$cx - 1.86}] [expr {$y_vss + 0.14}]
-    rect via1 [expr {$cx - 2.13}] [expr {$y_vss - 0.13}] [expr {$cx - 1.87}] [expr {$y_vss + 0.13}]
+# Supply straps join the rails of the three rows, VDD on the left and VSS on the right
+foreach {x strap} [list [expr {$block_left + 0.4}] vdd [expr {$block_right - 0.4}] vss] {
+    set ys [expr {$strap eq "vdd" ? [list [lindex $rail_ys 0] [lindex $rail_ys 2] [lindex $rail_ys 4]] : [list [lindex $rail_ys 1] [lindex $rail_ys 3] [lindex $rail_ys 5]]}]
+    rect metal2 [expr {$x - 0.2}] [expr {[lindex $ys end] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys 0] + 0.2}]
+    foreach y $ys {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
 }
 
 # Port labels, in the subcircuit's order
 set index 0
 foreach net $ports {
     incr index
-    if {$net eq "VDD"} {
-        box [um $row_left] [um [expr {$y_vdd - 0.3}]] [um [expr {$row_left + 1}]] [um [expr {$y_vdd + 0.3}]]
-        label VDD center metal1
-    } elseif {$net eq "VSS"} {
-        box [um $row_left] [um [expr {$y_vss - 0.3}]] [um [expr {$row_left + 1}]] [um [expr {$y_vss + 0.3}]]
-        label VSS center metal1
+    if {$net in {VDD VSS}} {
+        set y [lindex $rail_ys [expr {$net eq "VDD" ? 0 : 1}]]
+        box [um [expr {$block_left + 1}]] [um [expr {$y - 0.3}]] [um [expr {$block_left + 2}]] [um [expr {$y + 0.3}]]
+        label $net center metal1
     } else {
-        lassign [dict get $spans $net] low high
+        foreach level $rows {
+            if {[dict exists $row_spans($level) $net]} {
+                lassign [dict get $row_spans($level) $net] low high
+                set y [dict get $track_ys $net $level]
+                break
+            }
+        }
         set x [expr {($low + $high) / 2}]
-        set y [track_y $net]
         box [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
         label $net center metal3
     }
