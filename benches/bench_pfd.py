@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeasure  # noqa: E402
-from bench_pump import (SCALE, TRIM_BITS, TRIM_MID, LockRun, Session, div_points,  # noqa: E402
-                        div_rises, divider_buffer, pulse_widths, pwl, ref_edges)
+from bench_pump import (PERIOD, SCALE, TRIM_BITS, TRIM_MID, LockRun, Session, div_points,  # noqa: E402
+                        div_rises, divider_buffer, falling_edges, pulse_widths, pwl, ref_edges)
 from benchlib import ROOT, BenchError, Context, progress, tie_lines  # noqa: E402
 from loopmeasure import MeasurementError  # noqa: E402
 
@@ -104,6 +104,22 @@ def offsets_at_pins(vectors, vdd):
     return np.asarray(divs[:count]) - np.asarray(refs[:count])
 
 
+def refck_delay(vectors, vdd, count):
+    """Latest fall of REFCK after a falling REF edge at the pins, over the last count REF falls."""
+    time = vectors["time"]
+    ref_falls = falling_edges(time, vectors["v(ref)"], vdd / 2)
+    clock_falls = falling_edges(time, vectors["v(refck)"], vdd / 2)
+    if ref_falls.size < count:
+        raise BenchError(f"REF falls {ref_falls.size} times where {count} are measured")
+    delays = []
+    for edge in ref_falls[-count:]:
+        later = clock_falls[(clock_falls > edge) & (clock_falls < edge + PERIOD / 2)]
+        if later.size == 0:
+            raise BenchError(f"REFCK does not fall within half a period of REF's fall at {edge * 1e9:.2f} ns")
+        delays.append(later[0] - edge)
+    return max(delays)
+
+
 def run(context):
     vdd = context.vdd
     netlist = context.netlist
@@ -137,6 +153,8 @@ def run(context):
         progress(f"cycle {cycle}: UP {up * 1e12:.1f} ps, DN {down * 1e12:.1f} ps")
     result = overlap_figures(widths)
     result["offset_ps"] = float(np.max(np.abs(settled))) * 1e12
+    result["refck_ns"] = refck_delay(vectors, vdd, SETTLED) * 1e9
+    progress(f"REFCK falls {result['refck_ns']:.3f} ns after REF")
     return result
 
 

@@ -73,3 +73,31 @@ def test_offsets_without_edges_fail():
     vectors = {"time": time, "v(ref)": edge_wave(time, [8e-9]), "v(div)": np.zeros_like(time)}
     with pytest.raises(BenchError):
         pfd.offsets_at_pins(vectors, VDD)
+
+
+@pytest.mark.parametrize("falls", [(13.4e-9, 23.6e-9), (13.6e-9, 23.4e-9)])
+def test_refck_delay_is_the_latest(falls):
+    print(f"REF falls at 13 and 23 ns, REFCK at {falls}: 0.6 ns")
+    time = np.linspace(0, 30e-9, 300001)
+    clock = np.maximum(edge_wave(time, [8.3e-9], width=falls[0] - 8.3e-9),
+                       edge_wave(time, [18.3e-9], width=falls[1] - 18.3e-9))
+    vectors = {"time": time, "v(ref)": edge_wave(time, [8e-9, 18e-9], width=5e-9), "v(refck)": clock}
+    assert pfd.refck_delay(vectors, VDD, 2) == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def test_refck_rising_instead_of_falling_fails():
+    print("REFCK that rises after REF falls, and stays high, must fail")
+    time = np.linspace(0, 30e-9, 300001)
+    vectors = {"time": time, "v(ref)": edge_wave(time, [8e-9, 18e-9], width=5e-9),
+               "v(refck)": edge_wave(time, [13.3e-9], width=20e-9)}
+    with pytest.raises(BenchError, match="does not fall"):
+        pfd.refck_delay(vectors, VDD, 2)
+
+
+def test_refck_without_ref_falls_fails():
+    print("a record with one REF fall where two are measured must fail")
+    time = np.linspace(0, 30e-9, 30001)
+    vectors = {"time": time, "v(ref)": edge_wave(time, [8e-9], width=5e-9),
+               "v(refck)": edge_wave(time, [8.3e-9], width=5e-9)}
+    with pytest.raises(BenchError, match="REF falls 1 times"):
+        pfd.refck_delay(vectors, VDD, 2)
