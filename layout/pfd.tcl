@@ -538,8 +538,8 @@ foreach net [lsort [dict keys $net_rows]] {
 puts "pfd: [dict size $risers] nets rise between rows"
 
 # Track of each net
-# Nets that do not overlap share a track, and the DIV side takes its mirror's track. Long
-# nets go on tracks of their own above the short ones, to keep them off the reset loop.
+# Nets that do not overlap share a track, and the DIV side takes its mirror's track.
+# Nets over 60 um take their tracks after the short ones.
 proc track_free {track low high} {
     global track_use
     foreach interval [lindex $track_use $track] {
@@ -549,15 +549,15 @@ proc track_free {track low high} {
     return 1
 }
 
-proc assign {net low high first} {
+proc assign {net low high} {
     global track_use track_of partner
     set chosen -1
     if {[dict exists $partner $net] && [dict exists $track_of [dict get $partner $net]]} {
         set wanted [dict get $track_of [dict get $partner $net]]
-        if {$wanted >= $first && [track_free $wanted $low $high]} { set chosen $wanted }
+        if {[track_free $wanted $low $high]} { set chosen $wanted }
     }
     if {$chosen < 0} {
-        for {set t $first} {$t < [llength $track_use]} {incr t} {
+        for {set t 0} {$t < [llength $track_use]} {incr t} {
             if {[track_free $t $low $high]} { set chosen $t; break }
         }
     }
@@ -583,11 +583,11 @@ foreach level $rows {
     set track_of [dict create]
     foreach item $routed {
         lassign $item net low high
-        if {$high - $low <= $long_net} { assign $net $low $high 0 }
+        if {$high - $low <= $long_net} { assign $net $low $high }
     }
     foreach item $routed {
         lassign $item net low high
-        if {$high - $low > $long_net} { assign $net $low $high 0 }
+        if {$high - $low > $long_net} { assign $net $low $high }
     }
     set row_track_of($level) $track_of
     set row_tracks($level) [llength $track_use]

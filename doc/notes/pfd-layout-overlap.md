@@ -2,7 +2,7 @@
 
 ## What failed
 
-On the extracted layout the reset overlap is 610 ps at tt, 762 ps at ss and 483 ps at ff, against 150 to 400 ps. The schematic without wire loads gives 302, 392 and 238 ps with the same bench, so the wiring roughly doubles the overlap at every corner.
+On the first extracted layout, drawn as one row, the reset overlap was 610 ps at tt, 762 ps at ss and 483 ps at ff, against 150 to 400 ps. The schematic of that time without wire loads gave 302, 392 and 238 ps with the same bench, so the wiring roughly doubles the overlap at every corner.
 
 ## Cause
 
@@ -21,6 +21,18 @@ Every stage of the loop takes about twice as long on the extraction, so no singl
 
 The schematic has only 8.5 ps of margin at ss without any wiring. At that rate no layout of this reset loop can hold the row at ss, since even a compact one would add several fF to each of the five nets. The row needs a faster reset loop in the schematic as well as a layout with short loop nets.
 
+## Fix
+
+The reset now takes the flop's output down itself. The flop's output gate is q = not(n2 qb + rst), with rst (rstu or rstd, the reset NOR's output) on a pull-down of its own and on a pull-up in series with the two set pull-ups. The loop is three stages (selector, reset NOR, output gate) instead of five, and clrbu and n2 leave it. The clear still resets n2 and qb, and it must do so before rst falls again, or q rises once more. At ff, the tightest corner, n2 crosses half the supply 68 ps before rstu falls. HF takes the same reset, with a smaller output pull-down to match its light load, so that hq still falls with uq for the arbiter. AF keeps its reset through clrba alone (rst tied low). UP, DN, EARLY, PWIN, REFCK and D are unchanged in function.
+
+The loop is then sized for the wiring of the three-row layout. The selectors' pull-downs are 2.52 um, the NOR's pull-ups 4.2 um a half, and the output gate's reset pull-down 5.04 um. The selectors' pull-ups and the NOR's pull-downs only end the reset, so they stay small, which keeps uq's load down and the release slow against the clear. The clear inverter's pull-down is 3.78 um for the same race.
+
+| Stage at ss | Schematic | Extracted layout |
+|---|---|---|
+| uq rises to su1 falls | S1_SCH | S1_EXT |
+| su1 falls to rstu rises | S2_SCH | S2_EXT |
+| rstu rises to uq falls | S3_SCH | S3_EXT |
+
 ## Attempts
 
 Each attempt was extracted and run with the pfd bench at ss. The sizing steps changed circuits/pfd.sp and the script together, and were taken back afterwards because they did not mend the row.
@@ -33,9 +45,13 @@ Each attempt was extracted and run with the pfd bench at ss. The sizing steps ch
 | 4 | attempt 3 with metal1 bars between neighbouring strips of one net (85 bars, 111 routed nets instead of 159) and long nets on their own tracks | 661 ps | 363 ps |
 | 5 | attempt 4 with the track pitch raised from 0.68 to 1.02 um | 686 ps | 363 ps |
 | 6 | attempt 4 with the whole loop upsized: flop X2 2.52/3.78 um and X5 5.04/5.04 um, selectors 3.36/6.72 um, NOR pull-ups 7.56 um, clear inverters 7.56/15.12 um | 612 ps | 326 ps |
+| 7 | three rows with the loop in the middle row (clear inverters on the top row), reset on the flop's output gate, first-round sizes | 518 ps | 288 ps (short deck) |
+| 8 | attempt 7 with the loop sized for its wiring and the clear inverters next to the flops | 324 ps (253 ps at tt, 195 ps at ff) | SCH_SS |
 
-The committed layout is attempt 4 with the schematic's own sizing, which gives the figures above. Upsizing helps the extraction more than the schematic, because it drives wiring that the schematic lacks, but even the largest step left the schematic at 326 ps and the extraction at 612 ps. Spreading the tracks cost more in stub length than it saved in coupling.
+Attempts 1 to 6 kept the five-stage loop on one row of 218 columns. Upsizing helped the extraction more than the schematic, because it drives wiring that the schematic lacks, but even the largest step left the schematic at 326 ps and the extraction at 612 ps. Spreading the tracks cost more in stub length than it saved in coupling. Attempt 7 showed that the three-row floorplan alone did not shorten the loop nets much (uq 27 fF, su1 14 fF, rstu 26 fF), because every terminal carries a fixed share, so the remaining margin had to come from sizing. Attempt 8 is the committed design.
+
+The sizing of attempt 8 was chosen on a short deck (REF and DIV from 50 Ohm, 25 fF on each output) with the extracted wiring of attempt 7 added as lumped capacitors on the loop nets. That deck gave 519 to 533 ps at ss for attempt 7 against 518 ps from the extraction, close enough to rank the choices.
 
 ## Runs
 
-`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing. The wiring figures are the sums of the extracted capacitances on each net. The stage delays are the crossings of half the supply in the fifth cycle of the same bench, run once more on the schematic and on the extraction of `signoff run signoff/pfd.toml` with the loop's inner nets saved.
+`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing, except the schematic figure of attempt 7, which comes from the short deck. The wiring figures are the sums of the extracted capacitances on each net. The stage delays are the crossings of half the supply in the fifth cycle of the same bench, run once more on the schematic and on the extraction of `signoff run signoff/pfd.toml` with the loop's inner nets saved.
