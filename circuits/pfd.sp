@@ -60,7 +60,7 @@ XPA q n2 pm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 p
 XPB q qb pm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ same as XPA
 XNA q n2 mid vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ doubled for the two-high stack
 XNB mid qb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ doubled for the two-high stack
-XNR q rst vss vss sky130_fd_pr__nfet_01v8 w={wrn} l=0.15 nf=1 ad={wrn*0.29} as={wrn*0.29} pd={2*(wrn+0.29)} ps={2*(wrn+0.29)} $ sets the last third of the overlap
+XNR q rst vss vss sky130_fd_pr__nfet_01v8 w={wrn} l=0.15 nf=1 ad={wrn*0.29} as={wrn*0.29} pd={2*(wrn+0.29)} ps={2*(wrn+0.29)} $ last stage of the reset loop
 .ends pfd_flop
 
 * edge-triggered D flop
