@@ -170,8 +170,8 @@ XRD1 su2 sd2 rstd VDD VSS pfd_nor2 wn=0.42 wp=4.2 $ same as XRU1
 XRD2 sd2 su2 rstd VDD VSS pfd_nor2 wn=0.42 wp=4.2 $ mirror of XRD1
 XCU rstu clrbu VDD VSS pfd_inv wn=3.78 wp=5.04 $ six clear inputs, n2 high well before rstu falls
 XCD rstd clrbd VDD VSS pfd_inv wn=3.78 wp=5.04 $ same as XCU
-XCA rstu modeb clrba VDD VSS pfd_nor2 $ holds AF clear while LIN is low
-XCAD rstd VDD cad VDD VSS pfd_nor2 $ dummy of XCA on rstd
+XCA rstu modeb clrba VDD VSS pfd_nor2 wn=2.52 $ holds AF clear while LIN is low, and clears it within the short rstu pulse
+XCAD rstd VDD cad VDD VSS pfd_nor2 wn=2.52 $ dummy of XCA on rstd
 
 * arbiter latch
 XMU su3 mgd mgu VDD VSS pfd_nor2

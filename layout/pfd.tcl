@@ -214,7 +214,7 @@ proc delay {name in out} {
 proc loop_side {state clock clearb reset q own other ownsel othersel far ownnor othernor select selected} {
     concat [flop $state $clock $clearb $reset $q 5.04 5.04] \
         [gate [inv $reset $clearb 3.78 5.04]] \
-        [gate [nor2 ${reset}ca $reset $select $selected]] \
+        [gate [nor2 ${reset}ca $reset $select $selected 2.52 1.68]] \
         [gate [aoi22 ${own}g {*}$ownsel $own 2.52 3.36]] \
         [gate [aoi22 ${other}g {*}$othersel $other 2.52 3.36]] \
         [gate [nor2 $othernor $far $own $reset 0.42 4.2]] \
