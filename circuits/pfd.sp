@@ -105,14 +105,14 @@ XO2 o1 out vdd vss pfd_inv wn=1.26 wp=2.52 $ one flop clock or one delay and two
 
 * reference input and REFCK
 XRIN1 REF refb VDD VSS pfd_inv wn=10 wp=40 $ wide, so the slow REF edge adds little delay at any corner
-XRIN2 refb refi VDD VSS pfd_inv wn=0.84 wp=1.68 $ drives two flop clocks
-XRCK1 refi rckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ light load on refi
-XRCK2 rckb REFCK VDD VSS pfd_inv wn=1.26 wp=2.52 $ 20 fF logic load
+XRIN2 refb refi VDD VSS pfd_inv wn=1.26 wp=2.52 $ two flop clocks, the LIN latch and the REFCK buffer, and their wiring
+XRCK1 refi rckb VDD VSS pfd_inv wn=0.84 wp=1.68 $ rckb also drives the LIN latch and the wiring to the REFCK buffer
+XRCK2 rckb REFCK VDD VSS pfd_inv wn=2.52 wp=5.04 $ 20 fF logic load, REFCK low within 0.6 ns of REF at ss
 
 * divider input, a copy of the reference path
 XDIN1 DIV divb VDD VSS pfd_inv wn=10 wp=40 $ same as XRIN1
-XDIN2 divb divi VDD VSS pfd_inv wn=0.84 wp=1.68 $ same as XRIN2
-XDCK1 divi dckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ dummy of XRCK1 to balance refi and divi
+XDIN2 divb divi VDD VSS pfd_inv wn=1.26 wp=2.52 $ same as XRIN2
+XDCK1 divi dckb VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XRCK1 to balance refi and divi
 
 * take LIN while REF is low
 * The logic moves LIN while REF is high, so the mode changes on the falling REF

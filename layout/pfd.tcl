@@ -224,8 +224,8 @@ proc loop_side {state clock clearb reset q own other ownsel othersel far ownnor 
 # Top row: input buffer, outputs and arbiter selector of one side
 proc top_side {in buf inner clock q out outb arbiter arbsel} {
     concat [gate [inv $in $buf 10 40]] \
-        [gate [inv $buf $inner 0.84 1.68]] \
-        [gate [inv $inner $clock]] \
+        [gate [inv $buf $inner 1.26 2.52]] \
+        [gate [inv $inner $clock 0.84 1.68]] \
         [outpair ${arbiter}o $q $out $outb] \
         [gate [aoi22 ${arbiter}g {*}$arbsel $arbiter]]
 }
@@ -244,7 +244,7 @@ dict set row_parts top left_end [concat \
     [gate [list [list n 0.42 refi mode lm] [list p 0.42 rckb mode lm]]] \
     [gate [inv lm modeb]] \
     [gate [inv modeb mode 0.84 1.68]] \
-    [gate [inv rckb REFCK 1.26 2.52]] \
+    [gate [inv rckb REFCK 2.52 5.04]] \
     [gate [nor2 xmu su3 mgd mgu]] \
     [gate [list [list p 0.84 mgu VDD egub] [list n 0.42 mgu mgd egub]]] \
     [gate [list [list p 0.84 mgd VDD egdb] [list n 0.42 mgd mgu egdb]]] \
