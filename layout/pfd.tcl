@@ -209,7 +209,7 @@ proc delay {name in out} {
         [gate [inv ${n}o1 $out 1.26 2.52]]
 }
 
-# Loop row: state flop, its selectors and the reset NOR pair of one side
+# Loop row: state flop, its clears, selectors and reset NOR pair of one side
 # The DIV side is the same list, mirrored about the middle of the block.
 proc loop_side {state clock clearb reset q own other ownsel othersel far ownnor othernor select selected} {
     concat [flop $state $clock $clearb $reset $q 5.04 5.04] \

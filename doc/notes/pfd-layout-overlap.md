@@ -23,19 +23,19 @@ The schematic has only 8.5 ps of margin at ss without any wiring. At that rate n
 
 ## Fix
 
-The reset now takes the flop's output down itself. The flop's output gate is q = not(n2 qb + rst), with rst (rstu or rstd, the reset NOR's output) on a pull-down of its own and on a pull-up in series with the two set pull-ups. The loop is three stages (selector, reset NOR, output gate) instead of five, and clrbu and n2 leave it. The clear still resets n2 and qb, and it must do so before rst falls again, or q rises once more. At ff, the tightest corner, n2 crosses half the supply 68 ps before rstu falls. HF takes the same reset, with a smaller output pull-down to match its light load, so that hq still falls with uq for the arbiter. AF keeps its reset through clrba alone (rst tied low). UP, DN, EARLY, PWIN, REFCK and D are unchanged in function.
+The reset now takes the flop's output down itself. The flop's output gate is q = not(n2 qb + rst), with rst (rstu or rstd, the reset NOR's output) on a pull-down of its own and on a pull-up in series with the two set pull-ups. The loop is three stages (selector, reset NOR, output gate) instead of five, and clrbu and n2 leave it. The clear still resets n2 and qb, and it must do so before rst falls again, or q rises once more. At ff, the tightest corner, n2 crosses half the supply 52 ps before rstu falls on the extraction (39 ps in the schematic without wiring). HF takes the same reset, with a smaller output pull-down to match its light load, so that hq still falls with uq for the arbiter. AF keeps its reset through clrba alone (rst tied low). UP, DN, EARLY, PWIN, REFCK and D are unchanged in function.
 
-The loop is then sized for the wiring of the three-row layout. The selectors' pull-downs are 2.52 um, the NOR's pull-ups 4.2 um a half, and the output gate's reset pull-down 5.04 um. The selectors' pull-ups and the NOR's pull-downs only end the reset, so they stay small, which keeps uq's load down and the release slow against the clear. The clear inverter's pull-down is 3.78 um for the same race.
+The loop is then sized for the wiring of the three-row layout. The selectors' pull-downs are 2.52 um, the NOR's pull-ups 4.2 um a half, and the output gate's reset pull-down 5.04 um. The selectors' pull-ups and the NOR's pull-downs only end the reset, so they stay small, which keeps uq's load down and the release slow against the clear. The clear inverter's pull-down is 3.78 um for the same race. Without its wiring the loop is now too fast for the row (166 ps at ss, 97 ps at ff), so the overlap holds only on the extraction.
 
 | Stage at ss | Schematic | Extracted layout |
 |---|---|---|
-| uq rises to su1 falls | S1_SCH | S1_EXT |
-| su1 falls to rstu rises | S2_SCH | S2_EXT |
-| rstu rises to uq falls | S3_SCH | S3_EXT |
+| uq rises to su1 falls | 97 ps | 171 ps |
+| su1 falls to rstu rises | 98 ps | 188 ps |
+| rstu rises to uq falls | 47 ps | 86 ps |
 
 ## Attempts
 
-Each attempt was extracted and run with the pfd bench at ss. The sizing steps changed circuits/pfd.sp and the script together, and were taken back afterwards because they did not mend the row.
+Each attempt was extracted and run with the pfd bench at ss. The sizing steps changed circuits/pfd.sp and the script together. The one-row layout was kept as in attempt 4 with the schematic's own sizing until attempt 7 replaced it.
 
 | Attempt | Change | Extracted, ss | Schematic, ss |
 |---|---|---|---|
@@ -46,7 +46,7 @@ Each attempt was extracted and run with the pfd bench at ss. The sizing steps ch
 | 5 | attempt 4 with the track pitch raised from 0.68 to 1.02 um | 686 ps | 363 ps |
 | 6 | attempt 4 with the whole loop upsized: flop X2 2.52/3.78 um and X5 5.04/5.04 um, selectors 3.36/6.72 um, NOR pull-ups 7.56 um, clear inverters 7.56/15.12 um | 612 ps | 326 ps |
 | 7 | three rows with the loop in the middle row (clear inverters on the top row), reset on the flop's output gate, first-round sizes | 518 ps | 288 ps (short deck) |
-| 8 | attempt 7 with the loop sized for its wiring and the clear inverters next to the flops | 324 ps (253 ps at tt, 195 ps at ff) | SCH_SS |
+| 8 | attempt 7 with the loop sized for its wiring and the clear inverters next to the flops | 324 ps (253 ps at tt, 195 ps at ff) | 166 ps |
 
 Attempts 1 to 6 kept the five-stage loop on one row of 218 columns. Upsizing helped the extraction more than the schematic, because it drives wiring that the schematic lacks, but even the largest step left the schematic at 326 ps and the extraction at 612 ps. Spreading the tracks cost more in stub length than it saved in coupling. Attempt 7 showed that the three-row floorplan alone did not shorten the loop nets much (uq 27 fF, su1 14 fF, rstu 26 fF), because every terminal carries a fixed share, so the remaining margin had to come from sizing. Attempt 8 is the committed design.
 
@@ -54,4 +54,4 @@ The sizing of attempt 8 was chosen on a short deck (REF and DIV from 50 Ohm, 25 
 
 ## Runs
 
-`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing, except the schematic figure of attempt 7, which comes from the short deck. The wiring figures are the sums of the extracted capacitances on each net. The stage delays are the crossings of half the supply in the fifth cycle of the same bench, run once more on the schematic and on the extraction of `signoff run signoff/pfd.toml` with the loop's inner nets saved.
+`signoff sim signoff/pfd.toml pfd --corner ss` (and tt, ff for the committed layout) on each attempt's extraction, and `benches/bench_pfd.py --corner ss` standalone on the schematic of each sizing, except the schematic figure of attempt 7, which comes from the short deck. The wiring figures are the sums of the extracted capacitances on each net. The stage delays of the five-stage loop are the crossings of half the supply in the fifth cycle of the same bench, run once more on the schematic and on the extraction of `signoff run signoff/pfd.toml` with the loop's inner nets saved. Those of the three-stage loop, and the margin of the clear over the end of the reset, come from the short deck in its third cycle, on circuits/pfd.sp and on the extraction of attempt 8.

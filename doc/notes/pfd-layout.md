@@ -29,12 +29,12 @@ The match is not exact where the schematic itself differs between the sides. The
 | flop output (uq, dq) | 29.6 fF | 29.9 fF |
 | own reset input (su1, sd2) | 15.9 fF | 12.8 fF |
 | other reset input (su2, sd1) | 12.4 fF | 14.7 fF |
-| reset (rstu, rstd) | 24.5 fF | 24.2 fF |
-| clear (clrbu, clrbd) | 29.2 fF | 20.7 fF |
+| reset (rstu, rstd) | 24.5 fF | 24.3 fF |
+| clear (clrbu, clrbd) | 29.3 fF | 20.8 fF |
 | flop node n2 | 14.8 fF | 15.0 fF |
 | output (UP, DN) | 9.3 fF | 8.8 fF |
 
-Each figure is the sum of the extracted capacitances on the net. About 1 to 1.5 fF of it comes with every terminal that a net reaches (the generator's contacts, the via stack and the pad), since even a net between two neighbouring columns (xuo_qn) carries 3.4 fF. The loop nets reach 6 to 16 terminals each, so a few fF a net is out of reach for this style of drawing. The reset loop of one flop (uq, su1, rstu) carries 70 fF.
+Each figure is the sum of the extracted capacitances on the net. About 1 to 1.5 fF of it comes with every terminal that a net reaches (the generator's contacts, the via stack and the pad), since even a net between two neighbouring columns (xuo_qn) carries 3.3 fF. The loop nets reach many terminals each, so a few fF a net is out of reach for this style of drawing. The reset loop of one flop (uq, su1 or sd1, rstu) carries about 70 fF, against about 130 fF on the five nets of the former one-row layout's loop. clrbu and n2 are no longer in the loop (see the note on the drawn PFD's reset overlap).
 
 ## Area
 
@@ -50,4 +50,4 @@ The pfd bench (benches/bench_pfd.py) drives REF from 50 Ohm with 200 ps edges an
 | ss | SCH_SS | EXT_SS | RCK_SS | 150 to 400 ps |
 | ff | SCH_FF | EXT_FF | RCK_FF | 150 to 400 ps |
 
-RUNS
+The extracted figures come from `signoff run signoff/pfd.toml` at commit COMMIT, and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The schematic alone stays under 150 ps at tt and ff, because the reset loop is sized for the wiring of this layout. Benches that include the PFD must therefore simulate its extraction, which they do once its cell in signoff/pll.toml carries the layout key. The bench takes CPU_EXT CPU s a corner on the extraction.
