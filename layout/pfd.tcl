@@ -352,9 +352,6 @@ foreach level $rows {
     }
     foreach column [dict get $row_parts $level right_end] { place $column }
 
-    if {[llength $right] == 0} {
-        set axis2 [expr {[dict get [lindex $columns 0] x] + [dict get [lindex $columns end] x]}]
-    }
     set shift [grid [expr {-$axis2 / 2}]]
     set placed {}
     foreach column $columns {
