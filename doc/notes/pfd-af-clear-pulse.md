@@ -10,12 +10,12 @@ In the linear mode UF is reset by uq and divd, the output of AF after the delay 
 
 ## Fix
 
-The NOR that drives clrba (XCA) has 2.52 um pull-downs, and its dummy on rstd (XCAD) follows. In the same deck clrba now reaches 0 V.
+The NOR that drives clrba (XCA) has 2.52 um pull-downs, and its dummy on rstd (XCAD) follows. In the same deck clrba now reaches 0 V, and the pump bench no longer cuts UP short after the switch. The DIV-side threshold in the linear mode stays 0.48 ns lower than in the last CI run. The schematic now has a faster reset loop and no wire loads, and no run here has separated which of them moves it.
 
 | Figure, pump bench at tt | Last CI run | Before the fix | After the fix |
 |---|---|---|---|
-| switch_pwin | 0 | 1 | SW_AFTER |
-| pwin_div_linear_ns | 3.22 | 2.69 | PD_AFTER |
+| switch_pwin | 0 | 1 | 0 |
+| pwin_div_linear_ns | 3.22 | 2.69 | 2.74 |
 
 ## Runs
 

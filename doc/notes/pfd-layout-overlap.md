@@ -48,7 +48,7 @@ Each attempt was extracted and run with the pfd bench at ss. The sizing steps ch
 | 7 | three rows with the loop in the middle row (clear inverters on the top row), reset on the flop's output gate, first-round sizes | 518 ps | 288 ps (short deck) |
 | 8 | attempt 7 with the loop sized for its wiring and the clear inverters next to the flops | 324 ps (253 ps at tt, 195 ps at ff) | 166 ps |
 
-Attempts 1 to 6 kept the five-stage loop on one row of 218 columns. Upsizing helped the extraction more than the schematic, because it drives wiring that the schematic lacks, but even the largest step left the schematic at 326 ps and the extraction at 612 ps. Spreading the tracks cost more in stub length than it saved in coupling. Attempt 7 showed that the three-row floorplan alone did not shorten the loop nets much (uq 27 fF, su1 14 fF, rstu 26 fF), because every terminal carries a fixed share, so the remaining margin had to come from sizing. Attempt 8 is the committed design.
+Attempts 1 to 6 kept the five-stage loop on one row of 218 columns. Upsizing helped the extraction more than the schematic, because it drives wiring that the schematic lacks, but even the largest step left the schematic at 326 ps and the extraction at 612 ps. Spreading the tracks cost more in stub length than it saved in coupling. Attempt 7 showed that the three-row floorplan alone did not shorten the loop nets much (uq 27 fF, su1 14 fF, rstu 26 fF), because every terminal carries a fixed share, so the remaining margin had to come from sizing. Attempt 8, with the AF clear NOR and the REF buffers of the notes on the AF clear pulse and on REFCK, is the committed design, and its final figures are in the PFD layout note.
 
 The sizing of attempt 8 was chosen on a short deck (REF and DIV from 50 Ohm, 25 fF on each output) with the extracted wiring of attempt 7 added as lumped capacitors on the loop nets. That deck gave 519 to 533 ps at ss for attempt 7 against 518 ps from the extraction, close enough to rank the choices.
 

@@ -26,19 +26,19 @@ The match is not exact where the schematic itself differs between the sides. The
 
 | Extracted wiring | REF side | DIV side |
 |---|---|---|
-| flop output (uq, dq) | 29.6 fF | 29.9 fF |
-| own reset input (su1, sd2) | 15.9 fF | 12.8 fF |
-| other reset input (su2, sd1) | 12.4 fF | 14.7 fF |
-| reset (rstu, rstd) | 24.5 fF | 24.3 fF |
-| clear (clrbu, clrbd) | 29.3 fF | 20.8 fF |
-| flop node n2 | 14.8 fF | 15.0 fF |
-| output (UP, DN) | 9.3 fF | 8.8 fF |
+| flop output (uq, dq) | 29.5 fF | 29.9 fF |
+| own reset input (su1, sd2) | 15.8 fF | 14.0 fF |
+| other reset input (su2, sd1) | 12.9 fF | 14.8 fF |
+| reset (rstu, rstd) | 25.8 fF | 25.4 fF |
+| clear (clrbu, clrbd) | 30.1 fF | 24.8 fF |
+| flop node n2 | 15.1 fF | 14.5 fF |
+| output (UP, DN) | 9.1 fF | 8.7 fF |
 
-Each figure is the sum of the extracted capacitances on the net. About 1 to 1.5 fF of it comes with every terminal that a net reaches (the generator's contacts, the via stack and the pad), since even a net between two neighbouring columns (xuo_qn) carries 3.3 fF. The loop nets reach many terminals each, so a few fF a net is out of reach for this style of drawing. The reset loop of one flop (uq, su1 or sd1, rstu) carries about 70 fF, against about 130 fF on the five nets of the former one-row layout's loop. clrbu and n2 are no longer in the loop (see the note on the drawn PFD's reset overlap).
+Each figure is the sum of the extracted capacitances on the net. About 1 to 1.5 fF of it comes with every terminal that a net reaches (the generator's contacts, the via stack and the pad), since even a net between two neighbouring columns (xuo_qn) carries 3.4 fF. The loop nets reach many terminals each, so a few fF a net is out of reach for this style of drawing. The reset loop of one flop (uq, su1 or sd1, rstu) carries about 70 fF, against about 130 fF on the five nets of the former one-row layout's loop. clrbu and n2 are no longer in the loop (see the note on the drawn PFD's reset overlap).
 
 ## Area
 
-The cell measures 143.65 x 67.49 um, 9695 um2, as layout/png.py prints it (doc/layout_pfd.png).
+The cell measures 163.38 x 68.17 um, 11138 um2, as layout/png.py prints it (doc/layout_pfd.png). The bottom row is not centred under the others. Centring it saved 13% of the area but made divi carry 8.7 fF more wiring than refi, which cut DN 41 ps shorter than UP at ss.
 
 ## Results
 
@@ -46,8 +46,8 @@ The pfd bench (benches/bench_pfd.py) drives REF from 50 Ohm with 200 ps edges an
 
 | Corner | Overlap, schematic | Overlap, extracted | REFCK, extracted | Limit on the overlap |
 |---|---|---|---|---|
-| tt | SCH_TT | EXT_TT | RCK_TT | 150 to 400 ps |
-| ss | SCH_SS | EXT_SS | RCK_SS | 150 to 400 ps |
-| ff | SCH_FF | EXT_FF | RCK_FF | 150 to 400 ps |
+| tt | 132.2 ps | 257.7 ps | 0.336 ns | 150 to 400 ps |
+| ss | 171.9 ps | 330.2 ps | 0.424 ns | 150 to 400 ps |
+| ff | 100.5 ps | 198.3 ps | 0.271 ns | 150 to 400 ps |
 
-The extracted figures come from `signoff run signoff/pfd.toml` at commit COMMIT, and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The schematic alone stays under 150 ps at tt and ff, because the reset loop is sized for the wiring of this layout. Benches that include the PFD must therefore simulate its extraction, which they do once its cell in signoff/pll.toml carries the layout key. The bench takes CPU_EXT CPU s a corner on the extraction.
+The extracted figures come from `signoff run signoff/pfd.toml` at commit 1d696f7, and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The schematic alone stays under 150 ps at tt and ff, because the reset loop is sized for the wiring of this layout. Benches that include the PFD must therefore simulate its extraction, which they do once its cell in signoff/pll.toml carries the layout key. UP and DN agree within 6 ps at every corner. The bench takes 40 to 56 CPU s a corner on the extraction.

@@ -14,10 +14,10 @@ XRIN2 is 1.26/2.52 um, XRCK1 0.84/1.68 um and XRCK2 2.52/5.04 um. Their DIV twin
 
 | Corner | REFCK after REF, extracted |
 |---|---|
-| tt | RCK_TT |
-| ss | RCK_SS |
-| ff | RCK_FF |
+| tt | 0.336 ns |
+| ss | 0.424 ns |
+| ff | 0.271 ns |
 
 ## Runs
 
-`signoff run signoff/pfd.toml` at commit 59da0d7 (before) and at the commit that carries this note (after), refck_ns of the pfd bench. The first-layout figures come from the same bench at commit 0aac5d0.
+`signoff run signoff/pfd.toml` at commit 59da0d7 (before) and at commit 1d696f7 (after), refck_ns of the pfd bench. The first-layout figures come from the same bench at commit 0aac5d0.
