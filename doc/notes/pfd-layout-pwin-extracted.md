@@ -15,7 +15,7 @@ Only part of it is known. A short deck (tt, REF and DIV from 50 Ohm, 25 fF on ea
 | anyq rises to the window ramp crosses | 1.51 ns | 1.80 ns |
 | ramp to late rises | 0.16 ns | 0.26 ns |
 
-The window NAND is a minimum gate on 15 fF of anyq wiring, and each delay cell's ramp node carries 7 to 12 fF of wiring beside its 46 fF capacitor. The two resistor segments in series measure 2.6% above one resistor of the same length, which is too little to matter. In that deck PWIN is still set at 2.0 ns of REF lead, so the pump bench's failure at 2.62 ns is not explained by these delays alone, and no run has yet found the rest.
+The window NAND is a minimum gate on 15 fF of anyq wiring, and each delay cell's ramp node carries 7 to 12 fF of wiring beside its 46 fF capacitor. The two resistor segments in series measure 2.6% above one resistor of the same length, which is too little to matter. In that deck PWIN is still set at 2.0 ns of REF lead, and at 2.6 ns on the extraction of commit 1d696f7, where the window flop's clock comes 0.74 ns after late rises. The pump bench's failure at 2.62 ns is therefore not explained by these delays alone, and no run has yet found the rest.
 
 ## Fix
 

@@ -50,4 +50,4 @@ The pfd bench (benches/bench_pfd.py) drives REF from 50 Ohm with 200 ps edges an
 | ss | 171.9 ps | 330.2 ps | 0.424 ns | 150 to 400 ps |
 | ff | 100.5 ps | 198.3 ps | 0.271 ns | 150 to 400 ps |
 
-The extracted figures come from `signoff run signoff/pfd.toml` at commit 1d696f7, and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The schematic alone stays under 150 ps at tt and ff, because the reset loop is sized for the wiring of this layout. Benches that include the PFD must therefore simulate its extraction, which they do once its cell in signoff/pll.toml carries the layout key. UP and DN agree within 6 ps at every corner. The bench takes 40 to 56 CPU s a corner on the extraction.
+The extracted figures come from `signoff run signoff/pfd.toml` at commit 1d696f7, and the schematic figures from the same bench run standalone on circuits/pfd.sp without wire loads. The schematic alone stays under 150 ps at tt and ff, because the reset loop is sized for the wiring of this layout. Benches that include the PFD must therefore simulate its extraction, through the layout key of its cell in signoff/pll.toml, once PWIN holds there (see the note on PWIN on the extracted PFD). UP and DN agree within 6 ps at every corner. The bench takes 40 to 56 CPU s a corner on the extraction.
