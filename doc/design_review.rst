@@ -7,7 +7,8 @@ numerical models, and reported only faults they could show (R1 to R11). The
 plan was then fixed. A second reading of the plan and the specification added
 S1 to S3, and design work added S4 (the trim's decision) and S5 (the pump's
 bend inside the fractional span). The first loop as built was reviewed in the
-same way (F1 to F15). No requirement was eased for any fix.
+same way (F1 to F15), and drawing the PFD and the pump added D1 to D4.
+No requirement was eased for any fix.
 
 The last column says what covers each case today and which run made its
 figures. A case that is not built or not met stands on the open list
@@ -165,15 +166,18 @@ figures. A case that is not built or not met stands on the open list
        phase.
      - Measure the charge-versus-phase curve after trim in every mismatch
        sample, and compute frac_spur_dbc from the worst curve at the corner.
-     - Pump bench: every mismatch sample measures its curve after trim (post-
-       trim bend 1.8 to 8.1 ps over ten samples at tt in the tri-state mode,
-       1.08 to 1.93 ps over five offsets in the linear mode). Model bench: the
-       worst post-trim curve of ten fixed-seed samples at every corner
-       (tests/test_bench_model.py picks the worst in either order). Model bench
-       frac_spur_dbc -51.3, -50.8 and -51.6 dBc at tt, ss and ff with each
-       corner's post-trim linear-mode curve. The worst of the ten samples'
-       curves (-50.4 dBc at tt) runs outside CI (make model-extras), so it
-       stands on the open list (frac_spur_samples_outside_ci).
+     - Model bench with --samples (make model-extras): every mismatch sample
+       runs its own trim search and then its post-trim curve at eleven offsets
+       (post-trim bend 1.8 to 8.1 ps over ten samples at tt in the tri-state
+       mode). In the linear mode the ten samples bent 1.08 to 1.93 ps over five
+       offsets in the CI run at b52047b, the last that measured them in CI; the
+       pump bench's samples in CI now stop after the final code's null. Model
+       bench: the worst post-trim curve of ten fixed-seed samples at every
+       corner (tests/test_bench_model.py picks the worst in either order).
+       Model bench frac_spur_dbc -51.3, -50.8 and -51.6 dBc at tt, ss and ff
+       with each corner's post-trim linear-mode curve. The worst of the ten
+       samples' curves (-50.4 dBc at tt) runs outside CI (make model-extras),
+       so it stands on the open list (frac_spur_samples_outside_ci).
    * - S4
      - serious
      - The trim took the majority of EARLY, which finds the median REF-to-DIV
@@ -205,10 +209,10 @@ figures. A case that is not built or not met stands on the open list
        the tri-state mode.
      - Pump bench in the linear mode at tt, ss and ff: curve departure 1.11,
        1.49 and 5.22 ps (1.08 to 1.93 ps over ten samples at tt, five offsets
-       each), spe_ps 1.96, 9.08 and 3.66, ref_spur_dbc -52.5, -51.7 and -53.7
-       (schematic). Model bench frac_spur_dbc -51.3, -50.8 and -51.6 dBc.
-       Control bench cases l1_switch, l2_relock and l3_tristate (RTL around the
-       model).
+       each, CI run at b52047b), spe_ps 1.96, 9.08 and 3.66, ref_spur_dbc
+       -52.5, -51.7 and -53.7 (schematic). Model bench frac_spur_dbc -51.3,
+       -50.8 and -51.6 dBc. Control bench cases l1_switch, l2_relock and
+       l3_tristate (RTL around the model).
    * - F1
      - serious
      - Oscillator oxide stress. Band 15 at the top of the window: open-bit
@@ -257,15 +261,17 @@ figures. A case that is not built or not met stands on the open list
      - A two-stage amplifier with input pairs for both window edges drives the
        dummy node.
      - Charge pump bench (the pump alone): amplifier open-loop gain at least
-       20,700 over the window at every corner; pump gain within 0.6 % and zero-
-       width offset within 1.5 ps over CP at 0.45 V, VMID and VDD - 0.55 V.
-       Pump bench in the linear mode: the gain stays within 0.7 % over the
-       window, and the null at its ends moves by up to 15.5 ps at tt and ss and
-       20.5 ps at ff. Fault fault_pump_dummy_amplifier (amplifier left
-       unconnected) fails the project row pump_linearity with 26.2, 38.6 and
-       18.0 ps at tt, ss and ff against 1.81, 2.06 and 2.04 ps without it
-       (schematic, charge pump bench on a patched copy), and CI runs it at
-       every corner.
+       16,900 on the extraction at every corner (16,972 at ss) over the window;
+       pump gain within 0.6 % and zero-width offset within 1.5 ps over CP at
+       0.45 V, VMID and VDD - 0.55 V. Pump bench in the linear mode: the gain
+       stays within 0.7 % over the window, and the null at its ends moves by up
+       to 15.5 ps at tt and ss and 20.5 ps at ff. Fault
+       fault_pump_dummy_amplifier (the amplifier's output stage and
+       compensation capacitor on a net of their own, in the schematic and the
+       layout script alike) fails the project row pump_linearity with 17.7,
+       23.9 and 14.3 ps at tt, ss and ff against 3.40, 4.49 and 3.33 ps without
+       it (merged extraction, signoff's fault check on a copy), and CI runs it
+       at every corner.
    * - F5
      - major
      - Requantizer sums are exact over an aligned 2^16-cycle period in only 45
@@ -352,10 +358,13 @@ figures. A case that is not built or not met stands on the open list
      - Charge pump bench on the schematic, project row pump_linearity (the
        schematic pump held to the drawn pump's 5 ps): 1.81, 2.06 and 2.04 ps at
        tt, ss and ff, and 1.81 ps at ss_cold, 3.27 ps at ff_hot_low, 2.65 ps at
-       ss_passives_low and 1.42 ps at ff_passives_high (outside CI). Pump
-       bench: tri-state reset overlap 305, 394 and 242 ps at tt, ss and ff with
-       the linear-mode PFD. The drawn blocks' own rows come with the layout
-       (layout_pfd, layout_chargepump).
+       ss_passives_low and 1.42 ps at ff_passives_high (outside CI). The drawn
+       pump on its extraction: signoff run signoff/chargepump.toml,
+       pump_linearity 3.40, 4.49 and 3.33 ps at tt, ss and ff (merged
+       extraction, UP and DN from the PFD's output stage at four times its
+       size, against 5 ps). The drawn PFD on its extraction: signoff run
+       signoff/pfd.toml, pfd_overlap 257.7, 330.2 and 198.3 ps at tt, ss and ff
+       on the extraction (150 to 400 ps), REFCK 0.27 to 0.42 ns after REF.
    * - F13
      - serious
      - A synchronous requantizer reset sees no DIV edge at power-up, so every
@@ -382,3 +391,52 @@ figures. A case that is not built or not met stands on the open list
      - Model SR3 before claiming its figure.
      - Not built yet: the third-order requantizer follows once the
        specification stands (stretch row jitter_sr3, pending as stretch_rows).
+   * - D1
+     - serious
+     - The first drawn PFD: wiring doubles every stage of its five-stage reset
+       loop (12 to 41 fF a net in one long row), so the reset overlap reads
+       610, 762 and 483 ps at tt, ss and ff on the extraction against 150 to
+       400 ps, and the schematic alone had 8.5 ps of margin at ss.
+     - The reset pulls the flop's output gate down directly, which takes the
+       clear inverter and the flop's inner node out of the loop (three stages),
+       the loop is sized for its wiring, and the layout has three rows with the
+       loop row in the middle (about 70 fF a loop). The schematic alone now
+       reads 132, 172 and 101 ps, since it lacks that wiring.
+     - signoff run signoff/pfd.toml, pfd_overlap 257.7, 330.2 and 198.3 ps at
+       tt, ss and ff on the extraction (150 to 400 ps), REFCK 0.27 to 0.42 ns
+       after REF.
+   * - D2
+     - serious
+     - The first drawn pump: the make-before-break drivers' latch nets carry
+       about 200 fF of wiring against 1 fF in the schematic, so the 250 ps
+       later pulse ends before the sequence does, and pump_linearity reads 257
+       to 323 ps on the extraction.
+     - The latch nets stay in the channel between the two driver rows (18 to 25
+       fF), and the devices that open the dummy switches are widened, with
+       matching stacks to keep the zero-width offset small. The bench drives
+       the pump from the PFD's output stage at four times its size for the
+       row's 40 ps edges.
+     - signoff run signoff/chargepump.toml, pump_linearity 3.40, 4.49 and 3.33
+       ps at tt, ss and ff (merged extraction, UP and DN from the PFD's output
+       stage at four times its size, against 5 ps).
+   * - D3
+     - major
+     - Magic extracts each finger as a device: the drawn pump comes out as 580
+       devices against the schematic's 133 instances, and its benches take 8 to
+       10 times as long (a lock cycle 49.6 against 17.7 CPU s).
+     - layout/merge_parallel.py writes each group of identical parallel fingers
+       as one device of m units with its junction areas averaged, keeping every
+       wiring capacitor, and both configurations simulate that netlist after
+       signoff matches it to the schematic.
+     - tests/test_merge_parallel.py. Charge pump bench at tt on the extraction:
+       3.40 ps and 43 CPU s merged against 3.44 ps and 272 CPU s unmerged.
+   * - D4
+     - serious
+     - The drawn PFD in the loop's configuration: on the extraction the pump
+       bench's linear-mode PWIN sweep on the DIV-leading side never sees PWIN
+       set, and a trial trim search ran to code 31 at tt.
+     - Open: signoff/pll.toml keeps the PFD's schematic until the cause is
+       found (layout_pfd). The PFD's own configuration signs off its
+       extraction.
+     - Pump bench at tt with the extracted PFD, outside CI (note on PWIN on the
+       extracted PFD).
