@@ -38,9 +38,14 @@ MERGED := chargepump
 
 layout: $(LAYOUTS:%=build/layout/%.gds) $(MERGED:%=build/layout/%_pex.spice)
 
+# Magic prints every generated cell, so its output goes to a log beside the GDS
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	    || { tail -n 40 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -n 40 build/layout/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+	@echo "layout: $@ from $< (log in build/layout/$*.log)"
 
 # Extract through signoff's own match, then write each array of units as one device
 # The configuration names the merged file as the cell's extraction, so signoff extract
