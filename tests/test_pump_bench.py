@@ -365,11 +365,11 @@ def test_pwin_sweep_stops_beyond_the_threshold(sign):
     found = bp.pwin_sweep(run, sign, bp.PWIN_DISTANCES, -1.86e-9)
     distances = np.round(sign * (found["offsets"] + 1.86e-9) * 1e10).tolist()
     if sign > 0:
-        assert distances == [20, 25, 30, 35, 40]
-        assert found["pwin"].tolist() == [0, 0, 0, 1, 1]
+        assert distances == [10, 15, 20, 25, 30, 35, 40]
+        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 1, 1]
     else:
-        assert distances == [20, 25, 30, 35, 40, 45, 50, 55]
-        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 1, 1]
+        assert distances == [10, 15, 20, 25, 30, 35, 40, 45, 50, 55]
+        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 0, 0, 1, 1]
 
 
 def test_pwin_sweep_that_never_sets_fails_its_threshold():
@@ -603,3 +603,14 @@ def test_cycles_until_fails_without_cycles_or_edges():
     run.rises = list(bp.div_rises([0.0, 0.0], run.delay))
     with pytest.raises(BenchError, match="DIV edges"):
         run.cycles_until([1e-9], lambda found: True)
+
+
+def test_linear_thresholds_under_two_nanoseconds_are_found():
+    print("sweeping both LIN-high sides with thresholds 2.7 and 1.8 ns, as the PFD sized for its wiring reads at ff")
+    run = GridRun(-1.27e-9, 2.7e-9, 1.8e-9)
+    early = run.cycles([-1.27e-9 + distance for distance in bp.PWIN_DISTANCES])
+    late = bp.pwin_sweep(run, -1, bp.PWIN_DISTANCES, -1.27e-9)
+    found = bp.pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
+                               np.concatenate([early["pwin"], late["pwin"]]), centre=-1.27e-9)
+    assert found["pwin_ref_s"] == pytest.approx(2.75e-9)
+    assert found["pwin_div_s"] == pytest.approx(1.75e-9)
