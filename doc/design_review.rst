@@ -362,9 +362,7 @@ figures. A case that is not built or not met stands on the open list
        pump on its extraction: signoff run signoff/chargepump.toml,
        pump_linearity 3.40, 4.49 and 3.33 ps at tt, ss and ff (merged
        extraction, UP and DN from the PFD's output stage at four times its
-       size, against 5 ps). The drawn PFD on its extraction: signoff run
-       signoff/pfd.toml, pfd_overlap 257.7, 330.2 and 198.3 ps at tt, ss and ff
-       on the extraction (150 to 400 ps), REFCK 0.27 to 0.42 ns after REF.
+       size, against 5 ps).
    * - F13
      - serious
      - A synchronous requantizer reset sees no DIV edge at power-up, so every
@@ -397,14 +395,16 @@ figures. A case that is not built or not met stands on the open list
        loop (12 to 41 fF a net in one long row), so the reset overlap reads
        610, 762 and 483 ps at tt, ss and ff on the extraction against 150 to
        400 ps, and the schematic alone had 8.5 ps of margin at ss.
-     - The reset pulls the flop's output gate down directly, which takes the
-       clear inverter and the flop's inner node out of the loop (three stages),
-       the loop is sized for its wiring, and the layout has three rows with the
-       loop row in the middle (about 70 fF a loop). The schematic alone now
-       reads 132, 172 and 101 ps, since it lacks that wiring.
-     - signoff run signoff/pfd.toml, pfd_overlap 257.7, 330.2 and 198.3 ps at
-       tt, ss and ff on the extraction (150 to 400 ps), REFCK 0.27 to 0.42 ns
-       after REF.
+     - A second drawing (commit 39cd1e2) pulls the flop's output gate down by
+       the reset directly, which leaves three stages in the loop, sizes the
+       loop for its wiring, and places it in the middle of three rows (about 70
+       fF a loop). It met the row alone, but its schematic moved the loop (D4),
+       so the product keeps the earlier PFD's schematic and the PFD is not
+       drawn yet (layout_pfd).
+     - signoff run signoff/pfd.toml at commit 1d696f7 (outside the product
+       now): pfd_overlap 257.7, 330.2 and 198.3 ps at tt, ss and ff on the
+       extraction, 132, 172 and 101 ps on its schematic, which lacks the wiring
+       it is sized for.
    * - D2
      - serious
      - The first drawn pump: the make-before-break drivers' latch nets carry
@@ -432,11 +432,17 @@ figures. A case that is not built or not met stands on the open list
        3.40 ps and 43 CPU s merged against 3.44 ps and 272 CPU s unmerged.
    * - D4
      - serious
-     - The drawn PFD in the loop's configuration: on the extraction the pump
-       bench's linear-mode PWIN sweep on the DIV-leading side never sees PWIN
-       set, and a trial trim search ran to code 31 at tt.
-     - Open: signoff/pll.toml keeps the PFD's schematic until the cause is
-       found (layout_pfd). The PFD's own configuration signs off its
-       extraction.
-     - Pump bench at tt with the extracted PFD, outside CI (note on PWIN on the
-       extracted PFD).
+     - The second drawn PFD in the loop's configuration. Its extraction stops
+       the pump bench's linear-mode PWIN sweep (never set on the DIV-leading
+       side) and a trial trim search ran to code 31 at tt. Its schematic, sized
+       for wiring it lacks, moves the trim to codes 27 and 28 (static phase
+       error 33.9 ps at ss), the ten transistor cycles' correction of a 200 ps
+       step to +2.3 ps at tt, and the linear mode's PWIN threshold under 2 ns
+       at ff.
+     - Open: the drawn PFD was taken back out, and comes back with its
+       extraction in the loop's configuration once PWIN and D hold on it
+       (layout_pfd). The pump bench's PWIN sweeps now start 1 ns from the
+       settled offset.
+     - CI run at commit 1336246 (pump bench at tt, ss and ff, loop bench at tt
+       and ss) and pump bench trials at tt on the extraction, outside CI (note
+       on the drawn PFD in the loop).

@@ -84,7 +84,7 @@ You need these tools on the machine:
 | Icarus Verilog 13 | The logic around the loop model (control bench) and the RTL tests |
 | Verilator 5 | The requantizer against its Python reference over long runs (logic bench), and lint |
 | Yosys with read_slang | Synthesis of the logic onto sky130_fd_sc_hd in the unit tests |
-| Magic 8.3 and netgen 1.5 | The layouts of the PFD and the pump from their scripts, and (through `signoff`) their DRC, extraction and LVS |
+| Magic 8.3 and netgen 1.5 | The pump's layout from its script, and (through `signoff`) its DRC, extraction and LVS |
 | KLayout's Python module in `$PYTHON_EXE` | Pictures and areas of the layouts |
 | sky130A under `$PDK_ROOT` | Device models (libs.tech/combined) and the standard cells |
 | Python 3.11 | Benches, measurements and the model; `make` installs numpy, scipy, numba, python-control, pytest and cocotb in build/venv |
@@ -93,9 +93,9 @@ You need these tools on the machine:
 |---|---|
 | `make` | The loop bench at tt, standalone, and prints its figures (`make CORNER=ss` for another corner) |
 | `make bench BENCH=pump CORNER=ss` | One bench at one corner through `signoff sim` |
-| `make test` | What CI runs: the unit tests, the layouts, `signoff run` on signoff/chargepump.toml, signoff/pfd.toml and signoff/pll.toml, and the open list |
-| `make layout` | The PFD and the pump from their Magic scripts into build/layout, and the pump's extraction with its units merged |
-| `make layout-png` | doc/layout_pfd.png and doc/layout_chargepump.png, with the blocks' areas |
+| `make test` | What CI runs: the unit tests, the layouts, `signoff run` on signoff/chargepump.toml and signoff/pll.toml, and the open list |
+| `make layout` | The drawn blocks from their Magic scripts into build/layout, and the pump's extraction with its units merged |
+| `make layout-png` | A picture of each drawn block under doc/ (doc/layout_chargepump.png), with its area |
 | `make control-full` | The control bench at full length (R4 for 2 ms after lock, R5 in 1 MHz steps), about 10 CPU minutes |
 | `make loop-full` | The whole transistor loop for 5.5 µs at tt, about 3 CPU hours |
 
@@ -113,7 +113,6 @@ Each bench is a sub-command of `benches/pll_bench.py` and a command bench of sig
 | gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz, pm_deg (worst over the words and both ends of the window), HOLD settling |
 | pump | PFD, pump, bias and filter: the trim search in the linear mode, the post-trim charge-versus-phase curve over ±1 ns, gain and null at the window's ends, the reference spur with the oscillator's gain, the tri-state reset overlap and PWIN | spe_ps, ref_spur_dbc, curve departure, overlap and PWIN thresholds |
 | chargepump | The pump alone with UP and DN from the PFD's output stage (four times its size, for 40 ps edges) as the tri-state PFD drives them, CP held at 0.45 V, VMID and VDD - 0.55 V, the dummy amplifier in open loop, and the bias block | nonlinearity_ps, gain, offset and departure at each CP level, amplifier_gain_min, bias figures |
-| pfd (signoff/pfd.toml) | The PFD alone, REF from 50 Ohm with 200 ps edges and DIV through the divider's buffer, loaded by the pump and its bias, LIN low, REF and DIV rising together | overlap_ps, refck_ns |
 | divider | The multi-modulus divider from a tank-like differential source at 1.9 and 2.9 GHz, every fixed modulus 16 to 31 and a random sequence in 19 to 28 | miscounts |
 | outbuf | The output buffer at 2.46 GHz into 200 fF differential | swing_mvpp, duty |
 | model | The pump bench's trim and linear-mode curve at the corner, then the loop model over 64 words, the noise budget, and the RTL sequencer around the model from reset | frac_spur_dbc with its spur table, jitter_ps by source, lock_us |
@@ -124,12 +123,12 @@ The whole transistor loop is too slow for CI (about 2.4 CPU hours a corner), so 
 
 ## Blocks
 
-One block a file under circuits/, each a hand-written SPICE subcircuit on sky130_fd_pr devices with junction areas, estimated wire loads (except in the drawn PFD and pump) and the reason for each size beside the device. The coil's pi model is the only ideal network.
+One block a file under circuits/, each a hand-written SPICE subcircuit on sky130_fd_pr devices with junction areas, estimated wire loads (except in the drawn pump) and the reason for each size beside the device. The coil's pi model is the only ideal network.
 
 | Block | Ports | Design |
 |---|---|---|
 | bias | VDD VSS IB_VCO IB_DIV IB_BUF IB_AMP VMID | Beta multiplier with res_high_po and start-up, PMOS mirror outputs, VMID from a divider and an LVT follower |
-| pfd | VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK | Tri-state PFD whose reset pulls each flop's output down directly (three stages round the loop), with a reset overlap of about 200 to 330 ps on the extraction, and a linear mode (LIN high) in which DN runs from DIV to REF and UP from REF to DIV after an RC delay D of 2.6 to 5.2 ns over the corners; arbiter for EARLY held until the next REF edge; PWIN window |
+| pfd | VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK | Tri-state PFD with a reset overlap of 240 to 390 ps, and a linear mode (LIN high) in which DN runs from DIV to REF and UP from REF to DIV after an RC delay D of 2.6 to 5.2 ns over the corners; arbiter for EARLY held until the next REF edge; PWIN window |
 | chargepump | VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0..T4 S0..S2 CP | Cascoded steering pairs that make before they break, a dummy branch held at CP by a two-stage amplifier, 5-bit up trim, 3-bit scale; currents halved in the linear mode |
 | loopfilter | CP VTUNE HOLD VMID VSS | R1 5.6 kOhm with C1 176 pF, C2 2.1 pF, R3 6.5 kOhm; C3 is the oscillator's VTUNE input with its 1 pF decoupling |
 | vco | VDD VSS VTUNE B0..B3 TP TN IB_VCO | Complementary cross-coupled pairs, staggered varactors, 4-bit MIM bank, oxide kept under 1.95 V |
@@ -140,18 +139,17 @@ One block a file under circuits/, each a hand-written SPICE subcircuit on sky130
 
 ## Layout
 
-The PFD and the charge pump are drawn in Magic, each by one script (layout/pfd.tcl, layout/chargepump.tcl) that places the kit's device generators and wires them. `make layout` writes build/layout/pfd.gds and build/layout/chargepump.gds. Each block has a configuration of its own (signoff/pfd.toml, signoff/chargepump.toml) with one row on the block alone, and `signoff run` checks its DRC with the kit's KLayout deck and Magic's full rules, matches its extraction to the schematic and simulates the extraction at tt, ss and ff. The drawn schematics carry no estimated wire loads, because the extraction supplies the wiring.
+The charge pump is drawn in Magic by one script (layout/chargepump.tcl) that places the kit's device generators and wires them. `make layout` writes build/layout/chargepump.gds. The pump has a configuration of its own (signoff/chargepump.toml) with one row on the block alone, and `signoff run` checks its DRC with the kit's KLayout deck and Magic's full rules, matches its extraction to the schematic and simulates the extraction at tt, ss and ff. The drawn schematic carries no estimated wire loads, because the extraction supplies the wiring.
 
-Magic extracts every finger of a unit array as a device, which made the pump's benches eight to ten times slower. `make layout` therefore also writes build/layout/chargepump_pex.spice, Magic's extraction with each group of identical parallel fingers written as one device of m units (layout/merge_parallel.py), and both configurations simulate that netlist (see the note on merged units in the pump's extraction).
+Magic extracts every finger of a unit array as a device, which made the pump's benches eight to ten times slower. `make layout` therefore also writes build/layout/chargepump_pex.spice, Magic's extraction with each group of identical parallel fingers written as one device of m units (layout/merge_parallel.py), and both configurations simulate that netlist (see the note on merged units in the pump's extraction). signoff/pll.toml simulates it in the pump, gain, model, charge pump and loop benches.
 
 | Block | Size | Matching | Row on the extraction |
 |---|---|---|---|
-| pfd | 163.38 × 68.17 µm, 11,138 µm² | three rows, the REF and DIV halves mirrored about the middle with the reset loop in the middle row | pfd_overlap, 150 to 400 ps |
 | chargepump | 189.85 × 467.90 µm, 88,831 µm² | up units (252) in six common-centroid rows of 42, down units (37) symmetric about MN2, steering pairs and the amplifier's input pairs interdigitated, dummies at every array's ends | pump_linearity, at most 5 ps |
 
-![PFD layout](doc/layout_pfd.png) ![Charge pump layout](doc/layout_chargepump.png)
+![Charge pump layout](doc/layout_chargepump.png)
 
-signoff/pll.toml simulates the drawn pump's extraction in the pump, gain, model, charge pump and loop benches. It still simulates the PFD's schematic, because with the extracted PFD the pump bench's PWIN sweep fails in the linear mode (open list, layout_pfd). The PFD's schematic is sized for its drawn wiring, so on its own it reads a shorter reset overlap than the extraction.
+The PFD is not drawn in the product yet. A drawing of it signed off alone, but its schematic, sized for the drawn wiring, moved the loop's trim and transistor cycles, and its extraction stopped the pump bench, so it was taken back out (see the note on the drawn PFD in the loop, and the open list).
 
 ## Logic
 
