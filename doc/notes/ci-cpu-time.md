@@ -44,3 +44,27 @@ The same simulations ran slower in the second run. The loop bench's settling run
 ## What is left
 
 Three quarters of the time is in transistor runs of the PFD and pump: every lock cycle costs 7 to 10 CPU s because the PFD's edges set about 480 accepted time points a cycle at reltol 1e-4, and a coarser tolerance moves EARLY's threshold by 11 ps. The ten pump samples (25 to 28 cycles each), the loop's settling run (400 reference cycles) and the model bench's repeat of the trim search are the largest items, and no change tried so far shortens them without moving the figures that rows read.
+
+## Third round
+
+The third round cut the pump bench's mismatch samples, which now stop at the final code's null (21 and 18 cycles instead of 28 and 25 in samples 1 and 2, with spe_ps, trim and the null read exactly as before), and the pump bench's last PWIN sweep, which stops once PWIN has read set twice. It tried and did not keep a search at reltol 1e-3 in the model bench (the final code moved from 16 to 17 at ss), bisection of the PWIN sweeps (PWIN depends on the cycles before it, which moved step_up_ns by 7.7 ps and a threshold by 54 ps), and KLU in the loop's settling run. Against a settling run at reltol 1e-5 (4697 CPU s, 333,202 time points at tt), KLU's trajectory lay 4.91 ps off on average and Sparse's 4.14 ps, so Sparse stays (see the notes on the pump, model and loop benches' CPU time).
+
+The drawn pump then came into the loop's configuration. Magic's extraction has 580 devices against the schematic's 133 instances, which made every pump run eight to ten times slower, and its fingers are now merged into devices of m units before any bench simulates them (see the note on merged units in the pump's extraction). Even merged, the extraction's 907 wiring capacitors make a lock cycle cost 12 to 14 CPU s instead of 10 to 11.
+
+The CI run on a clean clone at commit 1336246 took 73 min 2 s of wall time and 286.3 CPU minutes. It failed, because it also carried a drawn PFD whose schematic moved the loop's figures (see the note on the drawn PFD in the loop), and that PFD was taken back out afterwards. Its CPU seconds by bench, with the pump extracted:
+
+| Bench | CI at 1336246 |
+|---|---|
+| pump, nominal at tt and ss (ff stopped early) and ten samples at tt | 4281 |
+| loop | 6329 |
+| model | 1579 |
+| osc | 603 |
+| gain | 523 |
+| divider | 621 |
+| logic | 380 |
+| chargepump in the loop's configuration | 153 |
+| charge pump configuration | 123 |
+| PFD configuration | 176 |
+| fault_filter_c2, fault_pump_dummy_amplifier, fault_requantizer_parity | 539, 155, 357 |
+
+The three rounds together took out the pump-alone runs, the samples' curves, the transistor probe's operating point and shorter oscillator, gain and logic runs, about 40 CPU minutes of work by the cycle counts, but the drawn pump's extraction and the machine's speed have added more than that back. The target of about 150 CPU minutes is not met, and it stays on the open list (ci_cpu_time) until the whole specification is built.
