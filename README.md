@@ -15,7 +15,7 @@ The logic acquires lock with the PFD in its tri-state mode. Once the lock detect
 
 ## Results
 
-Each row of the specification, with its figure at tt, ss and ff. Every figure comes from the schematic (no block is drawn yet), either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Merge branch 'loopcpu'", b52047b), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs.
+Each row of the specification, with its figure at tt, ss and ff. Every figure in it comes from the schematic, either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Merge branch 'loopcpu'", b52047b, before the pump was drawn), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs. The pump is now drawn and the benches simulate its extraction. Single-bench runs on the extraction at commit 76f2bc0 read, at ss and ff, spe_ps 11.2 and 4.3 ps and ref_spur_dbc -51.4 and -53.3 dBc (pump bench), and at tt and ss bw_mhz 1.06 and 0.88 and pm_deg 61.6 and 59.9 (gain bench). A run at tt before it read spe_ps 2.50 ps and ref_spur_dbc -52.1 dBc, and the loop locked with model_err_pct 3.36 %. No whole CI run has been made on the extraction yet.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ You need these tools on the machine:
 | `make control-full` | The control bench at full length (R4 for 2 ms after lock, R5 in 1 MHz steps), about 10 CPU minutes |
 | `make loop-full` | The whole transistor loop for 5.5 µs at tt, about 3 CPU hours |
 
-The last CI run (`make test` on a clean clone with an empty HOME, 8 cores, at commit b52047b) took 62 min 3 s of wall time and 252.4 CPU minutes, against about 150 CPU minutes that would let a 2-core machine finish within CI's 120 minutes. The pump, loop and model benches take most of it, and the open list says so (ci_cpu_time). The same simulations ran about 35 % slower than in the run before, so compare time points and iterations rather than CPU seconds of one run (see the note on CI's CPU time).
+The last CI run (`make test` on a clean clone with an empty HOME, 8 cores, at commit 1336246) took 73 min 2 s of wall time and 286.3 CPU minutes and failed, because it carried a drawn PFD that has since been taken back out (see the note on the drawn PFD in the loop). The green run before it, at commit b52047b, took 62 min 3 s and 252.4 CPU minutes, against about 150 CPU minutes that would let a 2-core machine finish within CI's 120 minutes. The pump, loop and model benches take most of it, and the open list says so (ci_cpu_time). The same simulations ran about 35 % slower than in the run before, so compare time points and iterations rather than CPU seconds of one run (see the note on CI's CPU time).
 
 A bench prints each figure as `name = value` in the unit of its row, and its CPU time as `cpu_s`. Each run works in its own folder under build/, and no bench reads another's results.
 
