@@ -665,7 +665,8 @@ def model_parameters(context, filter_values, table, curve, source, smooth=False,
 def pump_source(context):
     """Whether the netlist's charge pump is an extracted layout or the schematic."""
     text = netlist_text(context.netlist)
-    extracted = re.search(r"(?im)^\*.*(created from|extracted).*chargepump", text)
+    extracted = any(re.search(r"(?i)\bchargepump\b", line) and re.search(r"(?i)created from|extracted", line)
+                    for line in text.splitlines() if line.startswith("*"))
     return "extracted layout" if extracted else "schematic"
 
 

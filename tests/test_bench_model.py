@@ -362,6 +362,11 @@ def test_coil_and_pump_source_from_a_netlist(tmp_path):
     extracted.write_text("* NGSPICE file created from chargepump.ext - technology: sky130A\n"
                          ".subckt chargepump VDD VSS\n.ends\n")
     assert bm.pump_source(Netlisted(extracted)) == "extracted layout"
+    for header in ("* chargepump, extracted by Magic", "* chargepump, extracted by the project"):
+        extracted.write_text(f"{header}\n.subckt chargepump VDD VSS\n.ends\n")
+        assert bm.pump_source(Netlisted(extracted)) == "extracted layout"
+    extracted.write_text("* pfd, extracted by Magic\n.subckt pfd VDD VSS\n.ends\n* chargepump\n")
+    assert bm.pump_source(Netlisted(extracted)) == "schematic"
 
 
 def test_coil_without_its_loss_fails(tmp_path):
