@@ -7,7 +7,7 @@ numerical models, and reported only faults they could show (R1 to R11). The
 plan was then fixed. A second reading of the plan and the specification added
 S1 to S3, and design work added S4 (the trim's decision) and S5 (the pump's
 bend inside the fractional span). The first loop as built was reviewed in the
-same way (F1 to F15), and drawing the PFD and the pump added D1 to D4.
+same way (F1 to F15), and drawing the PFD and the pump added D1 to D5.
 No requirement was eased for any fix.
 
 The last column says what covers each case today and which run made its
@@ -446,3 +446,13 @@ figures. A case that is not built or not met stands on the open list
      - CI run at commit 1336246 (pump bench at tt, ss and ff, loop bench at tt
        and ss) and pump bench trials at tt on the extraction, outside CI (note
        on the drawn PFD in the loop).
+   * - D5
+     - serious
+     - The drawn pump in the loop at ss: the ten transistor cycles take back
+       +2.98 ps of a 196 ps step against the model's -54.1 ps (locked 0), and
+       the pump bench's linear-mode curve departs 31.3 ps from its line, its
+       ends at +-1 ns carrying about 12 fC less than the schematic pump's.
+     - Open: the cause is not found yet (note on the ten transistor cycles with
+       the drawn pump at ss).
+     - signoff sim of the loop and pump benches at ss at commit 76f2bc0 (merged
+       extraction), outside CI.
