@@ -15,7 +15,7 @@ The logic acquires lock with the PFD in its tri-state mode. Once the lock detect
 
 ## Results
 
-Each row of the specification, with its figure at tt, ss and ff. Every figure in it comes from the schematic, either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Merge branch 'loopcpu'", b52047b, before the pump was drawn), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs. The pump is now drawn and the benches simulate its extraction. Single-bench runs on the extraction at commit 76f2bc0 read, at ss and ff, spe_ps 11.2 and 4.3 ps and ref_spur_dbc -51.4 and -53.3 dBc (pump bench), and at tt and ss bw_mhz 1.06 and 0.88 and pm_deg 61.6 and 59.9 (gain bench). The model bench at ss read frac_spur_dbc -49.7 dBc. A run at tt before it read spe_ps 2.50 ps and ref_spur_dbc -52.1 dBc, and the loop locked with model_err_pct 3.36 %. At ss the loop's ten transistor cycles corrected a step with the wrong sign (locked 0), which fails that row until it is mended (see the note on the ten transistor cycles with the drawn pump at ss). No whole CI run has been made on the extraction yet.
+Each row of the specification, with its figure at tt, ss and ff. Every figure in it comes from the schematic, either from a bench of transistors or from the loop model fed by such benches, as the last column says. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the schematic at the same corner. The table holds the figures of one CI run on a clean clone (`make test` at the commit "Merge branch 'loopcpu'", b52047b, before the pump was drawn), which runs each bench through `signoff run signoff/pll.toml`, and after `make test` they are in build/signoff/pll/report.json. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs. The pump is now drawn and the benches simulate its extraction. Single-bench runs on the extraction at commit 76f2bc0 read, at ss and ff, spe_ps 11.2 and 4.3 ps and ref_spur_dbc -51.4 and -53.3 dBc (pump bench), and at tt and ss bw_mhz 1.06 and 0.88 and pm_deg 61.6 and 59.9 (gain bench). The model bench at ss read frac_spur_dbc -49.7 dBc. A run at tt before it read spe_ps 2.50 ps and ref_spur_dbc -52.1 dBc, and the loop locked with model_err_pct 3.36 %. At ff the loop locked (model_err_pct 4.09 %, correction -41.3 ps against the model's -62.3 ps), but at ss its ten transistor cycles corrected a step with the wrong sign (locked 0), which fails that row until it is mended (see the note on the ten transistor cycles with the drawn pump at ss). No whole CI run has been made on the extraction yet.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
