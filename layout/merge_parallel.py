@@ -7,6 +7,7 @@ from collections import OrderedDict
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 AREAS = ("ad", "as", "pd", "ps")
+SWAPPED_AREA = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(Exception):
@@ -74,15 +75,9 @@ def merge(lines):
             raise NetlistError(f"continued device line: {line}")
         name, nets, model, parameters = parse_device(line)
         key, swapped = merge_key(nets, model, parameters)
-        for value in parameters.values():
-            number(value, line)
-        units = number(parameters.get("m", "1"), line)
-        areas = {}
-        for area in AREAS:
-            if area in parameters:
-                areas[area] = number(parameters[area], line) * units
-        if swapped:
-            areas = {{"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key_]: value for key_, value in areas.items()}
+        values = {key: number(value, line) for key, value in parameters.items()}
+        units = values.get("m", 1.0)
+        areas = {SWAPPED_AREA[area] if swapped else area: values[area] * units for area in AREAS if area in values}
         if key not in groups:
             ordered_nets = list(nets)
             if swapped:
@@ -116,7 +111,7 @@ def merge(lines):
         if units > 1:
             text += f" m={int(units)}"
         written.append(text + "\n")
-    return written, sum(1 for item in output if not isinstance(item, str)), len(groups)
+    return written, len(groups)
 
 
 def main():
@@ -133,7 +128,7 @@ def main():
         sys.exit(f"merge_parallel: {args.extracted} holds no subcircuit")
     before = sum(1 for line in lines if line.strip().upper().startswith("X"))
     try:
-        merged, _, after = merge(lines)
+        merged, after = merge(lines)
     except NetlistError as error:
         sys.exit(f"merge_parallel: {args.extracted}: {error}")
     with open(args.merged, "w") as handle:

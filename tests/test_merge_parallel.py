@@ -25,7 +25,7 @@ def test_two_parallel_units_become_one_of_two():
         "X1 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.58 ps=4.58 w=1 l=0.15\n",
         "C0 A VSS 1f\n",
     ] + TAIL
-    merged, _, groups = merge(lines)
+    merged, groups = merge(lines)
     assert groups == 1
     assert devices(merged) == ["X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=1 l=0.15 m=2\n"]
     assert "C0 A VSS 1f\n" in merged
@@ -36,7 +36,7 @@ def test_swapped_drain_and_source_merge_with_their_areas():
         "X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=1 pd=10 as=3 ps=30 w=1 l=0.15\n",
         "X1 B G A VSS sky130_fd_pr__nfet_01v8 ad=3 pd=30 as=1 ps=10 w=1 l=0.15\n",
     ] + TAIL
-    merged, _, groups = merge(lines)
+    merged, groups = merge(lines)
     assert groups == 1
     (line,) = devices(merged)
     assert "ad=1 pd=10 as=3 ps=30" in line and line.endswith("m=2\n")
@@ -49,7 +49,7 @@ def test_different_sizes_or_nets_stay_apart():
         "X2 A H B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
         "X3 A G B VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n",
     ] + TAIL
-    merged, _, groups = merge(lines)
+    merged, groups = merge(lines)
     assert groups == 4
     assert not any("m=" in line for line in devices(merged))
 
@@ -70,7 +70,7 @@ def test_parallel_capacitors_merge_but_not_across_plates():
         "X1 A VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n",
         "X2 VSS A sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n",
     ] + TAIL
-    merged, _, groups = merge(lines)
+    merged, groups = merge(lines)
     assert groups == 2
     assert devices(merged)[0].endswith("m=2\n")
 
