@@ -1,4 +1,5 @@
 """Loop bench: settling run on the models, then ten cycles on transistors"""
+import dataclasses
 import math
 import re
 import resource
@@ -48,6 +49,13 @@ MODEL_STEP = 200e-12
 # about 5 ps over them, so the step is 200 ps to show the sign of its correction.
 CYCLES = 10
 CYCLE_STEP = 200e-12
+
+# The model starts from the filter's voltages where the pump is idle: their means over
+# 2 ns (nearly ten periods of the tank's 2 f0 ripple on VTUNE) ending 0.1 ns before the
+# cycle's earlier edge. With LIN high DIV leads REF by about 2.5 ns, and at REF the pump
+# has run that long, which left CP 85 mV low at ss.
+QUIET_WINDOW = 2e-9
+QUIET_GUARD = 0.1e-9
 CYCLE_STEP_TIME = 1 / (TARGET_HZ * 50)
 RESET_RELEASE = 0.5e-9
 POWER_WINDOW = 50e-9
@@ -861,13 +869,23 @@ def settling_run(context, band, fit, vtune, elements, capacitance):
                     (SETTLE_CYCLES + 0.5) / FREF, model=model, lin=SETTLE_LIN)
 
 
+def quiet_state(parameters, vectors, ref_edge, div_edge):
+    """The model's state at ref_edge from the filter's voltages before either edge's pulse."""
+    end = min(ref_edge, div_edge) - QUIET_GUARD
+    start = end - QUIET_WINDOW
+    time = vectors["time"]
+    if start < time[0] or end > time[-1]:
+        raise BenchError(f"the run holds no quiet window from {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    means = [float(loopmeasure.window_means(time, vectors[vector], np.array([start, end]))[0])
+             for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")]
+    return loop_model.state_from_quiet(parameters, *means, offset=float(div_edge - ref_edge),
+                                       at=float((start + end) / 2 - ref_edge))
+
+
 def model_comparison(context, settle, parameters, first):
     """Largest gap between the model's corrected offsets and the settling run's, in % of the step."""
     _, measured = trajectory(settle["ref_edges"], settle["div_edges"], settle["log"], first)
-    edge = settle["div_edges"][0]
-    state = loop_model.State(*(float(np.interp(edge, settle["time"], settle[vector]))
-                               for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")),
-                             offset=float(edge - settle["ref_edges"][0]))
+    state = quiet_state(parameters, settle, settle["ref_edges"][0], settle["div_edges"][0])
     predicted = model_trajectory(parameters, state, settle["log"][1], first, SETTLE_CYCLES)
     count = min(measured.size, predicted.size, SETTLE_CYCLES)
     return loopmeasure.trajectory_error(measured[:count], predicted[:count], REF_STEP), measured
@@ -917,12 +935,11 @@ def ten_cycles(context, band, fit, settle, phase, first, parameters, pump_soluti
                                    ref[CYCLES] - POWER_WINDOW, ref[CYCLES])
     # the model from the same state and with the same moduli, with the step and without it
     edge = cycles["ref_edges"][0]
-    voltages = [float(np.interp(edge, cycles["time"], cycles[vector]))
-                for vector in ("v(xpll.cp)", "v(xpll.xlf.c1top)", "v(vtune)")]
+    quiet = quiet_state(parameters, cycles, edge, div[0])
     step = offsets[0] - phase
     predicted = {}
     for name, offset in (("step", div[0] - edge - shift), ("level", div[0] - edge - shift + step)):
-        state = loop_model.State(*voltages, offset=float(offset))
+        state = dataclasses.replace(quiet, offset=float(offset))
         predicted[name] = model_trajectory(parameters, state, log[1], first, CYCLES + 1)[:CYCLES + 1]
 
     return {

@@ -687,6 +687,30 @@ class State:
     offset: float = 0.0
 
 
+def state_from_quiet(parameters, cp, c1, vtune, offset, at):
+    """State at REF edge 0 from the filter's voltages read at time at, in s from REF edge 0.
+
+    A run starts the filter at the earlier of the two edges, relaxed freely back from
+    REF edge 0, since no pulse comes before that edge. When DIV leads, as in the PFD's
+    linear mode, the pump runs between the edges, so voltages read at REF edge 0 hold
+    part of the cycle's charge, which the run would then add again. Read them where the
+    pump is idle, at or before the earlier edge, and this relaxes them freely to REF
+    edge 0, so that the run finds them unchanged at that edge.
+    """
+    values = np.array([cp, c1, vtune, offset, at], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"the filter's voltages or times {values.tolist()} are not finite")
+    if at > min(0.0, offset):
+        raise ModelError(f"voltages read at {at:.3e} s come after the earlier edge at "
+                         f"{min(0.0, offset):.3e} s, where the first pulse may start")
+    if at <= -1.0 / parameters.fref:
+        raise ModelError(f"voltages read at {at:.3e} s come a reference period or more before REF edge 0")
+    rates, vectors, inverse = parameters.eigen
+    modes = (inverse @ values[:3]) * np.exp(rates * -at)
+    moved = vectors @ modes
+    return State(float(moved[0]), float(moved[1]), float(moved[2]), float(offset))
+
+
 @dataclass
 class Trajectory:
     """Per reference cycle k, centred on REF edge k at k / fref."""

@@ -186,6 +186,39 @@ def test_model_trajectory_of_a_locked_model_is_flat_and_steps_decay():
     assert abs(np.mean(stepped[-20:] - flat[-20:])) < 0.1e-9
 
 
+def quiet_waves(ref_edge, div_edge):
+    """Filter waves of a linear-mode cycle: flat until DIV's edge, then CP pulled 85 mV down
+    by the pump, and a 30 mV ripple at 4.8 GHz on VTUNE throughout."""
+    time = np.arange(0.0, 12e-9, 1e-12)
+    pulled = (time > div_edge) & (time < ref_edge + 0.3e-9)
+    cp = np.where(pulled, 0.645, 0.73)
+    vtune = 0.74 + 0.03 * np.sin(2 * np.pi * 4.8e9 * time + 1.0)
+    return {"time": time, "v(xpll.cp)": cp, "v(xpll.xlf.c1top)": np.full(time.size, 0.731),
+            "v(vtune)": vtune}
+
+
+def test_quiet_state_reads_the_filter_before_the_pulses_and_averages_the_ripple():
+    print("reading the model's start from a cycle in which DIV leads REF by 2.5 ns")
+    parameters = bl.loop_model.nominal_parameters()
+    state = bl.quiet_state(parameters, quiet_waves(9e-9, 6.5e-9), 9e-9, 6.5e-9)
+    print(f"state {state}")
+    assert state.offset == pytest.approx(-2.5e-9)
+    # CP at the REF edge reads 0.645 V, and VTUNE's ripple reaches 30 mV
+    assert state.cp == pytest.approx(0.73, abs=2e-3)
+    assert state.vtune == pytest.approx(0.74, abs=3e-3)
+    # with REF leading, the window ends before REF's edge
+    state = bl.quiet_state(parameters, quiet_waves(9e-9, 10e-9), 9e-9, 10e-9)
+    assert state.offset == pytest.approx(1e-9)
+    assert state.cp == pytest.approx(0.73, abs=2e-3)
+
+
+def test_quiet_state_refuses_a_run_without_a_quiet_window():
+    print("reading the model's start from a cycle whose edges come before 2 ns")
+    parameters = bl.loop_model.nominal_parameters()
+    with pytest.raises(BenchError, match="quiet window"):
+        bl.quiet_state(parameters, quiet_waves(3e-9, 1.5e-9), 3e-9, 1.5e-9)
+
+
 def test_model_top_swaps_the_blocks_and_refuses_a_changed_top():
     print("swapping the oscillator and divider of the top for their models")
     text = (ROOT / "circuits" / "pll.sp").read_text()

@@ -427,3 +427,42 @@ def test_garbled_state_and_band_fail(nominal):
         loop.run(nominal, moduli, state, 16, first_periods=[24])
     with pytest.raises(loop.ModelError, match="codes"):
         loop.Loop(nominal, state, BAND, first_periods=[24]).step(BAND, False, 32, 4, [24] * 3)
+
+
+def free_relaxation(parameters, values, span):
+    """Filter voltages after span seconds with no pump current, from the matrix exponential."""
+    capacitance, conductance = loop.filter_matrices(parameters)
+    rates, vectors = np.linalg.eig(-np.linalg.solve(capacitance, conductance))
+    return np.real(vectors @ np.diag(np.exp(rates * span)) @ np.linalg.solve(vectors, values))
+
+
+def test_state_from_quiet_relaxes_the_filter_to_ref_edge(nominal):
+    print("reading the filter 3 ns before REF edge 0, with DIV 2.5 ns ahead of it")
+    values = np.array([0.80, 0.70, 0.75])
+    state = loop.state_from_quiet(nominal, *values, offset=-2.5e-9, at=-3e-9)
+    expected = free_relaxation(nominal, values, 3e-9)
+    moved = np.array([state.cp, state.c1, state.vtune])
+    print(f"moved to {moved.round(5).tolist()}, expected {expected.round(5).tolist()}")
+    assert np.allclose(moved, expected, atol=1e-7)
+    # CP, above C1, falls towards it: a state read in place or relaxed the other way fails
+    assert expected[0] < values[0] - 0.01
+    assert state.offset == -2.5e-9
+
+
+def test_state_from_quiet_keeps_voltages_read_at_ref_edge_when_ref_leads(nominal):
+    print("reading the filter at REF edge 0, with DIV 1 ns behind it")
+    state = loop.state_from_quiet(nominal, 0.8, 0.7, 0.75, offset=1e-9, at=0.0)
+    assert np.allclose([state.cp, state.c1, state.vtune], [0.8, 0.7, 0.75], atol=1e-12)
+    assert state.offset == 1e-9
+
+
+def test_state_from_quiet_refuses_a_reading_inside_the_pulses_or_garbled(nominal):
+    print("reading after the earlier edge, a period early, and with NaN")
+    with pytest.raises(loop.ModelError, match="after the earlier edge"):
+        loop.state_from_quiet(nominal, 0.8, 0.7, 0.75, offset=-2.5e-9, at=-2e-9)
+    with pytest.raises(loop.ModelError, match="after the earlier edge"):
+        loop.state_from_quiet(nominal, 0.8, 0.7, 0.75, offset=1e-9, at=0.1e-9)
+    with pytest.raises(loop.ModelError, match="reference period"):
+        loop.state_from_quiet(nominal, 0.8, 0.7, 0.75, offset=-2.5e-9, at=-10e-9)
+    with pytest.raises(loop.ModelError, match="not finite"):
+        loop.state_from_quiet(nominal, np.nan, 0.7, 0.75, offset=-2.5e-9, at=-3e-9)
