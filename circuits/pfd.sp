@@ -44,14 +44,23 @@ XNB1 y b1 nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*
 XNB2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ doubled for the two-high stack
 .ends pfd_aoi22
 
-* resettable flop, D tied high, clear active low
-.subckt pfd_flop ck clrb q vdd vss
+* resettable flop, D tied high, clear active low and rst active high
+* The reset takes q down itself, one stage after rst, rather than through the clear and
+* two NANDs. The clear still resets n2 and qb, one stage before rst falls again.
+.subckt pfd_flop ck clrb rst q vdd vss wrn=2.52 wrp=5.04
 X1 n4 n2 n1 vdd vss pfd_nand2
 X2 ck clrb n1 n2 vdd vss pfd_nand3 wn=1.68 wp=2.52 $ fast clock-to-Q fall and fast clear of n2
 X3 n2 ck n4 n3 vdd vss pfd_nand3
 X4 n3 clrb n4 vdd vss pfd_nand2
-X5 n2 qb q vdd vss pfd_nand2 wn=3.36 wp=3.36 $ drives the output pair, tap and wiring; a fast clear keeps the overlap under 350 ps at ss
 X6 clrb n3 q qb vdd vss pfd_nand3 wn=2.52 wp=2.52 $ fast clear of qb, clrb next to the output
+
+* output, q = not(n2 qb + rst)
+XPR pm rst vdd vdd sky130_fd_pr__pfet_01v8 w={wrp} l=0.15 nf=1 ad={wrp*0.29} as={wrp*0.29} pd={2*(wrp+0.29)} ps={2*(wrp+0.29)} $ wider than the set pull-ups it feeds
+XPA q n2 pm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the output pair, tap and wiring
+XPB q qb pm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ same as XPA
+XNA q n2 mid vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ doubled for the two-high stack
+XNB mid qb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ doubled for the two-high stack
+XNR q rst vss vss sky130_fd_pr__nfet_01v8 w={wrn} l=0.15 nf=1 ad={wrn*0.29} as={wrn*0.29} pd={2*(wrn+0.29)} ps={2*(wrn+0.29)} $ last stage of the reset loop
 .ends pfd_flop
 
 * edge-triggered D flop
@@ -90,25 +99,20 @@ XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 p
 XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
 XO1 ramp o1 vdd vss pfd_inv wn=0.84 wp=1.68 $ switches near VDD/2
 XO2 o1 out vdd vss pfd_inv wn=1.26 wp=2.52 $ one flop clock or one delay and two gates
-Cwtop top vss 0.5f $ estimated wire load
-Cwramp ramp vss 1f $ estimated wire load
-Cwo1 o1 vss 0.5f $ estimated wire load
-Cwout out vss 1f $ estimated wire load
 .ends pfd_delay
 
 .subckt pfd VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK
 
 * reference input and REFCK
 XRIN1 REF refb VDD VSS pfd_inv wn=10 wp=40 $ wide, so the slow REF edge adds little delay at any corner
-XRIN2 refb refi VDD VSS pfd_inv wn=0.84 wp=1.68 $ drives two flop clocks
-XRCK1 refi rckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ light load on refi
-XRCK2 rckb REFCK VDD VSS pfd_inv wn=1.26 wp=2.52 $ 20 fF logic load
-Cwrefck REFCK VSS 2f $ estimated wire load
+XRIN2 refb refi VDD VSS pfd_inv wn=1.26 wp=2.52 $ two flop clocks, the LIN latch and the REFCK buffer, and their wiring
+XRCK1 refi rckb VDD VSS pfd_inv wn=0.84 wp=1.68 $ rckb also drives the LIN latch and the wiring to the REFCK buffer
+XRCK2 rckb REFCK VDD VSS pfd_inv wn=2.52 wp=5.04 $ 20 fF logic load, REFCK low within 0.6 ns of REF at ss
 
 * divider input, a copy of the reference path
 XDIN1 DIV divb VDD VSS pfd_inv wn=10 wp=40 $ same as XRIN1
-XDIN2 divb divi VDD VSS pfd_inv wn=0.84 wp=1.68 $ same as XRIN2
-XDCK1 divi dckb VDD VSS pfd_inv wn=0.42 wp=0.84 $ dummy of XRCK1 to balance refi and divi
+XDIN2 divb divi VDD VSS pfd_inv wn=1.26 wp=2.52 $ same as XRIN2
+XDCK1 divi dckb VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XRCK1 to balance refi and divi
 
 * take LIN while REF is low
 * The logic moves LIN while REF is high, so the mode changes on the falling REF
@@ -120,19 +124,17 @@ XLHN mode refi lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XLHP mode rckb lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XLI1 lm modeb VDD VSS pfd_inv
 XLI2 modeb mode VDD VSS pfd_inv wn=0.84 wp=1.68 $ four gate inputs and the hold gate
-Cwmode mode VSS 3f $ estimated wire load
-Cwlm lm VSS 0.5f $ estimated wire load
-Cwmodeb modeb VSS 3f $ estimated wire load
 
 * state flops
-XUF refi clrbu uq VDD VSS pfd_flop
-XDF divi clrbd dq VDD VSS pfd_flop
+XUF refi clrbu rstu uq VDD VSS pfd_flop wrn=5.04 wrp=5.04 $ reset pull-down drives uq and its wiring
+XDF divi clrbd rstd dq VDD VSS pfd_flop wrn=5.04 wrp=5.04 $ same as XUF
 
 * linear-mode flops, idle while LIN is low
-XAF divi clrba aq VDD VSS pfd_flop
-XHF divh clrbu hq VDD VSS pfd_flop
+XAF divi clrba VSS aq VDD VSS pfd_flop
+XHF divh clrbu rstu hq VDD VSS pfd_flop wrn=1.26 wrp=2.52 $ light load on hq, so hq falls with uq
 XAFD refi afd VDD VSS pfd_inv wn=2.94 wp=3.36 $ dummy of AF's clock input on refi
 XHFD clrbd hfd VDD VSS pfd_inv wn=5.04 wp=5.88 $ dummy of HF's clear inputs on clrbd
+XHRD rstd hrd VDD VSS pfd_inv wn=1.26 wp=2.52 $ dummy of HF's reset input on rstd
 
 * output drivers
 XUO uq UP UPB VDD VSS pfd_outpair
@@ -142,9 +144,6 @@ XDO dq DN DNB VDD VSS pfd_outpair
 XHA aq divh VDD VSS pfd_delay
 XHB divh divd VDD VSS pfd_delay
 XHBD divd hbd VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XHB's input, so both halves see the same load
-Cwaq aq VSS 1f $ estimated wire load
-Cwdivh divh VSS 2f $ estimated wire load
-Cwdivd divd VSS 2f $ estimated wire load
 
 * In LIN mode the arbiter compares REF with DIV after D/2. Both of its inputs must fall
 * together, or the later one takes the latch, so HF shares UF's clear rather than the
@@ -154,10 +153,10 @@ Cwdivd divd VSS 2f $ estimated wire load
 * A reset NAND or arbiter on uq and dq loads the leading flop less than the
 * late one and bends UP minus DN by about 8 ps near zero phase. Each gate on
 * dq selects the DIV edge of the mode, and a copy with its select tied sits on uq.
-XSU1 uq VDD VSS VSS su1 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ drives the UF reset pair and the window gate
-XSD1 dq modeb divd mode sd1 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ DIV, or DIV after D in LIN mode
-XSU2 uq VDD VSS VSS su2 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ drives the DF reset pair
-XSD2 dq VDD VSS VSS sd2 VDD VSS pfd_aoi22 wn=1.68 wp=3.36 $ DIV in both modes
+XSU1 uq VDD VSS VSS su1 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ drives the UF reset pair and the window gate
+XSD1 dq modeb divd mode sd1 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ DIV, or DIV after D in LIN mode
+XSU2 uq VDD VSS VSS su2 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ drives the DF reset pair
+XSD2 dq VDD VSS VSS sd2 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ DIV in both modes
 XSU3 uq VDD VSS VSS su3 VDD VSS pfd_aoi22 $ arbiter
 XSD3 dq modeb hq mode sd3 VDD VSS pfd_aoi22 $ DIV, or DIV after D/2 in LIN mode
 
@@ -165,17 +164,14 @@ XSD3 dq modeb hq mode sd3 VDD VSS pfd_aoi22 $ DIV, or DIV after D/2 in LIN mode
 * Two half stacks with their inputs swapped, so the reset comes as fast whichever
 * input is last. With one stack the late input at its supply end waited for the
 * middle node, and the reset came 14 ps later when DIV was last.
-XRU1 su1 sd1 rstu VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ half of a 5 um stack, sets the 250 ps overlap
-XRU2 sd1 su1 rstu VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ mirror of XRU1
-XRD1 su2 sd2 rstd VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ same as XRU1
-XRD2 sd2 su2 rstd VDD VSS pfd_nor2 wn=0.42 wp=2.52 $ mirror of XRD1
-XCU rstu clrbu VDD VSS pfd_inv wn=2.52 wp=5.04 $ six clear inputs and wiring
-XCD rstd clrbd VDD VSS pfd_inv wn=2.52 wp=5.04 $ same as XCU
-XCA rstu modeb clrba VDD VSS pfd_nor2 $ holds AF clear while LIN is low
-XCAD rstd VDD cad VDD VSS pfd_nor2 $ dummy of XCA on rstd
-Cwclrbu clrbu VSS 2f $ estimated wire load
-Cwclrbd clrbd VSS 2f $ estimated wire load
-Cwclrba clrba VSS 1f $ estimated wire load
+XRU1 su1 sd1 rstu VDD VSS pfd_nor2 wn=0.42 wp=4.2 $ half of an 8.4 um stack, sets the overlap
+XRU2 sd1 su1 rstu VDD VSS pfd_nor2 wn=0.42 wp=4.2 $ mirror of XRU1
+XRD1 su2 sd2 rstd VDD VSS pfd_nor2 wn=0.42 wp=4.2 $ same as XRU1
+XRD2 sd2 su2 rstd VDD VSS pfd_nor2 wn=0.42 wp=4.2 $ mirror of XRD1
+XCU rstu clrbu VDD VSS pfd_inv wn=3.78 wp=5.04 $ six clear inputs, n2 high well before rstu falls
+XCD rstd clrbd VDD VSS pfd_inv wn=3.78 wp=5.04 $ same as XCU
+XCA rstu modeb clrba VDD VSS pfd_nor2 wn=2.52 $ holds AF clear while LIN is low, and clears it within the short rstu pulse
+XCAD rstd VDD cad VDD VSS pfd_nor2 wn=2.52 $ dummy of XCA on rstd
 
 * arbiter latch
 XMU su3 mgd mgu VDD VSS pfd_nor2
