@@ -448,11 +448,17 @@ figures. A case that is not built or not met stands on the open list
        on the drawn PFD in the loop).
    * - D5
      - serious
-     - The drawn pump in the loop at ss: the ten transistor cycles take back
-       +2.98 ps of a 196 ps step against the model's -54.1 ps (locked 0), and
-       the pump bench's linear-mode curve departs 31.3 ps from its line, its
-       ends at +-1 ns carrying about 12 fC less than the schematic pump's.
-     - Open: the cause is not found yet (note on the ten transistor cycles with
-       the drawn pump at ss).
-     - signoff sim of the loop and pump benches at ss at commit 76f2bc0 (merged
-       extraction), outside CI.
+     - The drawn pump in the loop at ss: the ten transistor cycles took back
+       +2.98 ps of a 196 ps step against the model's -54.1 ps (locked 0). The
+       bench started the model from the filter's voltages at the first REF
+       edge, which with LIN high falls 2.6 ns into the cycle's DN pulse, so CP
+       read 85 mV low and the model drifted -64 ps without a step.
+     - Mended in the loop bench: the model starts from the filter's means over
+       2 ns before the cycle's earlier edge (note on the ten transistor cycles
+       with the drawn pump at ss). Replayed on the failing runs' own logs, ss
+       corrects -60.9 ps against the model's -54.5 ps and ff -48.4 ps against
+       -62.3 ps. The pump bench's linear-mode curve at ss still departs 31.3 ps
+       from its line with the drawn pump, which is not a row but bends the
+       model's curve.
+     - tests/test_loop_bench.py (quiet_state) and tests/test_loop_model.py
+       (state_from_quiet); the loop bench at ss, tt and ff in CI.
