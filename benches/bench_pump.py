@@ -72,9 +72,12 @@ EARLY_CLEAR = 20e-12
 
 # PWIN search: offsets for LIN low, and distances from the settled offset for LIN high, whose
 # DIV-leading sweep stops once PWIN has read set PWIN_BEYOND times
+# The DIV-leading sweep stops at the first set cycle, because one step further at ss puts
+# DIV within 2 ns of the last REF edge on the extracted PFD, where AF is still held clear
+# and misses the edge.
 PWIN_OFFSETS = np.round(np.arange(0.6e-9, 2.7e-9, 0.4e-9), 15)
 PWIN_DISTANCES = np.round(np.arange(1.0e-9, 6.1e-9, 0.5e-9), 15)
-PWIN_BEYOND = 2
+PWIN_BEYOND = 1
 PWIN_PAIRING = 9e-9
 PWIN_RECOVERY_CYCLES = 2
 

@@ -94,7 +94,7 @@ X5 outb out vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
 .subckt pfd_delay in out vdd vss
 XI in inb vdd vss pfd_inv wn=0.84 wp=1.68 $ drives both switch gates
 XG top inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 k, small beside R
-XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l=36 $ 37 k, with C sets 1.7 ns at tt
+XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 k, with C and the ramp's wiring sets 1.8 ns at tt
 XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 ps of delay
 XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
 XO1 ramp o1 vdd vss pfd_inv wn=0.84 wp=1.68 $ switches near VDD/2
@@ -190,12 +190,13 @@ XEO eb EARLY VDD VSS pfd_inv
 XEOD e earlydummy VDD VSS pfd_inv $ balances the latch nodes
 
 * window delay, a copy of one half of D
-XWA su1 sd1 anyq VDD VSS pfd_nand2
+XWA su1 sd1 anyq VDD VSS pfd_nand2 wp=2.52 $ fast rise of anyq on its 15 fF of wiring
+XWAD sd2 su2 anyqd VDD VSS pfd_nand2 $ dummy of XWA on the DF reset inputs, smaller because sd2 reaches it on extra wiring
 XWD anyq late VDD VSS pfd_delay
 
 * window flop, clocked when both flops are set
-XWC clrbd rstw VDD VSS pfd_inv
-XWCD clrbu rstwd VDD VSS pfd_inv $ dummy of XWC on clrbu
+XWC clrbd rstw VDD VSS pfd_inv wn=1.26 wp=2.52 $ full swing on 21 fF of wiring within the short reset pulse
+XWCD clrbu rstwd VDD VSS pfd_inv wn=1.26 wp=2.52 $ dummy of XWC on clrbu
 XWF rstw late PWIN VDD VSS pfd_dff
 
 .ends pfd

@@ -6,6 +6,9 @@ set gate_offset 0.66
 set strip_offset 0.22
 set finger_max 5.04
 set track_pitch 0.68
+
+# Length of each of the two segments of a delay resistor
+set segment_length 15
 set track_ys [dict create]
 set rail_ys {}
 
@@ -256,14 +259,16 @@ dict set row_parts top left_end [concat \
 
 # HF and the window flop's clock between the clears, with their dummies facing them
 dict set row_parts top middle [concat \
-    [gate [inv clrbu rstwd]] \
+    [gate [inv clrbu rstwd 1.26 2.52]] \
     [flop xhf divh clrbu rstu hq 1.26 2.52] \
     [gate [inv rstd hrd 1.26 2.52]] \
     [gate [inv clrbd hfd 5.04 5.88]] \
-    [gate [inv clrbd rstw]]]
+    [gate [inv clrbd rstw 1.26 2.52]]]
 dict set row_parts top right_end {}
 dict set row_parts loop left_end {}
-dict set row_parts loop middle [gate [nand2 xwa su1 sd1 anyq]]
+dict set row_parts loop middle [concat \
+    [gate [nand2 xwa su1 sd1 anyq 0.84 2.52]] \
+    [gate [nand2 xwad sd2 su2 anyqd]]]
 dict set row_parts loop right_end {}
 
 # Window delay and flop, AF and the delay D
@@ -803,7 +808,7 @@ foreach level $rows {
     lappend rail_ys $y_vdd $y_vss
 
     # Delay resistors and capacitors below the VSS rail
-    # The resistor is two segments of 18 um in series, so the cell stays low.
+    # The resistor is two segments in series, so the cell stays low.
     set y_res [expr {$y_vss - 1.81}]
     foreach part $rc_parts {
         lassign $part xt top ramp
@@ -811,14 +816,14 @@ foreach level $rows {
         set x0 [expr {$xt - 0.4}]
         incr serial
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr$serial l 18 nx 2 guard 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr$serial l $segment_length nx 2 guard 0
         select cell xr$serial
         rotate 90
         move to [um $x0] [um [expr {$y_res - 0.59}]]
         select clear
 
         # Join the segments at the far end
-        rect metal1 [expr {$x0 + 20.11}] [expr {$y_res - 0.54}] [expr {$x0 + 22.13}] [expr {$y_res + 0.54}]
+        rect metal1 [expr {$x0 + $segment_length + 2.11}] [expr {$y_res - 0.54}] [expr {$x0 + $segment_length + 4.13}] [expr {$y_res + 0.54}]
 
         # Take both ends up to the channel
         rect metal1 [expr {$xt - 0.13}] [expr {$y_res + 0.29}] [expr {$xt + 0.13}] [expr {$y_res + 0.65}]

@@ -365,11 +365,26 @@ def test_pwin_sweep_stops_beyond_the_threshold(sign):
     found = bp.pwin_sweep(run, sign, bp.PWIN_DISTANCES, -1.86e-9)
     distances = np.round(sign * (found["offsets"] + 1.86e-9) * 1e10).tolist()
     if sign > 0:
-        assert distances == [10, 15, 20, 25, 30, 35, 40]
-        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 1, 1]
+        assert distances == [10, 15, 20, 25, 30, 35]
+        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 1]
     else:
-        assert distances == [10, 15, 20, 25, 30, 35, 40, 45, 50, 55]
-        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 0, 0, 1, 1]
+        assert distances == [10, 15, 20, 25, 30, 35, 40, 45, 50]
+        assert found["pwin"].tolist() == [0, 0, 0, 0, 0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("ref_side, div_side, ref_found, div_found",
+                         [(3.3e-9, 4.7e-9, 3.25e-9, 4.75e-9), (4.7e-9, 3.3e-9, 4.75e-9, 3.25e-9)])
+def test_pwin_thresholds_from_a_sweep_that_stops_at_its_first_set_cycle(ref_side, div_side, ref_found, div_found):
+    print(f"REF side swept whole, DIV side until PWIN sets, thresholds {ref_side * 1e9:.1f} and {div_side * 1e9:.1f} ns")
+    centre = -1.86e-9
+    run = GridRun(centre, ref_side, div_side)
+    early = run.cycles(centre + bp.PWIN_DISTANCES)
+    late = bp.pwin_sweep(run, -1, bp.PWIN_DISTANCES, centre)
+    assert late["pwin"][-1] == 1 and not late["pwin"][:-1].any()
+    found = bp.pwin_thresholds(np.concatenate([early["offsets"], late["offsets"]]),
+                               np.concatenate([early["pwin"], late["pwin"]]), centre=centre)
+    assert found["pwin_ref_s"] == pytest.approx(ref_found, abs=1e-15)
+    assert found["pwin_div_s"] == pytest.approx(div_found, abs=1e-15)
 
 
 def test_pwin_sweep_that_never_sets_fails_its_threshold():
