@@ -91,10 +91,10 @@ X5 outb out vdd vss pfd_inv wn=0.84 wp=0.84 $ weak against X2 and X3
 * delay of a rising edge, cleared at once by a falling one
 * The ramp is an RC charge, so the delay follows the filter's own RC product over
 * the corners and its one slow node charges along a smooth curve.
-.subckt pfd_delay in out vdd vss
+.subckt pfd_delay in out vdd vss len=30
 XI in inb vdd vss pfd_inv wn=0.84 wp=1.68 $ drives both switch gates
 XG top inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 k, small beside R
-XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 k, with C and the ramp's wiring sets 1.8 ns at tt
+XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l={len} $ 31 k unless set, with C and the ramp's wiring sets 1.8 ns at tt
 XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 ps of delay
 XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
 XO1 ramp o1 vdd vss pfd_inv wn=0.84 wp=1.68 $ switches near VDD/2
@@ -140,9 +140,11 @@ XHRD rstd hrd VDD VSS pfd_inv wn=1.26 wp=2.52 $ dummy of HF's reset input on rst
 XUO uq UP UPB VDD VSS pfd_outpair
 XDO dq DN DNB VDD VSS pfd_outpair
 
-* delay D in two matched halves
-XHA aq divh VDD VSS pfd_delay
-XHB divh divd VDD VSS pfd_delay
+* delay D in two halves
+* The first half is shorter than the second by what HF takes from divh to hq, so that
+* EARLY's threshold in LIN mode falls where the loop settles.
+XHA aq divh VDD VSS pfd_delay len=25.2 $ about 0.22 ns short of half of D at tt
+XHB divh divd VDD VSS pfd_delay len=34.8 $ D stays that of two 30 um halves
 XHBD divd hbd VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XHB's input, so both halves see the same load
 
 * In LIN mode the arbiter compares REF with DIV after D/2. Both of its inputs must fall
@@ -189,7 +191,7 @@ XED egdb e eb VDD VSS pfd_nand2
 XEO eb EARLY VDD VSS pfd_inv
 XEOD e earlydummy VDD VSS pfd_inv $ balances the latch nodes
 
-* window delay, a copy of one half of D
+* window delay, half of D
 XWA su1 sd1 anyq VDD VSS pfd_nand2 wp=2.52 $ fast rise of anyq on its 15 fF of wiring
 XWAD sd2 su2 anyqd VDD VSS pfd_nand2 $ dummy of XWA on the DF reset inputs, smaller because sd2 reaches it on extra wiring
 XWD anyq late VDD VSS pfd_delay

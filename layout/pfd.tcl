@@ -7,8 +7,6 @@ set strip_offset 0.22
 set finger_max 5.04
 set track_pitch 0.68
 
-# Length of each of the two segments of a delay resistor
-set segment_length 15
 set track_ys [dict create]
 set rail_ys {}
 
@@ -203,11 +201,11 @@ proc outpair {name q out outb} {
         [gate [inv $outb $out 0.84 0.84]]
 }
 
-proc delay {name in out} {
+proc delay {name in out {segment 15}} {
     set n ${name}_
     concat [gate [inv $in ${n}inb 0.84 1.68]] \
         [gate [list [list p 2 ${n}inb VDD ${n}top] [list n 1 ${n}inb VSS ${n}ramp]]] \
-        [list [dict create kind rc top ${n}top ramp ${n}ramp]] \
+        [list [dict create kind rc top ${n}top ramp ${n}ramp segment $segment]] \
         [gate [inv ${n}ramp ${n}o1 0.84 1.68]] \
         [gate [inv ${n}o1 $out 1.26 2.52]]
 }
@@ -279,8 +277,8 @@ dict set row_parts bottom left_end [concat \
 dict set row_parts bottom middle {}
 dict set row_parts bottom right_end [concat \
     [flop xaf divi clrba VSS aq] \
-    [delay xha aq divh] \
-    [delay xhb divh divd] \
+    [delay xha aq divh 12.6] \
+    [delay xhb divh divd 17.4] \
     [gate [inv divd hbd 0.84 1.68]]]
 
 # Column positions
@@ -729,7 +727,7 @@ foreach level $rows {
         set column [lindex $columns $index]
         set c [dict get $column x]
         if {[dict get $column kind] eq "rc"} {
-            lappend rc_parts [list $c [dict get $column top] [dict get $column ramp]]
+            lappend rc_parts [list $c [dict get $column top] [dict get $column ramp] [dict get $column segment]]
             continue
         }
         lassign [device_nets $column] pg pl pr ng nl nr
@@ -811,19 +809,19 @@ foreach level $rows {
     # The resistor is two segments in series, so the cell stays low.
     set y_res [expr {$y_vss - 1.81}]
     foreach part $rc_parts {
-        lassign $part xt top ramp
+        lassign $part xt top ramp segment
         set xr [expr {$xt + 0.8}]
         set x0 [expr {$xt - 0.4}]
         incr serial
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr$serial l $segment_length nx 2 guard 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr$serial l $segment nx 2 guard 0
         select cell xr$serial
         rotate 90
         move to [um $x0] [um [expr {$y_res - 0.59}]]
         select clear
 
         # Join the segments at the far end
-        rect metal1 [expr {$x0 + $segment_length + 2.11}] [expr {$y_res - 0.54}] [expr {$x0 + $segment_length + 4.13}] [expr {$y_res + 0.54}]
+        rect metal1 [expr {$x0 + $segment + 2.11}] [expr {$y_res - 0.54}] [expr {$x0 + $segment + 4.13}] [expr {$y_res + 0.54}]
 
         # Take both ends up to the channel
         rect metal1 [expr {$xt - 0.13}] [expr {$y_res + 0.29}] [expr {$xt + 0.13}] [expr {$y_res + 0.65}]
