@@ -8,21 +8,31 @@ On the extraction of commit 1d696f7, whose bottom row sits where the first three
 
 ## Cause
 
-Only part of it is known. A short deck (tt, REF and DIV from 50 Ohm, 25 fF on each output, REF 2 ns ahead) gives these crossings of half the supply:
+The window flop is clocked by rstw, which a minimum inverter on clrbd drove over 17.9 fF of wiring to the bottom row. When DIV leads by more than D in the linear mode, divd is already high as REF arrives, so UF is reset as soon as it sets. uq is then a runt (1.44 V at tt), and so are the DF reset that it starts and the low pulse of clrbd (0.37 ns). rstw peaked at 1.36 to 1.40 V in those cycles, and the window flop never took late, although late had risen up to 2.1 ns earlier. On the REF side and in the tri-state mode the reset pulses are full, and rstw reached 1.66 V, which was just enough.
 
-| Step | Schematic | Extracted layout |
-|---|---|---|
-| REF to uq rises | 0.33 ns | 0.60 ns |
-| uq rises to anyq rises | 0.13 ns | 0.33 ns |
-| anyq rises to the window ramp crosses | 1.51 ns | 1.80 ns |
-| ramp to late rises | 0.16 ns | 0.26 ns |
-
-The window NAND is a minimum gate on 15 fF of anyq wiring, and each delay cell's ramp node carries 7 to 12 fF of wiring beside its 46 fF capacitor. The two resistor segments in series measure 2.6% above one resistor of the same length, which is too little to matter. In that deck PWIN is still set at 2.0 ns of REF lead, and at 2.6 ns on the extraction of commit 1d696f7, where the window flop's clock comes 0.74 ns after late rises. The pump bench's failure at 2.62 ns is therefore not explained by these delays alone, and no run has yet found the rest.
+D was long for a second reason. Each delay cell took 2.15 ns at tt on the extraction against 1.70 ns on the schematic without wiring, because the ramp nodes carry 7.6 to 12.1 fF of wiring beside the 46 fF capacitor and the resistors' ends add their own. The window NAND, a minimum gate on 12.5 fF of anyq wiring, took 0.32 ns to raise anyq against 0.13 ns on the schematic, and moved every PWIN threshold out by the difference.
 
 ## Fix
 
-None yet. The PFD's cell in signoff/pll.toml must not take its layout key until PWIN and D hold on the extraction, because the pump bench stops on it. The window NAND, the delay cells' ramp nodes and the window flop's clock (rstw, from a minimum inverter over 21 fF of wiring to the bottom row) are the first places to look.
+| Change | Before | After |
+|---|---|---|
+| rstw inverter (XWC) and its dummy on clrbu (XWCD) | 0.42/0.84 um | 1.26/2.52 um |
+| delay resistors | two 18 um segments | two 15 um segments in the window delay, 12.6 and 17.4 um in the halves of D (see the note on EARLY's threshold on the extracted PFD) |
+| window NAND (XWA) pull-ups | 0.84 um | 2.52 um |
+| dummy of XWA on sd2 and su2 (XWAD) | none | a minimum NAND |
+
+rstw now reaches 1.80 V at tt in the runt cycles. The dummy NAND keeps su2 and sd2 as loaded as su1 and sd1. It brings sd2 to the middle of the loop row, so that DN now runs 9 to 11 ps longer than UP in the pfd bench, where UP had run 10 to 21 ps longer with the larger XWA alone.
+
+## Figures
+
+| Figure | Last CI run, former schematic | Extracted, tt | Extracted, ss | Extracted, ff |
+|---|---|---|---|---|
+| pwin_ref_ns (tri-state) | 1.55 / 2.40 / 1.20 | | | |
+| pwin_div_ns (tri-state) | 1.66 / 2.34 / 0.83 | | | |
+| pwin_ref_linear_ns | 3.30 / 4.82 / 2.77 | | | |
+| pwin_div_linear_ns | 3.22 / 4.75 / 2.30 | | | |
+| settled_ns | -1.857 / -2.580 / -1.309 | | | |
 
 ## Runs
 
-benches/pll_bench.py pump at tt with SIGNOFF_NETLIST pointing at the extraction of commit f7bbad5, and again at 1d696f7, with the other blocks' schematics (726 CPU s for the second run). The short deck is outside the project.
+The cause was found with a short transient of the pump bench's lock deck (CP held, LIN high, three cycles at the settled offset, then twelve cycles on each side at 0.5 ns steps) on the extraction and on the schematic at tt and ss, with the PFD's inner nets saved. That deck is outside the project. The figures come from `signoff sim signoff/pll.toml pump --samples 0` on the PFD's extraction at commit 967d380.
