@@ -30,6 +30,12 @@ MODES = (LINEAR, TRISTATE)
 # REFCK edge, which every stop waits for.
 FIRST_EDGE = 8e-9
 WINDOW_AFTER = 4.6e-9
+
+# The lock runs take their charge over a window that ends later, because on the extracted
+# PFD at ss UP ends up to 4.84 ns after REF at the curve's largest offset, and the pump's
+# current follows it by about 0.5 ns. A window ending at 4.6 ns moved that tail into the
+# next cycle and bent the curve by 89 ps.
+LOCK_WINDOW_AFTER = 5.5e-9
 SAMPLE_AFTER = 5.6e-9
 PAIRING = 4.5e-9
 REF_RAMP = 200e-12
@@ -247,8 +253,8 @@ def div_rises(offsets, delay, first=0):
     return FIRST_EDGE + PERIOD * cycles + REF_RAMP / 2 + np.asarray(offsets, dtype=float) - delay
 
 
-def window_starts(count):
-    return ref_edges(count) + REF_RAMP / 2 + WINDOW_AFTER - PERIOD
+def window_starts(count, after=WINDOW_AFTER):
+    return ref_edges(count) + REF_RAMP / 2 + after - PERIOD
 
 
 def stop_time(count):
@@ -376,7 +382,8 @@ def cycle_figures(vectors, vdd, cycles, current="i(vsense)", pfd=True, pairing=P
     offsets = divs - refs
     if np.any(np.abs(offsets) > pairing):
         raise BenchError("a DIV edge lies too far from its REF edge to pair them")
-    figures = {"offsets": offsets, "charges": window_charges(time, vectors[current], window_starts(needed)[cycles])}
+    starts = window_starts(needed, LOCK_WINDOW_AFTER)[cycles]
+    figures = {"offsets": offsets, "charges": window_charges(time, vectors[current], starts)}
     if pfd:
         falls = falling_edges(time, vectors["v(refck)"], half)
         samples = []

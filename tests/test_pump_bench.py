@@ -62,6 +62,13 @@ def test_cycle_figures_read_a_known_record():
     assert part["charges"] == pytest.approx([CURRENT * 1.2e-9, CURRENT * 37e-12], abs=0.1e-15)
 
 
+def test_cycle_figures_keep_a_long_pulse_in_its_own_cycle():
+    print("reading a 5.2 ns UP pulse and a 2 ns DN pulse in the next cycle, each in its own window")
+    record = lock_record([-1.86e-9, -1.86e-9, -1.86e-9], [5.2e-9, -2e-9, 1e-9], [0, 0, 0], [0, 0, 0])
+    figures = bp.cycle_figures(record, VDD, range(3))
+    assert figures["charges"] == pytest.approx(CURRENT * np.array([5.2e-9, -2e-9, 1e-9]), abs=0.1e-15)
+
+
 def test_cycle_figures_fail_on_a_missing_edge_or_a_halfway_level():
     print("reading a record with one DIV edge missing")
     record = lock_record([0.0, 0.0, 0.0], [0.0] * 3, [0] * 3, [0] * 3, drop=2)

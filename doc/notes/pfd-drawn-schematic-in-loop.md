@@ -22,7 +22,7 @@ The schematic is sized for wiring that it no longer carries, so alone it runs mu
 
 ## Fix
 
-The drawn PFD was taken back out of the product, so the loop's configuration simulates the PFD that the earlier CI runs held, beside the drawn pump. The PWIN sweeps now start 1 ns from the settled offset, which a threshold under 2 ns needs in any case. The PFD must come back with its extraction in the loop's configuration, which needs PWIN and D to hold on that extraction first (the window NAND on 15 fF of wiring, the delay cells' ramp nodes and the window flop's clock are the first places to look), and then the trim's centre and the ten cycles to be shown on it.
+The drawn PFD was taken back out of the product, so the loop's configuration simulates the PFD that the earlier CI runs held, beside the drawn pump. The PWIN sweeps now start 1 ns from the settled offset, which a threshold under 2 ns needs in any case. The PFD is now back, and the cell pfd of signoff/pll.toml carries its layout key, so the pump, gain, model and loop benches simulate its extraction. PWIN, D and EARLY's threshold were mended on the extraction first (see the notes on PWIN and on EARLY's threshold on the extracted PFD).
 
 ## Runs
 
