@@ -25,14 +25,22 @@ rstw now reaches 1.80 V at tt in the runt cycles. The dummy NAND keeps su2 and s
 
 ## Figures
 
-| Figure | Last CI run, former schematic | Extracted, tt | Extracted, ss | Extracted, ff |
-|---|---|---|---|---|
-| pwin_ref_ns (tri-state) | 1.55 / 2.40 / 1.20 | | | |
-| pwin_div_ns (tri-state) | 1.66 / 2.34 / 0.83 | | | |
-| pwin_ref_linear_ns | 3.30 / 4.82 / 2.77 | | | |
-| pwin_div_linear_ns | 3.22 / 4.75 / 2.30 | | | |
-| settled_ns | -1.857 / -2.580 / -1.309 | | | |
+The pump bench on the extraction now finds every threshold. The table sets its figures beside those of the last CI run that held the former PFD schematic with its estimated wire loads (commit b52047b). D is the UP width of the first cycle after the switch to the linear mode, with REF on DIV (step_up_ns).
+
+| Figure | tt, former | tt, extracted | ss, former | ss, extracted | ff, former | ff, extracted |
+|---|---|---|---|---|---|---|
+| PWIN threshold, REF side, LIN low | 1.55 ns | 1.62 ns | 2.40 ns | 2.41 ns | 1.20 ns | 1.21 ns |
+| PWIN threshold, DIV side, LIN low | 1.66 ns | 1.59 ns | 2.34 ns | 2.34 ns | 0.83 ns | 1.24 ns |
+| PWIN threshold, REF side, LIN high | 3.30 ns | 3.26 ns | 4.82 ns | 4.75 ns | 2.77 ns | 2.27 ns |
+| PWIN threshold, DIV side, LIN high | 3.22 ns | 3.25 ns | 4.75 ns | 4.74 ns | 2.30 ns | 2.25 ns |
+| D | 3.83 ns | 3.91 ns | 5.13 ns | 5.34 ns | 2.71 ns | 2.75 ns |
+| settled offset | -1.857 ns | -1.874 ns | -2.580 ns | -2.566 ns | -1.309 ns | -1.355 ns |
+| EARLY's threshold | -1.855 ns | -1.874 ns | -2.589 ns | -2.574 ns | -1.305 ns | -1.351 ns |
+| UP and DN in lock | 1.95, 2.15 ns | 2.01, 2.16 ns | 2.70, 2.96 ns | 2.76, 2.93 ns | 1.40, 1.54 ns | 1.44, 1.57 ns |
+| trim code | 14 | 15 | 16 | 16 | 10 | 16 |
+
+The LIN-high thresholds are now symmetric at ff as well, where the former schematic's DIV side lay 0.47 ns inside its REF side.
 
 ## Runs
 
-The cause was found with a short transient of the pump bench's lock deck (CP held, LIN high, three cycles at the settled offset, then twelve cycles on each side at 0.5 ns steps) on the extraction and on the schematic at tt and ss, with the PFD's inner nets saved. That deck is outside the project. The figures come from `signoff sim signoff/pll.toml pump --samples 0` on the PFD's extraction at commit 967d380.
+The cause was found with a short transient of the pump bench's lock deck (CP held, LIN high, three cycles at the settled offset, then twelve cycles on each side at 0.5 ns steps) on the extraction and on the schematic at tt and ss, with the PFD's inner nets saved. That deck is outside the project. The extracted figures come from `signoff sim signoff/pll.toml pump --samples 0` on the PFD's extraction and the drawn pump's merged extraction, at commit 967d380 for tt and ff and at commit 78a2d2d for ss, whose bench takes the charge over a later window (see the note on the pump bench's window on the extracted PFD). At ss the run before that change ended at the same code 16 and settled 1.5 ps from it.
