@@ -6,7 +6,7 @@ With the window flop's clock and the delay resistors mended (see the note on PWI
 
 ## Cause
 
-In the linear mode the arbiter compares uq with hq, the output of HF, which divh clocks. EARLY's threshold therefore sits where DIV leads REF by the first half of D plus HF's delay from divh to hq, less UF's delay from REF to uq. The null sits near half of the whole of D. On the extraction HF and its wiring (divh carries 22.1 fF, hq 13.8 fF) took 0.45 ns from divh to hq at ss, while UF took 0.57 ns from refi to uq, so the threshold lay 219 ps beyond the null at tt. The twelve up units that switch in with LIN cover about 75 ps of such a gap, as they did for the former schematic.
+In the linear mode the arbiter compares uq with hq, the output of HF, which divh clocks. EARLY's threshold therefore sits where DIV leads REF by AF's delay, the first half of D and HF's delay from divh to hq, less UF's delay from refi to uq. The null sits near half of AF's delay and the whole of D, less half of UF's. With matched halves the threshold lies beyond the null by about HF's delay less half the difference between UF's and AF's. On the extraction divh carries 22.1 fF of wiring and hq 13.8 fF, and at ss HF took 0.45 ns from divh to hq, UF 0.57 ns and AF 0.42 ns, so that excess grew to 219 ps at tt. The twelve up units that switch in with LIN cover about 75 ps of such a gap, as they did for the former schematic.
 
 ## Fix
 
