@@ -51,3 +51,22 @@ The pfd bench (benches/bench_pfd.py) drives REF from 50 Ohm with 200 ps edges an
 | ff | 90.7 ps | 203.3 ps | -10.1 ps | 0.271 ns | 150 to 400 ps |
 
 The extracted figures come from `signoff run signoff/pfd.toml` at commit 967d380, and the schematic figures from the same bench run standalone on circuits/pfd.sp of that commit without wire loads. The schematic alone stays under 150 ps at tt and ff, because the reset loop is sized for the wiring of this layout. Benches that include the PFD therefore simulate its extraction, through the layout key of its cell in signoff/pll.toml. DN runs about 11 ps longer than UP at every corner, because the window NAND's dummy brings sd2 to the middle of the loop row (see the note on PWIN on the extracted PFD). The bench takes 52 to 69 CPU s a corner on the extraction.
+
+## In the loop
+
+The cell pfd of signoff/pll.toml carries the layout key, so the pump, gain, model and loop benches simulate the PFD's extraction beside the drawn pump's merged extraction. The other blocks are schematics.
+
+| Bench and figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| pump: spe_ps after the trim search (code) | 0.53 ps (15) | 8.14 ps (16) | 4.15 ps (16) | at most 25 ps |
+| pump: ref_spur_dbc | -51.9 dBc | -51.4 dBc | -52.8 dBc | at most -45 dBc |
+| pump: departure of the post-trim curve from its line | 1.01 ps | 1.33 ps | 3.59 ps | |
+| gain: bw_mhz, worst and range | 1.19 (1.01 to 1.19) MHz | 1.09 (1.01 to 1.09) MHz | | 0.75 to 1.25 MHz |
+| gain: pm_deg | 61.1° | 58.0° | | at least 55° |
+| loop: locked, model_err_pct | | 1, 4.96 % | | 1, at most 20 % |
+| loop: ten cycles' correction of a 197 ps step, transistors and model | | -65.4 and -53.9 ps | | same sign |
+| model: frac_spur_dbc | | -50.8 dBc | | at most -45 dBc |
+
+The gain bench measures the pump's gain with LIN low over ±150 ps about REF on DIV, and on the extraction it reads 356 and 368 µA at tt and 298 and 296 µA at ss, against slopes of 313 and 254 µA of the pump bench's curve with LIN high, in which the loop runs. The former PFD's schematic read 317 and 307 µA at tt in the gain bench, so its bandwidth figures now sit about 0.2 MHz higher than before.
+
+The figures come from `signoff sim signoff/pll.toml BENCH --corner C` (pump with `--samples 0`) at commit 967d380 (pump at tt and ff, gain at tt) and 78a2d2d (the rest). The pump bench took 851, 637 and 787 CPU s, the gain bench 170 and 138 CPU s, the loop bench 1730 CPU s at ss and the model bench 366 CPU s at ss.
