@@ -14,8 +14,8 @@ The transistor runs were sound: their corrected offsets fell steadily from 2717 
 
 The loop model takes its start from voltages read where the pump is idle (`state_from_quiet` in the loop model: free relaxation from the reading to REF edge 0, which the run undoes back to the earlier edge). The bench reads the means of the three voltages over 2 ns ending 0.1 ns before the cycle's earlier edge, which also averages VTUNE's ripple over nearly ten of its periods (`quiet_state`). The settling run's comparison uses the same reading.
 
-Replayed on the saved folders of the failing runs (every ngspice log as it was, only the post-processing new): at ss the correction reads -60.9 ps against the model's -54.5 ps and locked = 1; at ff -48.4 ps against -62.3 ps; model_err_pct moves from 4.42 to 4.41 % at ss and from 4.09 to 4.09 % at ff.
+Replayed on the saved folders of the failing runs (every ngspice log as it was, only the post-processing new): at ss the correction reads -60.9 ps against the model's -54.5 ps and locked = 1; at ff -48.4 ps against -62.3 ps; model_err_pct moves from 4.42 to 4.41 % at ss and stays at 4.09 % at ff. A new run of the loop bench at tt with the fixed bench locked, with a correction of -51.0 ps against the model's -64.5 ps (it was -39.0 ps) and model_err_pct 3.36 % (1484 CPU s).
 
 ## Runs
 
-`signoff sim signoff/pll.toml loop --corner ss` and `--corner ff` at commit 76f2bc0 (drawn pump, merged extraction, the PFD's schematic), and the loop bench at tt before it; the replays of the ss and ff folders with the fixed bench.
+`signoff sim signoff/pll.toml loop --corner ss` and `--corner ff` at commit 76f2bc0 (drawn pump, merged extraction, the PFD's schematic), and the loop bench at tt before it; the replays of the ss and ff folders with the fixed bench, and `signoff sim signoff/pll.toml loop --corner tt` at commit 9b8b957.
