@@ -63,10 +63,10 @@ The cell pfd of signoff/pll.toml carries the layout key, so the pump, gain, mode
 | pump: departure of the post-trim curve from its line | 1.01 ps | 1.33 ps | 3.59 ps | |
 | gain: bw_mhz, worst and range | 1.19 (1.01 to 1.19) MHz | 1.09 (1.01 to 1.09) MHz | | 0.75 to 1.25 MHz |
 | gain: pm_deg | 61.1° | 58.0° | | at least 55° |
-| loop: locked, model_err_pct | | 1, 4.96 % | | 1, at most 20 % |
-| loop: ten cycles' correction of a 197 ps step, transistors and model | | -65.4 and -53.9 ps | | same sign |
+| loop: locked, model_err_pct | 1, 3.71 % | 1, 4.96 % | | 1, at most 20 % |
+| loop: ten cycles' correction of a 197 ps step, transistors and model | -70.1 and -66.0 ps | -65.4 and -53.9 ps | | same sign |
 | model: frac_spur_dbc | | -50.8 dBc | | at most -45 dBc |
 
 The gain bench measures the pump's gain with LIN low over ±150 ps about REF on DIV, and on the extraction it reads 356 and 368 µA at tt and 298 and 296 µA at ss, against slopes of 313 and 254 µA of the pump bench's curve with LIN high, in which the loop runs. In the last CI run that held the schematics of both the former PFD and the pump (commit b52047b), the gain bench read 317 and 307 µA and 0.91 to 1.01 MHz at tt. No run here has found why the tri-state gain now reads higher than the linear slope.
 
-The figures come from `signoff sim signoff/pll.toml BENCH --corner C` (pump with `--samples 0`) at commit 967d380 (pump at tt and ff, gain at tt) and 78a2d2d (the rest). The pump bench took 851, 637 and 787 CPU s, the gain bench 170 and 138 CPU s, the loop bench 1730 CPU s at ss and the model bench 366 CPU s at ss.
+The figures come from `signoff sim signoff/pll.toml BENCH --corner C` (pump with `--samples 0`) at commit 967d380 (pump at tt and ff, gain at tt) and 78a2d2d (the rest). The pump bench took 851, 637 and 787 CPU s, the gain bench 170 and 138 CPU s, the loop bench 1858 and 1730 CPU s at tt and ss and the model bench 366 CPU s at ss.
