@@ -6,7 +6,7 @@ With the PFD's extraction in the loop's configuration, the pump bench at ss read
 
 ## Cause
 
-Each cycle's charge is taken over a period that ended 4.6 ns after the middle of its REF edge. At ss the extracted PFD raises UP 1.08 ns after REF, and D is 5.34 ns, so at the curve's positive end UP falls 4.84 ns after REF, and the pump's current follows UP down about 0.5 ns later. The tail beyond the window, up to 84 fC at +1 ns, was counted in the next cycle, which the curve's order makes a cycle at the other end. The curve was therefore pulled in at both ends. With the former schematic, UP fell about 0.5 ns earlier at the same offset. The 31.3 ps departure recorded at ss with the drawn pump and the former PFD may have the same cause, which no run here has checked.
+Each cycle's charge is taken over a period that ended 4.6 ns after the middle of its REF edge. At ss the extracted PFD raises UP 1.08 ns after REF, and D is 5.34 ns, so at the curve's positive end UP falls 4.84 ns after REF, and the pump's current follows UP down about 0.5 ns later. The tail beyond the window, up to 84 fC at +1 ns, was counted in the next cycle, which the curve's order makes a cycle at the other end. The curve was therefore pulled in at both ends. With the former schematic, UP fell about 0.5 ns earlier at the same offset. The 31.3 ps departure recorded at ss with the drawn pump and the former PFD had the same cause (see the note on the held curve's window with the drawn pump at ss).
 
 | Offset from the settled one | UP falls after REF | Charge after 4.6 ns | Charge after 5.4 ns |
 |---|---|---|---|
