@@ -7,7 +7,7 @@ numerical models, and reported only faults they could show (R1 to R11). The
 plan was then fixed. A second reading of the plan and the specification added
 S1 to S3, and design work added S4 (the trim's decision) and S5 (the pump's
 bend inside the fractional span). The first loop as built was reviewed in the
-same way (F1 to F15), and drawing the PFD and the pump added D1 to D5.
+same way (F1 to F15), and drawing the PFD and the pump added D1 to D6.
 No requirement was eased for any fix.
 
 The last column says what covers each case today and which run made its
@@ -395,16 +395,14 @@ figures. A case that is not built or not met stands on the open list
        loop (12 to 41 fF a net in one long row), so the reset overlap reads
        610, 762 and 483 ps at tt, ss and ff on the extraction against 150 to
        400 ps, and the schematic alone had 8.5 ps of margin at ss.
-     - A second drawing (commit 39cd1e2) pulls the flop's output gate down by
-       the reset directly, which leaves three stages in the loop, sizes the
-       loop for its wiring, and places it in the middle of three rows (about 70
-       fF a loop). It met the row alone, but its schematic moved the loop (D4),
-       so the product keeps the earlier PFD's schematic and the PFD is not
-       drawn yet (layout_pfd).
-     - signoff run signoff/pfd.toml at commit 1d696f7 (outside the product
-       now): pfd_overlap 257.7, 330.2 and 198.3 ps at tt, ss and ff on the
-       extraction, 132, 172 and 101 ps on its schematic, which lacks the wiring
-       it is sized for.
+     - A second drawing pulls the flop's output gate down by the reset
+       directly, which leaves three stages in the loop, sizes the loop for its
+       wiring, and places it in the middle of three rows (about 70 fF a loop).
+       Its schematic alone moved the loop (D4), so the loop's configuration
+       simulates its extraction.
+     - signoff run signoff/pfd.toml in CI: pfd_overlap on the extraction (note
+       on the PFD layout). Single run at commit bc53004: 266.3, 344.9 and 203.3
+       ps at tt, ss and ff.
    * - D2
      - serious
      - The first drawn pump: the make-before-break drivers' latch nets carry
@@ -432,20 +430,27 @@ figures. A case that is not built or not met stands on the open list
        3.40 ps and 43 CPU s merged against 3.44 ps and 272 CPU s unmerged.
    * - D4
      - serious
-     - The second drawn PFD in the loop's configuration. Its extraction stops
-       the pump bench's linear-mode PWIN sweep (never set on the DIV-leading
-       side) and a trial trim search ran to code 31 at tt. Its schematic, sized
-       for wiring it lacks, moves the trim to codes 27 and 28 (static phase
-       error 33.9 ps at ss), the ten transistor cycles' correction of a 200 ps
-       step to +2.3 ps at tt, and the linear mode's PWIN threshold under 2 ns
-       at ff.
-     - Open: the drawn PFD was taken back out, and comes back with its
-       extraction in the loop's configuration once PWIN and D hold on it
-       (layout_pfd). The pump bench's PWIN sweeps now start 1 ns from the
-       settled offset.
-     - CI run at commit 1336246 (pump bench at tt, ss and ff, loop bench at tt
-       and ss) and pump bench trials at tt on the extraction, outside CI (note
-       on the drawn PFD in the loop).
+     - The second drawn PFD in the loop's configuration. Its extraction stopped
+       the pump bench's linear-mode PWIN sweep (rstw from a minimum inverter
+       over 17.9 fF reached only 1.36 to 1.40 V in the runt reset cycles), its
+       delay D ran about 0.6 ns long (7.6 to 12.1 fF on each ramp node), and a
+       trial trim search ran to code 31. Its schematic, sized for wiring it
+       lacks, moved the trim to codes 27 and 28 and the ten transistor cycles'
+       correction to +2.3 ps at tt.
+     - Mended for the extraction: the window flop's clock inverter and its
+       dummy at 1.26/2.52 um, shorter delay resistors with the two halves of D
+       unequal (12.6 and 17.4 um) so that EARLY's threshold meets the null of
+       code 16, the window NAND's pull-ups at 2.52 um with a dummy NAND on the
+       other reset inputs. The cell pfd of the loop's configuration carries its
+       layout key. The pump bench's DIV-leading linear-mode PWIN sweep stops at
+       its first set cycle, and its lock runs read their charge over a window
+       that closes 5.5 ns after REF (notes on PWIN, EARLY's threshold and the
+       pump bench's window on the extracted PFD).
+     - tests/test_pump_bench.py. Single runs at commit bc53004 on the
+       extraction: pump bench spe_ps 0.53, 8.14 and 4.15 ps at codes 15, 16 and
+       16 at tt, ss and ff, PWIN set and clear on both sides; loop bench at tt
+       and ss locked, corrections -70.1 and -65.4 ps against the model's -66.0
+       and -53.9 ps. CI run figures in the README.
    * - D5
      - serious
      - The drawn pump in the loop at ss: the ten transistor cycles took back
@@ -457,8 +462,21 @@ figures. A case that is not built or not met stands on the open list
        2 ns before the cycle's earlier edge (note on the ten transistor cycles
        with the drawn pump at ss). Replayed on the failing runs' own logs, ss
        corrects -60.9 ps against the model's -54.5 ps and ff -48.4 ps against
-       -62.3 ps. The pump bench's linear-mode curve at ss still departs 31.3 ps
-       from its line with the drawn pump, which is not a row but bends the
-       model's curve.
+       -62.3 ps.
      - tests/test_loop_bench.py (quiet_state) and tests/test_loop_model.py
        (state_from_quiet); the loop bench at ss, tt and ff in CI.
+   * - D6
+     - major
+     - The pump bench's held linear-mode curve at ss with the drawn pump
+       departed 31.3 ps from its line, with only its ends at +-1 ns off. The
+       drawn pump's up current stops 0.46 ns after UP falls (0.33 ns on the
+       schematic of the same sizes), so at +1 ns it flowed until 4.74 ns after
+       REF, past the charge window's end at 4.6 ns, and 13 fC fell into the
+       next cycle's window.
+     - Mended in the pump bench: each lock run reads its charge over a window
+       that closes 5.5 ns after REF (D4). With a 5.2 ns window on the held runs
+       alone, on the PFD's former schematic, the curve departed 0.44, 0.85 and
+       4.45 ps at tt, ss and ff (note on the held curve's window with the drawn
+       pump at ss).
+     - tests/test_pump_bench.py (window); the pump bench at tt, ss and ff in
+       CI.
