@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the CI run at commit 45cd71f, with the PFD's and pump's extractions, the ten fixed-seed mismatch samples of the pump bench at tt ended their trim searches on codes 1 to 31, and sample 10 read 24.19 ps at code 31, the top of the trim's range, against the row's 25 ps. The row is met, but with 0.8 ps to spare. On the schematics (CI run at b52047b) the samples read 0.37 to 8.25 ps.
+In the CI run at commit 45cd71f, with the PFD's and pump's extractions, the ten fixed-seed mismatch samples of the pump bench at tt ended their trim searches on codes 1 to 31, and sample 10 read 24.19 ps at code 31, the top of the trim's range, against the row's 25 ps. The row is met, but with 0.8 ps to spare. On the schematics (CI run at b52047b) the samples read 0.37 to 8.25 ps on codes 0 to 24, and sample 10 ended on code 24 with 8.25 ps.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -11,7 +11,7 @@ In the CI run at commit 45cd71f, with the PFD's and pump's extractions, the ten 
 
 ## Cause
 
-Not found by a run yet. The samples now draw mismatch on the PFD's devices as well as the pump's, and the drawn PFD makes the two halves of D unequal (12.6 and 17.4 um resistors) to put EARLY's threshold at the null of code 16. A mismatch of the halves or of the window's delay moves EARLY's threshold against the null, and the trim can only move the null. The spread of codes over the samples (1 to 31 against about 9 to 23 on the schematics) suggests that the threshold now moves more than the trim's range allows for.
+Not found by a run yet. The samples now draw mismatch on the PFD's devices as well as the pump's, and the drawn PFD makes the two halves of D unequal (12.6 and 17.4 um resistors) to put EARLY's threshold at the null of code 16. A mismatch of the halves or of the window's delay moves EARLY's threshold against the null, and the trim can only move the null. Sample 10 needs a code beyond 31 on the extraction where it needed 24 on the schematics, so in that sample the threshold or the null moved by more than seven codes, and the trim's range no longer covers it.
 
 ## Fix
 
