@@ -7,7 +7,7 @@ numerical models, and reported only faults they could show (R1 to R11). The
 plan was then fixed. A second reading of the plan and the specification added
 S1 to S3, and design work added S4 (the trim's decision) and S5 (the pump's
 bend inside the fractional span). The first loop as built was reviewed in the
-same way (F1 to F15), and drawing the PFD and the pump added D1 to D6.
+same way (F1 to F15), and drawing the PFD and the pump added D1 to D7.
 No requirement was eased for any fix.
 
 The last column says what covers each case today and which run made its
@@ -480,3 +480,13 @@ figures. A case that is not built or not met stands on the open list
        pump at ss).
      - tests/test_pump_bench.py (window); the pump bench at tt, ss and ff in
        CI.
+   * - D7
+     - major
+     - The mismatch samples on the drawn PFD's and pump's extractions: sample
+       10 of the ten at tt ends its trim search at code 31, the top of the
+       range, with 24.19 ps against the row's 25 ps, where it ended at code 24
+       with 8.25 ps on the schematics.
+     - Open: the row is met with 0.8 ps to spare, and the PFD's share of the
+       shift is not yet told apart from the pump's (note on the trim range of
+       the mismatch samples on the drawn PFD).
+     - CI run at commit 45cd71f, pump bench samples 1 to 10 at tt.
