@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
 """PFD bench"""
-import argparse
-import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,8 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeasure  # noqa: E402
 from bench_pump import (PERIOD, SCALE, TRIM_BITS, TRIM_MID, LockRun, Session, div_points,  # noqa: E402
                         div_rises, divider_buffer, falling_edges, pulse_widths, pwl, ref_edges)
-from benchlib import ROOT, BenchError, Context, progress, tie_lines  # noqa: E402
-from loopmeasure import MeasurementError  # noqa: E402
+from benchlib import ROOT, BenchError, progress, tie_lines  # noqa: E402
 
 # Cycles with REF and DIV together: the first places DIV, the last few are measured
 CYCLES = 6
@@ -156,25 +152,3 @@ def run(context):
     result["refck_ns"] = refck_delay(vectors, vdd, SETTLED) * 1e9
     progress(f"REFCK falls {result['refck_ns']:.3f} ns after REF")
     return result
-
-
-def main():
-    parser = argparse.ArgumentParser(description="PFD reset overlap into the pump")
-    parser.add_argument("--corner", default="tt", help="standalone runs only")
-    parser.add_argument("--dir", type=Path, help="standalone run folder")
-    args = parser.parse_args()
-    try:
-        context = Context(args.corner, args.dir, "pfd")
-        figures = run(context)
-    except (BenchError, MeasurementError) as error:
-        print(f"bench_pfd: {error}", file=sys.stderr)
-        sys.exit(1)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-    main()

@@ -21,6 +21,7 @@ BENCHES = {
     "gain": "bench_gain",
     "pump": "bench_pump",
     "chargepump": "bench_chargepump",
+    "pfd": "bench_pfd",
     "divider": "bench_divider",
     "outbuf": "bench_outbuf",
     "model": "bench_model",
