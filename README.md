@@ -126,7 +126,7 @@ A bench prints each figure as `name = value` in the unit of its row, and its CPU
 
 ## Benches
 
-Each bench is a sub-command of `benches/pll_bench.py` and a command bench of signoff/pll.toml, run at tt, ss and ff (the logic bench once). A bench builds its own decks from $SIGNOFF_HEADER and circuits/, runs ngspice with one thread in its own folder, and shares no results with another bench.
+Each bench is a sub-command of `benches/pll_bench.py` and a command bench of signoff/pll.toml (the PFD bench of signoff/pfd.toml), run at tt, ss and ff (the logic bench once). A bench builds its own decks from $SIGNOFF_HEADER and circuits/, runs ngspice with one thread in its own folder, and shares no results with another bench.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -134,6 +134,7 @@ Each bench is a sub-command of `benches/pll_bench.py` and a command bench of sig
 | gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz, pm_deg (worst over the words and both ends of the window), HOLD settling |
 | pump | PFD, pump, bias and filter: the trim search in the linear mode, the post-trim charge-versus-phase curve over ±1 ns, gain and null at the window's ends, the reference spur with the oscillator's gain, the tri-state reset overlap and PWIN | spe_ps, ref_spur_dbc, curve departure, overlap and PWIN thresholds |
 | chargepump | The pump alone with UP and DN from the PFD's output stage (four times its size, for 40 ps edges) as the tri-state PFD drives them, CP held at 0.45 V, VMID and VDD - 0.55 V, the dummy amplifier in open loop, and the bias block | nonlinearity_ps, gain, offset and departure at each CP level, amplifier_gain_min, bias figures |
+| pfd | The PFD alone in its tri-state mode (signoff/pfd.toml), REF from 50 Ohm and DIV through the divider's buffer rising together, UP, UPB, DN and DNB loaded by the pump with CP held | overlap_ps, refck_ns |
 | divider | The multi-modulus divider from a tank-like differential source at 1.9 and 2.9 GHz, every fixed modulus 16 to 31 and a random sequence in 19 to 28 | miscounts |
 | outbuf | The output buffer at 2.46 GHz into 200 fF differential | swing_mvpp, duty |
 | model | The pump bench's trim and linear-mode curve at the corner, then the loop model over 64 words, the noise budget, and the RTL sequencer around the model from reset | frac_spur_dbc with its spur table, jitter_ps by source, lock_us |
