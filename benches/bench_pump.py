@@ -24,10 +24,9 @@ TRISTATE = "tristate"
 MODES = (LINEAR, TRISTATE)
 
 # Stimulus timing: REF rises at FIRST_EDGE + k PERIOD, and the charge of cycle k is taken
-# over the period that ends WINDOW_AFTER past the middle of its REF edge. The window holds
-# the linear mode's UP pulse at the slow corner with the curve's largest offset, and a new
-# trim code still has 2 ns before the next DN pulse. EARLY and PWIN are read at the falling
-# REFCK edge, which every stop waits for.
+# over the period that ends WINDOW_AFTER past the middle of its REF edge, or LOCK_WINDOW_AFTER
+# in the lock runs. A new trim code is sent at a stop, SAMPLE_AFTER past REF. EARLY and PWIN
+# are read at the falling REFCK edge, which every stop waits for.
 FIRST_EDGE = 8e-9
 WINDOW_AFTER = 4.6e-9
 
