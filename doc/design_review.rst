@@ -335,12 +335,13 @@ figures. A case that is not built or not met stands on the open list
        the lock VTUNE centres the fit. The gap came from that bias settling
        (+7.6 MHz at tt), the trapezoidal step (0.9 MHz) and the ripple (0.03
        MHz), and every transistor run now takes steps of T/50.
-     - Loop bench at tt, ss and ff: the ten transistor cycles run within 0.04,
-       0.11 and 0.11 MHz of the fit, model_err_pct 2.5, 3.5 and 3.9 %, settling
-       3.47, 3.45 and 3.42 us (schematic, CI run). The ten cycles take back
-       less of a 200 ps step than the model (-31.5 against -66.3 ps at tt,
-       -23.7 against -63.4 ps at ff), and the whole transistor loop has not run
-       with the present circuits (loop_full_verdict).
+     - Loop bench at tt, ss and ff in the CI run at 45cd71f (extracted PFD and
+       pump, the rest schematic): model_err_pct 3.71, 4.96 and 4.47 %, settling
+       3.83, 3.50 and 2.11 us, and the ten transistor cycles correct a 197 ps
+       step by -70.1, -65.4 and -53.2 ps against the model's -66.0, -53.9 and
+       -64.2 ps. In the CI run at b52047b (schematics) the ten cycles ran
+       within 0.04, 0.11 and 0.11 MHz of the fit. The whole transistor loop has
+       not run with the present circuits (loop_full_verdict).
    * - F11
      - minor
      - Start-up loop gain at ss in band 0 is 1.85.
