@@ -7,7 +7,8 @@ numerical models, and reported only faults they could show (R1 to R11). The
 plan was then fixed. A second reading of the plan and the specification added
 S1 to S3, and design work added S4 (the trim's decision) and S5 (the pump's
 bend inside the fractional span). The first loop as built was reviewed in the
-same way (F1 to F15), and drawing the PFD and the pump added D1 to D7.
+same way (F1 to F15), drawing the PFD and the pump added D1 to D7, and
+reading the results table added D8.
 No requirement was eased for any fix.
 
 The last column says what covers each case today and which run made its
@@ -491,3 +492,10 @@ figures. A case that is not built or not met stands on the open list
        shift is not yet told apart from the pump's (note on the trim range of
        the mismatch samples on the drawn PFD).
      - CI run at commit 45cd71f, pump bench samples 1 to 10 at tt.
+   * - D8
+     - minor
+     - spe_ps and bw_mhz were unexplained, so met rows could read as missed:
+       REF settles 1.87 ns after DIV, and bw_mhz is the open-loop unity-gain
+       frequency.
+     - Both rows say what they measure.
+     - README results table.

@@ -22,11 +22,11 @@ Each row of the specification, with its figure at tt, ss and ff, from one CI run
 | range_low | f_min ≤ 2.34 GHz | 2.186 | 2.097 | 2.283 | osc bench, schematic |
 | range_high | f_max ≥ 2.46 GHz | 2.609 | 2.512 | 2.712 | osc bench, schematic |
 | band_overlap | ≥ 1/3 of a band | 0.63 | 0.58 | 0.67 | osc bench, schematic |
-| bandwidth | 0.75 to 1.25 MHz | 1.01 to 1.19 | 1.01 to 1.09 | 1.02 to 1.19 | gain bench (AC of the filter with the oscillator's input, pump gain measured on the extracted PFD and pump, Kvco), worst over the words and both ends of the window |
+| bandwidth | 0.75 to 1.25 MHz | 1.01 to 1.19 | 1.01 to 1.09 | 1.02 to 1.19 | gain bench, open-loop unity-gain frequency (AC of the filter with the oscillator's input, pump gain measured on the extracted PFD and pump, Kvco), worst over the words and both ends of the window |
 | phase_margin | ≥ 55° | 61.1 | 58.0 | 61.6 | gain bench, as above |
 | ref_spur | ≤ -45 dBc | -51.9 | -51.4 | -52.8 | pump bench, PFD in its linear mode, extracted PFD and pump |
-| static_phase_error | ≤ 25 ps | 0.07 | 8.14 | 3.96 | pump bench after the trim search (codes 15, 16, 16), linear mode, extracted PFD and pump |
-| static_phase_error_mismatch | ≤ 25 ps, 10 samples | 0.67 to 24.19 | | | pump bench, ten fixed-seed samples at tt, extracted PFD and pump; sample 10 ends at code 31, the top of the trim's range |
+| static_phase_error | ≤ 25 ps | 0.07 | 8.14 | 3.96 | pump bench after the trim search (codes 15, 16, 16), linear mode, extracted PFD and pump; measured from EARLY's threshold, the lock point that the trim centres; REF settles about D/2 after DIV by design |
+| static_phase_error_mismatch | ≤ 25 ps, 10 samples | 0.67 to 24.19 | | | pump bench, ten fixed-seed samples at tt, extracted PFD and pump; sample 10 ends at code 31, the top of the trim's range; measured from EARLY's threshold, the lock point that the trim centres; REF settles about D/2 after DIV by design |
 | frac_spur | ≤ -45 dBc | -51.3 | -50.8 | -51.6 | model bench, 64 words at 1 kHz resolution, the corner's post-trim linear-mode curve of the extracted PFD and pump in the loop model |
 | frac_spur_stretch | ≤ -55 dBc (stretch) | -51.3 | -50.8 | -51.6 | same run; not met |
 | jitter | ≤ 1.5 ps at tt | 6.97 | | | model bench, estimate by source; out of reach (open list) |
@@ -131,7 +131,7 @@ Each bench is a sub-command of `benches/pll_bench.py` and a command bench of sig
 | Bench | What it runs | Figures |
 |---|---|---|
 | osc | The oscillator with its bias, first divider cell and output buffer, VTUNE through the filter: every band at six VTUNE points, start-up loop gain in band 0, oxide and junction voltages | f_min_ghz, f_max_ghz, overlap_min, V and Kvco of every band, kvco_flatness_pct, vox_max_v, startup_gain |
-| gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz, pm_deg (worst over the words and both ends of the window), HOLD settling |
+| gain | AC run of the filter with the oscillator's VTUNE input, pump gain from a transient of the pump, Kvco of the bands that cover each word | bw_mhz (the open-loop unity-gain frequency) and pm_deg, worst over the words and both ends of the window, HOLD settling |
 | pump | PFD, pump, bias and filter: the trim search in the linear mode, the post-trim charge-versus-phase curve over ±1 ns, gain and null at the window's ends, the reference spur with the oscillator's gain, the tri-state reset overlap and PWIN | spe_ps, ref_spur_dbc, curve departure, overlap and PWIN thresholds |
 | chargepump | The pump alone with UP and DN from the PFD's output stage (four times its size, for 40 ps edges) as the tri-state PFD drives them, CP held at 0.45 V, VMID and VDD - 0.55 V, the dummy amplifier in open loop, and the bias block | nonlinearity_ps, gain, offset and departure at each CP level, amplifier_gain_min, bias figures |
 | pfd | The PFD alone in its tri-state mode (signoff/pfd.toml), REF from 50 Ohm and DIV through the divider's buffer rising together, UP, UPB, DN and DNB loaded by the pump with CP held | overlap_ps, refck_ns |
