@@ -41,21 +41,21 @@ XCC zc OUT sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF, 75 degrees or more w
 .subckt chargepump VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0 T1 T2 T3 T4 S0 S1 S2 CP
 
 * take the amplifier bias
-XMB IB_AMP IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 20 uA in, 5 uA a finger at 0.19 V overdrive
+XMB IB_AMP IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 20 uA in, 5 uA a finger at 0.19 V overdrive
 
 * force VMID across Rref
-XMRT ref_tail IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 35 uA slews the large vg_up line, the pump is on within 1 us
+XMRT ref_tail IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 35 uA slews the large vg_up line, the pump is on within 1 us
 XMRP ref_mir rnode ref_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 for low offset
 XMRN vg_up VMID ref_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MRP
 XMRLD ref_mir ref_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sits near vg_up, so the pair drains match
 XMRLO vg_up ref_mir VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MRLD
-XM0 m0_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ 20 units carry I0, 0.14 V overdrive at S = 4; L = 2 for matching
+XM0 m0_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 mult=20 $ 20 units carry I0, 0.14 V overdrive at S = 4; L = 2 for matching
 XM0C rnode vcasp m0_d VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same density as MUPC
 
 * halve every copy in LIN mode
 * Both currents act in every cycle in LIN mode, so the charge per unit of phase
 * would double. Twenty more units share I0 there, which halves vg_up's currents.
-XM0L m0l_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ same 20 units as M0
+XM0L m0l_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 mult=20 $ same 20 units as M0
 XM0S m0_d linb m0l_d VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 mV drop at 19 uA
 
 * switch the Rref branches, I0 = 3.125 uA x (8 + S)
@@ -68,13 +68,13 @@ XMS1 rs1 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMS2 rs2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 mV drop, 0.2 % of the branch
 
 * copy I0 into the NMOS side
-XMP1 p1_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 $ same 20 units as M0
+XMP1 p1_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=20 mult=20 $ same 20 units as M0
 XMP1C gn vcasp p1_d VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ same density as M0C
-XMND nd_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 $ 4 units of I0 / 4, 0.15 V overdrive; L = 3 because this copy sets the down current's mismatch
+XMND nd_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4 $ 4 units of I0 / 4, 0.15 V overdrive; L = 3 because this copy sets the down current's mismatch
 XMNDC gn vcasn nd_d VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as MDNC
 
 * bias the cascodes
-XMP2 p2_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=5 $ I0 / 4
+XMP2 p2_d vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=5 mult=5 $ I0 / 4
 XMP2C vcasn vcasp p2_d VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ same density as M0C
 XMBN vcasn vcasn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of a unit's W/L, vcasn 0.98 V
 XMN2 n2_d gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ I0 / 4
@@ -84,27 +84,27 @@ XMBP vcasp vcasp VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=1 nf=1 ad=0.667 as=0.66
 XMSU vcasp IB_AMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and weak, start-up only
 
 * source the up current
-XMUP up_a vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=144 $ 144 units, 0.9 Icp
+XMUP up_a vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=144 mult=144 $ 144 units, 0.9 Icp
 XMUT0 ut0 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim bit 0, 1 unit
 XMTS0 ut0 tb0 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 mV drop
-XMUT1 ut1 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ trim bit 1, 2 units
-XMTS1 ut1 tb1 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 10 mV drop
-XMUT2 ut2 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ trim bit 2, 4 units
-XMTS2 ut2 tb2 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 10 mV drop
-XMUT3 ut3 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 $ trim bit 3, 8 units
-XMTS3 ut3 tb3 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 10 mV drop
-XMUT4 ut4 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 $ trim bit 4, 16 units
-XMTS4 ut4 tb4 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 10 mV drop
+XMUT1 ut1 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ trim bit 1, 2 units
+XMTS1 ut1 tb1 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 10 mV drop
+XMUT2 ut2 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4 $ trim bit 2, 4 units
+XMTS2 ut2 tb2 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 10 mV drop
+XMUT3 ut3 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8 $ trim bit 3, 8 units
+XMTS3 ut3 tb3 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 10 mV drop
+XMUT4 ut4 vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 mult=16 $ trim bit 4, 16 units
+XMTS4 ut4 tb4 up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 10 mV drop
 
 * recentre the trim in LIN mode
 * In LIN mode the null of code 16 sat 63 ps (11.5 codes) from EARLY's threshold at tt, on the
 * side of too little up current, because of the reset paths and the charge shared at the
 * steering switches. Twelve more up units, switched in with LIN, put it back mid-range.
-XMUL ul vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=12 $ 12 units, one trim code each
-XMULS ul linb up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 10 mV drop, as the trim switches
+XMUL ul vg_up VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=12 mult=12 $ 12 units, one trim code each
+XMULS ul linb up_a VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 mult=12 $ 10 mV drop, as the trim switches
 
 * sink the down current
-XMDN dn_a gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=32 $ 32 units, 8 I0
+XMDN dn_a gn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=32 mult=32 $ 32 units, 8 I0
 XMDNC x_dn vcasn dn_a VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ short and folded to keep x_dn light
 
 * steer the up current
@@ -156,7 +156,7 @@ XIDDN gd_d n_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 * The dummy node takes the whole pump current of an unpaired pulse, so 20 pF keeps
 * it within 15 mV of CP over a 1 ns offset while the amplifier catches up.
 XAMP VDD VSS CP dummy dummy IB_AMP chargepump_amp
-XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10 $ 10 x 2 pF, the filter's unit cell
+XCD dummy VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=10 mult=10 $ 10 x 2 pF, the filter's unit cell
 
 * invert the static controls
 XMIHN holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

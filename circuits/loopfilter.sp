@@ -6,7 +6,7 @@ XC2 CP VSS sky130_fd_pr__cap_mim_m3_1 w=31.9 l=31.9 $ 2.1 pF, with R3 puts the u
 
 * zero branch R1 + C1
 XR1 CP c1top VSS sky130_fd_pr__res_high_po w=1 l=16.07 $ 5.6 k, centres the crossover on 1 MHz with Icp at S = 4
-XC1 c1top VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=88 $ 88 x 2 pF = 176 pF, zero at 162 kHz
+XC1 c1top VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 m=88 mult=88 $ 88 x 2 pF = 176 pF, zero at 162 kHz
 
 * output resistor R3
 * C3 is the oscillator's own VTUNE input and its decoupling capacitor, 2.1 to 2.8 pF

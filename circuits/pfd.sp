@@ -97,7 +97,7 @@ XG top inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l={len} $ 31 k unless set, with C and the ramp's wiring sets 1.8 ns at tt
 XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 ps of delay
 XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
-XO1 ramp o1 vdd vss pfd_inv wn=0.84 wp=1.68 $ switches near VDD/2
+XO1 ramp o1 vdd vss pfd_inv wn=5.04 wp=5.04 $ wide, so threshold mismatch on the slow ramp spreads the delay by about 1 %, not 2.7 %
 XO2 o1 out vdd vss pfd_inv wn=1.26 wp=2.52 $ one flop clock or one delay and two gates
 .ends pfd_delay
 
@@ -122,7 +122,7 @@ XLTN LIN rckb lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XLTP LIN refi lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XLHN mode refi lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XLHP mode rckb lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XLI1 lm modeb VDD VSS pfd_inv
+XLI1 lm modeb VDD VSS pfd_inv wn=1.26 wp=2.52 $ holds modeb within about 0.2 V against the arbiter's select edges, which reach it over 9 fF of wiring
 XLI2 modeb mode VDD VSS pfd_inv wn=0.84 wp=1.68 $ four gate inputs and the hold gate
 
 * state flops
@@ -143,8 +143,8 @@ XDO dq DN DNB VDD VSS pfd_outpair
 * delay D in two halves
 * The first half is shorter than the second by what HF takes from divh to hq, so that
 * EARLY's threshold in LIN mode falls where the loop settles.
-XHA aq divh VDD VSS pfd_delay len=25.2 $ about 0.22 ns short of half of D at tt
-XHB divh divd VDD VSS pfd_delay len=34.8 $ D stays that of two 30 um halves
+XHA aq divh VDD VSS pfd_delay len=25.9 $ 11 um shorter than XHB, as above
+XHB divh divd VDD VSS pfd_delay len=36.9 $ D stays that of two equal halves
 XHBD divd hbd VDD VSS pfd_inv wn=0.84 wp=1.68 $ dummy of XHB's input, so both halves see the same load
 
 * In LIN mode the arbiter compares REF with DIV after D/2. Both of its inputs must fall
@@ -159,8 +159,8 @@ XSU1 uq VDD VSS VSS su1 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ drives the UF reset 
 XSD1 dq modeb divd mode sd1 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ DIV, or DIV after D in LIN mode
 XSU2 uq VDD VSS VSS su2 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ drives the DF reset pair
 XSD2 dq VDD VSS VSS sd2 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ DIV in both modes
-XSU3 uq VDD VSS VSS su3 VDD VSS pfd_aoi22 $ arbiter
-XSD3 dq modeb hq mode sd3 VDD VSS pfd_aoi22 $ DIV, or DIV after D/2 in LIN mode
+XSU3 uq VDD VSS VSS su3 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ arbiter; fast edges on the wiring to the latch, so device mismatch moves EARLY's threshold little
+XSD3 dq modeb hq mode sd3 VDD VSS pfd_aoi22 wn=2.52 wp=3.36 $ DIV, or DIV after D/2 in LIN mode; same as XSU3
 
 * reset ANDs and delay
 * Two half stacks with their inputs swapped, so the reset comes as fast whichever
@@ -194,7 +194,7 @@ XEOD e earlydummy VDD VSS pfd_inv $ balances the latch nodes
 * window delay, half of D
 XWA su1 sd1 anyq VDD VSS pfd_nand2 wp=2.52 $ fast rise of anyq on its 15 fF of wiring
 XWAD sd2 su2 anyqd VDD VSS pfd_nand2 $ dummy of XWA on the DF reset inputs, smaller because sd2 reaches it on extra wiring
-XWD anyq late VDD VSS pfd_delay
+XWD anyq late VDD VSS pfd_delay len=31.4 $ half of D
 
 * window flop, clocked when both flops are set
 XWC clrbd rstw VDD VSS pfd_inv wn=1.26 wp=2.52 $ full swing on 21 fF of wiring within the short reset pulse

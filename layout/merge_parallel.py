@@ -8,6 +8,7 @@ from collections import OrderedDict
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 AREAS = ("ad", "as", "pd", "ps")
 SWAPPED_AREA = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+COUNTS = ("m", "mult")
 
 
 class NetlistError(Exception):
@@ -52,7 +53,7 @@ def merge_key(nets, model, parameters):
     A transistor's drain and source are interchangeable, so they are sorted, and
     whether they were swapped is returned to swap its junction areas alike.
     """
-    shape = tuple(sorted((key, value) for key, value in parameters.items() if key not in AREAS + ("m",)))
+    shape = tuple(sorted((key, value) for key, value in parameters.items() if key not in AREAS + COUNTS))
     if MOS.match(model):
         if len(nets) != 4:
             raise NetlistError(f"transistor of model {model} with {len(nets)} nets")
@@ -77,6 +78,8 @@ def merge(lines):
         key, swapped = merge_key(nets, model, parameters)
         values = {key: number(value, line) for key, value in parameters.items()}
         units = values.get("m", 1.0)
+        if values.get("mult", units) != units:
+            raise NetlistError(f"mult and m disagree in: {line}")
         areas = {SWAPPED_AREA[area] if swapped else area: values[area] * units for area in AREAS if area in values}
         if key not in groups:
             ordered_nets = list(nets)
@@ -101,15 +104,16 @@ def merge(lines):
             raise NetlistError(f"{group['name']} merges to a fractional count {units}")
         parameters = OrderedDict()
         for key, value in group["parameters"].items():
-            if key == "m":
+            if key in COUNTS:
                 continue
             if key in AREAS:
                 value = f"{group['areas'][key] / units:.6g}"
             parameters[key] = value
         text = " ".join([group["name"], *group["nets"], group["model"]] +
                         [f"{key}={value}" for key, value in parameters.items()])
+        # The kit scales mismatch by mult, not m, so mult keeps the units' averaged mismatch
         if units > 1:
-            text += f" m={int(units)}"
+            text += f" m={int(units)} mult={int(units)}"
         written.append(text + "\n")
     return written, len(groups)
 

@@ -206,7 +206,7 @@ proc delay {name in out {segment 15}} {
     concat [gate [inv $in ${n}inb 0.84 1.68]] \
         [gate [list [list p 2 ${n}inb VDD ${n}top] [list n 1 ${n}inb VSS ${n}ramp]]] \
         [list [dict create kind rc top ${n}top ramp ${n}ramp segment $segment]] \
-        [gate [inv ${n}ramp ${n}o1 0.84 1.68]] \
+        [gate [inv ${n}ramp ${n}o1 5.04 5.04]] \
         [gate [inv ${n}o1 $out 1.26 2.52]]
 }
 
@@ -228,7 +228,7 @@ proc top_side {in buf inner clock q out outb arbiter arbsel} {
         [gate [inv $buf $inner 1.26 2.52]] \
         [gate [inv $inner $clock 0.84 1.68]] \
         [outpair ${arbiter}o $q $out $outb] \
-        [gate [aoi22 ${arbiter}g {*}$arbsel $arbiter]]
+        [gate [aoi22 ${arbiter}g {*}$arbsel $arbiter 2.52 3.36]]
 }
 
 set rows {top loop bottom}
@@ -243,7 +243,7 @@ dict set row_parts bottom right {}
 dict set row_parts top left_end [concat \
     [gate [list [list n 0.42 rckb LIN lm] [list p 0.42 refi LIN lm]]] \
     [gate [list [list n 0.42 refi mode lm] [list p 0.42 rckb mode lm]]] \
-    [gate [inv lm modeb]] \
+    [gate [inv lm modeb 1.26 2.52]] \
     [gate [inv modeb mode 0.84 1.68]] \
     [gate [inv rckb REFCK 2.52 5.04]] \
     [gate [nor2 xmu su3 mgd mgu]] \
@@ -272,13 +272,13 @@ dict set row_parts loop right_end {}
 # Window delay and flop, AF and the delay D
 dict set row_parts bottom left_end [concat \
     [gate [inv refi afd 2.94 3.36]] \
-    [delay xwd anyq late] \
+    [delay xwd anyq late 15.7] \
     [dff xwf rstw late PWIN]]
 dict set row_parts bottom middle {}
 dict set row_parts bottom right_end [concat \
     [flop xaf divi clrba VSS aq] \
-    [delay xha aq divh 12.6] \
-    [delay xhb divh divd 17.4] \
+    [delay xha aq divh 12.95] \
+    [delay xhb divh divd 18.45] \
     [gate [inv divd hbd 0.84 1.68]]]
 
 # Column positions

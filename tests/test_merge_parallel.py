@@ -27,7 +27,7 @@ def test_two_parallel_units_become_one_of_two():
     ] + TAIL
     merged, groups = merge(lines)
     assert groups == 1
-    assert devices(merged) == ["X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=1 l=0.15 m=2\n"]
+    assert devices(merged) == ["X0 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=1 l=0.15 m=2 mult=2\n"]
     assert "C0 A VSS 1f\n" in merged
 
 
@@ -39,7 +39,7 @@ def test_swapped_drain_and_source_merge_with_their_areas():
     merged, groups = merge(lines)
     assert groups == 1
     (line,) = devices(merged)
-    assert "ad=1 pd=10 as=3 ps=30" in line and line.endswith("m=2\n")
+    assert "ad=1 pd=10 as=3 ps=30" in line and line.endswith("m=2 mult=2\n")
 
 
 def test_different_sizes_or_nets_stay_apart():
@@ -51,7 +51,7 @@ def test_different_sizes_or_nets_stay_apart():
     ] + TAIL
     merged, groups = merge(lines)
     assert groups == 4
-    assert not any("m=" in line for line in devices(merged))
+    assert not any("m=" in line or "mult=" in line for line in devices(merged))
 
 
 def test_existing_multiplier_adds_up():
@@ -60,8 +60,19 @@ def test_existing_multiplier_adds_up():
         "X1 A G B VSS sky130_fd_pr__nfet_01v8 ad=2 as=2 w=1 l=1\n",
     ] + TAIL
     (line,) = devices(merge(lines)[0])
-    assert line.endswith("m=4\n")
+    assert line.endswith("m=4 mult=4\n")
     assert "ad=1.25" in line
+
+
+def test_units_with_mult_add_up_and_a_disagreeing_mult_fails():
+    lines = HEAD + [
+        "X0 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 mult=3\n",
+        "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+    ] + TAIL
+    (line,) = devices(merge(lines)[0])
+    assert line.endswith("w=1 l=1 m=4 mult=4\n")
+    with pytest.raises(NetlistError):
+        merge(HEAD + ["X0 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 mult=1\n"] + TAIL)
 
 
 def test_parallel_capacitors_merge_but_not_across_plates():
@@ -72,7 +83,7 @@ def test_parallel_capacitors_merge_but_not_across_plates():
     ] + TAIL
     merged, groups = merge(lines)
     assert groups == 2
-    assert devices(merged)[0].endswith("m=2\n")
+    assert devices(merged)[0].endswith("m=2 mult=2\n")
 
 
 def test_spice_suffixes():
@@ -115,4 +126,4 @@ def test_command_line_writes_the_merged_netlist(tmp_path):
     result = subprocess.run([sys.executable, str(script), str(source), str(out)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "3 devices written as 1" in result.stdout
-    assert out.read_text().count("m=3") == 1
+    assert out.read_text().count(" m=3 mult=3") == 1
