@@ -484,18 +484,15 @@ figures. A case that is not built or not met stands on the open list
        CI.
    * - D7
      - major
-     - The mismatch samples on the drawn PFD's and pump's extractions: sample
-       10 of the ten at tt ends its trim search at code 31, the top of the
-       range, with 24.19 ps against the row's 25 ps, where it ended at code 24
-       with 8.25 ps on the schematics.
-     - Open: the row is met with 0.8 ps to spare, and the PFD's share of the
-       shift is not yet told apart from the pump's (note on the trim range of
-       the mismatch samples on the drawn PFD).
-     - CI run at commit 45cd71f, pump bench samples 1 to 10 at tt.
+     - Samples at ss ended 48.4 ps from EARLY's threshold at code 31, from
+       minimum ramp comparators and arbiter selectors and merged pump arrays
+       without mult.
+     - Wider XO1, XSU3, XSD3 and XLI1; mult beside m.
+     - Pump bench samples at every corner.
    * - D8
      - minor
      - spe_ps and bw_mhz were unexplained, so met rows could read as missed:
-       REF settles 1.87 ns after DIV, and bw_mhz is the open-loop unity-gain
+       REF settles about 1.85 ns after DIV, and bw_mhz is the open-loop unity-gain
        frequency.
      - Both rows say what they measure.
      - README results table.

@@ -12,7 +12,7 @@ Parallel fingers with the same nets, model, width and length are one device of m
 
 ## Fix
 
-layout/merge_parallel.py writes each group of identical parallel devices as one instance with m equal to the group's size and the junction areas averaged, so their sum is unchanged (drain and source are swapped where that makes two fingers parallel). Every wiring capacitor is kept. `make layout` runs `signoff extract` on a copy of the configuration without its `extracted` key, which gives Magic's own extraction matched to the schematic, and merges it into build/layout/chargepump_pex.spice. Both configurations name that file, so signoff matches it against the schematic again before any bench simulates it.
+layout/merge_parallel.py writes each group of identical parallel devices as one instance with m equal to the group's size and the junction areas averaged, so their sum is unchanged (drain and source are swapped where that makes two fingers parallel). It writes mult beside m, because the kit's models scale mismatch by mult alone, and without it each merged array drew one unit's mismatch for all of its units (see the note on the trim range of the mismatch samples on the drawn PFD). Every wiring capacitor is kept. `make layout` runs `signoff extract` on a copy of the configuration without its `extracted` key, which gives Magic's own extraction matched to the schematic, and merges it into build/layout/chargepump_pex.spice. Both configurations name that file, so signoff matches it against the schematic again before any bench simulates it.
 
 | Charge pump bench at tt, extracted | Magic's netlist | Merged |
 |---|---|---|

@@ -10,7 +10,7 @@ In the linear mode the arbiter compares uq with hq, the output of HF, which divh
 
 ## Fix
 
-The first half of D is shorter and the second longer by the same amount, so D and the window delay stay as they were. The halves are 2 x 12.6 um and 2 x 17.4 um of res_high_po, and the window delay keeps 2 x 15 um. Each micrometre of segment moved from the first half to the second moves the threshold by about 90 ps at tt.
+The first half of D is shorter and the second longer by the same amount, so D and the window delay stay as they were. The halves were 2 x 12.6 um and 2 x 17.4 um of res_high_po, and the window delay kept 2 x 15 um. With the wider ramp comparators and arbiter selectors of the note on the trim range of the mismatch samples, they are now 2 x 12.95, 2 x 18.45 and 2 x 15.7 um. Each micrometre of segment moved from the first half to the second moves the threshold by about 90 ps at tt.
 
 | Corner | Null of code 16 | EARLY's threshold | Gap in codes |
 |---|---|---|---|

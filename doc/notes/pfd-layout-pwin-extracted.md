@@ -17,7 +17,7 @@ D was long for a second reason. Each delay cell took 2.15 ns at tt on the extrac
 | Change | Before | After |
 |---|---|---|
 | rstw inverter (XWC) and its dummy on clrbu (XWCD) | 0.42/0.84 um | 1.26/2.52 um |
-| delay resistors | two 18 um segments | two 15 um segments in the window delay, 12.6 and 17.4 um in the halves of D (see the note on EARLY's threshold on the extracted PFD) |
+| delay resistors | two 18 um segments | two 15 um segments in the window delay, 12.6 and 17.4 um in the halves of D (see the note on EARLY's threshold on the extracted PFD), since lengthened for wider ramp comparators (see the note on the trim range of the mismatch samples) |
 | window NAND (XWA) pull-ups | 0.84 um | 2.52 um |
 | dummy of XWA on sd2 and su2 (XWAD) | none | a minimum NAND |
 

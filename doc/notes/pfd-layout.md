@@ -4,7 +4,7 @@ The phase detector of circuits/pfd.sp is drawn by layout/pfd.tcl, a Magic script
 
 ## Floorplan
 
-The block is three rows of devices stacked from the top down. Each row is built the same way. Its p devices stand above a routing channel of metal3 tracks, its n devices hang below it, a VDD rail on n-taps runs along the top of its n-well and a VSS rail on p-taps runs along its bottom. Every transistor is one finger of the kit's generator, and devices wider than 5.04 um are split into equal fingers. A metal2 strap at the left end joins the three VDD rails and one at the right end joins the three VSS rails. The resistors and capacitors of the three delay cells lie below the bottom row's VSS rail, each resistor as two segments of res_high_po (w = 0.35 um) in series and each capacitor as one 4.8 x 4.8 um cap_mim_m3_1. The segments are 15 um in the window delay, and 12.6 and 17.4 um in the two halves of D, so that EARLY's threshold sits at the linear mode's null (see the note on EARLY's threshold on the extracted PFD).
+The block is three rows of devices stacked from the top down. Each row is built the same way. Its p devices stand above a routing channel of metal3 tracks, its n devices hang below it, a VDD rail on n-taps runs along the top of its n-well and a VSS rail on p-taps runs along its bottom. Every transistor is one finger of the kit's generator, and devices wider than 5.04 um are split into equal fingers. A metal2 strap at the left end joins the three VDD rails and one at the right end joins the three VSS rails. The resistors and capacitors of the three delay cells lie below the bottom row's VSS rail, each resistor as two segments of res_high_po (w = 0.35 um) in series and each capacitor as one 4.8 x 4.8 um cap_mim_m3_1. The segments are 15.7 um in the window delay, and 12.95 and 18.45 um in the two halves of D, so that EARLY's threshold sits at the linear mode's null (see the notes on EARLY's threshold on the extracted PFD and on the trim range of the mismatch samples).
 
 | Row | Left of the middle | Middle | Right of the middle |
 |---|---|---|---|
@@ -38,7 +38,7 @@ Each figure is the sum of the extracted capacitances on the net. About 1 to 1.5 
 
 ## Area
 
-The cell measures 162.78 x 68.17 um, 11097 um2, as layout/png.py prints it (doc/layout_pfd.png). The bottom row is not centred under the others. Centring it saved 13% of the area but made divi carry 8.7 fF more wiring than refi, which cut DN 41 ps shorter than UP at ss.
+The cell measures 163.83 x 68.17 um, 11168 um2, as layout/png.py prints it (doc/layout_pfd.png). The bottom row is not centred under the others. Centring it saved 13% of the area but made divi carry 8.7 fF more wiring than refi, which cut DN 41 ps shorter than UP at ss.
 
 ## Results
 

@@ -12,7 +12,7 @@ The loop locks with LIN high, in the PFD's linear mode. DN then runs from the DI
 | PWIN | a pulse longer than about D/2 | REF farther than about D from DIV + D/2 |
 | Pump currents | Icp each | Icp/2 each, so the slope of the charge stays near Icp |
 
-D is two halves of an RC ramp (res_high_po and cap_mim_m3_1), 3.9 ns at tt, 2.75 ns at ff and 5.3 ns at ss on the drawn PFD's extraction. The first half is about 0.2 ns shorter than the second, so that EARLY's threshold falls at the null of the middle trim code (see the note on EARLY's threshold on the extracted PFD). A third ramp, as long as half of D, delays the window gate for PWIN in both modes. The loop locks near REF = DIV + D/2, and the span of T_vco·t[n] (±0.83 ns) stays inside the straight part of the curve on both sides. The PFD takes LIN while REF is low, so the mode changes on a falling REF edge, far from any pulse.
+D is two halves of an RC ramp (res_high_po and cap_mim_m3_1), 3.9 ns at tt, 2.6 ns at ff and 5.2 ns at ss on the drawn PFD's extraction. The first half is shorter than the second, so that EARLY's threshold falls at the null of the middle trim code (see the note on EARLY's threshold on the extracted PFD). A third ramp, as long as half of D, delays the window gate for PWIN in both modes. The loop locks near REF = DIV + D/2, and the span of T_vco·t[n] (±0.83 ns) stays inside the straight part of the curve on both sides. The PFD takes LIN while REF is low, so the mode changes on a falling REF edge, far from any pulse.
 
 The pump halves every copy of I0 in LIN mode by letting twenty more units share I0 with the twenty of M0. Twelve more up units switch in with LIN and centre the trim range on EARLY's threshold (see below).
 
