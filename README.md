@@ -15,30 +15,30 @@ The logic acquires lock with the PFD in its tri-state mode. Once the lock detect
 
 ## Results
 
-Each row of the specification, with its figure at tt, ss and ff, from one CI run on a clean clone with an empty HOME (`make test` at commit 45cd71f), which runs each bench through `signoff run` on signoff/pll.toml, signoff/pfd.toml and signoff/chargepump.toml. The PFD and the charge pump are simulated from their extracted layouts in every bench that holds them (pump, gain, model, charge pump, PFD and loop benches). Every other block is a schematic. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the circuits at the same corner. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs.
+Each row of the specification, with its figure at tt, ss and ff, from one CI run on a clean clone with an empty HOME (`make test` at commit 00b5a99), which runs each bench through `signoff run` on signoff/pll.toml, signoff/pfd.toml and signoff/chargepump.toml. The PFD and the charge pump are simulated from their extracted layouts in every bench that holds them (pump, gain, model, charge pump, PFD and loop benches). Every other block is a schematic. "Model" figures are estimates of the loop model (model/loop.py, model/noise.py) with parameters measured on the circuits at the same corner. The bandwidth column gives the range over the words and both ends of the window that the gain bench prints while it runs.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | range_low | f_min ≤ 2.34 GHz | 2.186 | 2.097 | 2.283 | osc bench, schematic |
 | range_high | f_max ≥ 2.46 GHz | 2.609 | 2.512 | 2.712 | osc bench, schematic |
 | band_overlap | ≥ 1/3 of a band | 0.63 | 0.58 | 0.67 | osc bench, schematic |
-| bandwidth | 0.75 to 1.25 MHz | 1.01 to 1.19 | 1.01 to 1.09 | 1.02 to 1.19 | gain bench, open-loop unity-gain frequency (AC of the filter with the oscillator's input, pump gain measured on the extracted PFD and pump, Kvco), worst over the words and both ends of the window |
-| phase_margin | ≥ 55° | 61.1 | 58.0 | 61.6 | gain bench, as above |
-| ref_spur | ≤ -45 dBc | -51.9 | -51.4 | -52.8 | pump bench, PFD in its linear mode, extracted PFD and pump |
-| static_phase_error | ≤ 25 ps | 0.07 | 8.14 | 3.96 | pump bench after the trim search (codes 15, 16, 16), linear mode, extracted PFD and pump; measured from EARLY's threshold, the lock point that the trim centres; REF settles about D/2 after DIV by design |
-| static_phase_error_mismatch | ≤ 25 ps, 10 samples | 0.67 to 24.19 | | | pump bench, ten fixed-seed samples at tt, extracted PFD and pump; sample 10 ends at code 31, the top of the trim's range; measured from EARLY's threshold, the lock point that the trim centres; REF settles about D/2 after DIV by design |
-| frac_spur | ≤ -45 dBc | -51.3 | -50.8 | -51.6 | model bench, 64 words at 1 kHz resolution, the corner's post-trim linear-mode curve of the extracted PFD and pump in the loop model |
-| frac_spur_stretch | ≤ -55 dBc (stretch) | -51.3 | -50.8 | -51.6 | same run; not met |
+| bandwidth | 0.75 to 1.25 MHz | 1.00 to 1.19 | 1.00 to 1.08 | 1.08 to 1.22 | gain bench, open-loop unity-gain frequency (AC of the filter with the oscillator's input, pump gain measured on the extracted PFD and pump, Kvco), worst over the words and both ends of the window |
+| phase_margin | ≥ 55° | 61.1 | 58.1 | 61.3 | gain bench, as above |
+| ref_spur | ≤ -45 dBc | -52.0 | -51.7 | -53.0 | pump bench, PFD in its linear mode, extracted PFD and pump |
+| static_phase_error | ≤ 25 ps | 4.80 | 3.06 | 1.78 | pump bench after the trim search (codes 15, 15, 17), linear mode, extracted PFD and pump; measured from EARLY's threshold, the lock point that the trim centres; REF settles about D/2 after DIV by design |
+| static_phase_error_mismatch | ≤ 25 ps, 10 samples | 0.96 to 5.56 | 1.38 to 8.34 | 2.32 to 6.39 | pump bench, ten fixed-seed samples at each corner, extracted PFD and pump, on codes 9 to 20 of 0 to 31; measured from EARLY's threshold, the lock point that the trim centres; REF settles about D/2 after DIV by design |
+| frac_spur | ≤ -45 dBc | -51.3 | -50.9 | -51.5 | model bench, 64 words at 1 kHz resolution, the corner's post-trim linear-mode curve of the extracted PFD and pump in the loop model |
+| frac_spur_stretch | ≤ -55 dBc (stretch) | -51.3 | -50.9 | -51.5 | same run; not met |
 | jitter | ≤ 1.5 ps at tt | 6.97 | | | model bench, estimate by source; out of reach (open list) |
 | jitter_sr3 | ≤ 1.5 ps (stretch) | not built | | | open list |
-| lock_time | ≤ 25 µs | 15.14 | 15.94 | 15.76 | model bench: the RTL sequencer and band search around the loop model from reset release |
-| power | ≤ 90 mW at tt | 22.2 | 20.9 | 23.7 | loop bench, ten transistor cycles, extracted PFD and pump, the rest schematic |
+| lock_time | ≤ 25 µs | 15.13 | 15.93 | 15.76 | model bench: the RTL sequencer and band search around the loop model from reset release |
+| power | ≤ 90 mW at tt | 22.3 | 20.9 | 23.7 | loop bench, ten transistor cycles, extracted PFD and pump, the rest schematic |
 | lock_typical, locked | lock at every corner | 1 | 1 | 1 | loop bench, settling run and ten transistor cycles, as above |
-| model_agreement | ≤ 20 % | 3.7 | 5.0 | 4.5 | loop bench, loop model against the settling run on the same moduli |
+| model_agreement | ≤ 20 % | 3.8 | 4.8 | 4.6 | loop bench, loop model against the settling run on the same moduli |
 | divider | 0 miscounts | 0 | 0 | 0 | divider bench, 1.9 and 2.9 GHz, moduli 16 to 31 and a random sequence, schematic |
 | output_swing | ≥ 600 mVpp | 1075 | 1177 | 950 | outbuf bench, 2.46 GHz into 200 fF, schematic |
 | oscillator_oxide (own row) | ≤ 1.95 V | 1.823 | 1.730 | 1.916 | osc bench, every band and the VTUNE window, schematic |
-| pfd_overlap | 150 to 400 ps | 266.3 | 344.9 | 203.3 | PFD bench (signoff/pfd.toml), the pump's switch inputs as load, extracted |
+| pfd_overlap | 150 to 400 ps | 268.8 | 348.2 | 205.1 | PFD bench (signoff/pfd.toml), the pump's switch inputs as load, extracted |
 | pump_linearity | ≤ 5 ps | 3.40 | 4.49 | 3.33 | charge pump bench (signoff/chargepump.toml and signoff/pll.toml), merged extraction |
 | requantizer_bit_exact | 0 | 0 | | | logic bench (RTL in Verilator against model/requant.py) |
 | requantizer_sum | 0 | 0 of 1197 periods | | | logic bench |
@@ -54,23 +54,23 @@ The logic rows run once, since no transistor corner bears on RTL simulation. The
 
 ### Schematic against extraction
 
-The pump and loop benches on the schematics of the PFD and pump (estimated wire loads, CI run at commit b52047b) and on the drawn blocks' extractions (CI run at commit 45cd71f). The PFD's sizes changed between the two runs, because the drawn PFD is sized for its wiring (see the notes on the PFD layout).
+The pump and loop benches on the schematics of the PFD and pump (estimated wire loads, CI run at commit b52047b) and on the drawn blocks' extractions (CI run at commit 00b5a99). The PFD's sizes changed between the two runs, because the drawn PFD is sized for its wiring (see the notes on the PFD layout).
 
 | Figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted | ff, schematic | ff, extracted |
 |---|---|---|---|---|---|---|
-| pump: spe_ps (trim code) | 1.96 (14) | 0.07 (15) | 9.08 (16) | 8.14 (16) | 3.66 (10) | 3.96 (16) |
-| pump: ref_spur_dbc | -52.5 | -51.9 | -51.7 | -51.4 | -53.7 | -52.8 |
-| pump: curve departure over ±1 ns (ps) | 1.11 | 0.75 | 1.49 | 1.33 | 5.22 | 3.58 |
-| pump: curve slope (µA) | 313.0 | 313.4 | 254.8 | 254.4 | 385.3 | 394.4 |
-| pump: settled offset with LIN high (ns) | -1.857 | -1.874 | -2.580 | -2.566 | -1.309 | -1.355 |
-| pump: tri-state reset overlap (ps) | 304.7 | 257.3 | 394.0 | 336.6 | 242.0 | 192.0 |
-| loop: settle_us | 3.47 | 3.83 | 3.45 | 3.50 | 3.42 | 2.11 |
-| loop: model_err_pct | 2.53 | 3.71 | 3.47 | 4.96 | 3.89 | 4.47 |
-| loop: ten cycles' correction, transistors and model (ps) | -31.5, -66.3 | -70.1, -66.0 | -40.8, -54.7 | -65.4, -53.9 | -23.7, -63.4 | -53.2, -64.2 |
-| loop: power_mw | 21.7 | 22.2 | 20.4 | 20.9 | 23.1 | 23.7 |
-| gain: bw_mhz, worst | 0.91 | 1.19 | 0.87 | 1.09 | 0.91 | 1.19 |
+| pump: spe_ps (trim code) | 1.96 (14) | 4.80 (15) | 9.08 (16) | 3.06 (15) | 3.66 (10) | 1.78 (17) |
+| pump: ref_spur_dbc | -52.5 | -52.0 | -51.7 | -51.7 | -53.7 | -53.0 |
+| pump: curve departure over ±1 ns (ps) | 1.11 | 1.18 | 1.49 | 1.67 | 5.22 | 4.11 |
+| pump: curve slope (µA) | 313.0 | 313.5 | 254.8 | 253.7 | 385.3 | 395.9 |
+| pump: settled offset with LIN high (ns) | -1.857 | -1.849 | -2.580 | -2.483 | -1.309 | -1.330 |
+| pump: tri-state reset overlap (ps) | 304.7 | 256.3 | 394.0 | 340.0 | 242.0 | 197.6 |
+| loop: settle_us | 3.47 | 3.48 | 3.45 | 3.51 | 3.42 | 3.46 |
+| loop: model_err_pct | 2.53 | 3.79 | 3.47 | 4.83 | 3.89 | 4.62 |
+| loop: ten cycles' correction, transistors and model (ps) | -31.5, -66.3 | -66.4, -66.9 | -40.8, -54.7 | -67.0, -56.2 | -23.7, -63.4 | -51.2, -65.9 |
+| loop: power_mw | 21.7 | 22.3 | 20.4 | 20.9 | 23.1 | 23.7 |
+| gain: bw_mhz, worst | 0.91 | 1.19 | 0.87 | 1.08 | 0.91 | 1.22 |
 
-The ten cycles' corrections of the extracted run also come from a mended bench, which starts the model from the filter's voltages before the cycle's pulses (see the note on the ten transistor cycles with the drawn pump at ss), so that row compares benches as well as netlists. The gain bench measures the pump's gain with LIN low about REF on DIV, where the drawn PFD gives 356 and 368 µA at tt against the linear-mode slope of 313 µA, so the bandwidth reads about 0.2 MHz higher than on the schematics. No run has yet found why the tri-state gain now exceeds the linear slope.
+The ten cycles' corrections of the extracted run also come from a mended bench, which starts the model from the filter's voltages before the cycle's pulses (see the note on the ten transistor cycles with the drawn pump at ss), so that row compares benches as well as netlists. The gain bench measures the pump's gain with LIN low about REF on DIV, where the drawn PFD gives 353 and 367 µA at tt against the linear-mode slope of 313 µA, so the bandwidth reads about 0.2 to 0.3 MHz higher than on the schematics. No run has yet found why the tri-state gain now exceeds the linear slope.
 
 ## Crossed corners
 
@@ -120,7 +120,7 @@ You need these tools on the machine:
 | `make control-full` | The control bench at full length (R4 for 2 ms after lock, R5 in 1 MHz steps), about 10 CPU minutes |
 | `make loop-full` | The whole transistor loop for 5.5 µs at tt, about 3 CPU hours |
 
-The last CI run (`make test` on a clean clone with an empty HOME, 8 cores, at commit 45cd71f) passed in 72 min 8 s of wall time and 289.4 CPU minutes, with signoff/chargepump.toml and signoff/pfd.toml signed off and signoff/pll.toml open only on the rows of the open list. That is far above the 150 CPU minutes that would let a 2-core machine finish within CI's 120 minutes. The loop bench took 6498 CPU s (1897, 1874 and 2727 s at tt, ss and ff), the pump bench 5691 s (882, 753 and 1031 s for the nominal runs and 260 to 342 s for each of the ten mismatch samples) and the model bench 1582 s, and the open list says so (ci_cpu_time). Compare time points and iterations rather than CPU seconds of one run, because the machine's load moves them (see the note on CI's CPU time).
+The last CI run (`make test` on a clean clone with an empty HOME, 8 cores, at commit 00b5a99) passed in 28 min 30 s of wall time and 121.5 CPU minutes, with signoff/chargepump.toml and signoff/pfd.toml signed off and signoff/pll.toml open only on the rows of the open list. The loop bench took 2240 CPU s (669, 607 and 964 s at tt, ss and ff), the pump bench 3179 s (277, 247 and 286 s for the nominal runs and 57 to 108 s for each of its thirty mismatch samples) and the model bench 449 s. The host of that run was much faster than the one before: the loop bench did about the same work in 2240 CPU s that took 6498 s at commit 45cd71f. A host as slow as that one would take CI to about 350 CPU minutes, well over the 150 that let a 2-core machine finish within CI's 120 minutes. Compare time points and iterations rather than CPU seconds of one run (see the note on CI's CPU time).
 
 A bench prints each figure as `name = value` in the unit of its row, and its CPU time as `cpu_s`. Each run works in its own folder under build/, and no bench reads another's results.
 
@@ -150,7 +150,7 @@ One block a file under circuits/, each a hand-written SPICE subcircuit on sky130
 | Block | Ports | Design |
 |---|---|---|
 | bias | VDD VSS IB_VCO IB_DIV IB_BUF IB_AMP VMID | Beta multiplier with res_high_po and start-up, PMOS mirror outputs, VMID from a divider and an LVT follower |
-| pfd | VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK | Tri-state PFD with a reset overlap of 203 to 345 ps on its extraction, and a linear mode (LIN high) in which DN runs from DIV to REF and UP from REF to DIV after an RC delay D of 2.75 to 5.34 ns over the corners; arbiter for EARLY held until the next REF edge; PWIN window |
+| pfd | VDD VSS REF DIV LIN UP UPB DN DNB EARLY PWIN REFCK | Tri-state PFD with a reset overlap of 205 to 348 ps on its extraction, and a linear mode (LIN high) in which DN runs from DIV to REF and UP from REF to DIV after an RC delay D of 2.55 to 5.21 ns over the corners; arbiter for EARLY held until the next REF edge; PWIN window |
 | chargepump | VDD VSS UP UPB DN DNB IB_AMP VMID HOLD LIN T0..T4 S0..S2 CP | Cascoded steering pairs that make before they break, a dummy branch held at CP by a two-stage amplifier, 5-bit up trim, 3-bit scale; currents halved in the linear mode |
 | loopfilter | CP VTUNE HOLD VMID VSS | R1 5.6 kOhm with C1 176 pF, C2 2.1 pF, R3 6.5 kOhm; C3 is the oscillator's VTUNE input with its 1 pF decoupling |
 | vco | VDD VSS VTUNE B0..B3 TP TN IB_VCO | Complementary cross-coupled pairs, staggered varactors, 4-bit MIM bank, oxide kept under 1.95 V |
@@ -163,11 +163,11 @@ One block a file under circuits/, each a hand-written SPICE subcircuit on sky130
 
 The PFD and the charge pump are drawn in Magic, each by one script (layout/pfd.tcl, layout/chargepump.tcl) that places the kit's device generators and wires them. `make layout` writes build/layout/pfd.gds and build/layout/chargepump.gds. Each block has a configuration of its own (signoff/pfd.toml, signoff/chargepump.toml) with one row on the block alone, and `signoff run` checks its DRC with the kit's KLayout deck and Magic's full rules, matches its extraction to the schematic and simulates the extraction at tt, ss and ff. The drawn schematics carry no estimated wire loads, because the extraction supplies the wiring, and their sizes are chosen for that wiring. signoff/pll.toml names both layouts, so the pump, gain, model, charge pump and loop benches simulate the extractions and never the drawn blocks' schematics alone.
 
-Magic extracts every finger of a unit array as a device, which made the pump's benches eight to ten times slower. `make layout` therefore also writes build/layout/chargepump_pex.spice, Magic's extraction with each group of identical parallel fingers written as one device of m units (layout/merge_parallel.py), and both configurations simulate that netlist (see the note on merged units in the pump's extraction). The PFD's extraction is small and is simulated as Magic writes it.
+Magic extracts every finger of a unit array as a device, which made the pump's benches eight to ten times slower. `make layout` therefore also writes build/layout/chargepump_pex.spice, Magic's extraction with each group of identical parallel fingers written as one device of m units with mult beside m, so that each array keeps its units' averaged mismatch (layout/merge_parallel.py), and both configurations simulate that netlist (see the note on merged units in the pump's extraction). The PFD's extraction is small and is simulated as Magic writes it.
 
 | Block | Size | Matching | Row on the extraction |
 |---|---|---|---|
-| pfd | 162.78 × 68.17 µm, 11,097 µm² | three rows, the DIV side the mirror image of the REF side with every net on its mirror track, the whole reset loop of both flops in the middle row, dummies for the loads that differ between the sides | pfd_overlap, 150 to 400 ps |
+| pfd | 163.83 × 68.17 µm, 11,168 µm² | three rows, the DIV side the mirror image of the REF side with every net on its mirror track, the whole reset loop of both flops in the middle row, dummies for the loads that differ between the sides | pfd_overlap, 150 to 400 ps |
 | chargepump | 189.85 × 467.90 µm, 88,831 µm² | up units (252) in six common-centroid rows of 42, down units (37) symmetric about MN2, steering pairs and the amplifier's input pairs interdigitated, dummies at every array's ends | pump_linearity, at most 5 ps |
 
 ![PFD layout](doc/layout_pfd.png)
@@ -196,7 +196,7 @@ Output lin of pll_logic drives the PFD's LIN input. It rises seven REFCK cycles 
 
 ## Open items
 
-signoff/pending lists every row, cell and fault that is not built or not met, with its reason, and CI prints it. The main ones are the jitter row (out of reach with the second-order requantizer, three attempts in doc/notes), the logic's flow rows, the whole transistor loop's verdict and the CPU time of the benches.
+signoff/pending lists every row, cell and fault that is not built or not met, with its reason, and CI prints it. The main ones are the jitter row (out of reach with the second-order requantizer, three attempts in doc/notes), the logic's flow rows, the whole transistor loop's verdict and the loop bench's CPU time.
 
 ## Documents
 

@@ -68,3 +68,23 @@ The CI run on a clean clone at commit 1336246 took 73 min 2 s of wall time and 2
 | fault_filter_c2, fault_pump_dummy_amplifier, fault_requantizer_parity | 539, 155, 357 |
 
 The three rounds together took out the pump-alone runs, the samples' curves, the transistor probe's operating point and shorter oscillator, gain and logic runs, about 40 CPU minutes of work by the cycle counts, but the drawn pump's extraction and the machine's speed have added more than that back. The target of about 150 CPU minutes is not met, and it stays on the open list (ci_cpu_time) until the whole specification is built.
+
+## The run at 00b5a99
+
+The CI run on a clean clone at commit 00b5a99, whose pump bench runs ten mismatch samples at each of tt, ss and ff instead of ten at tt alone, passed in 28 min 30 s of wall time and 121.5 CPU minutes on 8 cores. Its host ran the simulations much faster than the hosts of the runs above. The loop bench, whose runs did about the same work, took 2240 CPU s against 6498 s at commit 45cd71f, and its settling run at tt took 434.7 CPU s for 61,937 time points, against 965 s for 68,599 time points in the run of the note on the loop bench's CPU time.
+
+| Bench | CI at 00b5a99 |
+|---|---|
+| pump, nominal at tt, ss and ff | 810 (277, 247, 286) |
+| pump, thirty mismatch samples | 2369 (57 to 108 each) |
+| loop | 2240 (669, 607, 964) |
+| model | 449 |
+| osc | 234 |
+| gain | 192 |
+| divider | 189 |
+| logic | 122 |
+| chargepump in the loop's configuration | 47 |
+| charge pump and PFD configurations | 92 |
+| fault_filter_c2, fault_pump_dummy_amplifier, fault_requantizer_parity | 180, 49, 126 |
+
+On this host only the loop bench stays over its budget of 600 CPU s a corner, and it stays on the open list (loop_bench_cpu). The other benches' budgets and CI's 150 CPU minutes are met, so they have left the open list. No bench does less work than in the run at 45cd71f, and at that run's ratio of 2.9 for the loop bench a host as slow as that one would take CI to about 350 CPU minutes.
