@@ -97,7 +97,7 @@ XG top inb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XR top ramp vss sky130_fd_pr__res_high_po w=0.35 l={len} $ 31 k unless set, with C and the ramp's wiring sets 1.8 ns at tt
 XC ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 46 fF, kT/C noise under 1 ps of delay
 XD ramp inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties C in about 0.1 ns
-XO1 ramp o1 vdd vss pfd_inv wn=5.04 wp=5.04 $ wide, so threshold mismatch on the slow ramp spreads the delay by about 1 %, not 2.7 %
+XO1 ramp o1 vdd vss pfd_inv wn=5.04 wp=5.04 $ wide, so threshold mismatch on the slow ramp spreads the delay by about 1 %
 XO2 o1 out vdd vss pfd_inv wn=1.26 wp=2.52 $ one flop clock or one delay and two gates
 .ends pfd_delay
 
@@ -122,7 +122,7 @@ XLTN LIN rckb lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XLTP LIN refi lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XLHN mode refi lm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XLHP mode rckb lm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XLI1 lm modeb VDD VSS pfd_inv wn=1.26 wp=2.52 $ holds modeb within about 0.2 V against the arbiter's select edges, which reach it over 9 fF of wiring
+XLI1 lm modeb VDD VSS pfd_inv wn=1.26 wp=2.52 $ holds modeb against the edges of sd3, which runs beside it over 9 fF of wiring
 XLI2 modeb mode VDD VSS pfd_inv wn=0.84 wp=1.68 $ four gate inputs and the hold gate
 
 * state flops
